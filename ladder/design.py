@@ -1,0 +1,115 @@
+"""The one in-memory description of a ladder: ports, nets and device instances.
+
+Every view (SPICE in both forms, GDS, LEF, xschem symbol) is written from a Design.
+
+Topology (N taps, B = log2 N select bits, four channels c = 0..3):
+  * string: N-1 rppd segments RS<k> from tap T<k> to T<k+1>; T0 is VREFN, T<N-1> is VREFP;
+  * dummy end segments RDN (both ends on VREFN) and RDP (both ends on VREFP), bulk VSS;
+  * channel c: B address inverters (SEL<c>_<b> -> SB<c>_<b>) and a binary tree of
+    transmission gates; level 0 has one gate per tap, level l joins pairs of level l-1 nodes;
+    gate j of level l is on when bit l of the address equals j mod 2.
+"""
+from dataclasses import dataclass
+
+from . import ALLOWED_TAPS, sizing
+from .design_types import Device  # noqa: F401  (re-exported)
+from .leaves import rppd_segment, dummy_segment, tap_switch, decode_tree
+
+NCH = 4
+
+
+class DesignError(ValueError):
+    pass
+
+
+@dataclass
+class Design:
+    taps: int
+    cell: str
+    ports: list
+    devices: list
+    sizes: dict
+
+    @property
+    def bits(self):
+        return self.taps.bit_length() - 1
+
+    def nets(self):
+        s = set()
+        for d in self.devices:
+            s.update(d.terms)
+        return sorted(s)
+
+    def by_name(self, name):
+        for d in self.devices:
+            if d.name == name:
+                return d
+        raise KeyError(name)
+
+    def to_dict(self):
+        return dict(taps=self.taps, cell=self.cell, ports=list(self.ports), sizes=self.sizes,
+                    devices=[dict(name=d.name, model=d.model, terms=list(d.terms), w=d.w, l=d.l,
+                                  leaf=d.leaf, where=d.where) for d in self.devices])
+
+
+def check_taps(taps):
+    """Refuse anything but 16, 64 or 256 (as int or as a decimal string)."""
+    if isinstance(taps, bool):
+        raise DesignError(f"tap count {taps!r} refused: give one of {ALLOWED_TAPS}")
+    if isinstance(taps, str):
+        t = taps.strip()
+        if not t.isdigit():
+            raise DesignError(f"tap count {taps!r} refused: not a whole number; give one of {ALLOWED_TAPS}")
+        taps = int(t)
+    if not isinstance(taps, int) or taps not in ALLOWED_TAPS:
+        raise DesignError(f"tap count {taps!r} refused: give one of {ALLOWED_TAPS}")
+    return taps
+
+
+def tap_net(k, taps):
+    if k == 0:
+        return "VREFN"
+    if k == taps - 1:
+        return "VREFP"
+    return f"T{k}"
+
+
+def ports(taps):
+    bits = taps.bit_length() - 1
+    p = ["VREFP", "VREFN"] + [f"OUT{c}" for c in range(NCH)]
+    p += [f"SEL{c}_{b}" for c in range(NCH) for b in range(bits)]
+    p += ["VDD", "VSS"]
+    return p
+
+
+def build(taps):
+    taps = check_taps(taps)
+    s = sizing.sizes()
+    devs = []
+    devs += dummy_segment.devices("RDN", "VREFN", s, slot=-1)
+    for k in range(taps - 1):
+        devs += rppd_segment.devices(k, tap_net(k, taps), tap_net(k + 1, taps), s)
+    devs += dummy_segment.devices("RDP", "VREFP", s, slot=taps - 1)
+    for c in range(NCH):
+        devs += decode_tree.devices(c, taps, s, tap_net)
+    d = Design(taps=taps, cell=f"ladder{taps}", ports=ports(taps), devices=devs, sizes=s)
+    validate(d)
+    return d
+
+
+def validate(d):
+    names = [x.name for x in d.devices]
+    if len(names) != len(set(names)):
+        raise DesignError("duplicate device names")
+    nets = set(d.nets())
+    for p in d.ports:
+        if p not in nets:
+            raise DesignError(f"port {p} has no device")
+    # every non-port net has at least two device terminals
+    cnt = {}
+    for x in d.devices:
+        for t in x.terms:
+            cnt[t] = cnt.get(t, 0) + 1
+    for n, k in cnt.items():
+        if n not in d.ports and k < 2:
+            raise DesignError(f"net {n} dangles")
