@@ -1,0 +1,54 @@
+# UsableLadder flow. `make` compiles and signs off the ladder and prints the specification
+# table; `make test` does the same and runs every test. TAPS=16 is the default until 256 is built.
+TAPS ?= 16
+CELL := ladder$(TAPS)
+OUT  := build/$(CELL)
+RES  := $(OUT)/results
+VENV := .venv
+PY   := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
+export OMP_NUM_THREADS := 1
+
+.PHONY: all setup compile drc lvs pex bench check unmet test clean
+.DEFAULT_GOAL := all
+
+all: check unmet
+
+$(VENV)/.ok: requirements.txt
+	python3 -m venv --system-site-packages $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+setup: $(VENV)/.ok
+	bash signoff/check_tools.sh
+
+compile: setup
+	$(PY) -m ladder compile --taps $(TAPS) --out $(OUT)
+
+drc: compile
+	$(PY) -m ladder.drc --gds $(OUT)/$(CELL).gds --top $(CELL) --run-dir $(OUT)/drc --json $(RES)/drc.json
+	$(PY) -m ladder.drc --gds $(OUT)/$(CELL)_wrap.gds --top $(CELL)_wrap --run-dir $(OUT)/drc_wrap --json $(RES)/drc_wrap.json
+
+lvs: compile
+	$(PY) -m ladder.lvs --gds $(OUT)/$(CELL).gds --netlist $(OUT)/$(CELL).lvs.spice --top $(CELL) --run-dir $(OUT)/lvs --json $(RES)/lvs.json
+	$(PY) -m ladder.lvs --gds $(OUT)/$(CELL)_wrap.gds --netlist $(OUT)/$(CELL)_wrap.lvs.spice --top $(CELL)_wrap --run-dir $(OUT)/lvs_wrap --json $(RES)/lvs_wrap.json
+
+pex: compile
+	$(PY) -m ladder.pex --out $(OUT) --top $(CELL)
+
+bench: compile pex
+	$(PY) -m ladder.benchrun --out $(OUT) --netlist both --jobs $(JOBS)
+
+check: drc lvs bench
+	$(PY) -m ladder.speccheck --out $(OUT)
+
+unmet:
+	$(PY) -m ladder.unmet --build build
+
+# The tests run after the flow (they read its results); the unmet list is printed last.
+test: setup
+	$(MAKE) check
+	$(PY) -m pytest -q tests; rc=$$?; $(PY) -m ladder.unmet --build build || rc=1; exit $$rc
+
+clean:
+	rm -rf build

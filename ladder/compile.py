@@ -1,0 +1,60 @@
+"""`ladder compile`: one Design in memory, every view out.
+
+Writes into OUT: <cell>.sim.spice (simulation form), <cell>.lvs.spice (LVS form),
+<cell>_wrap.lvs.spice (wrapper by position), <cell>.gds and <cell>_wrap.gds (klayout -zz with
+the kit's PCells), <cell>.lef, <cell>.sym (xschem), design.json and results/area.json.
+A refused tap count writes nothing.
+"""
+import json
+import os
+import subprocess
+import time
+
+from . import design as D, netlister, kit
+from .views import lef, symbol
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+
+
+class CompileError(RuntimeError):
+    pass
+
+
+def write(path, text):
+    with open(path, "w") as fh:
+        fh.write(text)
+
+
+def draw_gds(taps, out, kit_name=kit.KIT, timeout=1800):
+    env = kit.klayout_env(kit_name)
+    cmd = [kit.tool("klayout"), "-zz", "-r", os.path.join(HERE, "layout_main.py"),
+           "-rd", f"taps={taps}", "-rd", f"out={os.path.abspath(out)}"]
+    p = subprocess.run(cmd, env=env, capture_output=True, text=True, timeout=timeout)
+    if p.returncode != 0 or "ERROR" in p.stdout + p.stderr:
+        raise CompileError(f"layout failed (klayout exit {p.returncode}):\n{p.stdout[-2000:]}{p.stderr[-2000:]}")
+
+
+def compile_ladder(taps, out, layout=True, kit_name=kit.KIT):
+    taps = D.check_taps(taps)            # refuse before anything is written
+    kit.kit_dir(kit_name)
+    d = D.build(taps)
+    os.makedirs(os.path.join(out, "results"), exist_ok=True)
+    c = d.cell
+    write(os.path.join(out, f"{c}.sim.spice"), netlister.sim(d))
+    write(os.path.join(out, f"{c}.lvs.spice"), netlister.lvs(d))
+    write(os.path.join(out, f"{c}_wrap.lvs.spice"), netlister.lvs_wrapper(d))
+    write(os.path.join(out, "design.json"), json.dumps(d.to_dict(), indent=0))
+    symbol.write(d, os.path.join(out, f"{c}.sym"))
+    times = {}
+    if layout:
+        t0 = time.time()
+        draw_gds(taps, out, kit_name)
+        times["layout_s"] = round(time.time() - t0, 1)
+        gds = os.path.join(out, f"{c}.gds")
+        for g in (gds, os.path.join(out, f"{c}_wrap.gds")):
+            if not os.path.isfile(g):
+                raise CompileError(f"layout step wrote no {g}")
+        area_um2 = lef.write(gds, c, d.ports, os.path.join(out, f"{c}.lef"))
+        write(os.path.join(out, "results", "area.json"),
+              json.dumps({"taps": taps, "area_mm2": area_um2 * 1e-6, "source": f"{c}.gds bounding box"}, indent=1))
+    return d, times

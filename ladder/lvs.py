@@ -1,0 +1,163 @@
+"""LVS sign-off step: the kit's KLayout deck (run_lvs.py), deep mode, strict ports.
+
+run_lvs.py exits 0 on a mismatch, so the verdict is read from its log and its .lvsdb:
+the log must say "Congratulations! Netlists match." and not "don't match"; the .lvsdb must hold
+a cross-reference section with no error entry; the extracted netlist must hold as many devices
+of each model as the schematic and no empty subcircuit (black box). No --implicit_nets, no
+--ignore_top_ports_mismatch. Top-level pins are paired by name, so the flow also runs LVS on a
+wrapper cell that calls the ladder by position (a port order change is then caught).
+"""
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+
+from . import kit
+
+MATCH = "Congratulations! Netlists match."
+NOMATCH = "Netlists don't match"
+
+
+class LvsError(RuntimeError):
+    pass
+
+
+def count_devices(spice_text):
+    """{model: count} over device lines (R..., M..., X... with a known model) of a netlist."""
+    counts = {}
+    cont = None
+    for raw in spice_text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if cont is None:
+                raise LvsError(f"continuation line with nothing to continue: {raw!r}")
+            continue
+        cont = line
+        w = line.split()
+        c = w[0][0].upper()
+        if c == ".":
+            continue
+        if c in "RM":
+            models = [t for t in w[1:] if t.lower() in ("rppd", "sg13_lv_nmos", "sg13_lv_pmos")]
+            if not models:
+                raise LvsError(f"device line with no known model: {raw!r}")
+            m = models[0].lower()
+            counts[m] = counts.get(m, 0) + 1
+        elif c == "X":
+            continue
+        else:
+            raise LvsError(f"netlist line not understood: {raw!r}")
+    return counts
+
+
+def flat_counts(spice_text, top):
+    """Device counts of `top`, with subcircuit calls expanded (for hierarchical netlists)."""
+    subs, cur = {}, None
+    for raw in spice_text.splitlines():
+        s = raw.strip()
+        low = s.lower()
+        if low.startswith(".subckt"):
+            cur = s.split()[1]
+            subs[cur] = {"lines": [], "calls": []}
+        elif low.startswith(".ends"):
+            cur = None
+        elif cur is not None and s and not s.startswith("*"):
+            subs[cur]["lines"].append(raw)
+            if s[0] in "Xx":
+                subs[cur]["calls"].append(s.split()[-1])
+    if top not in subs:
+        raise LvsError(f"no subcircuit {top}")
+
+    def rec(name, depth=0):
+        if depth > 20:
+            raise LvsError("subcircuit recursion")
+        c = count_devices("\n".join(subs[name]["lines"]))
+        for callee in subs[name]["calls"]:
+            if callee not in subs:
+                raise LvsError(f"call of an undefined subcircuit (black box): {callee}")
+            for k, v in rec(callee, depth + 1).items():
+                c[k] = c.get(k, 0) + v
+        if not c and not subs[name]["calls"]:
+            raise LvsError(f"empty subcircuit (black box): {name}")
+        return c
+    return rec(top)
+
+
+def verdict(log_text, lvsdb_text):
+    """(match, reasons). Match needs the log's words and an error-free cross-reference."""
+    reasons = []
+    if NOMATCH in log_text:
+        reasons.append("log: netlists don't match")
+    if MATCH not in log_text:
+        reasons.append("log: no match line")
+    if not lvsdb_text.startswith("#%lvsdb-klayout"):
+        reasons.append("lvsdb: not a KLayout LVS database")
+    if not re.search(r"^\s*Z\(", lvsdb_text, re.M):
+        reasons.append("lvsdb: no cross-reference section")
+    errs = re.findall(r"M\(E B\('([^']*(?:\\'[^']*)*)'\)\)", lvsdb_text)
+    if re.search(r"M\(E\b", lvsdb_text):
+        reasons.append("lvsdb: error entries: " + "; ".join(errs[:5]))
+    return (not reasons), reasons
+
+
+def run(gds, netlist, top, run_dir, timeout=1800):
+    for f in (gds, netlist):
+        if not os.path.isfile(f) or os.path.getsize(f) == 0:
+            raise LvsError(f"input missing or empty: {f}")
+    deck = kit.tech("klayout", "tech", "lvs", "run_lvs.py")
+    os.makedirs(run_dir, exist_ok=True)
+    for f in os.listdir(run_dir):
+        if f.endswith((".lvsdb", ".log", ".cir")):
+            os.remove(os.path.join(run_dir, f))
+    cmd = [kit.python_exe(), deck, f"--layout={os.path.abspath(gds)}", f"--netlist={os.path.abspath(netlist)}",
+           f"--run_dir={os.path.abspath(run_dir)}", "--run_mode=deep", f"--topcell={top}"]
+    t0 = time.time()
+    with open(os.path.join(run_dir, "run_lvs.out.log"), "w") as fh:
+        p = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, env=kit.klayout_env(), timeout=timeout)
+    dt = time.time() - t0
+    stem = os.path.splitext(os.path.basename(gds))[0]
+    logp, dbp, cirp = (os.path.join(run_dir, stem + e) for e in (".log", ".lvsdb", "_extracted.cir"))
+    for f in (logp, dbp, cirp):
+        if not os.path.isfile(f):
+            raise LvsError(f"LVS output missing: {os.path.basename(f)} (run_lvs.py exit {p.returncode})")
+    ok, reasons = verdict(open(logp).read(), open(dbp).read())
+    sch = flat_counts(open(netlist).read(), top)
+    lay = flat_counts(open(cirp).read(), top)
+    if sch != lay:
+        ok = False
+        reasons.append(f"device counts differ: schematic {sch}, layout {lay}")
+    if p.returncode != 0:
+        ok = False
+        reasons.append(f"run_lvs.py exited {p.returncode}")
+    return dict(gds=gds, netlist=netlist, top=top, match=ok, reasons=reasons, devices=lay,
+                seconds=round(dt, 1), options=cmd[2:])
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--gds", required=True)
+    ap.add_argument("--netlist", required=True)
+    ap.add_argument("--top", required=True)
+    ap.add_argument("--run-dir", required=True)
+    ap.add_argument("--json")
+    a = ap.parse_args(argv)
+    try:
+        r = run(a.gds, a.netlist, a.top, a.run_dir)
+    except (LvsError, kit.KitError, subprocess.TimeoutExpired) as e:
+        print(f"LVS FAILED TO RUN: {e}", file=sys.stderr)
+        return 2
+    if a.json:
+        os.makedirs(os.path.dirname(os.path.abspath(a.json)), exist_ok=True)
+        json.dump(r, open(a.json, "w"), indent=1)
+    print(f"LVS {a.top}: {'MATCH' if r['match'] else 'MISMATCH'} ({r['seconds']} s; devices {r['devices']})"
+          + ("" if r["match"] else "\n  " + "\n  ".join(r["reasons"])))
+    return 0 if r["match"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

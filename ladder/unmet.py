@@ -1,0 +1,142 @@
+"""The one list of unmet figures: every binding row not met, and every row, cell, bench,
+corner, view and fault of the specification not yet built. Computed from spec/ladder.yaml,
+spec/manifest.yaml, spec/met.yaml and the results under build/; it is empty only when all are.
+
+Exit status: 1 if a binding row recorded as met in spec/met.yaml is missed now (or cannot be
+judged), or if an input is missing or garbled; 0 otherwise (unmet items alone do not fail CI).
+"""
+import argparse
+import json
+import os
+import sys
+
+import yaml
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SIGNOFF_FILES = ("drc", "drc_wrap", "lvs", "lvs_wrap", "pex", "bench", "speccheck")
+
+
+class UnmetError(RuntimeError):
+    pass
+
+
+def load_yaml(path):
+    if not os.path.isfile(path):
+        raise UnmetError(f"missing: {path}")
+    d = yaml.safe_load(open(path))
+    if not isinstance(d, dict):
+        raise UnmetError(f"garbled: {path}")
+    return d
+
+
+def load_json(path):
+    try:
+        return json.load(open(path))
+    except (OSError, ValueError):
+        return None
+
+
+def signoff_ok(build, taps):
+    """(ok, why) for the sign-off results of one size."""
+    res = os.path.join(build, f"ladder{taps}", "results")
+    for name in SIGNOFF_FILES:
+        d = load_json(os.path.join(res, name + ".json"))
+        if d is None:
+            return False, f"no {name} result"
+        if name.startswith("drc") and d.get("violations") != 0:
+            return False, f"{name}: {d.get('violations')} violations"
+        if name.startswith("lvs") and d.get("match") is not True:
+            return False, f"{name}: no match"
+        if name in ("pex", "bench", "speccheck") and d.get("ok") is not True:
+            return False, f"{name}: not ok"
+    return True, ""
+
+
+def binding_rows(spec, build):
+    """[(row id, met?, text)] for each binding row, judged over every entry of the binding
+    size's speccheck at the binding supply (every corner, sample and netlist)."""
+    b = spec["binding"]
+    rows = {r["id"]: r for r in spec["rows"]}
+    sc = load_json(os.path.join(build, f"ladder{b['taps']}", "results", "speccheck.json"))
+    out = []
+    for rid in b["rows"]:
+        r = rows[rid]
+        lim = f"{r['quantity']} {'<=' if r['sense'] == 'max' else '>='} {r['limit']} {r['unit']}"
+        if sc is None:
+            out.append((rid, False, f"{lim} at {b['taps']} taps, {b['supply_v']} V: not built (no {b['taps']}-tap speccheck)"))
+            continue
+        ent = [e for e in sc.get("entries", []) if e.get("row") == rid and e.get("taps") == b["taps"]
+               and abs(float(e.get("supply", -1)) - b["supply_v"]) < 1e-9]
+        if not ent:
+            out.append((rid, False, f"{lim}: not measured"))
+            continue
+        bad = [e for e in ent if e.get("verdict") != "PASS"]
+        worst = worst_entry(ent, r["sense"])
+        txt = f"{lim}: worst {worst.get('value')} ({worst.get('corner')}, {worst.get('netlist')})"
+        out.append((rid, not bad, txt + ("" if not bad else f"; {len(bad)} of {len(ent)} fail")))
+    return out
+
+
+def worst_entry(entries, sense):
+    """The entry furthest on the wrong side: greatest value for a max row, least for a min row."""
+    key = lambda e: float(e.get("value", float("nan")))
+    return max(entries, key=key) if sense == "max" else min(entries, key=key)
+
+
+def collect(root=ROOT, build=None):
+    build = build or os.path.join(root, "build")
+    spec = load_yaml(os.path.join(root, "spec", "ladder.yaml"))
+    man = load_yaml(os.path.join(root, "spec", "manifest.yaml"))
+    met = load_yaml(os.path.join(root, "spec", "met.yaml")).get("met") or {}
+    unmet, regressions = [], []
+    for rid, ok, txt in binding_rows(spec, build):
+        if not ok:
+            unmet.append(("binding row", rid, txt))
+            if rid in met:
+                regressions.append(f"binding row {rid} was met ({met[rid]}) and is missed now: {txt}")
+    for sec in ("sizes", "benches", "views", "cells", "faults"):
+        for it in man.get(sec) or []:
+            kind = it["check"]
+            if kind == "signoff":
+                ok, why = signoff_ok(build, it["taps"])
+            elif kind == "file":
+                ok, why = os.path.isfile(os.path.join(root, it["path"])), "not built"
+            elif kind == "result":
+                d = load_json(os.path.join(root, it["path"]))
+                ok, why = bool(d and d.get("ok") is True), "not built"
+            elif kind == "fault":
+                d = load_json(os.path.join(build, "faults", it["id"] + ".json"))
+                ok = bool(d and d.get("caught") is True)
+                why = "not in place" if d is None else "NOT CAUGHT"
+            else:
+                raise UnmetError(f"manifest: unknown check {kind!r} for {it.get('id')}")
+            if not ok:
+                unmet.append((sec[:-1] if sec != "benches" else "bench", it["id"], f"{it['what']}: {why}"))
+    # stretch sizes' rows are printed by speccheck; here only what is not built
+    for t in spec.get("taps_stretch", []):
+        if load_json(os.path.join(build, f"ladder{t}", "results", "speccheck.json")) is None:
+            unmet.append(("stretch rows", f"taps{t}", f"{t}-tap rows at {spec['supplies_v']} V: not measured"))
+    return unmet, regressions
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--build", default=os.path.join(ROOT, "build"))
+    a = ap.parse_args(argv)
+    try:
+        unmet, regressions = collect(ROOT, a.build)
+    except (UnmetError, KeyError) as e:
+        print(f"UNMET LIST CANNOT BE COMPUTED: {e}", file=sys.stderr)
+        return 1
+    print(f"== Unmet figures ({len(unmet)}) ==")
+    for kind, rid, txt in unmet:
+        print(f"  [{kind}] {rid}: {txt}")
+    if not unmet:
+        print("  (empty: every row met and every part built)")
+    for r in regressions:
+        print(f"REGRESSION: {r}")
+    return 1 if regressions else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

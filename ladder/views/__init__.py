@@ -1,0 +1,1 @@
+"""Views written from the Design or from its GDS: LEF, xschem symbol."""

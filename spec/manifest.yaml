@@ -1,0 +1,31 @@
+# Every part of the specification that must exist, and how ladder.unmet judges it from results.
+# The unmet list is computed from this file and the results in build/; nothing here is a verdict.
+#   signoff: build/ladder<taps>/results/{drc,drc_wrap,lvs,lvs_wrap,pex,bench,speccheck}.json all clean
+#   file:    a file in the repository exists
+#   result:  a JSON result file exists and says ok: true
+#   fault:   build/faults/<id>.json exists and says caught: true
+# Binding rows are taken from spec/ladder.yaml (binding:) and judged from the 256-tap speccheck.
+sizes:
+  - {id: size16,  what: "16-tap ladder signed off (DRC, LVS, wrapper LVS, extraction, benches)", check: signoff, taps: 16}
+  - {id: size64,  what: "64-tap ladder signed off", check: signoff, taps: 64}
+  - {id: size256, what: "256-tap ladder signed off, laid out whole", check: signoff, taps: 256}
+benches:
+  - {id: kickback, what: "kickback / tap-recovery bench (transient)", check: result, path: "build/ladder256/results/kickback.json"}
+  - {id: c2c,      what: "channel-to-channel bench", check: result, path: "build/ladder256/results/c2c.json"}
+  - {id: mc40,     what: "40-sample Monte Carlo", check: result, path: "build/ladder256/results/mc40.json"}
+  - {id: mc500,    what: "500-sample Monte Carlo", check: result, path: "build/ladder256/results/mc500.json"}
+views:
+  - {id: model,    what: "numpy four-channel behavioural model", check: file, path: ladder/model.py}
+  - {id: porting,  what: "PORTING.md", check: file, path: PORTING.md}
+  - {id: kpex,     what: "klayout-pex extraction trial", check: result, path: "build/ladder16/results/kpex.json"}
+cells:
+  - {id: mdac,     what: "MDAC stage", check: file, path: ladder/mdac.py}
+  - {id: r2r,      what: "R-2R variant", check: file, path: ladder/r2r.py}
+faults:
+  - {id: lvs_wl_past_tol,   what: "LVS fails on one device's L just past the deck's tolerance", check: fault}
+  - {id: lvs_port_swap,     what: "LVS (wrapper) fails on two ports swapped in the .SUBCKT line", check: fault}
+  - {id: lvs_tap_short,     what: "LVS fails on two adjacent taps shorted in the GDS", check: fault}
+  - {id: lvs_net_open,      what: "LVS fails on one net opened in the GDS", check: fault}
+  - {id: drc_spacing_cut,   what: "DRC fails on one spacing cut just past its rule", check: fault}
+  - {id: dnl_segment_2x,    what: "the DNL row fails on one rppd segment doubled in length", check: fault}
+  - {id: key_device_size,   what: "LVS fails on a key device mis-sized in the layout", check: fault}
