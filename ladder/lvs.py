@@ -97,7 +97,7 @@ def verdict(log_text, lvsdb_text):
         reasons.append("log: no match line")
     if not lvsdb_text.startswith("#%lvsdb-klayout"):
         reasons.append("lvsdb: not a KLayout LVS database")
-    if not re.search(r"^\s*Z\(", lvsdb_text, re.M):
+    if not re.search(r"^Z\(", lvsdb_text, re.M):
         reasons.append("lvsdb: no cross-reference section")
     errs = re.findall(r"M\(E B\('([^']*(?:\\'[^']*)*)'\)\)", lvsdb_text)
     if re.search(r"M\(E\b", lvsdb_text):
