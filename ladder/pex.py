@@ -590,7 +590,8 @@ def main(argv=None):
 
         rc, log, dt, ver = run_magic(run.resolve(), gds.resolve(), a.top,
                                      (run / "schematic.spice").resolve(), a.timeout)
-        summary.update(magic_rc=rc, magic_seconds=round(dt, 2), magic_version=ver)
+        summary.update(magic_rc=rc, magic_seconds=round(dt, 2), magic_version=ver,
+                       magic_feedback=re.findall(r"^Feedback #\d+: (.*)$", log, re.M)[:50])
         bad = check_log(log, rc)
         summary["checks"]["magic"] = not bad
         fails += bad

@@ -71,6 +71,9 @@ proc pex_read_ports {path top} {
     pex_fail "no `.subckt $top` line in $path"
 }
 
+# Repeatable output order (the kit's magicrc seeds from the clock).
+catch {random seed 20261217}
+
 set gds      [file normalize [pex_env PEX_GDS "" 1]]
 set top      [pex_env PEX_TOP "" 1]
 set outdir   [file normalize [pex_env PEX_OUT "" 1]]
@@ -163,6 +166,15 @@ extract do capacitance
 extract do coupling
 extract do resistance
 extract all
+
+# Extraction warnings live in Magic's feedback list (with -dnull nothing shows them): print them.
+set nfb 0
+catch {set nfb [feedback count]}
+puts stdout "PEX: extract feedback entries: $nfb"
+for {set k 1} {$k <= $nfb} {incr k} {
+    # prints "Feedback #k: <message>"
+    catch {feedback find $k}
+}
 
 # Shorted ports: Magic warns `Ports "A" and "B" are electrically shorted` and writes an
 # `equiv "A" "B"` line; extresist then crashes. Stop here with a clear message instead.
