@@ -18,7 +18,7 @@
 #   PEX_RSKIP     layer types left out of the resistance network (default "pwell"): the p-substrate
 #                 is otherwise extracted as a 3 kohm/sq resistor mesh that ties every device bulk to
 #                 the substrate tap through kilo-ohms; skipped, the substrate net stays one node
-#                 while its metal is still extracted
+#                 while its metal is still extracted ("none": skip nothing)
 #
 # Writes <PEX_OUT>/<TOP>.pex.spice (ngspice format: devices as X-calls of the kit's subcircuits,
 # R from extresist, C to substrate and coupling C, thresholds 0). Prints PEX_TCL_DONE at the end;
@@ -164,7 +164,7 @@ extract style ngspice()
 extract do local
 extract do capacitance
 extract do coupling
-extract do resistance
+extract no resistance
 extract all
 
 # Extraction warnings live in Magic's feedback list (with -dnull nothing shows them): print them.
@@ -196,7 +196,7 @@ puts stdout "PEX: [dict size $extports] ports in the .ext, [llength $equivs] equ
 if {[llength $shorts] > 0} { pex_fail "ports electrically shorted in $top: $shorts" }
 
 extresist tolerance $rtol
-if {$rskip ne ""} { extresist skip $rskip }
+if {$rskip ne "" && $rskip ne "none"} { extresist skip $rskip }
 extresist all
 
 ext2spice format ngspice
