@@ -652,6 +652,7 @@ def main(argv=None):
         p = run / f"{a.top}.pex.spice"
         if p.exists():
             p.unlink()
+        summary["netlist"] = None
     summary["ok"] = not fails
     summary["seconds_total"] = round(time.time() - t_start, 2)
     js = json.dumps(summary, indent=1, default=str)

@@ -178,3 +178,14 @@ def test_ladder_stimulus_covers_every_code_of_16_taps():
         for c in range(4):
             codes.add(sum(1 << b for b in range(4) if v[f"SEL{c}_{b}"] > 0))
     assert codes == set(range(16))
+
+
+def test_step_fails_clearly_without_a_gds(tmp_path, capsys):
+    import json
+    rc = pex.main(["--out", str(tmp_path), "--top", "ladder16"])
+    assert rc == 1
+    summ = json.loads((tmp_path / "pex" / "summary.json").read_text())
+    assert summ["ok"] is False and summ["netlist"] is None
+    assert any("GDS not found" in f for f in summ["failures"])
+    assert json.loads((tmp_path / "results" / "pex.json").read_text())["ok"] is False
+    assert "FAIL: GDS not found" in capsys.readouterr().err
