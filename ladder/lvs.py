@@ -58,7 +58,13 @@ def count_devices(spice_text):
 def flat_counts(spice_text, top):
     """Device counts of `top`, with subcircuit calls expanded (for hierarchical netlists)."""
     subs, cur = {}, None
+    joined = []
     for raw in spice_text.splitlines():
+        if raw.strip().startswith("+") and joined:
+            joined[-1] += " " + raw.strip()[1:]
+        else:
+            joined.append(raw)
+    for raw in joined:
         s = raw.strip()
         low = s.lower()
         if low.startswith(".subckt"):

@@ -4,7 +4,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-BUILD16 = os.path.join(ROOT, "build", "ladder16")
+BUILD16 = os.environ.get("LADDER_BUILD16", os.path.join(ROOT, "build", "ladder16"))
 
 
 def need(path):

@@ -1,0 +1,136 @@
+"""Planted faults: each patch in tests/patches is applied to a copy and must be caught by its gate.
+Each result is written to build/faults/<id>.json, which the unmet list reads."""
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+import yaml
+
+from conftest import ROOT, BUILD16, need
+import gds_damage
+from ladder import drc, lvs
+
+P = os.path.join(ROOT, "tests", "patches")
+FAULTS = os.path.join(ROOT, "build", "faults")
+
+
+def record(fid, caught, **detail):
+    os.makedirs(FAULTS, exist_ok=True)
+    with open(os.path.join(FAULTS, fid + ".json"), "w") as fh:
+        json.dump(dict(id=fid, caught=bool(caught), **detail), fh, indent=1)
+
+
+def patch_text(name):
+    text = open(os.path.join(P, name)).read()
+    assert text.splitlines()[0].startswith("# DELIBERATE TEST BUG"), name
+    return text
+
+
+def patch(name):
+    return yaml.safe_load(patch_text(name))
+
+
+def test_every_patch_says_it_is_a_deliberate_test_bug():
+    names = sorted(os.listdir(P))
+    assert names
+    for n in names:
+        assert open(os.path.join(P, n)).readline().startswith("# DELIBERATE TEST BUG"), n
+
+
+def set_param(netlist, dev, param, factor):
+    pat = re.compile(rf"^({re.escape(dev)} .*\b{param}=)([0-9.]+)u", re.M)
+    m = pat.search(netlist)
+    assert m, f"{dev} {param} not found"
+    new = float(m.group(2)) * factor
+    return pat.sub(lambda mm: f"{mm.group(1)}{new:.9g}u", netlist, count=1), new
+
+
+def test_lvs_fails_on_size_just_past_tolerance(tmp_path):
+    p = patch("lvs_wl_past_tol.yaml")
+    src = open(need(os.path.join(BUILD16, "ladder16.lvs.spice"))).read()
+    gds = need(os.path.join(BUILD16, "ladder16.gds"))
+    res = {}
+    for tag, f in (("past", p["factor"]), ("inside", p["control_factor"])):
+        text, new = set_param(src, p["device"], p["param"], f)
+        assert text != src
+        nl = tmp_path / f"{tag}.spice"
+        nl.write_text(text)
+        r = lvs.run(gds, str(nl), "ladder16", str(tmp_path / f"lvs_{tag}"))
+        res[tag] = (new, r["match"])
+    caught = res["past"][1] is False
+    record("lvs_wl_past_tol", caught and res["inside"][1] is True,
+           past=res["past"], inside=res["inside"])
+    assert caught, f"LVS matched with {p['device']} {p['param']}={res['past'][0]}u"
+    assert res["inside"][1] is True, "a change inside the deck's tolerance should still match"
+
+
+def swap_subckt_ports(text, cell, a, b):
+    lines = text.split("\n")
+    for i, ln in enumerate(lines):
+        if ln.startswith(f".subckt {cell} "):
+            j = i
+            while j + 1 < len(lines) and lines[j + 1].startswith("+"):
+                j += 1
+            block = " ".join([lines[i]] + [x[1:] for x in lines[i + 1:j + 1]]).split()
+            ia, ib = block.index(a), block.index(b)
+            block[ia], block[ib] = block[ib], block[ia]
+            return "\n".join(lines[:i] + [" ".join(block)] + lines[j + 1:])
+    raise AssertionError(f"no .subckt {cell}")
+
+
+def test_wrapper_lvs_fails_on_swapped_ports(tmp_path):
+    p = patch("lvs_port_swap.yaml")
+    src = open(need(os.path.join(BUILD16, "ladder16_wrap.lvs.spice"))).read()
+    gds = need(os.path.join(BUILD16, "ladder16_wrap.gds"))
+    out = {}
+    for a, b in p["swaps"]:
+        text = swap_subckt_ports(src, "ladder16", a, b)
+        assert text != src
+        nl = tmp_path / f"swap_{a}_{b}.spice"
+        nl.write_text(text)
+        out[f"{a}<->{b}"] = lvs.run(gds, str(nl), "ladder16_wrap", str(tmp_path / f"lvs_{a}_{b}"))["match"]
+    caught = all(m is False for m in out.values())
+    record("lvs_port_swap", caught, wrapper_match=out)
+    assert caught, out
+
+
+def damaged(tmp_path, name, **over):
+    p = dict(patch(name), **over)
+    pp = tmp_path / ("p_" + name)
+    pp.write_text("# DELIBERATE TEST BUG (copy with overrides)\n" + yaml.safe_dump(p))
+    dst = tmp_path / (name.split(".")[0] + ".gds")
+    gds_damage.apply(str(pp), need(os.path.join(BUILD16, "ladder16.gds")), str(dst), "ladder16")
+    return str(dst)
+
+
+@pytest.mark.parametrize("fid,name", [("lvs_tap_short", "lvs_tap_short.yaml"), ("lvs_net_open", "lvs_net_open.yaml")])
+def test_lvs_fails_on_gds_fault(tmp_path, fid, name):
+    g = damaged(tmp_path, name)
+    nl = need(os.path.join(BUILD16, "ladder16.lvs.spice"))
+    r = lvs.run(g, nl, "ladder16", str(tmp_path / "lvs"))
+    record(fid, r["match"] is False, reasons=r["reasons"][:3])
+    assert r["match"] is False
+
+
+def test_flattened_copy_still_matches(tmp_path):
+    """The damage tool flattens: the undamaged flat copy must still match (else faults prove nothing)."""
+    ly, c = gds_damage._flat(need(os.path.join(BUILD16, "ladder16.gds")), "ladder16")
+    dst = str(tmp_path / "flat.gds")
+    ly.write(dst)
+    r = lvs.run(dst, need(os.path.join(BUILD16, "ladder16.lvs.spice")), "ladder16", str(tmp_path / "lvs"))
+    assert r["match"], r["reasons"]
+
+
+def test_drc_fails_on_spacing_just_past_rule(tmp_path):
+    p = patch("drc_spacing_cut.yaml")
+    bad = drc.run(damaged(tmp_path, "drc_spacing_cut.yaml"), "ladder16", str(tmp_path / "drc_bad"))
+    ok = drc.run(damaged(tmp_path, "drc_spacing_cut.yaml", distance_um=p["control_distance_um"]),
+                 "ladder16", str(tmp_path / "drc_ok"))
+    caught = bad["by_rule"].get(p["rule"], 0) > 0
+    record("drc_spacing_cut", caught and ok["violations"] == 0, past=bad["by_rule"], at_rule=ok["by_rule"])
+    assert caught, bad["by_rule"]
+    assert ok["violations"] == 0, ok["by_rule"]
