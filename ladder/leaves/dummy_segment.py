@@ -6,3 +6,11 @@ from ..design_types import Dev
 def devices(name, rail, s, slot):
     return [Dev(name, "rppd", (rail, rail, "VSS"), s["RPPD_W"], s["RPPD_L"], "dummy_segment",
                 {"slot": slot})]
+
+
+def draw(cv, dev, x, y_lo):
+    """Layout: the same kit PCell as a string segment (rppd_segment.draw); both heads on `rail`."""
+    from . import rppd_segment
+    if dev.terms[0] != dev.terms[1]:
+        raise ValueError(f"{dev.name}: a dummy segment has both ends on one rail")
+    return rppd_segment.draw(cv, dev, x, y_lo)
