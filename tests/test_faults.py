@@ -134,3 +134,30 @@ def test_drc_fails_on_spacing_just_past_rule(tmp_path):
     record("drc_spacing_cut", caught and ok["violations"] == 0, past=bad["by_rule"], at_rule=ok["by_rule"])
     assert caught, bad["by_rule"]
     assert ok["violations"] == 0, ok["by_rule"]
+
+
+def source_copy(tmp_path, patch_name):
+    """A copy of the tracked source tree with one planted patch applied (`patch -p1`)."""
+    dst = tmp_path / "src"
+    files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
+    assert files, "git ls-files gave nothing"
+    for f in files:
+        if f.startswith(("ladder/", "benches/", "spec/", "signoff/")):
+            os.makedirs(os.path.dirname(dst / f), exist_ok=True)
+            shutil.copy2(os.path.join(ROOT, f), dst / f)
+    patch_text(patch_name)
+    p = subprocess.run(["patch", "-p1", "-d", str(dst), "-i", os.path.join(P, patch_name)], capture_output=True, text=True)
+    assert p.returncode == 0, f"patch {patch_name} did not apply: {p.stdout}{p.stderr}"
+    return dst
+
+
+def test_lvs_fails_on_key_device_mis_sized_in_layout(tmp_path):
+    src = source_copy(tmp_path, "key_device_size.patch")
+    out = tmp_path / "out"
+    p = subprocess.run([sys.executable, "-m", "ladder", "compile", "--taps", "16", "--out", str(out)],
+                       cwd=src, capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    r = lvs.run(str(out / "ladder16.gds"), need(os.path.join(BUILD16, "ladder16.lvs.spice")), "ladder16",
+                str(tmp_path / "lvs"))
+    record("key_device_size", r["match"] is False, reasons=r["reasons"][:3])
+    assert r["match"] is False
