@@ -173,7 +173,7 @@ def tapdc_values(run, d, netlist_name):
         "RUN": run["name"], "MOS_SECTION": run["mos"], "RES_SECTION": run["res"],
         "NETLIST": netlist_name, "CELL": d.cell, "TAPS": d.taps, "TEMP_C": fmt_v(run["temp_c"]),
         "SUPPLY": fmt_v(run["supply_v"]), "SEED_LINE": seed, "ADDRESS_SOURCES": src,
-        "DUT_PINS": netlister._wrap([p.lower() for p in d.ports]).replace("\n", "\n"),
+        "DUT_PINS": netlister._wrap([p.lower() for p in d.ports]),
         "ADDRESS_ALTERS": alters, "OUTFILE": OUTFILE,
     }
 
@@ -241,7 +241,7 @@ def prepare(run, out, d, ngdir, template, netlists):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    text, _src, _p = netlists[run["form"]]
+    text = netlists[run["form"]][0]
     nl_name = f"{d.cell}.{run['form']}.spice"
     (folder / nl_name).write_text(text)
     init = (ngdir / ".spiceinit").read_text()
@@ -279,9 +279,9 @@ def execute(run, out, d, ngdir, template, netlists, timeout_s):
     rec = {k: run[k] for k in ("name", "bench", "netlist", "corner", "supply_v", "temp_c", "seed", "sample")}
     rec.update(netlist_form=run["form"], mos_section=run["mos"], res_section=run["res"], taps=d.taps,
                folder=str(Path("runs") / run["name"]))
-    text, src, path = netlists[run["form"]]
-    if text is None:
-        rec.update(status="not run", reason=src, seconds=0.0)
+    text, src, path, nstatus = netlists[run["form"]]
+    if text is None:   # missing file: not run; a file that is there but wrong: fail
+        rec.update(status=nstatus, reason=src, seconds=0.0)
         return rec
     rec.update(netlist_source=src, netlist_sha256=sha256(text))
     t0 = time.monotonic()
@@ -291,17 +291,25 @@ def execute(run, out, d, ngdir, template, netlists, timeout_s):
         vc, i_a = parse_tapdc((folder / OUTFILE).read_text(errors="replace"), d.taps)
         fig = figures(vc, i_a)
         exp = measure.expected_current_ua(d, run["supply_v"], run["res"], run["temp_c"])
+        postsim = bool(re.search(r"^\s*X\S*\s.*\brppd\b.*\bpostsim\s*=\s*1\b", text, re.I | re.M))
+        xc = {"expected_current_ua": exp, "rel_err": measure.rel_err(measure.current_ua(i_a), exp),
+              "formula": "V / sum over the string of (Rsh*L/(W+0.012um) + 70 ohm*um/W)",
+              "rppd_postsim": postsim}
+        if postsim:   # extracted rppd: the model's heads are 61 ohm*um; the rest is wiring
+            e2 = measure.expected_current_ua(d, run["supply_v"], run["res"], run["temp_c"], postsim=True)
+            xc.update(expected_current_ua_postsim=e2,
+                      rel_err_postsim=measure.rel_err(measure.current_ua(i_a), e2))
         rec.update(status="ok", figures=fig,
                    per_channel={f"OUT{c}": {"inl_lsb": measure.worst_abs(measure.inl(vc[c])),
                                             "dnl_lsb": measure.worst_abs(measure.dnl(vc[c]))}
                                 for c in range(NCH)},
                    taps_v={f"OUT{c}": vc[c].tolist() for c in range(NCH)},
                    i_vrefp_a=i_a.tolist(),
-                   cross_check={"expected_current_ua": exp,
-                                "rel_err": measure.rel_err(fig["current_ua"], exp),
-                                "formula": "V / sum(Rsh*L/(W+0.012um) + 70 ohm*um/W)"})
+                   cross_check=xc)
     except (BenchError, ValueError, OSError) as e:
         rec.update(status="fail", reason=str(e))
+    except Exception as e:  # noqa: BLE001  a bug here still fails the run, never passes it
+        rec.update(status="fail", reason=f"{type(e).__name__}: {e}")
     rec["seconds"] = round(time.monotonic() - t0, 3)
     return rec
 
@@ -358,12 +366,16 @@ def main(argv=None):
     runs = plan(spec, forms)
     for r in runs:
         check_sections(ngdir, r["mos"], r["res"])
-    netlists = {}
+    netlists = {}   # form -> (text or None, source or reason, path, status if no text)
     for f in forms:
         text, src, path = netlist_for(f, a.out, d)
+        status = "ok" if text is not None else "not run"
         if text is not None:
-            check_ports(text, d, f"{f} netlist ({path or src})")
-        netlists[f] = (text, src, path)
+            try:
+                check_ports(text, d, f"{f} netlist ({path or src})")
+            except BenchError as e:
+                text, src, status = None, str(e), "fail"
+        netlists[f] = (text, src, path, status)
     template = (BENCHES / "tapdc.spice").read_text()
 
     t0 = time.monotonic()
@@ -372,28 +384,37 @@ def main(argv=None):
     total = time.monotonic() - t0
     check = mc_check(recs, spec)
 
-    res = {"bench": "tapdc", "taps": taps, "cell": d.cell, "kit": KIT, "spec": "spec/ladder.yaml",
+    failed = [r["name"] for r in recs if r["status"] == "fail"]
+    not_run = [r["name"] for r in recs if r["status"] == "not run"]
+    # ok: every planned run ran and passed its own checks (a run not run is never ok)
+    ok = not failed and not not_run and check.get("pass") is not False
+    res = {"bench": "tapdc", "ok": ok, "failed": failed, "not_run": not_run, "taps": taps, "cell": d.cell, "kit": KIT, "spec": "spec/ladder.yaml",
            "temperature_c": spec["temperature_c"], "jobs": a.jobs, "timeout_s": a.timeout,
            "total_seconds": round(total, 3),
-           "netlists": {f: {"source": s if t is not None else "not run", "reason": None if t is not None else s}
-                        for f, (t, s, _p) in netlists.items()},
+           "netlists": {f: {"status": st, "source": s if t is not None else None,
+                            "reason": None if t is not None else s}
+                        for f, (t, s, _p, st) in netlists.items()},
            "checks": {"mc_seeds_differ": check}, "runs": recs}
     (a.out / "results").mkdir(parents=True, exist_ok=True)
     (a.out / "results" / "bench.json").write_text(json.dumps(res, indent=1) + "\n")
 
-    print(f"{'run':<34} {'status':<8} {'s':>6}  {'INL':>8} {'DNL':>8} {'c2c':>8} {'I uA':>9} {'I exp':>9} {'err':>8}")
+    print(f"{'run':<34} {'status':<8} {'s':>6}  {'INL':>8} {'DNL':>8} {'c2c':>8} {'I uA':>9} {'I exp':>9} {'err':>8}"
+          f"  (I exp: V/sum R_rppd, kit formula; [p]: with postsim=1 heads)")
     for r in recs:
         if r["status"] == "ok":
             f, x = r["figures"], r["cross_check"]
             print(f"{r['name']:<34} {'ok':<8} {r['seconds']:6.2f}  {f['inl_lsb']:8.5f} {f['dnl_lsb']:8.5f} "
                   f"{f['c2c_lsb']:8.2e} {f['current_ua']:9.3f} {x['expected_current_ua']:9.3f} "
-                  f"{x['rel_err'] * 100:+7.3f}%")
+                  f"{x['rel_err'] * 100:+7.3f}%"
+                  + (f"  [p] {x['expected_current_ua_postsim']:9.3f} {x['rel_err_postsim'] * 100:+7.3f}%"
+                     if x["rppd_postsim"] else ""))
         else:
             print(f"{r['name']:<34} {r['status']:<8} {r['seconds']:6.2f}  {r.get('reason', '')}")
     print(f"total {total:.2f} s wall, {len(recs)} runs, jobs={a.jobs}; "
           f"Monte Carlo seeds-differ check: {check.get('pass')}")
     print(f"wrote {a.out / 'results' / 'bench.json'}")
-    failed = [r["name"] for r in recs if r["status"] == "fail"]
+    if not_run:
+        print(f"NOT RUN: {len(not_run)} run(s) (recorded as not run, never as a pass): {not_run}")
     if failed or check.get("pass") is False:
         print(f"FAILED: {len(failed)} run(s) {failed}" + ("" if check.get("pass") is not False
                                                          else "; Monte Carlo check failed"), file=sys.stderr)
@@ -401,5 +422,13 @@ def main(argv=None):
     return 0
 
 
+def cli(argv=None):
+    try:
+        return main(argv)
+    except (BenchError, design.DesignError, OSError, yaml.YAMLError) as e:
+        print(f"benchrun: FAILED before running: {e}", file=sys.stderr)
+        return 2
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli())
