@@ -108,23 +108,27 @@ def current_ua(i_a):
 RPPD_RSH = {"res_typ": 260.0, "res_bcs": 234.0, "res_wcs": 286.0}
 RPPD_DW_UM = 0.012        # effective width gain, um
 RPPD_HEAD_OHM_UM = 70.0   # both heads together, ohm*um (does not follow the corners)
+# An extracted netlist's rppd carry postsim=1: the kit model then takes rqrc = 4.5 ohm*um
+# off each head (rz = rzspec/w - rqrc/w, resistors_mod.lib), the contact being extracted.
+RPPD_POSTSIM_HEAD_OHM_UM = 70.0 - 2 * 4.5
 RPPD_TC_BODY = 170e-6     # 1/K, body
 RPPD_TC_HEAD = -950e-6    # 1/K, heads
 RPPD_TNOM_C = 27.0
 
 
-def rppd_ohm(w_um, l_um, res_corner="res_typ", temp_c=RPPD_TNOM_C):
-    """R = Rsh*L/(W+0.012um) + 70 ohm*um / W; linear TC on body and heads around 27 C."""
+def rppd_ohm(w_um, l_um, res_corner="res_typ", temp_c=RPPD_TNOM_C, postsim=False):
+    """R = Rsh*L/(W+0.012um) + 70 ohm*um / W; linear TC on body and heads around 27 C.
+    postsim=True: the heads as the kit model takes them on an extracted device (61 ohm*um)."""
     sec = res_corner[:-len("_mismatch")] if res_corner.endswith("_mismatch") else res_corner
     if sec not in RPPD_RSH:
         raise ValueError(f"res corner {res_corner!r}: expected one of {sorted(RPPD_RSH)}")
     dt = temp_c - RPPD_TNOM_C
     body = RPPD_RSH[sec] * l_um / (w_um + RPPD_DW_UM) * (1 + RPPD_TC_BODY * dt)
-    head = RPPD_HEAD_OHM_UM / w_um * (1 + RPPD_TC_HEAD * dt)
+    head = (RPPD_POSTSIM_HEAD_OHM_UM if postsim else RPPD_HEAD_OHM_UM) / w_um * (1 + RPPD_TC_HEAD * dt)
     return body + head
 
 
-def string_ohm(design, res_corner="res_typ", temp_c=RPPD_TNOM_C):
+def string_ohm(design, res_corner="res_typ", temp_c=RPPD_TNOM_C, postsim=False):
     """Sum of the string's rppd segments (those whose two ends differ; the dummy end segments
     have both ends on one rail and carry no current). Checks the string is one series chain
     from VREFN to VREFP with N-1 segments."""
@@ -137,16 +141,17 @@ def string_ohm(design, res_corner="res_typ", temp_c=RPPD_TNOM_C):
         x = nxt.get(node)
         if x is None:
             raise ValueError(f"string broken at {node}")
-        total += rppd_ohm(x.w, x.l, res_corner, temp_c)
+        total += rppd_ohm(x.w, x.l, res_corner, temp_c, postsim)
         node, seen = x.terms[1], seen + 1
         if seen > len(segs):
             raise ValueError("string loops")
     return total
 
 
-def expected_current_ua(design, supply_v, res_corner="res_typ", temp_c=RPPD_TNOM_C):
-    """Ladder current predicted as V / sum(R_rppd), in uA (switches draw no DC current)."""
-    return supply_v / string_ohm(design, res_corner, temp_c) * 1e6
+def expected_current_ua(design, supply_v, res_corner="res_typ", temp_c=RPPD_TNOM_C, postsim=False):
+    """Ladder current predicted as V / sum(R_rppd), in uA (switches draw no DC current;
+    wiring resistance is not counted)."""
+    return supply_v / string_ohm(design, res_corner, temp_c, postsim) * 1e6
 
 
 def rel_err(value, ref):

@@ -1,0 +1,373 @@
+"""Hold every measured figure against its row of spec/ladder.yaml; print one table.
+
+    python3 -m ladder.speccheck --out build/ladderN [--taps N]
+
+Reads spec/ladder.yaml and the result files present in <out>/results/:
+  bench.json  (ladder.benchrun): dnl, inl, c2c and current rows, one line per run;
+  area.json   ({"area_mm2": ..., "source": ...}, from the compiler): the area row; absent ->
+              that row is "not run".
+The recovery row has no bench yet: always "not run".
+
+Each line: row, taps, corner, supply, netlist (schematic / extracted / sample i), value,
+limit, margin (positive = inside the limit), verdict (PASS / FAIL / NOT RUN) and whether it
+is binding or stretch. A row summary (netlist ALL) takes the worst value over its lines and
+fails if any line fails (INCOMPLETE if some lines did not run).
+Writes <out>/results/speccheck.json: ok (= exit code 0), complete, all_pass, the rows, the
+lines and `entries` (one per line and supply, key `supply`, for ladder.unmet).
+
+Exit code: 0; 1 if any BINDING row is not PASS (a binding line not run counts against it);
+2 if an input is missing or garbled (no bench.json, unreadable JSON, a failed run, raw data
+that disagree with the stored figures): a check that cannot run fails.
+"""
+import argparse
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import yaml
+
+from . import measure
+
+REPO = Path(__file__).resolve().parent.parent
+SPEC = REPO / "spec" / "ladder.yaml"
+NCH = 4
+PASS, FAIL, NOT_RUN, INCOMPLETE = "PASS", "FAIL", "NOT RUN", "INCOMPLETE"
+
+# which figure of which result file each row reads
+BENCH_FIGURE = {"dnl": "dnl_lsb", "inl": "inl_lsb", "c2c": "c2c_lsb", "current": "current_ua"}
+NO_BENCH = {"recovery": "no kickback/recovery bench yet"}
+
+
+class InputError(ValueError):
+    pass
+
+
+# ---- pure pieces (tested without files) -------------------------------------------------------
+
+def verdict(value, limit, sense):
+    """PASS if value is inside the limit (sense max: value <= limit; min: value >= limit).
+    A missing or non-finite value FAILS."""
+    if sense not in measure.SENSES:
+        raise ValueError(f"sense {sense!r}")
+    if value is None or not math.isfinite(value):
+        return FAIL
+    ok = value <= limit if sense == "max" else value >= limit
+    return PASS if ok else FAIL
+
+
+def margin(value, limit, sense):
+    """Distance inside the limit (positive = passes, negative = fails), in the row's unit."""
+    if value is None or not math.isfinite(value):
+        return None
+    return (limit - value) if sense == "max" else (value - limit)
+
+
+def row_verdict(verdicts):
+    """A row FAILS if any of its lines fails (one corner failing fails the row). Otherwise:
+    NOT RUN if no line ran, INCOMPLETE if some lines did not run, PASS only if every line
+    passed. Only PASS counts as passing."""
+    v = list(verdicts)
+    if FAIL in v:
+        return FAIL
+    if not v or all(x == NOT_RUN for x in v):
+        return NOT_RUN
+    if NOT_RUN in v:
+        return INCOMPLETE
+    if all(x == PASS for x in v):
+        return PASS
+    raise ValueError(f"unknown verdicts in {v}")
+
+
+def classify(spec, row_id, taps, supply_v):
+    """'binding' or 'stretch' for a row at a tap count and supply (supply None: area)."""
+    b = spec["binding"]
+    same_supply = supply_v is None or abs(float(supply_v) - float(b["supply_v"])) < 1e-9
+    if taps == b["taps"] and row_id in b["rows"] and same_supply:
+        return "binding"
+    return "stretch"
+
+
+def netlist_label(run):
+    return f"sample {run['sample']}" if run.get("netlist") == "sample" else run["netlist"]
+
+
+# ---- inputs -----------------------------------------------------------------------------------
+
+def _finite(x, what):
+    if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
+        raise InputError(f"{what}: {x!r} is not a finite number")
+    return float(x)
+
+
+def check_run(r, taps):
+    """Validate one ok run of bench.json and recompute its figures from the raw data."""
+    name = r.get("name", "?")
+    try:
+        vc = np.array([r["taps_v"][f"OUT{c}"] for c in range(NCH)], dtype=float)
+        i_a = np.array(r["i_vrefp_a"], dtype=float)
+        fig = r["figures"]
+    except (KeyError, TypeError, ValueError) as e:
+        raise InputError(f"bench.json run {name}: raw data missing or garbled ({e})") from None
+    if vc.shape != (NCH, taps) or i_a.shape != (taps,):
+        raise InputError(f"bench.json run {name}: raw data shape {vc.shape}/{i_a.shape}, taps {taps}")
+    try:
+        again = {"inl_lsb": measure.worst_inl(vc), "dnl_lsb": measure.worst_dnl(vc),
+                 "c2c_lsb": measure.c2c(vc), "current_ua": measure.current_ua(i_a)}
+    except ValueError as e:
+        raise InputError(f"bench.json run {name}: {e}") from None
+    for k, v in again.items():
+        stored = _finite(fig.get(k), f"bench.json run {name} figure {k}")
+        if abs(stored - v) > 1e-9 * max(1.0, abs(v)):
+            raise InputError(f"bench.json run {name}: figure {k} {stored} disagrees with its raw data ({v})")
+    return again
+
+
+def load_json(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, ValueError) as e:
+        raise InputError(f"{path}: {e}") from None
+
+
+def expected_runs(spec):
+    """(netlist label, corner, supply) the bench matrix should hold, from the spec."""
+    keys = [(form, c, float(s)) for form in ("schematic", "extracted")
+            for c in spec["corners"] for s in spec["supplies_v"]]
+    mc = spec["monte_carlo"]["ci"]
+    keys += [(f"sample {i}", mc["corner"], float(mc["supply_v"])) for i in range(int(mc["samples"]))]
+    return keys
+
+
+def bench_lines(spec, taps, bench, bench_err, errors):
+    """Lines for the rows that read bench.json."""
+    runs = {}
+    if bench is not None:
+        if bench.get("taps") != taps:
+            errors.append(f"bench.json is for {bench.get('taps')} taps, not {taps}")
+        if not isinstance(bench.get("runs"), list):
+            errors.append("bench.json: no runs list")
+            bench = None
+        else:
+            chk = (bench.get("checks") or {}).get("mc_seeds_differ") or {}
+            if chk.get("pass") is False:
+                errors.append("bench.json: Monte Carlo check failed: "
+                              + (chk.get("reason") or "samples do not differ between seeds "
+                                 "(mismatch not drawn)"))
+            for r in bench["runs"]:
+                try:
+                    key = (netlist_label(r), r["corner"], float(r["supply_v"]))
+                    status = r["status"]
+                except (KeyError, TypeError, ValueError) as e:
+                    errors.append(f"bench.json: garbled run entry ({e})")
+                    continue
+                if status not in ("ok", "fail", "not run"):
+                    errors.append(f"bench.json run {r.get('name')}: status {status!r}")
+                    continue
+                if status == "ok":
+                    try:
+                        r = dict(r, figures=check_run(r, taps))
+                    except InputError as e:
+                        errors.append(str(e))
+                        r = dict(r, status="fail", reason=str(e))
+                elif status == "fail":
+                    errors.append(f"bench.json run {r.get('name')} failed: {r.get('reason')}")
+                runs[key] = r
+    lines = []
+    for row in spec["rows"]:
+        fig = BENCH_FIGURE.get(row["id"])
+        if fig is None:
+            continue
+        for key in expected_runs(spec):
+            label, corner, supply = key
+            r = runs.get(key)
+            ln = dict(row=row["id"], taps=taps, corner=corner, supply_v=supply, netlist=label,
+                      limit=float(row["limit"]), sense=row["sense"], unit=row["unit"],
+                      cls=classify(spec, row["id"], taps, supply), value=None, margin=None)
+            if r is None:
+                ln.update(verdict=NOT_RUN, note=bench_err or "not in bench.json")
+            elif r["status"] == "not run":
+                ln.update(verdict=NOT_RUN, note=r.get("reason", "not run"))
+            elif r["status"] == "fail":
+                ln.update(verdict=FAIL, note=f"run failed: {r.get('reason')}")
+            else:
+                v = float(r["figures"][fig])
+                ln.update(value=v, margin=margin(v, ln["limit"], ln["sense"]),
+                          verdict=verdict(v, ln["limit"], ln["sense"]), note="", seed=r.get("seed"))
+            lines.append(ln)
+    return lines
+
+
+def area_lines(spec, taps, area, area_err, errors):
+    row = next((r for r in spec["rows"] if r["id"] == "area"), None)
+    if row is None:
+        return []
+    ln = dict(row="area", taps=taps, corner="-", supply_v=None, netlist="layout",
+              limit=float(row["limit"]), sense=row["sense"], unit=row["unit"],
+              cls=classify(spec, "area", taps, None), value=None, margin=None)
+    if area is None:
+        ln.update(verdict=NOT_RUN, note=area_err)
+        return [ln]
+    try:
+        v = _finite(area["area_mm2"], "area.json area_mm2")
+        src = str(area["source"])
+    except (KeyError, TypeError, InputError) as e:
+        errors.append(f"area.json garbled: {e}")
+        ln.update(verdict=FAIL, note=f"area.json garbled: {e}")
+        return [ln]
+    ln.update(value=v, margin=margin(v, ln["limit"], ln["sense"]),
+              verdict=verdict(v, ln["limit"], ln["sense"]), note=f"source: {src}")
+    return [ln]
+
+
+def other_lines(spec, taps):
+    out = []
+    for row in spec["rows"]:
+        if row["id"] in NO_BENCH:
+            out.append(dict(row=row["id"], taps=taps, corner="-", supply_v=None, netlist="-",
+                            limit=float(row["limit"]), sense=row["sense"], unit=row["unit"],
+                            cls=classify(spec, row["id"], taps, None), value=None, margin=None,
+                            verdict=NOT_RUN, note=NO_BENCH[row["id"]]))
+    return out
+
+
+def summaries(spec, lines):
+    out = []
+    for row in spec["rows"]:
+        ls = [x for x in lines if x["row"] == row["id"]]
+        vals = [x["value"] for x in ls if x["value"] is not None]
+        w = measure.worst(vals, row["sense"]) if vals else None
+        cls = "binding" if any(x["cls"] == "binding" for x in ls) else "stretch"
+        out.append(dict(row=row["id"], cls=cls, worst=w, limit=float(row["limit"]), sense=row["sense"],
+                        unit=row["unit"], margin=margin(w, float(row["limit"]), row["sense"]),
+                        verdict=row_verdict(x["verdict"] for x in ls),
+                        binding_lines=[x["verdict"] for x in ls if x["cls"] == "binding"],
+                        lines=len(ls), failed=sum(x["verdict"] == FAIL for x in ls),
+                        not_run=sum(x["verdict"] == NOT_RUN for x in ls)))
+    return out
+
+
+def entries(spec, lines):
+    """Flat machine-readable form of the lines (read by ladder.unmet): key `supply`; a line
+    that holds at any supply (area, recovery) is listed once per spec supply; `value` and
+    `margin` are left out when nothing was measured."""
+    out = []
+    for x in lines:
+        sups = [x["supply_v"]] if x["supply_v"] is not None else [float(s) for s in spec["supplies_v"]]
+        for sup in sups:
+            e = {k: v for k, v in x.items() if k != "supply_v" and not (k in ("value", "margin") and v is None)}
+            e.update(supply=sup, supply_independent=x["supply_v"] is None,
+                     cls=classify(spec, x["row"], x["taps"], sup))
+            out.append(e)
+    return out
+
+
+def fmt(x, unit=""):
+    if x is None:
+        return "-"
+    return f"{x:.4g}" if abs(x) >= 1e-3 or x == 0 else f"{x:.2e}"
+
+
+def table(lines, summ):
+    hdr = ("row", "taps", "corner", "supply", "netlist", "value", "limit", "margin", "verdict", "class", "note")
+    rows = []
+    for s in summ:
+        for x in (l for l in lines if l["row"] == s["row"]):
+            rows.append((x["row"], str(x["taps"]), x["corner"],
+                         "-" if x["supply_v"] is None else f"{x['supply_v']:g}", x["netlist"],
+                         fmt(x["value"]), f"{'<=' if x['sense'] == 'max' else '>='}{x['limit']:g} {x['unit']}",
+                         fmt(x["margin"]), x["verdict"], x["cls"], x.get("note", "")))
+        rows.append((s["row"], "", "", "", "ALL (worst)", fmt(s["worst"]),
+                     f"{'<=' if s['sense'] == 'max' else '>='}{s['limit']:g} {s['unit']}", fmt(s["margin"]),
+                     s["verdict"], s["cls"], f"{s['lines']} lines, {s['failed']} fail, {s['not_run']} not run"))
+    w = [max(len(h), *(len(r[i]) for r in rows)) for i, h in enumerate(hdr)]
+    w[-1] = 0
+    out = ["  ".join(h.ljust(w[i]) for i, h in enumerate(hdr)).rstrip(),
+           "  ".join("-" * max(w[i], 4) for i in range(len(hdr)))]
+    prev = None
+    for r in rows:
+        if prev is not None and r[0] != prev:
+            out.append("")
+        out.append("  ".join(c.ljust(w[i]) for i, c in enumerate(r)).rstrip())
+        prev = r[0]
+    return "\n".join(out)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m ladder.speccheck", description=__doc__.split("\n")[0])
+    ap.add_argument("--out", required=True, type=Path, help="build/ladderN")
+    ap.add_argument("--taps", type=int, help="tap count (default: from the --out folder name)")
+    ap.add_argument("--spec", type=Path, default=SPEC)
+    a = ap.parse_args(argv)
+    taps = a.taps
+    if taps is None:
+        m = re.search(r"ladder(\d+)$", a.out.resolve().name)
+        if not m:
+            ap.error("give --taps or an --out folder named ladderN")
+        taps = int(m.group(1))
+    spec = yaml.safe_load(a.spec.read_text())
+    res = a.out / "results"
+    errors = []
+
+    bench, bench_err = None, None
+    if (res / "bench.json").is_file():
+        try:
+            bench = load_json(res / "bench.json")
+        except InputError as e:
+            errors.append(str(e))
+            bench_err = "bench.json unreadable"
+    else:
+        bench_err = "bench.json missing"
+        errors.append(f"{res / 'bench.json'} missing: run python3 -m ladder.benchrun first")
+    area, area_err = None, None
+    if (res / "area.json").is_file():
+        try:
+            area = load_json(res / "area.json")
+        except InputError as e:
+            errors.append(str(e))
+            area_err = "area.json unreadable"
+    else:
+        area_err = "area.json missing (compiler's area step not run)"
+    ignored = sorted(p.name for p in res.glob("*.json")
+                     if p.name not in ("bench.json", "area.json", "speccheck.json")) if res.is_dir() else []
+
+    lines = bench_lines(spec, taps, bench, bench_err, errors)
+    lines += other_lines(spec, taps) + area_lines(spec, taps, area, area_err, errors)
+    summ = summaries(spec, lines)
+    print(f"speccheck: ladder{taps}, spec/ladder.yaml, results in {res}")
+    print(table(lines, summ))
+    print()
+    binding_bad = [s["row"] for s in summ
+                   if s["binding_lines"] and row_verdict(s["binding_lines"]) != PASS]
+    if not any(x["cls"] == "binding" for x in lines):
+        b = spec["binding"]
+        print(f"No binding row at {taps} taps (binding is {b['taps']} taps at {b['supply_v']:g} V): "
+              f"every row here is stretch, measured and printed, and gates nothing.")
+    elif binding_bad:
+        print(f"BINDING rows not passing: {binding_bad}")
+    else:
+        print("All binding rows pass.")
+    for s in summ:
+        print(f"  {s['row']:<9} {s['cls']:<8} {s['verdict']:<10} worst {fmt(s['worst'])} {s['unit']} "
+              f"(limit {'<=' if s['sense'] == 'max' else '>='} {s['limit']:g})")
+    if ignored:
+        print(f"ignored result files (no row reads them): {ignored}")
+    for e in errors:
+        print(f"INPUT ERROR: {e}", file=sys.stderr)
+    code = 2 if errors else (1 if binding_bad else 0)
+    out = {"taps": taps, "spec": "spec/ladder.yaml",
+           "ok": code == 0, "complete": all(x["verdict"] != NOT_RUN for x in lines),
+           "all_pass": all(x["verdict"] == PASS for x in lines),
+           "exit_code": code, "binding_not_passing": binding_bad, "input_errors": errors,
+           "ignored": ignored, "rows": summ, "lines": lines,
+           "entries": entries(spec, lines)}
+    res.mkdir(parents=True, exist_ok=True)
+    (res / "speccheck.json").write_text(json.dumps(out, indent=1) + "\n")
+    print(f"wrote {res / 'speccheck.json'}; exit {code}")
+    return code
+
+
+if __name__ == "__main__":
+    sys.exit(main())
