@@ -161,3 +161,29 @@ def test_lvs_fails_on_key_device_mis_sized_in_layout(tmp_path):
                 str(tmp_path / "lvs"))
     record("key_device_size", r["match"] is False, reasons=r["reasons"][:3])
     assert r["match"] is False
+
+
+def test_dnl_row_fails_on_a_doubled_segment(tmp_path):
+    src = source_copy(tmp_path, "dnl_segment_2x.patch")
+    out = src / "build" / "ladder16"
+    run = lambda *a: subprocess.run([sys.executable, "-m", *a], cwd=src, capture_output=True, text=True, timeout=1200)
+    p = run("ladder", "compile", "--taps", "16", "--out", str(out), "--no-layout")
+    assert p.returncode == 0, p.stderr
+    assert "l=4u" in (out / "ladder16.sim.spice").read_text()
+    p = run("ladder.benchrun", "--out", str(out), "--netlist", "schematic", "--jobs", str(os.cpu_count() or 2))
+    # the extracted form is not run for the copy; the schematic runs themselves must be ok
+    b = json.load(open(out / "results" / "bench.json"))
+    ran = [r for r in b["runs"] if r["status"] == "ok"]
+    assert len(ran) >= 6 + 4, [r["name"] for r in b["runs"]]
+    run("ladder.speccheck", "--out", str(out))
+    sc = json.load(open(out / "results" / "speccheck.json"))
+    dnl = [e for e in sc["entries"] if e["row"] == "dnl" and e.get("value") is not None]
+    assert dnl
+    fails = [e for e in dnl if e["verdict"] == "FAIL"]
+    worst = max(e["value"] for e in dnl)
+    caught = len(fails) == len(dnl)
+    record("dnl_segment_2x", caught, worst_dnl_lsb=worst, entries=len(dnl), failing=len(fails))
+    assert caught, (worst, len(fails), len(dnl))
+    # one segment of 15 at twice the body length: the heads (70 ohm) do not double, so
+    # DNL = R(4u)/mean(R) - 1 = 0.776 (res_typ) .. 0.784 (res_wcs) LSB by the kit formula
+    assert 0.7 < worst < 0.9
