@@ -11,10 +11,11 @@ sizes:
   - {id: size256, what: "256-tap ladder signed off, laid out whole", check: signoff, taps: 256}
 benches:
   - {id: kickback, what: "kickback / tap-recovery bench (transient)", check: result, path: "build/ladder256/results/kickback.json"}
-  - {id: c2c,      what: "channel-to-channel bench", check: result, path: "build/ladder256/results/c2c.json"}
+  - {id: c2c,      what: "channel-to-channel bench under kickback (transient, four channels sampling in turn; the DC sweep's static spread is not this figure)", check: result, path: "build/ladder256/results/c2c.json"}
   - {id: mc40,     what: "40-sample Monte Carlo", check: result, path: "build/ladder256/results/mc40.json"}
   - {id: mc500,    what: "500-sample Monte Carlo", check: result, path: "build/ladder256/results/mc500.json"}
 views:
+  - {id: sizing,   what: "sizing as code (sizes derived from the rows; today's sizes are placeholders)", check: file, path: ladder/sizing_rules.py}
   - {id: model,    what: "numpy four-channel behavioural model", check: file, path: ladder/model.py}
   - {id: porting,  what: "PORTING.md", check: file, path: PORTING.md}
   - {id: kpex,     what: "klayout-pex extraction trial", check: result, path: "build/ladder16/results/kpex.json"}
