@@ -409,9 +409,11 @@ def ladder_stimulus(ports, supply):
 
 
 def deck(netlist_name, top, ports, insts, loads, corner=("mos_tt", "res_typ")):
+    # KLU: the extracted netlist's op is 15x faster than with the default Sparse 1.3 solver
+    # (ladder64: 14 s against 208 s of analysis), same values to 1e-10 V
     lines = [f"* ladder.pex DC comparison: {netlist_name}",
              f".lib cornerMOSlv.lib {corner[0]}", f".lib cornerRES.lib {corner[1]}",
-             f".include {netlist_name}"]
+             ".option klu", f".include {netlist_name}"]
     meas_v, meas_i = [], []
     for k, drive in enumerate(insts):
         nodes = [f"i{k}_{p}" for p in ports]
