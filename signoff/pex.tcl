@@ -13,18 +13,21 @@
 #                 (default "rppd* nmos* pmos* ptap1* ntap1*": the kit's PCells; unflattened they
 #                 become `.subckt rppd` etc. and shadow the kit's models)
 #   PEX_FLATTEN   1 (default): flatten the whole hierarchy under <TOP> before extraction, so R and
-#                 C are extracted across cell boundaries; 0: extract hierarchically
+#                 C are extracted across cell boundaries; 0: extract hierarchically (not used by
+#                 ladder.pex, whose checks expect one flat .subckt)
 #   PEX_RTOL      extresist tolerance (default 10)
 #   PEX_RSKIP     layer types left out of the resistance network (default "pwell"): the p-substrate
 #                 is otherwise extracted as a 3 kohm/sq resistor mesh that ties every device bulk to
 #                 the substrate tap through kilo-ohms; skipped, the substrate net stays one node
-#                 while its metal is still extracted ("none": skip nothing)
+#                 while its metal is still extracted ("none": skip nothing). With pwell skipped,
+#                 extresist prints "Missing substrate connection of device ... on net VSS" for
+#                 each bulk terminal and ties it to the net's main node: expected.
 #
 # Writes <PEX_OUT>/<TOP>.pex.spice (ngspice format: devices as X-calls of the kit's subcircuits,
 # R from extresist, C to substrate and coupling C, thresholds 0). Prints PEX_TCL_DONE at the end;
-# on an error prints "PEX_TCL_ERROR: ..." and exits 2. Shorted ports are reported by Magic's
-# extractor in the log ("Ports ... are electrically shorted"); the caller (ladder/pex.py) reads
-# the log and fails on them.
+# on an error prints "PEX_TCL_ERROR: ..." and exits 2. Shorted ports: Magic's extractor warns
+# `Ports "A" and "B" are electrically shorted`; this script then stops with exit 2 before
+# extresist (which crashes on them), and the caller (ladder/pex.py) also fails on the warning.
 
 proc pex_fail {msg} {
     puts stdout "PEX_TCL_ERROR: $msg"
