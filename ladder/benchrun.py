@@ -346,7 +346,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m ladder.benchrun", description=__doc__.split("\n")[0])
     ap.add_argument("--out", required=True, type=Path, help="build/ladderN")
     ap.add_argument("--netlist", choices=("schematic", "extracted", "both"), default="both")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     ap.add_argument("--timeout", type=float, default=DEFAULT_TIMEOUT_S, help="per run, seconds")
     ap.add_argument("--taps", type=int, help="tap count (default: from the --out folder name)")
     ap.add_argument("--spec", type=Path, default=SPEC)

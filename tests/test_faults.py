@@ -170,7 +170,7 @@ def test_dnl_row_fails_on_a_doubled_segment(tmp_path):
     p = run("ladder", "compile", "--taps", "16", "--out", str(out), "--no-layout")
     assert p.returncode == 0, p.stderr
     assert "l=4u" in (out / "ladder16.sim.spice").read_text()
-    p = run("ladder.benchrun", "--out", str(out), "--netlist", "schematic", "--jobs", str(os.cpu_count() or 2))
+    p = run("ladder.benchrun", "--out", str(out), "--netlist", "schematic", "--jobs", str(len(os.sched_getaffinity(0))))
     # the extracted form is not run for the copy; the schematic runs themselves must be ok
     b = json.load(open(out / "results" / "bench.json"))
     ran = [r for r in b["runs"] if r["status"] == "ok"]
