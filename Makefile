@@ -6,13 +6,15 @@ OUT  := build/$(CELL)
 RES  := $(OUT)/results
 VENV := .venv
 PY   := $(VENV)/bin/python
-JOBS ?= $(shell nproc)
+JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 export OMP_NUM_THREADS := 1
 
 .PHONY: all setup compile drc lvs pex bench check unmet test clean
 .DEFAULT_GOAL := all
 
-all: check unmet
+all: setup
+	$(MAKE) -j$(JOBS) --output-sync=target check
+	$(MAKE) unmet
 
 $(VENV)/.ok: requirements.txt
 	python3 -m venv --system-site-packages $(VENV)
@@ -47,7 +49,7 @@ unmet:
 
 # The tests run after the flow (they read its results); the unmet list is printed last.
 test: setup
-	$(MAKE) check
+	$(MAKE) -j$(JOBS) --output-sync=target check
 	$(PY) -m pytest -q tests; rc=$$?; $(PY) -m ladder.unmet --build build || rc=1; exit $$rc
 
 clean:
