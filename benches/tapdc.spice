@@ -4,7 +4,7 @@
 * double braces in the deck) and writes one filled copy per run folder
 * (build/ladderN/runs/<bench>_<netlist>_<corner>_<supply>[_s<i>]/tapdc.spice), beside
 * the netlist under test and the kit's .spiceinit (+ `set num_threads=1`).
-* A filled copy runs by hand, from inside its run folder:
+* A filled copy runs on its own, from inside its run folder:
 *     PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b tapdc.spice
 *
 * Placeholders (all values come from spec/ladder.yaml, the design and the netlist file):

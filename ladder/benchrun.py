@@ -172,7 +172,7 @@ def tapdc_values(run, d, netlist_name):
         "RUN": run["name"], "MOS_SECTION": run["mos"], "RES_SECTION": run["res"],
         "NETLIST": netlist_name, "CELL": d.cell, "TAPS": d.taps, "TEMP_C": fmt_v(run["temp_c"]),
         "SUPPLY": fmt_v(run["supply_v"]), "SEED_LINE": seed, "ADDRESS_SOURCES": src,
-        "DUT_PINS": netlister._wrap([p.lower() for p in d.ports]),
+        "DUT_PINS": netlister.wrap([p.lower() for p in d.ports]),
         "ADDRESS_ALTERS": alters, "OUTFILE": OUTFILE,
     }
 

@@ -11,7 +11,8 @@ def um(x):
     return f"{x:.6g}u"
 
 
-def _wrap(words, width=100):
+def wrap_lines(words, width=100):
+    """SPICE lines of at most `width` characters, continued with '+'."""
     out, line = [], ""
     for w in words:
         if line and len(line) + 1 + len(w) > width:
@@ -20,11 +21,15 @@ def _wrap(words, width=100):
         else:
             line = (line + " " + w) if line else w
     out.append(line)
-    return "\n".join(out)
+    return out
+
+
+def wrap(words, width=100):
+    return "\n".join(wrap_lines(words, width))
 
 
 def subckt_line(d):
-    return _wrap([".subckt", d.cell] + list(d.ports))
+    return wrap([".subckt", d.cell] + list(d.ports))
 
 
 def sim(d):
@@ -63,5 +68,5 @@ def wrapper_ports(d):
 def lvs_wrapper(d):
     """LVS form of the wrapper cell: one instance of the ladder, connected by position."""
     wp = wrapper_ports(d)
-    return (lvs(d) + "\n" + _wrap([".subckt", wrapper_cell(d)] + wp) + "\n"
-            + _wrap([f"X1"] + wp + [d.cell]) + "\n" + f".ends {wrapper_cell(d)}\n")
+    return (lvs(d) + "\n" + wrap([".subckt", wrapper_cell(d)] + wp) + "\n"
+            + wrap([f"X1"] + wp + [d.cell]) + "\n" + f".ends {wrapper_cell(d)}\n")

@@ -40,6 +40,8 @@ import time
 from collections import Counter
 from pathlib import Path
 
+from .netlister import wrap_lines as wrap
+
 ROOT = Path(__file__).resolve().parent.parent
 TCL = ROOT / "signoff" / "pex.tcl"
 KIT = "ihp-sg13g2"
@@ -89,18 +91,6 @@ def spice_value(tok):
         if suf.startswith(s):
             return v * SUFFIX[s]
     return v   # a unit alone (e.g. "F", "ohm") scales nothing
-
-
-def wrap(words, width=100):
-    out, line = [], ""
-    for w in words:
-        if line and len(line) + 1 + len(w) > width:
-            out.append(line)
-            line = "+ " + w
-        else:
-            line = (line + " " + w) if line else w
-    out.append(line)
-    return out
 
 
 def subckt_ports(text, cell):

@@ -47,6 +47,6 @@ tt, 1.08 V) → check (the specification table) → unmet (the unmet list).
 - `ladder/tiles/` one file a tile; `ladder/tiler.py` places and routes; `ladder/netlister.py` writes SPICE
 - `ladder/views/` LEF and xschem symbol
 - `ladder/drc.py`, `ladder/lvs.py`, `ladder/pex.py`, `ladder/benchrun.py`, `ladder/speccheck.py`, `ladder/unmet.py`: sign-off steps
-- `benches/` plain ngspice decks a designer can run by hand
+- `benches/` plain ngspice decks a designer can run directly
 - `spec/ladder.yaml` every limit, corner and supply; `spec/manifest.yaml` every part to build; `spec/met.yaml` rows once met
 - `tests/cases/` inputs the project writes; `tests/fixtures/` files taken from elsewhere; `tests/patches/` planted faults

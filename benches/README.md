@@ -14,7 +14,7 @@ Monte Carlo form: the same deck with each section's `_mismatch` form (`mos_tt_mi
 (a fresh parse, a fresh draw) per sample. The runner checks that the samples' tap voltages
 differ from each other and from the nominal run.
 
-## By hand
+## Running a deck directly
 
 A filled run folder holds the deck, a copy of the netlist and the kit's `.spiceinit` with
 `set num_threads=1`:
