@@ -8,9 +8,10 @@ def devices(name, rail, s, slot):
                 {"slot": slot})]
 
 
-def draw(cv, dev, x, y_lo):
-    """Layout: the same kit PCell as a string segment (rppd_segment.draw); both heads on `rail`."""
+def draw(cv, dev, x, y_lo, open_heads=()):
+    """Layout: the same kit PCell as a string segment (rppd_segment.draw); both heads on `rail`.
+    open_heads as in rppd_segment.draw."""
     from . import rppd_segment
     if dev.terms[0] != dev.terms[1]:
         raise ValueError(f"{dev.name}: a dummy segment has both ends on one rail")
-    return rppd_segment.draw(cv, dev, x, y_lo)
+    return rppd_segment.draw(cv, dev, x, y_lo, open_heads)
