@@ -227,8 +227,31 @@ def parse_tapdc(text, taps):
     return a[:, 1:1 + NCH].T.copy(), a[:, 1 + NCH].copy()
 
 
+# ngspice's op fallback chain (cktop.c): Newton, then dynamic gmin stepping, then true gmin
+# stepping, then source stepping. A failed dynamic gmin stepping that hands over to true gmin
+# stepping is one step of that chain, not a failed op: if true gmin stepping fails too, ngspice
+# prints "True gmin stepping failed" (caught) and, at the chain's end, an error and no data.
+GMIN_HANDOVER = ("Warning: Dynamic gmin stepping failed", "Note: Starting true gmin stepping")
+
+
+def bad_lines(log):
+    """ngspice lines that fail a run; the one tolerated line is a dynamic gmin stepping failure
+    immediately followed (model debug lines aside) by the start of true gmin stepping."""
+    lines = [ln.strip() for ln in log.splitlines()]
+    bad = []
+    for i, ln in enumerate(lines):
+        if not BAD_LINE.search(ln):
+            continue
+        if ln == GMIN_HANDOVER[0]:
+            nxt = next((x for x in lines[i + 1:] if x and not x.startswith("OSDI(debug)")), "")
+            if nxt == GMIN_HANDOVER[1]:
+                continue
+        bad.append(ln)
+    return bad
+
+
 def check_log(log):
-    bad = [ln.strip() for ln in log.splitlines() if BAD_LINE.search(ln)]
+    bad = bad_lines(log)
     if bad:
         raise BenchError("ngspice printed: " + " | ".join(bad[:5]))
     if DONE not in log:

@@ -30,7 +30,7 @@ def test_ideal_ladder_is_exactly_linear(n):
     assert measure.worst_dnl(np.tile(v, (4, 1))) < 1e-12
 
 
-def test_one_doubled_segment_by_hand():
+def test_one_doubled_segment_closed_form():
     # 16 taps, 15 segments of 1 unit, segment 5 (tap 5 -> tap 6) doubled: 16 units in all.
     # LSB = 16/15 unit. DNL_5 = 2/(16/15) - 1 = 0.875; every other DNL = 15/16 - 1 = -0.0625.
     seg = np.ones(15)
@@ -250,9 +250,37 @@ def test_log_errors_fail():
         benchrun.check_log("Circuit: x\n")
 
 
+HANDOVER = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+            "OSDI(debug) n.x1.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax\n"
+            "Note: Starting true gmin stepping\n")
+
+
+def test_log_gmin_handover_passes():
+    # ngspice's op fallback from dynamic to true gmin stepping, then data: a converged op
+    benchrun.check_log("Circuit: x\n" + HANDOVER + "op1.v(out0) = 1.0\nTAPDC_DONE\n")
+
+
+@pytest.mark.parametrize("tail", [
+    "Warning: True gmin stepping failed\nNote: Starting source stepping\n",
+    "Warning: source stepping failed\nError: no convergence in op\n",
+    "doAnalyses: iteration limit reached\nop simulation(s) aborted\n",
+])
+def test_log_op_chain_failure_fails(tail):
+    # the rest of the chain failing is caught although the handover line itself is tolerated
+    with pytest.raises(benchrun.BenchError):
+        benchrun.check_log("Circuit: x\n" + HANDOVER + tail + "TAPDC_DONE\n")
+
+
+def test_log_dynamic_gmin_failure_alone_fails():
+    # the warning not followed by the true gmin start is not the handover: it fails
+    with pytest.raises(benchrun.BenchError):
+        benchrun.check_log("Circuit: x\nWarning: Dynamic gmin stepping failed\n"
+                           "Note: Starting source stepping\nTAPDC_DONE\n")
+
+
 # ---- current cross-check formula --------------------------------------------------------------
 
-def test_expected_current_by_hand():
+def test_expected_current_from_formula():
     d = design.build(16)
     w, l = d.sizes["RPPD_W"], d.sizes["RPPD_L"]
     for sec, rsh in (("res_typ", 260.0), ("res_bcs", 234.0), ("res_wcs", 286.0)):

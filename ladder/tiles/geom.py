@@ -182,9 +182,10 @@ class Canvas:
 
 
 def mos(cv, kind, x, ya, w, l, pad_y):
-    """One single-finger MOS drawn by hand: Activ [x, x+aw] x [ya, ya+w], vertical gate, a column
-    of S/D contacts on each side (Metal1 0.21 wide), the gate taken down to a poly pad with one
-    contact and a Metal1 pad centred at pad_y (below the Activ). pmos also gets its pSD and NWell.
+    """One single-finger MOS drawn from primitive shapes (no kit PCell): Activ [x, x+aw] x
+    [ya, ya+w], vertical gate, a column of S/D contacts on each side (Metal1 0.21 wide), the
+    gate taken down to a poly pad with one contact and a Metal1 pad centred at pad_y (below the
+    Activ). pmos also gets its pSD and NWell.
     Returns the x of the left column, the gate centre and the right column, and Activ width."""
     aw = 2 * SD_EXT + l
     gx1 = x + SD_EXT
