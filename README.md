@@ -35,11 +35,71 @@ CI runs `bash .ci/run`, which installs the apt packages it needs and runs `make 
 
 Any tap count but 16, 64 or 256 is refused with an error and nothing is written.
 
-## The flow (Makefile targets)
+## The flow (Makefile targets) and how each step decides
 
 compile → drc, lvs (ladder and wrapper), pex (Magic R and C) → bench (tap DC sweep and ladder
 current at tt/ss/ff × 1.08/1.32 V on schematic and extracted netlists; 4-sample Monte Carlo at
-tt, 1.08 V) → check (the specification table) → unmet (the unmet list).
+tt, 1.08 V on the schematic) → check (the specification table) → unmet (the unmet list).
+The sign-off steps run in parallel over the cores (`make -j`); each ngspice run has one thread.
+
+| step | tool | pass means |
+|---|---|---|
+| drc | kit `run_drc.py`, `--antenna`, `--no_density`; main, maximal (extra), recommended, off-grid and angle rules | zero `<item>` in the `.lyrdb` and every section's log present; density and fill are not checked on a block without fill (only on a finished tile) |
+| lvs | kit `run_lvs.py --run_mode=deep`, strict ports, no `--implicit_nets`, no `--ignore_top_ports_mismatch` | log says the netlists match, the `.lvsdb` cross-reference holds no error entry, device counts per model agree, no black box; run on the ladder and on `ladder16_wrap`, which calls the ladder by position |
+| pex | Magic with the kit's magicrc: devices, R (extresist), C with coupling | ports in the schematic's order, device counts equal, R and C present, no shorted ports, a DC op within 5 mV / 2 % of the schematic |
+| bench | ngspice, `benches/tapdc.spice` | every run ends, parses and carries every value; ngspice's error, abort, singular-matrix and failed-step lines fail the run, except a dynamic gmin stepping failure handed straight to true gmin stepping (one step of ngspice's op fallback chain); a missing extracted netlist is "not run", never a pass |
+| check | `ladder.speccheck` against `spec/ladder.yaml` | binding rows (256 taps, 1.08 V) pass; at 16 taps every row is stretch and gates nothing |
+
+## The layout in one paragraph
+
+One column of rppd segments (the kit's SG13_dev `rppd` PCell) with a dummy segment at each end,
+both heads of a dummy on its rail; the tap lines run out on Metal3 to four decode trees (one per
+channel, a binary tree of sg13_lv transmission gates, complements from inverters drawn from
+transistors), all inside a P+ substrate-tie guard ring. The two rail heads (VREFN at t0, VREFP
+at t(N-1)) are Kelvin heads: the port strap lands on force contacts and the tap line on a
+separate sense contact of the same poly head, so the string current does not flow through the
+tap line's vias. Without them the extracted end steps were 2.4 % larger than the others.
+
+## Status (16 taps)
+
+Figures from `make test` (the README's test command; `bash .ci/run` runs it), Monte Carlo
+seeds 20261217 to 20261220 (sample i has seed 20261217 + i), on 2026-12-17:
+
+| step | result |
+|---|---|
+| DRC, full deck but density | 0 violations on `ladder16` and `ladder16_wrap` (also 0 at 64 and 256 taps, `make TAPS=64 drc lvs`, `make TAPS=256 drc lvs`) |
+| LVS | match on the ladder and the wrapper (17 rppd, 136 + 136 MOS); also match at 64 and 256 taps |
+| Extraction | Magic R and C with coupling; DC op within 5 mV / 2 % of the schematic |
+| Worst DNL / INL | 0.042 / 0.050 LSB (Monte Carlo sample 1 / sample 0, tt, 1.08 V); corners, schematic and extracted, below 2e-4 LSB |
+| Worst channel-to-channel (static DC sweep) | 1.3e-5 LSB |
+| Worst ladder current | 167.3 uA (extracted, ff, 1.32 V) |
+| Area | 0.002484 mm2 (16 taps); 0.0100 mm2 at 64, 0.0438 mm2 at 256 taps from `python -m ladder compile` |
+| Tap recovery after kickback | not run: no kickback bench yet |
+
+At 16 taps every row is stretch: measured, printed, gating nothing. The binding rows are the
+256-tap rows at 1.08 V; they stay on the unmet list until the 256-tap instance is signed off.
+
+Planted faults, each applied by a test to a copy and each caught (`tests/test_faults.py`,
+records in `build/faults/`): an rppd W just past the LVS tolerance (2.000003 um fails, 2.000001 um
+matches); two ports swapped in the `.SUBCKT` line (caught by the wrapper's LVS); taps T3 and T4
+shorted on Metal3; net T8 opened on Metal3; a Metal1 shape 0.175 um from the block's edge (M1.b
+is 0.18 um; the control copy at 0.18 um is clean); one string segment doubled in length (the DNL
+row fails); one key device drawn 1.5 times as wide in the layout only (LVS fails).
+
+Known limits of this state, not yet fixed:
+- The 256-tap DC bench on the schematic netlist did not end within the bench's 900 s time-out
+  (2,048 PSP devices, Sparse 1.3); the 256-tap size is on the unmet list.
+- Magic extraction of the 256-tap instance took 472 s; the resistance network Magic writes is not
+  bit-identical from run to run (R counts differ by about 1 %), so extracted figures move in their
+  last digits between runs (e.g. extracted channel-to-channel at ss, 1.08 V: 6.7e-9 and 7.1e-6 LSB
+  in two runs).
+- KLU as the bench solver was tried: it printed singular-matrix warnings on 15 of 16 runs, which
+  fail a bench run, so the benches keep Sparse 1.3. The extraction step's DC comparison does use
+  KLU; it prints such warnings too (one in each deck at 16 taps), keeps them as notes in the pex
+  summary and does not fail on them: its gate is the comparison of the two netlists' values.
+
+All Python packages named in the issues (numpy, gdstk, klayout, PyYAML, pytest) were served by
+the package registry at the versions pinned in requirements.txt.
 
 ## Folders
 
