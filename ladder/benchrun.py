@@ -227,35 +227,62 @@ def parse_tapdc(text, taps):
     return a[:, 1:1 + NCH].T.copy(), a[:, 1 + NCH].copy()
 
 
-# ngspice's op fallback chain (cktop.c): Newton, then dynamic gmin stepping, then true gmin
-# stepping, then source stepping. A failed dynamic gmin stepping that hands over to true gmin
-# stepping is one step of that chain, not a failed op: if true gmin stepping fails too, ngspice
-# prints "True gmin stepping failed" (caught) and, at the chain's end, an error and no data.
-GMIN_HANDOVER = ("Warning: Dynamic gmin stepping failed", "Note: Starting true gmin stepping")
+# ngspice's op fallback chain (cktop.c): Newton; if it fails, dynamic gmin stepping, then true
+# gmin stepping, then source stepping. Each method ends with a Newton solve of the unchanged
+# circuit at full sources and nominal gmin, so an op that a method brings to an end is as
+# converged as one that needed no fallback. A method that fails says so ("... stepping failed");
+# ngspice 45 prints no note when true gmin stepping succeeds. The chain's messages go to stderr,
+# in order, but may be glued to a line of buffered stdout (OSDI debug lines), so they are found
+# as substrings, not as lines.
+OP_EVENT = re.compile(r"Starting (dynamic gmin|true gmin|spice3 gmin|gmin|source) stepping"
+                      r"|(dynamic gmin|true gmin|spice3 gmin|gmin|source) stepping (completed|failed)"
+                      r"|(?:Last )?gmin step failed|Further gmin increment|One successful gmin step",
+                      re.I)
+OP_METHOD = {"dynamic gmin": 0, "true gmin": 1, "spice3 gmin": 1, "gmin": 1, "source": 2}
+LAST_METHOD = max(OP_METHOD.values())
+
+
+def op_chains(log):
+    """Walk ngspice's op fallback messages; returns how many methods were started (0: every op
+    converged by plain Newton). Raises BenchError when a failed method is not followed by the
+    start of a later method (the op has no solution), when source stepping (the chain's last
+    method) fails, or when the messages run out of the chain's order."""
+    failed, started = None, 0          # failed: the method that failed last and awaits a successor
+    for m in OP_EVENT.finditer(log):
+        text = m.group(0)
+        if m.group(1):                                          # Starting <method> stepping
+            meth = OP_METHOD[m.group(1).lower()]
+            if failed is not None and meth <= failed:
+                raise BenchError(f"ngspice op found no solution: {text!r} after a failed method, "
+                                 "not the chain's next method")
+            failed, started = None, started + 1
+        elif m.group(2) and m.group(3).lower() == "failed":     # <method> stepping failed
+            meth = OP_METHOD[m.group(2).lower()]
+            if meth >= LAST_METHOD:
+                raise BenchError(f"ngspice op found no solution: {text!r}")
+            failed = meth
+    if failed is not None:
+        raise BenchError("ngspice op found no solution: the log ends after a failed method")
+    return started
 
 
 def bad_lines(log):
-    """ngspice lines that fail a run; the one tolerated line is a dynamic gmin stepping failure
-    immediately followed (model debug lines aside) by the start of true gmin stepping."""
-    lines = [ln.strip() for ln in log.splitlines()]
-    bad = []
-    for i, ln in enumerate(lines):
-        if not BAD_LINE.search(ln):
-            continue
-        if ln == GMIN_HANDOVER[0]:
-            nxt = next((x for x in lines[i + 1:] if x and not x.startswith("OSDI(debug)")), "")
-            if nxt == GMIN_HANDOVER[1]:
-                continue
-        bad.append(ln)
-    return bad
+    """ngspice lines that fail a run, after the op chain's own messages are taken out (they are
+    judged by op_chains)."""
+    rest = OP_EVENT.sub("", log)
+    return [ln.strip() for ln in rest.splitlines() if BAD_LINE.search(ln)]
 
 
 def check_log(log):
+    """Fails on a bad line, an op the fallback chain did not solve, or a run that never ended;
+    returns the number of fallback methods ngspice started (a note, not a verdict)."""
     bad = bad_lines(log)
     if bad:
         raise BenchError("ngspice printed: " + " | ".join(bad[:5]))
+    started = op_chains(log)
     if DONE not in log:
         raise BenchError(f"ngspice never reached {DONE}")
+    return started
 
 
 def prepare(run, out, d, ngdir, template, netlists):
@@ -289,7 +316,7 @@ def run_ngspice(folder, timeout_s):
     log = (folder / "ngspice.log").read_text(errors="replace")
     if rc != 0:
         raise BenchError(f"ngspice exit code {rc}: " + " | ".join(log.strip().splitlines()[-3:]))
-    check_log(log)
+    return check_log(log)
 
 
 def figures(vc, i_a):
@@ -309,7 +336,7 @@ def execute(run, out, d, ngdir, template, netlists, timeout_s):
     t0 = time.monotonic()
     try:
         folder = prepare(run, out, d, ngdir, template, netlists)
-        run_ngspice(folder, timeout_s)
+        fallbacks = run_ngspice(folder, timeout_s)
         vc, i_a = parse_tapdc((folder / OUTFILE).read_text(errors="replace"), d.taps)
         fig = figures(vc, i_a)
         exp = measure.expected_current_ua(d, run["supply_v"], run["res"], run["temp_c"])
@@ -327,7 +354,7 @@ def execute(run, out, d, ngdir, template, netlists, timeout_s):
                                 for c in range(NCH)},
                    taps_v={f"OUT{c}": vc[c].tolist() for c in range(NCH)},
                    i_vrefp_a=i_a.tolist(),
-                   cross_check=xc)
+                   cross_check=xc, op_fallbacks=fallbacks)
     except (BenchError, ValueError, OSError) as e:
         rec.update(status="fail", reason=str(e))
     except Exception as e:  # noqa: BLE001  a bug here still fails the run, never passes it

@@ -253,29 +253,51 @@ def test_log_errors_fail():
 HANDOVER = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
             "OSDI(debug) n.x1.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax\n"
             "Note: Starting true gmin stepping\n")
+DATA = "op1.v(out0) = 1.0\n"
 
 
 def test_log_gmin_handover_passes():
     # ngspice's op fallback from dynamic to true gmin stepping, then data: a converged op
-    benchrun.check_log("Circuit: x\n" + HANDOVER + "op1.v(out0) = 1.0\nTAPDC_DONE\n")
+    assert benchrun.check_log("Circuit: x\n" + HANDOVER + DATA + "TAPDC_DONE\n") == 2
+
+
+def test_log_source_stepping_after_glued_failure_passes():
+    # the failure message glued to a buffered stdout line (as seen in a CI log), then source
+    # stepping completes: a converged op
+    log = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+           "Note: Starting true gmin stepping\n"
+           "OSDI(debug) n.x4.nr1: WARNING: V(i1,c) voltage is greater than specified b"
+           "Warning: True gmin stepping failed\ny vmax\n"
+           "Note: Starting source stepping\nNote: Source stepping completed\n" + DATA + "TAPDC_DONE\n")
+    assert benchrun.check_log(log) == 3
 
 
 @pytest.mark.parametrize("tail", [
-    "Warning: True gmin stepping failed\nNote: Starting source stepping\n",
-    "Warning: source stepping failed\nError: no convergence in op\n",
+    # true gmin fails and nothing follows: no solution
+    "Warning: True gmin stepping failed\n" + DATA,
+    # the chain's last method fails
+    "Warning: True gmin stepping failed\nNote: Starting source stepping\n"
+    "Warning: source stepping failed\n" + DATA,
+    # true gmin fails, and the next op starts over: the failed op was left without a solution
+    "Warning: True gmin stepping failed\n" + DATA + "Note: Starting dynamic gmin stepping\n"
+    "Note: Dynamic gmin stepping completed\n" + DATA,
+    # an abort line
     "doAnalyses: iteration limit reached\nop simulation(s) aborted\n",
 ])
 def test_log_op_chain_failure_fails(tail):
-    # the rest of the chain failing is caught although the handover line itself is tolerated
     with pytest.raises(benchrun.BenchError):
         benchrun.check_log("Circuit: x\n" + HANDOVER + tail + "TAPDC_DONE\n")
 
 
-def test_log_dynamic_gmin_failure_alone_fails():
-    # the warning not followed by the true gmin start is not the handover: it fails
+def test_log_failed_method_is_not_a_bad_line_only_when_followed():
+    # the same failure message, followed or not by the chain's next method
+    ok = "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nTAPDC_DONE\n"
+    assert benchrun.check_log(ok) == 1
     with pytest.raises(benchrun.BenchError):
-        benchrun.check_log("Circuit: x\nWarning: Dynamic gmin stepping failed\n"
-                           "Note: Starting source stepping\nTAPDC_DONE\n")
+        benchrun.check_log("Warning: Dynamic gmin stepping failed\nTAPDC_DONE\n")
+    with pytest.raises(benchrun.BenchError):
+        benchrun.check_log("Warning: Dynamic gmin stepping failed\n"
+                           "Note: Starting dynamic gmin stepping\nTAPDC_DONE\n")
 
 
 # ---- current cross-check formula --------------------------------------------------------------

@@ -47,7 +47,7 @@ The sign-off steps run in parallel over the cores (`make -j`); each ngspice run 
 | drc | kit `run_drc.py`, `--antenna`, `--no_density`; main, maximal (extra), recommended, off-grid and angle rules | zero `<item>` in the `.lyrdb` and every section's log present; density and fill are not checked on a block without fill (only on a finished tile) |
 | lvs | kit `run_lvs.py --run_mode=deep`, strict ports, no `--implicit_nets`, no `--ignore_top_ports_mismatch` | log says the netlists match, the `.lvsdb` cross-reference holds no error entry, device counts per model agree, no black box; run on the ladder and on `ladder16_wrap`, which calls the ladder by position |
 | pex | Magic with the kit's magicrc: devices, R (extresist), C with coupling | ports in the schematic's order, device counts equal, R and C present, no shorted ports, a DC op within 5 mV / 2 % of the schematic |
-| bench | ngspice, `benches/tapdc.spice` | every run ends, parses and carries every value; ngspice's error, abort, singular-matrix and failed-step lines fail the run, except a dynamic gmin stepping failure handed straight to true gmin stepping (one step of ngspice's op fallback chain); a missing extracted netlist is "not run", never a pass |
+| bench | ngspice, `benches/tapdc.spice` | every run ends, parses and carries every value; ngspice's error, abort and singular-matrix lines fail the run; an op must be solved, by plain Newton or by ngspice's fallback chain (dynamic gmin, true gmin, source stepping; each ends with a Newton solve of the unchanged circuit): a failed method not followed by a later one, or failed source stepping, fails the run; the number of fallback methods started is kept in bench.json; a missing extracted netlist is "not run", never a pass |
 | check | `ladder.speccheck` against `spec/ladder.yaml` | binding rows (256 taps, 1.08 V) pass; at 16 taps every row is stretch and gates nothing |
 
 ## The layout in one paragraph
