@@ -76,6 +76,10 @@ seeds 20261217 to 20261220 (sample i has seed 20261217 + i), on 2026-12-17:
 | Area | 0.002484 mm2 (16 taps); 0.0100 mm2 at 64, 0.0438 mm2 at 256 taps from `python -m ladder compile` |
 | Tap recovery after kickback | not run: no kickback bench yet |
 
+`bash .ci/run` on a clean clone with an empty HOME, on 2 cores (`taskset -c 0,1`), ended green
+in 284 s: layout 17 s, DRC 27 s and 23 s, LVS 8 s and 5 s, extraction 13 s, benches 82 s
+(16 runs, 2 at a time), tests 139 s (120 passed).
+
 At 16 taps every row is stretch: measured, printed, gating nothing. The binding rows are the
 256-tap rows at 1.08 V; they stay on the unmet list until the 256-tap instance is signed off.
 
