@@ -404,10 +404,9 @@ def main(argv=None):
 
     taps = a.taps
     if taps is None:
-        m = re.search(r"ladder(\d+)$", a.out.resolve().name)
-        if not m:
+        taps = design.taps_of_folder(a.out)
+        if taps is None:
             ap.error("give --taps or an --out folder named ladderN")
-        taps = int(m.group(1))
     d = design.build(taps)
     spec = load_spec(a.spec)
     ngdir = kit_ngspice_dir()

@@ -9,7 +9,9 @@ Topology (N taps, B = log2 N select bits, four channels c = 0..3):
     transmission gates; level 0 has one gate per tap, level l joins pairs of level l-1 nodes;
     gate j of level l is on when bit l of the address equals j mod 2.
 """
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 from . import ALLOWED_TAPS, sizing
 from .design_types import Device  # noqa: F401  (re-exported)
@@ -50,6 +52,12 @@ class Design:
         return dict(taps=self.taps, cell=self.cell, ports=list(self.ports), sizes=self.sizes,
                     devices=[dict(name=d.name, model=d.model, terms=list(d.terms), w=d.w, l=d.l,
                                   leaf=d.leaf, where=d.where) for d in self.devices])
+
+
+def taps_of_folder(path):
+    """Tap count from a build folder named ladderN (build/ladder16 -> 16), or None."""
+    m = re.search(r"ladder(\d+)$", Path(path).resolve().name)
+    return int(m.group(1)) if m else None
 
 
 def check_taps(taps):

@@ -22,14 +22,13 @@ that disagree with the stored figures): a check that cannot run fails.
 import argparse
 import json
 import math
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 import yaml
 
-from . import measure
+from . import design, measure
 
 REPO = Path(__file__).resolve().parent.parent
 SPEC = REPO / "spec" / "ladder.yaml"
@@ -303,10 +302,9 @@ def main(argv=None):
     a = ap.parse_args(argv)
     taps = a.taps
     if taps is None:
-        m = re.search(r"ladder(\d+)$", a.out.resolve().name)
-        if not m:
+        taps = design.taps_of_folder(a.out)
+        if taps is None:
             ap.error("give --taps or an --out folder named ladderN")
-        taps = int(m.group(1))
     spec = yaml.safe_load(a.spec.read_text())
     res = a.out / "results"
     errors = []
