@@ -294,6 +294,21 @@ def table(lines, summ):
     return "\n".join(out)
 
 
+def read_result(path, errors, hint, missing_is_error):
+    """(data, None) from a result file, or (None, why). An unreadable file is always an error
+    (appended to errors); a missing one is an error when missing_is_error."""
+    if not path.is_file():
+        if missing_is_error:
+            errors.append(f"{path} missing: {hint}")
+            return None, f"{path.name} missing"
+        return None, f"{path.name} missing ({hint})"
+    try:
+        return load_json(path), None
+    except InputError as e:
+        errors.append(str(e))
+        return None, f"{path.name} unreadable"
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m ladder.speccheck", description=__doc__.split("\n")[0])
     ap.add_argument("--out", required=True, type=Path, help="build/ladderN")
@@ -309,25 +324,10 @@ def main(argv=None):
     res = a.out / "results"
     errors = []
 
-    bench, bench_err = None, None
-    if (res / "bench.json").is_file():
-        try:
-            bench = load_json(res / "bench.json")
-        except InputError as e:
-            errors.append(str(e))
-            bench_err = "bench.json unreadable"
-    else:
-        bench_err = "bench.json missing"
-        errors.append(f"{res / 'bench.json'} missing: run python3 -m ladder.benchrun first")
-    area, area_err = None, None
-    if (res / "area.json").is_file():
-        try:
-            area = load_json(res / "area.json")
-        except InputError as e:
-            errors.append(str(e))
-            area_err = "area.json unreadable"
-    else:
-        area_err = "area.json missing (compiler's area step not run)"
+    bench, bench_err = read_result(res / "bench.json", errors,
+                                   "run python3 -m ladder.benchrun first", missing_is_error=True)
+    area, area_err = read_result(res / "area.json", errors, "compiler's area step not run",
+                                 missing_is_error=False)
     ignored = sorted(p.name for p in res.glob("*.json")
                      if p.name not in ("bench.json", "area.json", "speccheck.json")) if res.is_dir() else []
 
