@@ -8,6 +8,7 @@ report, not the exit code alone; a missing, empty or garbled report fails.
 import argparse
 import json
 import os
+import re
 import subprocess
 import sys
 import time
@@ -52,6 +53,10 @@ def check_logs(run_dir, stem):
     main = open(os.path.join(run_dir, f"{stem}_main.log")).read()
     if "completed" not in main:
         raise DrcError("DRC main section did not complete")
+    # the maximal deck also logs "... completed in" at its end; the antenna deck logs no end line
+    maximal = open(os.path.join(run_dir, f"{stem}_sg13g2_maximal.log")).read()
+    if "completed" not in maximal:
+        raise DrcError("DRC sg13g2_maximal section did not complete")
 
 
 def run(gds, top, run_dir, timeout=1800):
@@ -74,6 +79,11 @@ def run(gds, top, run_dir, timeout=1800):
     n = sum(by.values())
     if n == 0 and p.returncode != 0:
         raise DrcError(f"run_drc.py exited {p.returncode} with an empty report: undecided")
+    # run_drc.py skips a section report it cannot parse when merging (logs an ERROR, may exit 0)
+    with open(os.path.join(run_dir, "run_drc.out.log"), encoding="utf-8", errors="replace") as fh:
+        errs = [ln.strip() for ln in fh if re.search(r"\|\s*ERROR\s*\|", ln)]
+    if n == 0 and errs:
+        raise DrcError(f"run_drc.py logged an error with an empty report: undecided ({errs[0]})")
     return dict(gds=gds, top=top, violations=n, by_rule=by, exit_code=p.returncode, seconds=round(dt, 1),
                 options=cmd[4:], not_run=NOT_RUN)
 
@@ -85,6 +95,8 @@ def main(argv=None):
     ap.add_argument("--run-dir", required=True)
     ap.add_argument("--json")
     a = ap.parse_args(argv)
+    if a.json and os.path.exists(a.json):
+        os.remove(a.json)                    # no result from an earlier run may stand for this one
     try:
         r = run(a.gds, a.top, a.run_dir)
     except (DrcError, kit.KitError, subprocess.TimeoutExpired) as e:

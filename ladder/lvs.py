@@ -6,6 +6,13 @@ a cross-reference section with no error entry; the extracted netlist must hold a
 of each model as the schematic and no empty subcircuit (black box). No --implicit_nets, no
 --ignore_top_ports_mismatch. Top-level pins are paired by name, so the flow also runs LVS on a
 wrapper cell that calls the ladder by position (a port order change is then caught).
+
+The layout carries text labels on internal nets (tap lines, decode-tree nodes; ladder/tiler.py),
+which the kit's compare uses to pair nets: without them it could not pair the nets of a 64-tap
+tree and crashed (segfault) at 256 taps, after which run_lvs.py still printed "Status PASS" in
+its summary table. That table is never read here: the verdict is the compare's own log line and
+the .lvsdb (balanced, with its cross-reference section and no error entry), the device counts,
+and a zero exit of run_lvs.py.
 """
 import argparse
 import json
@@ -105,6 +112,9 @@ def verdict(log_text, lvsdb_text):
         reasons.append("lvsdb: not a KLayout LVS database")
     if not re.search(r"^Z\(", lvsdb_text, re.M):
         reasons.append("lvsdb: no cross-reference section")
+    bare = re.sub(r"'(?:[^'\\]|\\.)*'", "", lvsdb_text)      # quoted names may hold brackets
+    if bare.count("(") != bare.count(")"):
+        reasons.append("lvsdb: truncated (unbalanced brackets)")
     errs = re.findall(r"M\(E B\('([^']*(?:\\'[^']*)*)'\)\)", lvsdb_text)
     if re.search(r"M\(E\b", lvsdb_text):
         reasons.append("lvsdb: error entries: " + "; ".join(errs[:5]))
@@ -152,6 +162,8 @@ def main(argv=None):
     ap.add_argument("--run-dir", required=True)
     ap.add_argument("--json")
     a = ap.parse_args(argv)
+    if a.json and os.path.exists(a.json):
+        os.remove(a.json)                    # no result from an earlier run may stand for this one
     try:
         r = run(a.gds, a.netlist, a.top, a.run_dir)
     except (LvsError, kit.KitError, subprocess.TimeoutExpired) as e:
