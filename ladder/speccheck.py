@@ -4,7 +4,7 @@
 
 Reads spec/ladder.yaml and the result files present in <out>/results/:
   bench.json  (ladder.benchrun): dnl, inl, c2c and current rows, one line per run;
-  area.json   ({"area_mm2": ..., "source": ...}, from the compiler): the area row; absent ->
+  area.json   ({"taps": N, "area_mm2": ..., "source": ...}, from the compiler): the area row; absent ->
               that row is "not run".
 The recovery row has no bench yet: always "not run".
 
@@ -108,6 +108,8 @@ def check_run(r, taps):
         vc = np.array([r["taps_v"][f"OUT{c}"] for c in range(NCH)], dtype=float)
         i_a = np.array(r["i_vrefp_a"], dtype=float)
         fig = r["figures"]
+        if not isinstance(fig, dict):
+            raise TypeError(f"figures is {type(fig).__name__}, not an object")
     except (KeyError, TypeError, ValueError) as e:
         raise InputError(f"bench.json run {name}: raw data missing or garbled ({e})") from None
     if vc.shape != (NCH, taps) or i_a.shape != (taps,):
@@ -143,6 +145,9 @@ def expected_runs(spec):
 def bench_lines(spec, taps, bench, bench_err, errors):
     """Lines for the rows that read bench.json."""
     runs = {}
+    if bench is not None and not isinstance(bench, dict):
+        errors.append(f"bench.json: not a JSON object ({type(bench).__name__})")
+        bench = None
     if bench is not None:
         if bench.get("taps") != taps:
             errors.append(f"bench.json is for {bench.get('taps')} taps, not {taps}")
@@ -150,17 +155,34 @@ def bench_lines(spec, taps, bench, bench_err, errors):
             errors.append("bench.json: no runs list")
             bench = None
         else:
-            chk = (bench.get("checks") or {}).get("mc_seeds_differ") or {}
-            if chk.get("pass") is False:
+            checks = bench.get("checks")
+            chk = checks.get("mc_seeds_differ") if isinstance(checks, dict) else None
+            samples_ok = any(isinstance(r, dict) and r.get("netlist") == "sample"
+                             and r.get("status") == "ok" for r in bench["runs"])
+            if not isinstance(chk, dict):
+                # benchrun always writes it: absent or garbled, the check cannot be read
+                errors.append("bench.json: no Monte Carlo check (checks.mc_seeds_differ missing or garbled)")
+            elif chk.get("pass") is False:
                 errors.append("bench.json: Monte Carlo check failed: "
                               + (chk.get("reason") or "samples do not differ between seeds "
                                  "(mismatch not drawn)"))
+            elif chk.get("pass") is not True and samples_ok:
+                errors.append(f"bench.json: Monte Carlo samples ran but their check did not pass "
+                              f"(pass {chk.get('pass')!r})")
             for r in bench["runs"]:
                 try:
-                    key = (netlist_label(r), r["corner"], float(r["supply_v"]))
+                    if not isinstance(r, dict):
+                        raise TypeError(f"{type(r).__name__}, not an object")
+                    key = (netlist_label(r), r["corner"],
+                           _finite(r["supply_v"], f"run {r.get('name', '?')} supply_v"))
+                    if not (isinstance(key[0], str) and isinstance(key[1], str)):
+                        raise TypeError(f"netlist {key[0]!r} / corner {key[1]!r} not a name")
                     status = r["status"]
                 except (KeyError, TypeError, ValueError) as e:
                     errors.append(f"bench.json: garbled run entry ({e})")
+                    continue
+                if key in runs:
+                    errors.append(f"bench.json run {r.get('name')}: a second run for {key}")
                     continue
                 if status not in ("ok", "fail", "not run"):
                     errors.append(f"bench.json run {r.get('name')}: status {status!r}")
@@ -212,6 +234,8 @@ def area_lines(spec, taps, area, area_err, errors):
     try:
         v = _finite(area["area_mm2"], "area.json area_mm2")
         src = str(area["source"])
+        if area["taps"] != taps:
+            raise InputError(f"area.json is for {area['taps']!r} taps, not {taps}")
     except (KeyError, TypeError, InputError) as e:
         errors.append(f"area.json garbled: {e}")
         ln.update(verdict=FAIL, note=f"area.json garbled: {e}")
