@@ -11,7 +11,8 @@ Matrix (every corner, supply and temperature from spec/ladder.yaml, never typed 
 
 Netlists: schematic = <out>/<cell>.sim.spice (the compiler's file; missing: its runs fail);
 extracted = <out>/pex/<cell>.pex.spice: if missing, its runs are recorded "not run" (never
-a pass). Either file must define .subckt <cell> with the design's port order.
+a pass: exit status 1, a "NOT RUN" line on stderr). Either file must define .subckt <cell>
+with the design's port order.
 
 Each run gets its own folder <out>/runs/<bench>_<netlist>_<corner>_<supply>[_s<i>]/ with the
 filled deck, a copy of the netlist, the kit's .spiceinit + `set num_threads=1`, ngspice.log
@@ -314,8 +315,10 @@ def run_ngspice(folder, timeout_s):
             p.wait()
             raise BenchError(f"timed out after {timeout_s} s") from None
     log = (folder / "ngspice.log").read_text(errors="replace")
-    if rc != 0:
-        raise BenchError(f"ngspice exit code {rc}: " + " | ".join(log.strip().splitlines()[-3:]))
+    if rc != 0:   # ngspice says why first (e.g. a netlist line it cannot read), then its error lines
+        lines = [ln.strip() for ln in log.splitlines() if ln.strip()]
+        why = list(dict.fromkeys(lines[:2] + bad_lines(log)[:3])) or ["(empty log)"]
+        raise BenchError(f"ngspice exit code {rc}: " + " | ".join(why))
     return check_log(log)
 
 
@@ -383,12 +386,14 @@ def mc_check(recs, spec):
                 ok &= dv > 1e-6
     nom = [r for r in recs if r["netlist"] == mc["netlist"] and r["corner"] == mc["corner"]
            and r["supply_v"] == float(mc["supply_v"]) and r["status"] == "ok"]
-    if nom:
-        vn = np.array([nom[0]["taps_v"][f"OUT{c}"] for c in range(NCH)])
-        for i in ks:
-            dv = float(np.max(np.abs(arr[i] - vn)))
-            diffs[f"s{i}-nominal"] = dv
-            ok &= dv > 1e-6
+    if not nom:   # the samples cannot be told from the nominal run: the check fails
+        return {"run": True, "pass": False, "max_abs_dv_v": diffs, "threshold_v": 1e-6,
+                "reason": "no nominal run (ok) to compare the samples with"}
+    vn = np.array([nom[0]["taps_v"][f"OUT{c}"] for c in range(NCH)])
+    for i in ks:
+        dv = float(np.max(np.abs(arr[i] - vn)))
+        diffs[f"s{i}-nominal"] = dv
+        ok &= dv > 1e-6
     return {"run": True, "pass": bool(ok), "max_abs_dv_v": diffs, "threshold_v": 1e-6}
 
 
@@ -461,13 +466,16 @@ def main(argv=None):
     print(f"total {total:.2f} s wall, {len(recs)} runs, jobs={a.jobs}; "
           f"Monte Carlo seeds-differ check: {check.get('pass')}")
     print(f"wrote {a.out / 'results' / 'bench.json'}")
-    if not_run:
-        print(f"NOT RUN: {len(not_run)} run(s) (recorded as not run, never as a pass): {not_run}")
+    rc = 0
+    if not_run:   # a run that could not run is never a pass: it fails the step
+        print(f"NOT RUN: {len(not_run)} run(s) (recorded as not run, never as a pass): {not_run}",
+              file=sys.stderr)
+        rc = 1
     if failed or check.get("pass") is False:
         print(f"FAILED: {len(failed)} run(s) {failed}" + ("" if check.get("pass") is not False
                                                          else "; Monte Carlo check failed"), file=sys.stderr)
-        return 1
-    return 0
+        rc = 1
+    return rc
 
 
 def cli(argv=None):

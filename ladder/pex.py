@@ -31,6 +31,7 @@ cannot run fails):
 """
 import argparse
 import json
+import math
 import os
 import re
 import shutil
@@ -464,8 +465,28 @@ def compare(run, top, sch_text, pex_text, ports, insts, loads, tol_mv, tol_pct, 
         vals, notes, dt = run_ngspice(folder, f"tb_{form}.sp", timeout)
         res[form] = dict(vals=vals, notes=notes, seconds=round(dt, 3))
     s, e = res["schematic"]["vals"], res["extracted"]["vals"]
+    judged, bad = judge_dc(s, e, tol_mv, tol_pct)
+    out = dict(corner="mos_tt/res_typ", instances=len(insts), loads=loads)
+    out.update(judged)
+    values = out.pop("values")
+    out.update(seconds={k: v["seconds"] for k, v in res.items()},
+               ngspice_notes={k: v["notes"][:10] for k, v in res.items()}, values=values)
+    return out, bad
+
+
+def judge_dc(s, e, tol_mv, tol_pct):
+    """The DC comparison's verdict on the two runs' values ({(kind "V"|"I", name): value} for
+    the schematic s and the extracted e): (figures dict, failures). Voltages fail past tol_mv
+    (mV); currents of at least 1 uA in the schematic fail past tol_pct (%); the worst node is the
+    one of greatest |difference|. Raises PexError if the runs measured different things or
+    nothing."""
     if set(s) != set(e) or not s:
         raise PexError(f"the two DC runs measured different things: {sorted(set(s) ^ set(e))}")
+    odd = sorted(k for k in s if not (math.isfinite(s[k]) and math.isfinite(e[k])))
+    if odd:   # a NaN compares false with any limit: it would pass
+        raise PexError(f"DC: non-finite value(s) measured: "
+                       + ", ".join(f"{t} {n} (schematic {s[(t, n)]}, extracted {e[(t, n)]})"
+                                   for t, n in odd[:10]))
     dv = {n: (e[(t, n)] - s[(t, n)]) for t, n in s if t == "V"}
     # currents compared in percent: those of at least 1 uA (the reference currents); supply,
     # select and bulk currents are leakage, whose extracted junction areas legitimately change
@@ -476,13 +497,10 @@ def compare(run, top, sch_text, pex_text, ports, insts, loads, tol_mv, tol_pct, 
     worst_v = max(dv, key=lambda n: abs(dv[n])) if dv else None
     worst_i = max(di, key=lambda n: abs(di[n])) if di else None
     out = dict(
-        corner="mos_tt/res_typ", instances=len(insts), loads=loads,
         n_voltages=len(dv), n_currents=len(di),
         max_abs_dv_mv=round(1e3 * abs(dv[worst_v]), 4) if dv else None, worst_v_node=worst_v,
         max_abs_di_pct=round(abs(di[worst_i]), 4) if di else None, worst_i_source=worst_i,
         tol_mv=tol_mv, tol_pct=tol_pct,
-        seconds={k: v["seconds"] for k, v in res.items()},
-        ngspice_notes={k: v["notes"][:10] for k, v in res.items()},
         values=[dict(kind=t, name=n, schematic=s[(t, n)], extracted=e[(t, n)]) for t, n in sorted(s)],
     )
     bad = []

@@ -1,12 +1,16 @@
-"""The one list of unmet figures: every binding row not met, and every row, cell, bench,
-corner, view and fault of the specification not yet built. Computed from spec/ladder.yaml,
-spec/manifest.yaml, spec/met.yaml and the results under build/; it is empty only when all are.
+"""The one list of unmet figures: every binding row not met, every row, cell, bench,
+corner, view and fault of the specification not yet built, and every open review item
+(manifest `review:`, check: review). Printed under headings: binding rows, parts not built,
+faults, review. Computed from spec/ladder.yaml, spec/manifest.yaml, spec/met.yaml and the
+results under build/; it is empty only when all are (a review item leaves it when it leaves
+the manifest).
 
 Exit status: 1 if a binding row recorded as met in spec/met.yaml is missed now (or cannot be
 judged), or if an input is missing or garbled; 0 otherwise (unmet items alone do not fail CI).
 """
 import argparse
 import json
+import math
 import os
 import sys
 
@@ -14,6 +18,14 @@ import yaml
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SIGNOFF_FILES = ("drc", "drc_wrap", "lvs", "lvs_wrap", "pex", "bench", "speccheck")
+# manifest section -> the kind printed on its items
+SECTION_KIND = {"sizes": "size", "benches": "bench", "views": "view", "cells": "cell",
+                "faults": "fault", "review": "review"}
+# the printed list's headings, in order, and the item kinds under each
+GROUPS = (("binding rows", ("binding row",)),
+          ("parts not built", ("size", "bench", "view", "cell", "stretch rows")),
+          ("faults", ("fault",)),
+          ("review", ("review",)))
 
 
 class UnmetError(RuntimeError):
@@ -72,15 +84,23 @@ def binding_rows(spec, build):
             continue
         bad = [e for e in ent if e.get("verdict") != "PASS"]
         worst = worst_entry(ent, r["sense"])
+        if worst is None:
+            out.append((rid, False, f"{lim}: not measured ({len(ent)} entries without a value)"))
+            continue
         txt = f"{lim}: worst {worst.get('value')} ({worst.get('corner')}, {worst.get('netlist')})"
         out.append((rid, not bad, txt + ("" if not bad else f"; {len(bad)} of {len(ent)} fail")))
     return out
 
 
 def worst_entry(entries, sense):
-    """The entry furthest on the wrong side: greatest value for a max row, least for a min row."""
-    key = lambda e: float(e.get("value", float("nan")))
-    return max(entries, key=key) if sense == "max" else min(entries, key=key)
+    """The entry furthest on the wrong side: greatest value for a max row, least for a min row;
+    among the entries that hold a value (speccheck leaves it out when nothing was measured: a
+    NaN key would make the pick depend on the order). None if no entry holds one."""
+    key = lambda e: float(e["value"])
+    measured = [e for e in entries if e.get("value") is not None and not math.isnan(key(e))]
+    if not measured:
+        return None
+    return max(measured, key=key) if sense == "max" else min(measured, key=key)
 
 
 def collect(root=ROOT, build=None):
@@ -88,16 +108,21 @@ def collect(root=ROOT, build=None):
     spec = load_yaml(os.path.join(root, "spec", "ladder.yaml"))
     man = load_yaml(os.path.join(root, "spec", "manifest.yaml"))
     met = load_yaml(os.path.join(root, "spec", "met.yaml")).get("met") or {}
+    unknown = sorted(set(man) - set(SECTION_KIND))
+    if unknown:   # a misspelt section would leave its items off the list without a word
+        raise UnmetError(f"manifest: unknown section(s) {unknown}")
     unmet, regressions = [], []
     for rid, ok, txt in binding_rows(spec, build):
         if not ok:
             unmet.append(("binding row", rid, txt))
             if rid in met:
                 regressions.append(f"binding row {rid} was met ({met[rid]}) and is missed now: {txt}")
-    for sec in ("sizes", "benches", "views", "cells", "faults"):
+    for sec in ("sizes", "benches", "views", "cells", "faults", "review"):
         for it in man.get(sec) or []:
             kind = it["check"]
-            if kind == "signoff":
+            if kind == "review":     # a review is open until its item leaves the manifest
+                ok, why = False, "open (review)"
+            elif kind == "signoff":
                 ok, why = signoff_ok(build, it["taps"])
             elif kind == "file":
                 ok, why = os.path.isfile(os.path.join(root, it["path"])), "not built"
@@ -111,7 +136,7 @@ def collect(root=ROOT, build=None):
             else:
                 raise UnmetError(f"manifest: unknown check {kind!r} for {it.get('id')}")
             if not ok:
-                unmet.append((sec[:-1] if sec != "benches" else "bench", it["id"], f"{it['what']}: {why}"))
+                unmet.append((SECTION_KIND[sec], it["id"], f"{it['what']}: {why}"))
     # stretch sizes' rows are printed by speccheck; here only what is not built
     for t in spec.get("taps_stretch", []):
         if load_json(os.path.join(build, f"ladder{t}", "results", "speccheck.json")) is None:
@@ -125,12 +150,22 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         unmet, regressions = collect(ROOT, a.build)
-    except (UnmetError, KeyError) as e:
+    except (UnmetError, KeyError, TypeError, ValueError) as e:
         print(f"UNMET LIST CANNOT BE COMPUTED: {e}", file=sys.stderr)
         return 1
+    grouped = {k for _, kinds in GROUPS for k in kinds}
+    stray = [k for k, _, _ in unmet if k not in grouped]
+    if stray:   # never leave an item out of the printed list
+        print(f"UNMET LIST CANNOT BE COMPUTED: item kind(s) {sorted(set(stray))} in no group",
+              file=sys.stderr)
+        return 1
     print(f"== Unmet figures ({len(unmet)}) ==")
-    for kind, rid, txt in unmet:
-        print(f"  [{kind}] {rid}: {txt}")
+    for head, kinds in GROUPS:
+        items = [u for u in unmet if u[0] in kinds]
+        if items:
+            print(f"-- {head} ({len(items)}) --")
+        for kind, rid, txt in items:
+            print(f"  [{kind}] {rid}: {txt}")
     if not unmet:
         print("  (empty: every row met and every part built)")
     for r in regressions:

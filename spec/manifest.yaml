@@ -4,6 +4,9 @@
 #   file:    a file in the repository exists
 #   result:  a JSON result file exists and says ok: true
 #   fault:   build/faults/<id>.json exists and says caught: true
+#   review:  an open finding of a review (e.g. a mutant no test kills); listed until it leaves this file
+# Sections: sizes, benches, views, cells, faults, review; any other key is refused (a misspelt
+# section would drop its items from the list without a word).
 # Binding rows are taken from spec/ladder.yaml (binding:) and judged from the 256-tap speccheck.
 sizes:
   - {id: size16,  what: "16-tap ladder signed off (DRC, LVS, wrapper LVS, extraction, benches)", check: signoff, taps: 16}
@@ -30,3 +33,7 @@ faults:
   - {id: drc_spacing_cut,   what: "DRC fails on one spacing cut just past its rule", check: fault}
   - {id: dnl_segment_2x,    what: "the DNL row fails on one rppd segment doubled in length", check: fault}
   - {id: key_device_size,   what: "LVS fails on a key device mis-sized in the layout", check: fault}
+  # two faults of the specification's acceptance, built in later work (kickback bench; the
+  # project's own guard-ring rule check); listed here so the unmet list shows them until caught
+  - {id: recovery_tap_switch_half, what: "the tap-switch width halved fails the recovery row at ss, 1.08 V", check: fault}
+  - {id: guard_ring_removed, what: "a guard ring removed fails a layout rule check that the project writes", check: fault}
