@@ -65,14 +65,81 @@ def test_sim_and_lvs_forms_hold_the_same_devices():
     assert not re.search(r"^[RM]", sim, re.M)          # simulation form is X-calls only
 
 
+def _um(tok):
+    """'1u', '0.13u', '1e-06' -> um (float)."""
+    t = tok.strip().lower()
+    return float(t[:-1]) if t.endswith("u") else float(t) * 1e6
+
+
+def _params(words):
+    return {k.lower(): v for k, v in (w.split("=", 1) for w in words if "=" in w)}
+
+
+def _netlist_devices(text, letter_ok):
+    """{name: (model, terms, w, l)} of the device lines of a SPICE text (continuations joined)."""
+    out = {}
+    for ln in re.sub(r"\n\+", " ", text).splitlines():
+        w = ln.split()
+        if not w or w[0][0].upper() not in letter_ok:
+            continue
+        pos = [x for x in w[1:] if "=" not in x]
+        kv = _params(w)
+        out[w[0]] = (pos[-1], tuple(pos[:-1]), _um(kv["w"]), _um(kv["l"]))
+    return out
+
+
+def _conn_key(model, terms):
+    """Connectivity of a device, independent of instance names and of the source/drain and
+    resistor-end order the extractor picks: (model, {a, b}, gate, bulk)."""
+    if model == "rppd":
+        return (model, tuple(sorted(terms[:2])), "", terms[2])
+    d, g, s_, b = terms
+    return (model, tuple(sorted((d, s_))), g, b)
+
+
+def _by_conn(devs):
+    out = {}
+    for model, terms, w, l in devs:
+        out.setdefault(_conn_key(model, terms), []).append((round(w, 6), round(l, 6)))
+    return {k: sorted(v) for k, v in out.items()}
+
+
 def test_sizes_are_the_same_in_every_view():
-    d = design.build(16)
-    need(os.path.join(BUILD16, "results", "lvs.json"))
+    """Every device's W and L, device by device, in design.json, the simulation netlist, the LVS
+    netlist and the GDS as the kit's LVS deck extracted it (paired by connectivity: the layout's
+    internal nets carry text labels, so the extracted nets have the schematic's names)."""
     import json
-    lvs = json.load(open(os.path.join(BUILD16, "results", "lvs.json")))
-    assert lvs["match"] is True        # layout W/L equal the netlist's (LVS compares sizes)
-    for x in d.devices:
-        assert x.w > 0 and x.l > 0
+    dj = json.load(open(need(os.path.join(BUILD16, "design.json"))))
+    ref = {x["name"]: (x["model"], tuple(x["terms"]), float(x["w"]), float(x["l"])) for x in dj["devices"]}
+    d = design.build(16)
+    assert ref == {x.name: (x.model, tuple(x.terms), x.w, x.l) for x in d.devices}
+    assert len(ref) == 289
+    sim = _netlist_devices(open(need(os.path.join(BUILD16, "ladder16.sim.spice"))).read(), "X")
+    lvsn = _netlist_devices(open(need(os.path.join(BUILD16, "ladder16.lvs.spice"))).read(), "RM")
+    assert {k[2:]: v for k, v in sim.items()} == ref            # XR<name> / XM<name>
+    assert {k[1:]: v for k, v in lvsn.items()} == ref           # R<name> / M<name>
+    ext = _netlist_devices(open(need(os.path.join(BUILD16, "lvs", "ladder16_extracted.cir"))).read(), "RM")
+    assert len(ext) == len(ref)
+    want, got = _by_conn(ref.values()), _by_conn(ext.values())
+    missing = sorted(set(want) - set(got), key=str)[:5]
+    assert not missing, f"devices of the schematic with no extracted device on the same nets: {missing}"
+    diff = [(k, want[k], got.get(k)) for k in want if want[k] != got.get(k)]
+    assert not diff, f"W/L differ between the schematic and the GDS as extracted: {diff[:5]}"
+
+
+def test_sizes_comparison_catches_one_device_changed():
+    """The comparison above fails on one device's W changed in the extracted view (past the
+    rounding it uses) and on one device's nets changed."""
+    d = design.build(16)
+    ref = [(x.model, tuple(x.terms), x.w, x.l) for x in d.devices]
+    assert _by_conn(ref) == _by_conn(list(reversed(ref)))
+    m, t, w, l = ref[40]
+    bad = ref[:40] + [(m, t, w + 1e-5, l)] + ref[41:]
+    assert _by_conn(bad) != _by_conn(ref)
+    bad = ref[:40] + [(m, (t[2], t[1], t[0], t[3]) if m != "rppd" else (t[1], t[0], t[2]), w, l)] + ref[41:]
+    assert _by_conn(bad) == _by_conn(ref)                      # source/drain order is not a change
+    bad = ref[:40] + [(m, (t[0], t[0]) + tuple(t[2:]), w, l)] + ref[41:]
+    assert _by_conn(bad) != _by_conn(ref)
 
 
 def test_xschem_symbol_pin_order_equals_subckt(tmp_path):
@@ -112,3 +179,21 @@ def test_lef_has_every_port_as_a_pin():
     pins = re.findall(r"^\s*PIN (\S+)", txt, re.M)
     assert pins == design.build(16).ports
     assert "CLASS BLOCK" in txt and re.search(r"^\s*OBS", txt, re.M)
+
+
+def test_readme_device_counts_are_the_compilers():
+    """The device counts the README states, against design.build (a recount, not a copy)."""
+    text = " ".join(open(os.path.join(ROOT, "README.md")).read().split())
+    for taps in (16, 256):
+        d = design.build(taps)
+        mos = [x for x in d.devices if x.model != "rppd"]
+        rppd = sum(x.model == "rppd" for x in d.devices)
+        tg = sum(x.leaf == "tap_switch" for x in mos) // 2
+        inv = sum(x.leaf == "inverter" for x in mos) // 2
+        nmos = sum(x.model == "sg13_lv_nmos" for x in mos)
+        assert 2 * tg + 2 * inv == len(mos) and nmos * 2 == len(mos)
+        if taps == 256:
+            assert (f"writes {len(mos):,} MOS, i.e. {tg:,} transmission gates and {inv} inverters, "
+                    f"plus {rppd} rppd") in text
+        else:
+            assert f"({rppd} rppd, {nmos} + {nmos} MOS)" in text

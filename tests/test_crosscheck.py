@@ -165,10 +165,15 @@ def test_bench_fails_without_ngspice(tmp_path):
     assert shutil.which("ngspice", path=env["PATH"]) is None
     p = subprocess.run([sys.executable, "-m", "ladder.benchrun", "--out", str(out), "--netlist", "schematic", "--jobs", "2"],
                        cwd=ROOT, capture_output=True, text=True, env=env, timeout=600)
-    assert p.returncode != 0
-    res = out / "results" / "bench.json"
-    if res.exists():
-        assert json.load(open(res))["ok"] is False
+    assert p.returncode == 1, p.stdout[-1500:] + p.stderr[-1500:]
+    assert "FAILED: 10 run(s)" in p.stderr and "Monte Carlo check failed" in p.stderr
+    b = json.load(open(out / "results" / "bench.json"))
+    assert b["ok"] is False and len(b["failed"]) == len(b["runs"]) == 10
+    # every run failed for the reason it had: no ngspice, never a figure
+    assert {r["status"] for r in b["runs"]} == {"fail"}
+    assert {r["reason"] for r in b["runs"]} == {"ngspice not found on PATH"}
+    assert not any("figures" in r for r in b["runs"])
+    assert b["checks"]["mc_seeds_differ"]["pass"] is False
 
 
 def test_bench_fails_on_a_netlist_line_it_cannot_parse(tmp_path):
@@ -178,4 +183,10 @@ def test_bench_fails_on_a_netlist_line_it_cannot_parse(tmp_path):
     (out / "ladder16.sim.spice").write_text(text.replace("XRRS3 ", "XRRS3 ??garbled{ ", 1))
     p = subprocess.run([sys.executable, "-m", "ladder.benchrun", "--out", str(out), "--netlist", "schematic", "--jobs", "4"],
                        cwd=ROOT, capture_output=True, text=True, timeout=900)
-    assert p.returncode != 0
+    assert p.returncode == 1, p.stdout[-1500:] + p.stderr[-1500:]
+    b = json.load(open(out / "results" / "bench.json"))
+    assert b["ok"] is False and {r["status"] for r in b["runs"]} == {"fail"}
+    # the reason names ngspice's complaint about the garbled instance, not just an exit code
+    for r in b["runs"]:
+        assert r["reason"].startswith("ngspice exit code 1:"), r["reason"]
+        assert "xrrs3" in r["reason"].lower() and "rppd" in r["reason"], r["reason"]

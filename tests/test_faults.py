@@ -171,12 +171,20 @@ def test_dnl_row_fails_on_a_doubled_segment(tmp_path):
     assert p.returncode == 0, p.stderr
     assert "l=4u" in (out / "ladder16.sim.spice").read_text()
     p = run("ladder.benchrun", "--out", str(out), "--netlist", "schematic", "--jobs", str(len(os.sched_getaffinity(0))))
-    # the extracted form is not run for the copy; the schematic runs themselves must be ok
+    # the extracted form is not planned for the copy; the schematic runs themselves must be ok
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
     b = json.load(open(out / "results" / "bench.json"))
+    assert b["ok"] is True and b["failed"] == [] and b["not_run"] == []
     ran = [r for r in b["runs"] if r["status"] == "ok"]
     assert len(ran) >= 6 + 4, [r["name"] for r in b["runs"]]
-    run("ladder.speccheck", "--out", str(out))
+    p = run("ladder.speccheck", "--out", str(out))
+    # 16 taps: every row is stretch, so a failing DNL row prints FAIL and gates nothing (exit 0);
+    # an input error would exit 2
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
+    assert "No binding row at 16 taps" in p.stdout
+    assert any(ln.split()[:3] == ["dnl", "stretch", "FAIL"] for ln in p.stdout.splitlines()), p.stdout[-1500:]
     sc = json.load(open(out / "results" / "speccheck.json"))
+    assert sc["exit_code"] == 0 and sc["input_errors"] == []
     dnl = [e for e in sc["entries"] if e["row"] == "dnl" and e.get("value") is not None]
     assert dnl
     fails = [e for e in dnl if e["verdict"] == "FAIL"]

@@ -41,8 +41,15 @@ def test_nothing_built_lists_all_six_binding_rows(tmp_path):
 def test_a_row_met_everywhere_leaves_the_list(tmp_path):
     root = tree(tmp_path)
     speccheck(root, [entry("dnl", 0.01, "PASS", c) for c in ("tt", "ss", "ff")])
-    u, _ = unmet.collect(str(root), str(root / "build"))
-    assert "dnl" not in [r for k, r, _ in u if k == "binding row"]
+    u, reg = unmet.collect(str(root), str(root / "build"))
+    rows = [r for k, r, _ in u if k == "binding row"]
+    assert "dnl" not in rows
+    # the other five binding rows stay, each with its reason: not measured in that speccheck
+    assert rows == ["inl", "recovery", "c2c", "current", "area"]
+    assert all(t.endswith(": not measured") for k, r, t in u if k == "binding row")
+    # and the parts not built are still listed
+    assert {"size256", "kickback", "lvs_tap_short"} <= {r for _, r, _ in u}
+    assert reg == []
 
 
 @pytest.mark.parametrize("bad", ["tt", "ss", "ff"])
@@ -80,4 +87,19 @@ def test_garbled_spec_fails(tmp_path):
 def test_fault_not_in_place_is_listed(tmp_path):
     root = tree(tmp_path)
     u, _ = unmet.collect(str(root), str(root / "build"))
-    assert "lvs_tap_short" in [r for k, r, _ in u if k == "fault"]
+    faults = {r: t for k, r, t in u if k == "fault"}
+    assert "lvs_tap_short" in faults
+    # the two faults of the specification's acceptance that are not built yet stay listed
+    for fid in ("recovery_tap_switch_half", "guard_ring_removed"):
+        assert faults.get(fid, "").endswith(": not in place"), (fid, faults.get(fid))
+
+
+def test_fault_recorded_but_not_caught_is_listed_as_such(tmp_path):
+    root = tree(tmp_path)
+    (root / "build" / "faults").mkdir()
+    (root / "build" / "faults" / "lvs_tap_short.json").write_text(json.dumps({"id": "lvs_tap_short", "caught": False}))
+    (root / "build" / "faults" / "lvs_net_open.json").write_text(json.dumps({"id": "lvs_net_open", "caught": True}))
+    u, _ = unmet.collect(str(root), str(root / "build"))
+    faults = {r: t for k, r, t in u if k == "fault"}
+    assert faults["lvs_tap_short"].endswith("NOT CAUGHT")
+    assert "lvs_net_open" not in faults

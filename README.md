@@ -44,11 +44,28 @@ The sign-off steps run in parallel over the cores (`make -j`); each ngspice run 
 
 | step | tool | pass means |
 |---|---|---|
-| drc | kit `run_drc.py`, `--antenna`, `--no_density`; main, maximal (extra), recommended, off-grid and angle rules | zero `<item>` in the `.lyrdb` and every section's log present; density and fill are not checked on a block without fill (only on a finished tile) |
-| lvs | kit `run_lvs.py --run_mode=deep`, strict ports, no `--implicit_nets`, no `--ignore_top_ports_mismatch` | log says the netlists match, the `.lvsdb` cross-reference holds no error entry, device counts per model agree, no black box; run on the ladder and on `ladder16_wrap`, which calls the ladder by position |
-| pex | Magic with the kit's magicrc: devices, R (extresist), C with coupling | ports in the schematic's order, device counts equal, R and C present, no shorted ports, a DC op within 5 mV / 2 % of the schematic |
-| bench | ngspice, `benches/tapdc.spice` | every run ends, parses and carries every value; ngspice's error, abort and singular-matrix lines fail the run; an op must be solved, by plain Newton or by ngspice's fallback chain (dynamic gmin, true gmin, source stepping; each ends with a Newton solve of the unchanged circuit): a failed method not followed by a later one, or failed source stepping, fails the run; the number of fallback methods started is kept in bench.json; a missing extracted netlist is "not run", never a pass |
+| drc | kit `run_drc.py`, `--antenna`, `--no_density`; main, maximal (extra), recommended, off-grid and angle rules | zero `<item>` in the `.lyrdb` and every section's log present, the main and maximal logs ending in "completed"; an empty report with a non-zero exit or an `ERROR` line of `run_drc.py` is undecided and fails; the result file of an earlier run is removed first; density and fill are not checked on a block without fill (only on a finished tile) |
+| lvs | kit `run_lvs.py --run_mode=deep`, strict ports, no `--implicit_nets`, no `--ignore_top_ports_mismatch` | log says the netlists match, the `.lvsdb` is whole (balanced) and its cross-reference holds no error entry, device counts per model agree, no black box; run on the ladder and on `ladder16_wrap`, which calls the ladder by position; a non-zero exit of `run_lvs.py` fails, and its own "Status PASS" summary line is never read (see below) |
+| pex | Magic with the kit's magicrc: devices, R (extresist), C with coupling | ports in the schematic's order, device counts equal, R and C present, no shorted ports, a DC op within 5 mV / 2 % of the schematic (currents of 1 uA or more; a non-finite value fails) |
+| bench | ngspice, `benches/tapdc.spice` | every run ends, parses and carries every value; ngspice's error, abort and singular-matrix lines fail the run; an op must be solved, by plain Newton or by ngspice's fallback chain (dynamic gmin, true gmin, source stepping; each ends with a Newton solve of the unchanged circuit): a failed method not followed by a later one, or failed source stepping, fails the run; the number of fallback methods started is kept in bench.json; a missing extracted netlist is "not run", never a pass, and fails the step (exit 1); the Monte Carlo samples must differ from each other and from the nominal run by more than 1 uV |
 | check | `ladder.speccheck` against `spec/ladder.yaml` | binding rows (256 taps, 1.08 V) pass; at 16 taps every row is stretch and gates nothing |
+
+### What LVS leans on, and what it does not read
+
+The layout carries text labels (Metal3 text) on internal nets as well as on the ports: the
+string's tap lines T1..T(N-2) and the nodes of each channel's decode tree carry their netlist
+names (`ladder/tiler.py`). The kit's KLayout compare uses these names to pair nets; without them
+it could not pair the nets of a 64-tap binary tree ("Netlists don't match", although the layout
+was equivalent) and at 256 taps the compare crashed (segfault). A label only names a net: it can
+neither join two pieces of a net nor hide a short, which still show as a mismatch.
+
+After that crash, the kit's `run_lvs.py` still printed "Status PASS" in its summary table. So the
+gate never reads that table: it reads the compare's own verdict, the line "Congratulations!
+Netlists match." in the KLayout log (and no "Netlists don't match"), an error-free cross-reference
+section in the `.lvsdb`, equal device counts per model in the extracted netlist, and a zero exit
+of `run_lvs.py`. A test replays such a crashed run (summary "Status PASS", log cut after
+"Starting SG13G2 LVS Comparison", `.lvsdb` without its cross-reference), with the kit exiting
+0 and non-zero: both fail (`tests/test_gate_cli_drc_lvs.py`).
 
 ## The layout in one paragraph
 
@@ -92,7 +109,8 @@ row fails); one key device drawn 1.5 times as wide in the layout only (LVS fails
 
 Known limits of this state, not yet fixed:
 - The 256-tap DC bench on the schematic netlist did not end within the bench's 900 s time-out
-  (2,048 PSP devices, Sparse 1.3); the 256-tap size is on the unmet list.
+  (a 256-tap compile writes 4,144 MOS, i.e. 2,040 transmission gates and 32 inverters, plus 257
+  rppd; Sparse 1.3); the 256-tap size is on the unmet list.
 - Magic extraction of the 256-tap instance took 472 s; the resistance network Magic writes is not
   bit-identical from run to run (R counts differ by about 1 %), so extracted figures move in their
   last digits between runs (e.g. extracted channel-to-channel at ss, 1.08 V: 6.7e-9 and 7.1e-6 LSB
