@@ -14,6 +14,7 @@ import yaml
 
 from conftest import ROOT
 from ladder import benchrun, design, pex, unmet
+from test_unmet import tree   # a copy of spec/ and an empty build/ to plant results in
 
 # ==== benchrun =================================================================================
 
@@ -296,15 +297,6 @@ BAD = {"drc": ({"violations": 1}, "drc: 1 violations"),
        "pex": ({"ok": False}, "pex: not ok"),
        "bench": ({"ok": False}, "bench: not ok"),
        "speccheck": ({"ok": False, "entries": []}, "speccheck: not ok")}
-
-
-def tree(tmp_path, met=None):
-    root = tmp_path / "r"
-    shutil.copytree(os.path.join(ROOT, "spec"), root / "spec")
-    (root / "build").mkdir()
-    if met is not None:
-        (root / "spec" / "met.yaml").write_text(yaml.safe_dump({"met": met}))
-    return root
 
 
 def results(root, files, taps=16):
