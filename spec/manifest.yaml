@@ -37,3 +37,8 @@ faults:
   # project's own guard-ring rule check); listed here so the unmet list shows them until caught
   - {id: recovery_tap_switch_half, what: "the tap-switch width halved fails the recovery row at ss, 1.08 V", check: fault}
   - {id: guard_ring_removed, what: "a guard ring removed fails a layout rule check that the project writes", check: fault}
+# Open findings of reviews. Mutation draw of 2026-12-17, seed 5151 (`.venv/bin/python tests/mutants.py
+# --seed 5151`, 40 mutants over measure, speccheck, unmet, drc, lvs, benchrun, weighted to decisions):
+# 35 of 40 killed; m04, m09, m15 and m37 then got killing tests; m10 stays here.
+review:
+  - {id: mutant_5151_m10, what: "mutant m10 (seed 5151) survives: speccheck.area_lines' `if row is None: return []` forced false. Equivalent while spec/ladder.yaml holds an area row (pinned by test_spec_corner_pairs_are_the_issue_pairs); without one the mutant crashes and ladder.unmet exits 1 (the binding row area has no spec row), so it cannot pass a wrong verdict", check: review}

@@ -163,6 +163,9 @@ def run_one(k, mut, out, build16, timeout):
     for f in tracked_files():
         (work / f).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(ROOT / f, work / f)
+    # a git index in the copy: tests that copy the tracked sources (planted patches) ask git
+    subprocess.run(["git", "init", "-q"], cwd=work, check=True)
+    subprocess.run(["git", "add", "-A"], cwd=work, check=True)
     src = work / "ladder" / f"{mut['module']}.py"
     tree = ast.parse(src.read_text())
     new = tree if mut["kind"] == "baseline" else mutate(tree, mut["kind"], mut["index"])
@@ -207,8 +210,10 @@ def main(argv=None):
     if a.only:
         keep = {int(x) for x in a.only.split(",")}
         todo = [(k, m) for k, m in todo if k in keep]
-    base = [run_one(90 + i, dict(module=m, kind="baseline", index=-1, desc="unchanged", weight=0), a.out,
-                    build16, a.timeout) for i, m in enumerate(MODULES)]
+    with ThreadPoolExecutor(max_workers=a.jobs) as ex:
+        base = list(ex.map(lambda im: run_one(90 + im[0], dict(module=im[1], kind="baseline", index=-1,
+                                                              desc="unchanged", weight=0), a.out,
+                                              build16, a.timeout), enumerate(MODULES)))
     bad = [b for b in base if b["killed"]]
     for b in base:
         print(f"  baseline {b['module']:<9} rc {b['rc']} ({b['seconds']} s) {b['summary']}")

@@ -35,11 +35,13 @@ def test_lyrdb_empty_fails(tmp_path):
 
 
 def test_drc_missing_gds_fails(tmp_path):
-    with pytest.raises(drc.DrcError):
+    # refused before the kit runs, with its own reason (not a failure further down)
+    with pytest.raises(drc.DrcError, match="GDS missing or empty"):
         drc.run(str(tmp_path / "none.gds"), "ladder16", str(tmp_path / "run"))
     (tmp_path / "empty.gds").write_bytes(b"")
-    with pytest.raises(drc.DrcError):
+    with pytest.raises(drc.DrcError, match="GDS missing or empty"):
         drc.run(str(tmp_path / "empty.gds"), "ladder16", str(tmp_path / "run"))
+    assert not (tmp_path / "run").exists()
 
 
 def test_drc_cli_missing_gds_exits_nonzero(tmp_path):
@@ -91,6 +93,9 @@ def test_lvs_netlist_line_it_cannot_parse_fails():
         lvs.flat_counts(".subckt top a\nX1 a blackbox\n.ends\n", "top")
     with pytest.raises(lvs.LvsError):
         lvs.flat_counts(".subckt top a\n.ends\n", "top")   # empty: black box
+    # a subcircuit that calls itself: refused by name, not a RecursionError traceback
+    with pytest.raises(lvs.LvsError, match="recursion"):
+        lvs.flat_counts(".subckt top a\nR1 a b VSS rppd w=1u l=2u\nX1 a top\n.ends\n", "top")
 
 
 def test_lvs_missing_inputs_fail(tmp_path):

@@ -318,3 +318,12 @@ def test_expected_current_postsim_heads():
     d = design.build(16)
     r = 260.0 * 2.0 / 1.012 + 61.0
     assert measure.expected_current_ua(d, 1.08, "res_typ", postsim=True) == pytest.approx(1.08 / (15 * r) * 1e6)
+
+
+def test_table_number_format_at_its_switch():
+    """The table prints 4 significant digits from 1e-3 up (and 0), scientific below."""
+    assert speccheck.fmt(1e-3) == "0.001"
+    assert speccheck.fmt(0.99e-3) == "9.90e-04"
+    assert speccheck.fmt(-1e-3) == "-0.001" and speccheck.fmt(-0.99e-3) == "-9.90e-04"
+    assert speccheck.fmt(0.0) == "0" and speccheck.fmt(None) == "-"
+    assert speccheck.fmt(167.3456) == "167.3"

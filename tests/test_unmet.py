@@ -80,8 +80,12 @@ def test_worst_entry_both_orders_and_senses():
 def test_garbled_spec_fails(tmp_path):
     root = tree(tmp_path)
     (root / "spec" / "manifest.yaml").write_text("- just a list\n")
-    with pytest.raises(unmet.UnmetError):
+    with pytest.raises(unmet.UnmetError, match="garbled: .*manifest.yaml"):
         unmet.collect(str(root), str(root / "build"))
+    root2 = tree(tmp_path / "b")
+    (root2 / "spec" / "ladder.yaml").write_text("just a string\n")
+    with pytest.raises(unmet.UnmetError, match="garbled: .*ladder.yaml"):
+        unmet.collect(str(root2), str(root2 / "build"))
 
 
 def test_fault_not_in_place_is_listed(tmp_path):
