@@ -39,7 +39,9 @@ Any tap count but 16, 64 or 256 is refused with an error and nothing is written.
 
 compile → drc, lvs (ladder and wrapper), pex (Magic R and C) → bench (tap DC sweep and ladder
 current at tt/ss/ff × 1.08/1.32 V on schematic and extracted netlists; 4-sample Monte Carlo at
-tt, 1.08 V on the schematic) → check (the specification table) → unmet (the unmet list).
+tt, 1.08 V on the schematic) → check (the specification table) → unmet (the unmet list, under four headings: binding rows,
+parts not built, faults, review; it exits 1 when a row once met is missed or an input is
+missing or garbled, never for unmet items alone).
 The sign-off steps run in parallel over the cores (`make -j`); each ngspice run has one thread.
 
 | step | tool | pass means |
@@ -93,9 +95,10 @@ seeds 20261217 to 20261220 (sample i has seed 20261217 + i), on 2026-12-17:
 | Area | 0.002484 mm2 (16 taps); 0.0100 mm2 at 64, 0.0438 mm2 at 256 taps from `python -m ladder compile` |
 | Tap recovery after kickback | not run: no kickback bench yet |
 
-`bash .ci/run` on a clean clone with an empty HOME, on 2 cores (`taskset -c 0,1`), ended green
-in 284 s: layout 17 s, DRC 27 s and 23 s, LVS 8 s and 5 s, extraction 13 s, benches 82 s
-(16 runs, 2 at a time), tests 139 s (120 passed).
+`bash .ci/run` on a clean clone of commit 6eb2d9b with an empty HOME, on 2 cores
+(`taskset -c 0,1`), ended green in 287 s: layout 3.6 s, DRC 35.5 s and 47.0 s, LVS 7.3 s and
+7.2 s, extraction 14.3 s, benches 105.5 s (16 runs, 2 at a time), tests 137.5 s (493 passed);
+the unmet list it printed held 22 items.
 
 At 16 taps every row is stretch: measured, printed, gating nothing. The binding rows are the
 256-tap rows at 1.08 V; they stay on the unmet list until the 256-tap instance is signed off.
@@ -106,6 +109,20 @@ matches); two ports swapped in the `.SUBCKT` line (caught by the wrapper's LVS);
 shorted on Metal3; net T8 opened on Metal3; a Metal1 shape 0.175 um from the block's edge (M1.b
 is 0.18 um; the control copy at 0.18 um is clean); one string segment doubled in length (the DNL
 row fails); one key device drawn 1.5 times as wide in the layout only (LVS fails).
+
+Gate tests. Each gate is also run as its command line (or `main()`) on a passing input and on
+each failing one, and its exit code and message are asserted: DRC and LVS against a stand-in of
+the kit's decks that writes recorded outputs (`tests/test_gate_cli_drc_lvs.py`), speccheck on
+garbled, missing and disagreeing result files and the area row just past and inside its limit at
+256 taps (`tests/test_gate_cli_speccheck.py`), benchrun, the extraction's DC comparison and the
+unmet list (`tests/test_gate_cli_bench_pex_unmet.py`); the flow's own result files are recounted
+from their reports (`tests/test_flow_results.py`).
+
+Mutation draw (a score, not a gate; CI does not run it): `.venv/bin/python tests/mutants.py
+--seed 5151` after `make`, 40 mutants over `ladder/{measure,speccheck,unmet,drc,lvs,benchrun}.py`
+weighted to decisions, each run against the test files that import its module: 35 of 40 killed
+on 2026-12-17. Four survivors then got killing tests; the fifth (m10, equivalent while the
+specification holds an area row) stands in the unmet list's review section with its reason.
 
 Known limits of this state, not yet fixed:
 - The 256-tap DC bench on the schematic netlist did not end within the bench's 900 s time-out
