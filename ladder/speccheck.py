@@ -196,6 +196,9 @@ def bench_lines(spec, taps, bench, bench_err, errors):
                 elif status == "fail":
                     errors.append(f"bench.json run {r.get('name')} failed: {r.get('reason')}")
                 runs[key] = r
+    stray = sorted(set(runs) - set(expected_runs(spec)), key=str)
+    if stray:   # a run the specification does not plan (a corner, supply or sample it lacks)
+        errors.append(f"bench.json: run(s) not in the specification's matrix: {stray[:5]}")
     lines = []
     for row in spec["rows"]:
         fig = BENCH_FIGURE.get(row["id"])

@@ -710,3 +710,20 @@ def test_c2c_nan_channel_refused_even_where_spread_ignores_it():
             measure.worst_dnl(vc)
         with pytest.raises(ValueError):
             measure.worst_inl(vc)
+
+
+@pytest.mark.parametrize("field,value", [("corner", "xx"), ("supply_v", 1.2), ("sample", 7)])
+def test_run_outside_the_spec_matrix_is_an_input_error(tmp_path, capsys, field, value):
+    """A run the specification does not plan is not silently dropped: exit 2, named."""
+    b = _bench()
+    extra = dict(b["runs"][-1] if field == "sample" else b["runs"][0])
+    extra[field] = value
+    extra["name"] = "stray"
+    b["runs"].append(extra)
+    out = tmp_path / "ladder16"
+    (out / "results").mkdir(parents=True)
+    (out / "results" / "bench.json").write_text(json.dumps(b))
+    (out / "results" / "area.json").write_text(json.dumps({"taps": 16, "area_mm2": 0.0025, "source": "x"}))
+    rc = speccheck.main(["--out", str(out), "--taps", "16"])
+    err = capsys.readouterr().err
+    assert rc == 2 and "not in the specification's matrix" in err, err
