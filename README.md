@@ -95,9 +95,9 @@ seeds 20261217 to 20261220 (sample i has seed 20261217 + i), on 2026-12-17:
 | Area | 0.002484 mm2 (16 taps); 0.0100 mm2 at 64, 0.0438 mm2 at 256 taps from `python -m ladder compile` |
 | Tap recovery after kickback | not run: no kickback bench yet |
 
-`bash .ci/run` on a clean clone of commit 6eb2d9b with an empty HOME, on 2 cores
-(`taskset -c 0,1`), ended green in 287 s: layout 3.6 s, DRC 35.5 s and 47.0 s, LVS 7.3 s and
-7.2 s, extraction 14.3 s, benches 105.5 s (16 runs, 2 at a time), tests 137.5 s (493 passed);
+`bash .ci/run` on a clean clone of commit e9feb91 with an empty HOME, on 2 cores
+(`taskset -c 0,1`), ended green in 314 s: layout 3.9 s, DRC 37.6 s and 70.8 s, LVS 6.6 s and
+7.1 s, extraction 13.5 s, benches 124.1 s (16 runs, 2 at a time), tests 147.8 s (496 passed);
 the unmet list it printed held 22 items.
 
 At 16 taps every row is stretch: measured, printed, gating nothing. The binding rows are the
