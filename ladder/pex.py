@@ -466,11 +466,9 @@ def compare(run, top, sch_text, pex_text, ports, insts, loads, tol_mv, tol_pct, 
         res[form] = dict(vals=vals, notes=notes, seconds=round(dt, 3))
     s, e = res["schematic"]["vals"], res["extracted"]["vals"]
     judged, bad = judge_dc(s, e, tol_mv, tol_pct)
-    out = dict(corner="mos_tt/res_typ", instances=len(insts), loads=loads)
-    out.update(judged)
-    values = out.pop("values")
-    out.update(seconds={k: v["seconds"] for k, v in res.items()},
-               ngspice_notes={k: v["notes"][:10] for k, v in res.items()}, values=values)
+    out = dict(corner="mos_tt/res_typ", instances=len(insts), loads=loads, **judged,
+               seconds={k: v["seconds"] for k, v in res.items()},
+               ngspice_notes={k: v["notes"][:10] for k, v in res.items()})
     return out, bad
 
 
