@@ -9,7 +9,9 @@ PY   := $(VENV)/bin/python
 JOBS ?= $(shell env -u OMP_NUM_THREADS nproc)
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup compile drc lvs pex bench check unmet test clean
+BENCH_ARGS ?=
+
+.PHONY: all setup compile drc lvs pex bench bench-schematic kickback-full speccheck check unmet test clean
 .DEFAULT_GOAL := all
 
 all: setup
@@ -38,8 +40,21 @@ lvs: compile
 pex: compile
 	$(PY) -m ladder.pex --out $(OUT) --top $(CELL)
 
+# the three benches (tapdc, kickback, c2c; short event lists) on both netlists
 bench: compile pex
-	$(PY) -m ladder.benchrun --out $(OUT) --netlist both --jobs $(JOBS)
+	$(PY) -m ladder.benchrun --out $(OUT) --netlist both --jobs $(JOBS) $(BENCH_ARGS)
+
+# the schematic netlist only, no extraction (e.g. the 256-tap figures:
+#   make TAPS=256 bench-schematic speccheck BENCH_ARGS="--supplies 1.08 --no-mc")
+bench-schematic: compile
+	$(PY) -m ladder.benchrun --out $(OUT) --netlist schematic --jobs $(JOBS) $(BENCH_ARGS)
+
+# the full event lists of the kickback and c2c benches (spec kickback.*.full)
+kickback-full: compile pex
+	$(PY) -m ladder.benchrun --out $(OUT) --netlist both --bench kickback,c2c --events full --jobs $(JOBS) $(BENCH_ARGS)
+
+speccheck:
+	$(PY) -m ladder.speccheck --out $(OUT)
 
 check: drc lvs bench
 	$(PY) -m ladder.speccheck --out $(OUT)

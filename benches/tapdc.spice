@@ -7,23 +7,36 @@
 * A filled copy runs on its own, from inside its run folder:
 *     PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b tapdc.spice
 *
+* How the addresses are stepped: one `dc` sweep of a bench source VK (the "walk position"
+* x = 0 .. N-1 in SUBSTEPS steps per unit). Walk position i holds address g(i) = i XOR (i >> 1)
+* (Gray order: one select bit changes between neighbouring positions), the same on every
+* channel. Each select bit is a bench B-source, a piecewise-linear function of V(kaddr) that
+* ramps the changing bit from one rail to the other across the interval between two
+* positions: the sweep moves the gates in small steps and each point starts from the last
+* one's solution (an address change in one step needs ngspice's gmin stepping at 256 taps).
+* At whole positions every bit sits on its rail: those rows are the DC readings.
+* Nodesets put the string taps on the divider and every tree node on the tap address 0
+* reaches (a starting guess for the first point; the solution does not depend on them).
+*
 * Placeholders (all values come from spec/ladder.yaml, the design and the netlist file):
 *   RUN              run name
 *   MOS_SECTION      cornerMOSlv.lib section: mos_tt|mos_ss|mos_ff, or its *_mismatch form
 *   RES_SECTION      cornerRES.lib section: res_typ|res_wcs|res_bcs, or its *_mismatch form
 *   NETLIST          netlist file holding .subckt CELL (schematic or extracted form)
-*   CELL, TAPS       cell name and tap count N
+*   CELL             cell name
 *   TEMP_C           temperature (spec temperature_c)
 *   SUPPLY           VDD = VREFP = supply; VREFN = VSS = 0
 *   SEED_LINE        `.option seed=S` on a Monte Carlo sample, a comment otherwise
-*   ADDRESS_SOURCES  one DC source per select bit and channel: VA<c>_<b> sel<c>_<b> 0
+*   ADDRESS_SOURCES  one B-source per select bit and channel: BA<c>_<b> sel<c>_<b> 0 V=pwl(V(kaddr), ...)
 *   DUT_PINS         the nets on the ladder's ports, in the .subckt's port order
-*   ADDRESS_ALTERS   per step, every channel's address set to k (bit b of k on SEL<c>_<b>)
+*   NODESETS         .nodeset lines
+*   LAST, STEP       N-1 and 1/SUBSTEPS
 *   OUTFILE          plain-text result file
 *
-* Result file: a '#' header, then one line per address k = 0..N-1:
-*   <plot scale> k V(OUT0) V(OUT1) V(OUT2) V(OUT3) I_VREFP
-* I_VREFP is the current out of the VREFP source into the ladder (A), i.e. -i(VREFP).
+* Result file: a '#' header, then one line per sweep point x (SUBSTEPS per position):
+*   x V(OUT0) V(OUT1) V(OUT2) V(OUT3) I_VREFP
+* I_VREFP is the current out of the VREFP source into the ladder (A), i.e. -i(VREFP). The
+* runner keeps the whole positions and maps position i to address g(i).
 * The run ends by echoing TAPDC_DONE; the runner treats its absence as a failure.
 
 .lib cornerMOSlv.lib {{MOS_SECTION}}
@@ -39,27 +52,23 @@ VREFP vrefp 0 {{SUPPLY}}
 VREFN vrefn 0 0
 VSS   vss   0 0
 
-* address sources, all channels (stepped by alter in .control)
+* address sources, all channels: functions of the walk position V(kaddr)
+VK kaddr 0 0
 {{ADDRESS_SOURCES}}
 
 XDUT {{DUT_PINS}} {{CELL}}
 
+{{NODESETS}}
+
 .control
 set wr_singlescale
 set numdgt=12
-let vsup = {{SUPPLY}}
-echo "# tapdc {{RUN}}: k V(OUT0) V(OUT1) V(OUT2) V(OUT3) I_VREFP(A, out of the source)" > {{OUTFILE}}
-echo "# columns: scale k out0 out1 out2 out3 i_vrefp" >> {{OUTFILE}}
+dc vk 0 {{LAST}} {{STEP}}
+let i_vrefp = -i(vrefp)
+echo "# tapdc {{RUN}}: x V(OUT0) V(OUT1) V(OUT2) V(OUT3) I_VREFP(A, out of the source)" > {{OUTFILE}}
+echo "# columns: x out0 out1 out2 out3 i_vrefp; position i = x holds address i XOR (i >> 1)" >> {{OUTFILE}}
 set appendwrite
-let k = 0
-while k < {{TAPS}}
-{{ADDRESS_ALTERS}}
-  op
-  let i_vrefp = -i(vrefp)
-  print k v(out0) v(out1) v(out2) v(out3) i_vrefp
-  wrdata {{OUTFILE}} k v(out0) v(out1) v(out2) v(out3) i_vrefp
-  let k = k + 1
-end
+wrdata {{OUTFILE}} v(out0) v(out1) v(out2) v(out3) i_vrefp
 echo TAPDC_DONE
 .endc
 

@@ -1,13 +1,21 @@
 """Fill the ngspice bench templates (benches/*.spice), run them, collect bench.json.
 
     python3 -m ladder.benchrun --out build/ladder16 [--netlist schematic|extracted|both]
+                               [--bench tapdc,kickback,c2c] [--events short|full]
+                               [--corners tt,ss,ff] [--supplies 1.08] [--no-mc]
                                [--jobs N] [--timeout S] [--taps N]
 
-Matrix (every corner, supply and temperature from spec/ladder.yaml, never typed here):
-  * tapdc on each selected netlist form x each spec corner x each spec supply;
+Benches (decks in benches/): tapdc (tap DC sweep, tapdc.spice), kickback (tap recovery) and
+c2c (dynamic channel-to-channel), the last two on kickback.spice with the spec's event lists
+(kickback.recovery / kickback.c2c, form --events: short in CI, full behind a make target).
+
+Matrix (every corner, supply and temperature from spec/ladder.yaml, never typed here), per bench:
+  * each selected netlist form x each spec corner x each spec supply;
   * the spec's CI Monte Carlo (monte_carlo.ci): `samples` runs at its corner and supply on
     its netlist form, with each library section's *_mismatch form and `.option seed=` spec
     seed + sample index; one ngspice process (a fresh parse) per sample.
+--corners / --supplies / --no-mc run a part of the matrix (the lines left out are then "not
+in bench.json" for ladder.speccheck: NOT RUN, never a pass).
 
 Netlists: schematic = <out>/<cell>.sim.spice (the compiler's file; missing: its runs fail);
 extracted = <out>/pex/<cell>.pex.spice: if missing, its runs are recorded "not run" (never
@@ -19,9 +27,11 @@ filled deck, a copy of the netlist, the kit's .spiceinit + `set num_threads=1`, 
 and the result file. ngspice runs with PDK=ihp-sg13g2 and OMP_NUM_THREADS=1.
 
 A run FAILS (status "fail", non-zero exit) if ngspice is missing, exits non-zero, times out,
-prints an error, never reaches TAPDC_DONE, or its result file misses a value or holds an
-unparsable line. A failed run carries no figures: never a zero.
-Writes <out>/results/bench.json.
+prints an error, never reaches its DONE line, or its result file misses a value or holds an
+unparsable line, or (kickback, c2c) the second reader or the cross-check disagrees with the
+figures. A failed run carries no figures: never a zero. Each run prints one line as it ends.
+Writes <out>/results/bench.json (tapdc), kickback.json, c2c.json (kickback_full.json and
+c2c_full.json for --events full).
 """
 import argparse
 import hashlib
@@ -39,7 +49,7 @@ from pathlib import Path
 import numpy as np
 import yaml
 
-from . import KIT, design, measure, netlister
+from . import KIT, design, kickback, measure, netlister, pathcheck
 
 REPO = Path(__file__).resolve().parent.parent
 BENCHES = REPO / "benches"
@@ -47,6 +57,10 @@ SPEC = REPO / "spec" / "ladder.yaml"
 NCH = design.NCH
 OUTFILE = "tapdc.out.txt"
 DONE = "TAPDC_DONE"
+BENCH_NAMES = ("tapdc", "kickback", "c2c")
+DECK = {"tapdc": "tapdc.spice", "kickback": "kickback.spice", "c2c": "kickback.spice"}
+DONE_OF = {"tapdc": DONE, "kickback": kickback.DONE, "c2c": kickback.DONE,
+           "switch_path": pathcheck.DONE}
 DEFAULT_TIMEOUT_S = 900
 
 # lines of ngspice output that make a run fail (case-insensitive)
@@ -162,70 +176,126 @@ def fmt_v(x):
     return f"{float(x):g}"
 
 
-def tapdc_values(run, d, netlist_name):
-    bits = d.bits
-    src = "\n".join(f"VA{c}_{b} sel{c}_{b} 0 0" for c in range(NCH) for b in range(bits))
-    alters = "\n".join(f"  alter va{c}_{b} = vsup * (floor(k/{1 << b}) % 2)"
-                       for c in range(NCH) for b in range(bits))
+SUBSTEPS = 8   # sweep points per address step (4 needed gmin stepping at 256 taps, see README)
+
+
+def gray(i):
+    return i ^ (i >> 1)
+
+
+def address_sources(taps, supply):
+    """One bench B-source per select bit and channel: the bit as a piecewise-linear function of
+    the walk position V(kaddr); position i holds address gray(i), a changing bit ramps across
+    the interval before the position."""
+    bits = taps.bit_length() - 1
+    lines = []
+    for b in range(bits):
+        pts = [(0.0, supply * ((gray(0) >> b) & 1))]
+        for i in range(1, taps):
+            v0, v1 = supply * ((gray(i - 1) >> b) & 1), supply * ((gray(i) >> b) & 1)
+            if v0 != v1:
+                if pts[-1][0] < i - 1:
+                    pts.append((float(i - 1), v0))
+                pts.append((float(i), v1))
+        if pts[-1][0] < taps - 1:
+            pts.append((float(taps - 1), pts[-1][1]))
+        fn = "pwl(V(kaddr), " + ", ".join(f"{x:g},{v:g}" for x, v in pts) + ")"
+        for c in range(NCH):
+            lines.append(f"BA{c}_{b} sel{c}_{b} 0 V = {fn}")
+    return "\n".join(sorted(lines, key=lambda s: s.split()[0]))
+
+
+def tapdc_values(run, d, netlist_name, netlist_text=""):
     seed = (f".option seed={run['seed']}" if run["seed"] is not None
             else "* no mismatch sections: no seed")
     return {
         "RUN": run["name"], "MOS_SECTION": run["mos"], "RES_SECTION": run["res"],
-        "NETLIST": netlist_name, "CELL": d.cell, "TAPS": d.taps, "TEMP_C": fmt_v(run["temp_c"]),
-        "SUPPLY": fmt_v(run["supply_v"]), "SEED_LINE": seed, "ADDRESS_SOURCES": src,
+        "NETLIST": netlist_name, "CELL": d.cell, "TEMP_C": fmt_v(run["temp_c"]),
+        "SUPPLY": fmt_v(run["supply_v"]), "SEED_LINE": seed,
+        "ADDRESS_SOURCES": address_sources(d.taps, float(run["supply_v"])),
         "DUT_PINS": netlister.wrap([p.lower() for p in d.ports]),
-        "ADDRESS_ALTERS": alters, "OUTFILE": OUTFILE,
+        "NODESETS": kickback.nodesets(netlist_text, {c: gray(0) for c in range(NCH)}, d.taps,
+                                      float(run["supply_v"])),
+        "LAST": d.taps - 1, "STEP": f"{1 / SUBSTEPS:g}", "OUTFILE": OUTFILE,
     }
 
 
 # ---- plan -------------------------------------------------------------------------------------
 
-def plan(spec, forms):
+def plan(spec, forms, benches=("tapdc",), events="short", corners=None, supplies=None, mc_on=True):
+    """Runs of each bench over the spec's matrix (or the part --corners/--supplies/--no-mc keep)."""
     runs = []
     temp = spec["temperature_c"]
-    for form in forms:
-        for cname, c in spec["corners"].items():
-            for sup in spec["supplies_v"]:
-                runs.append(dict(bench="tapdc", form=form, netlist=form, corner=cname, mos=c["mos"],
-                                 res=c["res"], supply_v=float(sup), temp_c=temp, seed=None,
-                                 sample=None, name=f"tapdc_{form}_{cname}_{fmt_v(sup)}"))
-    mc = spec["monte_carlo"]["ci"]
-    if mc["netlist"] in forms:
-        c = spec["corners"][mc["corner"]]
-        for i in range(int(mc["samples"])):
-            runs.append(dict(bench="tapdc", form=mc["netlist"], netlist="sample", corner=mc["corner"],
-                             mos=c["mos"] + "_mismatch", res=c["res"] + "_mismatch",
-                             supply_v=float(mc["supply_v"]), temp_c=temp, seed=int(mc["seed"]) + i,
-                             sample=i, name=f"tapdc_{mc['netlist']}_{mc['corner']}_"
-                                            f"{fmt_v(mc['supply_v'])}_s{i}"))
+    for name in corners or ():
+        if name not in spec["corners"]:
+            raise BenchError(f"corner {name!r} is not one of the spec's {list(spec['corners'])}")
+    for sup in supplies or ():
+        if not any(abs(float(sup) - float(x)) < 1e-9 for x in spec["supplies_v"]):
+            raise BenchError(f"supply {sup!r} is not one of the spec's {spec['supplies_v']}")
+    tag = "" if events == "short" else f"_{events}"
+    for bench in benches:
+        if bench not in BENCH_NAMES:
+            raise BenchError(f"bench {bench!r}: one of {BENCH_NAMES}")
+        for form in forms:
+            for cname, c in spec["corners"].items():
+                if corners and cname not in corners:
+                    continue
+                for sup in spec["supplies_v"]:
+                    if supplies and not any(abs(float(sup) - float(x)) < 1e-9 for x in supplies):
+                        continue
+                    runs.append(dict(bench=bench, events=events, form=form, netlist=form, corner=cname,
+                                     mos=c["mos"], res=c["res"], supply_v=float(sup), temp_c=temp,
+                                     seed=None, sample=None,
+                                     name=f"{bench}{tag}_{form}_{cname}_{fmt_v(sup)}"))
+        mc = spec["monte_carlo"]["ci"]
+        if mc_on and mc["netlist"] in forms:
+            c = spec["corners"][mc["corner"]]
+            for i in range(int(mc["samples"])):
+                runs.append(dict(bench=bench, events=events, form=mc["netlist"], netlist="sample",
+                                 corner=mc["corner"], mos=c["mos"] + "_mismatch",
+                                 res=c["res"] + "_mismatch", supply_v=float(mc["supply_v"]),
+                                 temp_c=temp, seed=int(mc["seed"]) + i, sample=i,
+                                 name=f"{bench}{tag}_{mc['netlist']}_{mc['corner']}_"
+                                      f"{fmt_v(mc['supply_v'])}_s{i}"))
     return runs
 
 
 # ---- run and parse ----------------------------------------------------------------------------
 
-def parse_tapdc(text, taps):
-    """Result file -> (V (NCH, taps) in V, I_VREFP (taps,) in A). Raises on any defect."""
+def parse_tapdc(text, taps, substeps=SUBSTEPS):
+    """Result file -> (V (NCH, taps) in V, I_VREFP (taps,) in A), by address. Keeps the rows at
+    whole walk positions x = i (address gray(i)). Raises on any defect: a row that does not
+    parse, a wrong count of points, positions out of order."""
     rows = []
     for n, line in enumerate(text.splitlines(), 1):
         s = line.strip()
         if not s or s.startswith("#"):
             continue
         w = s.split()
-        if len(w) != 2 + NCH + 1:
-            raise BenchError(f"{OUTFILE} line {n}: {len(w)} fields, expected {2 + NCH + 1}: {s!r}")
+        if len(w) != 1 + NCH + 1:
+            raise BenchError(f"{OUTFILE} line {n}: {len(w)} fields, expected {1 + NCH + 1}: {s!r}")
         try:
             vals = [float(x) for x in w]
         except ValueError:
             raise BenchError(f"{OUTFILE} line {n}: unparsable: {s!r}") from None
         if not all(np.isfinite(vals)):
             raise BenchError(f"{OUTFILE} line {n}: non-finite value: {s!r}")
-        rows.append(vals[1:])
-    if len(rows) != taps:
-        raise BenchError(f"{OUTFILE}: {len(rows)} address steps, expected {taps}")
+        rows.append(vals)
+    want = (taps - 1) * substeps + 1
+    if len(rows) != want:
+        raise BenchError(f"{OUTFILE}: {len(rows)} sweep points, expected {want} "
+                         f"({taps} addresses, {substeps} points a step)")
     a = np.array(rows)
-    if not np.array_equal(a[:, 0], np.arange(taps)):
-        raise BenchError(f"{OUTFILE}: addresses are not 0..{taps - 1} in order")
-    return a[:, 1:1 + NCH].T.copy(), a[:, 1 + NCH].copy()
+    x = a[:, 0]
+    if not np.allclose(x, np.arange(want) / substeps, atol=1e-6):
+        raise BenchError(f"{OUTFILE}: sweep positions are not 0..{taps - 1} in steps of 1/{substeps}")
+    whole = a[::substeps]
+    order = np.array([gray(i) for i in range(taps)])
+    vc = np.empty((NCH, taps))
+    i_a = np.empty(taps)
+    vc[:, order] = whole[:, 1:1 + NCH].T
+    i_a[order] = whole[:, 1 + NCH]
+    return vc, i_a
 
 
 # ngspice's op fallback chain (cktop.c): Newton; if it fails, dynamic gmin stepping, then true
@@ -274,19 +344,19 @@ def bad_lines(log):
     return [ln.strip() for ln in rest.splitlines() if BAD_LINE.search(ln)]
 
 
-def check_log(log):
+def check_log(log, done=DONE):
     """Fails on a bad line, an op the fallback chain did not solve, or a run that never ended;
     returns the number of fallback methods ngspice started (a note, not a verdict)."""
     bad = bad_lines(log)
     if bad:
         raise BenchError("ngspice printed: " + " | ".join(bad[:5]))
     started = op_chains(log)
-    if DONE not in log:
-        raise BenchError(f"ngspice never reached {DONE}")
+    if done not in log:
+        raise BenchError(f"ngspice never reached {done}")
     return started
 
 
-def prepare(run, out, d, ngdir, template, netlists):
+def prepare(run, out, d, ngdir, template, netlists, spec=None):
     folder = out / "runs" / run["name"]
     if folder.exists():
         shutil.rmtree(folder)
@@ -296,17 +366,23 @@ def prepare(run, out, d, ngdir, template, netlists):
     (folder / nl_name).write_text(text)
     init = (ngdir / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text(init.rstrip("\n") + "\n\n* benchrun: one thread\nset num_threads=1\n")
-    (folder / "tapdc.spice").write_text(fill(template, tapdc_values(run, d, nl_name)))
+    bench = run.get("bench", "tapdc")
+    if bench == "tapdc":
+        vals = tapdc_values(run, d, nl_name, text)
+    else:
+        vals = kickback.deck_values(run, d, nl_name, text, spec, bench, run.get("events", "short"),
+                                    netlister.wrap, fmt_v)
+    (folder / DECK[bench]).write_text(fill(template, vals))
     return folder
 
 
-def run_ngspice(folder, timeout_s):
+def run_ngspice(folder, timeout_s, deck="tapdc.spice", done=DONE, log_name="ngspice.log"):
     exe = shutil.which("ngspice")
     if exe is None:
         raise BenchError("ngspice not found on PATH")
     env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    with open(folder / "ngspice.log", "w") as logf:
-        p = subprocess.Popen([exe, "-b", "tapdc.spice"], cwd=folder, env=env, stdout=logf,
+    with open(folder / log_name, "w") as logf:
+        p = subprocess.Popen([exe, "-b", deck], cwd=folder, env=env, stdout=logf,
                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, start_new_session=True)
         try:
             rc = p.wait(timeout=timeout_s)
@@ -314,12 +390,12 @@ def run_ngspice(folder, timeout_s):
             os.killpg(p.pid, signal.SIGKILL)
             p.wait()
             raise BenchError(f"timed out after {timeout_s} s") from None
-    log = (folder / "ngspice.log").read_text(errors="replace")
+    log = (folder / log_name).read_text(errors="replace")
     if rc != 0:   # ngspice says why first (e.g. a netlist line it cannot read), then its error lines
         lines = [ln.strip() for ln in log.splitlines() if ln.strip()]
         why = list(dict.fromkeys(lines[:2] + bad_lines(log)[:3])) or ["(empty log)"]
         raise BenchError(f"ngspice exit code {rc}: " + " | ".join(why))
-    return check_log(log)
+    return check_log(log, done)
 
 
 def figures(vc, i_a):
@@ -327,7 +403,9 @@ def figures(vc, i_a):
             "c2c_lsb": measure.c2c(vc), "current_ua": measure.current_ua(i_a)}
 
 
-def execute(run, out, d, ngdir, template, netlists, timeout_s):
+def execute(run, out, d, ngdir, template, netlists, timeout_s, spec=None):
+    if run.get("bench", "tapdc") != "tapdc":
+        return execute_kickback(run, out, d, ngdir, template, netlists, timeout_s, spec)
     rec = {k: run[k] for k in ("name", "bench", "netlist", "corner", "supply_v", "temp_c", "seed", "sample")}
     rec.update(netlist_form=run["form"], mos_section=run["mos"], res_section=run["res"], taps=d.taps,
                folder=str(Path("runs") / run["name"]))
@@ -366,6 +444,130 @@ def execute(run, out, d, ngdir, template, netlists, timeout_s):
     return rec
 
 
+SECOND_READER_TOL_V = 1e-5     # V: ngspice meas vs this reader at the same instants (both interpolate linearly)
+
+
+def run_path_bench(folder, run, d, evs, vdc, i_a, cload, window_s, timeout_s):
+    """The cross-check's reduced model (benches/switch_path.spice) in the run's folder, on the
+    nominal section of the run's corner. Returns (t, {e: (V(OUT model), V(tap model))})."""
+    circ, ics, vecs = pathcheck.circuits(d, evs, vdc, i_a, cload, design.tap_net, netlister.um)
+    mos = run["mos"][:-len("_mismatch")] if run["mos"].endswith("_mismatch") else run["mos"]
+    tstop = pathcheck.MODEL_SPAN * window_s
+    deck = fill((BENCHES / "switch_path.spice").read_text(),
+                {"RUN": run["name"], "MOS_SECTION": mos, "TEMP_C": fmt_v(run["temp_c"]),
+                 "SUPPLY": fmt_v(run["supply_v"]), "CIRCUITS": circ, "ICS": ics,
+                 "TSTOP": f"{tstop:.6g}", "TMAX": f"{window_s / 400:.6g}",
+                 "VECTORS": " ".join(vecs), "PATHFILE": pathcheck.PATHFILE})
+    (folder / "switch_path.spice").write_text(deck)
+    run_ngspice(folder, timeout_s, "switch_path.spice", pathcheck.DONE, "switch_path.log")
+    return pathcheck.parse((folder / pathcheck.PATHFILE).read_text(errors="replace"), evs)
+
+
+def cross_check_kickback(evs, recs, model, vdc, band):
+    """Per event: the reduced model (ladder.pathcheck) against the measured OUT time."""
+    q = measure.lsb(vdc)
+    t, curves = model
+    out = [pathcheck.compare_event(r, ev, t, curves[ev["e"]], float(vdc[ev["tap"]]), q, band)
+           for ev, r in zip(evs, recs)]
+    return {"ok": all(x["ok"] for x in out), "tolerance": list(pathcheck.RATIO_TOL),
+            "tap_tolerance": list(pathcheck.TAP_RATIO_TOL),
+            "what": "reduced model (string RC line from the DC op, the path's devices, 0.5 pF) time / "
+                    "measured time to the deviation the waveform shows (band, or the deviation "
+                    "left at the window's end); OUT term gates, kicked-tap term recorded",
+            "events": out}
+
+
+def figure_covered(fig, xc):
+    """Is the run's recovery figure cross-checked tightly? The OUT term always is (xc ok); a
+    figure set by the string-tap term only where the model's kicked-tap time of that event lies
+    within the OUT term's tolerance."""
+    if fig["term"] == "out":
+        return True, "set by the OUT term (RC model compared)"
+    x = next((x for x in xc["events"] if x["e"] == fig["event"]), None)
+    tap = x and x.get("tap")
+    if tap and tap["ratio"] is not None and pathcheck.RATIO_TOL[0] <= tap["ratio"] <= pathcheck.RATIO_TOL[1]:
+        return True, f"set by the tap term; kicked-tap model ratio {tap['ratio']:.3f}"
+    return False, ("set by the string-tap term, which the RC model does not cover within "
+                   f"{pathcheck.RATIO_TOL} at event {fig['event']}")
+
+
+def execute_kickback(run, out, d, ngdir, template, netlists, timeout_s, spec):
+    bench, form = run["bench"], run.get("events", "short")
+    rec = {k: run[k] for k in ("name", "bench", "netlist", "corner", "supply_v", "temp_c", "seed", "sample")}
+    rec.update(events_form=form, netlist_form=run["form"], mos_section=run["mos"],
+               res_section=run["res"], taps=d.taps, folder=str(Path("runs") / run["name"]))
+    text, src, path, nstatus = netlists[run["form"]]
+    if text is None:
+        rec.update(status=nstatus, reason=src, seconds=0.0)
+        return rec
+    rec.update(netlist_source=src, netlist_sha256=sha256(text))
+    t0 = time.monotonic()
+    try:
+        tm = kickback.timing(spec)
+        evs = kickback.events(spec, bench, form, d.taps)
+        folder = prepare(run, out, d, ngdir, template, netlists, spec)
+        fallbacks = run_ngspice(folder, timeout_s, DECK[bench], kickback.DONE)
+        vports, i_a, out_dc = kickback.parse_op((folder / kickback.OPFILE).read_text(errors="replace"), d.taps)
+        vdc, end_src = kickback.dc_taps(vports, out_dc, evs, d.taps)
+        t, cs, _outv, tw = kickback.parse_wave((folder / kickback.WAVEFILE).read_text(errors="replace"), d.taps)
+        meas = kickback.parse_meas((folder / kickback.MEASFILE).read_text(errors="replace"), evs, bench)
+        # second reader: ngspice's meas of the capacitors at the same instants
+        second = {}
+        for ev in evs:
+            for what, key in (("win", "t_window_end"), ("ph", "t_phase_end")):
+                name = f"{what}_e{ev['e']}"
+                if name in meas:
+                    mine = float(np.interp(ev[key], t, cs[ev["ch"]]))
+                    second[name] = {"this_reader_v": mine, "ngspice_meas_v": meas[name],
+                                    "diff_v": mine - meas[name]}
+        worst_diff = max(abs(x["diff_v"]) for x in second.values())
+        if worst_diff > SECOND_READER_TOL_V:
+            raise BenchError(f"second reader: ngspice meas and the waveform reader differ by "
+                             f"{worst_diff:.3g} V (> {SECOND_READER_TOL_V:g} V)")
+        evrec = [dict(ev) for ev in evs]
+        rec.update(dc_taps_v=vdc.tolist(), dc_ends_from=end_src, dc_ports_v=[vports[0], vports[-1]],
+                   dc_out_v=out_dc.tolist(), i_vrefp_a=i_a, lsb_v=measure.lsb(vdc), events=evrec,
+                   second_reader={"ok": True, "tolerance_v": SECOND_READER_TOL_V,
+                                  "worst_diff_v": worst_diff, "values": second},
+                   op_fallbacks=fallbacks, time_points=int(t.size))
+        if bench == "kickback":
+            recs = [measure.event_recovery(t, cs, tw, vdc, ev, ev["t_window_end"], tm["band_lsb"])
+                    for ev in evs]
+            fig = measure.worst_recovery(recs)
+            model = run_path_bench(folder, run, d, evs, vdc, i_a, tm["cload"], tm["window"], timeout_s)
+            xc = cross_check_kickback(evs, recs, model, vdc, tm["band_lsb"])
+            cov, why = figure_covered(fig, xc)
+            xc.update(figure_covered=cov, figure_note=why)
+            rec.update(figures=fig, event_recovery=recs, cross_check=xc)
+        else:
+            samples = {ev["e"]: float(np.interp(ev["t_phase_end"], t, cs[ev["ch"]])) for ev in evs}
+            res = measure.c2c_dynamic(samples, evs, vdc)
+            rec.update(figures={"c2c_lsb": res["c2c_lsb"]}, c2c_groups=res["groups"],
+                       phase_end_v={str(k): v for k, v in samples.items()})
+        rec["status"] = "ok"
+        if bench == "kickback" and not rec["cross_check"]["ok"]:
+            bad = [x for x in rec["cross_check"]["events"] if not x["ok"]]
+            rec.update(status="fail", reason=f"cross-check: RC model and waveform disagree on "
+                                             f"{len(bad)} event(s): "
+                                             + "; ".join(f"e{x['e']} ratio {x['ratio']}" for x in bad[:3]))
+        elif bench == "kickback" and not rec["cross_check"]["figure_covered"]:
+            rec.update(status="fail", reason="cross-check: " + rec["cross_check"]["figure_note"])
+    except (BenchError, ValueError, OSError) as e:
+        rec.update(status="fail", reason=str(e))
+    except Exception as e:  # noqa: BLE001  a bug here still fails the run, never passes it
+        rec.update(status="fail", reason=f"{type(e).__name__}: {e}")
+    rec["seconds"] = round(time.monotonic() - t0, 3)
+    return rec
+
+
+def mc_vector(r):
+    """What a Monte Carlo sample must move: the four channels' DC taps (tapdc) or the string's
+    DC taps from the kickback deck's op (kickback, c2c)."""
+    if "taps_v" in r:
+        return np.array([r["taps_v"][f"OUT{c}"] for c in range(NCH)])
+    return np.array(r["dc_taps_v"])
+
+
 def mc_check(recs, spec):
     """Mismatch must move the taps: every pair of samples, and each sample against the nominal
     run at the same corner/supply/form, must differ somewhere by more than 1 uV."""
@@ -375,7 +577,7 @@ def mc_check(recs, spec):
         return {"run": False, "pass": None, "reason": "no Monte Carlo samples planned"}
     if any(r["status"] != "ok" for r in samples):
         return {"run": False, "pass": False, "reason": "a sample failed"}
-    arr = {r["sample"]: np.array([r["taps_v"][f"OUT{c}"] for c in range(NCH)]) for r in samples}
+    arr = {r["sample"]: mc_vector(r) for r in samples}
     diffs, ok = {}, True
     ks = sorted(arr)
     for i in ks:
@@ -389,7 +591,7 @@ def mc_check(recs, spec):
     if not nom:   # the samples cannot be told from the nominal run: the check fails
         return {"run": True, "pass": False, "max_abs_dv_v": diffs, "threshold_v": 1e-6,
                 "reason": "no nominal run (ok) to compare the samples with"}
-    vn = np.array([nom[0]["taps_v"][f"OUT{c}"] for c in range(NCH)])
+    vn = mc_vector(nom[0])
     for i in ks:
         dv = float(np.max(np.abs(arr[i] - vn)))
         diffs[f"s{i}-nominal"] = dv
@@ -397,10 +599,45 @@ def mc_check(recs, spec):
     return {"run": True, "pass": bool(ok), "max_abs_dv_v": diffs, "threshold_v": 1e-6}
 
 
+def result_name(bench, events):
+    if bench == "tapdc":
+        return "bench.json"
+    return f"{bench}.json" if events == "short" else f"{bench}_{events}.json"
+
+
+def run_line(r):
+    """One line per run as it ends (progress) and in the closing table."""
+    head = f"{r['name']:<40} {r['status']:<8} {r['seconds']:7.2f}s"
+    if r["status"] != "ok":
+        return f"{head}  {r.get('reason', '')}"
+    f = r["figures"]
+    if r["bench"] == "tapdc":
+        x = r["cross_check"]
+        return (f"{head}  INL {f['inl_lsb']:.5f}  DNL {f['dnl_lsb']:.5f}  c2c(static) {f['c2c_lsb']:.2e}  "
+                f"I {f['current_ua']:.3f} uA (kit formula {x['expected_current_ua']:.3f}, "
+                f"{x['rel_err'] * 100:+.3f}%"
+                + (f"; postsim heads {x['expected_current_ua_postsim']:.3f}, {x['rel_err_postsim'] * 100:+.3f}%"
+                   if x["rppd_postsim"] else "") + ")")
+    if r["bench"] == "kickback":
+        xc = [x["ratio"] for x in r["cross_check"]["events"] if x["ratio"] is not None]
+        rec = (f"{f['recovery_ns']:.3f} ns" if f["recovered"]
+               else f"> {f['recovery_ns']:.3f} ns (window), {f['left_lsb']:.3g} LSB left")
+        return (f"{head}  recovery {rec} (event {f['event']}, {f['term']})  reduced model/measured "
+                f"{min(xc):.3f}..{max(xc):.3f}")
+    return f"{head}  c2c {f['c2c_lsb']:.4g} LSB  second reader {r['second_reader']['worst_diff_v']:.2g} V"
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m ladder.benchrun", description=__doc__.split("\n")[0])
     ap.add_argument("--out", required=True, type=Path, help="build/ladderN")
     ap.add_argument("--netlist", choices=("schematic", "extracted", "both"), default="both")
+    ap.add_argument("--bench", default=",".join(BENCH_NAMES),
+                    help=f"comma-separated, of {','.join(BENCH_NAMES)} (default: all)")
+    ap.add_argument("--events", choices=kickback.FORMS, default="short",
+                    help="kickback/c2c event list (spec kickback.*.short or .full)")
+    ap.add_argument("--corners", help="comma-separated spec corners (default: all)")
+    ap.add_argument("--supplies", help="comma-separated spec supplies in V (default: all)")
+    ap.add_argument("--no-mc", action="store_true", help="leave out the Monte Carlo samples")
     ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     ap.add_argument("--timeout", type=float, default=DEFAULT_TIMEOUT_S, help="per run, seconds")
     ap.add_argument("--taps", type=int, help="tap count (default: from the --out folder name)")
@@ -412,11 +649,20 @@ def main(argv=None):
         taps = design.taps_of_folder(a.out)
         if taps is None:
             ap.error("give --taps or an --out folder named ladderN")
+    benches = [b.strip() for b in a.bench.split(",") if b.strip()]
+    if not benches or any(b not in BENCH_NAMES for b in benches):
+        ap.error(f"--bench {a.bench!r}: comma-separated names of {BENCH_NAMES}")
+    if a.events != "short" and "tapdc" in benches:
+        ap.error("--events full is for the kickback and c2c benches")
     d = design.build(taps)
     spec = load_spec(a.spec)
+    if any(b != "tapdc" for b in benches):
+        kickback.timing(spec)
     ngdir = kit_ngspice_dir()
     forms = ["schematic", "extracted"] if a.netlist == "both" else [a.netlist]
-    runs = plan(spec, forms)
+    corners = [c.strip() for c in a.corners.split(",")] if a.corners else None
+    supplies = [float(x) for x in a.supplies.split(",")] if a.supplies else None
+    runs = plan(spec, forms, benches, a.events, corners, supplies, not a.no_mc)
     for r in runs:
         check_sections(ngdir, r["mos"], r["res"])
     netlists = {}   # form -> (text or None, source or reason, path, status if no text)
@@ -429,52 +675,54 @@ def main(argv=None):
             except BenchError as e:
                 text, src, status = None, str(e), "fail"
         netlists[f] = (text, src, path, status)
-    template = (BENCHES / "tapdc.spice").read_text()
+    templates = {b: (BENCHES / DECK[b]).read_text() for b in benches}
 
+    print(f"benchrun: {d.cell}, {len(runs)} runs ({', '.join(benches)}; events {a.events}), "
+          f"jobs={a.jobs}; one line per run as it ends", flush=True)
     t0 = time.monotonic()
+
+    def one(r):
+        rec = execute(r, a.out, d, ngdir, templates[r["bench"]], netlists, a.timeout, spec)
+        print(run_line(rec), flush=True)
+        return rec
+
     with ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
-        recs = list(ex.map(lambda r: execute(r, a.out, d, ngdir, template, netlists, a.timeout), runs))
+        recs = list(ex.map(one, runs))
     total = time.monotonic() - t0
-    check = mc_check(recs, spec)
 
-    failed = [r["name"] for r in recs if r["status"] == "fail"]
-    not_run = [r["name"] for r in recs if r["status"] == "not run"]
-    # ok: every planned run ran and passed its own checks (a run not run is never ok)
-    ok = not failed and not not_run and check.get("pass") is not False
-    res = {"bench": "tapdc", "ok": ok, "failed": failed, "not_run": not_run, "taps": taps, "cell": d.cell, "kit": KIT, "spec": "spec/ladder.yaml",
-           "temperature_c": spec["temperature_c"], "jobs": a.jobs, "timeout_s": a.timeout,
-           "total_seconds": round(total, 3),
-           "netlists": {f: {"status": st, "source": s if t is not None else None,
-                            "reason": None if t is not None else s}
-                        for f, (t, s, _p, st) in netlists.items()},
-           "checks": {"mc_seeds_differ": check}, "runs": recs}
     (a.out / "results").mkdir(parents=True, exist_ok=True)
-    (a.out / "results" / "bench.json").write_text(json.dumps(res, indent=1) + "\n")
-
-    print(f"{'run':<34} {'status':<8} {'s':>6}  {'INL':>8} {'DNL':>8} {'c2c':>8} {'I uA':>9} {'I exp':>9} {'err':>8}"
-          f"  (I exp: V/sum R_rppd, kit formula; [p]: with postsim=1 heads)")
-    for r in recs:
-        if r["status"] == "ok":
-            f, x = r["figures"], r["cross_check"]
-            print(f"{r['name']:<34} {'ok':<8} {r['seconds']:6.2f}  {f['inl_lsb']:8.5f} {f['dnl_lsb']:8.5f} "
-                  f"{f['c2c_lsb']:8.2e} {f['current_ua']:9.3f} {x['expected_current_ua']:9.3f} "
-                  f"{x['rel_err'] * 100:+7.3f}%"
-                  + (f"  [p] {x['expected_current_ua_postsim']:9.3f} {x['rel_err_postsim'] * 100:+7.3f}%"
-                     if x["rppd_postsim"] else ""))
-        else:
-            print(f"{r['name']:<34} {r['status']:<8} {r['seconds']:6.2f}  {r.get('reason', '')}")
-    print(f"total {total:.2f} s wall, {len(recs)} runs, jobs={a.jobs}; "
-          f"Monte Carlo seeds-differ check: {check.get('pass')}")
-    print(f"wrote {a.out / 'results' / 'bench.json'}")
     rc = 0
-    if not_run:   # a run that could not run is never a pass: it fails the step
-        print(f"NOT RUN: {len(not_run)} run(s) (recorded as not run, never as a pass): {not_run}",
-              file=sys.stderr)
-        rc = 1
-    if failed or check.get("pass") is False:
-        print(f"FAILED: {len(failed)} run(s) {failed}" + ("" if check.get("pass") is not False
-                                                         else "; Monte Carlo check failed"), file=sys.stderr)
-        rc = 1
+    print()
+    for bench in benches:
+        br = [r for r in recs if r["bench"] == bench]
+        check = mc_check(br, spec)
+        failed = [r["name"] for r in br if r["status"] == "fail"]
+        not_run = [r["name"] for r in br if r["status"] == "not run"]
+        # ok: every planned run ran and passed its own checks (a run not run is never ok)
+        ok = not failed and not not_run and check.get("pass") is not False
+        res = {"bench": bench, "events": a.events if bench != "tapdc" else None, "ok": ok,
+               "failed": failed, "not_run": not_run, "taps": taps, "cell": d.cell, "kit": KIT,
+               "spec": "spec/ladder.yaml", "temperature_c": spec["temperature_c"], "jobs": a.jobs,
+               "timeout_s": a.timeout, "total_seconds": round(total, 3),
+               "partial": bool(corners or supplies or a.no_mc),
+               "netlists": {f: {"status": st, "source": s if t is not None else None,
+                                "reason": None if t is not None else s}
+                            for f, (t, s, _p, st) in netlists.items()},
+               "checks": {"mc_seeds_differ": check}, "runs": br}
+        path = a.out / "results" / result_name(bench, a.events)
+        path.write_text(json.dumps(res, indent=1) + "\n")
+        print(f"{bench}: {len(br)} runs, {len(failed)} failed, {len(not_run)} not run; "
+              f"Monte Carlo seeds-differ check: {check.get('pass')}; wrote {path}")
+        if not_run:   # a run that could not run is never a pass: it fails the step
+            print(f"NOT RUN ({bench}): {len(not_run)} run(s) (recorded as not run, never as a pass): "
+                  f"{not_run}", file=sys.stderr)
+            rc = 1
+        if failed or check.get("pass") is False:
+            print(f"FAILED ({bench}): {len(failed)} run(s) {failed}"
+                  + ("" if check.get("pass") is not False else "; Monte Carlo check failed"),
+                  file=sys.stderr)
+            rc = 1
+    print(f"total {total:.2f} s wall, {len(recs)} runs, jobs={a.jobs}")
     return rc
 
 

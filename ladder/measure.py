@@ -159,3 +159,128 @@ def rel_err(value, ref):
     if not (math.isfinite(value) and math.isfinite(ref)) or ref == 0:
         raise ValueError("rel_err: bad input")
     return (value - ref) / ref
+
+
+# ---- kickback: tap recovery and dynamic channel-to-channel (spec definitions) -----------------
+
+def settle_time(t, dev, t0, t1, band):
+    """Time after t0 at which `dev` (a deviation in LSB, >= 0, sampled at times t) is back
+    within `band` and stays there until t1, by linear interpolation at the last crossing.
+    Returns (seconds after t0, or None if dev(t1) is still outside the band; dev at t1).
+    0.0 if dev is inside the band over the whole window."""
+    t = np.asarray(t, dtype=float)
+    d = np.asarray(dev, dtype=float)
+    if t.ndim != 1 or d.shape != t.shape or t.size < 2:
+        raise ValueError(f"settle_time: t {t.shape} and dev {d.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(d))):
+        raise ValueError("settle_time: non-finite value")
+    if not np.all(np.diff(t) > 0):
+        raise ValueError("settle_time: time does not increase")
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise ValueError(f"settle_time: window [{t0}, {t1}] outside the waveform [{t[0]}, {t[-1]}]")
+    inside = (t > t0) & (t < t1)
+    tw = np.concatenate([[t0], t[inside], [t1]])
+    dw = np.concatenate([[np.interp(t0, t, d)], d[inside], [np.interp(t1, t, d)]])
+    left = float(dw[-1])
+    if left > band:
+        return None, left
+    out = np.nonzero(dw > band)[0]
+    if out.size == 0:
+        return 0.0, left
+    i = int(out[-1])                    # last sample outside; i + 1 is inside (dw[-1] <= band)
+    frac = (dw[i] - band) / (dw[i] - dw[i + 1])
+    return float(tw[i] + frac * (tw[i + 1] - tw[i]) - t0), left
+
+
+def event_recovery(t, cs, taps_w, vdc_taps, ev, window_end, band_lsb):
+    """One kickback event: the two times of the tap_recovery definition.
+    t: time (s); cs: (4, n) sampling-capacitor voltages; taps_w: (N-2, n) inner string taps;
+    vdc_taps: DC op of t0..t(N-1); ev: dict(ch, tap, t). Returns out_ns / tap_ns (None if not
+    back by the window's end), out_left_lsb / tap_left_lsb (deviation at the window's end),
+    peak_tap_lsb and the worst tap (largest deviation in the window)."""
+    v = np.asarray(vdc_taps, dtype=float)
+    q = lsb(v)
+    dev_out = np.abs(np.asarray(cs, dtype=float)[ev["ch"]] - v[ev["tap"]]) / q
+    tw = np.asarray(taps_w, dtype=float)
+    if tw.shape[0] != v.size - 2:
+        raise ValueError(f"event_recovery: {tw.shape[0]} inner taps, DC op has {v.size}")
+    dt = np.abs(tw - v[1:-1, None]) / q                     # (N-2, n)
+    dev_tap = np.max(dt, axis=0)
+    t_out, left_out = settle_time(t, dev_out, ev["t"], window_end, band_lsb)
+    t_tap, left_tap = settle_time(t, dev_tap, ev["t"], window_end, band_lsb)
+    m = (np.asarray(t) >= ev["t"]) & (np.asarray(t) <= window_end)
+    j = int(np.argmax(np.max(dt[:, m], axis=1)))
+    k = ev["tap"]
+    if 0 < k < v.size - 1:     # the kicked tap's own time (the cross-check's; ends are sources)
+        t_k, left_k = settle_time(t, dt[k - 1], ev["t"], window_end, band_lsb)
+        kicked = (None if t_k is None else t_k * 1e9, left_k)
+    else:
+        kicked = (0.0, 0.0)
+    return {"e": ev["e"], "ch": ev["ch"], "tap": k, "pre": ev["pre"],
+            "out_ns": None if t_out is None else t_out * 1e9,
+            "tap_ns": None if t_tap is None else t_tap * 1e9,
+            "out_left_lsb": left_out, "tap_left_lsb": left_tap,
+            "peak_tap_lsb": float(np.max(dt[:, m])), "worst_tap": j + 1,
+            "kicked_tap_ns": kicked[0], "kicked_tap_left_lsb": kicked[1],
+            "window_ns": (window_end - ev["t"]) * 1e9}
+
+
+def recovery_key(r):
+    """Sort key of an event's recovery, larger = worse: any time not back by the window's end
+    is worse than every time that is; among those, the larger deviation left; among the
+    others, the later of the two times."""
+    times = (r["out_ns"], r["tap_ns"])
+    if None in times:
+        return (1, max(r["out_left_lsb"] if r["out_ns"] is None else 0.0,
+                       r["tap_left_lsb"] if r["tap_ns"] is None else 0.0))
+    return (0, max(times))
+
+
+def worst_recovery(recs):
+    """The run's recovery figure: the worst event (recovery_key). Returns recovery_ns (the
+    later time, or the window when not back: a lower bound), recovered, left_lsb, the event."""
+    recs = list(recs)
+    if not recs:
+        raise ValueError("worst_recovery() of nothing")
+    w = max(recs, key=recovery_key)
+    back = w["out_ns"] is not None and w["tap_ns"] is not None
+    left_out = w["out_left_lsb"] if w["out_ns"] is None else 0.0
+    left_tap = w["tap_left_lsb"] if w["tap_ns"] is None else 0.0
+    if back:       # the term that sets the figure: the later of the two times
+        term = "out" if w["out_ns"] >= w["tap_ns"] else "tap"
+    else:          # the term not back, the larger deviation left if both are not
+        term = "out" if left_out >= left_tap else "tap"
+    return {"recovery_ns": max(w["out_ns"], w["tap_ns"]) if back else w["window_ns"],
+            "recovered": back, "left_lsb": max(left_out, left_tap), "event": w["e"], "term": term}
+
+
+def c2c_groups(evs):
+    """Consecutive events on one tap, one per channel: the c2c definition's address groups."""
+    groups, cur = [], []
+    for ev in evs:
+        if cur and ev["tap"] != cur[-1]["tap"]:
+            groups.append(cur)
+            cur = []
+        cur.append(ev)
+    if cur:
+        groups.append(cur)
+    for g in groups:
+        if sorted(ev["ch"] for ev in g) != [0, 1, 2, 3]:
+            raise ValueError(f"c2c group at tap {g[0]['tap']}: channels {[ev['ch'] for ev in g]}, "
+                             "expected each of 0..3 once")
+    return groups
+
+
+def c2c_dynamic(samples, evs, vdc_taps):
+    """Dynamic channel-to-channel figure: samples[e] is channel ev's capacitor voltage at the end
+    of its phase. Per address group: spread max - min in LSB; figure = worst over groups."""
+    q = lsb(vdc_taps)
+    per = []
+    for g in c2c_groups(evs):
+        vals = np.array([samples[ev["e"]] for ev in g], dtype=float)
+        if not np.all(np.isfinite(vals)):
+            raise ValueError("c2c_dynamic: non-finite sample")
+        per.append({"tap": g[0]["tap"], "spread_lsb": float((np.max(vals) - np.min(vals)) / q),
+                    "error_lsb": {f"OUT{ev['ch']}": float((samples[ev['e']] - vdc_taps[ev['tap']]) / q)
+                                  for ev in g}})
+    return {"c2c_lsb": worst([p["spread_lsb"] for p in per], "max"), "groups": per}

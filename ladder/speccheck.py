@@ -3,10 +3,15 @@
     python3 -m ladder.speccheck --out build/ladderN [--taps N]
 
 Reads spec/ladder.yaml and the result files present in <out>/results/:
-  bench.json  (ladder.benchrun): dnl, inl, c2c and current rows, one line per run;
+  bench.json     (ladder.benchrun, tapdc): dnl, inl and current rows, one line per run; and the
+                 static DC spread between channels, reported on its own line (not the c2c row);
+  kickback.json  (ladder.benchrun, kickback): the recovery row (a time not back by the window's
+                 end is a FAIL printed "> window" with the deviation left);
+  c2c.json       (ladder.benchrun, c2c): the c2c row (dynamic, four phased channels);
   area.json   ({"taps": N, "area_mm2": ..., "source": ...}, from the compiler): the area row; absent ->
               that row is "not run".
-The recovery row has no bench yet: always "not run".
+kickback_full.json / c2c_full.json (the full event lists) are read when present and printed
+after the table (their lines are not the rows').
 
 Each line: row, taps, corner, supply, netlist (schematic / extracted / sample i), value,
 limit, margin (positive = inside the limit), verdict (PASS / FAIL / NOT RUN) and whether it
@@ -16,8 +21,8 @@ Writes <out>/results/speccheck.json: ok (= exit code 0), complete, all_pass, the
 lines and `entries` (one per line and supply, key `supply`, for ladder.unmet).
 
 Exit code: 0; 1 if any BINDING row is not PASS (a binding line not run counts against it);
-2 if an input is missing or garbled (no bench.json, unreadable JSON, a failed run, raw data
-that disagree with the stored figures): a check that cannot run fails.
+2 if an input is missing or garbled (no bench.json, kickback.json or c2c.json, unreadable JSON,
+a failed run, raw data that disagree with the stored figures): a check that cannot run fails.
 """
 import argparse
 import json
@@ -36,8 +41,11 @@ NCH = 4
 PASS, FAIL, NOT_RUN, INCOMPLETE = "PASS", "FAIL", "NOT RUN", "INCOMPLETE"
 
 # which figure of which result file each row reads
-BENCH_FIGURE = {"dnl": "dnl_lsb", "inl": "inl_lsb", "c2c": "c2c_lsb", "current": "current_ua"}
-NO_BENCH = {"recovery": "no kickback/recovery bench yet"}
+BENCH_FIGURE = {"dnl": "dnl_lsb", "inl": "inl_lsb", "current": "current_ua"}     # bench.json
+KICK_FIGURE = {"recovery": "recovery_ns"}                                         # kickback.json
+C2C_FIGURE = {"c2c": "c2c_lsb"}                                                   # c2c.json
+RESULT_OF = {"tapdc": "bench.json", "kickback": "kickback.json", "c2c": "c2c.json"}
+NO_BENCH = {}
 
 
 class InputError(ValueError):
@@ -126,6 +134,63 @@ def check_run(r, taps):
     return again
 
 
+def check_kickback_run(r, taps):
+    """Validate one ok kickback run: the figure is the worst of its events (recomputed), its
+    second reader and cross-check passed."""
+    name = r.get("name", "?")
+    try:
+        evs = r["event_recovery"]
+        fig = r["figures"]
+        if not isinstance(evs, list) or not evs or not isinstance(fig, dict):
+            raise TypeError("event_recovery / figures not a list / an object")
+        for e in evs:
+            for k in ("out_ns", "tap_ns"):
+                if e[k] is not None:
+                    _finite(e[k], f"event {e.get('e')} {k}")
+            for k in ("out_left_lsb", "tap_left_lsb", "window_ns"):
+                _finite(e[k], f"event {e.get('e')} {k}")
+        again = measure.worst_recovery(evs)
+        xc, sr = r["cross_check"], r["second_reader"]
+        if not isinstance(xc, dict) or not isinstance(sr, dict):
+            raise TypeError("cross_check / second_reader not an object")
+        dc = np.array(r["dc_taps_v"], dtype=float)
+    except (KeyError, TypeError, ValueError) as e:
+        raise InputError(f"kickback.json run {name}: raw data missing or garbled ({e})") from None
+    if dc.shape != (taps,):
+        raise InputError(f"kickback.json run {name}: {dc.shape} DC taps, expected {taps}")
+    if xc.get("ok") is not True or xc.get("figure_covered") is not True or sr.get("ok") is not True:
+        raise InputError(f"kickback.json run {name}: cross-check ok {xc.get('ok')!r}, second reader "
+                         f"ok {sr.get('ok')!r}: an ok run needs both")
+    stored = _finite(fig.get("recovery_ns"), f"kickback.json run {name} figure recovery_ns")
+    if (abs(stored - again["recovery_ns"]) > 1e-9 * max(1.0, abs(stored))
+            or fig.get("recovered") is not again["recovered"]):
+        raise InputError(f"kickback.json run {name}: figure recovery {stored} ns (recovered "
+                         f"{fig.get('recovered')!r}) disagrees with its events ({again['recovery_ns']} ns, "
+                         f"recovered {again['recovered']})")
+    return again
+
+
+def check_c2c_run(r, taps):
+    """Validate one ok c2c run: the figure recomputed from the phase-end samples."""
+    name = r.get("name", "?")
+    try:
+        evs = r["events"]
+        samples = {int(k): _finite(v, f"phase_end_v {k}") for k, v in r["phase_end_v"].items()}
+        dc = np.array(r["dc_taps_v"], dtype=float)
+        if dc.shape != (taps,):
+            raise ValueError(f"{dc.shape} DC taps, expected {taps}")
+        again = measure.c2c_dynamic(samples, evs, dc)
+        stored = _finite(r["figures"]["c2c_lsb"], "figure c2c_lsb")
+        if r["second_reader"].get("ok") is not True:
+            raise ValueError(f"second reader ok {r['second_reader'].get('ok')!r}")
+    except (KeyError, TypeError, ValueError, AttributeError) as e:
+        raise InputError(f"c2c.json run {name}: raw data missing or garbled ({e})") from None
+    if abs(stored - again["c2c_lsb"]) > 1e-9 * max(1.0, abs(stored)):
+        raise InputError(f"c2c.json run {name}: figure c2c {stored} disagrees with its samples "
+                         f"({again['c2c_lsb']})")
+    return {"c2c_lsb": again["c2c_lsb"]}
+
+
 def load_json(path):
     try:
         return json.loads(Path(path).read_text())
@@ -142,66 +207,82 @@ def expected_runs(spec):
     return keys
 
 
-def bench_lines(spec, taps, bench, bench_err, errors):
-    """Lines for the rows that read bench.json."""
+def result_runs(spec, taps, bench, errors, fname, checker):
+    """{(netlist label, corner, supply): run} of one result file, each ok run re-checked by
+    `checker` (figures replaced by the recomputed ones); garbled entries go to errors."""
     runs = {}
     if bench is not None and not isinstance(bench, dict):
-        errors.append(f"bench.json: not a JSON object ({type(bench).__name__})")
+        errors.append(f"{fname}: not a JSON object ({type(bench).__name__})")
         bench = None
-    if bench is not None:
-        if bench.get("taps") != taps:
-            errors.append(f"bench.json is for {bench.get('taps')} taps, not {taps}")
-        if not isinstance(bench.get("runs"), list):
-            errors.append("bench.json: no runs list")
-            bench = None
-        else:
-            checks = bench.get("checks")
-            chk = checks.get("mc_seeds_differ") if isinstance(checks, dict) else None
-            samples_ok = any(isinstance(r, dict) and r.get("netlist") == "sample"
-                             and r.get("status") == "ok" for r in bench["runs"])
-            if not isinstance(chk, dict):
-                # benchrun always writes it: absent or garbled, the check cannot be read
-                errors.append("bench.json: no Monte Carlo check (checks.mc_seeds_differ missing or garbled)")
-            elif chk.get("pass") is False:
-                errors.append("bench.json: Monte Carlo check failed: "
-                              + (chk.get("reason") or "samples do not differ between seeds "
-                                 "(mismatch not drawn)"))
-            elif chk.get("pass") is not True and samples_ok:
-                errors.append(f"bench.json: Monte Carlo samples ran but their check did not pass "
-                              f"(pass {chk.get('pass')!r})")
-            for r in bench["runs"]:
-                try:
-                    if not isinstance(r, dict):
-                        raise TypeError(f"{type(r).__name__}, not an object")
-                    key = (netlist_label(r), r["corner"],
-                           _finite(r["supply_v"], f"run {r.get('name', '?')} supply_v"))
-                    if not (isinstance(key[0], str) and isinstance(key[1], str)):
-                        raise TypeError(f"netlist {key[0]!r} / corner {key[1]!r} not a name")
-                    status = r["status"]
-                except (KeyError, TypeError, ValueError) as e:
-                    errors.append(f"bench.json: garbled run entry ({e})")
-                    continue
-                if key in runs:
-                    errors.append(f"bench.json run {r.get('name')}: a second run for {key}")
-                    continue
-                if status not in ("ok", "fail", "not run"):
-                    errors.append(f"bench.json run {r.get('name')}: status {status!r}")
-                    continue
-                if status == "ok":
-                    try:
-                        r = dict(r, figures=check_run(r, taps))
-                    except InputError as e:
-                        errors.append(str(e))
-                        r = dict(r, status="fail", reason=str(e))
-                elif status == "fail":
-                    errors.append(f"bench.json run {r.get('name')} failed: {r.get('reason')}")
-                runs[key] = r
+    if bench is None:
+        return runs
+    if bench.get("taps") != taps:
+        errors.append(f"{fname} is for {bench.get('taps')} taps, not {taps}")
+    if not isinstance(bench.get("runs"), list):
+        errors.append(f"{fname}: no runs list")
+        return runs
+    checks = bench.get("checks")
+    chk = checks.get("mc_seeds_differ") if isinstance(checks, dict) else None
+    samples_ok = any(isinstance(r, dict) and r.get("netlist") == "sample"
+                     and r.get("status") == "ok" for r in bench["runs"])
+    if not isinstance(chk, dict):
+        # benchrun always writes it: absent or garbled, the check cannot be read
+        errors.append(f"{fname}: no Monte Carlo check (checks.mc_seeds_differ missing or garbled)")
+    elif chk.get("pass") is False:
+        errors.append(f"{fname}: Monte Carlo check failed: "
+                      + (chk.get("reason") or "samples do not differ between seeds "
+                         "(mismatch not drawn)"))
+    elif chk.get("pass") is not True and samples_ok:
+        errors.append(f"{fname}: Monte Carlo samples ran but their check did not pass "
+                      f"(pass {chk.get('pass')!r})")
+    for r in bench["runs"]:
+        try:
+            if not isinstance(r, dict):
+                raise TypeError(f"{type(r).__name__}, not an object")
+            key = (netlist_label(r), r["corner"],
+                   _finite(r["supply_v"], f"run {r.get('name', '?')} supply_v"))
+            if not (isinstance(key[0], str) and isinstance(key[1], str)):
+                raise TypeError(f"netlist {key[0]!r} / corner {key[1]!r} not a name")
+            status = r["status"]
+        except (KeyError, TypeError, ValueError) as e:
+            errors.append(f"{fname}: garbled run entry ({e})")
+            continue
+        if key in runs:
+            errors.append(f"{fname} run {r.get('name')}: a second run for {key}")
+            continue
+        if status not in ("ok", "fail", "not run"):
+            errors.append(f"{fname} run {r.get('name')}: status {status!r}")
+            continue
+        if status == "ok":
+            try:
+                r = dict(r, figures=checker(r, taps))
+            except InputError as e:
+                errors.append(str(e))
+                r = dict(r, status="fail", reason=str(e))
+        elif status == "fail":
+            errors.append(f"{fname} run {r.get('name')} failed: {r.get('reason')}")
+        runs[key] = r
     stray = sorted(set(runs) - set(expected_runs(spec)), key=str)
     if stray:   # a run the specification does not plan (a corner, supply or sample it lacks)
-        errors.append(f"bench.json: run(s) not in the specification's matrix: {stray[:5]}")
+        errors.append(f"{fname}: run(s) not in the specification's matrix: {stray[:5]}")
+    return runs
+
+
+def recovery_value(fig):
+    """(value, verdict override, note) of a recovery figure: a time not back by the window's end
+    is a FAIL whatever the number (the number is then the window: a lower bound)."""
+    if fig.get("recovered"):
+        return float(fig["recovery_ns"]), None, f"event {fig.get('event')}, {fig.get('term')}"
+    return (float(fig["recovery_ns"]), FAIL,
+            f"> window ({fig['recovery_ns']:.4g} ns): {fig.get('left_lsb', float('nan')):.3g} LSB left "
+            f"(event {fig.get('event')}, {fig.get('term')})")
+
+
+def row_lines(spec, taps, runs, err, figure_of):
+    """Lines of the rows in figure_of ({row: figure key}) over the spec's matrix."""
     lines = []
     for row in spec["rows"]:
-        fig = BENCH_FIGURE.get(row["id"])
+        fig = figure_of.get(row["id"])
         if fig is None:
             continue
         for key in expected_runs(spec):
@@ -211,17 +292,52 @@ def bench_lines(spec, taps, bench, bench_err, errors):
                       limit=float(row["limit"]), sense=row["sense"], unit=row["unit"],
                       cls=classify(spec, row["id"], taps, supply), value=None, margin=None)
             if r is None:
-                ln.update(verdict=NOT_RUN, note=bench_err or "not in bench.json")
+                ln.update(verdict=NOT_RUN, note=err or "not in the result file")
             elif r["status"] == "not run":
                 ln.update(verdict=NOT_RUN, note=r.get("reason", "not run"))
             elif r["status"] == "fail":
                 ln.update(verdict=FAIL, note=f"run failed: {r.get('reason')}")
             else:
-                v = float(r["figures"][fig])
-                ln.update(value=v, margin=margin(v, ln["limit"], ln["sense"]),
-                          verdict=verdict(v, ln["limit"], ln["sense"]), note="", seed=r.get("seed"))
+                if row["id"] == "recovery":
+                    v, force, note = recovery_value(r["figures"])
+                else:
+                    v, force, note = float(r["figures"][fig]), None, ""
+                vd = verdict(v, ln["limit"], ln["sense"]) if force is None else force
+                ln.update(value=v, margin=margin(v, ln["limit"], ln["sense"]), verdict=vd,
+                          note=note, seed=r.get("seed"))
+                if row["id"] == "recovery":
+                    ln["recovered"] = bool(r["figures"].get("recovered"))
             lines.append(ln)
     return lines
+
+
+def bench_lines(spec, taps, bench, bench_err, errors):
+    """Lines for the rows that read bench.json (tapdc)."""
+    runs = result_runs(spec, taps, bench, errors, "bench.json", check_run)
+    return row_lines(spec, taps, runs, bench_err, BENCH_FIGURE)
+
+
+def kickback_lines(spec, taps, data, err, errors):
+    runs = result_runs(spec, taps, data, errors, "kickback.json", check_kickback_run)
+    return row_lines(spec, taps, runs, err, KICK_FIGURE)
+
+
+def c2c_lines(spec, taps, data, err, errors):
+    runs = result_runs(spec, taps, data, errors, "c2c.json", check_c2c_run)
+    return row_lines(spec, taps, runs, err, C2C_FIGURE)
+
+
+def static_c2c(spec, taps, bench):
+    """The DC spread between channels (bench.json), reported on its own line, not the c2c row:
+    (worst value in LSB or None, number of runs it covers)."""
+    if not isinstance(bench, dict) or not isinstance(bench.get("runs"), list):
+        return None, 0
+    vals = [r["figures"]["c2c_lsb"] for r in bench["runs"]
+            if isinstance(r, dict) and r.get("status") == "ok" and isinstance(r.get("figures"), dict)
+            and isinstance(r["figures"].get("c2c_lsb"), (int, float))
+            and not isinstance(r["figures"]["c2c_lsb"], bool) and math.isfinite(r["figures"]["c2c_lsb"])]
+    # (a stored figure that is not a finite number is an input error of bench_lines already)
+    return (measure.worst(vals, "max") if vals else None), len(vals)
 
 
 def area_lines(spec, taps, area, area_err, errors):
@@ -303,9 +419,11 @@ def table(lines, summ):
         for x in (l for l in lines if l["row"] == s["row"]):
             rows.append((x["row"], str(x["taps"]), x["corner"],
                          "-" if x["supply_v"] is None else f"{x['supply_v']:g}", x["netlist"],
-                         fmt(x["value"]), f"{'<=' if x['sense'] == 'max' else '>='}{x['limit']:g} {x['unit']}",
+                         ("> " if x.get("recovered") is False else "") + fmt(x["value"]), f"{'<=' if x['sense'] == 'max' else '>='}{x['limit']:g} {x['unit']}",
                          fmt(x["margin"]), x["verdict"], x["cls"], x.get("note", "")))
-        rows.append((s["row"], "", "", "", "ALL (worst)", fmt(s["worst"]),
+        gt = any(x.get("recovered") is False and x["value"] == s["worst"]
+                 for x in lines if x["row"] == s["row"])
+        rows.append((s["row"], "", "", "", "ALL (worst)", ("> " if gt else "") + fmt(s["worst"]),
                      f"{'<=' if s['sense'] == 'max' else '>='}{s['limit']:g} {s['unit']}", fmt(s["margin"]),
                      s["verdict"], s["cls"], f"{s['lines']} lines, {s['failed']} fail, {s['not_run']} not run"))
     w = [max(len(h), *(len(r[i]) for r in rows)) for i, h in enumerate(hdr)]
@@ -319,6 +437,15 @@ def table(lines, summ):
         out.append("  ".join(c.ljust(w[i]) for i, c in enumerate(r)).rstrip())
         prev = r[0]
     return "\n".join(out)
+
+
+def _readable(path, errors):
+    try:
+        load_json(path)
+        return True
+    except InputError as e:
+        errors.append(str(e))
+        return False
 
 
 def read_result(path, errors, hint, missing_is_error):
@@ -341,7 +468,13 @@ def main(argv=None):
     ap.add_argument("--out", required=True, type=Path, help="build/ladderN")
     ap.add_argument("--taps", type=int, help="tap count (default: from the --out folder name)")
     ap.add_argument("--spec", type=Path, default=SPEC)
+    ap.add_argument("--record", type=Path,
+                    help="also write a short record of the rows (reports/ladder<N>_rows.json, read by "
+                         "ladder.unmet when no build of that size is there)")
+    ap.add_argument("--made-by", help="with --record: the command(s) that made the results")
     a = ap.parse_args(argv)
+    if a.record and not (a.made_by and a.made_by.strip()):
+        ap.error("--record needs --made-by (the command that made the results)")
     taps = a.taps
     if taps is None:
         taps = design.taps_of_folder(a.out)
@@ -353,13 +486,27 @@ def main(argv=None):
 
     bench, bench_err = read_result(res / "bench.json", errors,
                                    "run python3 -m ladder.benchrun first", missing_is_error=True)
+    kick, kick_err = read_result(res / "kickback.json", errors,
+                                 "run python3 -m ladder.benchrun --bench kickback first", missing_is_error=True)
+    c2cd, c2c_err = read_result(res / "c2c.json", errors,
+                                "run python3 -m ladder.benchrun --bench c2c first", missing_is_error=True)
     area, area_err = read_result(res / "area.json", errors, "compiler's area step not run",
                                  missing_is_error=False)
-    ignored = sorted(p.name for p in res.glob("*.json")
-                     if p.name not in ("bench.json", "area.json", "speccheck.json")) if res.is_dir() else []
+    known = ("bench.json", "kickback.json", "c2c.json", "area.json", "speccheck.json",
+             "kickback_full.json", "c2c_full.json")
+    ignored = sorted(p.name for p in res.glob("*.json") if p.name not in known) if res.is_dir() else []
 
     lines = bench_lines(spec, taps, bench, bench_err, errors)
+    lines += kickback_lines(spec, taps, kick, kick_err, errors)
+    lines += c2c_lines(spec, taps, c2cd, c2c_err, errors)
     lines += other_lines(spec, taps) + area_lines(spec, taps, area, area_err, errors)
+    full = {}
+    for name, fn in (("kickback_full.json", kickback_lines), ("c2c_full.json", c2c_lines)):
+        if (res / name).is_file():
+            ferr = []
+            flines = fn(spec, taps, load_json(res / name) if _readable(res / name, ferr) else None,
+                        f"{name} unreadable", ferr)
+            full[name] = {"lines": flines, "errors": ferr}
     summ = summaries(spec, lines)
     print(f"speccheck: ladder{taps}, spec/ladder.yaml, results in {res}")
     print(table(lines, summ))
@@ -376,7 +523,19 @@ def main(argv=None):
         print("All binding rows pass.")
     for s in summ:
         print(f"  {s['row']:<9} {s['cls']:<8} {s['verdict']:<10} worst {fmt(s['worst'])} {s['unit']} "
-              f"(limit {'<=' if s['sense'] == 'max' else '>='} {s['limit']:g})")
+              f"(limit {'<=' if s['sense'] == 'max' else '>='} {s['limit']:g})"
+              + (" (a time not back by the window's end: > window)"
+                 if s["row"] == "recovery" and any(x["row"] == "recovery" and x.get("recovered") is False
+                                                   for x in lines) else ""))
+    sc_val, sc_n = static_c2c(spec, taps, bench)
+    print(f"  reported, not a row: static DC spread between channels (bench.json, tapdc), worst "
+          f"{fmt(sc_val)} LSB over {sc_n} runs; the c2c row is the dynamic figure (c2c.json)")
+    for name, f in full.items():
+        ok_lines = [x for x in f["lines"] if x["value"] is not None]
+        w = measure.worst([x["value"] for x in ok_lines], "max") if ok_lines else None
+        bad = sum(x["verdict"] == FAIL for x in f["lines"])
+        print(f"  full event list ({name}): worst {fmt(w)} over {len(ok_lines)} runs, {bad} FAIL"
+              + (f"; input errors: {f['errors'][:2]}" if f["errors"] else ""))
     if ignored:
         print(f"ignored result files (no row reads them): {ignored}")
     for e in errors:
@@ -387,9 +546,21 @@ def main(argv=None):
            "all_pass": all(x["verdict"] == PASS for x in lines),
            "exit_code": code, "binding_not_passing": binding_bad, "input_errors": errors,
            "ignored": ignored, "rows": summ, "lines": lines,
+           "reported": {"c2c_static_lsb": sc_val, "c2c_static_runs": sc_n},
+           "full_event_lists": {k: {"lines": v["lines"], "errors": v["errors"]} for k, v in full.items()},
            "entries": entries(spec, lines)}
     res.mkdir(parents=True, exist_ok=True)
     (res / "speccheck.json").write_text(json.dumps(out, indent=1) + "\n")
+    if a.record:
+        keep = ("row", "taps", "corner", "supply", "netlist", "value", "limit", "sense", "unit",
+                "verdict", "cls", "note", "seed", "recovered")
+        rec = {"taps": taps, "spec": "spec/ladder.yaml", "made_by": a.made_by.strip(),
+               "what": "speccheck rows of a run not made by CI (ladder.unmet prints them, never as met)",
+               "exit_code": code, "input_errors": errors, "rows": summ,
+               "entries": [{k: e[k] for k in keep if k in e} for e in out["entries"]]}
+        a.record.parent.mkdir(parents=True, exist_ok=True)
+        a.record.write_text(json.dumps(rec, indent=1) + "\n")
+        print(f"wrote {a.record}")
     print(f"wrote {res / 'speccheck.json'}; exit {code}")
     return code
 

@@ -64,12 +64,35 @@ def signoff_ok(build, taps):
     return True, ""
 
 
-def binding_rows(spec, build):
+RECORD = os.path.join("reports", "ladder{taps}_rows.json")
+
+
+def load_record(root, taps):
+    """The committed record of a size's rows (ladder.speccheck --record): (data, path) or
+    (None, path). A record that is there but garbled raises."""
+    path = os.path.join(root, RECORD.format(taps=taps))
+    if not os.path.isfile(path):
+        return None, path
+    d = load_json(path)
+    if not isinstance(d, dict) or not isinstance(d.get("entries"), list) or d.get("taps") != taps \
+            or not isinstance(d.get("made_by"), str) or not d["made_by"].strip():
+        raise UnmetError(f"garbled: {path} (needs taps {taps}, entries and made_by)")
+    return d, path
+
+
+def binding_rows(spec, build, root=ROOT):
     """[(row id, met?, text)] for each binding row, judged over every entry of the binding
-    size's speccheck at the binding supply (every corner, sample and netlist)."""
+    size's speccheck at the binding supply (every corner, sample and netlist). Without a build
+    of that size, the committed record (reports/ladder<N>_rows.json) gives the figures: printed
+    with the command that made them, and never met (a record is not a run of this commit)."""
     b = spec["binding"]
     rows = {r["id"]: r for r in spec["rows"]}
     sc = load_json(os.path.join(build, f"ladder{b['taps']}", "results", "speccheck.json"))
+    src = ""
+    if sc is None:
+        sc, rpath = load_record(root, b["taps"])
+        if sc is not None:
+            src = f" [recorded in {os.path.relpath(rpath, root)}, not run here: {sc['made_by']}]"
     out = []
     for rid in b["rows"]:
         r = rows[rid]
@@ -83,12 +106,16 @@ def binding_rows(spec, build):
             out.append((rid, False, f"{lim}: not measured"))
             continue
         bad = [e for e in ent if e.get("verdict") != "PASS"]
+        nrun = sum(e.get("verdict") == "NOT RUN" for e in ent)
         worst = worst_entry(ent, r["sense"])
         if worst is None:
-            out.append((rid, False, f"{lim}: not measured ({len(ent)} entries without a value)"))
+            out.append((rid, False, f"{lim}: not measured ({len(ent)} entries without a value){src}"))
             continue
-        txt = f"{lim}: worst {worst.get('value')} ({worst.get('corner')}, {worst.get('netlist')})"
-        out.append((rid, not bad, txt + ("" if not bad else f"; {len(bad)} of {len(ent)} fail")))
+        gt = "> " if rid == "recovery" and worst.get("recovered") is False else ""
+        txt = (f"{lim}: worst {gt}{worst.get('value')} ({worst.get('corner')}, {worst.get('netlist')}"
+               + (f"; {worst.get('note')}" if rid == "recovery" and worst.get("note") else "") + ")")
+        txt += "" if not bad else f"; {len(bad)} of {len(ent)} fail" + (f" ({nrun} not run)" if nrun else "")
+        out.append((rid, not bad and not src, txt + src))
     return out
 
 
@@ -112,7 +139,7 @@ def collect(root=ROOT, build=None):
     if unknown:   # a misspelt section would leave its items off the list without a word
         raise UnmetError(f"manifest: unknown section(s) {unknown}")
     unmet, regressions = [], []
-    for rid, ok, txt in binding_rows(spec, build):
+    for rid, ok, txt in binding_rows(spec, build, root):
         if not ok:
             unmet.append(("binding row", rid, txt))
             if rid in met:

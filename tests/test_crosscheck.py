@@ -166,14 +166,20 @@ def test_bench_fails_without_ngspice(tmp_path):
     p = subprocess.run([sys.executable, "-m", "ladder.benchrun", "--out", str(out), "--netlist", "schematic", "--jobs", "2"],
                        cwd=ROOT, capture_output=True, text=True, env=env, timeout=600)
     assert p.returncode == 1, p.stdout[-1500:] + p.stderr[-1500:]
-    assert "FAILED: 10 run(s)" in p.stderr and "Monte Carlo check failed" in p.stderr
-    b = json.load(open(out / "results" / "bench.json"))
-    assert b["ok"] is False and len(b["failed"]) == len(b["runs"]) == 10
-    # every run failed for the reason it had: no ngspice, never a figure
-    assert {r["status"] for r in b["runs"]} == {"fail"}
-    assert {r["reason"] for r in b["runs"]} == {"ngspice not found on PATH"}
-    assert not any("figures" in r for r in b["runs"])
-    assert b["checks"]["mc_seeds_differ"]["pass"] is False
+    # the three benches (the default), each with its own FAILED line and result file
+    failed = [ln for ln in p.stderr.splitlines() if ln.startswith("FAILED (")]
+    assert [ln.split(":")[0] for ln in failed] == ["FAILED (tapdc)", "FAILED (kickback)", "FAILED (c2c)"]
+    for bench, fname, ln in zip(("tapdc", "kickback", "c2c"), ("bench.json", "kickback.json", "c2c.json"), failed):
+        assert ln.startswith(f"FAILED ({bench}): 10 run(s)") and ln.endswith("; Monte Carlo check failed"), ln
+        b = json.load(open(out / "results" / fname))
+        assert b["bench"] == bench
+        assert b["ok"] is False and len(b["failed"]) == len(b["runs"]) == 10
+        assert all(r["name"].startswith(f"{bench}_") for r in b["runs"])
+        # every run failed for the reason it had: no ngspice, never a figure
+        assert {r["status"] for r in b["runs"]} == {"fail"}
+        assert {r["reason"] for r in b["runs"]} == {"ngspice not found on PATH"}
+        assert not any("figures" in r for r in b["runs"])
+        assert b["checks"]["mc_seeds_differ"]["pass"] is False
 
 
 def test_bench_fails_on_a_netlist_line_it_cannot_parse(tmp_path):

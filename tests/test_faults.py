@@ -12,6 +12,7 @@ import yaml
 
 from conftest import ROOT, BUILD16, need
 import gds_damage
+from test_gate_kickback_speccheck import _c2c, _kick
 from ladder import drc, lvs
 
 P = os.path.join(ROOT, "tests", "patches")
@@ -170,13 +171,19 @@ def test_dnl_row_fails_on_a_doubled_segment(tmp_path):
     p = run("ladder", "compile", "--taps", "16", "--out", str(out), "--no-layout")
     assert p.returncode == 0, p.stderr
     assert "l=4u" in (out / "ladder16.sim.spice").read_text()
-    p = run("ladder.benchrun", "--out", str(out), "--netlist", "schematic", "--jobs", str(len(os.sched_getaffinity(0))))
+    p = run("ladder.benchrun", "--out", str(out), "--netlist", "schematic", "--bench", "tapdc",
+            "--jobs", str(len(os.sched_getaffinity(0))))
     # the extracted form is not planned for the copy; the schematic runs themselves must be ok
     assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
     b = json.load(open(out / "results" / "bench.json"))
     assert b["ok"] is True and b["failed"] == [] and b["not_run"] == []
     ran = [r for r in b["runs"] if r["status"] == "ok"]
     assert len(ran) >= 6 + 4, [r["name"] for r in b["runs"]]
+    # speccheck needs kickback.json and c2c.json too (missing: exit 2). The DNL row reads bench.json
+    # alone, so these two are passing files made by test_gate_kickback_speccheck's builders, not
+    # simulated from this copy
+    (out / "results" / "kickback.json").write_text(json.dumps(_kick(16)))
+    (out / "results" / "c2c.json").write_text(json.dumps(_c2c(16)))
     p = run("ladder.speccheck", "--out", str(out))
     # 16 taps: every row is stretch, so a failing DNL row prints FAIL and gates nothing (exit 0);
     # an input error would exit 2

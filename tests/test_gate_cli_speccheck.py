@@ -1,7 +1,9 @@
 """Gate tests of ladder.speccheck (its main and command line, row summaries, the area row) and of
 ladder.measure's figures on unequal inputs. No ngspice, no flow build: every input is built
 in tmp_path from Python (an ideal ladder is numpy's linspace; a run's stored figures come
-from its own raw data through test_measure_speccheck._run).
+from its own raw data through test_measure_speccheck._run). kickback.json and c2c.json (the
+recovery and c2c rows, tested in test_gate_kickback_speccheck) are written passing by _main
+unless a test says otherwise.
 
 Every exit code is asserted together with its message and, where written, speccheck.json's
 ok / exit_code / input_errors. Every worst value is checked on unequal inputs in both orders.
@@ -18,6 +20,7 @@ import pytest
 
 from ladder import measure, speccheck
 from test_measure_speccheck import SPEC, _bench, _run, ideal
+from test_gate_kickback_speccheck import _c2c, _kick
 
 ROOT = Path(__file__).resolve().parent.parent
 ROWS = {r["id"]: r for r in SPEC["rows"]}
@@ -50,19 +53,23 @@ def _area(taps, a=0.0025):
     return {"taps": taps, "area_mm2": a, "source": "test: made in tmp_path"}
 
 
-def _write(out, bench=None, area=None):
-    """Write results/bench.json and results/area.json (a str is written as it stands; None:
-    the file is not written)."""
+def _write(out, bench=None, area=None, kick=None, c2c=None):
+    """Write results/bench.json, area.json, kickback.json and c2c.json (a str is written as it
+    stands; None: the file is not written)."""
     res = out / "results"
     res.mkdir(parents=True, exist_ok=True)
-    for name, data in (("bench.json", bench), ("area.json", area)):
+    for name, data in (("bench.json", bench), ("area.json", area), ("kickback.json", kick), ("c2c.json", c2c)):
         if data is not None:
             (res / name).write_text(data if isinstance(data, str) else json.dumps(data, indent=1))
 
 
-def _main(tmp_path, capsys, bench, area, taps=16):
+DEFAULT = object()
+
+
+def _main(tmp_path, capsys, bench, area, taps=16, kick=DEFAULT, c2c=DEFAULT):
+    """speccheck.main on the files given; kickback.json and c2c.json default to passing ones."""
     out = tmp_path / f"ladder{taps}"
-    _write(out, bench, area)
+    _write(out, bench, area, _kick(taps) if kick is DEFAULT else kick, _c2c(taps) if c2c is DEFAULT else c2c)
     code = speccheck.main(["--out", str(out), "--taps", str(taps)])
     cap = capsys.readouterr()
     sc = json.loads((out / "results" / "speccheck.json").read_text())
@@ -105,13 +112,14 @@ def test_main_good_inputs_exit_0(tmp_path, capsys):
     assert err == ""
     assert sc["input_errors"] == [] and sc["binding_not_passing"] == []
     assert "No binding row at 16 taps" in out
-    for row in ("dnl", "inl", "c2c", "current", "area"):
+    for row in ("dnl", "inl", "recovery", "c2c", "current", "area"):
         assert _summ(sc["rows"], row)["verdict"] == "PASS"
     assert _line(sc, "area")["verdict"] == "PASS"
     assert _line(sc, "area")["value"] == pytest.approx(0.0025)
-    # recovery has no bench: never a pass, so the whole is not complete / not all pass
-    assert _summ(sc["rows"], "recovery")["verdict"] == "NOT RUN"
-    assert sc["complete"] is False and sc["all_pass"] is False
+    # recovery is read from kickback.json and c2c from c2c.json: every line ran and passed
+    assert sc["complete"] is True and sc["all_pass"] is True
+    # the static DC spread of bench.json is reported on its own line, not as the c2c row
+    assert sc["reported"] == {"c2c_static_lsb": 0.0, "c2c_static_runs": len(speccheck.expected_runs(SPEC))}
 
 
 def test_main_missing_bench_exit_2(tmp_path, capsys):
@@ -127,6 +135,7 @@ def test_main_no_results_folder_exit_2(tmp_path, capsys):
     code = speccheck.main(["--out", str(out), "--taps", "16"])
     err = capsys.readouterr().err
     assert code == 2 and "bench.json missing" in err
+    assert "kickback.json missing" in err and "c2c.json missing" in err
     sc = json.loads((out / "results" / "speccheck.json").read_text())
     assert sc["exit_code"] == 2 and sc["ok"] is False
 
@@ -147,8 +156,8 @@ def test_main_missing_area_at_256_fails_the_binding_area_row(tmp_path, capsys):
     code, out, err, sc = _main(tmp_path, capsys, _bench(BIND), None, taps=BIND)
     assert code == 1, err
     assert sc["input_errors"] == []
-    assert sc["binding_not_passing"] == ["recovery", "area"]
-    assert "BINDING rows not passing: ['recovery', 'area']" in out
+    assert sc["binding_not_passing"] == ["area"]
+    assert "BINDING rows not passing: ['area']" in out
     assert _line(sc, "area")["verdict"] == "NOT RUN" and _line(sc, "area")["cls"] == "binding"
 
 
@@ -355,7 +364,7 @@ def _cli(*args):
 
 def test_cli_good_exit_0_taps_from_folder(tmp_path):
     out = tmp_path / "ladder16"
-    _write(out, _bench(16), _area(16))
+    _write(out, _bench(16), _area(16), _kick(16), _c2c(16))
     p = _cli("--out", str(out))
     assert p.returncode == 0, p.stdout[-2000:] + p.stderr
     assert p.stderr == ""
@@ -366,7 +375,7 @@ def test_cli_good_exit_0_taps_from_folder(tmp_path):
 
 def test_cli_missing_bench_exit_2(tmp_path):
     out = tmp_path / "ladder16"
-    _write(out, None, _area(16))
+    _write(out, None, _area(16), _kick(16), _c2c(16))
     p = _cli("--out", str(out), "--taps", "16")
     assert p.returncode == 2, p.stdout[-2000:] + p.stderr
     assert "INPUT ERROR:" in p.stderr and "bench.json missing" in p.stderr
@@ -379,7 +388,7 @@ def test_cli_garbled_figure_exit_2(tmp_path):
     out = tmp_path / "ladder16"
     b = _fig_bench()
     b["runs"][0]["figures"]["dnl_lsb"] = float("nan")
-    _write(out, b, _area(16))
+    _write(out, b, _area(16), _kick(16), _c2c(16))
     p = _cli("--out", str(out), "--taps", "16")
     assert p.returncode == 2, p.stdout[-2000:] + p.stderr
     assert "figure dnl_lsb: nan is not a finite number" in p.stderr
@@ -390,21 +399,37 @@ def test_cli_garbled_figure_exit_2(tmp_path):
 
 def test_cli_binding_area_fail_exit_1(tmp_path):
     out = tmp_path / "ladder256"
-    _write(out, _bench(BIND), _area(BIND, 0.06))
+    _write(out, _bench(BIND), _area(BIND, 0.06), _kick(BIND), _c2c(BIND))
     p = _cli("--out", str(out))
     assert p.returncode == 1, p.stdout[-2000:] + p.stderr
     assert p.stderr == ""
-    assert "BINDING rows not passing: ['recovery', 'area']" in p.stdout
+    assert "BINDING rows not passing: ['area']" in p.stdout
     sc = json.loads((out / "results" / "speccheck.json").read_text())
-    assert sc["exit_code"] == 1 and sc["binding_not_passing"] == ["recovery", "area"]
+    assert sc["exit_code"] == 1 and sc["binding_not_passing"] == ["area"]
 
 
 # ---- 256 taps: binding --------------------------------------------------------------------------
 
-def test_256_all_runs_pass_still_exit_1_recovery_not_run(tmp_path, capsys):
+def test_256_all_runs_pass_exit_0(tmp_path, capsys):
     code, out, err, sc = _main(tmp_path, capsys, _bench(BIND), _area(BIND, 0.04), taps=BIND)
-    assert code == 1, err
+    assert code == 0, err
     assert err == "" and sc["input_errors"] == []
+    assert sc["binding_not_passing"] == []
+    assert "All binding rows pass." in out
+    for row in ("dnl", "inl", "recovery", "c2c", "current", "area"):
+        s = _summ(sc["rows"], row)
+        assert s["verdict"] == "PASS" and s["cls"] == "binding", row
+    a = _line(sc, "area")
+    assert a["verdict"] == "PASS" and a["margin"] == pytest.approx(0.01) and a["cls"] == "binding"
+
+
+def test_256_all_runs_pass_recovery_not_run_exit_2(tmp_path, capsys):
+    # every other row passes; without kickback.json the binding recovery row is NOT RUN, never a
+    # pass, and the missing file is an input error
+    code, out, err, sc = _main(tmp_path, capsys, _bench(BIND), _area(BIND, 0.04), taps=BIND, kick=None)
+    assert code == 2, err
+    assert sc["input_errors"] == [f"{tmp_path / 'ladder256' / 'results' / 'kickback.json'} missing: "
+                                  "run python3 -m ladder.benchrun --bench kickback first"]
     assert sc["binding_not_passing"] == ["recovery"]
     assert "BINDING rows not passing: ['recovery']" in out
     rec = _summ(sc["rows"], "recovery")
@@ -412,8 +437,6 @@ def test_256_all_runs_pass_still_exit_1_recovery_not_run(tmp_path, capsys):
     for row in ("dnl", "inl", "c2c", "current", "area"):
         s = _summ(sc["rows"], row)
         assert s["verdict"] == "PASS" and s["cls"] == "binding", row
-    a = _line(sc, "area")
-    assert a["verdict"] == "PASS" and a["margin"] == pytest.approx(0.01) and a["cls"] == "binding"
 
 
 def test_256_one_binding_dnl_corner_fails_exit_1(tmp_path, capsys):
@@ -421,8 +444,8 @@ def test_256_one_binding_dnl_corner_fails_exit_1(tmp_path, capsys):
     code, out, err, sc = _main(tmp_path, capsys, b, _area(BIND, 0.04), taps=BIND)
     assert code == 1, err
     assert err == "" and sc["input_errors"] == []
-    assert sc["binding_not_passing"] == ["dnl", "recovery"]
-    assert "BINDING rows not passing: ['dnl', 'recovery']" in out
+    assert sc["binding_not_passing"] == ["dnl"]
+    assert "BINDING rows not passing: ['dnl']" in out
     dn = [x for x in sc["lines"] if x["row"] == "dnl"]
     bad = [x for x in dn if x["verdict"] == "FAIL"]
     assert len(bad) == 1
@@ -437,7 +460,7 @@ def test_256_stretch_supply_failing_gates_nothing(tmp_path, capsys):
     # the same failure at 1.32 V (a stretch line at 256 taps): the row prints FAIL, binding passes
     b = _bench(BIND, bad=("schematic", "ss", 1.32))
     code, out, err, sc = _main(tmp_path, capsys, b, _area(BIND, 0.04), taps=BIND)
-    assert code == 1 and sc["binding_not_passing"] == ["recovery"]
+    assert code == 0 and sc["binding_not_passing"] == [] and sc["input_errors"] == []
     assert _summ(sc["rows"], "dnl")["verdict"] == "FAIL"
     assert _line(sc, "dnl", netlist="schematic", corner="ss", supply_v=1.32)["cls"] == "stretch"
 
@@ -446,11 +469,11 @@ def test_256_stretch_supply_failing_gates_nothing(tmp_path, capsys):
                                                        (0.05, "PASS", False), (0.05 - 1e-9, "PASS", False)])
 def test_256_area_through_main(tmp_path, capsys, a, verdict, in_binding_bad):
     code, out, err, sc = _main(tmp_path, capsys, _bench(BIND), _area(BIND, a), taps=BIND)
-    assert code == 1 and err == "" and sc["input_errors"] == []
+    assert code == (1 if in_binding_bad else 0) and err == "" and sc["input_errors"] == []
     ln = _line(sc, "area")
     assert ln["verdict"] == verdict and ln["cls"] == "binding" and ln["value"] == a
     assert ("area" in sc["binding_not_passing"]) is in_binding_bad
-    assert sc["binding_not_passing"] == (["recovery", "area"] if in_binding_bad else ["recovery"])
+    assert sc["binding_not_passing"] == (["area"] if in_binding_bad else [])
     s = _summ(sc["rows"], "area")
     assert s["verdict"] == verdict and s["worst"] == a
     e = [x for x in sc["entries"] if x["row"] == "area"]
@@ -511,6 +534,12 @@ def test_summary_worst_and_margin_unequal_both_orders(row, swap, rev):
     errs = []
     lines = speccheck.bench_lines(SPEC, 16, b, None, errs)
     assert errs == []
+    if row == "c2c":
+        # bench.json's c2c is the static DC spread: no c2c row line (that row reads c2c.json), a
+        # reported worst over runs; the c2c row's worst over runs: test_gate_kickback_speccheck
+        assert not any(x["row"] == "c2c" for x in lines)
+        assert speccheck.static_c2c(SPEC, 16, b) == (pytest.approx(hi), 2)
+        return
     la = _line(lines, row, netlist=RUN_A[0], corner=RUN_A[1], supply_v=RUN_A[2])
     lb = _line(lines, row, netlist=RUN_B[0], corner=RUN_B[1], supply_v=RUN_B[2])
     assert (la["value"], lb["value"]) == (pytest.approx(hi if swap else lo), pytest.approx(lo if swap else hi))
@@ -548,11 +577,19 @@ def test_summary_min_sense_picks_the_smallest(vals):
 
 
 def test_summary_recovery_not_run():
-    lines = speccheck.other_lines(SPEC, BIND)
+    # no kickback.json: one NOT RUN line per run of the matrix; at 256 taps the 1.08-V ones bind
+    assert speccheck.other_lines(SPEC, BIND) == []
+    errs = []
+    lines = speccheck.kickback_lines(SPEC, BIND, None, "kickback.json missing", errs)
+    assert errs == []
+    keys = speccheck.expected_runs(SPEC)
+    assert len(lines) == len(keys)
+    assert all(x["verdict"] == "NOT RUN" and x["note"] == "kickback.json missing" for x in lines)
     s = _summ(lines, "recovery")
     assert s["verdict"] == "NOT RUN" and s["worst"] is None and s["margin"] is None
-    assert s["cls"] == "binding" and s["binding_lines"] == ["NOT RUN"]
-    assert _summ(speccheck.other_lines(SPEC, 16), "recovery")["cls"] == "stretch"
+    assert s["cls"] == "binding" and s["binding_lines"] == ["NOT RUN"] * sum(k[2] == BSUP for k in keys)
+    lines16 = speccheck.kickback_lines(SPEC, 16, None, "kickback.json missing", errs)
+    assert _summ(lines16, "recovery")["cls"] == "stretch" and _summ(lines16, "recovery")["binding_lines"] == []
 
 
 def test_summary_ignores_not_run_lines_but_not_their_verdict():
@@ -724,6 +761,10 @@ def test_run_outside_the_spec_matrix_is_an_input_error(tmp_path, capsys, field, 
     (out / "results").mkdir(parents=True)
     (out / "results" / "bench.json").write_text(json.dumps(b))
     (out / "results" / "area.json").write_text(json.dumps({"taps": 16, "area_mm2": 0.0025, "source": "x"}))
+    (out / "results" / "kickback.json").write_text(json.dumps(_kick(16)))
+    (out / "results" / "c2c.json").write_text(json.dumps(_c2c(16)))
     rc = speccheck.main(["--out", str(out), "--taps", "16"])
     err = capsys.readouterr().err
     assert rc == 2 and "not in the specification's matrix" in err, err
+    sc = json.loads((out / "results" / "speccheck.json").read_text())
+    assert len(sc["input_errors"]) == 1 and "bench.json: run(s) not in the specification's matrix" in sc["input_errors"][0]

@@ -216,15 +216,22 @@ def test_failed_and_absent_runs_never_pass():
 
 # ---- bench output parser: a missing value or an unparsable line fails, never a zero ----------
 
-def _outfile(taps=4, drop=None, garble=None):
+def _outfile(taps=4, drop=None, garble=None, substeps=benchrun.SUBSTEPS):
+    """A tapdc result file in the Gray-order dc sweep format: rows "x out0 out1 out2 out3 i_vrefp",
+    `substeps` points per address step, x from 0 to taps-1. At whole x = i the address is gray(i)
+    and, for address a, channel c reads 0.1*a + 0.001*c V and the current is 1e-4*(1 + a) A
+    (the points between whole positions carry the values of the position before). Row `drop`
+    is left out; row `garble` gets a nan current."""
     lines = ["# header", "# columns"]
-    for k in range(taps):
-        if k == drop:
+    for j in range((taps - 1) * substeps + 1):
+        if j == drop:
             continue
-        vals = [1.0, k] + [k * 0.1] * 4 + [1e-4]
-        line = " ".join(f"{x:.12e}" for x in vals)
-        if k == garble:
-            line = line.replace("1.000000000000e-04", "nan")
+        x = j / substeps
+        a = benchrun.gray(j // substeps)
+        vals = [x] + [0.1 * a + 0.001 * c for c in range(4)] + [1e-4 * (1 + a)]
+        line = " ".join(f"{v:.12e}" for v in vals)
+        if j == garble:
+            line = line.rsplit(" ", 1)[0] + " nan"
         lines.append(line)
     return "\n".join(lines) + "\n"
 
@@ -232,12 +239,23 @@ def _outfile(taps=4, drop=None, garble=None):
 def test_parser_good_and_bad():
     vc, i_a = benchrun.parse_tapdc(_outfile(), 4)
     assert vc.shape == (4, 4) and i_a.shape == (4,)
+    # values by address, not by sweep position (positions 0..3 hold addresses 0, 1, 3, 2)
+    assert [benchrun.gray(i) for i in range(4)] == [0, 1, 3, 2]
+    assert np.allclose(vc, [[0.1 * a + 0.001 * c for a in range(4)] for c in range(4)], rtol=0, atol=1e-15)
+    assert np.allclose(i_a, [1e-4 * (1 + a) for a in range(4)], rtol=0, atol=1e-18)
+    S = benchrun.SUBSTEPS
     with pytest.raises(benchrun.BenchError):
-        benchrun.parse_tapdc(_outfile(drop=2), 4)
+        benchrun.parse_tapdc(_outfile(drop=2), 4)          # a point between addresses missing
+    with pytest.raises(benchrun.BenchError):
+        benchrun.parse_tapdc(_outfile(drop=2 * S), 4)      # a whole position missing
     with pytest.raises(benchrun.BenchError):
         benchrun.parse_tapdc(_outfile(garble=1), 4)
     with pytest.raises(benchrun.BenchError):
+        benchrun.parse_tapdc(_outfile(garble=S), 4)
+    with pytest.raises(benchrun.BenchError):
         benchrun.parse_tapdc(_outfile().replace("e-04", "e-04 junk", 1), 4)
+    with pytest.raises(benchrun.BenchError):
+        benchrun.parse_tapdc(_outfile(substeps=1), 4)      # one point per address: the old format
     with pytest.raises(benchrun.BenchError):
         benchrun.parse_tapdc("", 4)
 

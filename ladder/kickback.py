@@ -1,0 +1,329 @@
+"""The kickback benches (benches/kickback.spice): event lists, deck values and result readers.
+
+Two benches share the deck: "kickback" (tap recovery, spec kickback.recovery) and "c2c"
+(dynamic channel-to-channel, spec kickback.c2c), each in a "short" form (CI) and a "full"
+form (`make kickback-full`). Every number comes from spec/ladder.yaml (kickback:); the
+figures are computed by ladder.measure from the waveforms this module reads.
+
+Event e of a list comes at t_e = lead + e*T on the channel the list names (the spec lists
+them channel by channel, 0, 1, 2, 3, 0, ...; the timing definition needs e mod 4 = channel).
+Its window runs to the next event, t_e + window_T*T; its phase (the capacitor on OUTc) to
+t_e + hold_T*T.
+"""
+import re
+
+import numpy as np
+
+NCH = 4
+DONE = "KICKBACK_DONE"
+OPFILE, WAVEFILE, MEASFILE = "kickback.op.txt", "kickback.wave.txt", "kickback.meas.txt"
+BENCHES = {"kickback": "recovery", "c2c": "c2c"}     # bench -> spec kickback: list
+FORMS = ("short", "full")
+
+_TAP = re.compile(r"^\s*(?:(\d+)\s*\*?\s*)?N\s*(?:/\s*(\d+))?\s*(?:([+-])\s*(\d+))?\s*$")
+
+
+class KickbackError(ValueError):
+    pass
+
+
+def tap_of(expr, taps):
+    """A tap expression of the spec (an integer, or aN/b+c: N/2, N/2-1, N-1, 3N/4) at N taps."""
+    if isinstance(expr, bool):
+        raise KickbackError(f"tap {expr!r}: not a tap expression")
+    if isinstance(expr, int):
+        k = expr
+    elif isinstance(expr, str) and expr.strip().isdigit():
+        k = int(expr)
+    elif isinstance(expr, str) and _TAP.match(expr):
+        a, b, sign, c = _TAP.match(expr).groups()
+        a, b, c = int(a or 1), int(b or 1), int(c or 0)
+        if b == 0:
+            raise KickbackError(f"tap {expr!r}: division by zero")
+        if (a * taps) % b:
+            raise KickbackError(f"tap {expr!r}: {a}*{taps}/{b} is not whole")
+        k = a * taps // b + (c if sign != "-" else -c)
+    else:
+        raise KickbackError(f"tap {expr!r}: not a tap expression (integer or aN/b+c)")
+    if not 0 <= k < taps:
+        raise KickbackError(f"tap {expr!r} is {k}, outside 0..{taps - 1}")
+    return k
+
+
+def precharge_of(pre, k, taps):
+    """Precharge level as a fraction of the span: 'far' -> the end farthest from tap k."""
+    if pre == "far":
+        return 0.0 if 2 * k >= taps - 1 else 1.0
+    if isinstance(pre, bool) or not isinstance(pre, (int, float)) or not 0.0 <= float(pre) <= 1.0:
+        raise KickbackError(f"precharge {pre!r}: 'far' or a fraction 0..1 of the span")
+    return float(pre)
+
+
+def timing(spec):
+    """The bench's times in seconds from spec kickback:."""
+    kb = spec.get("kickback")
+    if not isinstance(kb, dict):
+        raise KickbackError("spec: no kickback: section")
+    try:
+        for key in ("period_T", "channels"):
+            if isinstance(kb[key], bool) or not isinstance(kb[key], int):
+                raise ValueError(f"{key} {kb[key]!r} is not a whole number")
+        rate = float(kb["rate_msps"])
+        if not rate > 0:
+            raise ValueError(f"rate_msps {kb['rate_msps']!r} is not positive")
+        t = 1.0 / (rate * 1e6)
+        out = dict(T=t, period=int(kb["period_T"]) * t, hold=float(kb["hold_T"]) * t,
+                   window=float(kb["window_T"]) * t, lead=float(kb["lead_ns"]) * 1e-9,
+                   edge=float(kb["edge_ps"]) * 1e-12, cload=float(kb["load_pf"]) * 1e-12,
+                   band_lsb=float(kb["band_lsb"]), channels=int(kb["channels"]))
+    except (KeyError, TypeError, ValueError) as e:
+        raise KickbackError(f"spec kickback: {e!r}") from None
+    if out["channels"] != NCH or int(kb["period_T"]) != NCH:
+        raise KickbackError(f"spec kickback: {out['channels']} channels, period {kb['period_T']}T; "
+                            f"the bench has {NCH} channels phased T apart")
+    if not (0 < out["window"] <= out["T"] < out["hold"] < out["period"] and 3 * out["edge"] < out["lead"]):
+        # the precharge switch opens 3 edges before an event (bench_sources)
+        raise KickbackError("spec kickback: needs 0 < window <= T < hold < period and 3 * edge < lead")
+    return out
+
+
+def events(spec, bench, form, taps):
+    """The event list of a bench and form at N taps: dicts e, ch, tap, pre (fraction), t (s),
+    t_window_end, t_phase_end, prev_tap (the channel's address before the event)."""
+    if bench not in BENCHES or form not in FORMS:
+        raise KickbackError(f"bench {bench!r} form {form!r}")
+    tm = timing(spec)
+    try:
+        raw = spec["kickback"][BENCHES[bench]][form]
+    except (KeyError, TypeError):
+        raise KickbackError(f"spec kickback.{BENCHES[bench]}.{form} missing") from None
+    if not isinstance(raw, list) or not raw:
+        raise KickbackError(f"spec kickback.{BENCHES[bench]}.{form}: not a list of events")
+    out, last = [], {}
+    for e, item in enumerate(raw):
+        if not (isinstance(item, list) and len(item) == 3):
+            raise KickbackError(f"event {e}: {item!r} is not [channel, tap, precharge]")
+        ch, texpr, pre = item
+        if ch != e % NCH:
+            raise KickbackError(f"event {e}: channel {ch!r}; the phases need channel {e % NCH}")
+        k = tap_of(texpr, taps)
+        p = precharge_of(pre, k, taps)
+        te = tm["lead"] + e * tm["T"]
+        out.append(dict(e=e, ch=ch, tap=k, pre=p, t=te, t_window_end=te + tm["window"],
+                        t_phase_end=te + tm["hold"], prev_tap=last.get(ch)))
+        last[ch] = k
+    for ev in out:   # before its first event a channel sits on the tap nearest its precharge
+        if ev["prev_tap"] is None:
+            ev["prev_tap"] = int(round(ev["pre"] * (taps - 1)))
+    return out
+
+
+def t_stop(evs, bench, spec):
+    tm = timing(spec)
+    end = max(ev["t_window_end"] for ev in evs)
+    if bench == "c2c":
+        end = max(end, max(ev["t_phase_end"] for ev in evs))
+    return end
+
+
+def first_address(evs, c):
+    for ev in evs:
+        if ev["ch"] == c:
+            return ev["prev_tap"]
+    return 0
+
+
+def _pwl(points):
+    return "PWL(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
+
+
+def bench_sources(evs, spec, taps, supply):
+    """Address PWLs (VA<c>_<b>), connect/precharge controls and precharge levels."""
+    tm = timing(spec)
+    bits = taps.bit_length() - 1
+    edge, gap = tm["edge"], 2 * tm["edge"]
+    stop = t_stop(evs, "c2c", spec) + tm["T"]
+    lines = []
+    for c in range(NCH):
+        evc = [ev for ev in evs if ev["ch"] == c]
+        a0 = first_address(evs, c)
+        lines.append(f"* channel {c}: events {[ev['e'] for ev in evc]} to taps {[ev['tap'] for ev in evc]}")
+        for b in range(bits):
+            pts = [(0.0, supply * ((a0 >> b) & 1))]
+            for ev in evc:
+                v1 = supply * ((ev["tap"] >> b) & 1)
+                pts += [(ev["t"], pts[-1][1]), (ev["t"] + edge, v1)]
+            pts.append((stop, pts[-1][1]))
+            lines.append(f"VA{c}_{b} sel{c}_{b} 0 {_pwl(pts)}")
+        con, cpre = [(0.0, 0.0)], [(0.0, 1.0)]
+        lev = [(0.0, supply * evc[0]["pre"])] if evc else [(0.0, 0.0)]
+        for n, ev in enumerate(evc):
+            te, tend = ev["t"], ev["t_phase_end"]
+            cpre += [(te - gap - edge, 1.0), (te - gap, 0.0)]           # precharge off ...
+            con += [(te, 0.0), (te + edge, 1.0), (tend, 1.0), (tend + edge, 0.0)]   # ... then on
+            if n + 1 < len(evc):
+                cpre += [(tend + gap, 0.0), (tend + gap + edge, 1.0)]    # off the ladder: precharge
+                lev += [(tend, lev[-1][1]), (tend + edge, supply * evc[n + 1]["pre"])]
+        for name, pts in ((f"VCON{c} con{c}", con), (f"VCPRE{c} cpre{c}", cpre), (f"VPRE{c} pre{c}", lev)):
+            pts.append((stop, pts[-1][1]))
+            lines.append(f"{name} 0 {_pwl(pts)}")
+    return "\n".join(lines)
+
+
+def nodesets(netlist_text, addresses, taps, supply):
+    """.nodeset lines: string taps on the divider, tree nodes on the tap their channel's address
+    (addresses[c]) reaches, the address inverters' outputs on their rail. Only nets the netlist
+    has (an extracted netlist keeps the labelled ones)."""
+    words = set(w.upper() for w in re.findall(r"[A-Za-z_][A-Za-z0-9_]*", netlist_text))
+    bits = taps.bit_length() - 1
+    vals = []
+    for k in range(1, taps - 1):
+        if f"T{k}" in words:
+            vals.append((f"t{k}", supply * k / (taps - 1)))
+    for c in range(NCH):
+        a = addresses[c]
+        for b in range(bits):
+            if f"SB{c}_{b}" in words:
+                vals.append((f"sb{c}_{b}", supply * (1 - ((a >> b) & 1))))
+        for level in range(1, bits):
+            for j in range(taps >> level):
+                if f"N{c}_{level}_{j}" in words:
+                    k = j * (1 << level) + (a % (1 << level))
+                    vals.append((f"n{c}_{level}_{j}", supply * k / (taps - 1)))
+    items = [f"v(xdut.{n})={v:.6g}" for n, v in vals]
+    return "\n".join(".nodeset " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6))
+
+
+def op_vectors(taps):
+    return (["v(vrefn)"] + [f"v(xdut.t{k})" for k in range(1, taps - 1)] + ["v(vrefp)", "i_vrefp"]
+            + [f"v(out{c})" for c in range(NCH)])
+
+
+def tap_vectors(taps):
+    return [f"v(xdut.t{k})" for k in range(1, taps - 1)]
+
+
+def meas_lines(evs, bench):
+    """The second reader: ngspice's `meas ... find v(cs<c>) at=` at each event's window end
+    (both benches) and phase end (c2c), echoed as `name value`."""
+    out = []
+    for ev in evs:
+        for what, t in (("win", ev["t_window_end"]), ("ph", ev["t_phase_end"])):
+            if what == "ph" and bench != "c2c":
+                continue
+            name = f"{what}_e{ev['e']}"
+            out.append(f"meas tran {name} find v(cs{ev['ch']}) at={t:.9g}")
+            out.append(f'echo "{name} $&{name}" >> {MEASFILE}')
+    return "\n".join(out)
+
+
+def deck_values(run, d, netlist_name, netlist_text, spec, bench, form, wrap, fmt_v):
+    tm = timing(spec)
+    evs = events(spec, bench, form, d.taps)
+    supply = float(run["supply_v"])
+    seed = (f".option seed={run['seed']}" if run["seed"] is not None
+            else "* no mismatch sections: no seed")
+    return {
+        "RUN": run["name"], "MOS_SECTION": run["mos"], "RES_SECTION": run["res"],
+        "NETLIST": netlist_name, "CELL": d.cell, "TEMP_C": fmt_v(run["temp_c"]),
+        "SUPPLY": fmt_v(supply), "SEED_LINE": seed,
+        "DUT_PINS": wrap([p.lower() for p in d.ports]),
+        "CLOAD": f"{tm['cload']:.6g}",
+        "BENCH_SOURCES": bench_sources(evs, spec, d.taps, supply),
+        "NODESETS": nodesets(netlist_text, {c: first_address(evs, c) for c in range(NCH)}, d.taps, supply),
+        "OP_VECTORS": " ".join(op_vectors(d.taps)),
+        "TAP_VECTORS": " ".join(tap_vectors(d.taps)),
+        "TSTEP": f"{tm['edge'] / 5:.6g}", "TSTOP": f"{t_stop(evs, bench, spec) + tm['edge']:.9g}",
+        "TMAX": f"{tm['edge'] / 2:.6g}",
+        "MEAS_LINES": meas_lines(evs, bench),
+        "OPFILE": OPFILE, "WAVEFILE": WAVEFILE, "MEASFILE": MEASFILE,
+    }
+
+
+# ---- readers ----------------------------------------------------------------------------------
+
+def _rows(text, what):
+    rows = []
+    for n, line in enumerate(text.splitlines(), 1):
+        s = line.strip()
+        if not s or s.startswith("#"):
+            continue
+        try:
+            vals = [float(x) for x in s.split()]
+        except ValueError:
+            raise KickbackError(f"{what} line {n}: unparsable: {s[:80]!r}") from None
+        if not all(np.isfinite(vals)):
+            raise KickbackError(f"{what} line {n}: non-finite value")
+        rows.append(vals)
+    return rows
+
+
+def parse_op(text, taps):
+    """OPFILE -> (V of t0..t(N-1), I out of VREFP in A, V(OUT0..3)). One row: the op plot's
+    scale (ignored), then the OP_VECTORS in order (t0 and t(N-1) there are the VREFN/VREFP
+    ports)."""
+    rows = _rows(text, OPFILE)
+    want = 1 + len(op_vectors(taps))
+    if len(rows) != 1 or len(rows[0]) != want:
+        raise KickbackError(f"{OPFILE}: {len(rows)} rows of {[len(r) for r in rows][:3]} values, "
+                            f"expected one row of {want}")
+    r = np.array(rows[0][1:])
+    return r[:taps].copy(), float(r[taps]), r[taps + 1:].copy()
+
+
+def dc_taps(ports_and_taps, out_dc, evs, taps):
+    """The DC value of every tap as OUTc delivers it: the inner taps are the string's own nodes;
+    the two ends are the VREFN/VREFP ports in the op, which in an extracted netlist lie behind
+    the rails' wiring, so each end takes the op's V(OUTc) of a channel whose first address is
+    that end (no DC current flows through a tree), where there is one. Returns (values, where
+    each end came from)."""
+    v = np.array(ports_and_taps, dtype=float)
+    src = {}
+    for k in (0, taps - 1):
+        chans = [c for c in range(NCH) if first_address(evs, c) == k]
+        if chans:
+            v[k] = float(np.mean([out_dc[c] for c in chans]))
+            src[str(k)] = f"op V(OUT{chans[0]})" + (f" (mean of {len(chans)} channels)" if len(chans) > 1 else "")
+        else:
+            src[str(k)] = "op port"
+    return v, src
+
+
+def parse_wave(text, taps):
+    """WAVEFILE -> (t, cs (4, n), out (4, n), inner taps (N-2, n)); time strictly increasing."""
+    rows = _rows(text, WAVEFILE)
+    want = 1 + 2 * NCH + (taps - 2)
+    if len(rows) < 10:
+        raise KickbackError(f"{WAVEFILE}: {len(rows)} time points")
+    bad = [i for i, r in enumerate(rows) if len(r) != want]
+    if bad:
+        raise KickbackError(f"{WAVEFILE}: line {bad[0] + 1} has {len(rows[bad[0]])} values, expected {want}")
+    a = np.array(rows)
+    t = a[:, 0]
+    if not np.all(np.diff(t) > 0):
+        raise KickbackError(f"{WAVEFILE}: time does not increase")
+    return t, a[:, 1:1 + NCH].T.copy(), a[:, 1 + NCH:1 + 2 * NCH].T.copy(), a[:, 1 + 2 * NCH:].T.copy()
+
+
+def parse_meas(text, evs, bench):
+    """MEASFILE -> {name: value}; every expected name once."""
+    want = [f"win_e{ev['e']}" for ev in evs] + ([f"ph_e{ev['e']}" for ev in evs] if bench == "c2c" else [])
+    got = {}
+    for n, line in enumerate(text.splitlines(), 1):
+        s = line.strip()
+        if not s or s.startswith("#"):
+            continue
+        w = s.split()
+        if len(w) != 2:
+            raise KickbackError(f"{MEASFILE} line {n}: {s!r}")
+        try:
+            v = float(w[1])
+        except ValueError:
+            raise KickbackError(f"{MEASFILE} line {n}: {s!r} (a meas that failed)") from None
+        if w[0] in got:
+            raise KickbackError(f"{MEASFILE}: {w[0]} twice")
+        got[w[0]] = v
+    missing = [x for x in want if x not in got]
+    if missing:
+        raise KickbackError(f"{MEASFILE}: missing {missing[:4]}")
+    return got

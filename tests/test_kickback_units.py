@@ -1,0 +1,1222 @@
+"""Fast tests of the kickback benches' Python code (no ngspice): ladder.kickback (spec event
+lists, deck sources, nodesets, result readers), the kickback part of ladder.measure (settle
+time, recovery figure, dynamic channel-to-channel), ladder.pathcheck (switch path, RC model
+comparison) and the kickback helpers of ladder.benchrun (Gray walk, tapdc reader, figure
+coverage).
+
+Fixtures in tests/cases/ (copied from a 16-tap kickback run, folder
+runs/kickback_schematic_tt_1.08 and runs/c2c_schematic_tt_1.08 of that run):
+  kickback_ladder16_op_no_out.txt       kickback.op.txt, whole file (a deck that wrote
+                                        no V(OUTc) columns into it)
+  kickback_ladder16_meas.txt            kickback.meas.txt (kickback bench), whole file
+  kickback_ladder16_c2c_meas.txt        kickback.meas.txt (c2c bench), whole file
+  kickback_ladder16_wave_head.txt       kickback.wave.txt, header + first 40 time points
+  kickback_ladder16_switch_path_head.txt switch_path.out.txt, header + first 30 time points
+"""
+import copy
+import math
+import re
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+import yaml
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ladder import benchrun, design, kickback, measure, netlister, pathcheck  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+SPEC = yaml.safe_load((ROOT / "spec" / "ladder.yaml").read_text())
+KB = kickback.KickbackError
+TAPS = (16, 64, 256)
+T = 1.0 / 85e6                       # 11.7647 ns
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+
+
+def spec_copy():
+    return copy.deepcopy(SPEC)
+
+
+def ideal(n=16, v=1.08):
+    return v * np.arange(n) / (n - 1)
+
+
+@pytest.fixture(scope="module")
+def d16():
+    return design.build(16)
+
+
+@pytest.fixture(scope="module")
+def d64():
+    return design.build(64)
+
+
+# =============================================================================================
+# 1. spec values and the event lists they give
+# =============================================================================================
+
+def test_spec_kickback_numbers_are_the_definitions():
+    kb = SPEC["kickback"]
+    assert kb["rate_msps"] == 85
+    assert kb["channels"] == 4
+    assert kb["period_T"] == 4
+    assert kb["hold_T"] == 2
+    assert kb["load_pf"] == 0.5
+    assert kb["band_lsb"] == 0.5
+    assert kb["window_T"] == 1
+
+
+def test_timing_in_seconds():
+    tm = kickback.timing(SPEC)
+    assert tm["T"] == pytest.approx(11.7647e-9, abs=1e-13)
+    assert tm["T"] == pytest.approx(T, rel=1e-12)
+    assert tm["period"] == pytest.approx(4 * T, rel=1e-12)
+    assert tm["hold"] == pytest.approx(2 * T, rel=1e-12)
+    assert tm["window"] == pytest.approx(T, rel=1e-12)
+    assert tm["cload"] == pytest.approx(0.5e-12, rel=1e-12)
+    assert tm["band_lsb"] == 0.5
+    assert tm["channels"] == 4
+    assert tm["lead"] == pytest.approx(1e-9, rel=1e-12)
+    assert tm["edge"] == pytest.approx(50e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("n", TAPS)
+def test_recovery_short_list_covers_the_definition(n):
+    evs = kickback.events(SPEC, "kickback", "short", n)
+    taps = [ev["tap"] for ev in evs]
+    assert n // 2 in taps or n // 2 - 1 in taps                 # a mid-string tap
+    assert 0 in taps and n - 1 in taps                           # both ends
+    # neighbouring taps on different channels in consecutive events, the second while the
+    # first still holds the ladder
+    a, b = evs[0], evs[1]
+    assert (a["ch"], a["tap"]) == (0, n // 2)
+    assert (b["ch"], b["tap"]) == (1, n // 2 - 1)
+    assert a["t"] < b["t"] < a["t_phase_end"]
+    # every channel moves at least once, and each by at least half the span ("far")
+    for c in range(4):
+        moves = [ev for ev in evs if ev["ch"] == c and ev["tap"] != ev["prev_tap"]]
+        assert moves, f"channel {c} never moves"
+    for ev in evs:
+        assert abs(ev["pre"] * (n - 1) - ev["tap"]) >= (n - 1) / 2
+
+
+@pytest.mark.parametrize("n", TAPS)
+def test_recovery_full_list_every_channel_at_every_short_tap(n):
+    short = {ev["tap"] for ev in kickback.events(SPEC, "kickback", "short", n)}
+    full = kickback.events(SPEC, "kickback", "full", n)
+    have = {(ev["ch"], ev["tap"]) for ev in full}
+    for c in range(4):
+        for k in short:
+            assert (c, k) in have, f"channel {c} never at tap {k}"
+
+
+@pytest.mark.parametrize("n", TAPS)
+def test_c2c_short_list_four_channels_one_tap_four_levels(n):
+    evs = kickback.events(SPEC, "c2c", "short", n)
+    assert len(evs) == 4
+    assert sorted(ev["ch"] for ev in evs) == [0, 1, 2, 3]
+    assert len({ev["tap"] for ev in evs}) == 1
+    assert evs[0]["tap"] in (n // 2, n // 2 - 1)
+    assert len({ev["pre"] for ev in evs}) == 4
+    # the full list: every address group likewise
+    for g in measure.c2c_groups(kickback.events(SPEC, "c2c", "full", n)):
+        assert len({ev["pre"] for ev in g}) == 4
+
+
+# =============================================================================================
+# 2. tap_of and precharge_of
+# =============================================================================================
+
+TAP_TABLE = {
+    16: {"N/2": 8, "N/2-1": 7, "N-1": 15, "3N/4": 12, "N/4": 4, 0: 0, "0": 0, 15: 15,
+         " N / 2 - 1 ": 7, "2*N/4": 8, "N/2+1": 9},
+    64: {"N/2": 32, "N/2-1": 31, "N-1": 63, "3N/4": 48, "N/4": 16, 0: 0, "0": 0, 63: 63,
+         " N / 2 - 1 ": 31, "2*N/4": 32, "N/2+1": 33},
+    256: {"N/2": 128, "N/2-1": 127, "N-1": 255, "3N/4": 192, "N/4": 64, 0: 0, "0": 0, 255: 255,
+          " N / 2 - 1 ": 127, "2*N/4": 128, "N/2+1": 129},
+}
+
+
+@pytest.mark.parametrize("n", TAPS)
+def test_tap_of_expressions(n):
+    for expr, k in TAP_TABLE[n].items():
+        got = kickback.tap_of(expr, n)
+        assert got == k and isinstance(got, int), (expr, got)
+
+
+@pytest.mark.parametrize("n", TAPS)
+def test_tap_of_refusals(n):
+    bad = [n, -1, "N", "N+1", f"N/2+{n}", str(n), "-1",                       # out of range
+           "", "N/", "N//2", "M/2", "N/2-", "N-1-1", "half", "N/2.5", "1e1", "N*N",  # garbled
+           True, False, 1.0, None, [8],                                          # wrong types
+           "N/3", "N/5", "N/7", f"N/{2 * n}", "3N/512"]                           # not whole
+    for expr in bad:
+        with pytest.raises(KB):
+            kickback.tap_of(expr, n)
+
+
+def test_tap_of_divide_by_zero_is_a_kickback_error():
+    # found by this file's first version: "N/0" matched the tap pattern and reached
+    # `(a * taps) % b` with b = 0 (ZeroDivisionError); now refused as KickbackError
+    with pytest.raises(KB):
+        kickback.tap_of("N/0", 16)
+
+
+@pytest.mark.parametrize("n", TAPS)
+def test_precharge_far_both_sides_of_the_middle(n):
+    # (N-1)/2 lies between N/2-1 and N/2 for even N
+    assert kickback.precharge_of("far", n // 2, n) == 0.0
+    assert kickback.precharge_of("far", n // 2 - 1, n) == 1.0
+    assert kickback.precharge_of("far", n - 1, n) == 0.0
+    assert kickback.precharge_of("far", 0, n) == 1.0
+
+
+def test_precharge_far_at_the_exact_middle():
+    # odd count: k = (N-1)/2 exactly is ">= (N-1)/2" -> VREFN
+    assert kickback.precharge_of("far", 8, 17) == 0.0
+    assert kickback.precharge_of("far", 7, 17) == 1.0
+
+
+def test_precharge_fractions_and_refusals():
+    for p in (0, 1, 0.0, 0.25, 0.5, 0.75, 1.0):
+        got = kickback.precharge_of(p, 3, 16)
+        assert got == float(p) and isinstance(got, float)
+    for p in (-0.01, 1.01, 2, -1, True, False, "0.5", "near", "FAR", None, float("nan"), [0.5]):
+        with pytest.raises(KB):
+            kickback.precharge_of(p, 3, 16)
+
+
+# =============================================================================================
+# 3. events and timing
+# =============================================================================================
+
+# kickback full list at 16 taps: (ch, tap, pre, prev_tap), the spec list
+# [0,N/2][1,N/2-1][2,0][3,N-1] [0,N-1][1,N/2][2,N/2-1][3,0] [0,0][1,N-1][2,N/2][3,N/2-1]
+# [0,N/2-1][1,0][2,N-1][3,N/2] with "far" precharges, written out at N = 16
+KB_FULL_16 = [(0, 8, 0.0, 0), (1, 7, 1.0, 15), (2, 0, 1.0, 15), (3, 15, 0.0, 0),
+              (0, 15, 0.0, 8), (1, 8, 0.0, 7), (2, 7, 1.0, 0), (3, 0, 1.0, 15),
+              (0, 0, 1.0, 15), (1, 15, 0.0, 8), (2, 8, 0.0, 7), (3, 7, 1.0, 0),
+              (0, 7, 1.0, 0), (1, 0, 1.0, 15), (2, 15, 0.0, 8), (3, 8, 0.0, 7)]
+
+
+def test_events_kickback_full_16():
+    evs = kickback.events(SPEC, "kickback", "full", 16)
+    assert [(ev["ch"], ev["tap"], ev["pre"], ev["prev_tap"]) for ev in evs] == KB_FULL_16
+    for i, ev in enumerate(evs):
+        assert ev["e"] == i
+        assert ev["t"] == pytest.approx(1e-9 + i * T, rel=1e-12)
+        assert ev["t_window_end"] == pytest.approx(ev["t"] + T, rel=1e-12)
+        assert ev["t_phase_end"] == pytest.approx(ev["t"] + 2 * T, rel=1e-12)
+
+
+def test_events_c2c_first_prev_tap_is_nearest_to_precharge():
+    evs = kickback.events(SPEC, "c2c", "full", 16)
+    # precharges 0, 1, 0.25, 0.75 of the span -> taps 0, 15, 3.75 -> 4, 11.25 -> 11
+    assert [ev["prev_tap"] for ev in evs[:4]] == [0, 15, 4, 11]
+    # later events: the channel's previous tap (taps by group: 8, 4, 12, 0, 15)
+    assert [ev["prev_tap"] for ev in evs[4:]] == [8] * 4 + [4] * 4 + [12] * 4 + [0] * 4
+
+
+def test_events_channel_order_enforced():
+    good = [[0, "N/2", "far"], [1, "N/2-1", "far"], [2, 0, "far"], [3, "N-1", "far"], [0, 0, "far"]]
+    s = spec_copy()
+    s["kickback"]["recovery"]["short"] = copy.deepcopy(good)
+    assert len(kickback.events(s, "kickback", "short", 16)) == 5
+    for bad in ([[1, "N/2", "far"]],
+                [good[0], [2, "N/2-1", "far"]] + good[2:],
+                good[:4] + [[1, 0, "far"]],
+                [good[1], good[0]] + good[2:]):
+        s = spec_copy()
+        s["kickback"]["recovery"]["short"] = bad
+        with pytest.raises(KB):
+            kickback.events(s, "kickback", "short", 16)
+
+
+def _mutated(path, value):
+    s = spec_copy()
+    node = s
+    for key in path[:-1]:
+        node = node[key]
+    if value is _DELETE:
+        del node[path[-1]]
+    else:
+        node[path[-1]] = value
+    return s
+
+
+_DELETE = object()
+
+
+@pytest.mark.parametrize("path,value", [
+    (("kickback",), _DELETE),
+    (("kickback",), [1, 2]),
+    (("kickback",), "none"),
+    (("kickback", "rate_msps"), _DELETE),
+    (("kickback", "rate_msps"), "fast"),
+    (("kickback", "lead_ns"), None),
+    (("kickback", "recovery"), _DELETE),
+    (("kickback", "recovery"), [1]),
+    (("kickback", "recovery", "short"), _DELETE),
+    (("kickback", "recovery", "short"), []),
+    (("kickback", "recovery", "short"), {"0": "N/2"}),
+    (("kickback", "recovery", "short"), [[0, "N/2"]]),
+    (("kickback", "recovery", "short"), [[0, "N/2", "far", 1]]),
+    (("kickback", "recovery", "short"), [{"ch": 0, "tap": "N/2", "pre": "far"}]),
+    (("kickback", "recovery", "short"), [[0, "N/3", "far"]]),
+    (("kickback", "recovery", "short"), [[0, "N/2", "near"]]),
+])
+def test_events_refuse_a_missing_or_garbled_spec(path, value):
+    with pytest.raises(KB):
+        kickback.events(_mutated(path, value), "kickback", "short", 16)
+
+
+def test_events_refuse_unknown_bench_or_form():
+    for bench, form in (("tapdc", "short"), ("kickback", "medium"), ("c2c", "Full")):
+        with pytest.raises(KB):
+            kickback.events(SPEC, bench, form, 16)
+
+
+@pytest.mark.parametrize("key,value", [
+    ("channels", 3), ("channels", 8), ("period_T", 3), ("period_T", 8),
+    ("window_T", 1.5), ("window_T", 0), ("hold_T", 1), ("hold_T", 0.5), ("hold_T", 4),
+    ("edge_ps", 1000), ("rate_msps", -85), ("rate_msps", "85 MS/s"),
+])
+def test_timing_refusals(key, value):
+    with pytest.raises(KB):
+        kickback.timing(_mutated(("kickback", key), value))
+
+
+def test_timing_rate_zero_is_a_kickback_error():
+    # found by this file's first version: 1 / (0 * 1e6) inside timing() (ZeroDivisionError);
+    # now refused as KickbackError, as is a period_T or channels that is not a whole number
+    with pytest.raises(KB):
+        kickback.timing(_mutated(("kickback", "rate_msps"), 0))
+    with pytest.raises(KB):
+        kickback.timing(_mutated(("kickback", "period_T"), 4.5))
+    with pytest.raises(KB):
+        kickback.timing(_mutated(("kickback", "channels"), 4.0))
+
+
+def test_timing_accepts_a_shorter_window():
+    tm = kickback.timing(_mutated(("kickback", "window_T"), 0.5))
+    assert tm["window"] == pytest.approx(T / 2, rel=1e-12)
+
+
+# =============================================================================================
+# 4. bench_sources: the PWL sources of the deck
+# =============================================================================================
+
+_PWL_LINE = re.compile(r"^(\w+)\s+(\w+)\s+0\s+PWL\((.*)\)$")
+
+
+def parse_pwl_sources(text):
+    out = {}
+    for line in text.splitlines():
+        if line.startswith("*"):
+            continue
+        m = _PWL_LINE.match(line)
+        assert m, line
+        nums = [float(x) for x in m.group(3).split()]
+        assert len(nums) % 2 == 0, line
+        out[m.group(1)] = (np.array(nums[0::2]), np.array(nums[1::2]))
+    return out
+
+
+def pwl(src, x):
+    """Value of a PWL source at time(s) x (held at the first/last value outside its points)."""
+    ts, vs = src
+    return np.interp(x, ts, vs)
+
+
+def positive_span(a, b, va, vb, eps=1e-9):
+    """The part of [a, b] where a linear function from va to vb exceeds eps, or None."""
+    if va <= eps and vb <= eps:
+        return None
+    if va > eps and vb > eps:
+        return (a, b)
+    x = a + (eps - va) / (vb - va) * (b - a)
+    return (x, b) if vb > eps else (a, x)
+
+
+SOURCE_CASES = [("kickback", "short"), ("kickback", "full"), ("c2c", "short"), ("c2c", "full")]
+
+
+@pytest.mark.parametrize("bench,form", SOURCE_CASES)
+def test_bench_sources_pwl(bench, form):
+    n, supply = 16, 1.08
+    tm = kickback.timing(SPEC)
+    edge = tm["edge"]
+    evs = kickback.events(SPEC, bench, form, n)
+    src = parse_pwl_sources(kickback.bench_sources(evs, SPEC, n, supply))
+    assert set(src) == ({f"VA{c}_{b}" for c in range(4) for b in range(4)}
+                        | {f"{p}{c}" for p in ("VCON", "VCPRE", "VPRE") for c in range(4)})
+    for name, (ts, _vs) in src.items():
+        assert ts[0] == 0.0 and np.all(np.diff(ts) > 0), f"{name}: PWL times do not increase"
+    d = 1e-14          # above the 9-digit rounding of the PWL times (<= 5e-16 s up to 1e-6 s)
+    for c in range(4):
+        evc = [ev for ev in evs if ev["ch"] == c]
+        assert evc
+        con, cpre, vpre = src[f"VCON{c}"], src[f"VCPRE{c}"], src[f"VPRE{c}"]
+        # select bits: the previous address up to the event, the event's tap from t + edge
+        # through its phase
+        for ev in evc:
+            for b in range(4):
+                va = src[f"VA{c}_{b}"]
+                before = supply * ((ev["prev_tap"] >> b) & 1)
+                after = supply * ((ev["tap"] >> b) & 1)
+                assert pwl(va, ev["t"] - d) == pytest.approx(before, abs=1e-6)
+                for x in (ev["t"] + edge + d, ev["t_window_end"], ev["t_phase_end"]):
+                    assert pwl(va, x) == pytest.approx(after, abs=1e-6), (c, ev["e"], b)
+        # connect switch: 1 during [t+edge, t+2T] of each event, 0 away from its phases
+        for ev in evc:
+            xs = np.linspace(ev["t"] + edge + d, ev["t_phase_end"] - d, 101)
+            assert np.allclose(pwl(con, xs), 1.0, atol=1e-9)
+        grid = np.unique(np.concatenate([np.linspace(0, con[0][-1], 20001), con[0] - 2 * d,
+                                         con[0] + 2 * d]))
+        near = np.zeros(grid.shape, bool)
+        for ev in evc:
+            near |= (grid >= ev["t"] - d) & (grid <= ev["t_phase_end"] + edge + d)
+        assert np.all(pwl(con, grid[~near]) == 0.0), f"channel {c} connected outside its phases"
+        # never both closed: on every piece between merged breakpoints, the parts where the
+        # two controls are above zero do not overlap
+        xs = np.unique(np.concatenate([con[0], cpre[0]]))
+        for a, b in zip(xs[:-1], xs[1:]):
+            s1 = positive_span(a, b, pwl(con, a), pwl(con, b))
+            s2 = positive_span(a, b, pwl(cpre, a), pwl(cpre, b))
+            if s1 and s2:
+                assert max(s1[0], s2[0]) >= min(s1[1], s2[1]) - 1e-18, \
+                    f"channel {c}: connect and precharge both closed in [{a}, {b}]"
+        # precharge: before each event (after the channel's previous phase) the precharge
+        # switch closes, and while it is not open the level is that event's
+        for n_ev, ev in enumerate(evc):
+            start = evc[n_ev - 1]["t_phase_end"] if n_ev else 0.0
+            level = supply * ev["pre"]
+            mid = (start + ev["t"]) / 2
+            assert pwl(cpre, mid) == pytest.approx(1.0), f"channel {c} event {ev['e']}: no precharge"
+            pts = np.unique(np.concatenate([[start, ev["t"]], cpre[0], vpre[0]]))
+            pts = pts[(pts >= start) & (pts <= ev["t"])]
+            for a, b in zip(pts[:-1], pts[1:]):
+                sp = positive_span(a, b, pwl(cpre, a), pwl(cpre, b))
+                if sp:
+                    for x in sp:
+                        assert pwl(vpre, x) == pytest.approx(level, abs=1e-6), \
+                            f"channel {c} event {ev['e']}: precharge level at {x}"
+
+
+def test_bench_sources_times_increase_for_every_accepted_timing():
+    # found by this file's first version: timing() checked edge < lead while bench_sources opens
+    # the precharge switch at t - 3*edge (lead_ns 0.1, edge_ps 50 gave PWL times 0, -50 ps);
+    # timing() now needs 3*edge < lead: 0.15 ns is refused, 0.151 ns is accepted and its
+    # PWL times increase
+    with pytest.raises(KB):
+        kickback.timing(_mutated(("kickback", "lead_ns"), 0.15))
+    s = _mutated(("kickback", "lead_ns"), 0.151)
+    kickback.timing(s)                               # accepted
+    evs = kickback.events(s, "kickback", "short", 16)
+    src = parse_pwl_sources(kickback.bench_sources(evs, s, 16, 1.08))
+    for name, (ts, _vs) in src.items():
+        assert np.all(np.diff(ts) > 0), f"{name}: PWL times do not increase"
+
+
+# =============================================================================================
+# 5. nodesets
+# =============================================================================================
+
+def parse_nodesets(text):
+    out = {}
+    for line in text.splitlines():
+        assert line.startswith(".nodeset ")
+        items = line.split()[1:]
+        assert 1 <= len(items) <= 6
+        for it in items:
+            m = re.match(r"^v\(xdut\.(\w+)\)=(\S+)$", it)
+            assert m, it
+            assert m.group(1) not in out
+            out[m.group(1)] = float(m.group(2))
+    return out
+
+
+def test_nodesets_only_nets_of_the_netlist():
+    text = "* a cut netlist\nXM1 T3 N1_2_1 SB2_0 OUT0 VSS\nXR2 t14 n0_1_7 foo T0 T15 N0_4_0\n"
+    addr = {0: 5, 1: 9, 2: 6, 3: 15}
+    got = parse_nodesets(kickback.nodesets(text, addr, 16, 1.2))
+    assert set(got) == {"t3", "t14", "n1_2_1", "sb2_0", "n0_1_7"}
+    assert got["t3"] == pytest.approx(1.2 * 3 / 15, rel=1e-5)
+    assert got["t14"] == pytest.approx(1.2 * 14 / 15, rel=1e-5)
+    assert got["n1_2_1"] == pytest.approx(0.4, rel=1e-5)     # 1*4 + 9 mod 4 = tap 5
+    assert got["n0_1_7"] == pytest.approx(1.2, rel=1e-5)     # 7*2 + 5 mod 2 = tap 15
+    assert got["sb2_0"] == pytest.approx(1.2, rel=1e-5)      # bit 0 of 6 is 0: inverter high
+    assert kickback.nodesets("* nothing here\n", addr, 16, 1.2) == ""
+
+
+def test_nodesets_on_the_16_tap_netlist(d16):
+    n, supply = 16, 1.08
+    addr = {0: 5, 1: 10, 2: 0, 3: 15}
+    got = parse_nodesets(kickback.nodesets(netlister.sim(d16), addr, n, supply))
+    assert len(got) == 14 + 16 + 4 * (8 + 4 + 2)
+    for k in range(1, n - 1):
+        assert got[f"t{k}"] == pytest.approx(supply * k / (n - 1), rel=1e-5)
+    for c, a in addr.items():
+        for b in range(4):
+            assert got[f"sb{c}_{b}"] == pytest.approx(supply * (1 - ((a >> b) & 1)), abs=1e-9)
+        for lvl in range(1, 4):
+            for j in range(n >> lvl):
+                k = j * 2 ** lvl + (a % 2 ** lvl)
+                assert got[f"n{c}_{lvl}_{j}"] == pytest.approx(supply * k / (n - 1), rel=1e-5, abs=1e-9)
+        # the path the address selects is on the selected tap's value all the way
+        for _x, node, _devs in pathcheck.path(d16, c, a, design.tap_net)[:-1]:
+            assert got[node.lower()] == pytest.approx(supply * a / (n - 1), rel=1e-5, abs=1e-9)
+
+
+# =============================================================================================
+# 6. result readers
+# =============================================================================================
+
+def test_parse_op_refuses_a_file_without_the_out_columns():
+    # a real op file of a deck that wrote no V(OUTc) columns: one row, four values short
+    text = (CASES / "kickback_ladder16_op_no_out.txt").read_text()
+    assert len([x for x in text.splitlines() if not x.startswith("#")][0].split()) == 18
+    with pytest.raises(KB):
+        kickback.parse_op(text, 16)
+
+
+def _op_row(n=16, outs=(0.0011, 1.0791, 1.0792, 0.0013)):
+    # scale, v(vrefn), t1..t(N-2), v(vrefp), i_vrefp, v(out0..3): the deck's OP_VECTORS
+    assert kickback.op_vectors(n) == (["v(vrefn)"] + [f"v(xdut.t{k})" for k in range(1, n - 1)]
+                                      + ["v(vrefp)", "i_vrefp"] + [f"v(out{c})" for c in range(4)])
+    return " ".join(f"{x:.6e}" for x in [1.08] + list(ideal(n)) + [1.2e-4] + list(outs))
+
+
+@pytest.mark.parametrize("n", TAPS)
+def test_parse_op_good(n):
+    v, i_a, out = kickback.parse_op("# header\n" + _op_row(n) + "\n", n)
+    assert v.shape == (n,) and v[0] == 0.0 and v[-1] == 1.08       # the scale (1.08) is skipped
+    assert v[3] == pytest.approx(1.08 * 3 / (n - 1), rel=1e-6)
+    assert i_a == pytest.approx(1.2e-4)
+    assert out == pytest.approx([0.0011, 1.0791, 1.0792, 0.0013])
+    with pytest.raises(KB):
+        kickback.parse_op("# header\n" + _op_row(n) + "\n", 2 * n)
+
+
+@pytest.mark.parametrize("mutate", [
+    lambda r: r.rsplit(" ", 1)[0],                        # truncated row / missing column
+    lambda r: r + " 1.0",                                 # extra column
+    lambda r: r.replace("1.200000e-04", "abc"),           # non-numeric
+    lambda r: r.replace("1.200000e-04", "nan"),           # NaN
+    lambda r: r.replace("1.200000e-04", "inf"),
+    lambda r: r + "\n" + r,                               # two rows
+    lambda r: "# header only",                            # no row
+])
+def test_parse_op_refusals(mutate):
+    row = _op_row()
+    kickback.parse_op("# header\n" + row + "\n", 16)
+    with pytest.raises(KB):
+        kickback.parse_op("# header\n" + mutate(row) + "\n", 16)
+
+
+def test_dc_taps_ends_from_the_channels_sitting_there():
+    ports = ideal(16)
+    ports[0], ports[-1] = 0.0004, 1.0795          # the ports, behind the rails' wiring
+    out_dc = np.array([0.0010, 1.0791, 1.0793, 0.0020])
+    before = ports.copy()
+    # kickback short: first addresses ch0 0, ch1 15, ch2 15, ch3 0
+    evs = kickback.events(SPEC, "kickback", "short", 16)
+    assert [kickback.first_address(evs, c) for c in range(4)] == [0, 15, 15, 0]
+    v, src = kickback.dc_taps(ports, out_dc, evs, 16)
+    assert v[0] == pytest.approx(0.0015) and v[15] == pytest.approx(1.0792)
+    assert v[1:-1] == pytest.approx(ports[1:-1], abs=0)
+    assert "OUT0" in src["0"] and "OUT1" in src["15"]
+    assert np.array_equal(ports, before)          # the input is not changed
+    # c2c short: ch0 starts at 0, ch1 at 15 (ch2, ch3 at inner taps 4, 11)
+    evc = kickback.events(SPEC, "c2c", "short", 16)
+    v, src = kickback.dc_taps(ports, out_dc, evc, 16)
+    assert v[0] == pytest.approx(0.0010) and v[15] == pytest.approx(1.0791)
+    # no channel starting at an end: the op's port value stays
+    s = spec_copy()
+    s["kickback"]["c2c"]["short"] = [[0, "N/2", 0.5], [1, "N/2", 0.5], [2, "N/2", 0.25], [3, "N/2", 0.75]]
+    evn = kickback.events(s, "c2c", "short", 16)
+    v, src = kickback.dc_taps(ports, out_dc, evn, 16)
+    assert v[0] == 0.0004 and v[15] == 1.0795 and src == {"0": "op port", "15": "op port"}
+
+
+def _wave_rows():
+    lines = (CASES / "kickback_ladder16_wave_head.txt").read_text().splitlines()
+    return lines[0], lines[1:]
+
+
+def test_parse_wave_real_file():
+    head, rows = _wave_rows()
+    t, cs, out, tw = kickback.parse_wave("\n".join([head] + rows), 16)
+    assert t.shape == (40,) and cs.shape == (4, 40) and out.shape == (4, 40) and tw.shape == (14, 40)
+    assert t[0] == 0.0 and t[1] == pytest.approx(1e-13)
+    assert cs[:, 0] == pytest.approx([1.974592162211e-19, 1.08, 1.08, 1.974592162151e-19], abs=1e-15)
+    assert out[1, 0] == pytest.approx(1.079999340478)
+    assert tw[0, 0] == pytest.approx(7.199991339646e-02, rel=1e-12)     # t1
+    assert tw[-1, 0] == pytest.approx(1.007999928365, rel=1e-12)        # t14
+    with pytest.raises(KB):
+        kickback.parse_wave("\n".join([head] + rows), 64)
+
+
+def _fields_mut(i, fn):
+    def m(rows):
+        rows = list(rows)
+        w = rows[i].split()
+        rows[i] = " ".join(fn(w))
+        return rows
+    return m
+
+
+@pytest.mark.parametrize("mutate", [
+    _fields_mut(5, lambda w: w[:-1]),                             # truncated row
+    _fields_mut(5, lambda w: w + ["1.0"]),                        # extra column
+    _fields_mut(5, lambda w: w[:3] + w[4:]),                      # missing column
+    _fields_mut(5, lambda w: w[:3] + ["x1"] + w[4:]),             # non-numeric
+    _fields_mut(5, lambda w: w[:3] + ["nan"] + w[4:]),            # NaN
+    lambda rows: rows[:6] + [rows[5]] + rows[7:],                 # a time repeated
+    lambda rows: rows[:5] + [rows[6], rows[5]] + rows[7:],        # time going back
+    lambda rows: rows[:9],                                        # too few rows
+])
+def test_parse_wave_refusals(mutate):
+    head, rows = _wave_rows()
+    kickback.parse_wave("\n".join([head] + rows), 16)
+    with pytest.raises(KB):
+        kickback.parse_wave("\n".join([head] + mutate(rows)), 16)
+
+
+def test_parse_wave_ten_rows_is_enough():
+    head, rows = _wave_rows()
+    t, *_ = kickback.parse_wave("\n".join([head] + rows[:10]), 16)
+    assert t.size == 10
+
+
+def test_parse_meas_real_files():
+    evk = kickback.events(SPEC, "kickback", "short", 16)
+    got = kickback.parse_meas((CASES / "kickback_ladder16_meas.txt").read_text(), evk, "kickback")
+    assert got == {"win_e0": 0.401738, "win_e1": 0.756522, "win_e2": 0.00900647, "win_e3": 0.863883}
+    evc = kickback.events(SPEC, "c2c", "short", 16)
+    c2c_text = (CASES / "kickback_ladder16_c2c_meas.txt").read_text()
+    got = kickback.parse_meas(c2c_text, evc, "c2c")
+    assert len(got) == 8 and got["ph_e3"] == 0.653321 and got["win_e2"] == 0.437013
+    # the c2c bench needs the phase-end names too
+    with pytest.raises(KB):
+        kickback.parse_meas((CASES / "kickback_ladder16_meas.txt").read_text(), evc, "c2c")
+
+
+@pytest.mark.parametrize("edit", [
+    lambda ls: [x for x in ls if not x.startswith("win_e2")],                  # missing name
+    lambda ls: ls + ["win_e1 0.756522"],                                       # duplicated name
+    lambda ls: ls + ["win_e1 0.5"],                                            # duplicated, other value
+    lambda ls: [("win_e2 failed" if x.startswith("win_e2") else x) for x in ls],  # meas failed
+    lambda ls: [("win_e2 $&win_e2" if x.startswith("win_e2") else x) for x in ls],
+    lambda ls: [("win_e2 0.1 V" if x.startswith("win_e2") else x) for x in ls],   # three fields
+    lambda ls: [("win_e2" if x.startswith("win_e2") else x) for x in ls],         # one field
+])
+def test_parse_meas_refusals(edit):
+    evs = kickback.events(SPEC, "kickback", "short", 16)
+    lines = (CASES / "kickback_ladder16_meas.txt").read_text().splitlines()
+    with pytest.raises(KB):
+        kickback.parse_meas("\n".join(edit(lines)), evs, "kickback")
+
+
+# =============================================================================================
+# 7. settle_time
+# =============================================================================================
+
+NS = 1e-9
+T11 = np.arange(11) * NS                                     # 0 .. 10 ns
+RAMP = np.array([5, 5, 4, 3, 2, 1, 0, 0, 0, 0, 0], float)
+
+
+def test_settle_time_interpolates_the_crossing():
+    # band 0.25 is crossed between 5 ns (1) and 6 ns (0) at 5.75 ns
+    s, left = measure.settle_time(T11, RAMP, 1 * NS, 10 * NS, 0.25)
+    assert s == pytest.approx(4.75 * NS, abs=1e-18) and left == 0.0
+    s, _ = measure.settle_time(T11, RAMP, 1.5 * NS, 10 * NS, 0.25)
+    assert s == pytest.approx(4.25 * NS, abs=1e-18)
+
+
+def test_settle_time_not_back_returns_none_and_the_deviation_left():
+    dev = 10 - T11 / NS                                      # 10 .. 0 LSB, linear
+    s, left = measure.settle_time(T11, dev, 1 * NS, 7.5 * NS, 0.5)
+    assert s is None and left == pytest.approx(2.5)
+
+
+def test_settle_time_inside_throughout():
+    s, left = measure.settle_time(T11, np.full(11, 0.1), 1 * NS, 9 * NS, 0.5)
+    assert s == 0.0 and left == pytest.approx(0.1)
+
+
+def test_settle_time_ignores_what_came_before_the_window():
+    # far outside before t0, inside from t0 on: back at once
+    dev = np.array([5, 5, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1])
+    assert measure.settle_time(T11, dev, 2 * NS, 9 * NS, 0.5) == (0.0, pytest.approx(0.1))
+    # and a late excursion after t1 does not either
+    dev = np.array([0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 5, 5])
+    assert measure.settle_time(T11, dev, 0.0, 8 * NS, 0.5) == (0.0, pytest.approx(0.1))
+
+
+def test_settle_time_takes_the_last_crossing():
+    dev = np.array([5, 3, 1, 0.1, 0.1, 0.3, 0.9, 0.3, 0.1, 0.1, 0.1])
+    s, _ = measure.settle_time(T11, dev, 0.0, 10 * NS, 0.5)
+    assert s == pytest.approx((6 + 2 / 3) * NS, rel=1e-9)      # not the first entry near 2.6 ns
+    # a re-excursion after the window's end does not count
+    s, _ = measure.settle_time(T11, dev, 0.0, 5 * NS, 0.5)
+    assert s == pytest.approx((2 + 5 / 9) * NS, rel=1e-9)
+
+
+@pytest.mark.parametrize("t0,t1", [(-1 * NS, 5 * NS), (1 * NS, 11 * NS), (5 * NS, 5 * NS), (6 * NS, 5 * NS)])
+def test_settle_time_window_outside_refused(t0, t1):
+    with pytest.raises(ValueError):
+        measure.settle_time(T11, RAMP, t0, t1, 0.5)
+
+
+def test_settle_time_bad_waveforms_refused():
+    t = T11.copy()
+    t[4] = t[3]
+    with pytest.raises(ValueError):
+        measure.settle_time(t, RAMP, 0.0, 9 * NS, 0.5)
+    t = T11.copy()
+    t[4], t[5] = t[5], t[4]
+    with pytest.raises(ValueError):
+        measure.settle_time(t, RAMP, 0.0, 9 * NS, 0.5)
+    for bad in (np.nan, np.inf):
+        d = RAMP.copy()
+        d[7] = bad
+        with pytest.raises(ValueError):
+            measure.settle_time(T11, d, 0.0, 9 * NS, 0.5)
+        t = T11.copy()
+        t[7] = bad
+        with pytest.raises(ValueError):
+            measure.settle_time(t, RAMP, 0.0, 9 * NS, 0.5)
+    with pytest.raises(ValueError):
+        measure.settle_time(T11, RAMP[:-1], 0.0, 9 * NS, 0.5)
+
+
+def _kick(t, te, a, tau):
+    """Deviation a before the event (capacitor on its precharge), a*exp(-(t-te)/tau) after."""
+    return np.where(t < te, a, a * np.exp(-(np.maximum(t, te) - te) / tau))
+
+
+def test_settle_time_follows_a_shift_of_the_waveform():
+    t = np.arange(0, 30001) * 1e-12                          # 0 .. 30 ns, 1 ps
+    te, a, tau, band = 2 * NS, 8.0, 1 * NS, 0.5
+    s0, _ = measure.settle_time(t, _kick(t, te, a, tau), te, te + T, band)
+    assert s0 == pytest.approx(tau * math.log(a / band), rel=1e-4)
+    for dt in (0.37 * NS, 1.0 * NS):
+        s1, _ = measure.settle_time(t, _kick(t, te + dt, a, tau), te, te + T, band)
+        assert s1 - s0 == pytest.approx(dt, abs=2e-12)
+
+
+# =============================================================================================
+# 8. event_recovery, recovery_key, worst_recovery
+# =============================================================================================
+
+def synth_event(k=8, ch=1, a_out=8.0, tau_out=1 * NS, taps_kick=None, n=16, te=5 * NS, tend=60 * NS,
+                other_ch_kick=0.0):
+    """A 1 ps waveform of one event: OUT<ch> settles as a_out*exp(-(t-te)/tau_out) LSB onto
+    tap k; taps_kick = {tap: (peak LSB, tau)} kicks string taps at te."""
+    v = ideal(n)
+    q = measure.lsb(v)
+    t = np.arange(0, int(round(tend / 1e-12)) + 1) * 1e-12
+    cs = np.tile(v[k], (4, t.size)).astype(float)
+    cs[ch] = v[k] + q * _kick(t, te, a_out, tau_out)
+    for c in range(4):
+        if c != ch:
+            cs[c] += other_ch_kick * q
+    tw = np.tile(v[1:-1, None], (1, t.size)).astype(float)
+    for j, (peak, tau) in (taps_kick or {}).items():
+        tw[j - 1] += q * np.where(t < te, 0.0, peak * np.exp(-(np.maximum(t, te) - te) / tau))
+    ev = dict(e=3, ch=ch, tap=k, pre=0.0, t=te)
+    return t, cs, tw, v, ev
+
+
+def test_event_recovery_out_term_later():
+    t, cs, tw, v, ev = synth_event(a_out=8.0, tau_out=1 * NS, taps_kick={8: (3.0, 0.5 * NS)},
+                                   other_ch_kick=20.0)
+    r = measure.event_recovery(t, cs, tw, v, ev, ev["t"] + T, 0.5)
+    assert r["out_ns"] == pytest.approx(1.0 * math.log(16), rel=1e-3)      # 2.773 ns
+    assert r["tap_ns"] == pytest.approx(0.5 * math.log(6), rel=1e-3)       # 0.896 ns
+    assert r["kicked_tap_ns"] == pytest.approx(r["tap_ns"], rel=1e-9)
+    assert r["worst_tap"] == 8 and r["peak_tap_lsb"] == pytest.approx(3.0, rel=1e-6)
+    assert r["window_ns"] == pytest.approx(T * 1e9, rel=1e-9)
+    assert r["out_left_lsb"] == pytest.approx(8 * math.exp(-T / NS), rel=1e-3)
+    assert (r["e"], r["ch"], r["tap"]) == (3, 1, 8)
+    w = measure.worst_recovery([r])
+    assert w["term"] == "out" and w["recovered"] is True and w["event"] == 3
+    assert w["recovery_ns"] == pytest.approx(r["out_ns"]) and w["left_lsb"] == 0.0
+
+
+def test_event_recovery_tap_term_later():
+    t, cs, tw, v, ev = synth_event(a_out=8.0, tau_out=0.3 * NS, taps_kick={8: (4.0, 1.5 * NS)})
+    r = measure.event_recovery(t, cs, tw, v, ev, ev["t"] + T, 0.5)
+    assert r["out_ns"] == pytest.approx(0.3 * math.log(16), rel=1e-3)
+    assert r["tap_ns"] == pytest.approx(1.5 * math.log(8), rel=1e-3)       # 3.119 ns
+    w = measure.worst_recovery([r])
+    assert w["term"] == "tap" and w["recovery_ns"] == pytest.approx(r["tap_ns"])
+
+
+def test_event_recovery_worst_tap_is_not_always_the_kicked_one():
+    # tap 9 kicked harder and slower than the event's tap 8: the string term and worst_tap
+    # follow tap 9, the kicked tap's own time follows tap 8
+    t, cs, tw, v, ev = synth_event(taps_kick={8: (2.0, 0.5 * NS), 9: (5.0, 1.0 * NS)})
+    r = measure.event_recovery(t, cs, tw, v, ev, ev["t"] + T, 0.5)
+    assert r["worst_tap"] == 9
+    assert r["tap_ns"] == pytest.approx(1.0 * math.log(10), rel=1e-3)
+    assert r["kicked_tap_ns"] == pytest.approx(0.5 * math.log(4), rel=1e-3)
+
+
+def test_event_recovery_not_back():
+    t, cs, tw, v, ev = synth_event(a_out=8.0, tau_out=10 * NS, taps_kick={8: (1.0, 0.5 * NS)})
+    r = measure.event_recovery(t, cs, tw, v, ev, ev["t"] + T, 0.5)
+    assert r["out_ns"] is None
+    assert r["out_left_lsb"] == pytest.approx(8 * math.exp(-T / (10 * NS)), rel=1e-3)   # 2.47
+    w = measure.worst_recovery([r])
+    assert w["recovered"] is False and w["term"] == "out"
+    assert w["recovery_ns"] == pytest.approx(T * 1e9) and w["left_lsb"] == pytest.approx(r["out_left_lsb"])
+
+
+def rec(e, out, tap, lo=0.0, lt=0.0, win=T * 1e9):
+    return dict(e=e, out_ns=out, tap_ns=tap, out_left_lsb=lo, tap_left_lsb=lt, window_ns=win)
+
+
+def test_worst_recovery_takes_the_largest_time_in_both_orders():
+    recs = [rec(0, 3.0, 1.0), rec(1, 2.0, 7.0), rec(2, 5.0, 4.0)]
+    for order in (recs, recs[::-1]):
+        w = measure.worst_recovery(order)
+        assert w["event"] == 1 and w["recovery_ns"] == 7.0 and w["term"] == "tap"
+        assert w["recovered"] is True and w["left_lsb"] == 0.0
+    # a min in place of the max would give event 0 (3.0 ns)
+    assert measure.worst_recovery(recs)["recovery_ns"] != 3.0
+
+
+def test_not_recovered_is_worse_than_any_recovered():
+    slow_but_back = rec(4, 11.5, 11.6, lo=0.0, lt=0.0)
+    barely_not = rec(3, None, 1.0, lo=0.51)
+    for order in ([slow_but_back, barely_not], [barely_not, slow_but_back]):
+        w = measure.worst_recovery(order)
+        assert w["event"] == 3 and w["recovered"] is False
+        assert w["recovery_ns"] == pytest.approx(T * 1e9) and w["left_lsb"] == 0.51 and w["term"] == "out"
+    assert measure.recovery_key(barely_not) > measure.recovery_key(slow_but_back)
+
+
+def test_among_not_recovered_the_larger_deviation_left_is_worse():
+    a = rec(5, None, 2.0, lo=0.7)
+    b = rec(6, 3.0, None, lt=1.9)
+    for order in ([a, b], [b, a]):
+        w = measure.worst_recovery(order)
+        assert w["event"] == 6 and w["term"] == "tap" and w["left_lsb"] == 1.9
+    both_tap = rec(7, None, None, lo=1.0, lt=3.0)
+    both_out = rec(8, None, None, lo=4.0, lt=3.0)
+    assert measure.worst_recovery([both_tap])["term"] == "tap"
+    assert measure.worst_recovery([both_tap])["left_lsb"] == 3.0
+    assert measure.worst_recovery([both_out])["term"] == "out"
+    for order in ([both_tap, both_out], [both_out, both_tap]):
+        assert measure.worst_recovery(order)["event"] == 8
+    # a recovered term's left deviation is not counted
+    assert measure.recovery_key(rec(9, 3.0, 2.0, lo=5.0, lt=5.0)) == (0, 3.0)
+    assert measure.recovery_key(rec(10, None, 2.0, lo=0.6, lt=9.0)) == (1, 0.6)
+
+
+def test_worst_recovery_of_nothing():
+    with pytest.raises(ValueError):
+        measure.worst_recovery([])
+
+
+# =============================================================================================
+# 9. dynamic channel-to-channel
+# =============================================================================================
+
+# offsets in LSB per c2c full group (taps 8, 4, 12, 0, 15); spreads 0.05, 0.1, 0.25, 0.07, 0.02
+C2C_OFFS = [[0, 0.03, -0.02, 0.01], [0.1, 0, 0, 0], [-0.05, 0.2, 0, 0.1],
+            [0, 0, 0.07, 0.03], [0.01, 0.02, 0.0, 0.01]]
+
+
+def c2c_samples(evs, v, offs):
+    q = measure.lsb(v)
+    return {ev["e"]: float(v[ev["tap"]] + offs[ev["e"] // 4][ev["e"] % 4] * q) for ev in evs}
+
+
+def test_c2c_dynamic_spread_and_worst_both_orders():
+    v = ideal(16)
+    evs = kickback.events(SPEC, "c2c", "full", 16)
+    s = c2c_samples(evs, v, C2C_OFFS)
+    res = measure.c2c_dynamic(s, evs, v)
+    assert res["c2c_lsb"] == pytest.approx(0.25, rel=1e-9)
+    assert [g["tap"] for g in res["groups"]] == [8, 4, 12, 0, 15]
+    assert [g["spread_lsb"] for g in res["groups"]] == pytest.approx([0.05, 0.1, 0.25, 0.07, 0.02], rel=1e-9)
+    assert res["groups"][2]["error_lsb"] == pytest.approx({"OUT0": -0.05, "OUT1": 0.2, "OUT2": 0.0, "OUT3": 0.1},
+                                                          abs=1e-9)
+    rev = measure.c2c_dynamic(s, evs[::-1], v)
+    assert rev["c2c_lsb"] == pytest.approx(0.25, rel=1e-9)
+    # the worst group first rather than in the middle
+    order = evs[8:12] + evs[:8] + evs[12:]
+    assert measure.c2c_dynamic(s, order, v)["c2c_lsb"] == pytest.approx(0.25, rel=1e-9)
+
+
+def test_c2c_sign_does_not_matter():
+    v = ideal(16)
+    evs = kickback.events(SPEC, "c2c", "short", 16)
+    up = c2c_samples(evs, v, [[0, 0.2, 0, 0]])
+    down = c2c_samples(evs, v, [[0, -0.2, 0, 0]])
+    assert measure.c2c_dynamic(up, evs, v)["c2c_lsb"] == pytest.approx(0.2, rel=1e-9)
+    assert measure.c2c_dynamic(down, evs, v)["c2c_lsb"] == pytest.approx(0.2, rel=1e-9)
+
+
+def test_c2c_lsb_from_the_dc_taps():
+    v = ideal(16)
+    evs = kickback.events(SPEC, "c2c", "short", 16)
+    s = c2c_samples(evs, v, [[0, 0.2, 0, 0]])
+    assert measure.c2c_dynamic(s, evs, 2 * v)["c2c_lsb"] == pytest.approx(0.1, rel=1e-9)
+    # same ends, bent middle: same LSB, same figure
+    bent = v.copy()
+    bent[3] += 0.01
+    assert measure.c2c_dynamic(s, evs, bent)["c2c_lsb"] == pytest.approx(0.2, rel=1e-9)
+
+
+def test_c2c_groups_refuse_missing_or_doubled_channels():
+    evs = kickback.events(SPEC, "c2c", "full", 16)
+    assert len(measure.c2c_groups(evs)) == 5
+    missing = evs[:3] + evs[4:]
+    doubled = copy.deepcopy(evs)
+    doubled[3]["ch"] = 2
+    five = evs[:4] + [dict(evs[0], e=99)] + evs[4:]
+    for bad in (missing, doubled, five):
+        with pytest.raises(ValueError):
+            measure.c2c_groups(bad)
+    s = c2c_samples(evs, ideal(16), C2C_OFFS)
+    with pytest.raises(ValueError):
+        measure.c2c_dynamic(s, missing, ideal(16))
+
+
+# =============================================================================================
+# 10. pathcheck
+# =============================================================================================
+
+def _check_path(d, c, k, bits):
+    st = pathcheck.path(d, c, k, design.tap_net)
+    assert len(st) == bits
+    assert st[0][0] == design.tap_net(k, d.taps)
+    assert st[-1][1] == f"OUT{c}"
+    for lvl, (a, b, devs) in enumerate(st):
+        if lvl:
+            assert a == st[lvl - 1][1]
+        if lvl < bits - 1:
+            assert b == f"N{c}_{lvl + 1}_{k >> (lvl + 1)}"
+        assert sorted(x.model for x in devs) == [NMOS, PMOS]
+        for x in devs:
+            assert {x.terms[0], x.terms[2]} == {a, b}
+            assert re.match(rf"^(SEL|SB){c}_{lvl}$", x.terms[1])
+    return st
+
+
+def test_path_16_every_channel_every_address(d16):
+    for c in range(4):
+        firsts = set()
+        for k in range(16):
+            st = _check_path(d16, c, k, 4)
+            firsts.add(st[0][2][0].name)
+        assert len(firsts) == 16
+
+
+def test_path_64_samples(d64):
+    for c in (0, 3):
+        for k in (0, 1, 31, 32, 42, 63):
+            _check_path(d64, c, k, 6)
+
+
+def test_path_broken_tree_refused(d16):
+    cut = replace(d16, devices=[x for x in d16.devices if x.name not in ("MTN2_2_1", "MTP2_2_1")])
+    with pytest.raises(pathcheck.PathError):
+        pathcheck.path(cut, 2, 5, design.tap_net)        # 5 -> N2_1_2 -> N2_2_1 -> (cut)
+    pathcheck.path(cut, 2, 0, design.tap_net)            # another branch still walks
+    # a second conducting branch at a node is refused too
+    x = d16.by_name("MTN0_0_5")
+    extra = replace(x, name="MTNX", terms=(x.terms[0], x.terms[1], "N0_1_7", x.terms[3]))
+    forked = replace(d16, devices=d16.devices + [extra])
+    with pytest.raises(pathcheck.PathError):
+        pathcheck.path(forked, 0, 5, design.tap_net)
+
+
+def test_segments_and_thevenin_on_a_linear_divider():
+    v = np.linspace(0.0, 1.08, 17)
+    i_a = 1e-4
+    r = pathcheck.segments_ohm(v, i_a)
+    assert r == pytest.approx(np.full(16, 675.0), rel=1e-9)
+    total = float(np.sum(r))
+    assert pathcheck.r_thevenin(v, i_a, 8) == pytest.approx(total / 4, rel=1e-9)
+    assert pathcheck.r_thevenin(v, i_a, 4) == pytest.approx(3 * total / 16, rel=1e-9)
+    assert pathcheck.r_thevenin(v, i_a, 0) == 0.0
+    assert pathcheck.r_thevenin(v, i_a, 16) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_segments_and_thevenin_refusals():
+    v = np.linspace(0.0, 1.08, 17)
+    for i_a in (0.0, -1e-4, float("nan")):
+        with pytest.raises(pathcheck.PathError):
+            pathcheck.segments_ohm(v, i_a)
+        with pytest.raises(pathcheck.PathError):
+            pathcheck.r_thevenin(v, i_a, 8)
+    flat = v.copy()
+    flat[5] = flat[4]
+    for bad in (flat, v[::-1]):
+        with pytest.raises(pathcheck.PathError):
+            pathcheck.segments_ohm(bad, 1e-4)
+
+
+def test_model_time():
+    assert pathcheck.model_time(T11, RAMP, 0.25) == pytest.approx(5.75 * NS, rel=1e-12)
+    dev = np.array([5, 3, 1, 0.1, 0.1, 0.3, 0.9, 0.3, 0.1, 0.1, 0.1])
+    assert pathcheck.model_time(T11, dev, 0.5) == pytest.approx((6 + 2 / 3) * NS, rel=1e-9)
+    assert pathcheck.model_time(T11, 10 - T11 / NS + 1, 0.5) is None
+    assert pathcheck.model_time(T11, np.full(11, 0.2), 0.5) == 0.0
+
+
+BAND = 0.5
+MODEL_T = np.arange(0, 50001) * 1e-12                       # 0 .. 50 ns (> 4 windows)
+
+
+def _model(vk, q, a, tau, tap_peak=0.0, tap_tau=0.3 * NS):
+    return (vk + q * a * np.exp(-MODEL_T / tau), vk + q * tap_peak * np.exp(-MODEL_T / tap_tau))
+
+
+def _measured(tau, a=8.0, shift_windows=0):
+    """event_recovery of a synthetic waveform (event at 15 ns), read at the event's time or
+    shift_windows windows off it."""
+    t, cs, tw, v, ev = synth_event(a_out=a, tau_out=tau, te=15 * NS, tend=55 * NS)
+    ev_read = dict(ev, t=ev["t"] + shift_windows * T)
+    return measure.event_recovery(t, cs, tw, v, ev_read, ev_read["t"] + T, BAND), ev, v
+
+
+@pytest.mark.parametrize("tau", [1 * NS, 10 * NS])       # back within the window / not back
+def test_compare_event_ratio(tau):
+    r, ev, v = _measured(tau)
+    assert (r["out_ns"] is None) == (tau > 5 * NS)
+    q, vk = measure.lsb(v), float(v[ev["tap"]])
+    same = pathcheck.compare_event(r, ev, MODEL_T, _model(vk, q, 8.0, tau), vk, q, BAND)
+    assert same["ratio"] == pytest.approx(1.0, abs=2e-3) and same["ok"] is True
+    assert same["tap"] is None
+    slow = pathcheck.compare_event(r, ev, MODEL_T, _model(vk, q, 8.0, 2 * tau), vk, q, BAND)
+    assert slow["ratio"] == pytest.approx(2.0, rel=2e-3) and slow["ok"] is False
+    fast = pathcheck.compare_event(r, ev, MODEL_T, _model(vk, q, 8.0, tau / 2), vk, q, BAND)
+    assert fast["ratio"] == pytest.approx(0.5, rel=2e-3) and fast["ok"] is False
+
+
+@pytest.mark.parametrize("tau", [1 * NS, 10 * NS])
+def test_compare_event_gates_on_the_out_tolerance(tau):
+    r, ev, v = _measured(tau)
+    q, vk = measure.lsb(v), float(v[ev["tap"]])
+    lo, hi = pathcheck.RATIO_TOL
+    assert (lo, hi) == (0.7, 1.4)
+    # 1.5 and 0.65 lie inside the kicked tap's recording tolerance, not inside the OUT term's
+    for f, ok in ((1.3, True), (0.75, True), (1.5, False), (0.65, False)):
+        res = pathcheck.compare_event(r, ev, MODEL_T, _model(vk, q, 8.0, f * tau), vk, q, BAND)
+        assert res["ratio"] == pytest.approx(f, rel=3e-3) and res["ok"] is ok, f
+
+
+@pytest.mark.parametrize("tau", [1 * NS, 10 * NS])
+@pytest.mark.parametrize("shift", [-1, 1])
+def test_compare_event_catches_a_reading_one_window_off(tau, shift):
+    r, ev, v = _measured(tau, shift_windows=shift)
+    q, vk = measure.lsb(v), float(v[ev["tap"]])
+    res = pathcheck.compare_event(r, ev, MODEL_T, _model(vk, q, 8.0, tau), vk, q, BAND)
+    assert res["ok"] is False
+    assert res["ratio"] is None or not (pathcheck.RATIO_TOL[0] <= res["ratio"] <= pathcheck.RATIO_TOL[1])
+
+
+def test_compare_event_tap_record_only_above_the_peak_threshold():
+    r, ev, v = _measured(1 * NS)
+    q, vk = measure.lsb(v), float(v[ev["tap"]])
+    edge_peak = pathcheck.TAP_MIN_PEAK * BAND
+    below = pathcheck.compare_event(r, ev, MODEL_T, _model(vk, q, 8.0, 1 * NS, 0.99 * edge_peak), vk, q, BAND)
+    assert below["tap"] is None
+    peak = 1.01 * edge_peak
+    r = dict(r, kicked_tap_ns=0.3 * math.log(peak / BAND), kicked_tap_left_lsb=0.0)
+    above = pathcheck.compare_event(r, ev, MODEL_T, _model(vk, q, 8.0, 1 * NS, peak), vk, q, BAND)
+    tap = above["tap"]
+    assert tap is not None and tap["model_peak_lsb"] == pytest.approx(peak, rel=1e-6)
+    assert tap["level_lsb"] == BAND and tap["ratio"] == pytest.approx(1.0, abs=5e-3) and tap["within"] is True
+    # the kicked tap's record does not gate the OUT comparison
+    assert above["ok"] is True
+    # a kicked-tap time off by 2 is recorded as not within its tolerance
+    r2 = dict(r, kicked_tap_ns=r["kicked_tap_ns"] / 2)
+    off = pathcheck.compare_event(r2, ev, MODEL_T, _model(vk, q, 8.0, 1 * NS, peak), vk, q, BAND)
+    assert off["tap"]["ratio"] == pytest.approx(2.0, rel=1e-2) and off["tap"]["within"] is False
+    assert off["ok"] is True
+
+
+def test_cross_check_kickback_all_events():
+    v = ideal(16)
+    q = measure.lsb(v)
+    evs = [dict(e=0, ch=0, tap=8, pre=0.0, t=15 * NS), dict(e=1, ch=1, tap=7, pre=1.0, t=15 * NS)]
+    r, _ev, _v = _measured(1 * NS)
+    recs = [dict(r, e=0), dict(r, e=1, ch=1, tap=7)]
+    good = {0: _model(v[8], q, 8.0, 1 * NS), 1: _model(v[7], q, 8.0, 1 * NS)}
+    xc = benchrun.cross_check_kickback(evs, recs, (MODEL_T, good), v, BAND)
+    assert xc["ok"] is True and [x["e"] for x in xc["events"]] == [0, 1]
+    bad = {**good, 1: _model(v[7], q, 8.0, 2 * NS)}
+    xc = benchrun.cross_check_kickback(evs, recs, (MODEL_T, bad), v, BAND)
+    assert xc["ok"] is False and [x["ok"] for x in xc["events"]] == [True, False]
+
+
+def test_pathcheck_parse_real_file():
+    evs = kickback.events(SPEC, "kickback", "short", 16)
+    text = (CASES / "kickback_ladder16_switch_path_head.txt").read_text()
+    t, curves = pathcheck.parse(text, evs)
+    assert t.size == 30 and sorted(curves) == [0, 1, 2, 3]
+    assert curves[2][1][0] == 0.0 and curves[3][1][0] == 1.08     # taps 0 and 15: the rails
+    assert curves[0][0][0] == pytest.approx(1.797057431492e-03, rel=1e-12)
+    with pytest.raises(pathcheck.PathError):
+        pathcheck.parse(text, evs[:3])
+    lines = text.splitlines()
+    with pytest.raises(pathcheck.PathError):
+        pathcheck.parse("\n".join(lines[:10]), evs)                   # 9 time points
+    with pytest.raises(pathcheck.PathError):
+        pathcheck.parse("\n".join(lines[:5] + [lines[4]] + lines[6:]), evs)   # time repeated
+
+
+def test_pathcheck_circuits(d16):
+    evs = kickback.events(SPEC, "kickback", "short", 16)
+    v = ideal(16)
+    circ, ics, vecs = pathcheck.circuits(d16, evs, v, 1e-4, 0.5e-12, design.tap_net, netlister.um)
+    assert vecs == ["v(p0_4)", "v(s0_8)", "v(p1_4)", "v(s1_7)", "v(p2_4)", "v(s2_0)", "v(p3_4)", "v(s3_15)"]
+    res = re.findall(r"^R(\d+)_(\d+) \S+ \S+ (\S+)$", circ, re.M)
+    assert len(res) == 4 * 15 and all(float(x[2]) == pytest.approx(720.0) for x in res)
+    assert len(re.findall(r"^XM0_", circ, re.M)) == 8                     # 4 stages x 2 devices
+    cp = float(re.search(r"^CP0_4 p0_4 0 (\S+)$", circ, re.M).group(1))
+    assert 0.5e-12 < cp < 0.6e-12                                          # the 0.5 pF on the last node
+    ic = dict(re.findall(r"v\((\w+)\)=(\S+)", ics))
+    assert float(ic["p0_4"]) == 0.0 and float(ic["p1_4"]) == pytest.approx(1.08)   # precharges
+    assert float(ic["p0_1"]) == pytest.approx(v[8])
+    same = [dict(evs[0], pre=8 / 15)]
+    with pytest.raises(pathcheck.PathError):
+        pathcheck.circuits(d16, same, v, 1e-4, 0.5e-12, design.tap_net, netlister.um)
+
+
+# =============================================================================================
+# 11. Gray walk of the tapdc bench and its reader
+# =============================================================================================
+
+@pytest.mark.parametrize("n", TAPS)
+def test_gray_walk(n):
+    g = [benchrun.gray(i) for i in range(n)]
+    assert sorted(g) == list(range(n))
+    for a, b in zip(g[:-1], g[1:]):
+        assert bin(a ^ b).count("1") == 1
+    assert g[:8] == [0, 1, 3, 2, 6, 7, 5, 4]
+
+
+@pytest.mark.parametrize("n", TAPS)
+def test_address_sources_give_gray_bits(n):
+    supply = 1.2
+    text = benchrun.address_sources(n, supply)
+    bits = n.bit_length() - 1
+    fns = {}
+    for line in text.splitlines():
+        m = re.match(r"^BA(\d)_(\d+) sel(\d)_(\d+) 0 V = pwl\(V\(kaddr\), (.*)\)$", line)
+        assert m and m.group(1) == m.group(3) and m.group(2) == m.group(4), line
+        pairs = [p.split(",") for p in m.group(5).split(", ")]
+        xs = np.array([float(p[0]) for p in pairs])
+        vs = np.array([float(p[1]) for p in pairs])
+        assert np.all(np.diff(xs) > 0) and xs[0] == 0 and xs[-1] == n - 1
+        fns[(int(m.group(1)), int(m.group(2)))] = (xs, vs)
+    assert set(fns) == {(c, b) for c in range(4) for b in range(bits)}
+    pos = np.arange(n, dtype=float)
+    for (c, b), (xs, vs) in fns.items():
+        want = supply * np.array([(benchrun.gray(i) >> b) & 1 for i in range(n)])
+        assert np.interp(pos, xs, vs) == pytest.approx(want, abs=1e-9), (c, b)
+
+
+def tapdc_text(n=16, sub=8, rows_edit=None, x_scale=1.0):
+    lines = ["# tapdc header", "# columns: x out0 out1 out2 out3 i_vrefp"]
+    rows = []
+    for p in range((n - 1) * sub + 1):
+        x = p / sub
+        if p % sub == 0:
+            a = benchrun.gray(p // sub)
+            vals = [0.01 * a + 0.001 * c for c in range(4)] + [1e-4 + 1e-7 * a]
+        else:
+            vals = [9.0] * 4 + [1.0]          # between positions: not a reading
+        rows.append(" ".join(f"{y:.9e}" for y in [x * x_scale] + vals))
+    if rows_edit:
+        rows = rows_edit(rows)
+    return "\n".join(lines + rows + [""])
+
+
+def test_parse_tapdc_maps_positions_to_gray_addresses():
+    vc, i_a = benchrun.parse_tapdc(tapdc_text(), 16)
+    assert vc.shape == (4, 16) and i_a.shape == (16,)
+    for c in range(4):
+        assert vc[c] == pytest.approx(0.01 * np.arange(16) + 0.001 * c, abs=1e-12)
+    assert i_a == pytest.approx(1e-4 + 1e-7 * np.arange(16), rel=1e-9)
+
+
+def _field(i, j, s):
+    def ed(rows):
+        rows = list(rows)
+        w = rows[i].split()
+        w[j] = s
+        rows[i] = " ".join(w)
+        return rows
+    return ed
+
+
+@pytest.mark.parametrize("kw", [
+    dict(rows_edit=lambda r: r[:17] + r[18:]),                         # a missing row
+    dict(rows_edit=lambda r: r[:-1]),                                  # last row missing
+    dict(rows_edit=lambda r: r + [r[-1].replace("1.500000000e+01", "1.512500000e+01", 1)]),  # a row more
+    dict(rows_edit=lambda r: r[:16] + [r[17], r[16]] + r[18:]),        # positions out of order
+    dict(x_scale=0.5),                                                 # wrong step
+    dict(sub=4),                                                       # too few points a step
+    dict(rows_edit=_field(24, 2, "abc")),                              # non-numeric
+    dict(rows_edit=_field(24, 2, "nan")),                              # NaN
+    dict(rows_edit=_field(24, 5, "inf")),
+    dict(rows_edit=lambda r: r[:24] + [r[24] + " 0.5"] + r[25:]),      # 7 columns
+    dict(rows_edit=lambda r: r[:24] + [r[24].rsplit(" ", 1)[0]] + r[25:]),   # 5 columns
+])
+def test_parse_tapdc_refusals(kw):
+    with pytest.raises(benchrun.BenchError):
+        benchrun.parse_tapdc(tapdc_text(**kw), 16)
+
+
+# =============================================================================================
+# 12. figure_covered, and names of the kickback runs and result files
+# =============================================================================================
+
+def _xc(*taps):
+    return {"events": [{"e": e, "tap": tp} for e, tp in taps]}
+
+
+def test_figure_covered():
+    assert benchrun.figure_covered({"term": "out", "event": 2}, _xc())[0] is True
+    fig = {"term": "tap", "event": 1}
+    inside = {"ratio": 1.0}
+    assert benchrun.figure_covered(fig, _xc((0, None), (1, inside)))[0] is True
+    for r in pathcheck.RATIO_TOL:
+        assert benchrun.figure_covered(fig, _xc((1, {"ratio": r})))[0] is True
+    # 1.5 and 0.65 lie inside the kicked tap's recording tolerance but outside the OUT term's
+    for r in (1.5, 0.65, 0.69, 1.41, 2.0, 0.3, None):
+        assert benchrun.figure_covered(fig, _xc((1, {"ratio": r})))[0] is False, r
+    assert benchrun.figure_covered(fig, _xc((1, None)))[0] is False          # no tap record
+    assert benchrun.figure_covered(fig, _xc((0, inside)))[0] is False        # event missing
+    assert benchrun.figure_covered(fig, _xc((0, inside), (1, {"ratio": 2.0})))[0] is False
+
+
+def test_result_names_and_plan():
+    assert benchrun.result_name("tapdc", "short") == "bench.json"
+    assert benchrun.result_name("kickback", "short") == "kickback.json"
+    assert benchrun.result_name("c2c", "short") == "c2c.json"
+    assert benchrun.result_name("kickback", "full") == "kickback_full.json"
+    assert benchrun.result_name("c2c", "full") == "c2c_full.json"
+    runs = benchrun.plan(SPEC, ["schematic"], benches=("kickback", "c2c"), events="full",
+                         corners=["tt"], supplies=[1.08], mc_on=False)
+    assert [r["name"] for r in runs] == ["kickback_full_schematic_tt_1.08", "c2c_full_schematic_tt_1.08"]
+    assert all(r["events"] == "full" for r in runs)
+    runs = benchrun.plan(SPEC, ["schematic"], benches=("kickback",))
+    names = [r["name"] for r in runs]
+    assert "kickback_schematic_ss_1.32" in names and "kickback_schematic_tt_1.08_s3" in names
+    with pytest.raises(benchrun.BenchError):
+        benchrun.plan(SPEC, ["schematic"], benches=("kick",))
