@@ -447,34 +447,34 @@ def execute(run, out, d, ngdir, template, netlists, timeout_s, spec=None):
 SECOND_READER_TOL_V = 1e-5     # V: ngspice meas vs this reader at the same instants (both interpolate linearly)
 
 
-def run_path_bench(folder, run, d, evs, vdc, i_a, cload, window_s, timeout_s):
+def run_path_bench(folder, run, d, evs, vdc, i_a, spec, timeout_s, bench="kickback", form="short"):
     """The cross-check's reduced model (benches/switch_path.spice) in the run's folder, on the
-    nominal section of the run's corner. Returns (t, {e: (V(OUT model), V(tap model))})."""
-    circ, ics, vecs = pathcheck.circuits(d, evs, vdc, i_a, cload, design.tap_net, netlister.um)
+    nominal section of the run's corner. Returns (t, cs (4, n), {tap: V})."""
+    tm = kickback.timing(spec)
+    t_stop = kickback.t_stop(evs, bench, spec) + tm["edge"]
+    pre = kickback.bench_sources(evs, spec, d.taps, float(run["supply_v"]))
+    circ, vecs, taps_model = pathcheck.circuits(d, evs, vdc, i_a, tm["cload"], tm["edge"], t_stop,
+                                                design.tap_net, netlister.um, pre)
     mos = run["mos"][:-len("_mismatch")] if run["mos"].endswith("_mismatch") else run["mos"]
-    tstop = pathcheck.MODEL_SPAN * window_s
     deck = fill((BENCHES / "switch_path.spice").read_text(),
                 {"RUN": run["name"], "MOS_SECTION": mos, "TEMP_C": fmt_v(run["temp_c"]),
-                 "SUPPLY": fmt_v(run["supply_v"]), "CIRCUITS": circ, "ICS": ics,
-                 "TSTOP": f"{tstop:.6g}", "TMAX": f"{window_s / 400:.6g}",
+                 "SUPPLY": fmt_v(run["supply_v"]), "CIRCUITS": circ,
+                 "TSTEP": f"{tm['edge'] / 5:.6g}", "TSTOP": f"{t_stop:.9g}", "TMAX": f"{tm['edge'] / 2:.6g}",
                  "VECTORS": " ".join(vecs), "PATHFILE": pathcheck.PATHFILE})
     (folder / "switch_path.spice").write_text(deck)
     run_ngspice(folder, timeout_s, "switch_path.spice", pathcheck.DONE, "switch_path.log")
-    return pathcheck.parse((folder / pathcheck.PATHFILE).read_text(errors="replace"), evs)
+    return pathcheck.parse((folder / pathcheck.PATHFILE).read_text(errors="replace"), evs, taps_model)
 
 
-def cross_check_kickback(evs, recs, model, vdc, band):
-    """Per event: the reduced model (ladder.pathcheck) against the measured OUT time."""
-    q = measure.lsb(vdc)
-    t, curves = model
-    out = [pathcheck.compare_event(r, ev, t, curves[ev["e"]], float(vdc[ev["tap"]]), q, band)
-           for ev, r in zip(evs, recs)]
+def cross_check_kickback(evs, t, cs, taps_w, vdc, model, band):
+    """Per event: the reduced model (ladder.pathcheck) against the waveform, OUT term gating."""
+    out = pathcheck.compare_run(evs, t, cs, taps_w, vdc, model, band)
     return {"ok": all(x["ok"] for x in out), "tolerance": list(pathcheck.RATIO_TOL),
             "tap_tolerance": list(pathcheck.TAP_RATIO_TOL),
-            "what": "reduced model (string RC line from the DC op, the path's devices, 0.5 pF) time / "
-                    "measured time to the deviation the waveform shows (band, or the deviation "
-                    "left at the window's end); OUT term gates, kicked-tap term recorded",
-            "events": out}
+            "what": "reduced model (string RC line from the DC op, each event's path devices, the "
+                    "bench's capacitors and precharge) time / waveform time to a common deviation "
+                    "(max of 0.5 LSB and what either has left at the window's end); OUT term gates, "
+                    "kicked-tap term recorded", "events": out}
 
 
 def figure_covered(fig, xc):
@@ -534,16 +534,23 @@ def execute_kickback(run, out, d, ngdir, template, netlists, timeout_s, spec):
             recs = [measure.event_recovery(t, cs, tw, vdc, ev, ev["t_window_end"], tm["band_lsb"])
                     for ev in evs]
             fig = measure.worst_recovery(recs)
-            model = run_path_bench(folder, run, d, evs, vdc, i_a, tm["cload"], tm["window"], timeout_s)
-            xc = cross_check_kickback(evs, recs, model, vdc, tm["band_lsb"])
+            model = run_path_bench(folder, run, d, evs, vdc, i_a, spec, timeout_s, bench, form)
+            xc = cross_check_kickback(evs, t, cs, tw, vdc, model, tm["band_lsb"])
             cov, why = figure_covered(fig, xc)
             xc.update(figure_covered=cov, figure_note=why)
             rec.update(figures=fig, event_recovery=recs, cross_check=xc)
         else:
             samples = {ev["e"]: float(np.interp(ev["t_phase_end"], t, cs[ev["ch"]])) for ev in evs}
             res = measure.c2c_dynamic(samples, evs, vdc)
+            model = run_path_bench(folder, run, d, evs, vdc, i_a, spec, timeout_s, bench, form)
+            limit = next(float(r["limit"]) for r in spec["rows"] if r["id"] == "c2c")
+            cmp_ = pathcheck.compare_c2c(evs, res["groups"], model, vdc, limit)
             rec.update(figures={"c2c_lsb": res["c2c_lsb"]}, c2c_groups=res["groups"],
-                       phase_end_v={str(k): v for k, v in samples.items()})
+                       phase_end_v={str(k): v for k, v in samples.items()},
+                       cross_check={"ok": all(x["ok"] for x in cmp_), "tolerance": list(pathcheck.RATIO_TOL),
+                                    "what": "reduced model's spread / measured spread per address "
+                                            "group (or both below half the row's limit)",
+                                    "groups": cmp_})
         rec["status"] = "ok"
         if bench == "kickback" and not rec["cross_check"]["ok"]:
             bad = [x for x in rec["cross_check"]["events"] if not x["ok"]]
@@ -552,6 +559,11 @@ def execute_kickback(run, out, d, ngdir, template, netlists, timeout_s, spec):
                                              + "; ".join(f"e{x['e']} ratio {x['ratio']}" for x in bad[:3]))
         elif bench == "kickback" and not rec["cross_check"]["figure_covered"]:
             rec.update(status="fail", reason="cross-check: " + rec["cross_check"]["figure_note"])
+        elif bench == "c2c" and not rec["cross_check"]["ok"]:
+            bad = [x for x in rec["cross_check"]["groups"] if not x["ok"]]
+            rec.update(status="fail", reason="cross-check: reduced model and waveform disagree on the "
+                                             "spread at tap(s) " + ", ".join(
+                                                 f"{x['tap']} (ratio {x['ratio']})" for x in bad[:3]))
     except (BenchError, ValueError, OSError) as e:
         rec.update(status="fail", reason=str(e))
     except Exception as e:  # noqa: BLE001  a bug here still fails the run, never passes it
@@ -624,7 +636,9 @@ def run_line(r):
                else f"> {f['recovery_ns']:.3f} ns (window), {f['left_lsb']:.3g} LSB left")
         return (f"{head}  recovery {rec} (event {f['event']}, {f['term']})  reduced model/measured "
                 f"{min(xc):.3f}..{max(xc):.3f}")
-    return f"{head}  c2c {f['c2c_lsb']:.4g} LSB  second reader {r['second_reader']['worst_diff_v']:.2g} V"
+    xc = [x["ratio"] for x in r["cross_check"]["groups"] if x["ratio"] is not None]
+    return (f"{head}  c2c {f['c2c_lsb']:.4g} LSB  second reader {r['second_reader']['worst_diff_v']:.2g} V"
+            + (f"  reduced model/measured {min(xc):.3f}..{max(xc):.3f}" if xc else ""))
 
 
 def main(argv=None):

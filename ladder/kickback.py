@@ -242,7 +242,10 @@ def deck_values(run, d, netlist_name, netlist_text, spec, bench, form, wrap, fmt
 
 # ---- readers ----------------------------------------------------------------------------------
 
-def _rows(text, what):
+def numeric_rows(text, what, error=None):
+    """The rows of a plain-text result file ('#' lines and blank lines skipped), each a list of
+    finite floats; a field that does not parse or is not finite raises `error` (KickbackError)."""
+    error = error or KickbackError
     rows = []
     for n, line in enumerate(text.splitlines(), 1):
         s = line.strip()
@@ -251,11 +254,14 @@ def _rows(text, what):
         try:
             vals = [float(x) for x in s.split()]
         except ValueError:
-            raise KickbackError(f"{what} line {n}: unparsable: {s[:80]!r}") from None
+            raise error(f"{what} line {n}: unparsable: {s[:80]!r}") from None
         if not all(np.isfinite(vals)):
-            raise KickbackError(f"{what} line {n}: non-finite value")
+            raise error(f"{what} line {n}: non-finite value")
         rows.append(vals)
     return rows
+
+
+_rows = numeric_rows
 
 
 def parse_op(text, taps):

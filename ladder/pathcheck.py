@@ -1,35 +1,39 @@
-"""Independent cross-check of the kickback bench: a reduced model of each event, simulated apart.
+"""Independent cross-check of the kickback bench: a reduced model of the event sequence,
+simulated apart (benches/switch_path.spice).
 
-For an event (channel c, tap k, precharge V0), benches/switch_path.spice holds a circuit made
-from sources other than the kickback waveform:
+The model is built from sources other than the kickback waveform and the ladder's netlist:
   * the string as an RC line: segment i an ideal resistor (V(t(i+1)) - V(ti)) / I from the
     kickback run's DC op; inner tap j a capacitor C_TERM_F_PER_UM * (W of every transistor
     terminal the design puts on tap j) (kit facts: an off transmission gate loads a bus with
     1.6..1.74 fF per um of W);
-  * the switch path: the devices the design puts between tap k and OUTc at address k (models,
-    W, L; gates on their rails), each path node with its own terminal capacitance;
-  * the 0.5 pF capacitor from V0 (tran uic), every other node at its DC value.
-It leaves out the other channels, the off branches' resistance and the wiring.
+  * for each event, only the devices the design puts between its tap and OUTc at its address
+    (models, W, L; gates on their rails), each path node with its own terminal capacitance,
+    joined to its channel's capacitor by a bench switch closed for the event's phase;
+  * the four 0.5 pF capacitors with the bench's own precharge switches and levels (the same
+    event list), so a channel holding its tap while the next one moves is in the model.
+It leaves out the off branches of the trees (their resistance; their capacitance is counted
+on the path nodes), the address inverters and the wiring.
 
-ladder.benchrun compares, per event, the time the model needs to bring OUTc down to the
-deviation the waveform shows (0.5 LSB when back, else the deviation left at the window's end)
-with the waveform's time for it; the ratio must lie within RATIO_TOL. A factor of 2 in R or
-C, a reading before the event or on the wrong edge, or a wrong tap move it far outside. The
-kicked tap's own time is compared the same way and recorded (TAP_RATIO_TOL); it gates only
-when it sets the figure.
+ladder.benchrun compares, per event, the times model and waveform need to bring the event's
+capacitor down to a common deviation L = max(band, deviation either has left at the window's
+end): their ratio must lie within RATIO_TOL (0.6..1.4). With exponential settling the ratio is the ratio
+of the time constants: a factor of 2 in R or C gives 2 (or 0.5); a reading before the event or
+on the wrong edge, or a wrong tap, moves it far outside. The kicked tap is compared the same
+way and recorded (TAP_RATIO_TOL); it gates only when it sets the figure.
 """
 import re
 
 import numpy as np
 
+from .kickback import numeric_rows
+
 PATHFILE = "switch_path.out.txt"
 DONE = "SWITCH_PATH_DONE"
 C_TERM_F_PER_UM = 0.85e-15        # per transistor source/drain terminal on a node, per um of W
-RATIO_TOL = (0.7, 1.4)            # model time / waveform time, OUT term (catches a factor of 2)
+RATIO_TOL = (0.6, 1.4)            # model / waveform, OUT time and c2c spread (0.72..1.24 seen; x2 falls outside)
+                                  # and model c2c spread / measured spread
 TAP_RATIO_TOL = (0.6, 1.67)       # kicked-tap term, recorded (see the module text)
 TAP_MIN_PEAK = 2.0                # x band: the model's kicked-tap peak above which it is compared
-MODEL_SPAN = 4.0                  # the model runs 4 windows (a deviation the waveform shows at
-                                  # its window's end may take the model longer)
 
 
 class PathError(ValueError):
@@ -103,29 +107,37 @@ def r_thevenin(vdc, i_a, k):
     return float((v[k] - v[0]) * (v[-1] - v[k]) / (i_a * (v[-1] - v[0])))
 
 
-def circuits(d, evs, vdc, i_a, cload, tap_net, fmt):
-    """Deck pieces (CIRCUITS, ICS, VECTORS) of the reduced model, one circuit per event."""
+def _pwl(points):
+    return "PWL(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
+
+
+def circuits(d, evs, vdc, i_a, cload, edge, t_stop, tap_net, fmt, precharge_sources):
+    """Deck pieces (CIRCUITS, VECTORS) of the reduced model of the whole event sequence.
+    precharge_sources: the bench's VCPRE<c>/VPRE<c> lines (ladder.kickback.bench_sources)."""
     v = np.asarray(vdc, dtype=float)
     n = v.size
     r = segments_ohm(v, i_a)
     ctap = [node_cap_f(d, tap_net(j, d.taps)) for j in range(n)]
-    lines, ics, vecs = [], [], []
+    lines = ["* the string as an RC line (resistors from the DC op)",
+             f"VN sn_0 0 {v[0]:.9g}", f"VP sn_{n - 1} 0 {v[-1]:.9g}"]
+    for j in range(n - 1):
+        lines.append(f"RS{j} sn_{j} sn_{j + 1} {r[j]:.9g}")
+    for j in range(1, n - 1):
+        lines.append(f"CT{j} sn_{j} 0 {ctap[j]:.6g}")
+    lines.append("* the four sampling capacitors and the bench's precharge switches and levels")
+    lines.append(".model swbench sw vt=0.5 vh=0 ron=1 roff=1e12")
+    for c in range(4):
+        lines.append(f"CS{c} cs{c} 0 {cload:.6g}")
+        lines.append(f"SPRE{c} cs{c} pre{c} cpre{c} 0 swbench")
+    lines += [ln for ln in precharge_sources.splitlines()
+              if ln.startswith(("VCPRE", "VPRE"))]
+    pwl_end = max(max(ev["t_phase_end"] for ev in evs), t_stop) + 2 * edge   # past every edge
     for ev in evs:
-        e, k = ev["e"], ev["tap"]
-        st = path(d, ev["ch"], k, tap_net)
-        v0 = float(v[0] + ev["pre"] * (v[-1] - v[0]))
-        if abs(v[k] - v0) < 1e-6:
-            raise PathError(f"event {e}: precharge equals the tap voltage: no kick to predict")
-        lines.append(f"* event {e}: channel {ev['ch']}, tap {k}, {len(st)} path stages, "
+        e, k, c = ev["e"], ev["tap"], ev["ch"]
+        st = path(d, c, k, tap_net)
+        lines.append(f"* event {e}: channel {c}, tap {k}, {len(st)} path stages, "
                      f"R_th {r_thevenin(v, i_a, k):.6g} ohm")
-        lines.append(f"VN{e} s{e}_0 0 {v[0]:.9g}")
-        lines.append(f"VP{e} s{e}_{n - 1} 0 {v[-1]:.9g}")
-        for j in range(n - 1):
-            lines.append(f"R{e}_{j} s{e}_{j} s{e}_{j + 1} {r[j]:.9g}")
-        for j in range(1, n - 1):
-            lines.append(f"C{e}_{j} s{e}_{j} 0 {ctap[j]:.6g}")
-            ics.append(f"v(s{e}_{j})={v[j]:.9g}")
-        prev = f"s{e}_{k}"
+        prev = f"sn_{k}"
         for i, (_a, b, devs) in enumerate(st):
             node = f"p{e}_{i + 1}"
             for j, x in enumerate(devs):
@@ -133,82 +145,115 @@ def circuits(d, evs, vdc, i_a, cload, tap_net, fmt):
                 bulk = "vss" if x.model == "sg13_lv_nmos" else "vdd"
                 lines.append(f"XM{e}_{i}_{j} {prev} {g} {node} {bulk} {x.model} "
                              f"w={fmt(x.w)} l={fmt(x.l)} ng=1 m=1")
-            last = i == len(st) - 1
-            c = node_cap_f(d, b) + (cload if last else 0.0)
-            lines.append(f"CP{e}_{i + 1} {node} 0 {c:.6g}")
-            ics.append(f"v({node})={(v0 if last else float(v[k])):.9g}")
+            lines.append(f"CP{e}_{i + 1} {node} 0 {node_cap_f(d, b):.6g}")
             prev = node
-        vecs += [f"v(p{e}_{len(st)})", f"v(s{e}_{k})"]
-    ic_lines = "\n".join(".ic " + " ".join(ics[i:i + 6]) for i in range(0, len(ics), 6))
-    return "\n".join(lines), ic_lines, vecs
+        te, tend = ev["t"], ev["t_phase_end"]
+        pts = [(0.0, 0.0), (te, 0.0), (te + edge, 1.0), (tend, 1.0), (tend + edge, 0.0), (pwl_end, 0.0)]
+        lines.append(f"VG{e} g{e} 0 {_pwl(pts)}")
+        lines.append(f"SE{e} {prev} cs{c} g{e} 0 swbench")
+    taps = sorted({ev["tap"] for ev in evs if ev["tap"] not in (0, n - 1)})
+    vecs = [f"v(cs{c})" for c in range(4)] + [f"v(sn_{k})" for k in taps]
+    return "\n".join(lines), vecs, taps
 
 
-def parse(text, evs):
-    """PATHFILE -> (t, {e: (V(OUT model), V(tap model))})."""
-    rows = []
-    for n, line in enumerate(text.splitlines(), 1):
-        s = line.strip()
-        if not s or s.startswith("#"):
-            continue
-        try:
-            vals = [float(x) for x in s.split()]
-        except ValueError:
-            raise PathError(f"{PATHFILE} line {n}: unparsable {s[:60]!r}") from None
-        if len(vals) != 1 + 2 * len(evs) or not all(np.isfinite(vals)):
-            raise PathError(f"{PATHFILE} line {n}: {len(vals)} values, expected {1 + 2 * len(evs)}")
-        rows.append(vals)
+def parse(text, evs, taps_model):
+    """PATHFILE -> (t, cs (4, n), {tap: V(tap) in the model})."""
+    want = " ".join([f"v(cs{c})" for c in range(4)] + [f"v(sn_{k})" for k in taps_model])
+    head = next((ln for ln in text.splitlines() if ln.startswith("# switch_path")), None)
+    if head is None or not head.rstrip().endswith(": time " + want):
+        raise PathError(f"{PATHFILE}: header does not name the columns time {want}")
+    rows = numeric_rows(text, PATHFILE, PathError)
+    ncol = 1 + 4 + len(taps_model)
+    bad = [i for i, r in enumerate(rows) if len(r) != ncol]
+    if bad:
+        raise PathError(f"{PATHFILE}: data row {bad[0] + 1} has {len(rows[bad[0]])} values, expected {ncol}")
     if len(rows) < 10:
         raise PathError(f"{PATHFILE}: {len(rows)} time points")
     a = np.array(rows)
     t = a[:, 0]
     if not np.all(np.diff(t) > 0):
         raise PathError(f"{PATHFILE}: time does not increase")
-    return t, {ev["e"]: (a[:, 1 + 2 * i], a[:, 2 + 2 * i]) for i, ev in enumerate(evs)}
+    return t, a[:, 1:5].T.copy(), {k: a[:, 5 + i].copy() for i, k in enumerate(taps_model)}
 
 
-def model_time(t, dev_model, level):
-    """Model time at which a falling model deviation last comes down to `level` (linear
-    interpolation; None: still above it at the end; 0.0: never above it)."""
+def time_to(t, dev, t0, t1, level):
+    """Time after t0 at which dev comes down to `level` for the last time inside [t0, t1]
+    (linear interpolation); None if dev(t1) is above it; 0.0 if never above it."""
     t = np.asarray(t, dtype=float)
-    dev = np.asarray(dev_model, dtype=float)
-    if dev[-1] > level:
+    m = (t > t0) & (t < t1)
+    tw = np.concatenate([[t0], t[m], [t1]])
+    dw = np.concatenate([[np.interp(t0, t, dev)], np.asarray(dev)[m], [np.interp(t1, t, dev)]])
+    if dw[-1] > level:
         return None
-    out = np.nonzero(dev > level)[0]
+    out = np.nonzero(dw > level)[0]
     if out.size == 0:
         return 0.0
     i = int(out[-1])
-    f = (dev[i] - level) / (dev[i] - dev[i + 1])
-    return float(t[i] + f * (t[i + 1] - t[i]))
+    f = (dw[i] - level) / (dw[i] - dw[i + 1])
+    return float(tw[i] + f * (tw[i + 1] - tw[i]) - t0)
 
 
-def compare_event(rec, ev, t, model, vk, lsb_v, band):
-    """Hold one event's measured recovery (ladder.measure.event_recovery) against the model.
-    OUT: at d = band if back, else the deviation left at the window's end, the model's time to
-    come down to d against the waveform's time (the settle time, or the window). The kicked
-    tap likewise, recorded, when the model's tap leaves the band by TAP_MIN_PEAK times."""
-    vout, vtap = model
-    dev = np.abs(np.asarray(vout) - vk) / lsb_v
-    if rec["out_ns"] is not None:
-        level, t_meas = band, rec["out_ns"] * 1e-9
+def compare_event(t_meas, dev_meas, t_mod, dev_mod, ev, window_end, band):
+    """Model against waveform for one event: L = max(band, deviation either has left at the
+    window's end); ratio = model's time to L / waveform's time to L (both within the window).
+    dev_*: deviations in LSB over each one's time axis."""
+    left_meas = float(np.interp(window_end, t_meas, dev_meas))
+    left_mod = float(np.interp(window_end, t_mod, dev_mod))
+    level = max(band, left_meas, left_mod)
+    a = time_to(t_mod, dev_mod, ev["t"], window_end, level)
+    b = time_to(t_meas, dev_meas, ev["t"], window_end, level)
+    res = {"e": ev["e"], "level_lsb": level, "left_meas_lsb": left_meas, "left_model_lsb": left_mod,
+           "t_model_ns": None if a is None else a * 1e9, "t_meas_ns": None if b is None else b * 1e9}
+    if a is None or b is None or a <= 0 or b <= 0:
+        res.update(ratio=None, ok=False, why="no time to compare (one of them never leaves the level "
+                                             "or is still above it)")
     else:
-        level, t_meas = rec["out_left_lsb"], rec["window_ns"] * 1e-9
-    t_mod = model_time(t, dev, level)
-    res = {"e": ev["e"], "level_lsb": level, "t_meas_ns": t_meas * 1e9,
-           "t_model_ns": None if t_mod is None else t_mod * 1e9}
-    if t_mod is None or t_meas <= 0:
-        res.update(ratio=None, ok=False, why="the model does not come down to the measured deviation "
-                   "within its run" if t_mod is None else "measured time is zero")
-    else:
-        r = t_mod / t_meas
-        res.update(ratio=r, ok=bool(RATIO_TOL[0] <= r <= RATIO_TOL[1]))
-    dtap = np.abs(np.asarray(vtap) - vk) / lsb_v
-    res["tap"] = None
-    if np.max(dtap) >= TAP_MIN_PEAK * band:
-        kt, kl = rec["kicked_tap_ns"], rec["kicked_tap_left_lsb"]
-        lvl, tm = (band, kt * 1e-9) if kt is not None else (kl, rec["window_ns"] * 1e-9)
-        tmod = model_time(t, dtap, lvl)
-        tr = None if (tmod is None or tm <= 0) else tmod / tm
-        res["tap"] = {"level_lsb": lvl, "t_meas_ns": tm * 1e9, "model_peak_lsb": float(np.max(dtap)),
-                      "t_model_ns": None if tmod is None else tmod * 1e9, "ratio": tr,
-                      "within": tr is not None and TAP_RATIO_TOL[0] <= tr <= TAP_RATIO_TOL[1]}
+        res.update(ratio=a / b, ok=bool(RATIO_TOL[0] <= a / b <= RATIO_TOL[1]))
     return res
+
+
+def compare_run(evs, t, cs, taps_w, vdc, model, band):
+    """Every event of a kickback run against the reduced model: OUT term (gates) and the kicked
+    tap (recorded when the model's tap leaves the band by TAP_MIN_PEAK times)."""
+    v = np.asarray(vdc, dtype=float)
+    q = (v[-1] - v[0]) / (v.size - 1)
+    tm, csm, tapm = model
+    out = []
+    for ev in evs:
+        vk = v[ev["tap"]]
+        we = ev["t_window_end"]
+        x = compare_event(t, np.abs(cs[ev["ch"]] - vk) / q, tm, np.abs(csm[ev["ch"]] - vk) / q, ev, we, band)
+        x["tap"] = None
+        k = ev["tap"]
+        if k in tapm:
+            dm = np.abs(tapm[k] - vk) / q
+            sel = (tm >= ev["t"]) & (tm <= we)
+            if np.max(dm[sel]) >= TAP_MIN_PEAK * band:
+                y = compare_event(t, np.abs(taps_w[k - 1] - vk) / q, tm, dm, ev, we, band)
+                y["within"] = y["ratio"] is not None and TAP_RATIO_TOL[0] <= y["ratio"] <= TAP_RATIO_TOL[1]
+                y.pop("ok")
+                x["tap"] = y
+        out.append(x)
+    return out
+
+
+def compare_c2c(evs, groups_meas, model, vdc, limit):
+    """The c2c bench against the reduced model of its event sequence: per address group, the
+    model's spread of the four capacitors at the end of their phases over the measured one.
+    ok: the ratio lies within RATIO_TOL, or both spreads lie below half the row's limit (a
+    factor of 2 there cannot move a verdict)."""
+    from .measure import c2c_groups
+    v = np.asarray(vdc, dtype=float)
+    q = (v[-1] - v[0]) / (v.size - 1)
+    tm, csm, _taps = model
+    out = []
+    for g, gm in zip(c2c_groups(evs), groups_meas):
+        vals = [float(np.interp(ev["t_phase_end"], tm, csm[ev["ch"]])) for ev in g]
+        sm = (max(vals) - min(vals)) / q
+        meas = gm["spread_lsb"]
+        r = float(sm / meas) if meas > 0 else None
+        small = bool(max(sm, meas) < 0.5 * limit)
+        out.append({"tap": g[0]["tap"], "model_spread_lsb": sm, "spread_lsb": meas, "ratio": r,
+                    "ok": bool(small or (r is not None and RATIO_TOL[0] <= r <= RATIO_TOL[1])),
+                    "both_below_half_limit": bool(small)})
+    return out

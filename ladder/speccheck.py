@@ -171,7 +171,8 @@ def check_kickback_run(r, taps):
 
 
 def check_c2c_run(r, taps):
-    """Validate one ok c2c run: the figure recomputed from the phase-end samples."""
+    """Validate one ok c2c run: the figure recomputed from the phase-end samples; its second
+    reader and its reduced-model cross-check passed."""
     name = r.get("name", "?")
     try:
         evs = r["events"]
@@ -183,6 +184,8 @@ def check_c2c_run(r, taps):
         stored = _finite(r["figures"]["c2c_lsb"], "figure c2c_lsb")
         if r["second_reader"].get("ok") is not True:
             raise ValueError(f"second reader ok {r['second_reader'].get('ok')!r}")
+        if r["cross_check"].get("ok") is not True:
+            raise ValueError(f"cross-check (reduced model) ok {r['cross_check'].get('ok')!r}")
     except (KeyError, TypeError, ValueError, AttributeError) as e:
         raise InputError(f"c2c.json run {name}: raw data missing or garbled ({e})") from None
     if abs(stored - again["c2c_lsb"]) > 1e-9 * max(1.0, abs(stored)):

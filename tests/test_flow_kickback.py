@@ -9,7 +9,8 @@ held against their run folders, the specification and the other bench.
   current;
 * the c2c samples re-read from the waveform file equal the stored ones, and equal ngspice's
   own `meas` (the second reader) within its tolerance;
-* the reduced model's ratios lie inside the tolerance for every event (the cross-check ran).
+* the reduced model's ratios lie inside the tolerance for every kickback event and every c2c
+  address (the cross-checks ran).
 """
 import json
 import os
@@ -19,7 +20,7 @@ import pytest
 import yaml
 
 from conftest import BUILD16, ROOT, need
-from ladder import benchrun, kickback, pathcheck, speccheck
+from ladder import benchrun, kickback, measure, pathcheck, speccheck
 
 SPEC = yaml.safe_load(open(os.path.join(ROOT, "spec", "ladder.yaml")))
 
@@ -84,6 +85,10 @@ def test_c2c_samples_reread_from_the_waveform():
             assert v == pytest.approx(r["phase_end_v"][str(e["e"])], abs=1e-12)
             sr = r["second_reader"]["values"][f"ph_e{e['e']}"]
             assert abs(sr["ngspice_meas_v"] - v) <= benchrun.SECOND_READER_TOL_V
+        xc = r["cross_check"]
+        assert xc["ok"] is True and len(xc["groups"]) == len(measure.c2c_groups(r["events"]))
+        for g in xc["groups"]:
+            assert g["both_below_half_limit"] or pathcheck.RATIO_TOL[0] <= g["ratio"] <= pathcheck.RATIO_TOL[1]
         # the figure from the samples, again
         again = speccheck.check_c2c_run(r, 16)["c2c_lsb"]
         assert again == pytest.approx(r["figures"]["c2c_lsb"], rel=1e-12)

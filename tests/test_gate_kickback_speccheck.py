@@ -153,6 +153,7 @@ def _c2c_run(key, taps, spread=0.05, exact=False, form="short", reverse=False):
     return dict(_fields(key, "c2c"), events_form=form, taps=taps, status="ok",
                 dc_taps_v=[float(x) for x in dc], events=evs,
                 second_reader={"ok": True, "tolerance_v": 1e-5, "worst_diff_v": 2e-7},
+                cross_check={"ok": True, "tolerance": [0.6, 1.4], "groups": []},
                 figures={"c2c_lsb": res["c2c_lsb"]}, c2c_groups=res["groups"],
                 phase_end_v={str(k): v for k, v in s.items()})
 
@@ -535,6 +536,9 @@ CHECKS = [
     ("kick_second_reader_missing", "kickback", _kick_mut(lambda r: r.pop("second_reader"))),
     ("c2c_second_reader_false", "c2c", _c2c_mut(lambda r: r["second_reader"].update(ok=False))),
     ("c2c_second_reader_missing", "c2c", _c2c_mut(lambda r: r.pop("second_reader"))),
+    ("c2c_cross_check_false", "c2c", _c2c_mut(lambda r: r["cross_check"].update(ok=False))),
+    ("c2c_cross_check_missing", "c2c", _c2c_mut(lambda r: r.pop("cross_check"))),
+    ("c2c_cross_check_null", "c2c", _c2c_mut(lambda r: r.update(cross_check=None))),
 ]
 
 

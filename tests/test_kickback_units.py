@@ -11,7 +11,8 @@ runs/kickback_schematic_tt_1.08 and runs/c2c_schematic_tt_1.08 of that run):
   kickback_ladder16_meas.txt            kickback.meas.txt (kickback bench), whole file
   kickback_ladder16_c2c_meas.txt        kickback.meas.txt (c2c bench), whole file
   kickback_ladder16_wave_head.txt       kickback.wave.txt, header + first 40 time points
-  kickback_ladder16_switch_path_head.txt switch_path.out.txt, header + first 30 time points
+  kickback_ladder16_switch_path_head.txt switch_path.out.txt, header + first 40 time points
+                                        (time, V(CS0..3), the inner taps the events kick)
 """
 import copy
 import math
@@ -967,133 +968,348 @@ def test_segments_and_thevenin_refusals():
             pathcheck.segments_ohm(bad, 1e-4)
 
 
-def test_model_time():
-    assert pathcheck.model_time(T11, RAMP, 0.25) == pytest.approx(5.75 * NS, rel=1e-12)
+# time_to: time after t0 of the last come-down to a level inside [t0, t1]
+def test_time_to_interpolates_the_last_crossing():
+    # RAMP crosses 0.25 between 5 ns (1) and 6 ns (0) at 5.75 ns: 4.75 ns after t0 = 1 ns
+    assert pathcheck.time_to(T11, RAMP, 1 * NS, 10 * NS, 0.25) == pytest.approx(4.75 * NS, abs=1e-18)
+    # t0 between two points: the time counts from t0
+    assert pathcheck.time_to(T11, RAMP, 1.5 * NS, 10 * NS, 0.25) == pytest.approx(4.25 * NS, abs=1e-18)
     dev = np.array([5, 3, 1, 0.1, 0.1, 0.3, 0.9, 0.3, 0.1, 0.1, 0.1])
-    assert pathcheck.model_time(T11, dev, 0.5) == pytest.approx((6 + 2 / 3) * NS, rel=1e-9)
-    assert pathcheck.model_time(T11, 10 - T11 / NS + 1, 0.5) is None
-    assert pathcheck.model_time(T11, np.full(11, 0.2), 0.5) == 0.0
+    # the last crossing (6 ns + 2/3 ns), not the first one near 2.6 ns
+    assert pathcheck.time_to(T11, dev, 0.0, 10 * NS, 0.5) == pytest.approx((6 + 2 / 3) * NS, rel=1e-9)
+    # the re-excursion after t1 = 5 ns is outside the window
+    assert pathcheck.time_to(T11, dev, 0.0, 5 * NS, 0.5) == pytest.approx((2 + 5 / 9) * NS, rel=1e-9)
 
 
+def test_time_to_interpolates_at_the_window_edges():
+    # at t0 = 1.5 ns the deviation is 2.55 (between 5 and 0.1): down to 0.5 at
+    # 1.5 ns + 0.5 ns * 2.05 / 2.45
+    dev = np.array([5, 5, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1])
+    assert pathcheck.time_to(T11, dev, 1.5 * NS, 9 * NS, 0.5) == \
+        pytest.approx(0.5 * 2.05 / 2.45 * NS, rel=1e-9)
+    # t1 = 9.7 ns between two points: 10 - t is 0.3 there, crossed 0.5 at 9.5 ns
+    assert pathcheck.time_to(T11, 10 - T11 / NS, 0.0, 9.7 * NS, 0.5) == pytest.approx(9.5 * NS, rel=1e-9)
+
+
+def test_time_to_still_above_at_the_window_end_is_none():
+    dev = 10 - T11 / NS                                      # 10 .. 0 LSB, linear: 2.5 at 7.5 ns
+    assert pathcheck.time_to(T11, dev, 1 * NS, 7.5 * NS, 0.5) is None
+    # above only between two points at t1: still None
+    assert pathcheck.time_to(T11, RAMP, 0.0, 5.5 * NS, 0.25) is None
+
+
+def test_time_to_never_above_is_zero():
+    assert pathcheck.time_to(T11, np.full(11, 0.2), 1 * NS, 9 * NS, 0.5) == 0.0
+    # far above before t0, inside from t0 on
+    dev = np.array([5, 5, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1])
+    assert pathcheck.time_to(T11, dev, 2 * NS, 9 * NS, 0.5) == 0.0
+    # far above after t1 only
+    dev = np.array([0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1, 5, 5])
+    assert pathcheck.time_to(T11, dev, 0.0, 8 * NS, 0.5) == 0.0
+    # a level equal to the deviation is not above it
+    assert pathcheck.time_to(T11, np.full(11, 0.5), 0.0, 8 * NS, 0.5) == 0.0
+
+
+# compare_event: one event, model waveform against measured waveform, each on its own time axis
 BAND = 0.5
-MODEL_T = np.arange(0, 50001) * 1e-12                       # 0 .. 50 ns (> 4 windows)
+TE = 15 * NS                                                # a window on either side
+EV = dict(e=3, ch=1, tap=8, pre=0.0, t=TE, t_window_end=TE + T, t_phase_end=TE + 2 * T)
+MEAS_T = np.arange(0, 45001) * 1e-12                        # 0 .. 45 ns, 1 ps
+MODEL_T = np.arange(0, 22501) * 2e-12 + 0.5e-12             # 0.5 ps .. 45 ns, 2 ps: another axis
 
 
-def _model(vk, q, a, tau, tap_peak=0.0, tap_tau=0.3 * NS):
-    return (vk + q * a * np.exp(-MODEL_T / tau), vk + q * tap_peak * np.exp(-MODEL_T / tap_tau))
-
-
-def _measured(tau, a=8.0, shift_windows=0):
-    """event_recovery of a synthetic waveform (event at 15 ns), read at the event's time or
-    shift_windows windows off it."""
-    t, cs, tw, v, ev = synth_event(a_out=a, tau_out=tau, te=15 * NS, tend=55 * NS)
-    ev_read = dict(ev, t=ev["t"] + shift_windows * T)
-    return measure.event_recovery(t, cs, tw, v, ev_read, ev_read["t"] + T, BAND), ev, v
+def _cmp(tau_meas, tau_model, a=8.0, shift=0.0):
+    """compare_event of a kick of a LSB settling with tau_meas (measured, its event moved by
+    shift) against one settling with tau_model (model), both of EV."""
+    return pathcheck.compare_event(MEAS_T, _kick(MEAS_T, TE + shift, a, tau_meas),
+                                   MODEL_T, _kick(MODEL_T, TE, a, tau_model), EV, EV["t_window_end"], BAND)
 
 
 @pytest.mark.parametrize("tau", [1 * NS, 10 * NS])       # back within the window / not back
 def test_compare_event_ratio(tau):
-    r, ev, v = _measured(tau)
-    assert (r["out_ns"] is None) == (tau > 5 * NS)
-    q, vk = measure.lsb(v), float(v[ev["tap"]])
-    same = pathcheck.compare_event(r, ev, MODEL_T, _model(vk, q, 8.0, tau), vk, q, BAND)
+    same = _cmp(tau, tau)
     assert same["ratio"] == pytest.approx(1.0, abs=2e-3) and same["ok"] is True
-    assert same["tap"] is None
-    slow = pathcheck.compare_event(r, ev, MODEL_T, _model(vk, q, 8.0, 2 * tau), vk, q, BAND)
+    assert same["e"] == 3
+    slow = _cmp(tau, 2 * tau)
     assert slow["ratio"] == pytest.approx(2.0, rel=2e-3) and slow["ok"] is False
-    fast = pathcheck.compare_event(r, ev, MODEL_T, _model(vk, q, 8.0, tau / 2), vk, q, BAND)
+    fast = _cmp(tau, tau / 2)
     assert fast["ratio"] == pytest.approx(0.5, rel=2e-3) and fast["ok"] is False
+    if tau < T / 5:
+        # settles inside the window: the level is the band, times tau * ln(8 / 0.5)
+        for r in (same, slow, fast):
+            assert r["level_lsb"] == BAND
+        assert same["t_meas_ns"] == pytest.approx(tau * 1e9 * math.log(16), rel=1e-3)
+        assert slow["t_model_ns"] == pytest.approx(2 * tau * 1e9 * math.log(16), rel=1e-3)
+    else:
+        # not back: the level is the larger deviation left, which that side reaches at t1
+        assert same["level_lsb"] == pytest.approx(8 * math.exp(-T / tau), rel=1e-4)
+        assert slow["level_lsb"] == slow["left_model_lsb"] > slow["left_meas_lsb"]
+        assert slow["t_model_ns"] == pytest.approx(T * 1e9, rel=1e-6)
+        assert fast["level_lsb"] == fast["left_meas_lsb"] > fast["left_model_lsb"]
+        assert fast["t_meas_ns"] == pytest.approx(T * 1e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("tau", [1 * NS, 10 * NS])
+def test_compare_event_level_is_the_largest_of_band_and_both_lefts(tau):
+    for f in (0.5, 0.8, 1.0, 1.25, 2.0):
+        r = _cmp(tau, f * tau)
+        assert r["left_meas_lsb"] == pytest.approx(8 * math.exp(-T / tau), rel=1e-4)
+        assert r["left_model_lsb"] == pytest.approx(8 * math.exp(-T / (f * tau)), rel=1e-4)
+        assert r["level_lsb"] == max(BAND, r["left_meas_lsb"], r["left_model_lsb"]), f
 
 
 @pytest.mark.parametrize("tau", [1 * NS, 10 * NS])
 def test_compare_event_gates_on_the_out_tolerance(tau):
-    r, ev, v = _measured(tau)
-    q, vk = measure.lsb(v), float(v[ev["tap"]])
     lo, hi = pathcheck.RATIO_TOL
-    assert (lo, hi) == (0.7, 1.4)
-    # 1.5 and 0.65 lie inside the kicked tap's recording tolerance, not inside the OUT term's
-    for f, ok in ((1.3, True), (0.75, True), (1.5, False), (0.65, False)):
-        res = pathcheck.compare_event(r, ev, MODEL_T, _model(vk, q, 8.0, f * tau), vk, q, BAND)
+    assert (lo, hi) == (0.6, 1.4)
+    # 1.5 lies inside the kicked tap's recording tolerance, not inside the OUT term's
+    for f, ok in ((1.3, True), (0.65, True), (1.5, False), (0.55, False), (2.0, False), (0.5, False)):
+        res = _cmp(tau, f * tau)
         assert res["ratio"] == pytest.approx(f, rel=3e-3) and res["ok"] is ok, f
+    assert pathcheck.TAP_RATIO_TOL[0] <= 1.5 <= pathcheck.TAP_RATIO_TOL[1]
 
 
 @pytest.mark.parametrize("tau", [1 * NS, 10 * NS])
 @pytest.mark.parametrize("shift", [-1, 1])
 def test_compare_event_catches_a_reading_one_window_off(tau, shift):
-    r, ev, v = _measured(tau, shift_windows=shift)
-    q, vk = measure.lsb(v), float(v[ev["tap"]])
-    res = pathcheck.compare_event(r, ev, MODEL_T, _model(vk, q, 8.0, tau), vk, q, BAND)
+    # the measured waveform one window off the event: read before it (shift 1: the capacitor
+    # still on its precharge) or after it (shift -1: already settled or late in its settling)
+    res = _cmp(tau, tau, shift=shift * T)
     assert res["ok"] is False
     assert res["ratio"] is None or not (pathcheck.RATIO_TOL[0] <= res["ratio"] <= pathcheck.RATIO_TOL[1])
 
 
-def test_compare_event_tap_record_only_above_the_peak_threshold():
-    r, ev, v = _measured(1 * NS)
-    q, vk = measure.lsb(v), float(v[ev["tap"]])
+# compare_run: every event of a synthetic run at 16 taps (the spec's short list: taps 8, 7, 0, 15)
+RUN_T = np.arange(0, 50001) * 1e-12                         # 0 .. 50 ns, 1 ps
+RUN_MODEL_T = np.arange(0, 25001) * 2e-12 + 0.5e-12         # another axis, 2 ps
+
+
+def _run(tau_out, tau_out_model, taps=None, taps_model=None, a=8.0):
+    """A synthetic kickback run and model: channel ev[ch] sits a LSB off the event's tap
+    before the event and settles as a*exp(-(t - t_e)/tau) after it (tau_out[e] measured,
+    tau_out_model[e] model); taps / taps_model: {tap: [(e, peak LSB, tau)]} kicks of inner
+    string taps at event e. Returns evs, (t, cs, taps_w), model, vdc."""
+    evs = kickback.events(SPEC, "kickback", "short", 16)
+    v = ideal(16)
+    q = measure.lsb(v)
+
+    def build(t, taus, kicks):
+        cs = np.tile(v[[ev["tap"] for ev in evs]][:, None], (1, t.size))
+        for ev in evs:
+            cs[ev["ch"]] += q * _kick(t, ev["t"], a, taus[ev["e"]])
+        tw = {k: np.full(t.size, v[k]) for k in range(1, 15)}
+        for k, items in (kicks or {}).items():
+            for e, peak, tau in items:
+                te = evs[e]["t"]
+                tw[k] = tw[k] + q * np.where(t < te, 0.0, peak * np.exp(-(np.maximum(t, te) - te) / tau))
+        return cs, tw
+
+    cs, tw = build(RUN_T, tau_out, taps)
+    csm, twm = build(RUN_MODEL_T, tau_out_model, taps_model)
+    taps_w = np.array([tw[k] for k in range(1, 15)])
+    tapm = {k: twm[k] for k in (7, 8)}                      # the inner event taps, as circuits gives
+    return evs, (RUN_T, cs, taps_w), (RUN_MODEL_T, csm, tapm), v
+
+
+def test_compare_run_out_record_gates_per_event():
+    taus = [1 * NS, 10 * NS, 0.5 * NS, 2 * NS]
+    evs, (t, cs, tw), model, v = _run(taus, taus)
+    out = pathcheck.compare_run(evs, t, cs, tw, v, model, BAND)
+    assert [x["e"] for x in out] == [0, 1, 2, 3]
+    assert all(x["ok"] is True for x in out)
+    assert [x["ratio"] for x in out] == pytest.approx([1.0] * 4, abs=3e-3)
+    assert out[0]["t_meas_ns"] == pytest.approx(math.log(16), rel=1e-3)
+    assert out[1]["level_lsb"] == pytest.approx(8 * math.exp(-T / (10 * NS)), rel=1e-3)
+    # event 2's model twice as slow: only event 2 fails
+    evs, (t, cs, tw), model, v = _run(taus, [1 * NS, 10 * NS, 1.0 * NS, 2 * NS])
+    out = pathcheck.compare_run(evs, t, cs, tw, v, model, BAND)
+    assert [x["ok"] for x in out] == [True, True, False, True]
+    assert out[2]["ratio"] == pytest.approx(2.0, rel=3e-3)
+
+
+def test_compare_run_tap_record_only_above_the_peak_threshold():
     edge_peak = pathcheck.TAP_MIN_PEAK * BAND
-    below = pathcheck.compare_event(r, ev, MODEL_T, _model(vk, q, 8.0, 1 * NS, 0.99 * edge_peak), vk, q, BAND)
-    assert below["tap"] is None
-    peak = 1.01 * edge_peak
-    r = dict(r, kicked_tap_ns=0.3 * math.log(peak / BAND), kicked_tap_left_lsb=0.0)
-    above = pathcheck.compare_event(r, ev, MODEL_T, _model(vk, q, 8.0, 1 * NS, peak), vk, q, BAND)
-    tap = above["tap"]
-    assert tap is not None and tap["model_peak_lsb"] == pytest.approx(peak, rel=1e-6)
-    assert tap["level_lsb"] == BAND and tap["ratio"] == pytest.approx(1.0, abs=5e-3) and tap["within"] is True
-    # the kicked tap's record does not gate the OUT comparison
-    assert above["ok"] is True
-    # a kicked-tap time off by 2 is recorded as not within its tolerance
-    r2 = dict(r, kicked_tap_ns=r["kicked_tap_ns"] / 2)
-    off = pathcheck.compare_event(r2, ev, MODEL_T, _model(vk, q, 8.0, 1 * NS, peak), vk, q, BAND)
-    assert off["tap"]["ratio"] == pytest.approx(2.0, rel=1e-2) and off["tap"]["within"] is False
-    assert off["ok"] is True
+    assert edge_peak == 1.0
+    taus = [1 * NS] * 4
+    tt = 0.3 * NS
+    # tap 8 (event 0) above the threshold in the model, tap 7 (event 1) below it in its window
+    # but far above it at event 0 (outside event 1's window); the measured tap 9 (the row after
+    # tap 8's) settles twice as slowly
+    up, down = 1.01 * edge_peak, 0.99 * edge_peak
+    kicks_model = {8: [(0, up, tt)], 7: [(0, 5.0, tt), (1, down, tt)]}
+    kicks_meas = {8: [(0, up, tt)], 7: [(0, 5.0, tt), (1, down, tt)], 9: [(0, up, 2 * tt)]}
+    evs, (t, cs, tw), model, v = _run(taus, taus, kicks_meas, kicks_model)
+    out = pathcheck.compare_run(evs, t, cs, tw, v, model, BAND)
+    tap = out[0]["tap"]
+    assert tap is not None and "ok" not in tap
+    assert tap["level_lsb"] == BAND and tap["within"] is True
+    assert tap["ratio"] == pytest.approx(1.0, abs=5e-3)
+    assert tap["t_meas_ns"] == pytest.approx(0.3 * math.log(up / BAND), rel=2e-3)
+    assert out[1]["tap"] is None                             # below the threshold in its window
+    assert out[2]["tap"] is None and out[3]["tap"] is None   # taps 0 and 15: the ends
+    # the measured tap 8 twice as slow: recorded not within TAP_RATIO_TOL, OUT still ok
+    kicks_meas[8] = [(0, up, 2 * tt)]
+    evs, (t, cs, tw), model, v = _run(taus, taus, kicks_meas, kicks_model)
+    out = pathcheck.compare_run(evs, t, cs, tw, v, model, BAND)
+    tap = out[0]["tap"]
+    assert tap["ratio"] == pytest.approx(0.5, rel=5e-3) and tap["within"] is False and "ok" not in tap
+    assert out[0]["ok"] is True
+    # the model's tap 7 above the threshold inside event 1's window: recorded
+    kicks_model[7] = [(0, 5.0, tt), (1, up, tt)]
+    kicks_meas[7] = [(0, 5.0, tt), (1, up, tt)]
+    evs, (t, cs, tw), model, v = _run(taus, taus, kicks_meas, kicks_model)
+    out = pathcheck.compare_run(evs, t, cs, tw, v, model, BAND)
+    assert out[1]["tap"] is not None and out[1]["tap"]["within"] is True
 
 
 def test_cross_check_kickback_all_events():
-    v = ideal(16)
-    q = measure.lsb(v)
-    evs = [dict(e=0, ch=0, tap=8, pre=0.0, t=15 * NS), dict(e=1, ch=1, tap=7, pre=1.0, t=15 * NS)]
-    r, _ev, _v = _measured(1 * NS)
-    recs = [dict(r, e=0), dict(r, e=1, ch=1, tap=7)]
-    good = {0: _model(v[8], q, 8.0, 1 * NS), 1: _model(v[7], q, 8.0, 1 * NS)}
-    xc = benchrun.cross_check_kickback(evs, recs, (MODEL_T, good), v, BAND)
-    assert xc["ok"] is True and [x["e"] for x in xc["events"]] == [0, 1]
-    bad = {**good, 1: _model(v[7], q, 8.0, 2 * NS)}
-    xc = benchrun.cross_check_kickback(evs, recs, (MODEL_T, bad), v, BAND)
-    assert xc["ok"] is False and [x["ok"] for x in xc["events"]] == [True, False]
+    taus = [1 * NS, 10 * NS, 0.5 * NS, 2 * NS]
+    evs, (t, cs, tw), model, v = _run(taus, taus)
+    xc = benchrun.cross_check_kickback(evs, t, cs, tw, v, model, BAND)
+    assert xc["ok"] is True and [x["e"] for x in xc["events"]] == [0, 1, 2, 3]
+    assert all(x["ok"] for x in xc["events"])
+    assert xc["tolerance"] == [0.6, 1.4] and xc["tap_tolerance"] == list(pathcheck.TAP_RATIO_TOL)
+    # one event (event 1, not back within its window) off by 2, the rest good
+    evs, (t, cs, tw), model, v = _run(taus, [1 * NS, 20 * NS, 0.5 * NS, 2 * NS])
+    xc = benchrun.cross_check_kickback(evs, t, cs, tw, v, model, BAND)
+    assert xc["ok"] is False and [x["ok"] for x in xc["events"]] == [True, False, True, True]
 
 
 def test_pathcheck_parse_real_file():
     evs = kickback.events(SPEC, "kickback", "short", 16)
     text = (CASES / "kickback_ladder16_switch_path_head.txt").read_text()
-    t, curves = pathcheck.parse(text, evs)
-    assert t.size == 30 and sorted(curves) == [0, 1, 2, 3]
-    assert curves[2][1][0] == 0.0 and curves[3][1][0] == 1.08     # taps 0 and 15: the rails
-    assert curves[0][0][0] == pytest.approx(1.797057431492e-03, rel=1e-12)
-    with pytest.raises(pathcheck.PathError):
-        pathcheck.parse(text, evs[:3])
+    assert text.splitlines()[0].endswith(": time v(cs0) v(cs1) v(cs2) v(cs3) v(sn_7) v(sn_8)")
+    t, cs, taps = pathcheck.parse(text, evs, [7, 8])
+    assert t.size == 40 and cs.shape == (4, 40) and sorted(taps) == [7, 8]
+    assert t[0] == 0.0 and t[-1] == pytest.approx(7.756e-10, rel=1e-12)
+    # before the first event: each capacitor on its precharge (far: 0, 1, 1, 0 of the span)
+    assert cs[0][0] == pytest.approx(5.759994690729e-13, rel=1e-12)
+    assert cs[:, 0] == pytest.approx([0.0, 1.08, 1.08, 0.0], abs=1e-9)
+    assert taps[7][0] == pytest.approx(5.039996543317e-01, rel=1e-12)
+    assert taps[8][-1] == pytest.approx(5.759996310366e-01, rel=1e-12)
+    # columns the taps list does not account for
+    for wrong in ([8], [7, 8, 9], []):
+        with pytest.raises(pathcheck.PathError):
+            pathcheck.parse(text, evs, wrong)
     lines = text.splitlines()
     with pytest.raises(pathcheck.PathError):
-        pathcheck.parse("\n".join(lines[:10]), evs)                   # 9 time points
+        pathcheck.parse("\n".join(lines[:10]), evs, [7, 8])                     # cut: 9 time points
+    with pytest.raises(pathcheck.PathError):                                 # cut inside a row
+        pathcheck.parse(text[:text.index(lines[20]) + 45], evs, [7, 8])
     with pytest.raises(pathcheck.PathError):
-        pathcheck.parse("\n".join(lines[:5] + [lines[4]] + lines[6:]), evs)   # time repeated
+        pathcheck.parse("\n".join(lines[:5] + [lines[4]] + lines[6:]), evs, [7, 8])   # time repeated
+    for bad in ("1.0e-0x", "nan", "inf"):
+        f = lines[7].split()
+        f[3] = bad
+        with pytest.raises(pathcheck.PathError):                             # garbled
+            pathcheck.parse("\n".join(lines[:7] + [" ".join(f)] + lines[8:]), evs, [7, 8])
+    with pytest.raises(pathcheck.PathError):                                 # a value short
+        pathcheck.parse("\n".join(lines[:7] + [" ".join(lines[7].split()[:-1])] + lines[8:]), evs, [7, 8])
+
+
+_SP_PWL = re.compile(r"^(\w+) (\w+) 0 PWL\((.*)\)$", re.M)
+
+
+def _circuit_pwl(circ):
+    out = {}
+    for name, _node, body in _SP_PWL.findall(circ):
+        nums = [float(x) for x in body.split()]
+        out[name] = (np.array(nums[0::2]), np.array(nums[1::2]))
+    return out
+
+
+def _short16(d, v, evs=None):
+    tm = kickback.timing(SPEC)
+    evs = evs or kickback.events(SPEC, "kickback", "short", 16)
+    t_stop = kickback.t_stop(evs, "kickback", SPEC) + tm["edge"]
+    pre = kickback.bench_sources(evs, SPEC, 16, 1.08)
+    circ, vecs, taps = pathcheck.circuits(d, evs, v, 1e-4, tm["cload"], tm["edge"], t_stop,
+                                          design.tap_net, netlister.um, pre)
+    return evs, tm, t_stop, pre, circ, vecs, taps
 
 
 def test_pathcheck_circuits(d16):
-    evs = kickback.events(SPEC, "kickback", "short", 16)
+    # a synthetic op that is not a straight line: every segment a different resistance
+    v = ideal(16) + 0.004 * np.sin(np.pi * np.arange(16) / 15) + 1e-4
+    evs, tm, t_stop, pre, circ, vecs, taps = _short16(d16, v)
+    assert [(ev["ch"], ev["tap"]) for ev in evs] == [(0, 8), (1, 7), (2, 0), (3, 15)]
+    # the string: ends on sources at the op, segments (V(t(i+1)) - V(ti)) / I
+    assert float(re.search(r"^VN sn_0 0 (\S+)$", circ, re.M).group(1)) == pytest.approx(v[0], rel=1e-8)
+    assert float(re.search(r"^VP sn_15 0 (\S+)$", circ, re.M).group(1)) == pytest.approx(v[15], rel=1e-8)
+    res = re.findall(r"^RS(\d+) sn_(\d+) sn_(\d+) (\S+)$", circ, re.M)
+    assert [(int(a), int(b), int(c)) for a, b, c, _ in res] == [(j, j, j + 1) for j in range(15)]
+    assert [float(r[3]) for r in res] == pytest.approx(list(np.diff(v) / 1e-4), rel=1e-8)
+    assert len(set(r[3] for r in res)) == 15
+    # inner tap capacitors: node_cap_f, here 8 terminals (4 channels x 2 devices) of 1 um each
+    cts = re.findall(r"^CT(\d+) sn_(\d+) 0 (\S+)$", circ, re.M)
+    assert [(int(a), int(b)) for a, b, _ in cts] == [(j, j) for j in range(1, 15)]
+    for j, _, c in cts:
+        net = design.tap_net(int(j), 16)
+        assert float(c) == pytest.approx(pathcheck.node_cap_f(d16, net), rel=1e-6)
+        terms = [x for x in d16.devices if x.model in (NMOS, PMOS)
+                 for s in (x.terms[0], x.terms[2]) if s == net]
+        assert len(terms) == 8
+        assert float(c) == pytest.approx(pathcheck.C_TERM_F_PER_UM * sum(x.w for x in terms), rel=1e-6)
+    # the four capacitors with the bench's precharge switches
+    for c in range(4):
+        assert re.search(rf"^CS{c} cs{c} 0 (\S+)$", circ, re.M).group(1) == f"{tm['cload']:.6g}"
+        assert re.search(rf"^SPRE{c} cs{c} pre{c} cpre{c} 0 swbench$", circ, re.M)
+    # precharge lines carried over as they are; the address and connect lines are not
+    carried = [ln for ln in pre.splitlines() if ln.startswith(("VCPRE", "VPRE"))]
+    assert len(carried) == 8 and all(ln in circ.splitlines() for ln in carried)
+    assert not re.search(r"^(VA|VCON)", circ, re.M)
+    src = _circuit_pwl(circ)
+    d = 1e-14
+    for ev in evs:
+        e, k, c = ev["e"], ev["tap"], ev["ch"]
+        st = _check_path(d16, c, k, 4)
+        xm = re.findall(rf"^XM{e}_(\d+)_(\d+) (\S+) (\S+) (\S+) (\S+) (\S+) w=(\S+) l=(\S+) ng=1 m=1$",
+                        circ, re.M)
+        assert len(xm) == 2 * 4                               # 2 devices per stage, log2 16 stages
+        for i, (a, b, devs) in enumerate(st):
+            mine = [x for x in xm if int(x[0]) == i]
+            prev = f"sn_{k}" if i == 0 else f"p{e}_{i}"
+            assert sorted((x[6], x[7], x[8]) for x in mine) == \
+                sorted((y.model, netlister.um(y.w), netlister.um(y.l)) for y in devs)
+            for x in mine:
+                assert (x[2], x[4]) == (prev, f"p{e}_{i + 1}")
+                assert (x[3], x[5]) == (("vdd", "vss") if x[6] == NMOS else ("0", "vdd"))
+            cp = re.search(rf"^CP{e}_{i + 1} p{e}_{i + 1} 0 (\S+)$", circ, re.M).group(1)
+            assert float(cp) == pytest.approx(pathcheck.node_cap_f(d16, b), rel=1e-6)
+        assert re.search(rf"^SE{e} p{e}_4 cs{c} g{e} 0 swbench$", circ, re.M)
+        # the gate: 1 during [t + edge, t_phase_end], 0 outside [t, t_phase_end + edge]
+        # (read on its points up to the first that does not increase: see the next test)
+        ts, vs = src[f"VG{e}"]
+        m = int(np.argmax(np.append(np.diff(ts) <= 0, True))) + 1
+        g = (ts[:m], vs[:m])
+        te, tend = ev["t"], ev["t_phase_end"]
+        grid = np.unique(np.concatenate([np.linspace(0, t_stop, 20001), ts[:m] - 2 * d, ts[:m] + 2 * d]))
+        grid = grid[(grid >= 0) & (grid <= t_stop)]
+        on = (grid >= te + tm["edge"] + d) & (grid <= tend - d)
+        off = (grid <= te - d) | (grid >= tend + tm["edge"] + d)
+        assert np.allclose(pwl(g, grid[on]), 1.0, atol=1e-9), e
+        assert np.all(pwl(g, grid[off]) == 0.0), e
+        assert np.all(pwl(g, grid[~on & ~off]) < 1.0 + 1e-12)
+    assert vecs == ["v(cs0)", "v(cs1)", "v(cs2)", "v(cs3)", "v(sn_7)", "v(sn_8)"] and taps == [7, 8]
+    # a precharge equal to the tap's voltage: the old per-event model needed a kick and refused
+    # it, the sequence model does not
+    same = [dict(evs[0], pre=8 / 15)] + evs[1:]
+    _evs, _tm, _ts, pre2, circ2, vecs2, _taps = _short16(d16, ideal(16), same)
+    assert re.search(r"^VPRE0 pre0 0 PWL\(0 0\.576 ", circ2, re.M) and vecs2 == vecs
+
+
+def test_pathcheck_circuits_pwl_times_increase(d16):
+    # ngspice warns "non-increasing PWL time points" for a source whose times do not increase;
+    # the kickback deck's sources are held to increasing times (test_bench_sources_pwl), the
+    # model's are held to the same. The gates of the last events are where this can fail: the
+    # kickback bench stops an edge after the last window's end, and with the short list at 16
+    # taps event 2's phase end + edge falls on t_stop and event 3's phase end lies after it.
     v = ideal(16)
-    circ, ics, vecs = pathcheck.circuits(d16, evs, v, 1e-4, 0.5e-12, design.tap_net, netlister.um)
-    assert vecs == ["v(p0_4)", "v(s0_8)", "v(p1_4)", "v(s1_7)", "v(p2_4)", "v(s2_0)", "v(p3_4)", "v(s3_15)"]
-    res = re.findall(r"^R(\d+)_(\d+) \S+ \S+ (\S+)$", circ, re.M)
-    assert len(res) == 4 * 15 and all(float(x[2]) == pytest.approx(720.0) for x in res)
-    assert len(re.findall(r"^XM0_", circ, re.M)) == 8                     # 4 stages x 2 devices
-    cp = float(re.search(r"^CP0_4 p0_4 0 (\S+)$", circ, re.M).group(1))
-    assert 0.5e-12 < cp < 0.6e-12                                          # the 0.5 pF on the last node
-    ic = dict(re.findall(r"v\((\w+)\)=(\S+)", ics))
-    assert float(ic["p0_4"]) == 0.0 and float(ic["p1_4"]) == pytest.approx(1.08)   # precharges
-    assert float(ic["p0_1"]) == pytest.approx(v[8])
-    same = [dict(evs[0], pre=8 / 15)]
-    with pytest.raises(pathcheck.PathError):
-        pathcheck.circuits(d16, same, v, 1e-4, 0.5e-12, design.tap_net, netlister.um)
+    evs, tm, t_stop, pre, circ, vecs, taps = _short16(d16, v)
+    src = _circuit_pwl(circ)
+    assert {f"VG{e}" for e in range(4)} <= set(src)
+    bad = [name for name, (ts, _vs) in src.items() if not (ts[0] == 0.0 and np.all(np.diff(ts) > 0))]
+    assert bad == [], f"PWL times do not increase: {bad} (t_stop {t_stop:.9g})"
 
 
 # =============================================================================================
@@ -1197,8 +1413,8 @@ def test_figure_covered():
     assert benchrun.figure_covered(fig, _xc((0, None), (1, inside)))[0] is True
     for r in pathcheck.RATIO_TOL:
         assert benchrun.figure_covered(fig, _xc((1, {"ratio": r})))[0] is True
-    # 1.5 and 0.65 lie inside the kicked tap's recording tolerance but outside the OUT term's
-    for r in (1.5, 0.65, 0.69, 1.41, 2.0, 0.3, None):
+    # 1.5 lies inside the kicked tap's recording tolerance but outside the OUT term's
+    for r in (1.5, 0.55, 0.59, 1.41, 2.0, 0.3, None):
         assert benchrun.figure_covered(fig, _xc((1, {"ratio": r})))[0] is False, r
     assert benchrun.figure_covered(fig, _xc((1, None)))[0] is False          # no tap record
     assert benchrun.figure_covered(fig, _xc((0, inside)))[0] is False        # event missing

@@ -37,9 +37,10 @@ Any tap count but 16, 64 or 256 is refused with an error and nothing is written.
 
 ## The flow (Makefile targets) and how each step decides
 
-compile → drc, lvs (ladder and wrapper), pex (Magic R and C) → bench (tap DC sweep and ladder
-current at tt/ss/ff × 1.08/1.32 V on schematic and extracted netlists; 4-sample Monte Carlo at
-tt, 1.08 V on the schematic) → check (the specification table) → unmet (the unmet list, under four headings: binding rows,
+compile → drc, lvs (ladder and wrapper), pex (Magic R and C) → bench (three benches, each at
+tt/ss/ff × 1.08/1.32 V on schematic and extracted netlists and in a 4-sample Monte Carlo at
+tt, 1.08 V on the schematic: the tap DC sweep and ladder current, the kickback / tap-recovery
+bench and the dynamic channel-to-channel bench; one line printed as each run ends) → check (the specification table) → unmet (the unmet list, under four headings: binding rows,
 parts not built, faults, review; it exits 1 when a row once met is missed or an input is
 missing or garbled, never for unmet items alone).
 The sign-off steps run in parallel over the cores (`make -j`); each ngspice run has one thread.
@@ -49,7 +50,7 @@ The sign-off steps run in parallel over the cores (`make -j`); each ngspice run 
 | drc | kit `run_drc.py`, `--antenna`, `--no_density`; main, maximal (extra), recommended, off-grid and angle rules | zero `<item>` in the `.lyrdb` and every section's log present, the main and maximal logs ending in "completed"; an empty report with a non-zero exit or an `ERROR` line of `run_drc.py` is undecided and fails; the result file of an earlier run is removed first; density and fill are not checked on a block without fill (only on a finished tile) |
 | lvs | kit `run_lvs.py --run_mode=deep`, strict ports, no `--implicit_nets`, no `--ignore_top_ports_mismatch` | log says the netlists match, the `.lvsdb` is whole (balanced) and its cross-reference holds no error entry, device counts per model agree, no black box; run on the ladder and on `ladder16_wrap`, which calls the ladder by position; a non-zero exit of `run_lvs.py` fails, and its own "Status PASS" summary line is never read (see below) |
 | pex | Magic with the kit's magicrc: devices, R (extresist), C with coupling | ports in the schematic's order, device counts equal, R and C present, no shorted ports, a DC op within 5 mV / 2 % of the schematic (currents of 1 uA or more; a non-finite value fails) |
-| bench | ngspice, `benches/tapdc.spice` | every run ends, parses and carries every value; ngspice's error, abort and singular-matrix lines fail the run; an op must be solved, by plain Newton or by ngspice's fallback chain (dynamic gmin, true gmin, source stepping; each ends with a Newton solve of the unchanged circuit): a failed method not followed by a later one, or failed source stepping, fails the run; the number of fallback methods started is kept in bench.json; a missing extracted netlist is "not run", never a pass, and fails the step (exit 1); the Monte Carlo samples must differ from each other and from the nominal run by more than 1 uV |
+| bench | ngspice, `benches/tapdc.spice`, `benches/kickback.spice` (benches kickback and c2c), `benches/switch_path.spice` (the kickback cross-check) | every run ends, parses and carries every value; ngspice's error, abort and singular-matrix lines fail the run; an op must be solved, by plain Newton or by ngspice's fallback chain (dynamic gmin, true gmin, source stepping; each ends with a Newton solve of the unchanged circuit): a failed method not followed by a later one, or failed source stepping, fails the run; the number of fallback methods started is kept in bench.json; a missing extracted netlist is "not run", never a pass, and fails the step (exit 1); the Monte Carlo samples must differ from each other and from the nominal run by more than 1 uV; kickback and c2c runs also need ngspice's own `meas` of each capacitor (the second reader) within 10 uV of the Python reader, and the reduced model (benches/switch_path.spice) within 0.6..1.4 of the waveform: its time at every kickback event, its spread at every c2c address (see Kickback benches) |
 | check | `ladder.speccheck` against `spec/ladder.yaml` | binding rows (256 taps, 1.08 V) pass; at 16 taps every row is stretch and gates nothing |
 
 ### What LVS leans on, and what it does not read
