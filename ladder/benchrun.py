@@ -403,6 +403,20 @@ def figures(vc, i_a):
             "c2c_lsb": measure.c2c(vc), "current_ua": measure.current_ua(i_a)}
 
 
+def guarded(rec, body):
+    """Run body(); any error fails the run with its reason (a bug here still fails the run,
+    never passes it). Records the seconds it took."""
+    t0 = time.monotonic()
+    try:
+        body()
+    except (BenchError, ValueError, OSError) as e:
+        rec.update(status="fail", reason=str(e))
+    except Exception as e:  # noqa: BLE001
+        rec.update(status="fail", reason=f"{type(e).__name__}: {e}")
+    rec["seconds"] = round(time.monotonic() - t0, 3)
+    return rec
+
+
 def execute(run, out, d, ngdir, template, netlists, timeout_s, spec=None):
     if run.get("bench", "tapdc") != "tapdc":
         return execute_kickback(run, out, d, ngdir, template, netlists, timeout_s, spec)
@@ -414,8 +428,8 @@ def execute(run, out, d, ngdir, template, netlists, timeout_s, spec=None):
         rec.update(status=nstatus, reason=src, seconds=0.0)
         return rec
     rec.update(netlist_source=src, netlist_sha256=sha256(text))
-    t0 = time.monotonic()
-    try:
+
+    def body():
         folder = prepare(run, out, d, ngdir, template, netlists)
         fallbacks = run_ngspice(folder, timeout_s)
         vc, i_a = parse_tapdc((folder / OUTFILE).read_text(errors="replace"), d.taps)
@@ -436,12 +450,8 @@ def execute(run, out, d, ngdir, template, netlists, timeout_s, spec=None):
                    taps_v={f"OUT{c}": vc[c].tolist() for c in range(NCH)},
                    i_vrefp_a=i_a.tolist(),
                    cross_check=xc, op_fallbacks=fallbacks)
-    except (BenchError, ValueError, OSError) as e:
-        rec.update(status="fail", reason=str(e))
-    except Exception as e:  # noqa: BLE001  a bug here still fails the run, never passes it
-        rec.update(status="fail", reason=f"{type(e).__name__}: {e}")
-    rec["seconds"] = round(time.monotonic() - t0, 3)
-    return rec
+
+    return guarded(rec, body)
 
 
 SECOND_READER_TOL_V = 1e-5     # V: ngspice meas vs this reader at the same instants (both interpolate linearly)
@@ -501,8 +511,8 @@ def execute_kickback(run, out, d, ngdir, template, netlists, timeout_s, spec):
         rec.update(status=nstatus, reason=src, seconds=0.0)
         return rec
     rec.update(netlist_source=src, netlist_sha256=sha256(text))
-    t0 = time.monotonic()
-    try:
+
+    def body():
         tm = kickback.timing(spec)
         evs = kickback.events(spec, bench, form, d.taps)
         folder = prepare(run, out, d, ngdir, template, netlists, spec)
@@ -564,12 +574,8 @@ def execute_kickback(run, out, d, ngdir, template, netlists, timeout_s, spec):
             rec.update(status="fail", reason="cross-check: reduced model and waveform disagree on the "
                                              "spread at tap(s) " + ", ".join(
                                                  f"{x['tap']} (ratio {x['ratio']})" for x in bad[:3]))
-    except (BenchError, ValueError, OSError) as e:
-        rec.update(status="fail", reason=str(e))
-    except Exception as e:  # noqa: BLE001  a bug here still fails the run, never passes it
-        rec.update(status="fail", reason=f"{type(e).__name__}: {e}")
-    rec["seconds"] = round(time.monotonic() - t0, 3)
-    return rec
+
+    return guarded(rec, body)
 
 
 def mc_vector(r):

@@ -70,6 +70,41 @@ of `run_lvs.py`. A test replays such a crashed run (summary "Status PASS", log c
 "Starting SG13G2 LVS Comparison", `.lvsdb` without its cross-reference), with the kit exiting
 0 and non-zero: both fail (`tests/test_gate_cli_drc_lvs.py`).
 
+## Kickback benches
+
+Written into the specification's definitions (`spec/ladder.yaml`, `definitions:` and
+`kickback:`), with the timing of the prototype of "A High-Speed Parallel Pipeline A/D Converter
+Technique in CMOS" (Chapter 8, Prototype Chip; Section 7.2 for the clock phases): aggregate rate
+85 MS/s, T = 1/(85 MHz) = 11.76 ns; channel c (0..3) starts its reference phase at c*T, every
+4T, and holds the ladder for 2T. Each channel drives a 0.5 pF bench capacitor; at the start of
+its phase its address steps to a new tap and the capacitor, precharged by the bench to the far
+end of the span (the worst charge), is connected to OUTc.
+
+- `recovery` row: the later of two times after each event, the capacitor within 0.5 LSB of the
+  tap's DC value and every string tap within 0.5 LSB of its own, both staying there until the
+  next event (T later); worst over events. The window is that one T: a level not back by its
+  end is a failing figure, printed `> 11.76` with the deviation left, never a time-out.
+- `c2c` row (dynamic): the four channels take one tap in successive phases, precharged to 0, 1,
+  1/4 and 3/4 of the span; the spread of the four capacitors at the end of their phases, in LSB.
+  The DC sweep's static spread is printed on a line of its own.
+- Event lists (`kickback.recovery`, `kickback.c2c`), the same at every N: CI runs the short
+  form (recovery: ch0 to N/2, ch1 to N/2-1 while ch0 holds, ch2 to tap 0, ch3 to tap N-1;
+  c2c: all four at N/2); `make kickback-full` runs the full form (every channel at every
+  short-list tap; c2c at N/2, N/4, 3N/4 and both ends).
+- Cross-checks of every run: (1) ngspice's own `meas` of each capacitor at every window and
+  phase end against the Python reader of the waveform file (agree within 10 uV; seen 0.4 to
+  0.6 uV); (2) a reduced model simulated apart (`benches/switch_path.spice`, `ladder/pathcheck.py`):
+  the string as an RC line from the run's DC op, tap capacitance counted from the transistor
+  terminals on each tap, only each event's path devices, the bench's capacitors and precharge.
+  Kickback: per event, model time / waveform time to a common deviation must lie in 0.6..1.4;
+  c2c: model spread / measured spread likewise (or both below half the limit). With exponential
+  settling the ratio is the ratio of the time constants, so a factor of 2 in R or C, a reading
+  before the event or a wrong tap falls outside. Seen at 16 taps (seed 20261217..20261220 for the
+  samples): kickback 0.976..1.025 on the schematic and samples, 0.796..0.939 extracted (the
+  extracted wiring slows the real path); c2c 0.886..1.023 schematic, 0.720..0.936 extracted; at
+  256 taps (schematic, 1.08 V) kickback 0.825..1.240. The kicked tap's own time is compared and
+  recorded (0.6..1.67); it gates only when it sets the figure, which it does in no run today.
+
 ## The layout in one paragraph
 
 One column of rppd segments (the kit's SG13_dev `rppd` PCell) with a dummy segment at each end,
