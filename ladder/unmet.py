@@ -92,7 +92,7 @@ def binding_rows(spec, build, root=ROOT):
     if sc is None:
         sc, rpath = load_record(root, b["taps"])
         if sc is not None:
-            src = f" [recorded in {os.path.relpath(rpath, root)}, not run here: {sc['made_by']}]"
+            src = f" [recorded in {os.path.relpath(rpath, root)}, not run here]"
     out = []
     for rid in b["rows"]:
         r = rows[rid]
@@ -106,6 +106,7 @@ def binding_rows(spec, build, root=ROOT):
             out.append((rid, False, f"{lim}: not measured"))
             continue
         bad = [e for e in ent if e.get("verdict") != "PASS"]
+        nfail = sum(e.get("verdict") == "FAIL" for e in ent)
         nrun = sum(e.get("verdict") == "NOT RUN" for e in ent)
         worst = worst_entry(ent, r["sense"])
         if worst is None:
@@ -114,9 +115,19 @@ def binding_rows(spec, build, root=ROOT):
         gt = "> " if rid == "recovery" and worst.get("recovered") is False else ""
         txt = (f"{lim}: worst {gt}{worst.get('value')} ({worst.get('corner')}, {worst.get('netlist')}"
                + (f"; {worst.get('note')}" if rid == "recovery" and worst.get("note") else "") + ")")
-        txt += "" if not bad else f"; {len(bad)} of {len(ent)} fail" + (f" ({nrun} not run)" if nrun else "")
+        txt += "" if not bad else f"; of {len(ent)} lines {nfail} fail, {nrun} not run"
         out.append((rid, not bad and not src, txt + src))
     return out
+
+
+def record_note(spec, build, root=ROOT):
+    """The command that made the record the binding rows are read from, or None when a build of
+    the binding size is there (or no record)."""
+    taps = spec["binding"]["taps"]
+    if load_json(os.path.join(build, f"ladder{taps}", "results", "speccheck.json")) is not None:
+        return None
+    rec, path = load_record(root, taps)
+    return None if rec is None else f"{os.path.relpath(path, root)}: {rec['made_by']}"
 
 
 def worst_entry(entries, sense):
@@ -187,10 +198,13 @@ def main(argv=None):
               file=sys.stderr)
         return 1
     print(f"== Unmet figures ({len(unmet)}) ==")
+    note = record_note(load_yaml(os.path.join(ROOT, "spec", "ladder.yaml")), a.build)
     for head, kinds in GROUPS:
         items = [u for u in unmet if u[0] in kinds]
         if items:
             print(f"-- {head} ({len(items)}) --")
+        if items and head == "binding rows" and note:
+            print(f"  (figures recorded by a run not made here, never counted as met: {note})")
         for kind, rid, txt in items:
             print(f"  [{kind}] {rid}: {txt}")
     if not unmet:

@@ -107,3 +107,97 @@ def test_fault_recorded_but_not_caught_is_listed_as_such(tmp_path):
     faults = {r: t for k, r, t in u if k == "fault"}
     assert faults["lvs_tap_short"].endswith("NOT CAUGHT")
     assert "lvs_net_open" not in faults
+
+
+# ---- the committed record of the binding size (reports/ladder256_rows.json) -------------------
+
+def record(root, entries, taps=256, made_by="make TAPS=256 ... (test)", over=None):
+    """Write reports/ladder<taps>_rows.json; `over` replaces fields inside it (the file name
+    stays the one of `taps`)."""
+    d = root / "reports"
+    d.mkdir(exist_ok=True)
+    rec = dict(taps=taps, made_by=made_by, entries=entries)
+    rec.update(over or {})
+    (d / f"ladder{taps}_rows.json").write_text(json.dumps(rec))
+
+
+def test_record_gives_the_figures_and_is_never_met(tmp_path):
+    root = tree(tmp_path)
+    # every row passes in the record: still listed (a record is not a run of this commit)
+    record(root, [entry(r, 0.01, "PASS") for r in ("dnl", "inl", "recovery", "c2c", "current", "area")])
+    u, reg = unmet.collect(str(root), str(root / "build"))
+    rows = {r: t for k, r, t in u if k == "binding row"}
+    assert list(rows) == ["dnl", "inl", "recovery", "c2c", "current", "area"]
+    assert all("worst 0.01 (tt, schematic)" in t and "[recorded in reports/ladder256_rows.json, not run here]" in t
+               for t in rows.values())
+    assert reg == []
+    note = unmet.record_note(yaml.safe_load(open(root / "spec" / "ladder.yaml")), str(root / "build"), str(root))
+    assert note == "reports/ladder256_rows.json: make TAPS=256 ... (test)"
+
+
+def test_record_counts_fail_and_not_run_apart(tmp_path):
+    root = tree(tmp_path)
+    record(root, [entry("c2c", 109.1, "FAIL", "ss"), entry("c2c", 62.5, "FAIL", "ff"),
+                  dict(row="c2c", verdict="NOT RUN", corner="tt", netlist="extracted", supply=1.08, taps=256)])
+    u, _ = unmet.collect(str(root), str(root / "build"))
+    t = [t for k, r, t in u if r == "c2c"][0]
+    assert "worst 109.1 (ss, schematic)" in t and "of 3 lines 2 fail, 1 not run" in t
+
+
+def test_recovery_not_back_is_printed_with_its_bound(tmp_path):
+    root = tree(tmp_path)
+    e = entry("recovery", 11.7647, "FAIL")
+    e.update(recovered=False, note="> window (11.76 ns): 131 LSB left (event 3, out)")
+    record(root, [e])
+    u, _ = unmet.collect(str(root), str(root / "build"))
+    t = [t for k, r, t in u if r == "recovery"][0]
+    assert "worst > 11.7647 (tt, schematic; > window (11.76 ns): 131 LSB left" in t
+
+
+def test_a_build_of_the_size_takes_the_place_of_the_record(tmp_path):
+    root = tree(tmp_path)
+    record(root, [entry("dnl", 0.3, "FAIL")])
+    speccheck(root, [entry("dnl", 0.01, "PASS")])
+    u, _ = unmet.collect(str(root), str(root / "build"))
+    assert "dnl" not in [r for k, r, _ in u if k == "binding row"]
+    assert unmet.record_note(yaml.safe_load(open(root / "spec" / "ladder.yaml")), str(root / "build"), str(root)) is None
+
+
+@pytest.mark.parametrize("over", [dict(taps=64), dict(made_by=""), dict(made_by=None), dict(entries="x")])
+def test_garbled_record_fails(tmp_path, over):
+    root = tree(tmp_path)
+    record(root, [entry("dnl", 0.01, "PASS")], over=over)
+    with pytest.raises(unmet.UnmetError, match="garbled"):
+        unmet.collect(str(root), str(root / "build"))
+
+
+def test_truncated_record_fails(tmp_path):
+    root = tree(tmp_path)
+    record(root, [entry("dnl", 0.01, "PASS")])
+    p = root / "reports" / "ladder256_rows.json"
+    p.write_text(p.read_text()[:20])
+    with pytest.raises(unmet.UnmetError, match="garbled"):
+        unmet.collect(str(root), str(root / "build"))
+
+
+def test_the_committed_record_holds_the_binding_rows():
+    """reports/ladder256_rows.json (the 256-tap figures of today's design) is readable, names the
+    command that made it and holds an entry for every binding row at the binding supply."""
+    spec = yaml.safe_load(open(os.path.join(ROOT, "spec", "ladder.yaml")))
+    rec, path = unmet.load_record(ROOT, 256)
+    assert rec is not None, path
+    assert "ladder.benchrun" in rec["made_by"] and "--bench kickback,c2c" in rec["made_by"]
+    rows = {e["row"] for e in rec["entries"] if e["supply"] == spec["binding"]["supply_v"]}
+    assert rows == set(spec["binding"]["rows"])
+
+
+def test_speccheck_record_needs_the_command_that_made_it(tmp_path):
+    from ladder import speccheck
+    with pytest.raises(SystemExit) as e:
+        speccheck.main(["--out", str(tmp_path / "ladder16"), "--record", str(tmp_path / "r.json")])
+    assert e.value.code == 2
+    with pytest.raises(SystemExit) as e:
+        speccheck.main(["--out", str(tmp_path / "ladder16"), "--record", str(tmp_path / "r.json"),
+                        "--made-by", "  "])
+    assert e.value.code == 2
+    assert not (tmp_path / "r.json").exists()

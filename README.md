@@ -126,10 +126,11 @@ seeds 20261217 to 20261220 (sample i has seed 20261217 + i), on 2026-12-17:
 | LVS | match on the ladder and the wrapper (17 rppd, 136 + 136 MOS); also match at 64 and 256 taps |
 | Extraction | Magic R and C with coupling; DC op within 5 mV / 2 % of the schematic |
 | Worst DNL / INL | 0.042 / 0.050 LSB (Monte Carlo sample 1 / sample 0, tt, 1.08 V); corners, schematic and extracted, below 2e-4 LSB |
-| Worst channel-to-channel (static DC sweep) | 1.3e-5 LSB |
+| Worst channel-to-channel, dynamic (c2c row, four phased 0.5 pF channels) | CI_C2C |
+| Channel-to-channel, static DC sweep (reported, not the row) | 1.3e-5 LSB |
 | Worst ladder current | 167.3 uA (extracted, ff, 1.32 V) |
 | Area | 0.002484 mm2 (16 taps); 0.0100 mm2 at 64, 0.0438 mm2 at 256 taps from `python -m ladder compile` |
-| Tap recovery after kickback | not run: no kickback bench yet |
+| Tap recovery after kickback | CI_REC |
 
 `bash .ci/run` on a clean clone of commit e9feb91 with an empty HOME, on 2 cores
 (`taskset -c 0,1`), ended green in 314 s: layout 3.9 s, DRC 37.6 s and 70.8 s, LVS 6.6 s and
@@ -161,9 +162,6 @@ on 2026-12-17. Four survivors then got killing tests; the fifth (m10, equivalent
 specification holds an area row) stands in the unmet list's review section with its reason.
 
 Known limits of this state, not yet fixed:
-- The 256-tap DC bench on the schematic netlist did not end within the bench's 900 s time-out
-  (a 256-tap compile writes 4,144 MOS, i.e. 2,040 transmission gates and 32 inverters, plus 257
-  rppd; Sparse 1.3); the 256-tap size is on the unmet list.
 - Magic extraction of the 256-tap instance took 472 s; the resistance network Magic writes is not
   bit-identical from run to run (R counts differ by about 1 %), so extracted figures move in their
   last digits between runs (e.g. extracted channel-to-channel at ss, 1.08 V: 6.7e-9 and 7.1e-6 LSB
@@ -175,6 +173,53 @@ Known limits of this state, not yet fixed:
 
 All Python packages named in the issues (numpy, gdstk, klayout, PyYAML, pytest) were served by
 the package registry at the versions pinned in requirements.txt.
+
+## 256 taps today: the binding rows measured
+
+The benches end at 256 taps (4,144 MOS, i.e. 2,040 transmission gates and 32 inverters, plus
+257 rppd). Figures of today's design (the placeholder sizes of `ladder/sizing.py`), schematic
+netlist, 1.08 V, made on 2026-12-17 by
+
+```
+make TAPS=256 bench-schematic BENCH_ARGS="--supplies 1.08 --no-mc --timeout 7200"
+.venv/bin/python -m ladder.benchrun --out build/ladder256 --netlist schematic --bench kickback,c2c --supplies 1.08 --no-mc --timeout 7200 --jobs 4
+.venv/bin/python -m ladder.speccheck --out build/ladder256 --record reports/ladder256_rows.json --made-by "..."
+```
+
+and kept in `reports/ladder256_rows.json`, which the unmet list reads when no 256-tap build is
+there (CI builds 16 taps): it prints these rows with their values and never counts them as met.
+
+| row | tt | ss | ff | limit |
+|---|---|---|---|---|
+| DNL (LSB) | 0.0034 | 0.00036 | 0.022 | 0.25 |
+| INL (LSB) | 0.0062 | 0.0021 | 0.017 | 0.5 |
+| tap recovery (ns) | > 11.76: 131 LSB left | > 11.76: 154 LSB left | > 11.76: 101 LSB left | 8 |
+| channel-to-channel, dynamic (LSB) | 87.0 | 109.1 | 62.5 | 0.1 |
+| ladder current (uA) | 7.26 | 6.67 | 7.96 | 400 |
+| area (mm2) | 0.0438 (layout) | | | 0.05 |
+
+Recovery and c2c fail by two to three orders of magnitude: a 0.5 pF capacitor charged through
+eight 1 um transmission gates in series (about 49 kOhm each at mid-rail at ss) and a 149 kOhm
+string cannot come back in one T. No event comes back within its window, on either term: the
+capacitor is still 39 to 154 LSB away at the window's end, the string taps 1.8 to 20 LSB (a
+kicked tap peaks at 18 to 33 LSB); the worst is channel 3 going from VREFN to tap 255. Not run at 256 taps: the
+extracted netlist (Magic extraction of the 256-tap instance takes about 8 minutes, and its
+benches were not tried), the 1.32 V stretch supply and the Monte Carlo samples; those lines
+print NOT RUN. The reduced model agreed with each 256-tap kickback event within 0.825..1.240
+and with each c2c spread within 0.994..1.013.
+
+Benchmark (not a timed test): one run each at ss, 1.08 V, schematic, each ngspice pinned to
+a core of its own (`taskset -c N`), the machine's other cores busy with other runs:
+
+| run | command | time |
+|---|---|---|
+| tap DC sweep, 256 taps | `taskset -c 6 .venv/bin/python -m ladder.benchrun --out <dir>/ladder256 --netlist schematic --bench tapdc --corners ss --supplies 1.08 --no-mc --jobs 1` | BM_TAPDC |
+| short kickback run, 256 taps | the same with `--bench kickback` (`taskset -c 7`) | 291.8 s (ngspice's transient of 59 ns, then the reduced model) |
+
+The tap DC sweep is one `dc` analysis walking the addresses in Gray order with 8 points a step;
+it replaced one `op` per address, which needed ngspice's gmin stepping at almost every address
+at 256 taps (about a minute each, i.e. more than 4 hours a run; a sweep with 4 points a step
+still fell back to gmin stepping every few addresses).
 
 ## Folders
 
