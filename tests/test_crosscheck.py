@@ -113,16 +113,41 @@ def test_monte_carlo_moves_the_taps_by_the_expected_amount():
     assert all(1e-3 < x < 0.2 for x in dnl), dnl
 
 
-def deck(run):
-    return open(os.path.join(BUILD16, run["folder"], "tapdc.spice")).read()
+def deck(run, name="tapdc.spice"):
+    return open(os.path.join(BUILD16, run["folder"], name)).read()
 
 
-def test_bench_corners_supplies_temperature_match_the_spec():
-    b = bench()
+def result_of(bench_name):
+    if bench_name == "tapdc":
+        return bench()
+    return json.load(open(need(os.path.join(BUILD16, "results", f"{bench_name}.json"))))
+
+
+@pytest.mark.parametrize("bench_name,deck_name", [("tapdc", "tapdc.spice"), ("kickback", "kickback.spice"),
+                                                  ("c2c", "kickback.spice")])
+def test_bench_corners_supplies_temperature_match_the_spec(bench_name, deck_name):
+    b = result_of(bench_name)
     corners = SPEC["corners"]
     seen = set()
     for r in b["runs"]:
-        text = deck(r)
+        text = deck(r, deck_name)
+        if deck_name == "kickback.spice":
+            # the load and the timing of the specification's definitions, in the filled deck
+            caps = re.findall(r"^CS[0-3]\s+cs[0-3]\s+0\s+(\S+)", text, re.M)
+            assert [float(c) for c in caps] == [0.5e-12] * 4, r["name"]
+            T = 1 / 85e6
+            for c in range(4):       # channel c connects at lead + c*T for 2T (every 4T after)
+                pw = re.search(rf"^VCON{c}\s+con{c}\s+0\s+PWL\(([^)]*)\)", text, re.M).group(1).split()
+                pts = [(float(pw[i]), float(pw[i + 1])) for i in range(0, len(pw), 2)]
+                rise = [t for (t, v), (_t2, v2) in zip(pts, pts[1:]) if v == 0 and v2 == 1]
+                fall = [t for (t, v), (_t2, v2) in zip(pts, pts[1:]) if v == 1 and v2 == 0]
+                assert rise[0] == pytest.approx(1e-9 + c * T, abs=1e-15), (r["name"], c)
+                assert fall[0] - rise[0] == pytest.approx(2 * T, abs=1e-15), (r["name"], c)
+                assert all(b - a == pytest.approx(4 * T, abs=1e-15) for a, b in zip(rise, rise[1:]))
+            # the reduced model of the cross-check runs the run's corner, nominal section
+            sp = deck(r, "switch_path.spice")
+            assert re.search(r"^\.lib\s+cornerMOSlv\.lib\s+(\S+)", sp, re.M).group(1) == corners[r["corner"]]["mos"]
+            assert float(re.search(r"^\.temp\s+(\S+)", sp, re.M).group(1)) == SPEC["temperature_c"]
         mos = re.search(r"^\.lib\s+cornerMOSlv\.lib\s+(\S+)", text, re.M).group(1)
         res = re.search(r"^\.lib\s+cornerRES\.lib\s+(\S+)", text, re.M).group(1)
         temp = float(re.search(r"^\.temp\s+(\S+)", text, re.M).group(1))

@@ -213,8 +213,8 @@ a core of its own (`taskset -c N`), the machine's other cores busy with other ru
 
 | run | command | time |
 |---|---|---|
-| tap DC sweep, 256 taps | `taskset -c 6 .venv/bin/python -m ladder.benchrun --out <dir>/ladder256 --netlist schematic --bench tapdc --corners ss --supplies 1.08 --no-mc --jobs 1` | BM_TAPDC |
-| short kickback run, 256 taps | the same with `--bench kickback` (`taskset -c 7`) | 291.8 s (ngspice's transient of 59 ns, then the reduced model) |
+| tap DC sweep, 256 taps | `taskset -c 6 .venv/bin/python -m ladder.benchrun --out <dir>/ladder256 --netlist schematic --bench tapdc --corners ss --supplies 1.08 --no-mc --jobs 1` | 923.7 s (2,041 sweep points; 8 fell back to ngspice's dynamic gmin stepping, which completed) |
+| short kickback run, 256 taps | the same with `--bench kickback` (`taskset -c 7`) | 291.8 s (one op and a 48 ns transient of 1,995 time points, then the reduced model) |
 
 The tap DC sweep is one `dc` analysis walking the addresses in Gray order with 8 points a step;
 it replaced one `op` per address, which needed ngspice's gmin stepping at almost every address
