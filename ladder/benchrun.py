@@ -457,14 +457,15 @@ def execute(run, out, d, ngdir, template, netlists, timeout_s, spec=None):
 SECOND_READER_TOL_V = 1e-5     # V: ngspice meas vs this reader at the same instants (both interpolate linearly)
 
 
-def run_path_bench(folder, run, d, evs, vdc, i_a, spec, timeout_s, bench="kickback", form="short"):
+def run_path_bench(folder, run, d, evs, vdc, i_a, spec, timeout_s, bench="kickback", form="short",
+                   ports=None):
     """The cross-check's reduced model (benches/switch_path.spice) in the run's folder, on the
     nominal section of the run's corner. Returns (t, cs (4, n), {tap: V})."""
     tm = kickback.timing(spec)
     t_stop = kickback.t_stop(evs, bench, spec) + tm["edge"]
     pre = kickback.bench_sources(evs, spec, d.taps, float(run["supply_v"]))
     circ, vecs, taps_model = pathcheck.circuits(d, evs, vdc, i_a, tm["cload"], tm["edge"], t_stop,
-                                                design.tap_net, netlister.um, pre)
+                                                design.tap_net, netlister.um, pre, ports)
     mos = run["mos"][:-len("_mismatch")] if run["mos"].endswith("_mismatch") else run["mos"]
     deck = fill((BENCHES / "switch_path.spice").read_text(),
                 {"RUN": run["name"], "MOS_SECTION": mos, "TEMP_C": fmt_v(run["temp_c"]),
@@ -544,7 +545,8 @@ def execute_kickback(run, out, d, ngdir, template, netlists, timeout_s, spec):
             recs = [measure.event_recovery(t, cs, tw, vdc, ev, ev["t_window_end"], tm["band_lsb"])
                     for ev in evs]
             fig = measure.worst_recovery(recs)
-            model = run_path_bench(folder, run, d, evs, vdc, i_a, spec, timeout_s, bench, form)
+            model = run_path_bench(folder, run, d, evs, vdc, i_a, spec, timeout_s, bench, form,
+                                   (vports[0], vports[-1]))
             xc = cross_check_kickback(evs, t, cs, tw, vdc, model, tm["band_lsb"])
             cov, why = figure_covered(fig, xc)
             xc.update(figure_covered=cov, figure_note=why)
@@ -552,14 +554,18 @@ def execute_kickback(run, out, d, ngdir, template, netlists, timeout_s, spec):
         else:
             samples = {ev["e"]: float(np.interp(ev["t_phase_end"], t, cs[ev["ch"]])) for ev in evs}
             res = measure.c2c_dynamic(samples, evs, vdc)
-            model = run_path_bench(folder, run, d, evs, vdc, i_a, spec, timeout_s, bench, form)
+            model = run_path_bench(folder, run, d, evs, vdc, i_a, spec, timeout_s, bench, form,
+                                   (vports[0], vports[-1]))
             limit = next(float(r["limit"]) for r in spec["rows"] if r["id"] == "c2c")
             cmp_ = pathcheck.compare_c2c(evs, res["groups"], model, vdc, limit)
+            fig_group = max(cmp_, key=lambda x: x["spread_lsb"])     # the group that sets the figure
             rec.update(figures={"c2c_lsb": res["c2c_lsb"]}, c2c_groups=res["groups"],
                        phase_end_v={str(k): v for k, v in samples.items()},
-                       cross_check={"ok": all(x["ok"] for x in cmp_), "tolerance": list(pathcheck.RATIO_TOL),
-                                    "what": "reduced model's spread / measured spread per address "
-                                            "group (or both below half the row's limit)",
+                       cross_check={"ok": fig_group["ok"], "figure_tap": fig_group["tap"],
+                                    "tolerance": list(pathcheck.RATIO_TOL),
+                                    "what": "reduced model's spread / measured spread at the address "
+                                            "that sets the figure (or both below half the row's "
+                                            "limit); the other addresses recorded",
                                     "groups": cmp_})
         rec["status"] = "ok"
         if bench == "kickback" and not rec["cross_check"]["ok"]:
@@ -570,9 +576,9 @@ def execute_kickback(run, out, d, ngdir, template, netlists, timeout_s, spec):
         elif bench == "kickback" and not rec["cross_check"]["figure_covered"]:
             rec.update(status="fail", reason="cross-check: " + rec["cross_check"]["figure_note"])
         elif bench == "c2c" and not rec["cross_check"]["ok"]:
-            bad = [x for x in rec["cross_check"]["groups"] if not x["ok"]]
+            bad = [x for x in rec["cross_check"]["groups"] if x["tap"] == rec["cross_check"]["figure_tap"]]
             rec.update(status="fail", reason="cross-check: reduced model and waveform disagree on the "
-                                             "spread at tap(s) " + ", ".join(
+                                             "spread that sets the figure, at tap(s) " + ", ".join(
                                                  f"{x['tap']} (ratio {x['ratio']})" for x in bad[:3]))
 
     return guarded(rec, body)

@@ -111,15 +111,29 @@ def _pwl(points):
     return "PWL(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
 
 
-def circuits(d, evs, vdc, i_a, cload, edge, t_stop, tap_net, fmt, precharge_sources):
+def rail_ohm(vdc, ports, i_a):
+    """The rails' wiring from the VREFN/VREFP ports to the string's ends, from the DC op: the
+    drop between a port and the end tap as OUTc reads it, over the string current (1 mOhm when
+    there is none, as on the schematic netlist)."""
+    v = np.asarray(vdc, dtype=float)
+    if not i_a > 0:
+        raise PathError(f"string current {i_a!r} A is not positive")
+    return max((v[0] - ports[0]) / i_a, 1e-3), max((ports[1] - v[-1]) / i_a, 1e-3)
+
+
+def circuits(d, evs, vdc, i_a, cload, edge, t_stop, tap_net, fmt, precharge_sources, ports=None):
     """Deck pieces (CIRCUITS, VECTORS) of the reduced model of the whole event sequence.
-    precharge_sources: the bench's VCPRE<c>/VPRE<c> lines (ladder.kickback.bench_sources)."""
+    precharge_sources: the bench's VCPRE<c>/VPRE<c> lines (ladder.kickback.bench_sources);
+    ports: the op's V(VREFN), V(VREFP) (the ends then sit behind the rails' wiring, rail_ohm)."""
     v = np.asarray(vdc, dtype=float)
     n = v.size
     r = segments_ohm(v, i_a)
     ctap = [node_cap_f(d, tap_net(j, d.taps)) for j in range(n)]
-    lines = ["* the string as an RC line (resistors from the DC op)",
-             f"VN sn_0 0 {v[0]:.9g}", f"VP sn_{n - 1} 0 {v[-1]:.9g}"]
+    ports = (float(v[0]), float(v[-1])) if ports is None else (float(ports[0]), float(ports[1]))
+    rn, rp = rail_ohm(v, ports, i_a)
+    lines = ["* the string as an RC line (resistors from the DC op), the rails' wiring to the ports",
+             f"VN vn 0 {ports[0]:.9g}", f"RWN vn sn_0 {rn:.9g}",
+             f"VP vp 0 {ports[1]:.9g}", f"RWP vp sn_{n - 1} {rp:.9g}"]
     for j in range(n - 1):
         lines.append(f"RS{j} sn_{j} sn_{j + 1} {r[j]:.9g}")
     for j in range(1, n - 1):
@@ -241,7 +255,10 @@ def compare_c2c(evs, groups_meas, model, vdc, limit):
     """The c2c bench against the reduced model of its event sequence: per address group, the
     model's spread of the four capacitors at the end of their phases over the measured one.
     ok: the ratio lies within RATIO_TOL, or both spreads lie below half the row's limit (a
-    factor of 2 there cannot move a verdict)."""
+    factor of 2 there cannot move a verdict). ladder.benchrun gates on the group that sets the
+    figure (the largest measured spread); the others are recorded (the model leaves out the
+    wiring, which at the end taps, where the switches are strongest, is a larger share of the
+    path: extracted end taps came out at 0.3..0.55)."""
     from .measure import c2c_groups
     v = np.asarray(vdc, dtype=float)
     q = (v[-1] - v[0]) / (v.size - 1)

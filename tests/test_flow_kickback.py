@@ -87,6 +87,8 @@ def test_c2c_samples_reread_from_the_waveform():
             assert abs(sr["ngspice_meas_v"] - v) <= benchrun.SECOND_READER_TOL_V
         xc = r["cross_check"]
         assert xc["ok"] is True and len(xc["groups"]) == len(measure.c2c_groups(r["events"]))
+        # the gate is the group that sets the figure (the short list has one group: N/2)
+        assert xc["figure_tap"] == max(r["c2c_groups"], key=lambda g: g["spread_lsb"])["tap"] == 8
         for g in xc["groups"]:
             assert g["both_below_half_limit"] or pathcheck.RATIO_TOL[0] <= g["ratio"] <= pathcheck.RATIO_TOL[1]
         # the figure from the samples, again

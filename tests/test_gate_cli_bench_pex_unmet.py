@@ -482,7 +482,8 @@ def test_binding_row_worst_is_a_measured_value_in_both_orders(tmp_path, rev):
     results(root, {"speccheck": {"ok": False, "entries": ent[::-1] if rev else ent}}, taps=256)
     u, _ = unmet.collect(str(root), str(root / "build"))
     t = {r: t for k, r, t in u if k == "binding row"}["dnl"]
-    assert "worst 0.3 (ss, schematic)" in t and "2 of 3 fail" in t, t
+    # FAIL and NOT RUN lines counted apart (a line not run is not a failure, nor a pass)
+    assert "worst 0.3 (ss, schematic)" in t and "of 3 lines 1 fail, 1 not run" in t, t
 
 
 @pytest.mark.parametrize("rev", [False, True])

@@ -1234,8 +1234,12 @@ def test_pathcheck_circuits(d16):
     evs, tm, t_stop, pre, circ, vecs, taps = _short16(d16, v)
     assert [(ev["ch"], ev["tap"]) for ev in evs] == [(0, 8), (1, 7), (2, 0), (3, 15)]
     # the string: ends on sources at the op, segments (V(t(i+1)) - V(ti)) / I
-    assert float(re.search(r"^VN sn_0 0 (\S+)$", circ, re.M).group(1)) == pytest.approx(v[0], rel=1e-8)
-    assert float(re.search(r"^VP sn_15 0 (\S+)$", circ, re.M).group(1)) == pytest.approx(v[15], rel=1e-8)
+    # the ends: sources at the op's port values (here the ends' own values: no ports given)
+    # behind the rails' wiring (1 mOhm when the op shows no drop)
+    assert float(re.search(r"^VN vn 0 (\S+)$", circ, re.M).group(1)) == pytest.approx(v[0], rel=1e-8)
+    assert float(re.search(r"^VP vp 0 (\S+)$", circ, re.M).group(1)) == pytest.approx(v[15], rel=1e-8)
+    assert float(re.search(r"^RWN vn sn_0 (\S+)$", circ, re.M).group(1)) == pytest.approx(1e-3)
+    assert float(re.search(r"^RWP vp sn_15 (\S+)$", circ, re.M).group(1)) == pytest.approx(1e-3)
     res = re.findall(r"^RS(\d+) sn_(\d+) sn_(\d+) (\S+)$", circ, re.M)
     assert [(int(a), int(b), int(c)) for a, b, c, _ in res] == [(j, j, j + 1) for j in range(15)]
     assert [float(r[3]) for r in res] == pytest.approx(list(np.diff(v) / 1e-4), rel=1e-8)
@@ -1436,3 +1440,66 @@ def test_result_names_and_plan():
     assert "kickback_schematic_ss_1.32" in names and "kickback_schematic_tt_1.08_s3" in names
     with pytest.raises(benchrun.BenchError):
         benchrun.plan(SPEC, ["schematic"], benches=("kick",))
+
+
+# =============================================================================================
+# 13. pathcheck.compare_c2c and rail_ohm
+# =============================================================================================
+
+def _c2c_model(evs, levels, n=400):
+    """A model output whose capacitor c sits at levels[e] from each event's phase end on."""
+    tend = max(ev["t_phase_end"] for ev in evs) + 1e-9
+    t = np.linspace(0.0, tend, n)
+    cs = np.zeros((4, n))
+    for ev in evs:
+        cs[ev["ch"], t >= ev["t_phase_end"] - 1e-12] = levels[ev["e"]]
+        cs[ev["ch"]] = np.where(np.abs(t - ev["t_phase_end"]) < 1e-9, levels[ev["e"]], cs[ev["ch"]])
+    return t, cs, {}
+
+
+@pytest.mark.parametrize("factor,ok", [(1.0, True), (1.39, True), (0.61, True), (2.0, False), (0.5, False)])
+def test_compare_c2c_ratio_of_spreads(factor, ok):
+    spec = SPEC
+    evs = kickback.events(spec, "c2c", "short", 16)
+    vdc = np.linspace(0.0, 1.08, 16)
+    q = 1.08 / 15
+    meas = {ev["e"]: vdc[ev["tap"]] + (0.2 * q if ev["ch"] == 1 else 0.0) for ev in evs}   # spread 0.2 LSB
+    groups = measure.c2c_dynamic(meas, evs, vdc)["groups"]
+    model = {ev["e"]: vdc[ev["tap"]] + (0.2 * factor * q if ev["ch"] == 1 else 0.0) for ev in evs}
+    out = pathcheck.compare_c2c(evs, groups, _c2c_model(evs, model), vdc, 0.1)
+    assert len(out) == 1
+    assert out[0]["ratio"] == pytest.approx(factor, rel=1e-6) and out[0]["ok"] is ok
+    assert out[0]["both_below_half_limit"] is False
+
+
+def test_compare_c2c_both_below_half_the_limit_passes_and_one_above_does_not():
+    spec = SPEC
+    evs = kickback.events(spec, "c2c", "short", 16)
+    vdc = np.linspace(0.0, 1.08, 16)
+    q = 1.08 / 15
+    meas = {ev["e"]: vdc[ev["tap"]] + (0.04 * q if ev["ch"] == 2 else 0.0) for ev in evs}
+    groups = measure.c2c_dynamic(meas, evs, vdc)["groups"]
+    small = {ev["e"]: vdc[ev["tap"]] + (0.01 * q if ev["ch"] == 2 else 0.0) for ev in evs}   # ratio 0.25
+    x = pathcheck.compare_c2c(evs, groups, _c2c_model(evs, small), vdc, 0.1)[0]
+    assert x["ok"] is True and x["both_below_half_limit"] is True and x["ratio"] == pytest.approx(0.25, rel=1e-6)
+    at_half = {ev["e"]: vdc[ev["tap"]] + (0.05 * q if ev["ch"] == 2 else 0.0) for ev in evs}  # ratio 1.25
+    x = pathcheck.compare_c2c(evs, groups, _c2c_model(evs, at_half), vdc, 0.1)[0]
+    assert x["both_below_half_limit"] is False and x["ok"] is True
+    assert x["ratio"] == pytest.approx(1.25, rel=1e-6)
+    big = {ev["e"]: vdc[ev["tap"]] + (0.06 * q if ev["ch"] == 2 else 0.0) for ev in evs}     # ratio 1.5
+    x = pathcheck.compare_c2c(evs, groups, _c2c_model(evs, big), vdc, 0.1)[0]
+    assert x["both_below_half_limit"] is False and x["ok"] is False
+    assert x["ratio"] == pytest.approx(1.5, rel=1e-6)
+    bigger = {ev["e"]: vdc[ev["tap"]] + (0.1 * q if ev["ch"] == 2 else 0.0) for ev in evs}    # ratio 2.5
+    x = pathcheck.compare_c2c(evs, groups, _c2c_model(evs, bigger), vdc, 0.1)[0]
+    assert x["ok"] is False
+
+
+def test_rail_ohm_from_the_op():
+    v = np.linspace(0.001, 1.079, 16)                 # ends 1 mV inside the ports
+    rn, rp = pathcheck.rail_ohm(v, (0.0, 1.08), 1e-4)
+    assert rn == pytest.approx(10.0) and rp == pytest.approx(10.0)
+    rn, rp = pathcheck.rail_ohm(np.linspace(0.0, 1.08, 16), (0.0, 1.08), 1e-4)
+    assert (rn, rp) == (1e-3, 1e-3)                    # no drop: the schematic's ideal rails
+    with pytest.raises(pathcheck.PathError):
+        pathcheck.rail_ohm(v, (0.0, 1.08), 0.0)

@@ -176,8 +176,7 @@ the package registry at the versions pinned in requirements.txt.
 
 ## 256 taps today: the binding rows measured
 
-The benches end at 256 taps (4,144 MOS, i.e. 2,040 transmission gates and 32 inverters, plus
-257 rppd). Figures of today's design (the placeholder sizes of `ladder/sizing.py`), schematic
+The benches end at 256 taps (a 256-tap compile writes 4,144 MOS, i.e. 2,040 transmission gates and 32 inverters, plus 257 rppd). Figures of today's design (the placeholder sizes of `ladder/sizing.py`), schematic
 netlist, 1.08 V, made on 2026-12-17 by
 
 ```
