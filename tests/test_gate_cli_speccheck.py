@@ -19,7 +19,7 @@ import numpy as np
 import pytest
 
 from ladder import measure, speccheck
-from test_measure_speccheck import SPEC, _bench, _run, ideal
+from test_measure_speccheck import SPEC, _bench, _del, _run, _set, ideal
 from test_gate_kickback_speccheck import _c2c, _kick
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -162,24 +162,6 @@ def test_main_missing_area_at_256_fails_the_binding_area_row(tmp_path, capsys):
 
 
 # ---- main: garbled bench.json -> exit 2 -------------------------------------------------------
-
-def _del(*path):
-    def f(b):
-        d = b
-        for k in path[:-1]:
-            d = d[k]
-        del d[path[-1]]
-    return f
-
-
-def _set(path, value):
-    def f(b):
-        d = b
-        for k in path[:-1]:
-            d = d[k]
-        d[path[-1]] = value
-    return f
-
 
 BENCH_BAD = [
     ("not_json", "{not json", "bench.json: Expecting"),

@@ -15,7 +15,7 @@ import numpy as np
 import pytest
 
 from ladder import kickback, measure, speccheck
-from test_measure_speccheck import SPEC, _bench, _run, ideal
+from test_measure_speccheck import SPEC, _bench, _del, _run, _set, ideal
 
 ROWS = {r["id"]: r for r in SPEC["rows"]}
 BIND = SPEC["binding"]["taps"]              # 256
@@ -579,24 +579,6 @@ def test_result_truncated_exit_2(tmp_path, capsys, fname):
     row = "recovery" if fname == "kickback.json" else "c2c"
     assert all(x["verdict"] == "NOT RUN" and x["note"] == f"{fname} unreadable" for x in _lines(sc, row))
     assert _summ(sc, row)["verdict"] == "NOT RUN"
-
-
-def _set(path, value):
-    def f(b):
-        d = b
-        for k in path[:-1]:
-            d = d[k]
-        d[path[-1]] = value
-    return f
-
-
-def _del(*path):
-    def f(b):
-        d = b
-        for k in path[:-1]:
-            d = d[k]
-        del d[path[-1]]
-    return f
 
 
 # the first run of either file is ("schematic", "tt", 1.08)

@@ -176,6 +176,26 @@ def _bench(taps=16, bad=None):
     return {"taps": taps, "runs": runs, "checks": {"mc_seeds_differ": {"pass": True}}}
 
 
+def _del(*path):
+    """A change to a result object: delete the item at path."""
+    def f(b):
+        d = b
+        for k in path[:-1]:
+            d = d[k]
+        del d[path[-1]]
+    return f
+
+
+def _set(path, value):
+    """A change to a result object: set the item at path to value."""
+    def f(b):
+        d = b
+        for k in path[:-1]:
+            d = d[k]
+        d[path[-1]] = value
+    return f
+
+
 def _summary(lines, rid):
     return next(s for s in speccheck.summaries(SPEC, lines) if s["row"] == rid)
 
