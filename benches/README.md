@@ -55,6 +55,6 @@ deck's header).
 ## Cost (one core each)
 
 See the README's benchmark table. At 16 taps a tapdc run takes 2..30 s, a kickback or c2c run
-10..15 s (schematic) and about 50 s (extracted). At 256 taps the tapdc sweep takes minutes
-(the older form, one `op` per address, did not end within 900 s: each op needed ngspice's gmin
-stepping) and a short kickback run about 5 minutes.
+10..15 s (schematic) and about 50 s (extracted). At 256 taps (schematic, ss, 1.08 V) the tapdc
+sweep took 924 s and a short kickback run 292 s; the older tapdc form, one `op` per address, did
+not end within 900 s (each op needed ngspice's gmin stepping).
