@@ -119,7 +119,8 @@ def events(spec, bench, form, taps):
 
 
 def t_stop(evs, bench, spec):
-    tm = timing(spec)
+    """End of the transient: the last window's end, or (c2c) the last phase's end."""
+    timing(spec)     # refuses a garbled kickback section
     end = max(ev["t_window_end"] for ev in evs)
     if bench == "c2c":
         end = max(end, max(ev["t_phase_end"] for ev in evs))
@@ -261,14 +262,12 @@ def numeric_rows(text, what, error=None):
     return rows
 
 
-_rows = numeric_rows
-
 
 def parse_op(text, taps):
     """OPFILE -> (V of t0..t(N-1), I out of VREFP in A, V(OUT0..3)). One row: the op plot's
     scale (ignored), then the OP_VECTORS in order (t0 and t(N-1) there are the VREFN/VREFP
     ports)."""
-    rows = _rows(text, OPFILE)
+    rows = numeric_rows(text, OPFILE)
     want = 1 + len(op_vectors(taps))
     if len(rows) != 1 or len(rows[0]) != want:
         raise KickbackError(f"{OPFILE}: {len(rows)} rows of {[len(r) for r in rows][:3]} values, "
@@ -297,7 +296,7 @@ def dc_taps(ports_and_taps, out_dc, evs, taps):
 
 def parse_wave(text, taps):
     """WAVEFILE -> (t, cs (4, n), out (4, n), inner taps (N-2, n)); time strictly increasing."""
-    rows = _rows(text, WAVEFILE)
+    rows = numeric_rows(text, WAVEFILE)
     want = 1 + 2 * NCH + (taps - 2)
     if len(rows) < 10:
         raise KickbackError(f"{WAVEFILE}: {len(rows)} time points")

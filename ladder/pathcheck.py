@@ -40,13 +40,14 @@ class PathError(ValueError):
     pass
 
 
-def on(d, net, addr_bits, supply):
-    """Gate voltage of a select net at an address: SEL<c>_<b> = bit, SB<c>_<b> = not bit."""
+def gate_level(net, address):
+    """Logic level (0 or 1) of a select net at an address: SEL<c>_<b> = bit b, SB<c>_<b> = its
+    complement; None for any other net."""
     m = re.match(r"^(SEL|SB)(\d+)_(\d+)$", net, re.I)
     if not m:
         return None
-    bit = (addr_bits >> int(m.group(3))) & 1
-    return supply * (bit if m.group(1).upper() == "SEL" else 1 - bit)
+    bit = (address >> int(m.group(3))) & 1
+    return bit if m.group(1).upper() == "SEL" else 1 - bit
 
 
 def path(d, c, k, tap_net):
@@ -58,10 +59,10 @@ def path(d, c, k, tap_net):
     for x in d.devices:
         if x.model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
             continue
-        g = on(d, x.terms[1], k, 1.0)
+        g = gate_level(x.terms[1], k)
         if g is None or not re.match(rf"^(SEL|SB){c}_", x.terms[1], re.I):
             continue
-        if (x.model == "sg13_lv_nmos" and g > 0.5) or (x.model == "sg13_lv_pmos" and g < 0.5):
+        if (x.model == "sg13_lv_nmos" and g == 1) or (x.model == "sg13_lv_pmos" and g == 0):
             a, b = x.terms[0], x.terms[2]
             cond.setdefault(frozenset((a, b)), []).append(x)
     adj = {}

@@ -442,15 +442,6 @@ def table(lines, summ):
     return "\n".join(out)
 
 
-def _readable(path, errors):
-    try:
-        load_json(path)
-        return True
-    except InputError as e:
-        errors.append(str(e))
-        return False
-
-
 def read_result(path, errors, hint, missing_is_error):
     """(data, None) from a result file, or (None, why). An unreadable file is always an error
     (appended to errors); a missing one is an error when missing_is_error."""
@@ -507,9 +498,8 @@ def main(argv=None):
     for name, fn in (("kickback_full.json", kickback_lines), ("c2c_full.json", c2c_lines)):
         if (res / name).is_file():
             ferr = []
-            flines = fn(spec, taps, load_json(res / name) if _readable(res / name, ferr) else None,
-                        f"{name} unreadable", ferr)
-            full[name] = {"lines": flines, "errors": ferr}
+            data, why = read_result(res / name, ferr, "", missing_is_error=False)
+            full[name] = {"lines": fn(spec, taps, data, why, ferr), "errors": ferr}
     summ = summaries(spec, lines)
     print(f"speccheck: ladder{taps}, spec/ladder.yaml, results in {res}")
     print(table(lines, summ))
