@@ -11,11 +11,12 @@ export OMP_NUM_THREADS := 1
 
 BENCH_ARGS ?=
 
-.PHONY: all setup compile drc lvs pex bench bench-schematic kickback-full speccheck check unmet test clean
+.PHONY: all setup compile drc lvs pex bench bench-schematic kickback-full speccheck check unmet test clean \
+	sizing sizing-check tree2-256 tree2-256-mc
 .DEFAULT_GOAL := all
 
 all: setup
-	$(MAKE) -j$(JOBS) --output-sync=target check
+	$(MAKE) -j$(JOBS) --output-sync=target check sizing-check
 	$(MAKE) unmet
 
 $(VENV)/.ok: requirements.txt
@@ -62,9 +63,38 @@ check: drc lvs bench
 unmet:
 	$(PY) -m ladder.unmet --build build
 
+# Sizing as code (ladder/sizing_rules.py): the candidate table, the rule's choice and the sizes it
+# writes into ladder/sizing.py (tree2_sizes); the model-versus-ngspice table of the last
+# sizing-check run goes into the report.
+SIZING_CHECK := build/sizing_check/ladder64
+sizing: setup
+	$(PY) -m ladder.sizing_rules --report reports/sizing.md --json reports/sizing.json \
+	  --write-sizing ladder/sizing.py --check $(SIZING_CHECK)/check.json
+
+# The model against ngspice: the chosen design and the half-switch one at 64 taps (netlists only):
+# DC op (current, R_th, path Ron) at tt/ss/ff, 40-sample Monte Carlo at tt, kickback bench at tt/ss/ff
+sizing-check: setup
+	$(PY) -m ladder.sizing_check --taps 64 --out $(SIZING_CHECK) --json $(SIZING_CHECK)/check.json --jobs $(JOBS)
+
+# The chosen design (arch tree2) at 256 taps, schematic, 1.08 V: the three benches at tt/ss/ff,
+# then the speccheck record README "Sizing" quotes (its layout is the next issue's)
+T2_256 := build/tree2/ladder256
+tree2-256: setup
+	$(PY) -m ladder compile --taps 256 --arch tree2 --no-layout --out $(T2_256)
+	$(PY) -m ladder.benchrun --out $(T2_256) --netlist schematic --bench tapdc,kickback,c2c \
+	  --supplies 1.08 --no-mc --jobs $(JOBS) --timeout 7200
+	$(PY) -m ladder.sizing_check bench-rows --out $(T2_256) --json reports/tree2_256_rows.json
+
+# ... and its 40-sample Monte Carlo at tt, 1.08 V (spec monte_carlo.mc40): kickback and c2c benches
+T2_256_MC := build/tree2_mc40/ladder256
+tree2-256-mc: setup
+	$(PY) -m ladder compile --taps 256 --arch tree2 --no-layout --out $(T2_256_MC)
+	$(PY) -m ladder.benchrun --out $(T2_256_MC) --netlist schematic --bench kickback,c2c \
+	  --mc-set mc40 --mc-only --jobs $(JOBS) --timeout 7200
+
 # The tests run after the flow (they read its results); the unmet list is printed last.
 test: setup
-	$(MAKE) -j$(JOBS) --output-sync=target check
+	$(MAKE) -j$(JOBS) --output-sync=target check sizing-check
 	$(PY) -m pytest -q tests; rc=$$?; $(PY) -m ladder.unmet --build build || rc=1; exit $$rc
 
 clean:

@@ -22,16 +22,18 @@
 *      its phase -> MEASFILE (ladder.benchrun holds them against its reading of WAVEFILE).
 * The bench's elements (sources, the 0.5 pF capacitors, the 1-ohm / 1e12-ohm switches
 * connecting and precharging them, nodesets) are the bench's; the block under test is XDUT.
-* Nodesets: every string tap on its divider value and every tree node on the tap its initial
-* address reaches (a starting guess for the op of a large ladder; the op's solution does not
+* Nodesets: every string tap on its divider value between VREFN and VREFP and every tree node
+* on the value of the tap its initial address reaches (a starting guess for the op of a large ladder; the op's solution does not
 * depend on them).
 *
 * Placeholders:
-*   RUN, MOS_SECTION, RES_SECTION, NETLIST, CELL, TEMP_C, SUPPLY, SEED_LINE, DUT_PINS
-*                    as in tapdc.spice
+*   RUN, MOS_SECTION, RES_SECTION, NETLIST, CELL, TEMP_C, SUPPLY, VREFN_V, VREFP_V,
+*   SEED_LINE, DUT_PINS  as in tapdc.spice (SUPPLY: VDD, the address levels; VREFN_V, VREFP_V:
+*                    the reference span)
 *   CLOAD            sampling capacitor (spec kickback.load_pf)
-*   BENCH_SOURCES    per channel c and select bit b: VA<c>_<b> (address PWL); per channel:
-*                    VCON<c> (connect), VCPRE<c> (precharge switch), VPRE<c> (precharge level)
+*   BENCH_SOURCES    per channel c and select bit b: VA<c>_<b> (address PWL, 0/SUPPLY); per
+*                    channel: VCON<c> (connect), VCPRE<c> (precharge switch), VPRE<c> (precharge
+*                    level: VREFN_V + f*(VREFP_V - VREFN_V), f the event's fraction of the span)
 *   NODESETS         .nodeset lines
 *   OP_VECTORS       v(vrefn) v(xdut.t1) ... v(vrefp) i_vrefp v(out0) ... v(out3)
 *   TAP_VECTORS      v(xdut.t1) ... v(xdut.t(N-2)) (the string's inner taps)
@@ -47,10 +49,11 @@
 .temp {{TEMP_C}}
 {{SEED_LINE}}
 
-* supplies: VDD = VREFP = supply, VREFN = VSS = 0
+* supplies: VDD = supply, VSS = 0 (the logic rails); VREFN, VREFP = the spec's reference span
+* for this supply (spec reference:)
 VDD   vdd   0 {{SUPPLY}}
-VREFP vrefp 0 {{SUPPLY}}
-VREFN vrefn 0 0
+VREFP vrefp 0 {{VREFP_V}}
+VREFN vrefn 0 {{VREFN_V}}
 VSS   vss   0 0
 
 * bench switches: control 0 V open, 1 V closed

@@ -16,8 +16,13 @@
 * Left out: the trees' off branches (their resistance), the address inverters, the wiring.
 * Result: time, V(CS0..3), then the inner taps the events kick.
 *
+* Levels: VDD = SUPPLY, VSS = 0 are the logic rails (the path devices' gates and bulks); the
+* string's ends VN, VP sit at the kickback op's V(VREFN), V(VREFP), which ladder.benchrun holds
+* to the run's reference span VREFN_V..VREFP_V (spec reference:) before the model is built; the
+* precharge levels are the kickback deck's own (fractions of that span).
+*
 * Placeholders: RUN, MOS_SECTION (nominal section: fresh devices, not the ladder's drawn
-* sample), TEMP_C, SUPPLY, CIRCUITS, TSTEP, TSTOP, TMAX, VECTORS, PATHFILE.
+* sample), TEMP_C, SUPPLY, VREFN_V, VREFP_V, CIRCUITS, TSTEP, TSTOP, TMAX, VECTORS, PATHFILE.
 * The run ends by echoing SWITCH_PATH_DONE.
 
 .lib cornerMOSlv.lib {{MOS_SECTION}}
@@ -25,6 +30,7 @@
 
 VDD vdd 0 {{SUPPLY}}
 VSS vss 0 0
+* the reference span under test: {{VREFN_V}} .. {{VREFP_V}} V (the model's VN, VP below)
 
 {{CIRCUITS}}
 

@@ -15,8 +15,9 @@
 * positions: the sweep moves the gates in small steps and each point starts from the last
 * one's solution (an address change in one step needs ngspice's gmin stepping at 256 taps).
 * At whole positions every bit sits on its rail: those rows are the DC readings.
-* Nodesets put the string taps on the divider and every tree node on the tap address 0
-* reaches (a starting guess for the first point; the solution does not depend on them).
+* Nodesets put the string taps on the divider between VREFN and VREFP and every tree node on
+* the value of the tap address 0 reaches (a starting guess for the first point; the solution
+* does not depend on them).
 *
 * Placeholders (all values come from spec/ladder.yaml, the design and the netlist file):
 *   RUN              run name
@@ -25,7 +26,9 @@
 *   NETLIST          netlist file holding .subckt CELL (schematic or extracted form)
 *   CELL             cell name
 *   TEMP_C           temperature (spec temperature_c)
-*   SUPPLY           VDD = VREFP = supply; VREFN = VSS = 0
+*   SUPPLY           VDD = supply (VSS = 0): the logic rail, the select bits swing 0..SUPPLY
+*   VREFN_V, VREFP_V the reference span at this supply (spec reference:): the VREFN and VREFP
+*                    sources, the string's ends
 *   SEED_LINE        `.option seed=S` on a Monte Carlo sample, a comment otherwise
 *   ADDRESS_SOURCES  one B-source per select bit and channel: BA<c>_<b> sel<c>_<b> 0 V=pwl(V(kaddr), ...)
 *   DUT_PINS         the nets on the ladder's ports, in the .subckt's port order
@@ -46,10 +49,11 @@
 .temp {{TEMP_C}}
 {{SEED_LINE}}
 
-* supplies: VDD = VREFP = supply, VREFN = VSS = 0
+* supplies: VDD = supply, VSS = 0 (the logic rails); VREFN, VREFP = the spec's reference span
+* for this supply (spec reference:)
 VDD   vdd   0 {{SUPPLY}}
-VREFP vrefp 0 {{SUPPLY}}
-VREFN vrefn 0 0
+VREFP vrefp 0 {{VREFP_V}}
+VREFN vrefn 0 {{VREFN_V}}
 VSS   vss   0 0
 
 * address sources, all channels: functions of the walk position V(kaddr)

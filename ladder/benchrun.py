@@ -3,7 +3,7 @@
     python3 -m ladder.benchrun --out build/ladder16 [--netlist schematic|extracted|both]
                                [--bench tapdc,kickback,c2c] [--events short|full]
                                [--corners tt,ss,ff] [--supplies 1.08] [--no-mc]
-                               [--jobs N] [--timeout S] [--taps N]
+                               [--jobs N] [--timeout S] [--taps N] [--spec spec/ladder.yaml]
 
 Benches (decks in benches/): tapdc (tap DC sweep, tapdc.spice), kickback (tap recovery) and
 c2c (dynamic channel-to-channel), the last two on kickback.spice with the spec's event lists
@@ -16,6 +16,15 @@ Matrix (every corner, supply and temperature from spec/ladder.yaml, never typed 
     seed + sample index; one ngspice process (a fresh parse) per sample.
 --corners / --supplies / --no-mc run a part of the matrix (the lines left out are then "not
 in bench.json" for ladder.speccheck: NOT RUN, never a pass).
+
+Levels: VDD = the supply and VSS = 0 (the select inputs are logic, 0..VDD); VREFN and VREFP are
+the spec's reference span for the run's supply (spec reference:, read by reference(); a design
+parameter, not a limit). Everything that follows the reference takes the span: the string's
+ends, the kickback precharge levels, the nodesets, the kit-formula current (the span over the
+string's resistance). Each run record carries vrefn_v and vrefp_v.
+
+The design under test: design.build(taps), or design.build(taps, arch=A) when <out>/design.json
+names an "arch" other than "binary".
 
 Netlists: schematic = <out>/<cell>.sim.spice (the compiler's file; missing: its runs fail);
 extracted = <out>/pex/<cell>.pex.spice: if missing, its runs are recorded "not run" (never
@@ -77,10 +86,117 @@ class BenchError(RuntimeError):
 def load_spec(path=SPEC):
     with open(path) as f:
         spec = yaml.safe_load(f)
-    for key in ("corners", "supplies_v", "temperature_c", "monte_carlo"):
+    if not isinstance(spec, dict):
+        raise BenchError(f"{path}: not a mapping")
+    for key in ("corners", "supplies_v", "temperature_c", "monte_carlo", "reference"):
         if key not in spec:
             raise BenchError(f"{path}: no '{key}'")
+    try:
+        references(spec)
+    except BenchError as e:
+        raise BenchError(f"{path}: {e}") from None
     return spec
+
+
+REFERENCE_KEYS = ("supply_v", "vrefn_v", "vrefp_v")
+SAME_V = 1e-9      # two supplies are the same one within this
+
+
+def _number(x, what):
+    if isinstance(x, bool) or not isinstance(x, (int, float)) or not np.isfinite(x):
+        raise BenchError(f"{what}: {x!r} is not a finite number")
+    return float(x)
+
+
+def references(spec):
+    """The spec's reference span, checked whole: {supply (float, as in supplies_v): (VREFN,
+    VREFP)}. Refuses (BenchError naming the fault): no reference section, an entry that is not
+    {supply_v, vrefn_v, vrefp_v} of finite numbers, an entry for a supply not in supplies_v, a
+    supply with no entry or two, VREFN >= VREFP, a level outside 0..supply. Never a default."""
+    if not isinstance(spec, dict):
+        raise BenchError("spec: not a mapping")
+    if "reference" not in spec or spec["reference"] is None:
+        raise BenchError("spec: no 'reference' section (the VREFN/VREFP span per supply); "
+                         "it is never defaulted")
+    sups = spec.get("supplies_v")
+    if not isinstance(sups, list) or not sups:
+        raise BenchError("spec: supplies_v is not a list of supplies")
+    sups = [_number(x, "spec supplies_v entry") for x in sups]
+    raw = spec["reference"]
+    if not isinstance(raw, list) or not raw:
+        raise BenchError("spec reference: not a list of {supply_v, vrefn_v, vrefp_v} entries")
+    out = {}
+    for i, ent in enumerate(raw):
+        if not isinstance(ent, dict):
+            raise BenchError(f"spec reference entry {i}: {ent!r} is not {{supply_v, vrefn_v, vrefp_v}}")
+        keys = set(ent)
+        if keys != set(REFERENCE_KEYS):
+            raise BenchError(f"spec reference entry {i}: keys {sorted(keys)}, expected exactly "
+                             f"{list(REFERENCE_KEYS)}")
+        sup, vn, vp = (_number(ent[k], f"spec reference entry {i} {k}") for k in REFERENCE_KEYS)
+        match = [s for s in sups if abs(s - sup) < SAME_V]
+        if not match:
+            raise BenchError(f"spec reference entry {i}: supply {sup:g} V is not one of supplies_v {sups}")
+        if match[0] in out:
+            raise BenchError(f"spec reference: two entries for supply {sup:g} V")
+        if not vn < vp:
+            raise BenchError(f"spec reference at {sup:g} V: vrefn_v {vn:g} V is not below vrefp_v {vp:g} V")
+        if not (0.0 <= vn <= sup and 0.0 <= vp <= sup):
+            raise BenchError(f"spec reference at {sup:g} V: span {vn:g}..{vp:g} V lies outside "
+                             f"0..{sup:g} V (the supply)")
+        out[match[0]] = (vn, vp)
+    missing = [s for s in sups if s not in out]
+    if missing:
+        raise BenchError(f"spec reference: no entry for supply {', '.join(f'{s:g}' for s in missing)} V "
+                         "(every supply of supplies_v needs exactly one)")
+    return out
+
+
+def reference(spec, supply):
+    """(VREFN, VREFP) in V the benches apply at `supply` (spec reference:, checked whole by
+    references()); BenchError naming the fault, never a default."""
+    sup = _number(supply, "supply")
+    refs = references(spec)
+    for s, span in refs.items():
+        if abs(s - sup) < SAME_V:
+            return span
+    raise BenchError(f"supply {sup:g} V is not one of the spec's supplies_v {list(refs)}")
+
+
+def design_arch(out):
+    """The "arch" key of <out>/design.json (None when the file or the key is absent)."""
+    p = Path(out) / "design.json"
+    if not p.is_file():
+        return None
+    try:
+        data = json.loads(p.read_text())
+    except ValueError as e:
+        raise BenchError(f"{p}: {e}") from None
+    if not isinstance(data, dict):
+        raise BenchError(f"{p}: not a JSON object")
+    arch = data.get("arch")
+    if arch is not None and not isinstance(arch, str):
+        raise BenchError(f"{p}: arch {arch!r} is not a name")
+    return arch
+
+
+def build_design(out, taps):
+    """(design under test, arch): the design the compile wrote, rebuilt from <out>/design.json's
+    arch and sizes (a copy compiled with other sizes, e.g. a planted fault's, is benched and
+    cross-checked with its own); design.build(taps) when there is no design.json."""
+    arch = design_arch(out)
+    p = Path(out) / "design.json"
+    sizes = None
+    if p.is_file():
+        sizes = json.loads(p.read_text()).get("sizes")
+        if not isinstance(sizes, dict):
+            raise BenchError(f"{p}: no sizes")
+        sizes = {k: (tuple(v) if isinstance(v, list) else v) for k, v in sizes.items()}
+    try:
+        d = design.build(taps, arch=arch or "binary", sizes=sizes)
+    except design.DesignError as e:
+        raise BenchError(f"{p}: {e}") from None
+    return d, arch
 
 
 def kit_ngspice_dir():
@@ -186,7 +302,7 @@ def gray(i):
 def address_sources(taps, supply):
     """One bench B-source per select bit and channel: the bit as a piecewise-linear function of
     the walk position V(kaddr); position i holds address gray(i), a changing bit ramps across
-    the interval before the position."""
+    the interval before the position. Logic levels: 0 and the supply (VDD), not the span."""
     bits = taps.bit_length() - 1
     lines = []
     for b in range(bits):
@@ -206,26 +322,32 @@ def address_sources(taps, supply):
 
 
 def tapdc_values(run, d, netlist_name, netlist_text=""):
+    span = kickback.span_of_run(run)
     seed = (f".option seed={run['seed']}" if run["seed"] is not None
             else "* no mismatch sections: no seed")
     return {
         "RUN": run["name"], "MOS_SECTION": run["mos"], "RES_SECTION": run["res"],
         "NETLIST": netlist_name, "CELL": d.cell, "TEMP_C": fmt_v(run["temp_c"]),
-        "SUPPLY": fmt_v(run["supply_v"]), "SEED_LINE": seed,
+        "SUPPLY": fmt_v(run["supply_v"]),
+        "VREFN_V": kickback.fmt_span(span[0]), "VREFP_V": kickback.fmt_span(span[1]),
+        "SEED_LINE": seed,
         "ADDRESS_SOURCES": address_sources(d.taps, float(run["supply_v"])),
         "DUT_PINS": netlister.wrap([p.lower() for p in d.ports]),
         "NODESETS": kickback.nodesets(netlist_text, {c: gray(0) for c in range(NCH)}, d.taps,
-                                      float(run["supply_v"])),
+                                      float(run["supply_v"]), span),
         "LAST": d.taps - 1, "STEP": f"{1 / SUBSTEPS:g}", "OUTFILE": OUTFILE,
     }
 
 
 # ---- plan -------------------------------------------------------------------------------------
 
-def plan(spec, forms, benches=("tapdc",), events="short", corners=None, supplies=None, mc_on=True):
-    """Runs of each bench over the spec's matrix (or the part --corners/--supplies/--no-mc keep)."""
+def plan(spec, forms, benches=("tapdc",), events="short", corners=None, supplies=None, mc_on=True,
+         mc_set="ci", mc_only=False):
+    """Runs of each bench over the spec's matrix (or the part --corners/--supplies/--no-mc keep);
+    the Monte Carlo samples of spec monte_carlo.<mc_set> (mc_only: those alone)."""
     runs = []
     temp = spec["temperature_c"]
+    references(spec)      # a bad reference section is refused before anything is planned
     for name in corners or ():
         if name not in spec["corners"]:
             raise BenchError(f"corner {name!r} is not one of the spec's {list(spec['corners'])}")
@@ -238,22 +360,27 @@ def plan(spec, forms, benches=("tapdc",), events="short", corners=None, supplies
             raise BenchError(f"bench {bench!r}: one of {BENCH_NAMES}")
         for form in forms:
             for cname, c in spec["corners"].items():
-                if corners and cname not in corners:
+                if mc_only or (corners and cname not in corners):
                     continue
                 for sup in spec["supplies_v"]:
                     if supplies and not any(abs(float(sup) - float(x)) < 1e-9 for x in supplies):
                         continue
+                    vn, vp = reference(spec, sup)
                     runs.append(dict(bench=bench, events=events, form=form, netlist=form, corner=cname,
                                      mos=c["mos"], res=c["res"], supply_v=float(sup), temp_c=temp,
-                                     seed=None, sample=None,
+                                     vrefn_v=vn, vrefp_v=vp, seed=None, sample=None,
                                      name=f"{bench}{tag}_{form}_{cname}_{fmt_v(sup)}"))
-        mc = spec["monte_carlo"]["ci"]
+        if mc_set not in spec["monte_carlo"] or not isinstance(spec["monte_carlo"][mc_set], dict):
+            raise BenchError(f"spec monte_carlo has no set {mc_set!r}")
+        mc = spec["monte_carlo"][mc_set]
         if mc_on and mc["netlist"] in forms:
             c = spec["corners"][mc["corner"]]
+            vn, vp = reference(spec, mc["supply_v"])
             for i in range(int(mc["samples"])):
                 runs.append(dict(bench=bench, events=events, form=mc["netlist"], netlist="sample",
                                  corner=mc["corner"], mos=c["mos"] + "_mismatch",
                                  res=c["res"] + "_mismatch", supply_v=float(mc["supply_v"]),
+                                 vrefn_v=vn, vrefp_v=vp,
                                  temp_c=temp, seed=int(mc["seed"]) + i, sample=i,
                                  name=f"{bench}{tag}_{mc['netlist']}_{mc['corner']}_"
                                       f"{fmt_v(mc['supply_v'])}_s{i}"))
@@ -417,10 +544,14 @@ def guarded(rec, body):
     return rec
 
 
+# what a result record copies from its planned run (vrefn_v / vrefp_v: the span it ran at)
+RUN_KEYS = ("name", "bench", "netlist", "corner", "supply_v", "vrefn_v", "vrefp_v", "temp_c", "seed", "sample")
+
+
 def execute(run, out, d, ngdir, template, netlists, timeout_s, spec=None):
     if run.get("bench", "tapdc") != "tapdc":
         return execute_kickback(run, out, d, ngdir, template, netlists, timeout_s, spec)
-    rec = {k: run[k] for k in ("name", "bench", "netlist", "corner", "supply_v", "temp_c", "seed", "sample")}
+    rec = {k: run[k] for k in RUN_KEYS}
     rec.update(netlist_form=run["form"], mos_section=run["mos"], res_section=run["res"], taps=d.taps,
                folder=str(Path("runs") / run["name"]))
     text, src, path, nstatus = netlists[run["form"]]
@@ -434,13 +565,14 @@ def execute(run, out, d, ngdir, template, netlists, timeout_s, spec=None):
         fallbacks = run_ngspice(folder, timeout_s)
         vc, i_a = parse_tapdc((folder / OUTFILE).read_text(errors="replace"), d.taps)
         fig = figures(vc, i_a)
-        exp = measure.expected_current_ua(d, run["supply_v"], run["res"], run["temp_c"])
+        span_v = float(run["vrefp_v"]) - float(run["vrefn_v"])       # the string sees the span
+        exp = measure.expected_current_ua(d, span_v, run["res"], run["temp_c"])
         postsim = bool(re.search(r"^\s*X\S*\s.*\brppd\b.*\bpostsim\s*=\s*1\b", text, re.I | re.M))
         xc = {"expected_current_ua": exp, "rel_err": measure.rel_err(measure.current_ua(i_a), exp),
-              "formula": "V / sum over the string of (Rsh*L/(W+0.012um) + 70 ohm*um/W)",
+              "formula": "(VREFP - VREFN) / sum over the string of (Rsh*L/(W+0.012um) + 70 ohm*um/W)",
               "rppd_postsim": postsim}
         if postsim:   # extracted rppd: the model's heads are 61 ohm*um; the rest is wiring
-            e2 = measure.expected_current_ua(d, run["supply_v"], run["res"], run["temp_c"], postsim=True)
+            e2 = measure.expected_current_ua(d, span_v, run["res"], run["temp_c"], postsim=True)
             xc.update(expected_current_ua_postsim=e2,
                       rel_err_postsim=measure.rel_err(measure.current_ua(i_a), e2))
         rec.update(status="ok", figures=fig,
@@ -454,24 +586,47 @@ def execute(run, out, d, ngdir, template, netlists, timeout_s, spec=None):
     return guarded(rec, body)
 
 
+SPAN_TOL_V = 1e-6     # V: the op's V(VREFN), V(VREFP) (ideal sources) against the span the run names
+
+
+def check_ports_span(vports, span):
+    """The kickback deck's op reads V(vrefn) and V(vrefp) on the bench's own nodes (the ideal
+    sources): they must be the run's span, or the deck did not apply it."""
+    got = (float(vports[0]), float(vports[-1]))
+    if any(abs(g - w) > SPAN_TOL_V for g, w in zip(got, span)):
+        raise BenchError(f"op V(VREFN), V(VREFP) = {got[0]:.9g}, {got[1]:.9g} V differ from the run's "
+                         f"reference span {span[0]:.9g}..{span[1]:.9g} V")
+
+
 SECOND_READER_TOL_V = 1e-5     # V: ngspice meas vs this reader at the same instants (both interpolate linearly)
+
+
+def path_deck(run, d, evs, vdc, i_a, spec, bench="kickback", ports=None):
+    """The filled switch_path deck of a kickback/c2c run and the taps its model reports:
+    (deck text, taps_model). Logic (the path devices' gates and bulks) on VDD = the supply; the
+    string's ends at the op's ports (the run's span, check_ports_span), precharge levels on the
+    span (the kickback deck's own sources)."""
+    tm = kickback.timing(spec)
+    t_stop = kickback.t_stop(evs, bench, spec) + tm["edge"]
+    span = kickback.span_of_run(run)
+    pre = kickback.bench_sources(evs, spec, d.taps, float(run["supply_v"]), span)
+    circ, vecs, taps_model = pathcheck.circuits(d, evs, vdc, i_a, tm["cload"], tm["edge"], t_stop,
+                                                design.tap_net, netlister.um, pre, ports)
+    mos = run["mos"][:-len("_mismatch")] if run["mos"].endswith("_mismatch") else run["mos"]
+    deck = fill((BENCHES / "switch_path.spice").read_text(),
+                {"RUN": run["name"], "MOS_SECTION": mos, "TEMP_C": fmt_v(run["temp_c"]),
+                 "SUPPLY": fmt_v(run["supply_v"]), "VREFN_V": kickback.fmt_span(span[0]),
+                 "VREFP_V": kickback.fmt_span(span[1]), "CIRCUITS": circ,
+                 "TSTEP": f"{tm['edge'] / 5:.6g}", "TSTOP": f"{t_stop:.9g}", "TMAX": f"{tm['edge'] / 2:.6g}",
+                 "VECTORS": " ".join(vecs), "PATHFILE": pathcheck.PATHFILE})
+    return deck, taps_model
 
 
 def run_path_bench(folder, run, d, evs, vdc, i_a, spec, timeout_s, bench="kickback", form="short",
                    ports=None):
     """The cross-check's reduced model (benches/switch_path.spice) in the run's folder, on the
     nominal section of the run's corner. Returns (t, cs (4, n), {tap: V})."""
-    tm = kickback.timing(spec)
-    t_stop = kickback.t_stop(evs, bench, spec) + tm["edge"]
-    pre = kickback.bench_sources(evs, spec, d.taps, float(run["supply_v"]))
-    circ, vecs, taps_model = pathcheck.circuits(d, evs, vdc, i_a, tm["cload"], tm["edge"], t_stop,
-                                                design.tap_net, netlister.um, pre, ports)
-    mos = run["mos"][:-len("_mismatch")] if run["mos"].endswith("_mismatch") else run["mos"]
-    deck = fill((BENCHES / "switch_path.spice").read_text(),
-                {"RUN": run["name"], "MOS_SECTION": mos, "TEMP_C": fmt_v(run["temp_c"]),
-                 "SUPPLY": fmt_v(run["supply_v"]), "CIRCUITS": circ,
-                 "TSTEP": f"{tm['edge'] / 5:.6g}", "TSTOP": f"{t_stop:.9g}", "TMAX": f"{tm['edge'] / 2:.6g}",
-                 "VECTORS": " ".join(vecs), "PATHFILE": pathcheck.PATHFILE})
+    deck, taps_model = path_deck(run, d, evs, vdc, i_a, spec, bench, ports)
     (folder / "switch_path.spice").write_text(deck)
     run_ngspice(folder, timeout_s, "switch_path.spice", pathcheck.DONE, "switch_path.log")
     return pathcheck.parse((folder / pathcheck.PATHFILE).read_text(errors="replace"), evs, taps_model)
@@ -504,7 +659,7 @@ def figure_covered(fig, xc):
 
 def execute_kickback(run, out, d, ngdir, template, netlists, timeout_s, spec):
     bench, form = run["bench"], run.get("events", "short")
-    rec = {k: run[k] for k in ("name", "bench", "netlist", "corner", "supply_v", "temp_c", "seed", "sample")}
+    rec = {k: run[k] for k in RUN_KEYS}
     rec.update(events_form=form, netlist_form=run["form"], mos_section=run["mos"],
                res_section=run["res"], taps=d.taps, folder=str(Path("runs") / run["name"]))
     text, src, path, nstatus = netlists[run["form"]]
@@ -519,6 +674,7 @@ def execute_kickback(run, out, d, ngdir, template, netlists, timeout_s, spec):
         folder = prepare(run, out, d, ngdir, template, netlists, spec)
         fallbacks = run_ngspice(folder, timeout_s, DECK[bench], kickback.DONE)
         vports, i_a, out_dc = kickback.parse_op((folder / kickback.OPFILE).read_text(errors="replace"), d.taps)
+        check_ports_span(vports, kickback.span_of_run(run))
         vdc, end_src = kickback.dc_taps(vports, out_dc, evs, d.taps)
         t, cs, _outv, tw = kickback.parse_wave((folder / kickback.WAVEFILE).read_text(errors="replace"), d.taps)
         meas = kickback.parse_meas((folder / kickback.MEASFILE).read_text(errors="replace"), evs, bench)
@@ -623,6 +779,12 @@ def mc_check(recs, spec):
     return {"run": True, "pass": bool(ok), "max_abs_dv_v": diffs, "threshold_v": 1e-6}
 
 
+def spec_name(path):
+    """The spec a result was judged by: spec/ladder.yaml, or the path given with --spec."""
+    p = Path(path)
+    return "spec/ladder.yaml" if p.resolve() == SPEC.resolve() else str(p)
+
+
 def result_name(bench, events):
     if bench == "tapdc":
         return "bench.json"
@@ -664,10 +826,13 @@ def main(argv=None):
     ap.add_argument("--corners", help="comma-separated spec corners (default: all)")
     ap.add_argument("--supplies", help="comma-separated spec supplies in V (default: all)")
     ap.add_argument("--no-mc", action="store_true", help="leave out the Monte Carlo samples")
+    ap.add_argument("--mc-set", default="ci", help="spec monte_carlo set of the samples (default ci)")
+    ap.add_argument("--mc-only", action="store_true", help="the Monte Carlo samples alone")
     ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     ap.add_argument("--timeout", type=float, default=DEFAULT_TIMEOUT_S, help="per run, seconds")
     ap.add_argument("--taps", type=int, help="tap count (default: from the --out folder name)")
-    ap.add_argument("--spec", type=Path, default=SPEC)
+    ap.add_argument("--spec", type=Path, default=SPEC,
+                    help="specification (default spec/ladder.yaml): corners, supplies, reference span")
     a = ap.parse_args(argv)
 
     taps = a.taps
@@ -680,15 +845,15 @@ def main(argv=None):
         ap.error(f"--bench {a.bench!r}: comma-separated names of {BENCH_NAMES}")
     if a.events != "short" and "tapdc" in benches:
         ap.error("--events full is for the kickback and c2c benches")
-    d = design.build(taps)
     spec = load_spec(a.spec)
+    d, arch = build_design(a.out, taps)
     if any(b != "tapdc" for b in benches):
         kickback.timing(spec)
     ngdir = kit_ngspice_dir()
     forms = ["schematic", "extracted"] if a.netlist == "both" else [a.netlist]
     corners = [c.strip() for c in a.corners.split(",")] if a.corners else None
     supplies = [float(x) for x in a.supplies.split(",")] if a.supplies else None
-    runs = plan(spec, forms, benches, a.events, corners, supplies, not a.no_mc)
+    runs = plan(spec, forms, benches, a.events, corners, supplies, not a.no_mc, a.mc_set, a.mc_only)
     for r in runs:
         check_sections(ngdir, r["mos"], r["res"])
     netlists = {}   # form -> (text or None, source or reason, path, status if no text)
@@ -703,8 +868,11 @@ def main(argv=None):
         netlists[f] = (text, src, path, status)
     templates = {b: (BENCHES / DECK[b]).read_text() for b in benches}
 
-    print(f"benchrun: {d.cell}, {len(runs)} runs ({', '.join(benches)}; events {a.events}), "
-          f"jobs={a.jobs}; one line per run as it ends", flush=True)
+    spans = sorted({(r["supply_v"], r["vrefn_v"], r["vrefp_v"]) for r in runs})
+    print(f"benchrun: {d.cell}" + (f" (arch {arch})" if arch else "")
+          + f", {len(runs)} runs ({', '.join(benches)}; events {a.events}), jobs={a.jobs}; reference "
+          + ", ".join(f"{vn:g}..{vp:g} V at {s:g} V" for s, vn, vp in spans)
+          + "; one line per run as it ends", flush=True)
     t0 = time.monotonic()
 
     def one(r):
@@ -728,7 +896,11 @@ def main(argv=None):
         ok = not failed and not not_run and check.get("pass") is not False
         res = {"bench": bench, "events": a.events if bench != "tapdc" else None, "ok": ok,
                "failed": failed, "not_run": not_run, "taps": taps, "cell": d.cell, "kit": KIT,
-               "spec": "spec/ladder.yaml", "temperature_c": spec["temperature_c"], "jobs": a.jobs,
+               "arch": arch, "spec": spec_name(a.spec), "temperature_c": spec["temperature_c"],
+               "reference": {fmt_v(s): {"vrefn_v": vn, "vrefp_v": vp}
+                             for s, (vn, vp) in references(spec).items()
+                             if any(abs(r["supply_v"] - s) < SAME_V for r in br)},
+               "jobs": a.jobs,
                "timeout_s": a.timeout, "total_seconds": round(total, 3),
                "partial": bool(corners or supplies or a.no_mc),
                "netlists": {f: {"status": st, "source": s if t is not None else None,

@@ -4,6 +4,8 @@ Writes into OUT: <cell>.sim.spice (simulation form), <cell>.lvs.spice (LVS form)
 <cell>_wrap.lvs.spice (wrapper by position), <cell>.gds and <cell>_wrap.gds (klayout -zz with
 the kit's PCells), <cell>.lef, <cell>.sym (xschem), design.json and results/area.json.
 A refused tap count writes nothing.
+arch "tree2" (netlist only): its layout is not built yet, so it compiles with layout=False only
+(asked for a layout it is refused before anything is written).
 """
 import json
 import os
@@ -20,6 +22,16 @@ class CompileError(RuntimeError):
     pass
 
 
+LAYOUT_ARCHS = ("binary",)       # the archs whose layout is built
+
+
+def check_layout_arch(arch, layout):
+    """Refuse a layout of an arch whose layout is not built (DesignError, as for a refused arch)."""
+    D.check_arch(arch)
+    if layout and arch not in LAYOUT_ARCHS:
+        raise D.DesignError(f"arch {arch}: the {arch} layout is not built yet; compile it with --no-layout")
+
+
 def write(path, text):
     with open(path, "w") as fh:
         fh.write(text)
@@ -34,10 +46,29 @@ def draw_gds(taps, out, kit_name=kit.KIT, timeout=1800):
         raise CompileError(f"layout failed (klayout exit {p.returncode}):\n{p.stdout[-2000:]}{p.stderr[-2000:]}")
 
 
-def compile_ladder(taps, out, layout=True, kit_name=kit.KIT):
+def check_span(d, spec_path=None):
+    """A design sized for a span (arch tree2: SPAN_V) must be sized for the span the benches apply
+    (spec/ladder.yaml reference:, at every supply); else `make sizing` has not been rerun."""
+    if "SPAN_V" not in d.sizes:
+        return
+    import yaml
+    path = spec_path or os.path.join(os.path.dirname(HERE), "spec", "ladder.yaml")
+    with open(path) as fh:
+        spec = yaml.safe_load(fh)
+    want = tuple(float(x) for x in d.sizes["SPAN_V"])
+    for r in spec.get("reference") or []:
+        got = (float(r["vrefn_v"]), float(r["vrefp_v"]))
+        if any(abs(a - b) > 1e-9 for a, b in zip(got, want)):
+            raise CompileError(f"{d.arch} sizes are for the span {want[0]:g}..{want[1]:g} V; spec/ladder.yaml "
+                               f"applies {got[0]:g}..{got[1]:g} V at {r['supply_v']} V: rerun `make sizing`")
+
+
+def compile_ladder(taps, out, layout=True, kit_name=kit.KIT, arch="binary"):
     taps = D.check_taps(taps)            # refuse before anything is written
+    check_layout_arch(arch, layout)
     kit.kit_dir(kit_name)
-    d = D.build(taps)
+    d = D.build(taps, arch)
+    check_span(d)
     os.makedirs(os.path.join(out, "results"), exist_ok=True)
     c = d.cell
     write(os.path.join(out, f"{c}.sim.spice"), netlister.sim(d))

@@ -8,6 +8,9 @@ Topology (N taps, B = log2 N select bits, four channels c = 0..3):
   * channel c: B address inverters (SEL<c>_<b> -> SB<c>_<b>) and a binary tree of
     transmission gates; level 0 has one gate per tap, level l joins pairs of level l-1 nodes;
     gate j of level l is on when bit l of the address equals j mod 2.
+That is arch "binary" (the default). Arch "tree2" (ladder.leaves.tree2; netlist only) keeps the
+ports, the string and the address inverters and replaces each channel's tree by one-hot decoders
+and a two-level tree of sqrt(N) groups of sqrt(N) taps.
 """
 import re
 from dataclasses import dataclass
@@ -15,9 +18,15 @@ from pathlib import Path
 
 from . import ALLOWED_TAPS, sizing
 from .design_types import Device  # noqa: F401  (re-exported)
-from .leaves import rppd_segment, dummy_segment, tap_switch, decode_tree
+from .leaves import rppd_segment, dummy_segment, tap_switch, decode_tree, tree2
 
 NCH = 4
+ARCHS = ("binary", "tree2")
+# the sizes keys each arch reads (a sizes dict without one of them is refused)
+SIZE_KEYS = {"binary": ("RPPD_W", "RPPD_L", "TG_WN", "TG_WP", "TG_L", "INV_WN", "INV_WP", "INV_L"),
+             "tree2": ("RPPD_W", "RPPD_L", "RPPD_M", "SW1_W", "SW2_W", "SW_WMIN", "SW_L", "SPAN_V",
+                       "REGION_NMOS_BELOW_V", "REGION_PMOS_ABOVE_V", "DEC_NAND_WN", "DEC_NAND_WP",
+                       "DEC_INV_WN", "DEC_INV_WP", "DEC_L", "INV_WN", "INV_WP", "INV_L")}
 
 
 class DesignError(ValueError):
@@ -31,6 +40,7 @@ class Design:
     ports: list
     devices: list
     sizes: dict
+    arch: str = "binary"
 
     @property
     def bits(self):
@@ -49,9 +59,10 @@ class Design:
         raise KeyError(name)
 
     def to_dict(self):
-        return dict(taps=self.taps, cell=self.cell, ports=list(self.ports), sizes=self.sizes,
+        return dict(taps=self.taps, cell=self.cell, arch=self.arch, ports=list(self.ports), sizes=self.sizes,
                     devices=[dict(name=d.name, model=d.model, terms=list(d.terms), w=d.w, l=d.l,
-                                  leaf=d.leaf, where=d.where) for d in self.devices])
+                                  leaf=d.leaf, where=d.where, **({"m": d.m} if d.m != 1 else {}))
+                             for d in self.devices])
 
 
 def taps_of_folder(path):
@@ -90,17 +101,45 @@ def ports(taps):
     return p
 
 
-def build(taps):
+def check_arch(arch):
+    """Refuse anything but a known architecture name."""
+    if not isinstance(arch, str) or arch not in ARCHS:
+        raise DesignError(f"arch {arch!r} refused: give one of {ARCHS}")
+    return arch
+
+
+def check_sizes(arch, s):
+    if not isinstance(s, dict):
+        raise DesignError(f"arch {arch}: sizes must be a dict, got {type(s).__name__}")
+    missing = [k for k in SIZE_KEYS[arch] if k not in s]
+    if missing:
+        raise DesignError(f"arch {arch}: sizes lack {missing}")
+    if arch == "tree2" and s["REGION_NMOS_BELOW_V"] > s["REGION_PMOS_ABOVE_V"]:
+        raise DesignError(f"arch tree2: REGION_NMOS_BELOW_V {s['REGION_NMOS_BELOW_V']} lies above "
+                          f"REGION_PMOS_ABOVE_V {s['REGION_PMOS_ABOVE_V']}")
+    return s
+
+
+def build(taps, arch="binary", sizes=None):
+    """The Design of `taps` taps in architecture `arch` ("binary", the default, or "tree2").
+    sizes: a dict of the arch's SIZE_KEYS; None takes ladder.sizing's (sizing.sizes() for
+    binary, sizing.arch_sizes("tree2", taps) for tree2)."""
     taps = check_taps(taps)
-    s = sizing.sizes()
+    arch = check_arch(arch)
+    if sizes is None:
+        s = sizing.sizes() if arch == "binary" else sizing.arch_sizes(arch, taps)
+    else:
+        s = dict(sizes)
+    check_sizes(arch, s)
     devs = []
     devs += dummy_segment.devices("RDN", "VREFN", s, slot=-1)
     for k in range(taps - 1):
         devs += rppd_segment.devices(k, tap_net(k, taps), tap_net(k + 1, taps), s)
     devs += dummy_segment.devices("RDP", "VREFP", s, slot=taps - 1)
+    channel = decode_tree.devices if arch == "binary" else tree2.devices
     for c in range(NCH):
-        devs += decode_tree.devices(c, taps, s, tap_net)
-    d = Design(taps=taps, cell=f"ladder{taps}", ports=ports(taps), devices=devs, sizes=s)
+        devs += channel(c, taps, s, tap_net)
+    d = Design(taps=taps, cell=f"ladder{taps}", ports=ports(taps), devices=devs, sizes=s, arch=arch)
     validate(d)
     return d
 

@@ -11,6 +11,7 @@ class Device:
     l: float           # um
     leaf: str          # which leaf made it
     where: dict = field(default_factory=dict)   # placement hints for the tiler
+    m: int = 1         # parallel fingers (rppd: a segment of m equal resistors in parallel)
 
 
 Dev = Device

@@ -9,6 +9,11 @@ Event e of a list comes at t_e = lead + e*T on the channel the list names (the s
 them channel by channel, 0, 1, 2, 3, 0, ...; the timing definition needs e mod 4 = channel).
 Its window runs to the next event, t_e + window_T*T; its phase (the capacitor on OUTc) to
 t_e + hold_T*T.
+
+Levels: the select inputs are logic and swing 0..VDD (the supply); every level that follows
+the reference (the string's ends, the precharge levels, the nodesets of taps and tree nodes)
+lies on the span VREFN..VREFP of spec reference: (ladder.benchrun.reference), carried by each
+run as run["vrefn_v"], run["vrefp_v"].
 """
 import re
 
@@ -48,6 +53,37 @@ def tap_of(expr, taps):
     if not 0 <= k < taps:
         raise KickbackError(f"tap {expr!r} is {k}, outside 0..{taps - 1}")
     return k
+
+
+def span_of_run(run):
+    """(VREFN, VREFP) of a planned run (ladder.benchrun.plan puts them there from spec
+    reference:); a run without them is refused, never given a default."""
+    try:
+        vn, vp = float(run["vrefn_v"]), float(run["vrefp_v"])
+    except (KeyError, TypeError, ValueError):
+        raise KickbackError(f"run {run.get('name', '?')}: no reference span (vrefn_v, vrefp_v)") from None
+    check_span((vn, vp), run.get("supply_v"))
+    return vn, vp
+
+
+def check_span(span, supply=None):
+    """Refuse a span that is not two finite numbers with VREFN < VREFP (within 0..supply when
+    the supply is given)."""
+    try:
+        vn, vp = (float(x) for x in span)
+    except (TypeError, ValueError):
+        raise KickbackError(f"reference span {span!r}: not (VREFN, VREFP)") from None
+    if not (np.isfinite(vn) and np.isfinite(vp) and vn < vp):
+        raise KickbackError(f"reference span {vn!r}..{vp!r} V: needs finite VREFN < VREFP")
+    if supply is not None and not (0.0 <= vn and vp <= float(supply) + 1e-12):
+        raise KickbackError(f"reference span {vn:g}..{vp:g} V lies outside 0..{float(supply):g} V (the supply)")
+    return vn, vp
+
+
+def level_of(frac, span):
+    """The voltage at a fraction of the span: VREFN + frac * (VREFP - VREFN)."""
+    vn, vp = check_span(span)
+    return vn + float(frac) * (vp - vn)
 
 
 def precharge_of(pre, k, taps):
@@ -138,8 +174,11 @@ def _pwl(points):
     return "PWL(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
 
 
-def bench_sources(evs, spec, taps, supply):
-    """Address PWLs (VA<c>_<b>), connect/precharge controls and precharge levels."""
+def bench_sources(evs, spec, taps, supply, span):
+    """Address PWLs (VA<c>_<b>, logic: 0 or the supply), connect/precharge controls (0/1 V, the
+    bench switches') and precharge levels (VPRE<c>: the event's fraction of the span,
+    VREFN + pre * (VREFP - VREFN); span = (VREFN, VREFP))."""
+    check_span(span, supply)
     tm = timing(spec)
     bits = taps.bit_length() - 1
     edge, gap = tm["edge"], 2 * tm["edge"]
@@ -157,30 +196,36 @@ def bench_sources(evs, spec, taps, supply):
             pts.append((stop, pts[-1][1]))
             lines.append(f"VA{c}_{b} sel{c}_{b} 0 {_pwl(pts)}")
         con, cpre = [(0.0, 0.0)], [(0.0, 1.0)]
-        lev = [(0.0, supply * evc[0]["pre"])] if evc else [(0.0, 0.0)]
+        lev = [(0.0, level_of(evc[0]["pre"], span))] if evc else [(0.0, float(span[0]))]
         for n, ev in enumerate(evc):
             te, tend = ev["t"], ev["t_phase_end"]
             cpre += [(te - gap - edge, 1.0), (te - gap, 0.0)]           # precharge off ...
             con += [(te, 0.0), (te + edge, 1.0), (tend, 1.0), (tend + edge, 0.0)]   # ... then on
             if n + 1 < len(evc):
                 cpre += [(tend + gap, 0.0), (tend + gap + edge, 1.0)]    # off the ladder: precharge
-                lev += [(tend, lev[-1][1]), (tend + edge, supply * evc[n + 1]["pre"])]
+                lev += [(tend, lev[-1][1]), (tend + edge, level_of(evc[n + 1]["pre"], span))]
         for name, pts in ((f"VCON{c} con{c}", con), (f"VCPRE{c} cpre{c}", cpre), (f"VPRE{c} pre{c}", lev)):
             pts.append((stop, pts[-1][1]))
             lines.append(f"{name} 0 {_pwl(pts)}")
     return "\n".join(lines)
 
 
-def nodesets(netlist_text, addresses, taps, supply):
-    """.nodeset lines: string taps on the divider, tree nodes on the tap their channel's address
-    (addresses[c]) reaches, the address inverters' outputs on their rail. Only nets the netlist
-    has (an extracted netlist keeps the labelled ones)."""
+def nodesets(netlist_text, addresses, taps, supply, span):
+    """.nodeset lines: string taps on the divider between VREFN and VREFP (span), tree nodes on
+    the value of the tap their channel's address (addresses[c]) reaches, the address inverters'
+    outputs on their logic rail (0 or the supply). Only nets the netlist has (an extracted
+    netlist keeps the labelled ones)."""
+    vn, vp = check_span(span, supply)
+
+    def tap_v(k):
+        return vn + (vp - vn) * k / (taps - 1)
+
     words = set(w.upper() for w in re.findall(r"[A-Za-z_][A-Za-z0-9_]*", netlist_text))
     bits = taps.bit_length() - 1
     vals = []
     for k in range(1, taps - 1):
         if f"T{k}" in words:
-            vals.append((f"t{k}", supply * k / (taps - 1)))
+            vals.append((f"t{k}", tap_v(k)))
     for c in range(NCH):
         a = addresses[c]
         for b in range(bits):
@@ -190,7 +235,18 @@ def nodesets(netlist_text, addresses, taps, supply):
             for j in range(taps >> level):
                 if f"N{c}_{level}_{j}" in words:
                     k = j * (1 << level) + (a % (1 << level))
-                    vals.append((f"n{c}_{level}_{j}", supply * k / (taps - 1)))
+                    vals.append((f"n{c}_{level}_{j}", tap_v(k)))
+        # two-level tree (arch tree2): group buses on the tap of their group the low address
+        # bits pick; one-hot decode lines on their logic level
+        g_n = 1 << (bits // 2)
+        low = a % g_n
+        for g in range(taps // g_n if g_n * g_n == taps else 0):
+            if f"B{c}_{g}" in words:
+                vals.append((f"b{c}_{g}", tap_v(g * g_n + low)))
+            for name, on in ((f"DL{c}_{g}", g == low), (f"DH{c}_{g}", g == a // g_n)):
+                if name in words:
+                    vals.append((name.lower(), supply if on else 0.0))
+                    vals.append((name.lower().replace("dl", "dlb", 1).replace("dh", "dhb", 1), 0.0 if on else supply))
     items = [f"v(xdut.{n})={v:.6g}" for n, v in vals]
     return "\n".join(".nodeset " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6))
 
@@ -218,20 +274,28 @@ def meas_lines(evs, bench):
     return "\n".join(out)
 
 
+def fmt_span(x):
+    """A reference level in a deck: nine significant digits (the spec's value, not a rounding)."""
+    return f"{float(x):.9g}"
+
+
 def deck_values(run, d, netlist_name, netlist_text, spec, bench, form, wrap, fmt_v):
     tm = timing(spec)
     evs = events(spec, bench, form, d.taps)
     supply = float(run["supply_v"])
+    span = span_of_run(run)
     seed = (f".option seed={run['seed']}" if run["seed"] is not None
             else "* no mismatch sections: no seed")
     return {
         "RUN": run["name"], "MOS_SECTION": run["mos"], "RES_SECTION": run["res"],
         "NETLIST": netlist_name, "CELL": d.cell, "TEMP_C": fmt_v(run["temp_c"]),
-        "SUPPLY": fmt_v(supply), "SEED_LINE": seed,
+        "SUPPLY": fmt_v(supply), "VREFN_V": fmt_span(span[0]), "VREFP_V": fmt_span(span[1]),
+        "SEED_LINE": seed,
         "DUT_PINS": wrap([p.lower() for p in d.ports]),
         "CLOAD": f"{tm['cload']:.6g}",
-        "BENCH_SOURCES": bench_sources(evs, spec, d.taps, supply),
-        "NODESETS": nodesets(netlist_text, {c: first_address(evs, c) for c in range(NCH)}, d.taps, supply),
+        "BENCH_SOURCES": bench_sources(evs, spec, d.taps, supply, span),
+        "NODESETS": nodesets(netlist_text, {c: first_address(evs, c) for c in range(NCH)}, d.taps,
+                             supply, span),
         "OP_VECTORS": " ".join(op_vectors(d.taps)),
         "TAP_VECTORS": " ".join(tap_vectors(d.taps)),
         "TSTEP": f"{tm['edge'] / 5:.6g}", "TSTOP": f"{t_stop(evs, bench, spec) + tm['edge']:.9g}",

@@ -1,7 +1,8 @@
 """Figures from tap voltages: pure numpy functions, no simulator, no files.
 
 Definitions are those of spec/ladder.yaml (`definitions:`):
-  LSB   = (V(t(N-1)) - V(t0)) / (N-1)
+  LSB   = (V(t(N-1)) - V(t0)) / (N-1)      (measured on the taps: it follows the reference span
+                                            VREFN..VREFP the bench applied, never the supply)
   INL_k = (V(tk) - V(t0)) / LSB - k                 (endpoint fit), figure = worst |INL_k|
   DNL_k = (V(t(k+1)) - V(tk)) / LSB - 1             figure = worst |DNL_k|
   c2c   = worst over k of (max_c V(OUTc) - min_c V(OUTc)), in LSB
@@ -141,17 +142,18 @@ def string_ohm(design, res_corner="res_typ", temp_c=RPPD_TNOM_C, postsim=False):
         x = nxt.get(node)
         if x is None:
             raise ValueError(f"string broken at {node}")
-        total += rppd_ohm(x.w, x.l, res_corner, temp_c, postsim)
+        total += rppd_ohm(x.w, x.l, res_corner, temp_c, postsim) / getattr(x, "m", 1)
         node, seen = x.terms[1], seen + 1
         if seen > len(segs):
             raise ValueError("string loops")
     return total
 
 
-def expected_current_ua(design, supply_v, res_corner="res_typ", temp_c=RPPD_TNOM_C, postsim=False):
-    """Ladder current predicted as V / sum(R_rppd), in uA (switches draw no DC current;
-    wiring resistance is not counted)."""
-    return supply_v / string_ohm(design, res_corner, temp_c, postsim) * 1e6
+def expected_current_ua(design, span_v, res_corner="res_typ", temp_c=RPPD_TNOM_C, postsim=False):
+    """Ladder current predicted as V / sum(R_rppd), in uA, V = span_v = VREFP - VREFN (the
+    voltage across the string: the reference span, not the supply); switches draw no DC
+    current; wiring resistance is not counted."""
+    return span_v / string_ohm(design, res_corner, temp_c, postsim) * 1e6
 
 
 def rel_err(value, ref):

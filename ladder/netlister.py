@@ -37,7 +37,7 @@ def sim(d):
              f"* pins: {' '.join(d.ports)}", subckt_line(d)]
     for x in d.devices:
         if x.model == "rppd":
-            lines.append(f"XR{x.name} {' '.join(x.terms)} rppd w={um(x.w)} l={um(x.l)} b=0 m=1 mm_ok=1")
+            lines.append(f"XR{x.name} {' '.join(x.terms)} rppd w={um(x.w)} l={um(x.l)} b=0 m={x.m} mm_ok=1")
         else:
             lines.append(f"XM{x.name} {' '.join(x.terms)} {x.model} w={um(x.w)} l={um(x.l)} ng=1 m=1 mm_ok=1")
     lines.append(f".ends {d.cell}")
@@ -49,7 +49,8 @@ def lvs(d):
              subckt_line(d)]
     for x in d.devices:
         if x.model == "rppd":
-            lines.append(f"R{x.name} {' '.join(x.terms)} rppd w={um(x.w)} l={um(x.l)}")
+            mult = f" m={x.m}" if x.m != 1 else ""
+            lines.append(f"R{x.name} {' '.join(x.terms)} rppd w={um(x.w)} l={um(x.l)}{mult}")
         else:
             lines.append(f"M{x.name} {' '.join(x.terms)} {x.model} w={um(x.w)} l={um(x.l)}")
     lines.append(f".ends {d.cell}")

@@ -40,27 +40,43 @@ class PathError(ValueError):
     pass
 
 
-def gate_level(net, address):
-    """Logic level (0 or 1) of a select net at an address: SEL<c>_<b> = bit b, SB<c>_<b> = its
-    complement; None for any other net."""
-    m = re.match(r"^(SEL|SB)(\d+)_(\d+)$", net, re.I)
+_GATE_NET = re.compile(r"^(SEL|SB|DLB|DL|DHB|DH)(\d+)_(\d+)$", re.I)
+
+
+def gate_level(net, address, taps=None):
+    """Logic level (0 or 1) of a gate net at an address: SEL<c>_<b> = bit b, SB<c>_<b> = its
+    complement; the tree2 decoder lines (taps, the tap count, needed for them): DL<c>_<i> = 1
+    when the low bits of the address (ladder.leaves.tree2.split) equal i, DLB<c>_<i> its
+    complement, DH<c>_<g> = 1 when the high bits equal g, DHB<c>_<g> its complement.
+    None for any other net."""
+    m = _GATE_NET.match(net)
     if not m:
         return None
-    bit = (address >> int(m.group(3))) & 1
-    return bit if m.group(1).upper() == "SEL" else 1 - bit
+    kind, idx = m.group(1).upper(), int(m.group(3))
+    if kind in ("SEL", "SB"):
+        bit = (address >> idx) & 1
+        return bit if kind == "SEL" else 1 - bit
+    if taps is None:
+        raise PathError(f"{net}: a decoder line; gate_level needs the tap count")
+    from .leaves.tree2 import split
+    g, lb = split(taps)
+    part = address & (g - 1) if kind.startswith("DL") else address >> lb
+    on = 1 if part == idx else 0
+    return on if kind in ("DL", "DH") else 1 - on
 
 
 def path(d, c, k, tap_net):
     """Stages from tap k to OUT<c> at address k: [(from_net, to_net, [devices in parallel])].
-    A device conducts when its gate is on (nmos gate high, pmos gate low). Raises if the path
-    is not one chain."""
+    A device conducts when its gate is on (nmos gate high, pmos gate low); the gates read are
+    channel c's select nets and (tree2) decoder lines. Raises if the path is not one chain.
+    Binary: one stage per address bit; tree2: tap -> B<c>_<g> -> OUT<c>."""
     out = f"OUT{c}"
     cond = {}
     for x in d.devices:
         if x.model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
             continue
-        g = gate_level(x.terms[1], k)
-        if g is None or not re.match(rf"^(SEL|SB){c}_", x.terms[1], re.I):
+        g = gate_level(x.terms[1], k, d.taps)
+        if g is None or not re.match(rf"^(SEL|SB|DLB|DL|DHB|DH){c}_", x.terms[1], re.I):
             continue
         if (x.model == "sg13_lv_nmos" and g == 1) or (x.model == "sg13_lv_pmos" and g == 0):
             a, b = x.terms[0], x.terms[2]

@@ -13,6 +13,12 @@ Reads spec/ladder.yaml and the result files present in <out>/results/:
 kickback_full.json / c2c_full.json (the full event lists) are read when present and printed
 after the table (their lines are not the rows').
 
+The reference span (spec reference:, a design parameter): every ok run must carry the VREFN /
+VREFP it ran at (vrefn_v, vrefp_v) and they must be the spec's for its supply; a run made at
+another span is an input error (rerun the benches). A run without them was made before the span
+was a bench parameter, when the benches applied 0..supply: it is accepted only while the spec's
+span for its supply is 0..supply.
+
 Each line: row, taps, corner, supply, netlist (schematic / extracted / sample i), value,
 limit, margin (positive = inside the limit), verdict (PASS / FAIL / NOT RUN) and whether it
 is binding or stretch. A row summary (netlist ALL) takes the worst value over its lines and
@@ -33,7 +39,7 @@ from pathlib import Path
 import numpy as np
 import yaml
 
-from . import design, measure
+from . import benchrun, design, measure
 
 REPO = Path(__file__).resolve().parent.parent
 SPEC = REPO / "spec" / "ladder.yaml"
@@ -194,6 +200,34 @@ def check_c2c_run(r, taps):
     return {"c2c_lsb": again["c2c_lsb"]}
 
 
+SPAN_TOL_V = 1e-9
+
+
+def check_span(r, refs, fname):
+    """The run's reference span against the spec's (refs: benchrun.references(spec))."""
+    name = r.get("name", "?")
+    sup = _finite(r["supply_v"], f"{fname} run {name} supply_v")
+    want = next((span for s, span in refs.items() if abs(s - sup) < 1e-9), None)
+    if want is None:      # a supply outside supplies_v: a run out of the matrix, reported as such
+        return None
+    has = [k in r for k in ("vrefn_v", "vrefp_v")]
+    if not any(has):
+        # made before the span was a bench parameter: the benches then applied 0..supply
+        if abs(want[0]) <= SPAN_TOL_V and abs(want[1] - sup) <= SPAN_TOL_V:
+            return want
+        raise InputError(f"{fname} run {name}: no reference span recorded (a run made at 0..{sup:g} V, "
+                         f"before the span was a bench parameter); the spec's span at {sup:g} V is "
+                         f"{want[0]:g}..{want[1]:g} V: rerun the benches")
+    if not all(has):
+        raise InputError(f"{fname} run {name}: only one of vrefn_v / vrefp_v recorded")
+    got = (_finite(r["vrefn_v"], f"{fname} run {name} vrefn_v"),
+           _finite(r["vrefp_v"], f"{fname} run {name} vrefp_v"))
+    if any(abs(g - w) > SPAN_TOL_V for g, w in zip(got, want)):
+        raise InputError(f"{fname} run {name}: ran at the reference span {got[0]:g}..{got[1]:g} V; the "
+                         f"spec's span at {sup:g} V is {want[0]:g}..{want[1]:g} V: rerun the benches")
+    return got
+
+
 def load_json(path):
     try:
         return json.loads(Path(path).read_text())
@@ -238,6 +272,11 @@ def result_runs(spec, taps, bench, errors, fname, checker):
     elif chk.get("pass") is not True and samples_ok:
         errors.append(f"{fname}: Monte Carlo samples ran but their check did not pass "
                       f"(pass {chk.get('pass')!r})")
+    try:
+        refs = benchrun.references(spec)
+    except benchrun.BenchError as e:
+        errors.append(f"{fname}: cannot hold its runs to the spec's reference span: {e}")
+        refs = None
     for r in bench["runs"]:
         try:
             if not isinstance(r, dict):
@@ -256,8 +295,11 @@ def result_runs(spec, taps, bench, errors, fname, checker):
         if status not in ("ok", "fail", "not run"):
             errors.append(f"{fname} run {r.get('name')}: status {status!r}")
             continue
-        if status == "ok":
+        if status == "ok" and refs is None:     # the spec's fault, reported once above
+            r = dict(r, status="fail", reason="no valid reference span in the spec to hold the run to")
+        elif status == "ok":
             try:
+                check_span(r, refs, fname)
                 r = dict(r, figures=checker(r, taps))
             except InputError as e:
                 errors.append(str(e))
@@ -477,6 +519,12 @@ def main(argv=None):
     spec = yaml.safe_load(a.spec.read_text())
     res = a.out / "results"
     errors = []
+    try:
+        refs = benchrun.references(spec)
+        span_note = ", ".join(f"{vn:g}..{vp:g} V at {s:g} V" for s, (vn, vp) in refs.items())
+    except benchrun.BenchError as e:
+        errors.append(f"spec: {e}")
+        refs, span_note = None, "NONE (spec reference: refused)"
 
     bench, bench_err = read_result(res / "bench.json", errors,
                                    "run python3 -m ladder.benchrun first", missing_is_error=True)
@@ -501,7 +549,7 @@ def main(argv=None):
             data, why = read_result(res / name, ferr, "", missing_is_error=False)
             full[name] = {"lines": fn(spec, taps, data, why, ferr), "errors": ferr}
     summ = summaries(spec, lines)
-    print(f"speccheck: ladder{taps}, spec/ladder.yaml, results in {res}")
+    print(f"speccheck: ladder{taps}, {benchrun.spec_name(a.spec)}, results in {res}; reference span {span_note}")
     print(table(lines, summ))
     print()
     binding_bad = [s["row"] for s in summ
@@ -534,10 +582,12 @@ def main(argv=None):
     for e in errors:
         print(f"INPUT ERROR: {e}", file=sys.stderr)
     code = 2 if errors else (1 if binding_bad else 0)
-    out = {"taps": taps, "spec": "spec/ladder.yaml",
+    out = {"taps": taps, "spec": benchrun.spec_name(a.spec),
            "ok": code == 0, "complete": all(x["verdict"] != NOT_RUN for x in lines),
            "all_pass": all(x["verdict"] == PASS for x in lines),
            "exit_code": code, "binding_not_passing": binding_bad, "input_errors": errors,
+           "reference": None if refs is None else {f"{s:g}": {"vrefn_v": vn, "vrefp_v": vp}
+                                                   for s, (vn, vp) in refs.items()},
            "ignored": ignored, "rows": summ, "lines": lines,
            "reported": {"c2c_static_lsb": sc_val, "c2c_static_runs": sc_n},
            "full_event_lists": {k: {"lines": v["lines"], "errors": v["errors"]} for k, v in full.items()},
@@ -547,7 +597,7 @@ def main(argv=None):
     if a.record:
         keep = ("row", "taps", "corner", "supply", "netlist", "value", "limit", "sense", "unit",
                 "verdict", "cls", "note", "seed", "recovered")
-        rec = {"taps": taps, "spec": "spec/ladder.yaml", "made_by": a.made_by.strip(),
+        rec = {"taps": taps, "spec": benchrun.spec_name(a.spec), "made_by": a.made_by.strip(),
                "what": "speccheck rows of a run not made by CI (ladder.unmet prints them, never as met)",
                "exit_code": code, "input_errors": errors, "rows": summ,
                "entries": [{k: e[k] for k in keep if k in e} for e in out["entries"]]}

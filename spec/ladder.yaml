@@ -9,12 +9,27 @@ corners:            # each a pair of library sections: cornerMOSlv.lib + cornerR
   ss: {mos: mos_ss, res: res_wcs}
   ff: {mos: mos_ff, res: res_bcs}
 
-supplies_v: [1.08, 1.32]      # VDD and VREFP - VREFN both equal the supply in the benches
+supplies_v: [1.08, 1.32]      # VDD (the logic rail: the select inputs swing 0..VDD) in the benches
+
+# The reference span: a design parameter, not a limit. The VREFN and VREFP the benches apply, one
+# entry per supply of supplies_v (chosen by ladder/sizing_rules.py, see reports/sizing.md);
+# 0 <= vrefn_v < vrefp_v <= supply_v. ladder.benchrun.reference() reads it and refuses a missing
+# section, a supply without its entry (or with two), and a span outside these bounds; every
+# level of the benches that follows the reference (the string's ends, the kickback precharge
+# levels, the nodesets, the reduced model's ends) comes from here, and each result record
+# carries the vrefn_v / vrefp_v it ran at.
+# The span near VSS is the sizing code's choice (reports/sizing.md, "The chosen design"): the
+# same at both supplies.
+reference:
+  - {supply_v: 1.08, vrefn_v: 0.0, vrefp_v: 0.2}
+  - {supply_v: 1.32, vrefn_v: 0.0, vrefp_v: 0.2}
 
 monte_carlo:
   ci:   {samples: 4, corner: tt, supply_v: 1.08, netlist: schematic, seed: 20261217}
-  # later: 40-sample and 500-sample runs (on the unmet list until built)
-  planned: [40, 500]
+  # the 40-sample run of the chosen 256-tap design (make tree2-256-mc; README "Sizing")
+  mc40: {samples: 40, corner: tt, supply_v: 1.08, netlist: schematic, seed: 20261217}
+  # later: the 500-sample run (on the unmet list until built)
+  planned: [500]
 
 taps_binding: 256
 taps_stretch: [16, 64]
@@ -37,7 +52,8 @@ definitions:
 # Kickback benches (benches/kickback.spice), the numbers of the definitions above. Event lists:
 # [channel, tap, precharge]; tap as an expression of N (N/2, N/2-1, 0, N-1, N/4, 3N/4, ...);
 # precharge "far" = the end of the span farthest from the tap (VREFN for taps k >= (N-1)/2,
-# VREFP below), or a fraction of the span (0 = VREFN, 1 = VREFP). Events follow each other T
+# VREFP below), or a fraction f of the span: VREFN + f*(VREFP - VREFN) (0 = VREFN, 1 = VREFP;
+# VREFN and VREFP from reference: above, per supply). Events follow each other T
 # apart, channel by channel in the order listed. "short" is the form CI runs (the fewest events
 # that still cover the list); "full" is behind `make kickback-full`.
 kickback:

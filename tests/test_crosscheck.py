@@ -34,8 +34,16 @@ def string_resistors(netlist_text):
     return out
 
 
+def span_of(supply):
+    """(VREFN, VREFP) the specification applies at a supply (its reference: section)."""
+    ent = [e for e in SPEC["reference"] if abs(float(e["supply_v"]) - float(supply)) < 1e-9]
+    assert len(ent) == 1, supply
+    return float(ent[0]["vrefn_v"]), float(ent[0]["vrefp_v"])
+
+
 def expected_taps(netlist_text, res_section, supply):
-    """Tap voltages of the string from its own resistor values: a divider from VREFN=0 to VREFP."""
+    """Tap voltages of the string from its own resistor values: a divider from VREFN to VREFP
+    (the spec's span at the supply); and the current."""
     segs = string_resistors(netlist_text)
     rsh = RSH[res_section]
     # walk the string from VREFN: order the segments by their nets
@@ -46,7 +54,8 @@ def expected_taps(netlist_text, res_section, supply):
         rs.append(r)
     assert node == "VREFP" and len(rs) == len(segs), "string does not run from VREFN to VREFP"
     cum = np.concatenate([[0.0], np.cumsum(rs)])
-    return supply * cum / cum[-1], supply / cum[-1]
+    vn, vp = span_of(supply)
+    return vn + (vp - vn) * cum / cum[-1], (vp - vn) / cum[-1]
 
 
 def nominal_runs(b, netlist):
@@ -152,12 +161,14 @@ def test_bench_corners_supplies_temperature_match_the_spec(bench_name, deck_name
         res = re.search(r"^\.lib\s+cornerRES\.lib\s+(\S+)", text, re.M).group(1)
         temp = float(re.search(r"^\.temp\s+(\S+)", text, re.M).group(1))
         vp = float(re.search(r"^VREFP\s+\S+\s+0\s+(\S+)", text, re.M | re.I).group(1))
+        vn = float(re.search(r"^VREFN\s+\S+\s+0\s+(\S+)", text, re.M | re.I).group(1))
         vdd = float(re.search(r"^VDD\s+\S+\s+0\s+(\S+)", text, re.M | re.I).group(1))
         pair = corners[r["corner"]]
         suffix = "_mismatch" if r["sample"] is not None else ""
         assert (mos, res) == (pair["mos"] + suffix, pair["res"] + suffix), r["name"]
         assert temp == SPEC["temperature_c"]
-        assert vp == vdd == r["supply_v"] and r["supply_v"] in SPEC["supplies_v"]
+        assert vdd == r["supply_v"] and r["supply_v"] in SPEC["supplies_v"]
+        assert (vn, vp) == span_of(r["supply_v"]) == (r["vrefn_v"], r["vrefp_v"]), r["name"]
         if r["sample"] is not None:
             seed = int(re.search(r"^\.option\s+seed=(\d+)", text, re.M).group(1))
             assert seed == SPEC["monte_carlo"]["ci"]["seed"] + r["sample"]

@@ -13,7 +13,7 @@ import yaml
 from conftest import ROOT, BUILD16, need
 import gds_damage
 from test_gate_kickback_speccheck import _c2c, _kick
-from ladder import drc, lvs
+from ladder import drc, lvs, sizing
 
 P = os.path.join(ROOT, "tests", "patches")
 FAULTS = os.path.join(ROOT, "build", "faults")
@@ -202,3 +202,31 @@ def test_dnl_row_fails_on_a_doubled_segment(tmp_path):
     # one segment of 15 at twice the body length: the heads (70 ohm) do not double, so
     # DNL = R(4u)/mean(R) - 1 = 0.776 (res_typ) .. 0.784 (res_wcs) LSB by the kit formula
     assert 0.7 < worst < 0.9
+
+
+def test_recovery_row_fails_with_the_tap_switch_halved(tmp_path):
+    """The chosen design (arch tree2) with both tree levels' switches at half width: its 256-tap
+    kickback bench at ss, 1.08 V (schematic, short events) must fail the recovery row. Listed
+    as a miss with its figure, never made to fail by weakening the design."""
+    src = source_copy(tmp_path, "recovery_tap_switch_half.patch")
+    out = src / "build" / "tree2" / "ladder256"
+    run = lambda *a: subprocess.run([sys.executable, "-m", *a], cwd=src, capture_output=True, text=True, timeout=3000)
+    p = run("ladder", "compile", "--taps", "256", "--arch", "tree2", "--no-layout", "--out", str(out))
+    assert p.returncode == 0, p.stderr
+    sp = (out / "ladder256.sim.spice").read_text()
+    half = sizing.TREE2_CHOSEN["SW1_W"] / 2
+    assert f"XMMTN1_0_5 T5 DL0_5 B0_0 VSS sg13_lv_nmos w={half:g}u" in sp
+    p = run("ladder.benchrun", "--out", str(out), "--netlist", "schematic", "--bench", "kickback",
+            "--corners", "ss", "--supplies", "1.08", "--no-mc", "--jobs", "1", "--timeout", "2400")
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
+    k = json.load(open(out / "results" / "kickback.json"))
+    runs = [r for r in k["runs"] if r["corner"] == "ss"]
+    assert len(runs) == 1 and runs[0]["status"] == "ok", runs
+    fig = runs[0]["figures"]
+    limit = [r for r in yaml.safe_load(open(os.path.join(ROOT, "spec", "ladder.yaml")))["rows"] if r["id"] == "recovery"][0]["limit"]
+    caught = (not fig["recovered"]) or fig["recovery_ns"] > limit
+    record("recovery_tap_switch_half", caught, recovery_ns=fig["recovery_ns"], recovered=fig["recovered"],
+           left_lsb=fig["left_lsb"], limit_ns=limit, taps=256, corner="ss", supply_v=1.08)
+    if not caught:
+        pytest.xfail(f"listed miss: the half-width switch recovers in {fig['recovery_ns']:.2f} ns <= {limit} ns "
+                     "(build/faults/recovery_tap_switch_half.json; the unmet list shows it)")

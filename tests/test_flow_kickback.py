@@ -61,8 +61,10 @@ def test_dc_op_agrees_with_the_tap_dc_sweep(bench):
     for key, r in by_key(result(bench)).items():
         t = dc[key]
         op = np.array(r["dc_taps_v"])
-        assert r["dc_ports_v"][0] == pytest.approx(0.0, abs=1e-9)
-        assert r["dc_ports_v"][1] == pytest.approx(r["supply_v"], abs=1e-9)
+        vn, vp = benchrun.reference(SPEC, r["supply_v"])      # the spec's span at the run's supply
+        assert (r["vrefn_v"], r["vrefp_v"]) == (vn, vp)
+        assert r["dc_ports_v"][0] == pytest.approx(vn, abs=1e-9)
+        assert r["dc_ports_v"][1] == pytest.approx(vp, abs=1e-9)
         assert np.all(np.diff(op) > 0)
         # both ends are read at a channel's OUTc (the short lists start a channel on each end)
         assert sorted(r["dc_ends_from"]) == ["0", "15"] and all(

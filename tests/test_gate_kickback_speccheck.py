@@ -15,7 +15,7 @@ import numpy as np
 import pytest
 
 from ladder import kickback, measure, speccheck
-from test_measure_speccheck import SPEC, _bench, _del, _run, _set, ideal
+from test_measure_speccheck import SPEC, _bench, _del, _run, _set, ideal, span_fields
 
 ROWS = {r["id"]: r for r in SPEC["rows"]}
 BIND = SPEC["binding"]["taps"]              # 256
@@ -49,9 +49,9 @@ def _fields(key, bench):
         mc = SPEC["monte_carlo"]["ci"]
         return dict(name=f"{bench}_{mc['netlist']}_{corner}_{supply:g}_s{i}", bench=bench, netlist="sample",
                     netlist_form=mc["netlist"], corner=corner, supply_v=supply, seed=int(mc["seed"]) + i,
-                    sample=i)
+                    sample=i, **span_fields(supply))
     return dict(name=f"{bench}_{label}_{corner}_{supply:g}", bench=bench, netlist=label, netlist_form=label,
-                corner=corner, supply_v=supply, seed=None, sample=None)
+                corner=corner, supply_v=supply, seed=None, sample=None, **span_fields(supply))
 
 
 def _ev(ev, taps, out_ns, tap_ns, out_left=None, tap_left=None, window_ns=WINDOW_NS):

@@ -346,13 +346,16 @@ def positive_span(a, b, va, vb, eps=1e-9):
 SOURCE_CASES = [("kickback", "short"), ("kickback", "full"), ("c2c", "short"), ("c2c", "full")]
 
 
+@pytest.mark.parametrize("span", [(0.0, 1.08), (0.1, 0.5)])
 @pytest.mark.parametrize("bench,form", SOURCE_CASES)
-def test_bench_sources_pwl(bench, form):
+def test_bench_sources_pwl(bench, form, span):
+    # the address bits swing 0..supply (logic); the precharge levels lie on the span
     n, supply = 16, 1.08
+    vn, vp = span
     tm = kickback.timing(SPEC)
     edge = tm["edge"]
     evs = kickback.events(SPEC, bench, form, n)
-    src = parse_pwl_sources(kickback.bench_sources(evs, SPEC, n, supply))
+    src = parse_pwl_sources(kickback.bench_sources(evs, SPEC, n, supply, span))
     assert set(src) == ({f"VA{c}_{b}" for c in range(4) for b in range(4)}
                         | {f"{p}{c}" for p in ("VCON", "VCPRE", "VPRE") for c in range(4)})
     for name, (ts, _vs) in src.items():
@@ -395,7 +398,7 @@ def test_bench_sources_pwl(bench, form):
         # switch closes, and while it is not open the level is that event's
         for n_ev, ev in enumerate(evc):
             start = evc[n_ev - 1]["t_phase_end"] if n_ev else 0.0
-            level = supply * ev["pre"]
+            level = vn + ev["pre"] * (vp - vn)
             mid = (start + ev["t"]) / 2
             assert pwl(cpre, mid) == pytest.approx(1.0), f"channel {c} event {ev['e']}: no precharge"
             pts = np.unique(np.concatenate([[start, ev["t"]], cpre[0], vpre[0]]))
@@ -418,7 +421,7 @@ def test_bench_sources_times_increase_for_every_accepted_timing():
     s = _mutated(("kickback", "lead_ns"), 0.151)
     kickback.timing(s)                               # accepted
     evs = kickback.events(s, "kickback", "short", 16)
-    src = parse_pwl_sources(kickback.bench_sources(evs, s, 16, 1.08))
+    src = parse_pwl_sources(kickback.bench_sources(evs, s, 16, 1.08, (0.0, 1.08)))
     for name, (ts, _vs) in src.items():
         assert np.all(np.diff(ts) > 0), f"{name}: PWL times do not increase"
 
@@ -444,33 +447,41 @@ def parse_nodesets(text):
 def test_nodesets_only_nets_of_the_netlist():
     text = "* a cut netlist\nXM1 T3 N1_2_1 SB2_0 OUT0 VSS\nXR2 t14 n0_1_7 foo T0 T15 N0_4_0\n"
     addr = {0: 5, 1: 9, 2: 6, 3: 15}
-    got = parse_nodesets(kickback.nodesets(text, addr, 16, 1.2))
+    got = parse_nodesets(kickback.nodesets(text, addr, 16, 1.2, (0.0, 1.2)))
     assert set(got) == {"t3", "t14", "n1_2_1", "sb2_0", "n0_1_7"}
     assert got["t3"] == pytest.approx(1.2 * 3 / 15, rel=1e-5)
     assert got["t14"] == pytest.approx(1.2 * 14 / 15, rel=1e-5)
     assert got["n1_2_1"] == pytest.approx(0.4, rel=1e-5)     # 1*4 + 9 mod 4 = tap 5
     assert got["n0_1_7"] == pytest.approx(1.2, rel=1e-5)     # 7*2 + 5 mod 2 = tap 15
     assert got["sb2_0"] == pytest.approx(1.2, rel=1e-5)      # bit 0 of 6 is 0: inverter high
-    assert kickback.nodesets("* nothing here\n", addr, 16, 1.2) == ""
+    assert kickback.nodesets("* nothing here\n", addr, 16, 1.2, (0.0, 1.2)) == ""
 
 
-def test_nodesets_on_the_16_tap_netlist(d16):
+@pytest.mark.parametrize("span", [(0.0, 1.08), (0.3, 0.7)])
+def test_nodesets_on_the_16_tap_netlist(d16, span):
+    # taps and tree nodes on the divider between VREFN and VREFP; inverter outputs on the
+    # logic rails (0 / supply)
     n, supply = 16, 1.08
+    vn, vp = span
+
+    def tap_v(k):
+        return vn + (vp - vn) * k / (n - 1)
+
     addr = {0: 5, 1: 10, 2: 0, 3: 15}
-    got = parse_nodesets(kickback.nodesets(netlister.sim(d16), addr, n, supply))
+    got = parse_nodesets(kickback.nodesets(netlister.sim(d16), addr, n, supply, span))
     assert len(got) == 14 + 16 + 4 * (8 + 4 + 2)
     for k in range(1, n - 1):
-        assert got[f"t{k}"] == pytest.approx(supply * k / (n - 1), rel=1e-5)
+        assert got[f"t{k}"] == pytest.approx(tap_v(k), rel=1e-5)
     for c, a in addr.items():
         for b in range(4):
             assert got[f"sb{c}_{b}"] == pytest.approx(supply * (1 - ((a >> b) & 1)), abs=1e-9)
         for lvl in range(1, 4):
             for j in range(n >> lvl):
                 k = j * 2 ** lvl + (a % 2 ** lvl)
-                assert got[f"n{c}_{lvl}_{j}"] == pytest.approx(supply * k / (n - 1), rel=1e-5, abs=1e-9)
+                assert got[f"n{c}_{lvl}_{j}"] == pytest.approx(tap_v(k), rel=1e-5, abs=1e-9)
         # the path the address selects is on the selected tap's value all the way
         for _x, node, _devs in pathcheck.path(d16, c, a, design.tap_net)[:-1]:
-            assert got[node.lower()] == pytest.approx(supply * a / (n - 1), rel=1e-5, abs=1e-9)
+            assert got[node.lower()] == pytest.approx(tap_v(a), rel=1e-5, abs=1e-9)
 
 
 # =============================================================================================
@@ -1222,7 +1233,7 @@ def _short16(d, v, evs=None):
     tm = kickback.timing(SPEC)
     evs = evs or kickback.events(SPEC, "kickback", "short", 16)
     t_stop = kickback.t_stop(evs, "kickback", SPEC) + tm["edge"]
-    pre = kickback.bench_sources(evs, SPEC, 16, 1.08)
+    pre = kickback.bench_sources(evs, SPEC, 16, 1.08, (0.0, 1.08))
     circ, vecs, taps = pathcheck.circuits(d, evs, v, 1e-4, tm["cload"], tm["edge"], t_stop,
                                           design.tap_net, netlister.um, pre)
     return evs, tm, t_stop, pre, circ, vecs, taps

@@ -149,10 +149,18 @@ def test_classify_binding_and_stretch():
 
 # ---- one corner failing while others pass fails the row (through the bench.json reader) ------
 
+def span_fields(supply, spec=None):
+    """vrefn_v / vrefp_v a run records: the spec's reference span at its supply (benchrun)."""
+    from ladder import benchrun
+    vn, vp = benchrun.reference(spec or SPEC, supply)
+    return {"vrefn_v": vn, "vrefp_v": vp}
+
+
 def _run(form, corner, supply, vc, i_a, sample=None, seed=None):
     fig = {"inl_lsb": measure.worst_inl(vc), "dnl_lsb": measure.worst_dnl(vc),
            "c2c_lsb": measure.c2c(vc), "current_ua": measure.current_ua(i_a)}
     return {"name": f"{form}_{corner}_{supply}", "netlist": "sample" if sample is not None else form,
+            **span_fields(supply),
             "sample": sample, "seed": seed, "corner": corner, "supply_v": supply, "status": "ok",
             "figures": fig, "taps_v": {f"OUT{c}": list(vc[c]) for c in range(4)},
             "i_vrefp_a": list(i_a)}

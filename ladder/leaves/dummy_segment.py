@@ -5,7 +5,7 @@ from ..design_types import Dev
 
 def devices(name, rail, s, slot):
     return [Dev(name, "rppd", (rail, rail, "VSS"), s["RPPD_W"], s["RPPD_L"], "dummy_segment",
-                {"slot": slot})]
+                {"slot": slot}, m=int(s.get("RPPD_M", 1)))]
 
 
 def draw(cv, dev, x, y_lo, open_heads=()):

@@ -7,8 +7,9 @@ from ..design_types import Dev
 
 
 def devices(k, lo, hi, s):
+    """One segment; s["RPPD_M"] (default 1) parallel fingers, written as the device's m."""
     return [Dev(f"RS{k}", "rppd", (lo, hi, "VSS"), s["RPPD_W"], s["RPPD_L"], "rppd_segment",
-                {"slot": k})]
+                {"slot": k}, m=int(s.get("RPPD_M", 1)))]
 
 
 def pcell(layout, w_um, l_um):

@@ -6,8 +6,9 @@ fills them from `spec/ladder.yaml`, the design and the netlist under test, one r
 
 | deck | bench(es) | what |
 |---|---|---|
-| `tapdc.spice` | tapdc | tap DC sweep: VDD = VREFP = supply, VREFN = VSS = 0; one `dc` sweep walks every channel's address through all N taps in Gray order (one select bit changes a step), 8 sweep points per step with the changing bit ramped from rail to rail; at each whole position writes V(OUT0..3) and the current out of VREFP to `tapdc.out.txt` |
+| `tapdc.spice` | tapdc | tap DC sweep: VDD = supply, VSS = 0, VREFN and VREFP the spec's span at that supply (`reference:`); one `dc` sweep walks every channel's address through all N taps in Gray order (one select bit changes a step), 8 sweep points per step with the changing bit ramped from rail to rail; at each whole position writes V(OUT0..3) and the current out of VREFP to `tapdc.out.txt` |
 | `kickback.spice` | kickback, c2c | four phased channels at 85 MS/s (T = 1/85 MHz; channel c starts at c*T, every 4T, holds 2T), a 0.5 pF bench capacitor per channel precharged by the bench during its 2T off time and connected to OUTc for its phase; the event list from the specification (`kickback.recovery` or `kickback.c2c`, short or full form); one `op` (every string tap, the current, V(OUT0..3)) and one `tran` (capacitors, OUTc, every string tap); ngspice's own `meas` of each capacitor at the window's and phase's end as a second reader |
+| `switch_char.spice` | (characterisation) | the kit devices for the sizing model: sg13_lv nmos/pmos Ron against the passed voltage (W 0.15..8 um), transmission gates, off/on/gate capacitance (`ac`), rppd R over W x L and its capacitance; `python -m ladder.switchchar --out tests/cases/switch_char.json` writes the committed table |
 | `switch_path.spice` | (cross-check of kickback) | the reduced model of each event, written beside each kickback run: the string as an RC line (resistors from the run's DC op, tap capacitance counted from the transistor terminals on each tap), only the on devices of the event's path, the 0.5 pF from its precharge (`tran uic`) |
 
 Corner: `.lib cornerMOSlv.lib <mos>` + `.lib cornerRES.lib <res>` from the spec's `corners:`.
