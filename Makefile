@@ -89,8 +89,10 @@ tree2-256: setup
 T2_256_MC := build/tree2_mc40/ladder256
 tree2-256-mc: setup
 	$(PY) -m ladder compile --taps 256 --arch tree2 --no-layout --out $(T2_256_MC)
+	$(PY) -m ladder.sizing_check mc-dc --taps 256 --out $(T2_256_MC)
 	$(PY) -m ladder.benchrun --out $(T2_256_MC) --netlist schematic --bench kickback,c2c \
 	  --mc-set mc40 --mc-only --jobs $(JOBS) --timeout 7200
+	$(PY) -m ladder.sizing_check mc-rows --out $(T2_256_MC) --dc-out $(T2_256_MC) --json reports/tree2_256_mc40.json
 
 # The tests run after the flow (they read its results); the unmet list is printed last.
 test: setup

@@ -345,6 +345,36 @@ def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     if argv[:1] == ["bench-rows"]:
         return main256(argv[1:])
+    if argv[:1] == ["mc-dc"]:          # the DC op's 40 samples of the chosen design at --taps
+        ap = argparse.ArgumentParser(prog="ladder.sizing_check mc-dc")
+        ap.add_argument("--taps", type=int, default=256)
+        ap.add_argument("--out", required=True)
+        ap.add_argument("--timeout", type=int, default=3600)
+        a = ap.parse_args(argv[1:])
+        name, d, c, _sz = designs(a.taps)[0]
+        f = Path(a.out) / "mc_tt"
+        if f.exists():
+            shutil.rmtree(f)
+        _init(f)
+        nl = f"{d.cell}.sim.spice"
+        (f / nl).write_text(netlister.sim(d))
+        run_deck(f, "mc.spice", mc_deck(d, nl, S.load_spec(), 1.08), a.timeout)
+        m = compare_mc(parse_mc((f / "mc.txt").read_text(), d.taps), c, S.Char())
+        (Path(a.out) / "mc_dc.json").write_text(json.dumps(m, indent=1, default=float))
+        print(f"mc-dc: sigma INL mid model {m['sigma_inl_mid_model']:.4g} ngspice {m['sigma_inl_mid_ngspice']:.4g} ok {m['ok']}")
+        return 0
+    if argv[:1] == ["mc-rows"]:
+        ap = argparse.ArgumentParser(prog="ladder.sizing_check mc-rows")
+        ap.add_argument("--out", required=True)
+        ap.add_argument("--dc-out", required=True)
+        ap.add_argument("--json", required=True)
+        ap.add_argument("--made-by", default="make tree2-256-mc")
+        a = ap.parse_args(argv[1:])
+        r = mc_rows(a.out, a.dc_out, S.load_spec())
+        r["made_by"] = a.made_by
+        Path(a.json).write_text(json.dumps(r, indent=1, default=float))
+        print(f"mc40: ok {r['ok']}; worst {r['worst']}; missing {len(r['missing'])}; fails {r['fails'][:5]}")
+        return 0
     ap = argparse.ArgumentParser(prog="ladder.sizing_check", description=__doc__.split("\n")[0])
     ap.add_argument("--taps", type=int, default=64)
     ap.add_argument("--out", required=True)
@@ -413,6 +443,56 @@ def bench_rows(out, spec, ch, supply=1.08):
     a = S.area(c, S.load_footprints(), th)["total"] * 1e-6
     return dict(taps=d["taps"], arch="tree2", sizes=sz, supply_v=supply, rows=rows, area_mm2_model=a,
                 area_note="model prediction (ladder.sizing_rules.area); the layout is not built")
+
+
+def mc_rows(out, dc_out, spec, supply=1.08):
+    """The 40-sample Monte Carlo of the chosen 256-tap design at tt (spec monte_carlo.mc40): per
+    sample the DC op's DNL, INL and current (dc_out/mc_tt/mc.txt, this module's mc deck) and the
+    kickback and c2c benches' recovery and c2c (OUT/results). ok only when every sample ran, on
+    every bench, and every row passes in every sample."""
+    lim = {r["id"]: float(r["limit"]) for r in spec["rows"]}
+    mc = spec["monte_carlo"]["mc40"]
+    n = int(mc["samples"])
+    res = {}
+    for name in ("kickback", "c2c"):
+        f = Path(out) / "results" / f"{name}.json"
+        res[name] = json.loads(f.read_text()) if f.is_file() else {"runs": []}
+    dc = Path(dc_out) / "mc_tt" / "mc.txt"
+    taps = parse_mc(dc.read_text(), 256) if dc.is_file() else None
+    rows, missing = [], []
+    for i in range(n):
+        row = dict(sample=i, seed=int(mc["seed"]) + i)
+        if taps is not None and i < len(taps):
+            v = taps[i]
+            row.update(dnl_lsb=float(np.max(np.abs(measure.dnl(v)))), inl_lsb=float(np.max(np.abs(measure.inl(v)))))
+        else:
+            missing.append(f"dc sample {i}")
+        for name, key in (("kickback", "recovery"), ("c2c", "c2c_lsb")):
+            rr = [r for r in res[name]["runs"] if r.get("sample") == i]
+            if len(rr) != 1 or rr[0].get("status") != "ok":
+                missing.append(f"{name} sample {i}")
+                continue
+            f = rr[0]["figures"]
+            row[key] = f if name == "kickback" else f["c2c_lsb"]
+            if name == "kickback":
+                row["current_ua"] = rr[0]["i_vrefp_a"] * 1e6
+        rows.append(row)
+
+    def worst(key, sub=None):
+        vals = [(r[key][sub] if sub else r[key]) for r in rows if key in r]
+        return max(vals) if vals else None
+    fails = []
+    for r in rows:
+        for key in ("dnl_lsb", "inl_lsb", "c2c_lsb", "current_ua"):
+            row_id = {"dnl_lsb": "dnl", "inl_lsb": "inl", "c2c_lsb": "c2c", "current_ua": "current"}[key]
+            if key in r and r[key] > lim[row_id]:
+                fails.append(f"sample {r['sample']} {row_id} {r[key]:.4g}")
+        if "recovery" in r and (not r["recovery"]["recovered"] or r["recovery"]["recovery_ns"] > lim["recovery"]):
+            fails.append(f"sample {r['sample']} recovery {r['recovery']['recovery_ns']:.3f}")
+    return dict(samples=n, seed=int(mc["seed"]), corner=mc["corner"], supply_v=mc["supply_v"], rows=rows,
+                worst=dict(dnl_lsb=worst("dnl_lsb"), inl_lsb=worst("inl_lsb"), c2c_lsb=worst("c2c_lsb"),
+                           current_ua=worst("current_ua"), recovery_ns=worst("recovery", "recovery_ns")),
+                missing=missing, fails=fails, ok=not missing and not fails)
 
 
 def main256(argv=None):
