@@ -84,6 +84,9 @@ tree2-256: setup
 	$(PY) -m ladder.benchrun --out $(T2_256) --netlist schematic --bench tapdc,kickback,c2c \
 	  --supplies 1.08 --no-mc --jobs $(JOBS) --timeout 7200
 	$(PY) -m ladder.sizing_check bench-rows --out $(T2_256) --json reports/tree2_256_rows.json
+	# the speccheck record the unmet list reads (its exit code, not 0 while rows are not run, is in the record)
+	-$(PY) -m ladder.speccheck --out $(T2_256) --record reports/ladder256_rows.json \
+	  --made-by "make tree2-256 (the chosen design, arch tree2, schematic, 1.08 V; no layout: the area row is not run)"
 
 # ... and its 40-sample Monte Carlo at tt, 1.08 V (spec monte_carlo.mc40): kickback and c2c benches
 T2_256_MC := build/tree2_mc40/ladder256

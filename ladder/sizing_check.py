@@ -426,19 +426,29 @@ def bench_rows(out, spec, ch, supply=1.08):
         res[name] = json.loads(f.read_text())
     rows = {}
     for corner in CORNERS:
-        def one(name):
+        def one(name, need=True):
             rr = [r for r in res[name]["runs"] if r["corner"] == corner and r.get("sample") is None
                   and abs(r["supply_v"] - supply) < 1e-9 and r.get("netlist") == "schematic"]
             if len(rr) != 1 or rr[0].get("status") != "ok":
-                raise CheckError(f"{name} {corner}: {len(rr)} runs, status {[r.get('status') for r in rr]}")
+                if need:
+                    raise CheckError(f"{name} {corner}: {len(rr)} runs, status {[r.get('status') for r in rr]}")
+                return None
             return rr[0]
-        b, k, c2 = one("bench"), one("kickback"), one("c2c")
+        b, k, c2 = one("bench", need=False), one("kickback"), one("c2c")
         st = S.string(ch, c, corner)
         modl = model_recovery(ch, spec, c, corner, supply)
-        rows[corner] = dict(dnl_lsb=b["figures"]["dnl_lsb"], inl_lsb=b["figures"]["inl_lsb"],
-                            current_ua=b["figures"]["current_ua"], recovery=k["figures"],
-                            c2c_lsb=c2["figures"]["c2c_lsb"],
-                            model_current=within(st["i_a"] * 1e6, b["figures"]["current_ua"], TOL["current"]),
+        if b is not None:      # the tap DC sweep: every address read at the four outputs
+            dnl, inl, cur = b["figures"]["dnl_lsb"], b["figures"]["inl_lsb"], b["figures"]["current_ua"]
+            src = "tapdc sweep (OUT0..3 at every address)"
+        else:                  # the kickback bench's DC op: the string's taps (no DC current in the trees)
+            v = np.array(k["dc_taps_v"])
+            dnl, inl = float(np.max(np.abs(measure.dnl(v)))), float(np.max(np.abs(measure.inl(v))))
+            cur = k["i_vrefp_a"] * 1e6
+            src = "kickback bench's DC op (the string's taps; the tap DC sweep did not end)"
+        c2m = S.c2c_figure(S.run_events(ch, c, spec, "c2c", "short", corner, supply))["c2c_lsb"]
+        rows[corner] = dict(dnl_lsb=dnl, inl_lsb=inl, current_ua=cur, dnl_inl_source=src, recovery=k["figures"],
+                            c2c_lsb=c2["figures"]["c2c_lsb"], model_c2c_lsb=c2m,
+                            model_current=within(st["i_a"] * 1e6, cur, TOL["current"]),
                             model_recovery=dict(compare_recovery(modl, k["figures"]), model_fig=modl))
     a = S.area(c, S.load_footprints(), th)["total"] * 1e-6
     return dict(taps=d["taps"], arch="tree2", sizes=sz, supply_v=supply, rows=rows, area_mm2_model=a,

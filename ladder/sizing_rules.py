@@ -921,7 +921,7 @@ def with_switch(base, w, foot, th):
     while m > 1 and total / m < 0.5:
         m -= 1
     c.rppd_m = m
-    c.rppd_w = max(0.5, round(total / m / 0.05) * 0.05)
+    c.rppd_w = max(0.5, round(round(total / m / 0.05) * 0.05, 2))
     return c
 
 
@@ -1025,7 +1025,7 @@ def table_rows(entries, chosen):
         mark = "**chosen**" if e is chosen else ("passes (higher cost)" if not e["why"] else "fails: " + "; ".join(e["why"]))
         out.append(f"| {i} | {sn} {sp[0]:.2f}..{sp[1]:.2f} V | {form} | {'by region' if rg else 'n = p'} | "
                    f"{'%g pF' % (dc * 1e12) if dc else '-'} | "
-                   f"{(str(c['rppd_w']) + ' x ' + str(c['rppd_l']) + ' x ' + str(c['rppd_m'])) if c else '-'} | "
+                   f"{(format(c['rppd_w'], 'g') + ' x ' + format(c['rppd_l'], 'g') + ' x ' + str(c['rppd_m'])) if c else '-'} | "
                    f"{c['sw_w'] if c else '-'} | {_f(m.get('dnl_worst_500'))} | {_f(m.get('inl_worst_500'))} | "
                    f"{rec} | {cell('c2c_lsb')} | {cell('current_ua')} | {_f(p['area_mm2']) if p else '-'} | "
                    f"{mark}{' (cost ' + format(e['cost'], '.3f') + ')' if e.get('cost') is not None else ''} |")
@@ -1091,7 +1091,37 @@ def report(entries, chosen, th, ch, spec, foot, extra_1v32=None, check=None):
         L += ["## No candidate passes every row", ""]
     if check:
         L += check
+    L += rows256_lines()
     return "\n".join(L) + "\n"
+
+
+ROWS256 = ROOT / "reports" / "tree2_256_rows.json"
+MC256 = ROOT / "reports" / "tree2_256_mc40.json"
+
+
+def rows256_lines():
+    """The chosen design's 256-tap benches (reports/tree2_256_rows.json, `make tree2-256`) and its
+    Monte Carlo (reports/tree2_256_mc40.json, `make tree2-256-mc`) against the model."""
+    if not ROWS256.is_file():
+        return ["## At 256 taps", "", "Not run: reports/tree2_256_rows.json is missing (`make tree2-256`).", ""]
+    r = json.loads(ROWS256.read_text())
+    L = ["## At 256 taps: the chosen design's benches against the model", "", f"Made by `{r['made_by']}`.", "",
+         "| corner | DNL (LSB) | INL (LSB) | recovery ngspice / model (ns) | c2c ngspice / model (LSB) | current ngspice / model (uA) |",
+         "|---|---|---|---|---|---|"]
+    for k, q in r["rows"].items():
+        rec, mr = q["recovery"], q["model_recovery"]
+        L.append(f"| {k} | {q['dnl_lsb']:.3g} | {q['inl_lsb']:.3g} | {rec['recovery_ns']:.3f} / {mr['model_fig']['recovery_ns']:.3f} "
+                 f"({'within' if mr['ok'] else 'OUTSIDE'} 30 %) | {q['c2c_lsb']:.3g} / {q['model_c2c_lsb']:.3g} | "
+                 f"{q['current_ua']:.1f} / {q['model_current']['model']:.1f} |")
+    L += ["", f"DNL and INL: {next(iter(r['rows'].values()))['dnl_inl_source']}. Area: {r['area_mm2_model']:.4f} mm2, "
+          f"{r['area_note']}.", ""]
+    if MC256.is_file():
+        m = json.loads(MC256.read_text())
+        w = m["worst"]
+        L += [f"Monte Carlo, {m['samples']} samples at {m['corner']}, {m['supply_v']} V, seeds {m['seed']}..{m['seed'] + m['samples'] - 1} "
+              f"(`{m['made_by']}`): worst DNL {w['dnl_lsb']}, INL {w['inl_lsb']}, recovery {w['recovery_ns']} ns, c2c {w['c2c_lsb']}, "
+              f"current {w['current_ua']} uA; missing {len(m['missing'])}, failing {len(m['fails'])}; ok {m['ok']}.", ""]
+    return L
 
 
 def sizes_of(ch, c, th):
@@ -1124,10 +1154,18 @@ def main(argv=None):
     ap.add_argument("--write-sizing", help="rewrite the generated block of this sizing.py")
     ap.add_argument("--check", help="model-versus-ngspice results (ladder.sizing_check's json) to add to the report")
     ap.add_argument("--taps", type=int, default=256)
+    ap.add_argument("--from-json", help="take the entries from this earlier --json instead of searching")
     a = ap.parse_args(argv)
     t0 = time.time()
     spec, ch, foot = load_spec(), Char(), load_footprints()
-    entries, th = search(ch, spec, foot, taps=a.taps)
+    if a.from_json:          # the entries of an earlier search (its json), to rewrite the report only
+        js = json.loads(Path(a.from_json).read_text())
+        entries, th = js["entries"], tuple(js["thresholds"])
+        for e in entries:
+            e["family"] = tuple(e["family"])
+            e["family"] = (e["family"][0], tuple(e["family"][1])) + tuple(e["family"][2:])
+    else:
+        entries, th = search(ch, spec, foot, taps=a.taps)
     chosen = choose(entries)
     x132 = None
     if chosen:

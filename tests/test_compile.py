@@ -197,3 +197,17 @@ def test_readme_device_counts_are_the_compilers():
                     f"plus {rppd} rppd") in text
         else:
             assert f"({rppd} rppd, {nmos} + {nmos} MOS)" in text
+
+
+def test_readme_tree2_device_counts_are_the_compilers():
+    """The chosen design's counts the README states, recounted from design.build."""
+    text = " ".join(open(os.path.join(ROOT, "README.md")).read().split())
+    d = design.build(256, arch="tree2")
+    mos = [x for x in d.devices if x.model != "rppd"]
+    rppd = sum(x.model == "rppd" for x in d.devices)
+    tg = sum(x.leaf == "tap_switch" for x in mos) // 2
+    inv = sum(x.leaf == "inverter" for x in mos) // 2
+    lines = sum(1 for x in mos if x.leaf != "tap_switch" and x.leaf != "inverter" and x.name.startswith("MDIN"))
+    assert (f"writes {len(mos):,} MOS ({tg:,} transmission gates, {lines} decode lines of a NAND4 and an "
+            f"inverter, {inv} address inverters) plus {rppd} rppd") in text
+

@@ -243,14 +243,15 @@ def test_area_grows_with_the_string_and_the_switch(foot):
 
 
 def test_area_model_near_todays_drawn_layout(foot):
-    """Today's binary design as the model's folded floorplan against its drawn row layout
-    (reports/ladder256_rows.json: 0.0438 mm2): the same order (within a factor of 2 either way);
-    the drawn one is not folded, so not closer."""
-    th = (0.5, 0.6)
+    """Today's binary design as the model's folded floorplan against its drawn 16-tap row layout
+    (the CI build's area.json): within 0.75..1.33 (a factor of 2 falls outside)."""
+    from conftest import BUILD16, need
+    drawn = json.load(open(need(os.path.join(BUILD16, "results", "area.json"))))
+    assert drawn["taps"] == 16 and "gds" in drawn["source"]
     s = sizing.sizes()
-    a = S.area(S.Cand(256, (0.0, 1.08), "binary", s["TG_WN"], False, s["RPPD_W"], s["RPPD_L"]), foot, th)["total"] * 1e-6
-    drawn = [r for r in json.load(open(os.path.join(ROOT, "reports", "ladder256_rows.json")))["rows"] if r["row"] == "area"][0]["worst"]
-    assert 0.5 < a / drawn < 2.0, (a, drawn)
+    a = S.area(S.Cand(16, (0.0, 1.08), "binary", s["TG_WN"], False, s["RPPD_W"], s["RPPD_L"]), foot,
+               (0.5, 0.6))["total"] * 1e-6
+    assert 0.75 < a / drawn["area_mm2"] < 1.33, (a, drawn)
 
 
 # ---- the model against ngspice (make sizing-check, in CI) ------------------------------------

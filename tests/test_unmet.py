@@ -181,12 +181,12 @@ def test_truncated_record_fails(tmp_path):
 
 
 def test_the_committed_record_holds_the_binding_rows():
-    """reports/ladder256_rows.json (the 256-tap figures of today's design) is readable, names the
+    """reports/ladder256_rows.json (the 256-tap figures of the chosen design) is readable, names the
     command that made it and holds an entry for every binding row at the binding supply."""
     spec = yaml.safe_load(open(os.path.join(ROOT, "spec", "ladder.yaml")))
     rec, path = unmet.load_record(ROOT, 256)
     assert rec is not None, path
-    assert "ladder.benchrun" in rec["made_by"] and "--bench kickback,c2c" in rec["made_by"]
+    assert "ladder.benchrun" in rec["made_by"] and "--bench tapdc,kickback,c2c" in rec["made_by"]
     rows = {e["row"] for e in rec["entries"] if e["supply"] == spec["binding"]["supply_v"]}
     assert rows == set(spec["binding"]["rows"])
 

@@ -35,6 +35,12 @@ CI runs `bash .ci/run`, which installs the apt packages it needs and runs `make 
 
 Any tap count but 16, 64 or 256 is refused with an error and nothing is written.
 
+`--arch tree2` selects the design the sizing code chose (see "Sizing"): a two-level tree with
+one-hot decoders, netlists and symbol only (`--no-layout`; its layout is the next issue's, and
+without `--no-layout` the compile refuses and writes nothing). Its sizes are for the span the
+specification applies (`reference:`); a compile whose sizes were made for another span is
+refused ("rerun `make sizing`").
+
 ## The flow (Makefile targets) and how each step decides
 
 compile → drc, lvs (ladder and wrapper), pex (Magic R and C) → bench (three benches, each at
@@ -52,6 +58,12 @@ The sign-off steps run in parallel over the cores (`make -j`); each ngspice run 
 | pex | Magic with the kit's magicrc: devices, R (extresist), C with coupling | ports in the schematic's order, device counts equal, R and C present, no shorted ports, a DC op within 5 mV / 2 % of the schematic (currents of 1 uA or more; a non-finite value fails) |
 | bench | ngspice, `benches/tapdc.spice`, `benches/kickback.spice` (benches kickback and c2c), `benches/switch_path.spice` (the kickback cross-check) | every run ends, parses and carries every value; ngspice's error, abort and singular-matrix lines fail the run; an op must be solved, by plain Newton or by ngspice's fallback chain (dynamic gmin, true gmin, source stepping; each ends with a Newton solve of the unchanged circuit): a failed method not followed by a later one, or failed source stepping, fails the run; the number of fallback methods started is kept in bench.json; a missing extracted netlist is "not run", never a pass, and fails the step (exit 1); the Monte Carlo samples must differ from each other and from the nominal run by more than 1 uV; kickback and c2c runs also need ngspice's own `meas` of each capacitor (the second reader) within 10 uV of the Python reader, and the reduced model (benches/switch_path.spice) within 0.6..1.4 of the waveform: its time at every kickback event, its spread at the c2c address that sets the figure (see Kickback benches) |
 | check | `ladder.speccheck` against `spec/ladder.yaml` | binding rows (256 taps, 1.08 V) pass; at 16 taps every row is stretch and gates nothing |
+| sizing-check | `ladder.sizing_check`: ngspice on the chosen design and the half-switch one at 64 taps (netlists only) | runs to the end and writes every comparison of the sizing model with ngspice; `tests/test_sizing.py` fails on any miss (current and R_th 2 %, path Ron 10 %, recovery 30 %, sigma of INL within its 40-sample bound) |
+
+Sizing targets, run by hand (not by CI): `make sizing` (the candidate table `reports/sizing.md`
+and the sizes it writes into `ladder/sizing.py`), `make tree2-256` (the chosen design's three
+benches at 256 taps, tt/ss/ff, 1.08 V, schematic, and `reports/tree2_256_rows.json`),
+`make tree2-256-mc` (its 40-sample Monte Carlo at tt, `reports/tree2_256_mc40.json`).
 
 ### What LVS leans on, and what it does not read
 
@@ -189,51 +201,109 @@ Known limits of this state, not yet fixed:
 All Python packages named in the issues (numpy, gdstk, klayout, PyYAML, pytest) were served by
 the package registry at the versions pinned in requirements.txt.
 
-## 256 taps today: the binding rows measured
+## Sizing: the chosen design and how the code chose it
 
-The benches end at 256 taps (a 256-tap compile writes 4,144 MOS, i.e. 2,040 transmission gates and 32 inverters, plus 257 rppd). Figures of today's design (the placeholder sizes of `ladder/sizing.py`), schematic
-netlist, 1.08 V, made on 2026-12-17 by
+Every size of the design that goes forward comes from `ladder/sizing_rules.py`, a hand model in
+numpy with no simulator inside, whose inputs are the kit's own data as this project measured
+them: `benches/switch_char.spice` (run by `python -m ladder.switchchar --out
+tests/cases/switch_char.json`: sg13_lv nmos and pmos on-resistance against the passed voltage
+for W 0.15..8 um at tt/ss/ff and 1.08/1.32 V, transmission gates, off/on/gate capacitance, rppd
+resistance over W x L and its capacitance) and `ladder/footprints.py` (the leaves as drawn by the
+kit PCells, `tests/cases/leaf_footprints.json`). `make sizing` runs the rule over 32 families
+(five spans: full rail, centred, near VDD, near VSS 0.3 V and 0.2 V; three tree forms: today's
+binary tree, a two-level sqrt(N) x sqrt(N) tree with one-hot decoders, a 4-ary tree; n = p or
+n/p by tap region; with and without 0.5 pF cap_cmim on every tap), writes the candidate table
+`reports/sizing.md` and writes the chosen sizes into the generated block of `ladder/sizing.py`
+(a test reruns the rule on the chosen family and compares). The rule, the table, the model's
+parts and what each leaves out are in `reports/sizing.md` and the module's docstring.
 
-```
-make TAPS=256 bench-schematic BENCH_ARGS="--supplies 1.08 --no-mc --timeout 7200"
-.venv/bin/python -m ladder.benchrun --out build/ladder256 --netlist schematic --bench kickback,c2c --supplies 1.08 --no-mc --timeout 7200 --jobs 4
-.venv/bin/python -m ladder.speccheck --out build/ladder256 --record reports/ladder256_rows.json --made-by "..."
-```
+The chosen design (`--arch tree2`): the span 0..0.2 V at both supplies (`spec/ladder.yaml`
+`reference:`), a two-level 16 x 16 tree per channel with one-hot NAND/inverter decoders drawn
+from transistors, every gate nmos-led (2 um nmos, 0.15 um pmos: all taps lie below the 0.5 V
+where the pmos stops helping), each string segment three parallel rppd fingers of 14.65 x 0.5 um
+(stacked in the tap cell's height), decoders and address inverters sized by a fan-out-of-4 rule.
+A 256-tap compile of it writes 3,520 MOS (1,088 transmission gates, 128 decode lines of a NAND4
+and an inverter, 32 address inverters) plus 257 rppd.
 
-and kept in `reports/ladder256_rows.json`, which the unmet list reads when no 256-tap build is
-there (CI builds 16 taps): it prints these rows with their values and never counts them as met.
+Its six rows at 256 taps, schematic netlist, 1.08 V (`make tree2-256`, 2026-12-17, recorded in
+`reports/tree2_256_rows.json` and, in the specification's row format, `reports/ladder256_rows.json`,
+which the unmet list prints when no 256-tap build is there and never counts as met):
 
-| row | tt | ss | ff | limit |
-|---|---|---|---|---|
-| DNL (LSB) | 0.0034 | 0.00036 | 0.022 | 0.25 |
-| INL (LSB) | 0.0062 | 0.0021 | 0.017 | 0.5 |
-| tap recovery (ns) | > 11.76: 131 LSB left | > 11.76: 154 LSB left | > 11.76: 101 LSB left | 8 |
-| channel-to-channel, dynamic (LSB) | 87.0 | 109.1 | 62.5 | 0.1 |
-| ladder current (uA) | 7.26 | 6.67 | 7.96 | 400 |
-| area (mm2) | 0.0438 (layout) | | | 0.05 |
+| row | tt | ss | ff | limit | model (tt / ss / ff) |
+|---|---|---|---|---|---|
+| DNL (LSB), from the DC op's string taps | 0.00027 | 0.00002 | 0.0016 | 0.25 | mismatch only: 0.0131 expected worst of 500 samples |
+| INL (LSB), the same | 0.00027 | 0.00003 | 0.0016 | 0.5 | 0.0862 expected worst of 500 samples |
+| tap recovery (ns), kickback bench | 5.71 | 6.27 | 5.24 | 8 | 5.47 / 5.96 / 5.04 |
+| channel-to-channel, dynamic (LSB), c2c bench | 0.0068 | 0.0150 | 0.0031 | 0.1 | 0.0050 / 0.0105 / 0.0023 |
+| ladder current (uA) | 172.4 | 161.9 | 184.4 | 400 | 172.4 / 161.9 / 184.4 |
+| area (mm2) | no layout yet | | | 0.05 | 0.0428 (folded floorplan from the drawn leaves) |
 
-Recovery and c2c fail by two to three orders of magnitude: a 0.5 pF capacitor charged through
-eight 1 um transmission gates in series (about 49 kOhm each at mid-rail at ss) and a 149 kOhm
-string cannot come back in one T. No event comes back within its window, on either term: the
-capacitor is still 39 to 154 LSB away at the window's end, the string taps 1.8 to 20 LSB (a
-kicked tap peaks at 18 to 33 LSB); the worst is channel 3 going from VREFN to tap 255. Not run at 256 taps: the
-extracted netlist (Magic extraction of the 256-tap instance takes about 8 minutes, and its
-benches were not tried), the 1.32 V stretch supply and the Monte Carlo samples; those lines
-print NOT RUN. The reduced model agreed with each 256-tap kickback event within 0.825..1.240
-and with each c2c spread within 0.994..1.013.
+Recovery at ss is 0.78 of its limit (the rule asks for at most 0.8 on the schematic). The worst
+event is channel 1 moving onto tap 127 while channel 0 holds tap 128.
 
-Benchmark (not a timed test): one run each at ss, 1.08 V, schematic, each ngspice pinned to
-a core of its own (`taskset -c N`), the machine's other cores busy with other runs:
+What was not run at 256 taps: the tap DC sweep (`benches/tapdc.spice`) of this design walks about
+1.5 addresses a minute (a sweep point takes about 5 s against 0.45 s for the binary design of the
+same size), i.e. more than two hours a corner; the three sweeps were stopped after 11 to 20 minutes
+and DNL and INL above come from the kickback bench's DC op of the string (the trees carry no DC
+current, so the level an output delivers at its address is the tap's). The row format record
+therefore shows DNL, INL and current as failed runs. A single tt sweep was restarted on its own
+and had not ended when this was written. Not run either: the extracted netlist (no layout), the
+1.32 V supply at 256 taps, and the 500-sample Monte Carlo. The 40-sample Monte Carlo at tt, 1.08 V
+(`make tree2-256-mc`, spec `monte_carlo.mc40`, seeds 20261217..20261256) is described below with
+what of it ended.
 
-| run | command | time |
-|---|---|---|
-| tap DC sweep, 256 taps | `taskset -c 6 .venv/bin/python -m ladder.benchrun --out <dir>/ladder256 --netlist schematic --bench tapdc --corners ss --supplies 1.08 --no-mc --jobs 1` | 923.7 s (2,041 sweep points; 8 fell back to ngspice's dynamic gmin stepping, which completed) |
-| short kickback run, 256 taps | the same with `--bench kickback` (`taskset -c 7`) | 291.8 s (one op and a 48 ns transient of 1,995 time points, then the reduced model) |
+What the converter gives up with a 0.2 V span instead of the full 1.08 V: full scale falls by a
+factor of 5.4 (14.7 dB) and the LSB from 4.24 mV to 0.784 mV. The sampled thermal noise of one
+0.5 pF capacitor, sqrt(kT/C) = 91 uV rms at 27 C, is 0.116 LSB instead of 0.021 LSB, and any fixed
+offset or charge injection downstream is 5.4 times larger in LSB; a pipeline stage using this
+ladder as its sub-DAC reference needs its residue gain and comparator thresholds scaled to the
+0.2 V span. In exchange the switches see their full gate overdrive (nmos only, near VSS) and the
+string can be low-ohmic at 162..184 uA.
 
-The tap DC sweep is one `dc` analysis walking the addresses in Gray order with 8 points a step;
-it replaced one `op` per address, which needed ngspice's gmin stepping at almost every address
-at 256 taps (about a minute each, i.e. more than 4 hours a run; a sweep with 4 points a step
-still fell back to gmin stepping every few addresses).
+The model against ngspice (tables in `reports/sizing.md`): in CI, `make sizing-check` at 64 taps
+on the chosen design and on the same design with half-width switches: ladder current and R_th
+within 0.01 %, the path resistance within 1 %, recovery model/ngspice 1.03..1.07 at tt/ss/ff, the
+sigma of INL over a 40-sample Monte Carlo 0.99 of the model (bound 0.70..1.32). At 256 taps
+(recorded): recovery 0.950..0.963 of ngspice, current exact, c2c 0.70..0.73 (reported, not gated).
+What the model got wrong on the way, and how it was fixed: (1) it left out the tree nodes off the
+path that the shared decode lines still join to other taps (every group bus of a channel hangs on
+a tap): 20 % optimistic on recovery at 256 taps until they were counted; (2) its decoder delay
+left out the address inverter, which was drawn at 0.5/1 um and took about 0.4 ns to drive its
+NAND inputs: the inverter is now sized by the rule and counted; (3) the remaining misses (about
+5 % optimistic at 256 taps, the turn-on of a path whose select goes through an address inverter)
+are carried as an allowance of 1.06 on the predicted recovery in the rule. The first choice the
+code made (strings of 16 um fingers, then 2 x 20 um) came out at 7.89 and 6.58 ns at ss in
+ngspice; with the fixes and the allowance it moved to 3 x 14.65 um, which measured 6.27 ns.
+The contact and via resistance of each segment as drawn (Magic's 15 ohm a poly contact over a
+head's 43 contacts, against the 4.5 ohm*um a head the kit model keeps) adds 28 mOhm to a 4.5 ohm
+segment (0.6 %); it is in the model's "as drawn" figures, not in the schematic comparison.
+
+Planted fault (`tests/patches/recovery_tap_switch_half.patch`, `tests/test_faults.py`): both tree
+levels' switches at half width; the copy's 256-tap kickback bench at ss, 1.08 V recovers in 10.81 ns
+and fails the 8 ns row (caught; 9 min of one core in the test).
+
+Placeholders still typed by hand: the binary design's sizes (`ladder/sizing.py` `sizes()`, the
+signed-off 16-tap layout); in the rule, the shares of the limits (0.8 recovery at ss, 0.8 c2c,
+0.5 INL/DNL from the issue; 0.9 area, this project's room for the layout), the switching
+resistance factor 2 of the decoder delay, the 4 um cap on decoder widths and the allowance 1.06.
+The layout of the chosen design is the next issue's; the unmet list says it is not built.
+
+## 256 taps: the binary design of the kickback issue (before the sizing)
+
+The binary tree with the placeholder sizes (a 256-tap compile writes 4,144 MOS, i.e. 2,040
+transmission gates and 32 inverters, plus 257 rppd), measured at the full-rail span (0..1.08 V, the only
+span then) with commit 17d048d's benches: DNL 0.0034/0.00036/0.022 LSB, INL 0.0062/0.0021/0.017
+LSB, recovery not back within the window at any corner (131/154/101 LSB left at tt/ss/ff), c2c
+87.0/109.1/62.5 LSB, current 7.26/6.67/7.96 uA, area 0.0438 mm2 (layout). Its record was
+`reports/ladder256_rows.json` until the sizing replaced it (git history, commit 72e9fcc). A
+0.5 pF capacitor charged through eight 1 um transmission gates in series (about 49 kOhm each at
+mid-rail at ss) and a 149 kOhm string cannot come back in one T.
+
+Benchmark (not a timed test): one run each at ss, 1.08 V, schematic, each ngspice pinned to a
+core of its own (`taskset -c N`), the machine's other cores busy with other runs: the binary
+design's 256-tap tap DC sweep 923.7 s (2,041 sweep points), one short 256-tap kickback run
+291.8 s. The chosen design's short kickback runs at 256 taps took 374..485 s and its c2c runs
+557..644 s (six at a time on 8 cores, `make tree2-256`).
 
 ## Folders
 
