@@ -342,7 +342,7 @@ def tapdc_values(run, d, netlist_name, netlist_text=""):
 # ---- plan -------------------------------------------------------------------------------------
 
 def plan(spec, forms, benches=("tapdc",), events="short", corners=None, supplies=None, mc_on=True,
-         mc_set="ci", mc_only=False):
+         mc_set="ci", mc_only=False, mc_range=None):
     """Runs of each bench over the spec's matrix (or the part --corners/--supplies/--no-mc keep);
     the Monte Carlo samples of spec monte_carlo.<mc_set> (mc_only: those alone)."""
     runs = []
@@ -376,7 +376,10 @@ def plan(spec, forms, benches=("tapdc",), events="short", corners=None, supplies
         if mc_on and mc["netlist"] in forms:
             c = spec["corners"][mc["corner"]]
             vn, vp = reference(spec, mc["supply_v"])
-            for i in range(int(mc["samples"])):
+            lo, hi = mc_range or (0, int(mc["samples"]))
+            if not 0 <= lo < hi <= int(mc["samples"]):
+                raise BenchError(f"--mc-range {lo}:{hi} is not inside 0:{mc['samples']}")
+            for i in range(lo, hi):
                 runs.append(dict(bench=bench, events=events, form=mc["netlist"], netlist="sample",
                                  corner=mc["corner"], mos=c["mos"] + "_mismatch",
                                  res=c["res"] + "_mismatch", supply_v=float(mc["supply_v"]),
@@ -828,6 +831,7 @@ def main(argv=None):
     ap.add_argument("--no-mc", action="store_true", help="leave out the Monte Carlo samples")
     ap.add_argument("--mc-set", default="ci", help="spec monte_carlo set of the samples (default ci)")
     ap.add_argument("--mc-only", action="store_true", help="the Monte Carlo samples alone")
+    ap.add_argument("--mc-range", help="START:STOP, the samples of the set to run (seeds stay seed + i)")
     ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     ap.add_argument("--timeout", type=float, default=DEFAULT_TIMEOUT_S, help="per run, seconds")
     ap.add_argument("--taps", type=int, help="tap count (default: from the --out folder name)")
@@ -853,7 +857,14 @@ def main(argv=None):
     forms = ["schematic", "extracted"] if a.netlist == "both" else [a.netlist]
     corners = [c.strip() for c in a.corners.split(",")] if a.corners else None
     supplies = [float(x) for x in a.supplies.split(",")] if a.supplies else None
-    runs = plan(spec, forms, benches, a.events, corners, supplies, not a.no_mc, a.mc_set, a.mc_only)
+    mc_range = None
+    if a.mc_range:
+        try:
+            mc_range = tuple(int(x) for x in a.mc_range.split(":"))
+            assert len(mc_range) == 2
+        except (ValueError, AssertionError):
+            ap.error(f"--mc-range {a.mc_range!r}: give START:STOP")
+    runs = plan(spec, forms, benches, a.events, corners, supplies, not a.no_mc, a.mc_set, a.mc_only, mc_range)
     for r in runs:
         check_sections(ngdir, r["mos"], r["res"])
     netlists = {}   # form -> (text or None, source or reason, path, status if no text)

@@ -37,23 +37,9 @@ ARCH_SIZES = ("binary", "tree2")
 # BEGIN sizes written by ladder.sizing_rules (make sizing); do not edit by hand
 # chosen: near VSS 0.2 V 0.00..0.20 V, tree2, switch 2 um (n/p by region), rppd 14.65x0.5 um x3
 TREE2_CHOSEN = dict(
-    RPPD_W=14.65,
-    RPPD_L=0.5,
-    RPPD_M=3,
-    SW1_W=2.0,
-    SW2_W=2.0,
-    SW_WMIN=0.15,
-    SW_L=0.13,
-    SPAN_V=(0.0, 0.2),
-    REGION_NMOS_BELOW_V=0.5,
-    REGION_PMOS_ABOVE_V=0.6,
-    DEC_INV_WN=3.05,
-    DEC_INV_WP=4.0,
-    DEC_NAND_WN=4.0,
-    DEC_NAND_WP=3.05,
-    DEC_L=0.13,
-    INV_WN=4.0,
-    INV_WP=4.0,
+    RPPD_W=14.65, RPPD_L=0.5, RPPD_M=3, SW1_W=2.0, SW2_W=2.0, SW_WMIN=0.15, SW_L=0.13,
+    SPAN_V=(0.0, 0.2), REGION_NMOS_BELOW_V=0.5, REGION_PMOS_ABOVE_V=0.6, DEC_INV_WN=3.05,
+    DEC_INV_WP=4.0, DEC_NAND_WN=4.0, DEC_NAND_WP=3.05, DEC_L=0.13, INV_WN=4.0, INV_WP=4.0,
     INV_L=0.13,
 )
 # END sizes written by ladder.sizing_rules

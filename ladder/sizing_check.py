@@ -369,8 +369,9 @@ def main(argv=None):
         ap.add_argument("--dc-out", required=True)
         ap.add_argument("--json", required=True)
         ap.add_argument("--made-by", default="make tree2-256-mc")
+        ap.add_argument("--c2c-out", action="append", help="folders holding the c2c samples (default --out)")
         a = ap.parse_args(argv[1:])
-        r = mc_rows(a.out, a.dc_out, S.load_spec())
+        r = mc_rows(a.out, a.dc_out, S.load_spec(), c2c_outs=a.c2c_out)
         r["made_by"] = a.made_by
         Path(a.json).write_text(json.dumps(r, indent=1, default=float))
         print(f"mc40: ok {r['ok']}; worst {r['worst']}; missing {len(r['missing'])}; fails {r['fails'][:5]}")
@@ -455,7 +456,7 @@ def bench_rows(out, spec, ch, supply=1.08):
                 area_note="model prediction (ladder.sizing_rules.area); the layout is not built")
 
 
-def mc_rows(out, dc_out, spec, supply=1.08):
+def mc_rows(out, dc_out, spec, supply=1.08, c2c_outs=None):
     """The 40-sample Monte Carlo of the chosen 256-tap design at tt (spec monte_carlo.mc40): per
     sample the DC op's DNL, INL and current (dc_out/mc_tt/mc.txt, this module's mc deck) and the
     kickback and c2c benches' recovery and c2c (OUT/results). ok only when every sample ran, on
@@ -464,9 +465,12 @@ def mc_rows(out, dc_out, spec, supply=1.08):
     mc = spec["monte_carlo"]["mc40"]
     n = int(mc["samples"])
     res = {}
-    for name in ("kickback", "c2c"):
-        f = Path(out) / "results" / f"{name}.json"
-        res[name] = json.loads(f.read_text()) if f.is_file() else {"runs": []}
+    for name, outs in (("kickback", [out]), ("c2c", c2c_outs or [out])):
+        res[name] = {"runs": []}
+        for o in outs:         # the samples may have run in several folders (benchrun --mc-range)
+            f = Path(o) / "results" / f"{name}.json"
+            if f.is_file():
+                res[name]["runs"] += json.loads(f.read_text())["runs"]
     dc = Path(dc_out) / "mc_tt" / "mc.txt"
     taps = parse_mc(dc.read_text(), 256) if dc.is_file() else None
     rows, missing = [], []

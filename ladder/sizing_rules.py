@@ -1140,8 +1140,13 @@ def write_sizing(path, s, label):
         raise SizingError(f"{path}: no generated block ({BEGIN!r} .. {END!r})")
     a, b = text.index(BEGIN), text.index(END)
     body = [BEGIN, f"# chosen: {label}", "TREE2_CHOSEN = dict("]
-    body += [f"    {k}={v!r}," for k, v in s.items()]
-    body += [")", ""]
+    items, line = [f"{k}={v!r}," for k, v in s.items()], "   "
+    for it in items:                       # several to a line, at most 100 characters
+        if len(line) + 1 + len(it) > 100:
+            body.append(line)
+            line = "   "
+        line += " " + it
+    body += [line, ")", ""]
     Path(path).write_text(text[:a] + "\n".join(body) + text[b:])
 
 

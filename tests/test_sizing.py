@@ -355,3 +355,92 @@ def test_compile_refuses_sizes_for_another_span(tmp_path):
         with pytest.raises(C.CompileError, match="rerun `make sizing`"):
             C.check_span(d, str(p))
     C.check_span(design.build(16))                    # binary: no span in its sizes
+
+
+# ---- the Monte Carlo sets and their rows ----------------------------------------------------
+
+def test_plan_mc40_set_only_and_ranges():
+    runs = benchrun.plan(SPEC, ["schematic"], ("kickback",), mc_set="mc40", mc_only=True)
+    mc = SPEC["monte_carlo"]["mc40"]
+    assert [r["sample"] for r in runs] == list(range(mc["samples"])) == list(range(40))
+    assert [r["seed"] for r in runs] == [mc["seed"] + i for i in range(40)]
+    assert {(r["corner"], r["supply_v"], r["mos"], r["res"]) for r in runs} == {("tt", 1.08, "mos_tt_mismatch", "res_typ_mismatch")}
+    part = benchrun.plan(SPEC, ["schematic"], ("c2c",), mc_set="mc40", mc_only=True, mc_range=(5, 10))
+    assert [(r["sample"], r["seed"]) for r in part] == [(i, mc["seed"] + i) for i in range(5, 10)]
+    for bad in ((0, 41), (10, 5), (-1, 3)):
+        with pytest.raises(benchrun.BenchError):
+            benchrun.plan(SPEC, ["schematic"], ("c2c",), mc_set="mc40", mc_only=True, mc_range=bad)
+    with pytest.raises(benchrun.BenchError):
+        benchrun.plan(SPEC, ["schematic"], ("c2c",), mc_set="nokit40", mc_only=True)
+    full = benchrun.plan(SPEC, ["schematic"], ("c2c",))          # the CI set: corners and 4 samples
+    assert sum(r["sample"] is not None for r in full) == SPEC["monte_carlo"]["ci"]["samples"]
+
+
+def _mc_folder(tmp_path, name, bench, samples, rec=5.0, c2c=0.01, bad=None):
+    d = tmp_path / name
+    (d / "results").mkdir(parents=True)
+    runs = []
+    for i in samples:
+        r = dict(sample=i, status="ok", i_vrefp_a=170e-6)
+        if bench == "kickback":
+            r["figures"] = dict(recovery_ns=rec, recovered=True, left_lsb=0.0)
+        else:
+            r["figures"] = dict(c2c_lsb=c2c)
+        if bad and bad[0] == i:
+            r["figures"].update(bad[1])
+        runs.append(r)
+    (d / "results" / f"{bench}.json").write_text(json.dumps({"runs": runs}))
+    return d
+
+
+def _mc_dc(tmp_path, n=40, step=None):
+    d = tmp_path / "dc" / "mc_tt"
+    d.mkdir(parents=True)
+    v = np.linspace(0, 0.2, 256)
+    rows = []
+    for i in range(n):
+        w = v.copy()
+        if step is not None and step[0] == i:
+            w[100:255] += step[1] * (0.2 / 255)
+        rows.append(" ".join(["0"] + [f"{x:.9g}" for x in w]))
+    (d / "mc.txt").write_text("\n".join(rows) + "\n")
+    return tmp_path / "dc"
+
+
+def test_mc_rows_ok_and_each_row_failing_in_one_sample(tmp_path):
+    k = _mc_folder(tmp_path, "k", "kickback", range(40))
+    c1 = _mc_folder(tmp_path, "c1", "c2c", range(20))
+    c2 = _mc_folder(tmp_path, "c2", "c2c", range(20, 40))
+    r = K.mc_rows(k, _mc_dc(tmp_path), SPEC, c2c_outs=[c1, c2])
+    assert r["ok"] and not r["missing"] and not r["fails"]
+    for sub, over, what in (("k2", dict(recovery_ns=8.01), "recovery"), ("k3", dict(recovered=False), "recovery")):
+        kk = _mc_folder(tmp_path, sub, "kickback", range(40), bad=(7, over))
+        r = K.mc_rows(kk, _mc_dc(tmp_path / sub), SPEC, c2c_outs=[c1, c2])
+        assert not r["ok"] and r["fails"] == [f"sample 7 {what} " + r["fails"][0].split()[-1]]
+    cc = _mc_folder(tmp_path, "c3", "c2c", range(20, 40), bad=(33, dict(c2c_lsb=0.1001)))
+    r = K.mc_rows(k, _mc_dc(tmp_path / "c3d"), SPEC, c2c_outs=[c1, cc])
+    assert not r["ok"] and len(r["fails"]) == 1 and r["fails"][0].startswith("sample 33 c2c")
+    r = K.mc_rows(k, _mc_dc(tmp_path / "dnl", step=(12, 0.26)), SPEC, c2c_outs=[c1, c2])
+    assert not r["ok"] and any(f.startswith("sample 12 dnl") for f in r["fails"])
+
+
+def test_mc_rows_missing_samples_are_not_ok(tmp_path):
+    k = _mc_folder(tmp_path, "k", "kickback", range(39))
+    c = _mc_folder(tmp_path, "c", "c2c", range(40))
+    r = K.mc_rows(k, _mc_dc(tmp_path), SPEC, c2c_outs=[c])
+    assert not r["ok"] and r["missing"] == ["kickback sample 39"]
+    r = K.mc_rows(_mc_folder(tmp_path, "k2", "kickback", range(40)), tmp_path / "nowhere", SPEC, c2c_outs=[c])
+    assert not r["ok"] and len(r["missing"]) == 40
+
+
+@pytest.mark.parametrize("order", [False, True])
+def test_mc_rows_worst_is_the_largest_both_orders(tmp_path, order):
+    k = tmp_path / "k"
+    (k / "results").mkdir(parents=True)
+    recs = [5.0, 7.5] if order else [7.5, 5.0]
+    runs = [dict(sample=i, status="ok", i_vrefp_a=(170e-6 if i else 190e-6), figures=dict(recovery_ns=recs[i % 2],
+            recovered=True, left_lsb=0.0)) for i in range(40)]
+    (k / "results" / "kickback.json").write_text(json.dumps({"runs": runs}))
+    c = _mc_folder(tmp_path, "c", "c2c", range(40))
+    r = K.mc_rows(k, _mc_dc(tmp_path), SPEC, c2c_outs=[c])
+    assert r["worst"]["recovery_ns"] == 7.5 and r["worst"]["current_ua"] == pytest.approx(190.0)

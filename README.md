@@ -135,25 +135,30 @@ tap line's vias. Without them the extracted end steps were 2.4 % larger than the
 
 ## Status (16 taps)
 
-Figures from `make test` (the README's test command; `bash .ci/run` runs it), Monte Carlo
-seeds 20261217 to 20261220 (sample i has seed 20261217 + i), on 2026-12-17:
+Figures from `make test` (the README's test command; `bash .ci/run` runs it) on a clean clone of
+commit d9120f0 (empty HOME, 2 cores), Monte Carlo seeds 20261217 to 20261220 (sample i has seed
+20261217 + i), on 2026-12-17. The 16-tap layout is today's binary design with its placeholder
+sizes; since the sizing its benches apply the specification's span, 0..0.2 V at both supplies.
 
 | step | result |
 |---|---|
-| DRC, full deck but density | 0 violations on `ladder16` and `ladder16_wrap` (also 0 at 64 and 256 taps, `make TAPS=64 drc lvs`, `make TAPS=256 drc lvs`) |
+| DRC, full deck but density | 0 violations on `ladder16` and `ladder16_wrap` (also 0 at 64 and 256 taps, `make TAPS=64 drc lvs`, `make TAPS=256 drc lvs`, before the sizing) |
 | LVS | match on the ladder and the wrapper (17 rppd, 136 + 136 MOS); also match at 64 and 256 taps |
-| Extraction | Magic R and C with coupling; DC op within 5 mV / 2 % of the schematic |
-| Worst DNL / INL | 0.042 / 0.050 LSB (Monte Carlo sample 1 / sample 0, tt, 1.08 V); corners, schematic and extracted, below 2e-4 LSB |
-| Worst channel-to-channel, dynamic (c2c row, four phased 0.5 pF channels) | 4.65 LSB (extracted, ss, 1.08 V); 2.83 LSB schematic tt 1.08 V; fails the 0.1 LSB row at every corner |
-| Channel-to-channel, static DC sweep (reported, not the row) | 1.3e-5 LSB |
-| Worst ladder current | 167.3 uA (extracted, ff, 1.32 V) |
+| Extraction | Magic R and C with coupling; DC op within 5 mV / 2 % of the schematic (worst 2.58 mV, 1.10 %) |
+| Worst DNL / INL | 0.042 / 0.050 LSB (Monte Carlo sample 1 / sample 0, tt, 1.08 V); corners, schematic and extracted, below 7e-4 LSB |
+| Worst channel-to-channel, dynamic (c2c row, four phased 0.5 pF channels) | 0.58 LSB (extracted, ss, 1.08 V); 0.21 LSB at best (schematic, ff, 1.32 V); fails the 0.1 LSB row at every corner |
+| Channel-to-channel, static DC sweep (reported, not the row) | 2.2e-6 LSB |
+| Worst ladder current | 25.3 uA (extracted, ff, 1.08 V) |
 | Area | 0.002484 mm2 (16 taps); 0.0100 mm2 at 64, 0.0438 mm2 at 256 taps from `python -m ladder compile` |
-| Tap recovery after kickback | > 11.76 ns at every corner, supply, netlist and sample: no event back within its window (worst: 5.6 LSB left, extracted, ss, 1.08 V, channel 3 to tap 15) |
+| Tap recovery after kickback | 7.40 ns (schematic, ff, 1.32 V) to 10.90 ns (schematic, ss, 1.08 V); extracted, ss, 1.08 V not back within the window (0.50 LSB left) |
 
-`bash .ci/run` on a clean clone of commit e55883a with an empty HOME, on 2 cores
-(`taskset -c 0,1`), ended green in 749 s: layout 3.6 s, DRC 28.2 s and 54.2 s, LVS 5.4 s and
-4.6 s, extraction 13.0 s, benches 544.4 s (48 runs, 2 at a time: tapdc 239 s, kickback 419 s,
-c2c 425 s of run time), tests 167.7 s (820 passed); the unmet list it printed held 20 items.
+The chosen design's 64-tap netlist is checked against the sizing model in the same run
+(`make sizing-check`, no misses); see "Sizing".
+
+`bash .ci/run` on a clean clone of commit d9120f0 with an empty HOME, on 2 cores
+(`taskset -c 0,1`, the machine's other cores busy with the 256-tap Monte Carlo), ended green in
+1446 s: the 16-tap flow and `make sizing-check` in parallel about 18 minutes, the tests 633 s
+(968 passed; the 256-tap planted fault about 9 of those minutes); the unmet list held 19 items.
 
 At 16 taps every row is stretch: measured, printed, gating nothing. The binding rows are the
 256-tap rows at 1.08 V; they stay on the unmet list until the 256-tap instance is signed off.
@@ -163,7 +168,8 @@ records in `build/faults/`): an rppd W just past the LVS tolerance (2.000003 um 
 matches); two ports swapped in the `.SUBCKT` line (caught by the wrapper's LVS); taps T3 and T4
 shorted on Metal3; net T8 opened on Metal3; a Metal1 shape 0.175 um from the block's edge (M1.b
 is 0.18 um; the control copy at 0.18 um is clean); one string segment doubled in length (the DNL
-row fails); one key device drawn 1.5 times as wide in the layout only (LVS fails).
+row fails); one key device drawn 1.5 times as wide in the layout only (LVS fails); the chosen
+design's tap switches at half width (the 256-tap recovery row fails at ss, 1.08 V: 10.81 ns).
 
 Gate tests. Each gate is also run as its command line (or `main()`) on a passing input and on
 each failing one, and its exit code and message are asserted: DRC and LVS against a stand-in of
@@ -249,8 +255,11 @@ current, so the level an output delivers at its address is the tap's). The row f
 therefore shows DNL, INL and current as failed runs. A single tt sweep was restarted on its own
 and had not ended when this was written. Not run either: the extracted netlist (no layout), the
 1.32 V supply at 256 taps, and the 500-sample Monte Carlo. The 40-sample Monte Carlo at tt, 1.08 V
-(`make tree2-256-mc`, spec `monte_carlo.mc40`, seeds 20261217..20261256) is described below with
-what of it ended.
+(spec `monte_carlo.mc40`, seeds 20261217..20261256): the DC op of the string in all 40 samples
+(`.venv/bin/python -m ladder.sizing_check mc-dc --taps 256 --out build/tree2_mc40/ladder256`):
+worst |DNL| 0.0108 LSB and worst |INL| 0.0746 LSB over the 40 (the model's expected worst of 40:
+0.0115 and 0.0699), sigma of INL at mid-string 0.0235 LSB against the model's 0.0230; the
+kickback and c2c benches of the 40 samples are described below with what of them ended.
 
 What the converter gives up with a 0.2 V span instead of the full 1.08 V: full scale falls by a
 factor of 5.4 (14.7 dB) and the LSB from 4.24 mV to 0.784 mV. The sampled thermal noise of one
