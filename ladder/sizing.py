@@ -34,7 +34,7 @@ def sizes():
 ARCH_SIZES = ("binary", "tree2")
 
 
-# BEGIN sizes written by ladder.sizing_rules (make sizing); do not edit by hand
+# BEGIN sizes written by ladder.sizing_rules (make sizing); changed only through make sizing
 # chosen: near VSS 0.2 V 0.00..0.20 V, tree2, switch 2 um (n/p by region), rppd 14.65x0.5 um x3
 TREE2_CHOSEN = dict(
     RPPD_W=14.65, RPPD_L=0.5, RPPD_M=3, SW1_W=2.0, SW2_W=2.0, SW_WMIN=0.15, SW_L=0.13,

@@ -345,7 +345,10 @@ def decoder_delay(ch, c, corner, supply, thresholds):
 
     if c.form == "binary":
         load = (c.taps // 2) * (cg(wn, "nmos") + cg(wp, "pmos"))
-        r_inv = K_SWITCHING * max(ch.ron("nmos", corner, supply, 0.5, 0.0), ch.ron("pmos", corner, supply, 1.0, supply))
+        from . import sizing          # the binary design's address inverter
+        bs = sizing.sizes()
+        r_inv = K_SWITCHING * max(ch.ron("nmos", corner, supply, bs["INV_WN"], 0.0),
+                                  ch.ron("pmos", corner, supply, bs["INV_WP"], supply))
         return 0.69 * r_inv * load
     ds = decoder_sizes(ch, c)
     bits_low = int(round(math.log2(fan[0])))
@@ -998,7 +1001,7 @@ def choose(entries):
 # ---- report and sizes ------------------------------------------------------------------------
 
 MADE_BY = "make sizing  (.venv/bin/python -m ladder.sizing_rules --report reports/sizing.md --json reports/sizing.json --write-sizing ladder/sizing.py)"
-BEGIN = "# BEGIN sizes written by ladder.sizing_rules (make sizing); do not edit by hand"
+BEGIN = "# BEGIN sizes written by ladder.sizing_rules (make sizing); changed only through make sizing"
 END = "# END sizes written by ladder.sizing_rules"
 
 

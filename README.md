@@ -60,7 +60,7 @@ The sign-off steps run in parallel over the cores (`make -j`); each ngspice run 
 | check | `ladder.speccheck` against `spec/ladder.yaml` | binding rows (256 taps, 1.08 V) pass; at 16 taps every row is stretch and gates nothing |
 | sizing-check | `ladder.sizing_check`: ngspice on the chosen design and the half-switch one at 64 taps (netlists only) | runs to the end and writes every comparison of the sizing model with ngspice; `tests/test_sizing.py` fails on any miss (current and R_th 2 %, path Ron 10 %, recovery 30 %, sigma of INL within its 40-sample bound) |
 
-Sizing targets, run by hand (not by CI): `make sizing` (the candidate table `reports/sizing.md`
+Sizing targets, run from the command line (CI does not run them): `make sizing` (the candidate table `reports/sizing.md`
 and the sizes it writes into `ladder/sizing.py`), `make tree2-256` (the chosen design's three
 benches at 256 taps, tt/ss/ff, 1.08 V, schematic, and `reports/tree2_256_rows.json`),
 `make tree2-256-mc` (its 40-sample Monte Carlo at tt, `reports/tree2_256_mc40.json`).
@@ -291,7 +291,7 @@ Planted fault (`tests/patches/recovery_tap_switch_half.patch`, `tests/test_fault
 levels' switches at half width; the copy's 256-tap kickback bench at ss, 1.08 V recovers in 10.81 ns
 and fails the 8 ns row (caught; 9 min of one core in the test).
 
-Placeholders still typed by hand: the binary design's sizes (`ladder/sizing.py` `sizes()`, the
+Placeholders (constants written into the code, not computed): the binary design's sizes (`ladder/sizing.py` `sizes()`, the
 signed-off 16-tap layout); in the rule, the shares of the limits (0.8 recovery at ss, 0.8 c2c,
 0.5 INL/DNL from the issue; 0.9 area, this project's room for the layout), the switching
 resistance factor 2 of the decoder delay, the 4 um cap on decoder widths and the allowance 1.06.
