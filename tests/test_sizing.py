@@ -444,3 +444,48 @@ def test_mc_rows_worst_is_the_largest_both_orders(tmp_path, order):
     c = _mc_folder(tmp_path, "c", "c2c", range(40))
     r = K.mc_rows(k, _mc_dc(tmp_path), SPEC, c2c_outs=[c])
     assert r["worst"]["recovery_ns"] == 7.5 and r["worst"]["current_ua"] == pytest.approx(190.0)
+
+
+@pytest.mark.parametrize("key", ["current", "r_th", "r_path"])
+def test_dc_tolerances_just_past_both_sides(key):
+    tol = K.TOL[key]
+    assert K.within(1.0 + 0.99 * tol, 1.0, tol)["ok"] and K.within(1.0 - 0.99 * tol, 1.0, tol)["ok"]
+    assert not K.within(1.0 + 1.01 * tol, 1.0, tol)["ok"] and not K.within(1.0 - 1.01 * tol, 1.0, tol)["ok"]
+    assert not K.within(2.0, 1.0, tol)["ok"] and not K.within(0.5, 1.0, tol)["ok"]
+
+
+def test_compare_mc_fails_outside_the_bound_either_side(ch):
+    """Samples whose INL spread is the model's times a factor just outside the chi-square bound
+    (either side) fail; inside passes. Synthetic samples built with an exact spread."""
+    c = K.cand_of(sizing.TREE2_CHOSEN, 64)
+    sig = S.sigma_segment(ch, c, "tt", drawn=False)
+    rng = np.random.default_rng(7)
+    base = rng.standard_normal((K.MC_SAMPLES, 63))
+    base = (base - base.mean(axis=0)) / base.std(axis=0, ddof=1)          # unit spread per segment
+
+    def samples(f):
+        r = 1 + f * sig * base
+        v = np.concatenate([np.zeros((K.MC_SAMPLES, 1)), np.cumsum(r, axis=1)], axis=1) * (0.2 / 63)
+        return v
+
+    lo, hi = K.MC_BOUND
+    assert K.compare_mc(samples(1.0), c, ch)["ok"]
+    for f in (lo * 0.9, hi * 1.1, 2.0, 0.5):
+        assert not K.compare_mc(samples(f), c, ch)["ok"], f
+
+
+def test_footprints_garbled_or_missing_refused(tmp_path):
+    f = json.load(open(S.FOOT))
+    for key in ("rppd", "tg", "inverter", "rules"):
+        g = dict(f)
+        del g[key]
+        p = tmp_path / f"no_{key}.json"
+        p.write_text(json.dumps(g))
+        with pytest.raises(S.SizingError):
+            S.load_footprints(p)
+    p = tmp_path / "cut.json"
+    p.write_text(open(S.FOOT).read()[:200])
+    with pytest.raises(ValueError):
+        S.load_footprints(p)
+    with pytest.raises(OSError):
+        S.load_footprints(tmp_path / "none.json")
