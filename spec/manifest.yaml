@@ -15,7 +15,7 @@ sizes:
 benches:
   - {id: kickback, what: "kickback / tap-recovery bench (transient), built and run by CI at 16 taps (the 256-tap figures are the binding rows)", check: result, path: "build/ladder16/results/kickback.json"}
   - {id: c2c,      what: "channel-to-channel bench under kickback (transient, four channels sampling in turn; the DC sweep's static spread is not this figure), built and run by CI at 16 taps", check: result, path: "build/ladder16/results/c2c.json"}
-  - {id: mc40,     what: "40-sample Monte Carlo of the 256-tap chosen design at tt, 1.08 V (every row; the DC op's 40 samples are in reports/sizing.md, the kickback and c2c benches' 40 samples are not run)", check: result, path: "reports/tree2_256_mc40.json"}
+  - {id: mc40,     what: "40-sample Monte Carlo of the 256-tap chosen design at tt, 1.08 V, schematic: the DC op, kickback and c2c benches of every sample, every row passing (make tree2-256-mc)", check: result, path: "reports/tree2_256_mc40.json"}
   - {id: mc500,    what: "500-sample Monte Carlo", check: result, path: "build/ladder256/results/mc500.json"}
   - {id: tapdc256_tree2, what: "the tap DC sweep of the chosen design (arch tree2) at 256 taps, every corner, ends in a bench run's time (on 2026-12-17 it walked about 1.3 addresses a minute, over 3 h a corner; DNL and INL of the 256-tap rows come from the string's DC op instead)", check: result, path: "build/tree2/ladder256/results/bench.json"}
 views:

@@ -258,8 +258,13 @@ and had not ended when this was written. Not run either: the extracted netlist (
 (spec `monte_carlo.mc40`, seeds 20261217..20261256): the DC op of the string in all 40 samples
 (`.venv/bin/python -m ladder.sizing_check mc-dc --taps 256 --out build/tree2_mc40/ladder256`):
 worst |DNL| 0.0108 LSB and worst |INL| 0.0746 LSB over the 40 (the model's expected worst of 40:
-0.0115 and 0.0699), sigma of INL at mid-string 0.0235 LSB against the model's 0.0230; the
-kickback and c2c benches of the 40 samples are described below with what of them ended.
+0.0115 and 0.0699), sigma of INL at mid-string 0.0235 LSB against the model's 0.0230; and the
+kickback and c2c benches of all 40 samples (`.venv/bin/python -m ladder.benchrun --out
+build/tree2_mc40/ladder256 --netlist schematic --bench kickback --mc-set mc40 --mc-only --jobs 4`,
+and `--bench c2c` with `--mc-range 0:20` and `--mc-range 20:40` in two folders, then
+`.venv/bin/python -m ladder.sizing_check mc-rows`; about 10 to 15 minutes a run, six to eight at
+a time): recovery 5.63..5.81 ns, worst c2c 0.0074 LSB, current 171.7..171.9 uA; every sample passes
+every row it measures (`reports/tree2_256_mc40.json`).
 
 What the converter gives up with a 0.2 V span instead of the full 1.08 V: full scale falls by a
 factor of 5.4 (14.7 dB) and the LSB from 4.24 mV to 0.784 mV. The sampled thermal noise of one

@@ -187,3 +187,5 @@ Made by `make tree2-256 on 2026-12-17 (.venv/bin/python -m ladder.benchrun --out
 
 DNL and INL: kickback bench's DC op (the string's taps; the tap DC sweep did not end). Area: 0.0428 mm2, model prediction (ladder.sizing_rules.area); the layout is not built.
 
+Monte Carlo, 40 samples at tt, 1.08 V, seeds 20261217..20261256 (`make tree2-256-mc on 2026-12-17, run as: .venv/bin/python -m ladder.sizing_check mc-dc --taps 256 --out build/tree2_mc40/ladder256; .venv/bin/python -m ladder.benchrun --out build/tree2_mc40/ladder256 --netlist schematic --bench kickback --mc-set mc40 --mc-only --jobs 4; the same with --bench c2c --mc-range 0:20 and --mc-range 20:40 into build/tree2_mc40_c2c_a and _b (--jobs 2 each); then .venv/bin/python -m ladder.sizing_check mc-rows`): worst DNL 0.010821465264424512, INL 0.07459909314249558, recovery 5.805067744840834 ns, c2c 0.007374349940314702, current 171.8785786449 uA; missing 0, failing 0; ok True.
+
