@@ -12,11 +12,11 @@ export OMP_NUM_THREADS := 1
 BENCH_ARGS ?=
 
 .PHONY: all setup compile drc lvs pex bench bench-schematic kickback-full speccheck check unmet test clean \
-	sizing sizing-check tree2-256 tree2-256-mc
+	sizing sizing-check tree2-256 tree2-256-mc guardring area-check tree2-blocks gradient
 .DEFAULT_GOAL := all
 
 all: setup
-	$(MAKE) -j$(JOBS) --output-sync=target check sizing-check
+	$(MAKE) -j$(JOBS) --output-sync=target check sizing-check tree2-blocks
 	$(MAKE) unmet
 
 $(VENV)/.ok: requirements.txt
@@ -38,6 +38,14 @@ lvs: compile
 	$(PY) -m ladder.lvs --gds $(OUT)/$(CELL).gds --netlist $(OUT)/$(CELL).lvs.spice --top $(CELL) --run-dir $(OUT)/lvs --json $(RES)/lvs.json
 	$(PY) -m ladder.lvs --gds $(OUT)/$(CELL)_wrap.gds --netlist $(OUT)/$(CELL)_wrap.lvs.spice --top $(CELL)_wrap --run-dir $(OUT)/lvs_wrap --json $(RES)/lvs_wrap.json
 
+# the project's own guard-ring rule check (ladder/guardring.py) on the compiled layout
+guardring: compile
+	$(PY) -m ladder.guardring --gds $(OUT)/$(CELL).gds --top $(CELL) --json $(RES)/guardring.json
+
+# the area row's figure (GDS bounding box) against the LEF SIZE, area.json and the leaf footprints
+area-check: compile
+	$(PY) -m ladder.area --out $(OUT) --json $(RES)/area_check.json
+
 pex: compile
 	$(PY) -m ladder.pex --out $(OUT) --top $(CELL)
 
@@ -57,7 +65,7 @@ kickback-full: compile pex
 speccheck:
 	$(PY) -m ladder.speccheck --out $(OUT)
 
-check: drc lvs bench
+check: drc lvs guardring area-check bench
 	$(PY) -m ladder.speccheck --out $(OUT)
 
 unmet:
@@ -97,9 +105,38 @@ tree2-256-mc: setup
 	  --mc-set mc40 --mc-only --jobs $(JOBS) --timeout 7200
 	$(PY) -m ladder.sizing_check mc-rows --out $(T2_256_MC) --dc-out $(T2_256_MC) --json reports/tree2_256_mc40.json
 
+# The chosen design's layout as far as it is built (arch tree2; ladder/string_block.py): the folded
+# string block and the tap array block (the string and every channel's level-1 switches), each at
+# BLOCK_TAPS, with DRC (full deck but density), LVS and the guard-ring check; ladder.blocks judges
+# each block from its three result files (a step that did not run leaves no file, which fails).
+T2B := build/tree2_blocks
+BLOCK_TAPS ?= 16 256
+tree2-blocks: $(foreach t,$(BLOCK_TAPS),$(T2B)/string$(t)/results/signoff.json $(T2B)/array$(t)/results/signoff.json)
+	@for f in $^; do test -f $$f || { echo "missing $$f"; exit 1; }; done
+
+$(T2B)/string%/results/signoff.json: setup
+	$(PY) -m ladder string --taps $* --out $(T2B)/string$*
+	-$(PY) -m ladder.drc --gds $(T2B)/string$*/string$*.gds --top string$* --run-dir $(T2B)/string$*/drc --json $(T2B)/string$*/results/drc.json
+	-$(PY) -m ladder.lvs --gds $(T2B)/string$*/string$*.gds --netlist $(T2B)/string$*/string$*.lvs.spice --top string$* --run-dir $(T2B)/string$*/lvs --json $(T2B)/string$*/results/lvs.json
+	-$(PY) -m ladder.guardring --gds $(T2B)/string$*/string$*.gds --top string$* --json $(T2B)/string$*/results/guardring.json
+	$(PY) -m ladder.blocks --dir $(T2B)/string$* --kind string --json $@
+
+$(T2B)/array%/results/signoff.json: setup
+	$(PY) -m ladder string --array --taps $* --out $(T2B)/array$*
+	-$(PY) -m ladder.drc --gds $(T2B)/array$*/array$*.gds --top array$* --run-dir $(T2B)/array$*/drc --json $(T2B)/array$*/results/drc.json
+	-$(PY) -m ladder.lvs --gds $(T2B)/array$*/array$*.gds --netlist $(T2B)/array$*/array$*.lvs.spice --top array$* --run-dir $(T2B)/array$*/lvs --json $(T2B)/array$*/results/lvs.json
+	-$(PY) -m ladder.guardring --gds $(T2B)/array$*/array$*.gds --top array$* --json $(T2B)/array$*/results/guardring.json
+	$(PY) -m ladder.blocks --dir $(T2B)/array$* --kind array --json $@
+
+# Gradient bench of the string's segment order (ladder/gradient.py): numpy and ngspice, 256 taps,
+# at the tap array's drawn pitches: its row pitch 3.78 um and its mean column pitch (590.14 um of
+# width over 16 columns at 256 taps, make tree2-blocks of 2026-12-18)
+gradient: setup
+	$(PY) -m ladder.gradient --taps 256 --col-pitch 36.88 --seg-pitch 3.78 --report reports/gradient.md --json reports/gradient.json --run-dir build/gradient/run
+
 # The tests run after the flow (they read its results); the unmet list is printed last.
 test: setup
-	$(MAKE) -j$(JOBS) --output-sync=target check sizing-check
+	$(MAKE) -j$(JOBS) --output-sync=target check sizing-check tree2-blocks
 	$(PY) -m pytest -q tests; rc=$$?; $(PY) -m ladder.unmet --build build || rc=1; exit $$rc
 
 clean:

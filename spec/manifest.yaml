@@ -20,7 +20,12 @@ benches:
   - {id: tapdc256_tree2, what: "the tap DC sweep of the chosen design (arch tree2) at 256 taps, every corner, ends in a bench run's time (on 2026-12-17 it walked about 1.3 addresses a minute, over 3 h a corner; DNL and INL of the 256-tap rows come from the string's DC op instead)", check: result, path: "build/tree2/ladder256/results/bench.json"}
 views:
   - {id: sizing,   what: "sizing as code (ladder/sizing_rules.py; reports/sizing.md)", check: file, path: ladder/sizing_rules.py}
-  - {id: tree2_layout, what: "the chosen design (arch tree2: folded string, two-level tree, one-hot decoders) laid out at 16, 64 and 256 taps; until then its area row is the model's prediction", check: file, path: ladder/tiles/tree2_tile.py}
+  - {id: tree2_layout, what: "the chosen design (arch tree2) laid out whole at 16, 64 and 256 taps: the level-2 switches, the one-hot decoders and address inverters, the foot and side routing around the tap array; the default design of every view; its area row from the GDS (until then the area row is the model's prediction; the tap array block alone is 0.0415 mm2 at 256 taps)", check: file, path: ladder/tiles/tree2_tile.py}
+  - {id: tree2_string16,  what: "the tree2 folded string block at 16 taps signed off (DRC, LVS, guard ring; make tree2-blocks)", check: result, path: "build/tree2_blocks/string16/results/signoff.json"}
+  - {id: tree2_string256, what: "the tree2 folded string block at 256 taps signed off (DRC, LVS, guard ring)", check: result, path: "build/tree2_blocks/string256/results/signoff.json"}
+  - {id: tree2_array16,   what: "the tree2 tap array block (string and level-1 switches) at 16 taps signed off (DRC but antenna, LVS without internal labels, guard ring)", check: result, path: "build/tree2_blocks/array16/results/signoff.json"}
+  - {id: tree2_array256,  what: "the tree2 tap array block at 256 taps signed off (DRC but antenna, LVS without internal labels, guard ring)", check: result, path: "build/tree2_blocks/array256/results/signoff.json"}
+  - {id: interleaved_drawn, what: "the second segment order (interleaved, ladder.floorplan) drawn by the tiler (today only its positions, in the gradient bench)", check: file, path: ladder/tiles/interleaved.py}
   - {id: model,    what: "numpy four-channel behavioural model", check: file, path: ladder/model.py}
   - {id: porting,  what: "PORTING.md", check: file, path: PORTING.md}
   - {id: kpex,     what: "klayout-pex extraction trial", check: result, path: "build/ladder16/results/kpex.json"}
@@ -35,9 +40,9 @@ faults:
   - {id: drc_spacing_cut,   what: "DRC fails on one spacing cut just past its rule", check: fault}
   - {id: dnl_segment_2x,    what: "the DNL row fails on one rppd segment doubled in length", check: fault}
   - {id: key_device_size,   what: "LVS fails on a key device mis-sized in the layout", check: fault}
-  # two faults of the specification's acceptance, built in later work (with a design whose
-  # recovery row passes, so that halving the switch is what fails it; the
-  # project's own guard-ring rule check); listed here so the unmet list shows them until caught
+  # two faults of the specification's acceptance: the half switch on the chosen design (whose
+  # recovery row passes, so that halving the switch is what fails it) and the guard ring removed
+  # (the project's own guard-ring rule check, ladder/guardring.py, tests/test_guardring.py)
   - {id: recovery_tap_switch_half, what: "the tap-switch width halved fails the recovery row at ss, 1.08 V", check: fault}
   - {id: guard_ring_removed, what: "a guard ring removed fails a layout rule check that the project writes", check: fault}
 # Open findings of reviews. Mutation draw of 2026-12-17, seed 5151 (`.venv/bin/python tests/mutants.py

@@ -93,7 +93,7 @@ def test_fault_not_in_place_is_listed(tmp_path):
     u, _ = unmet.collect(str(root), str(root / "build"))
     faults = {r: t for k, r, t in u if k == "fault"}
     assert "lvs_tap_short" in faults
-    # the two faults of the specification's acceptance that are not built yet stay listed
+    # faults of the manifest with no record in the tree's build (a fresh tree: none ran) stay listed
     for fid in ("recovery_tap_switch_half", "guard_ring_removed"):
         assert faults.get(fid, "").endswith(": not in place"), (fid, faults.get(fid))
 

@@ -24,9 +24,9 @@ def _core(cv, wn, wp, l):
         return c
     c = cv.ly.create_cell(name)
     k = g.Canvas(cv.ly, c)
-    f = g.pair_frame(l)
+    f = g.pair_frame(l, wn, wp)
     n = g.mos(k, "n", f["xn"], g.YA, wn, l, g.TRK[g.T_GN])
-    p = g.mos(k, "p", f["xp"], g.YA, wp, l, g.TRK[g.T_GP])
+    p = g.mos(k, "p", f["xp"], g.YA, wp, l, pad_p(wp))
     top = g.YA + max(wn, wp)
     # plate: nmos right column .. pmos left column
     k.box("M1", n["cr"] - 0.105, g.YA, p["cl"] + 0.105, top)
@@ -38,16 +38,23 @@ def _core(cv, wn, wp, l):
     return c
 
 
+def pad_p(wp):
+    """y of the pmos gate pad: track T_GP, or T_GN for a dog-bone pmos (W < 0.30 um), whose
+    contact pads reach down to where a T_GP pad would meet their Metal1."""
+    from ..tiles import geom as g
+    return g.TRK[g.T_GN] if g.is_dog(wp) else g.TRK[g.T_GP]
+
+
 def geometry(wn, wp, l):
     """Pin spots of the core (core coordinates): gate pads, plate centre, outer column, extents."""
     from ..tiles import geom as g
-    f = g.pair_frame(l)
+    f = g.pair_frame(l, wn, wp)
     top = g.YA + max(wn, wp)
-    return dict(gx_n=round(f["xn"] + g.SD_EXT + l / 2, 4), gx_p=round(f["xp"] + g.SD_EXT + l / 2, 4),
+    return dict(gx_n=round(f["xn"] + g.sd_ext(wn) + l / 2, 4), gx_p=round(f["xp"] + g.sd_ext(wp) + l / 2, 4),
                 plate_x=round((f["xn"] + f["aw"] - 0.15 + f["xp"] + 0.15) / 2, 4),
                 plate_y=(g.YA, top), outer_x=round(f["xn"] + 0.15, 4),
                 outer_y=(g.YA, top + g.BRIDGE_SP + g.BRIDGE_H), width=f["width"], aw=f["aw"],
-                xp=f["xp"])
+                xp=f["xp"], pad_n=g.TRK[g.T_GN], pad_p=pad_p(wp))
 
 
 def draw(cv, nmos, pmos, x, yc, mirror=False, outer="a", plate_track=None, outer_track=None, row=0):
@@ -74,6 +81,6 @@ def draw(cv, nmos, pmos, x, yc, mirror=False, outer="a", plate_track=None, outer
         raise ValueError(f"{nmos.name}: track does not land on the switch")
     X = lambda v: round(x + sx * v, 4)
     return [g.Pin(nmos.terms[1], X(G["gx_n"]), round(yc + g.TRK[g.T_GN], 4), row, g.T_GN, kind="gate"),
-            g.Pin(pmos.terms[1], X(G["gx_p"]), round(yc + g.TRK[g.T_GP], 4), row, g.T_GP, kind="gate"),
+            g.Pin(pmos.terms[1], X(G["gx_p"]), round(yc + G["pad_p"], 4), row, g.T_GP, kind="gate"),
             g.Pin(on_plate, X(G["plate_x"]), round(yc + g.TRK[plate_track], 4), row, plate_track, kind="plate"),
             g.Pin(on_outer, X(G["outer_x"]), round(yc + g.TRK[outer_track], 4), row, outer_track, kind="outer")]

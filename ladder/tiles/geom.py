@@ -181,31 +181,59 @@ class Canvas:
         self.text(tl, net, on_grid((x1 + x2) / 2), on_grid((y1 + y2) / 2))
 
 
+DOG_EXT = 0.37        # S/D extension of a dog-bone device (the kit PCell's at W < 0.30 um)
+DOG_PAD = CNT + 2 * CNT_ACT                  # 0.30: the contact pad of a dog-bone device
+
+
+def is_dog(w):
+    """A device narrower than a contacted Activ is drawn as a dog-bone (as the kit PCell does)."""
+    return w < DOG_PAD - 1e-9
+
+
+def sd_ext(w):
+    return DOG_EXT if is_dog(w) else SD_EXT
+
+
+def act_w(w, l):
+    """Activ width (x) of a single-finger device of width w."""
+    return round(2 * sd_ext(w) + l, 4)
+
+
 def mos(cv, kind, x, ya, w, l, pad_y):
     """One single-finger MOS drawn from primitive shapes (no kit PCell): Activ [x, x+aw] x
     [ya, ya+w], vertical gate, a column of S/D contacts on each side (Metal1 0.21 wide), the
     gate taken down to a poly pad with one contact and a Metal1 pad centred at pad_y (below the
-    Activ). pmos also gets its pSD and NWell.
+    Activ). pmos also gets its pSD and NWell. A device narrower than 0.30 um is a dog-bone: a
+    0.30 x 0.30 um contact pad at each end of the channel strip, the gate 0.07 um from the pads
+    (as the kit PCell draws it), W the strip's width.
     Returns the x of the left column, the gate centre and the right column, and Activ width."""
-    aw = 2 * SD_EXT + l
-    gx1 = x + SD_EXT
+    ext = sd_ext(w)
+    aw = 2 * ext + l
+    gx1 = x + ext
     gx = round(gx1 + l / 2, 4)
     cl, cr = x + CNT_ACT + CNT / 2, x + aw - CNT_ACT - CNT / 2
     cv.box("ACTIV", x, ya, x + aw, ya + w)
+    if is_dog(w):
+        yc = ya + w / 2
+        a_lo, a_hi = round(yc - DOG_PAD / 2, 4), round(yc + DOG_PAD / 2, 4)
+        cv.box("ACTIV", x, a_lo, x + DOG_PAD, a_hi)
+        cv.box("ACTIV", x + aw - DOG_PAD, a_lo, x + aw, a_hi)
+    else:
+        a_lo, a_hi = ya, ya + w
     # gate: over the Activ with end caps, down to the pad
     pw = max(CNT + 2 * POLY_ENC_CNT, l)
-    cv.box("GATPOLY", gx1, pad_y, gx1 + l, ya + w + GAT_C)
+    cv.box("GATPOLY", gx1, pad_y, gx1 + l, max(ya + w + GAT_C, a_hi + 0.105))
     cv.cbox("GATPOLY", gx, pad_y, pw, pw)
     cv.cbox("CONT", gx, pad_y, CNT, CNT)
     cv.cbox("M1", gx, pad_y, 0.46, 0.21)
-    if pad_y + pw / 2 > ya - 0.07 or pad_y + CNT / 2 > ya - CNT_E:
+    if pad_y + pw / 2 > min(ya, a_lo) - 0.07 or pad_y + CNT / 2 > min(ya, a_lo) - CNT_E:
         raise ValueError("gate pad too close to the Activ")
     for cx in (cl, cr):
-        cv.contacts_column(cx, ya + CNT_ACT, ya + w - CNT_ACT)
-        cv.box("M1", cx - 0.105, ya, cx + 0.105, ya + w)
+        cv.contacts_column(cx, a_lo + CNT_ACT, a_hi - CNT_ACT)
+        cv.box("M1", cx - 0.105, a_lo, cx + 0.105, a_hi)
     if kind == "p":
-        cv.box("PSD", x - PSD_C, min(ya - PSD_I, pad_y - pw / 2 - 0.1), x + aw + PSD_C, ya + w + PSD_I)
-        cv.box("NWELL", x - NW_C, ya - NW_C, x + aw + NW_C, ya + w + NW_C)
+        cv.box("PSD", x - PSD_C, min(a_lo - PSD_I, pad_y - pw / 2 - 0.1), x + aw + PSD_C, max(ya + w, a_hi) + PSD_I)
+        cv.box("NWELL", x - NW_C, a_lo - NW_C, x + aw + NW_C, max(ya + w, a_hi) + NW_C)
     return dict(cl=round(cl, 4), gx=gx, cr=round(cr, 4), aw=round(aw, 4))
 
 
@@ -216,8 +244,10 @@ BRIDGE_SP = M1_SP_WIDE  # plate to bridge (the plate is wider than 0.3 um)
 BRIDGE_H = 0.26
 
 
-def pair_frame(l):
-    """x positions of a nmos/pmos pair drawn side by side (nmos left), in pair coordinates."""
-    aw = round(2 * SD_EXT + l, 4)
-    xp = round(aw + PAIR_GAP, 4)
-    return dict(aw=aw, xn=0.0, xp=xp, width=round(xp + aw, 4))
+def pair_frame(l, wn=None, wp=None):
+    """x positions of a nmos/pmos pair drawn side by side (nmos left), in pair coordinates.
+    wn, wp (optional): a dog-bone device (W < 0.30 um) is wider (act_w)."""
+    awn = act_w(wn, l) if wn is not None else round(2 * SD_EXT + l, 4)
+    awp = act_w(wp, l) if wp is not None else round(2 * SD_EXT + l, 4)
+    xp = round(awn + PAIR_GAP, 4)
+    return dict(aw=awn, awp=awp, xn=0.0, xp=xp, width=round(xp + awp, 4))

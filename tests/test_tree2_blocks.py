@@ -1,0 +1,185 @@
+"""The chosen design's layout as far as it is built: the floorplan (pure Python), the folded
+string's head order, the dog-bone device, the blocks' sign-off verdict (ladder.blocks) on
+recorded and damaged inputs, and the CI build's block results (make tree2-blocks)."""
+import json
+import os
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT, need
+from ladder import floorplan as F, blocks
+from ladder.tiles.folded_string import heads
+
+T2B = os.path.join(ROOT, "build", "tree2_blocks")
+
+
+# ---- floorplan ------------------------------------------------------------------------------
+
+def test_groups_and_refusals():
+    assert [F.groups(n) for n in (16, 64, 256)] == [4, 8, 16]
+    for bad in (8, 32, 128, 15, 1):
+        with pytest.raises(F.FloorplanError):
+            F.groups(bad)
+    with pytest.raises(F.FloorplanError):
+        F.check_order("nokit-order")
+
+
+def test_serpentine_and_interleaved_columns():
+    assert F.column_of_group(16, "serpentine") == [0, 1, 2, 3]
+    assert F.column_of_group(16, "interleaved") == [0, 3, 1, 2]
+    assert F.column_of_group(256, "interleaved")[:4] == [0, 15, 1, 14]
+    for n in (16, 64, 256):
+        for o in F.ORDERS:
+            cg = F.column_of_group(n, o)
+            assert sorted(cg) == list(range(F.groups(n)))          # a permutation
+            ga = F.group_at(n, o)
+            assert all(ga[cg[g]] == g for g in range(len(cg)))
+
+
+def test_segment_slots_run_up_then_down():
+    # 16 taps: group 0 up (segments 0..3 at slots 0..3), group 1 down (segment 4 at the top)
+    assert F.segment_slot(0, 16) == (0, 0) and F.segment_slot(4, 16) == (1, 0)
+    pos = F.segment_positions(16, "serpentine")
+    assert pos[0] == (0.0, 0.5) and pos[3] == (0.0, 3.5)
+    assert pos[4] == (1.0, 3.5) and pos[7] == (1.0, 0.5)          # downwards in column 1
+    assert pos[8] == (2.0, 0.5)
+    with pytest.raises(F.FloorplanError):
+        F.segment_slot(15, 16)                                      # 15 segments: 0..14
+
+
+def test_turnarounds_alternate_top_and_foot():
+    t = F.turnarounds(16, "serpentine")
+    assert [x[3] for x in t] == ["top", "foot", "top"]
+    assert [x[0] for x in t] == [4, 8, 12]
+    assert [(x[1], x[2]) for x in t] == [(0, 1), (1, 2), (2, 3)]
+
+
+def test_tap_place_row_is_the_low_index():
+    for k in (0, 5, 17, 255):
+        col, row = F.tap_place(k, 256)
+        assert row == k % 16 and col == k // 16
+
+
+# ---- the string's heads ---------------------------------------------------------------------
+
+class _D:
+    def __init__(self, name, leaf="rppd_segment"):
+        self.name, self.leaf = name, leaf
+
+
+def test_heads_alternate_and_chain():
+    us = [(_D("RS0"), "A", "B"), (_D("RS1"), "B", "C")]
+    nets, first = heads(us, 3)
+    assert nets == ["A", "B", "A", "B", "C", "B", "C"]
+    assert first == [0, 3]
+
+
+def test_heads_refuse_even_fingers_and_a_broken_chain():
+    with pytest.raises(ValueError):
+        heads([(_D("RS0"), "A", "B")], 2)
+    with pytest.raises(ValueError):
+        heads([(_D("RS0"), "A", "B"), (_D("RS1"), "C", "D")], 3)
+
+
+# ---- the dog-bone device --------------------------------------------------------------------
+
+def test_dog_bone_only_below_a_contacted_width():
+    from ladder.tiles import geom as g
+    assert g.is_dog(0.15) and g.is_dog(0.29) and not g.is_dog(0.30) and not g.is_dog(2.0)
+    assert g.act_w(0.15, 0.13) == pytest.approx(0.87)            # the kit PCell's 0.87 um
+    assert g.act_w(1.0, 0.13) == pytest.approx(0.81)             # the binary design's, unchanged
+    f = g.pair_frame(0.13)
+    assert f["width"] == pytest.approx(0.81 + 0.62 + 0.81)        # binary frame unchanged
+    f2 = g.pair_frame(0.13, 2.0, 0.15)
+    assert f2["width"] == pytest.approx(0.81 + 0.62 + 0.87)
+
+
+# ---- the verdict ----------------------------------------------------------------------------
+
+def _res(drc_by=None, match=True, ring=True):
+    by = drc_by or {}
+    return (dict(violations=sum(by.values()), by_rule=by), dict(match=match, reasons=[] if match else ["x"]),
+            dict(ok=ring, reasons=[] if ring else ["no ring"]))
+
+
+def test_verdict_passes_clean_blocks():
+    for kind in blocks.KINDS:
+        ok, why, ant = blocks.verdict(*_res(), kind)
+        assert ok and not why and not ant
+
+
+def test_antenna_items_counted_on_the_array_only():
+    ok, why, ant = blocks.verdict(*_res({"Ant.b_Metal3": 64}), "array")
+    assert ok and ant == {"Ant.b_Metal3": 64}
+    ok, why, _ = blocks.verdict(*_res({"Ant.b_Metal3": 64}), "string")
+    assert not ok
+
+
+@pytest.mark.parametrize("kind", blocks.KINDS)
+def test_one_item_or_one_term_fails(kind):
+    assert not blocks.verdict(*_res({"M1.b": 1}), kind)[0]
+    assert not blocks.verdict(*_res({"M1.b": 1, "Ant.b_Metal3": 3}), kind)[0]
+    assert not blocks.verdict(*_res(match=False), kind)[0]
+    assert not blocks.verdict(*_res(ring=False), kind)[0]
+
+
+def test_garbled_results_refused():
+    d, l, r = _res()
+    with pytest.raises(blocks.BlockError):
+        blocks.verdict(dict(violations=1, by_rule={}), l, r, "array")     # does not add up
+    with pytest.raises(blocks.BlockError):
+        blocks.verdict({}, l, r, "array")
+    with pytest.raises(blocks.BlockError):
+        blocks.verdict(d, {}, r, "array")
+    with pytest.raises(blocks.BlockError):
+        blocks.verdict(d, l, {}, "array")
+    with pytest.raises(blocks.BlockError):
+        blocks.verdict(d, l, r, "nokit")
+
+
+def _cli(tmp_path, files):
+    res = tmp_path / "blk" / "results"
+    res.mkdir(parents=True)
+    for name, text in files.items():
+        (res / f"{name}.json").write_text(text)
+    out = tmp_path / "o.json"
+    p = subprocess.run([sys.executable, "-m", "ladder.blocks", "--dir", str(tmp_path / "blk"), "--kind", "array",
+                        "--json", str(out)], cwd=ROOT, capture_output=True, text=True)
+    return p.returncode, (json.loads(out.read_text()) if out.exists() else None)
+
+
+def test_cli_exit_codes(tmp_path):
+    d, l, r = (json.dumps(x) for x in _res())
+    assert _cli(tmp_path / "a", dict(drc=d, lvs=l, guardring=r))[0] == 0
+    bad = json.dumps(dict(violations=1, by_rule={"M2.d": 1}))
+    rc, out = _cli(tmp_path / "b", dict(drc=bad, lvs=l, guardring=r))
+    assert rc == 1 and out["ok"] is False
+    assert _cli(tmp_path / "c", dict(drc=d, lvs=l))[0] == 2                     # no guard-ring result
+    assert _cli(tmp_path / "d", dict(drc="{not json", lvs=l, guardring=r))[0] == 2
+
+
+# ---- the CI build's blocks -------------------------------------------------------------------
+
+@pytest.mark.parametrize("block", ["string16", "array16", "string256", "array256"])
+def test_ci_blocks_signed_off(block):
+    s = json.load(open(need(os.path.join(T2B, block, "results", "signoff.json"))))
+    assert s["ok"] is True, s["reasons"]
+    lvs = json.load(open(need(os.path.join(T2B, block, "results", "lvs.json"))))
+    taps = int(block.lstrip("stringaray"))
+    assert lvs["devices"]["rppd"] == taps + 1                     # N-1 segments and two dummies
+    if block.startswith("array"):
+        assert lvs["devices"]["sg13_lv_nmos"] == 4 * taps          # a level-1 gate a tap a channel
+        assert lvs["devices"]["sg13_lv_pmos"] == 4 * taps
+
+
+def test_ci_array_needs_no_internal_labels():
+    """The tap array matches with labels on its ports only: no text on any other net."""
+    import gdstk
+    lib = gdstk.read_gds(need(os.path.join(T2B, "array16", "array16.gds")))
+    top = [c for c in lib.top_level() if c.name == "array16"][0]
+    ports = set(open(need(os.path.join(T2B, "array16", "array16.lvs.spice"))).read().split(".subckt array16")[1]
+                .split("\n.ends")[0].replace("\n+", " ").split("\n")[0].split())
+    texts = {lab.text for lab in top.flatten().labels if lab.texttype == 25}
+    assert texts and texts <= ports, texts - ports

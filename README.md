@@ -36,8 +36,9 @@ CI runs `bash .ci/run`, which installs the apt packages it needs and runs `make 
 Any tap count but 16, 64 or 256 is refused with an error and nothing is written.
 
 `--arch tree2` selects the design the sizing code chose (see "Sizing"): a two-level tree with
-one-hot decoders, netlists and symbol only (`--no-layout`; its layout is the next issue's, and
-without `--no-layout` the compile refuses and writes nothing). Its sizes are for the span the
+one-hot decoders, netlists and symbol only (`--no-layout`; its whole layout is not built yet,
+and without `--no-layout` the compile refuses and writes nothing; its string and tap array are
+laid out as blocks of their own: see "The chosen design's layout, so far"). Its sizes are for the span the
 specification applies (`reference:`); a compile whose sizes were made for another span is
 refused ("rerun `make sizing`").
 
@@ -58,6 +59,9 @@ The sign-off steps run in parallel over the cores (`make -j`); each ngspice run 
 | pex | Magic with the kit's magicrc: devices, R (extresist), C with coupling | ports in the schematic's order, device counts equal, R and C present, no shorted ports, a DC op within 5 mV / 2 % of the schematic (currents of 1 uA or more; a non-finite value fails) |
 | bench | ngspice, `benches/tapdc.spice`, `benches/kickback.spice` (benches kickback and c2c), `benches/switch_path.spice` (the kickback cross-check) | every run ends, parses and carries every value; ngspice's error, abort and singular-matrix lines fail the run; an op must be solved, by plain Newton or by ngspice's fallback chain (dynamic gmin, true gmin, source stepping; each ends with a Newton solve of the unchanged circuit): a failed method not followed by a later one, or failed source stepping, fails the run; the number of fallback methods started is kept in bench.json; a missing extracted netlist is "not run", never a pass, and fails the step (exit 1); the Monte Carlo samples must differ from each other and from the nominal run by more than 1 uV; kickback and c2c runs also need ngspice's own `meas` of each capacitor (the second reader) within 10 uV of the Python reader, and the reduced model (benches/switch_path.spice) within 0.6..1.4 of the waveform: its time at every kickback event, its spread at the c2c address that sets the figure (see Kickback benches) |
 | check | `ladder.speccheck` against `spec/ladder.yaml` | binding rows (256 taps, 1.08 V) pass; at 16 taps every row is stretch and gates nothing |
+| guardring | `ladder.guardring` (the project's own KLayout Python check, read flat from the GDS) | five checks, each run and passed: every device (MOS gates, rppd bodies) inside one closed P+ substrate-tie ring (Activ and pSD outside NWell, carrying Cont); the ring never narrower than the leaf's 0.36 um tie (one contact 0.16 + 2 x 0.07 enclosure = 0.30 at least); walking each side, no stretch without Cont over 0.50 um (drawn pitch 0.34 + one contact 0.16: the drawn ring shows at most 0.38, one missing contact 0.52); Metal1 over the ring an unbroken closed loop over every contact; a Metal1 "VSS" label, and no other, on the ring's Metal1. Exit 1 on any failure (an empty layer, no ring, an exception), 2 on a missing, empty or garbled GDS |
+| area-check | `ladder.area` | the GDS bounding box (gdstk), the LEF SIZE and `results/area.json` agree within 1e-6 (area, width and height); the leaf footprints of every device in `design.json` sum to at most the GDS area, and GDS / footprint sum lies in 2.0..4.5 for the binary design (measured 2.847 / 2.940 / 3.274 at 16 / 64 / 256 taps, so a factor 2 in the box or the sum, either way, falls outside: 1.42..1.64 or 5.69..6.55); an arch with no measured band (tree2) is refused |
+| tree2-blocks | `ladder.string_block`, then `ladder.drc`, `ladder.lvs`, `ladder.guardring`, `ladder.blocks` | the chosen design's folded string block and tap array block at 16 and 256 taps: DRC zero (on the tap array, antenna items counted apart and not judged: see below), LVS match, guard ring passes; a step that leaves no result file fails the block |
 | sizing-check | `ladder.sizing_check`: ngspice on the chosen design and the half-switch one at 64 taps (netlists only) | runs to the end and writes every comparison of the sizing model with ngspice; `tests/test_sizing.py` fails on any miss (current and R_th 2 %, path Ron 10 %, recovery 30 %, sigma of INL within its 40-sample bound) |
 
 Sizing targets, run from the command line (CI does not run them): `make sizing` (the candidate table `reports/sizing.md`
@@ -132,6 +136,65 @@ transistors), all inside a P+ substrate-tie guard ring. The two rail heads (VREF
 at t(N-1)) are Kelvin heads: the port strap lands on force contacts and the tap line on a
 separate sense contact of the same poly head, so the string current does not flow through the
 tap line's vias. Without them the extracted end steps were 2.4 % larger than the others.
+
+## The chosen design's layout, so far (arch tree2)
+
+The floorplan (`ladder/floorplan.py`, pure Python, read by the tiler and the gradient bench): at
+N taps, G = sqrt(N) array columns, one a group of G taps (the tree's level-2 groups), and G rows,
+one a low-decoder line: the level-1 switches of taps g*G + i of every group sit in row i, whose
+Metal3 tracks carry that row's lines DL<c>_<i> and DLB<c>_<i> of the four channels across the
+array. This is what lets the low decoder's 2G lines a channel run as straight wires: in any
+arrangement with more than one group along a column each line would need a vertical track the
+column's height (128 such tracks at 256 taps, about 54 um of width). Each column also holds its
+group's string segments, so the string is folded into G columns, upwards in even groups and
+downwards in odd ones (serpentine); an odd column is drawn mirrored, so the strings of columns
+2j+1 and 2j+2 stand side by side and their turnaround at the foot is short. Because the string
+runs downwards in odd columns while its taps' switches keep the row of their low index, an odd
+column carries one Metal2 tap wire a tap (G tracks) from the string to the switches; an even
+column carries none (each tap's sense point lies on its row's tap line).
+
+What is built (`ladder/tiles/folded_string.py`, `ladder/tiles/tree2_array.py`,
+`ladder/string_block.py`, `python -m ladder string [--array] --taps N`):
+
+- The string: each segment three fingers of the kit's rppd PCell (14.65 x 0.5 um) stacked with
+  shared heads (a, b, a, b), one segment a row; all heads of a tap strapped in Metal2 (a strap a
+  parity of the tap); each tap sensed at its segment boundary, where no net string current flows;
+  turnarounds a Metal1/Metal2 plate over both strings' end heads (the foot ones between
+  neighbouring strings, the top ones above the last row). Dummies RDN and RDP at the ends.
+- The tap array: the string and every channel's level-1 transmission gates (2 um nmos, 0.15 um
+  pmos drawn as a dog-bone, as the kit's PCell draws a device narrower than a contacted Activ),
+  two switches mirrored about a shared NWell tie (VDD), a P+ substrate-tie strip (VSS) in each
+  column for the latch-up rule LU.b, gates on Metal2 stubs to their row's line, each channel's
+  bus a Metal2 track the column's height down to the foot.
+- Signed off in CI (`make tree2-blocks`, BLOCK_TAPS = 16 256): the string block (`string<N>`:
+  ports VREFP, VREFN, every tap, VSS) and the tap array block (`array<N>`: ports VREFP, VREFN,
+  the lines, the buses, VDD, VSS), each inside the guard ring: DRC zero, LVS match, guard ring
+  passes. LVS of the tap array needs no text label on any internal net (its ports only; a test
+  checks that no other text is in the GDS). Its DRC reports the antenna rules on the gates (1,024
+  Ant.b items a metal layer at 256 taps): the gates hang on the decoder lines, ports of the block
+  whose drivers, and their drains, are not in it; `ladder.blocks` counts these apart and writes
+  them down, and the antenna rules are judged on the whole ladder.
+- Measured (`make tree2-blocks`, this machine, 2026-12-18): string block 0.0154 mm2 at 256
+  taps (252.5 x 61.1 um), DRC 28.5 s and LVS 15.0 s; tap array 0.0415 mm2 at 256 taps
+  (590.1 x 70.3 um), DRC 49 s, LVS 18 s (257 rppd, 1,024 + 1,024 MOS); at 16 taps 0.0015 and
+  0.0032 mm2. Also run by hand at 64 taps: both blocks DRC zero (but the array's antenna items)
+  and LVS match.
+
+Not built yet (on the unmet list as tree2_layout): the level-2 switches, the one-hot decoders and
+address inverters, the foot and side routing, the full ladder cell and its views, so tree2 is not
+yet the default design and its area row is still the model's 0.0428 mm2. The tap array alone
+takes 0.0415 mm2 of the 0.05 mm2 limit; the decoders (128 NAND4 and inverter lines at the sizes
+the rule chose, about 8,400 um2 of devices drawn one finger each) and the foot's select lines
+will not fit beside it as drawn: the next step has to shrink the array (the odd columns' tap
+wires, 6.7 um each, and the 16-column width) or the decoder sizes, through the sizing code.
+The second segment order (interleaved) exists as positions only (gradient bench below), not
+drawn: its turnarounds join columns far apart, each a plate as long as the array is wide.
+
+Gradient bench (`make gradient`, `ladder/gradient.py`, `reports/gradient.md`): the string with
+each segment's body resistance scaled by a sheet-resistance field over the segment centres of
+each order (linear in x, in y, diagonal, and a quadratic bowl, 1 % peak to peak), tt, solved in
+numpy and in ngspice (`benches/gradient.spice`, the netlist's own rppd lines, per-instance l),
+which agree within 1.3e-5 LSB. The report names the run and the pitches it used.
 
 ## Status (16 taps)
 
