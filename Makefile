@@ -12,11 +12,11 @@ export OMP_NUM_THREADS := 1
 BENCH_ARGS ?=
 
 .PHONY: all setup compile drc lvs pex bench bench-schematic kickback-full speccheck check unmet test clean \
-	sizing sizing-check tree2-256 tree2-256-mc guardring area-check tree2-blocks gradient
+	sizing sizing-check tree2-256 tree2-256-mc guardring area-check tree2-blocks tree2-signoff gradient picture
 .DEFAULT_GOAL := all
 
 all: setup
-	$(MAKE) -j$(JOBS) --output-sync=target check sizing-check tree2-blocks
+	$(MAKE) -j$(JOBS) --output-sync=target check sizing-check tree2-signoff
 	$(MAKE) unmet
 
 $(VENV)/.ok: requirements.txt
@@ -86,7 +86,7 @@ sizing-check: setup
 
 # The chosen design (arch tree2) at 256 taps, schematic, 1.08 V: the three benches at tt/ss/ff,
 # then the speccheck record README "Sizing" quotes (its layout is the next issue's)
-T2_256 := build/tree2/ladder256
+T2_256 := build/tree2_bench/ladder256
 tree2-256: setup
 	$(PY) -m ladder compile --taps 256 --arch tree2 --no-layout --out $(T2_256)
 	$(PY) -m ladder.benchrun --out $(T2_256) --netlist schematic --bench tapdc,kickback,c2c \
@@ -128,6 +128,30 @@ $(T2B)/array%/results/signoff.json: setup
 	-$(PY) -m ladder.guardring --gds $(T2B)/array$*/array$*.gds --top array$* --json $(T2B)/array$*/results/guardring.json
 	$(PY) -m ladder.blocks --dir $(T2B)/array$* --kind array --json $@
 
+# The chosen design laid out whole (arch tree2; ladder/tiles/tree2_tile.py) at T2_TAPS: compile
+# (netlists, GDS, wrapper, LEF, symbol), DRC of the ladder and its wrapper (full deck but density,
+# antenna included), LVS of both (no text label on an internal net), the guard-ring check and the
+# area cross-check; ladder.blocks judges the ladder from its result files.
+T2 := build/tree2
+T2_TAPS ?= 16 64 256
+tree2-signoff: $(foreach t,$(T2_TAPS),$(T2)/ladder$(t)/results/signoff.json)
+	@for f in $^; do test -f $$f || { echo "missing $$f"; exit 1; }; done
+
+$(T2)/ladder%/results/signoff.json: setup
+	$(PY) -m ladder compile --taps $* --arch tree2 --out $(T2)/ladder$*
+	-$(PY) -m ladder.drc --gds $(T2)/ladder$*/ladder$*.gds --top ladder$* --run-dir $(T2)/ladder$*/drc --json $(T2)/ladder$*/results/drc.json
+	-$(PY) -m ladder.drc --gds $(T2)/ladder$*/ladder$*_wrap.gds --top ladder$*_wrap --run-dir $(T2)/ladder$*/drc_wrap --json $(T2)/ladder$*/results/drc_wrap.json
+	-$(PY) -m ladder.lvs --gds $(T2)/ladder$*/ladder$*.gds --netlist $(T2)/ladder$*/ladder$*.lvs.spice --top ladder$* --run-dir $(T2)/ladder$*/lvs --json $(T2)/ladder$*/results/lvs.json
+	-$(PY) -m ladder.lvs --gds $(T2)/ladder$*/ladder$*_wrap.gds --netlist $(T2)/ladder$*/ladder$*_wrap.lvs.spice --top ladder$*_wrap --run-dir $(T2)/ladder$*/lvs_wrap --json $(T2)/ladder$*/results/lvs_wrap.json
+	-$(PY) -m ladder.guardring --gds $(T2)/ladder$*/ladder$*.gds --top ladder$* --json $(T2)/ladder$*/results/guardring.json
+	-$(PY) -m ladder.area --out $(T2)/ladder$* --json $(T2)/ladder$*/results/area_check.json
+	$(PY) -m ladder.blocks --dir $(T2)/ladder$* --kind ladder --json $@
+
+# A picture of the 256-tap layout of the chosen design (not committed: regenerate it here)
+picture: $(T2)/ladder256/results/signoff.json
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r ladder/picture.py \
+	  -rd gds=$(T2)/ladder256/ladder256.gds -rd png=$(T2)/ladder256/ladder256.png -rd width=2400
+
 # Gradient bench of the string's segment order (ladder/gradient.py): numpy and ngspice, 256 taps,
 # at the tap array's drawn pitches: its row pitch 3.78 um and its mean column pitch (590.14 um of
 # width over 16 columns at 256 taps, make tree2-blocks of 2026-12-18)
@@ -136,7 +160,7 @@ gradient: setup
 
 # The tests run after the flow (they read its results); the unmet list is printed last.
 test: setup
-	$(MAKE) -j$(JOBS) --output-sync=target check sizing-check tree2-blocks
+	$(MAKE) -j$(JOBS) --output-sync=target check sizing-check tree2-signoff
 	$(PY) -m pytest -q tests; rc=$$?; $(PY) -m ladder.unmet --build build || rc=1; exit $$rc
 
 clean:

@@ -1,6 +1,8 @@
-"""Sign-off verdict of a block of the chosen design laid out apart (ladder.string_block): the
-folded string (`string<N>`) and the tap array (`array<N>`: the string and every channel's
-level-1 switches).
+"""Sign-off verdict of a block of the chosen design (arch tree2): the folded string
+(`string<N>`) and the tap array (`array<N>`: the string and every channel's level-1 switches),
+laid out apart (ladder.string_block), and the whole ladder (`ladder<N>`, kind "ladder": its
+wrapper's DRC and LVS too, results/drc_wrap.json and lvs_wrap.json, the area cross-check
+results/area_check.json (ladder.area), and no item excepted).
 
   python -m ladder.blocks --dir build/tree2_blocks/array256 --kind array --json .../signoff.json
 
@@ -18,7 +20,7 @@ import json
 import os
 import sys
 
-KINDS = ("string", "array")
+KINDS = ("string", "array", "ladder")
 ANTENNA_NOTE = ("antenna items not judged on the tap array: its gates hang on the decoder lines, "
                 "ports of the block whose drivers are not in it; judged on the whole ladder")
 
@@ -40,7 +42,8 @@ def _load(path):
 
 
 def verdict(drc, lvs, ring, kind):
-    """(ok, reasons, antenna_items) from the three result dicts."""
+    """(ok, reasons, antenna_items) from the three result dicts (for a whole ladder, the DRC
+    and LVS results of its wrapper are checked apart: verdict_wrap)."""
     if kind not in KINDS:
         raise BlockError(f"kind {kind!r}: one of {KINDS}")
     for name, d, keys in (("drc", drc, ("violations", "by_rule")), ("lvs", lvs, ("match",)),
@@ -54,8 +57,8 @@ def verdict(drc, lvs, ring, kind):
     ant = {k: v for k, v in by.items() if k.startswith("Ant.")}
     rest = {k: v for k, v in by.items() if not k.startswith("Ant.")}
     reasons = []
-    if kind == "string" and ant:
-        reasons.append(f"DRC antenna items on the string block: {ant}")
+    if kind in ("string", "ladder") and ant:
+        reasons.append(f"DRC antenna items on the {kind}: {ant}")
     if rest:
         reasons.append(f"DRC: {sum(rest.values())} item(s): {rest}")
     if lvs["match"] is not True:
@@ -63,6 +66,20 @@ def verdict(drc, lvs, ring, kind):
     if ring["ok"] is not True:
         reasons.append("guard ring: " + "; ".join(ring.get("reasons") or [str(ring.get("failed"))]))
     return (not reasons), reasons, ant
+
+
+def verdict_wrap(drc_w, lvs_w):
+    """Reasons the wrapper of a whole ladder fails (DRC items, antenna included, or no match)."""
+    for name, d, keys in (("drc_wrap", drc_w, ("violations", "by_rule")), ("lvs_wrap", lvs_w, ("match",))):
+        for k in keys:
+            if k not in d:
+                raise BlockError(f"{name} result has no {k!r}")
+    out = []
+    if drc_w["violations"] != 0:
+        out.append(f"wrapper DRC: {drc_w['violations']} item(s): {drc_w['by_rule']}")
+    if lvs_w["match"] is not True:
+        out.append("wrapper LVS does not match: " + "; ".join(lvs_w.get("reasons") or []))
+    return out
 
 
 def main(argv=None):
@@ -77,6 +94,15 @@ def main(argv=None):
     try:
         drc, lvs, ring = (_load(os.path.join(res, f"{n}.json")) for n in ("drc", "lvs", "guardring"))
         ok, reasons, ant = verdict(drc, lvs, ring, a.kind)
+        if a.kind == "ladder":
+            more = verdict_wrap(*(_load(os.path.join(res, f"{n}.json")) for n in ("drc_wrap", "lvs_wrap")))
+            ac = _load(os.path.join(res, "area_check.json"))
+            if "verdict" not in ac:
+                raise BlockError("area_check result has no 'verdict'")
+            if ac["verdict"] != "pass":
+                more.append(f"area cross-check: {ac['verdict']}")
+            reasons += more
+            ok = ok and not more
     except BlockError as e:
         print(f"block {a.dir}: input error: {e}", file=sys.stderr)
         return 2
@@ -84,6 +110,8 @@ def main(argv=None):
     for f in os.listdir(a.dir):
         if f.endswith(".json") and f.startswith(a.kind):
             facts = _load(os.path.join(a.dir, f))
+    if a.kind == "ladder" and os.path.isfile(os.path.join(res, "area.json")):
+        facts = _load(os.path.join(res, "area.json"))
     out = dict(ok=ok, kind=a.kind, dir=a.dir, reasons=reasons, drc_items=drc["violations"],
                antenna_items=ant, antenna_note=ANTENNA_NOTE if ant else None,
                lvs_devices=lvs.get("devices"), drc_seconds=drc.get("seconds"), lvs_seconds=lvs.get("seconds"),

@@ -22,7 +22,7 @@ class CompileError(RuntimeError):
     pass
 
 
-LAYOUT_ARCHS = ("binary",)       # the archs whose layout is built
+LAYOUT_ARCHS = ("binary", "tree2")       # the archs whose layout is built
 
 
 def check_layout_arch(arch, layout):
@@ -37,10 +37,10 @@ def write(path, text):
         fh.write(text)
 
 
-def draw_gds(taps, out, kit_name=kit.KIT, timeout=1800):
+def draw_gds(taps, out, kit_name=kit.KIT, timeout=1800, arch="binary"):
     env = kit.klayout_env(kit_name)
     cmd = [kit.tool("klayout"), "-zz", "-r", os.path.join(HERE, "layout_main.py"),
-           "-rd", f"taps={taps}", "-rd", f"out={os.path.abspath(out)}"]
+           "-rd", f"taps={taps}", "-rd", f"out={os.path.abspath(out)}", "-rd", f"arch={arch}"]
     p = subprocess.run(cmd, env=env, capture_output=True, text=True, timeout=timeout)
     if p.returncode != 0 or "ERROR" in p.stdout + p.stderr:
         raise CompileError(f"layout failed (klayout exit {p.returncode}):\n{p.stdout[-2000:]}{p.stderr[-2000:]}")
@@ -79,7 +79,7 @@ def compile_ladder(taps, out, layout=True, kit_name=kit.KIT, arch="binary"):
     times = {}
     if layout:
         t0 = time.time()
-        draw_gds(taps, out, kit_name)
+        draw_gds(taps, out, kit_name, arch=arch)
         times["layout_s"] = round(time.time() - t0, 1)
         gds = os.path.join(out, f"{c}.gds")
         for g in (gds, os.path.join(out, f"{c}_wrap.gds")):

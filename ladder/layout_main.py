@@ -19,10 +19,14 @@ if _root not in sys.path:
 from ladder import design as _design, tiler as _tiler  # noqa: E402
 
 
-def main(taps, out):
+def main(taps, out, arch="binary"):
     t0 = time.time()
-    d = _design.build(taps)
-    ly, top, wrap, info = _tiler.build(d)
+    d = _design.build(taps, arch)
+    if arch == "tree2":
+        from ladder.tiles import tree2_tile
+        ly, top, wrap, info = tree2_tile.build(d)
+    else:
+        ly, top, wrap, info = _tiler.build(d)
     os.makedirs(out, exist_ok=True)
     p1 = os.path.join(out, f"{d.cell}.gds")
     p2 = os.path.join(out, f"{wrap.name}.gds")
@@ -37,4 +41,5 @@ def main(taps, out):
 
 
 _g = globals()
-main(_g.get("taps", "16"), _g.get("out", os.path.join("build", f"ladder{_g.get('taps', '16')}")))
+main(_g.get("taps", "16"), _g.get("out", os.path.join("build", f"ladder{_g.get('taps', '16')}")),
+     _g.get("arch", "binary"))

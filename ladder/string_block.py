@@ -41,13 +41,15 @@ def write_netlist(taps, out):
     return p
 
 
-def draw(taps, out, timeout=1800):
+def draw(taps, out, what="string", timeout=1800):
+    """Run the layout under `klayout -zz -r` (ladder/string_main.py): what = "string" (the folded
+    string block) or "array" (the tap array block)."""
     env = kit.klayout_env()
     cmd = [kit.tool("klayout"), "-zz", "-r", os.path.join(HERE, "string_main.py"),
-           "-rd", f"taps={taps}", "-rd", f"out={os.path.abspath(out)}"]
+           "-rd", f"taps={taps}", "-rd", f"out={os.path.abspath(out)}", "-rd", f"what={what}"]
     p = subprocess.run(cmd, env=env, capture_output=True, text=True, timeout=timeout)
     if p.returncode != 0 or "ERROR" in p.stdout + p.stderr or "Traceback" in p.stdout + p.stderr:
-        raise RuntimeError(f"string layout failed (klayout exit {p.returncode}):\n{p.stdout[-3000:]}{p.stderr[-3000:]}")
+        raise RuntimeError(f"{what} layout failed (klayout exit {p.returncode}):\n{p.stdout[-3000:]}{p.stderr[-3000:]}")
     return p.stdout
 
 
@@ -181,11 +183,84 @@ def build_array(layout_mod, taps, label_nets=False):
     return ly, top, facts
 
 
-def draw_array(taps, out, timeout=1800):
-    env = kit.klayout_env()
-    cmd = [kit.tool("klayout"), "-zz", "-r", os.path.join(HERE, "string_main.py"),
-           "-rd", f"taps={taps}", "-rd", f"out={os.path.abspath(out)}", "-rd", "what=array"]
-    p = subprocess.run(cmd, env=env, capture_output=True, text=True, timeout=timeout)
-    if p.returncode != 0 or "ERROR" in p.stdout + p.stderr or "Traceback" in p.stdout + p.stderr:
-        raise RuntimeError(f"array layout failed (klayout exit {p.returncode}):\n{p.stdout[-3000:]}{p.stderr[-3000:]}")
-    return p.stdout
+# ---------------------------------------------------------------------------------------------
+# The tap array with its foot (ladder.tiles.tree2_foot): every device of the tree2 ladder but the
+# low decoder's; the low decoder's lines and the low bits' SB nets are ports.
+
+def half_cell(taps):
+    return f"half{taps}"
+
+
+def half_design(taps):
+    d = D.build(taps, "tree2")
+    from .leaves import onehot_decoder as od, tree2
+    G, lb = tree2.split(taps)
+    bits = taps.bit_length() - 1
+    devs = [x for x in d.devices if not (x.leaf == "onehot_decoder" and x.where.get("level") == "dec_low")]
+    ports = ["VREFP", "VREFN"] + [f"OUT{c}" for c in range(4)]
+    ports += [f"SEL{c}_{b}" for c in range(4) for b in range(bits)]
+    ports += [f"SB{c}_{b}" for c in range(4) for b in range(lb)]
+    ports += [n for c in range(4) for i in range(G) for n in (od.line(c, "L", i), od.line_b(c, "L", i))]
+    ports += ["VDD", "VSS"]
+    return D.Design(taps=taps, cell=half_cell(taps), ports=ports, devices=devs, sizes=d.sizes, arch="tree2")
+
+
+def write_half_netlist(taps, out):
+    hd = half_design(taps)
+    p = os.path.join(out, f"{hd.cell}.lvs.spice")
+    with open(p, "w") as fh:
+        fh.write(netlister.lvs(hd))
+    return p
+
+
+def build_half(layout_mod, taps):
+    from .tiles import tree2_array, tree2_foot, geom as g
+    from .leaves import guard_ring
+    from . import tiler
+    hd = half_design(taps)
+    ly = layout_mod.Layout()
+    ly.dbu = 0.001
+    ly.technology_name = "sg13g2"
+    top = ly.create_cell(hd.cell)
+    cv = g.Canvas(ly, top)
+    t = tree2_array.build(ly, hd, f"{hd.cell}_taps", level2=True)
+    cv.inst(t.cell, 0.0, 0.0)
+    bb = top.dbbox()
+    xl, xr = round(bb.left, 4), round(bb.right, 4)
+    reserve = [(x - 1.0, x + 1.0) for (x, _) in t.rails.values()]
+    f = tree2_foot.build(cv, hd, t, xl, None, reserve=reserve, side=None)
+    bb = top.dbbox()
+    xr_f = max(xr, f["x_end"])
+    gap = tiler.RING_GAP
+    ix1, iy1 = g.on_grid(bb.left - gap, up=False), g.on_grid(bb.bottom - gap, up=False)
+    ix2, iy2 = g.on_grid(bb.right + gap), g.on_grid(bb.top + gap)
+    X1, Y1, X2, Y2 = guard_ring.draw(cv, ix1, iy1, ix2, iy2)
+    E = g.PSD_C1
+    BX1, BY1, BX2 = X1 - E, Y1 - E, X2 + E
+    # the decoder row's VSS rail (Metal1) runs on into the ring on both sides
+    cv.box("M1", ix1 - 0.01, f["rail_y"] - 0.15, xl + 0.01, f["rail_y"] + 0.15)
+    cv.box("M1", xr_f - 0.01, f["rail_y"] - 0.15, ix2 + 0.01, f["rail_y"] + 0.15)
+    for net, y in t.lines:                                 # low decoder lines: pins on the left
+        cv.box("M3", BX1, y - g.MN_W / 2, xl + 0.01, y + g.MN_W / 2)
+        cv.pin("M3", net, BX1, y - g.MN_W / 2, BX1 + 0.5, y + g.MN_W / 2)
+    for net, y in t.out_lines:                             # OUT<c>: pins on the right
+        cv.box("M3", xr - 0.01, y - g.MN_W / 2, BX2, y + g.MN_W / 2)
+        cv.pin("M3", net, BX2 - 0.5, y - g.MN_W / 2, BX2, y + g.MN_W / 2)
+    ry = f["rail_y"]
+    cv.box("M3", xr_f - 0.01, ry - 0.15, BX2, ry + 0.15)
+    cv.pin("M3", "VDD", BX2 - 0.6, ry - 0.15, BX2, ry + 0.15)
+    for net, (x, y0) in t.rails.items():                   # rails: Metal2 down to the foot
+        cv.box("M2", x - 0.4, BY1, x + 0.4, y0)
+        cv.pin("M2", net, x - 0.4, BY1, x + 0.4, BY1 + 0.5)
+    for net, (metal, x, yb) in f["ports"].items():        # SEL, low SB: Metal2 down to the foot
+        cv.box("M2", x - g.MN_W / 2, BY1, x + g.MN_W / 2, yb + 0.01)
+        cv.pin("M2", net, x - g.MN_W / 2, BY1, x + g.MN_W / 2, BY1 + 0.5)
+    cv.pin("M1", "VSS", X1 + 0.5, BY1, X1 + 1.1, Y1 + guard_ring.RING_W)
+    bb = top.dbbox()
+    dx, dy = -round(bb.left, 4), -round(bb.bottom, 4)
+    top.transform(layout_mod.Trans(g.snap(dx), g.snap(dy)))
+    bb = top.dbbox()
+    facts = dict(taps=taps, cell=hd.cell, box_um=[bb.left, bb.bottom, bb.right, bb.top],
+                 area_mm2=bb.width() * bb.height() * 1e-6, channel_tracks=f["n_channel"],
+                 band_tracks=f["n_band"], decoder_row_um=f["row"])
+    return ly, top, facts

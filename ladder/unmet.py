@@ -117,7 +117,38 @@ def binding_rows(spec, build, root=ROOT):
                + (f"; {worst.get('note')}" if rid == "recovery" and worst.get("note") else "") + ")")
         txt += "" if not bad else f"; of {len(ent)} lines {nfail} fail, {nrun} not run"
         out.append((rid, not bad and not src, txt + src))
+    # the area row: measured on the chosen design's whole layout when that build is there
+    for i, (rid, ok, txt) in enumerate(out):
+        if rid == "area":
+            r = rows[rid]
+            m = measured_area(spec, build, f"{r['quantity']} {'<=' if r['sense'] == 'max' else '>='} "
+                                             f"{r['limit']} {r['unit']} at {b['taps']} taps")
+            if m is not None:
+                out[i] = (rid, m[0], m[1])
     return out
+
+
+def measured_area(spec, build, rid_text):
+    """The binding area row from the chosen design laid out whole (make tree2-signoff):
+    (met?, text) from build/tree2/ladder<N>/results/area.json (the GDS bounding box) and its
+    sign-off verdict (signoff.json), or None when that build is not there. A sign-off that is
+    not ok leaves the row unmet whatever the area."""
+    taps = spec["binding"]["taps"]
+    res = os.path.join(build, "tree2", f"ladder{taps}", "results")
+    a = load_json(os.path.join(res, "area.json"))
+    if a is None:
+        return None
+    s = load_json(os.path.join(res, "signoff.json"))
+    row = {r["id"]: r for r in spec["rows"]}["area"]
+    v = a.get("area_mm2")
+    if not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v) or a.get("taps") != taps:
+        raise UnmetError(f"garbled: {os.path.join(res, 'area.json')}")
+    signed = bool(s and s.get("ok") is True)
+    inside = v <= row["limit"] if row["sense"] == "max" else v >= row["limit"]
+    txt = (f"{rid_text}: {v:.5f} mm2 from the GDS bounding box of build/tree2/ladder{taps} (the chosen "
+           f"design laid out whole, arch tree2; sign-off {'clean' if signed else 'NOT clean or not run'})"
+           + ("" if inside else f"; FAIL: over the limit by {v / row['limit'] - 1:.0%}"))
+    return inside and signed, txt
 
 
 def record_note(spec, build, root=ROOT):
@@ -167,6 +198,10 @@ def collect(root=ROOT, build=None):
             elif kind == "result":
                 d = load_json(os.path.join(root, it["path"]))
                 ok, why = bool(d and d.get("ok") is True), "not built"
+            elif kind == "arch":
+                d = load_json(os.path.join(build, f"ladder{it['taps']}", "design.json"))
+                ok = bool(d and d.get("arch") == it["arch"])
+                why = "no build" if d is None else f"the flow's design is arch {d.get('arch')!r}"
             elif kind == "fault":
                 d = load_json(os.path.join(build, "faults", it["id"] + ".json"))
                 ok = bool(d and d.get("caught") is True)

@@ -5,6 +5,7 @@
 #   result:  a JSON result file exists and says ok: true
 #   fault:   build/faults/<id>.json exists and says caught: true
 #   review:  an open finding of a review (e.g. a mutant no test kills); listed until it leaves this file
+#   arch:    build/ladder<taps>/design.json says the flow's default design is the item's arch
 # Sections: sizes, benches, views, cells, faults, review; any other key is refused (a misspelt
 # section would drop its items from the list without a word).
 # Binding rows are taken from spec/ladder.yaml (binding:) and judged from the 256-tap speccheck.
@@ -17,14 +18,13 @@ benches:
   - {id: c2c,      what: "channel-to-channel bench under kickback (transient, four channels sampling in turn; the DC sweep's static spread is not this figure), built and run by CI at 16 taps", check: result, path: "build/ladder16/results/c2c.json"}
   - {id: mc40,     what: "40-sample Monte Carlo of the 256-tap chosen design at tt, 1.08 V, schematic: the DC op, kickback and c2c benches of every sample, every row passing (make tree2-256-mc)", check: result, path: "reports/tree2_256_mc40.json"}
   - {id: mc500,    what: "500-sample Monte Carlo", check: result, path: "build/ladder256/results/mc500.json"}
-  - {id: tapdc256_tree2, what: "the tap DC sweep of the chosen design (arch tree2) at 256 taps, every corner, ends in a bench run's time (on 2026-12-17 it walked about 1.3 addresses a minute, over 3 h a corner; DNL and INL of the 256-tap rows come from the string's DC op instead)", check: result, path: "build/tree2/ladder256/results/bench.json"}
+  - {id: tapdc256_tree2, what: "the tap DC sweep of the chosen design (arch tree2) at 256 taps, every corner, ends in a bench run's time (on 2026-12-17 it walked about 1.3 addresses a minute, over 3 h a corner; DNL and INL of the 256-tap rows come from the string's DC op instead)", check: result, path: "build/tree2_bench/ladder256/results/bench.json"}
 views:
   - {id: sizing,   what: "sizing as code (ladder/sizing_rules.py; reports/sizing.md)", check: file, path: ladder/sizing_rules.py}
-  - {id: tree2_layout, what: "the chosen design (arch tree2) laid out whole at 16, 64 and 256 taps: the level-2 switches, the one-hot decoders and address inverters, the foot and side routing around the tap array; the default design of every view; its area row from the GDS (until then the area row is the model's prediction; the tap array block alone is 0.0415 mm2 at 256 taps)", check: file, path: ladder/tiles/tree2_tile.py}
-  - {id: tree2_string16,  what: "the tree2 folded string block at 16 taps signed off (DRC, LVS, guard ring; make tree2-blocks)", check: result, path: "build/tree2_blocks/string16/results/signoff.json"}
-  - {id: tree2_string256, what: "the tree2 folded string block at 256 taps signed off (DRC, LVS, guard ring)", check: result, path: "build/tree2_blocks/string256/results/signoff.json"}
-  - {id: tree2_array16,   what: "the tree2 tap array block (string and level-1 switches) at 16 taps signed off (DRC but antenna, LVS without internal labels, guard ring)", check: result, path: "build/tree2_blocks/array16/results/signoff.json"}
-  - {id: tree2_array256,  what: "the tree2 tap array block at 256 taps signed off (DRC but antenna, LVS without internal labels, guard ring)", check: result, path: "build/tree2_blocks/array256/results/signoff.json"}
+  - {id: tree2_ladder16,  what: "the chosen design (arch tree2) laid out whole at 16 taps and signed off: DRC of the ladder and its wrapper (full deck but density), LVS of both without internal labels, guard ring (make tree2-signoff)", check: result, path: "build/tree2/ladder16/results/signoff.json"}
+  - {id: tree2_ladder64,  what: "the chosen design laid out whole at 64 taps and signed off", check: result, path: "build/tree2/ladder64/results/signoff.json"}
+  - {id: tree2_ladder256, what: "the chosen design laid out whole at 256 taps and signed off", check: result, path: "build/tree2/ladder256/results/signoff.json"}
+  - {id: tree2_default,   what: "the chosen design (arch tree2) the default design of the flow: the 16-tap ladder that make compiles, extracts and benches (today the binary design's)", check: arch, taps: 16, arch: tree2}
   - {id: interleaved_drawn, what: "the second segment order (interleaved, ladder.floorplan) drawn by the tiler (today only its positions, in the gradient bench)", check: file, path: ladder/tiles/interleaved.py}
   - {id: model,    what: "numpy four-channel behavioural model", check: file, path: ladder/model.py}
   - {id: porting,  what: "PORTING.md", check: file, path: PORTING.md}
@@ -45,6 +45,12 @@ faults:
   # (the project's own guard-ring rule check, ladder/guardring.py, tests/test_guardring.py)
   - {id: recovery_tap_switch_half, what: "the tap-switch width halved fails the recovery row at ss, 1.08 V", check: fault}
   - {id: guard_ring_removed, what: "a guard ring removed fails a layout rule check that the project writes", check: fault}
+  # the fixed LVS faults on the chosen design's tap array block (tests/test_tree2_faults.py)
+  - {id: lvs_wl_past_tol_256,   what: "LVS of the tree2 tap array block at 256 taps fails on one device's size just past the deck's tolerance (rppd L, a level-1 nmos W; factor 1 + 1.5e-6) and still matches just inside (1 + 0.5e-6)", check: fault}
+  - {id: lvs_port_swap_256,     what: "LVS of the tree2 tap array block at 256 taps, through a wrapper that calls it by position, fails on two ports swapped in the block's .SUBCKT line (plain LVS pairs top pins by name and still matches)", check: fault}
+  - {id: lvs_wrong_label_tree2, what: "LVS of the tree2 tap array block at 16 taps fails on tap line T3 labelled T5, and matches with it labelled T3", check: fault}
+  - {id: lvs_net_open_tree2,    what: "LVS of the tree2 tap array block at 16 taps fails on tap line T3 (Metal3) cut between its switches", check: fault}
+  - {id: lvs_tap_short_tree2,   what: "LVS of the tree2 tap array block at 16 taps fails on tap lines shorted by a Metal3 bridge (T3-T7 alone; T2-T3, which also crosses row 3's decode lines)", check: fault}
 # Open findings of reviews. Mutation draw of 2026-12-17, seed 5151 (`.venv/bin/python tests/mutants.py
 # --seed 5151`, 40 mutants over measure, speccheck, unmet, drc, lvs, benchrun, weighted to decisions):
 # 35 of 40 killed; m04, m09, m15 and m37 then got killing tests; m10 stays here.

@@ -310,11 +310,29 @@ def test_cli_wrong_arch_writes_nothing(tmp_path):
     assert not out.exists()
 
 
-def test_cli_tree2_layout_refused(tmp_path):
+def test_cli_tree2_layout_written(tmp_path):
+    """The whole tree2 layout: GDS, wrapper, LEF and the area record from the GDS box."""
     out = tmp_path / "o"
     p = run_cli("compile", "--taps", "16", "--arch", "tree2", "--out", str(out))
-    assert p.returncode == 2 and "the tree2 layout is not built yet" in p.stderr
-    assert not out.exists()
+    assert p.returncode == 0, p.stderr
+    for f in ("ladder16.gds", "ladder16_wrap.gds", "ladder16.lef", "ladder16.sym", "results/area.json"):
+        assert (out / f).is_file(), f
+    from ladder.views import lef
+    import gdstk
+    w, h = lef.read_size(str(out / "ladder16.lef"))
+    lib = gdstk.read_gds(str(out / "ladder16.gds"))
+    (x0, y0), (x1, y1) = [c for c in lib.top_level() if c.name == "ladder16"][0].bounding_box()
+    assert abs(w - (x1 - x0)) < 1e-3 and abs(h - (y1 - y0)) < 1e-3
+    a = json.loads((out / "results" / "area.json").read_text())
+    assert abs(a["area_mm2"] - w * h * 1e-6) < 1e-9
+
+
+def test_layout_of_an_arch_without_one_refused(tmp_path, monkeypatch):
+    """The refusal stays for an arch whose layout is not built (none today: shown by taking
+    tree2 off the list)."""
+    from ladder import compile as C
+    monkeypatch.setattr(C, "LAYOUT_ARCHS", ("binary",))
+    out = tmp_path / "o"
     with pytest.raises(design.DesignError, match="not built yet"):
         compile_ladder(16, str(out), layout=True, arch="tree2")
     assert not out.exists()

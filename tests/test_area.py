@@ -1,5 +1,7 @@
 """ladder.area: the GDS bounding box against the LEF SIZE, results/area.json and the sum of the
-leaf footprints, on the 16-tap build (conftest BUILD16) and on edited copies of it.
+leaf footprints, on the 16-tap build (conftest BUILD16) and on edited copies of it; and, for arch
+tree2, on a 16-tap tree2 compile made here (`python -m ladder compile --taps 16 --arch tree2`
+into a tmp folder) and on edited copies of that.
 
 Every failing case is built so that the check under test is the one that catches it (the other
 views are made consistent with the edit), and the reason is asserted, not only the exit code."""
@@ -17,6 +19,7 @@ import pytest
 from conftest import BUILD16, ROOT, need
 from ladder import area as A
 from ladder import design as D
+from ladder import sizing
 from ladder.views import lef as L
 
 CELL = "ladder16"
@@ -82,14 +85,23 @@ def magnify_gds(out, s):
     lib.write_gds(p)
 
 
-def foot_scaled(tmp_path, s):
-    """A copy of the footprint table with every leaf's length along the string scaled s times."""
+def foot_scaled(tmp_path, s, rppd_sizes=()):
+    """A copy of the footprint table with every leaf's length along the string scaled s times.
+    rppd_sizes: (W, L) the design takes by the formula (pitch = L + const, which a scaled table
+    no longer bears out), first written into the table as rows of their formula values."""
     f = json.load(open(A.FOOTPRINTS))
+    rows = A.load_footprints(A.FOOTPRINTS)
+    for w, l in rppd_sizes:
+        width, pitch, src = A.rppd_fp(rows, w, l)
+        assert src.startswith("formula")
+        f["rppd"].append({"w": w, "l": l, "width": width, "pitch_cc": pitch})
     for r in f["rppd"]:
         r["pitch_cc"] *= s
     for r in f["tg"]:
         r["height"] *= s
     f["inverter"]["height"] *= s
+    for r in f.get("dec_cell", []):
+        r["height"] *= s
     p = tmp_path / "foot.json"
     p.write_text(json.dumps(f))
     return p
@@ -293,8 +305,27 @@ def test_device_size_garbled_is_refused(b16, tmp_path):
 
 
 def test_arch_without_a_band_is_refused(b16, tmp_path):
-    _edit_design(b16, lambda d: d.update(arch="tree2"))
+    _edit_design(b16, lambda d: d.update(arch="tree4"))
     _bad(b16, tmp_path, want="no measured GDS / footprint band")
+
+
+def test_binary_devices_under_tree2_are_refused(b16, tmp_path):
+    """tree2 draws every inverter as an address inverter cell (where level "addr"): the binary
+    design's inverters, relabelled tree2, cannot be placed and are refused, not counted."""
+    _edit_design(b16, lambda d: d.update(arch="tree2"))
+    _bad(b16, tmp_path, want="draws it as a decoder cell of level addr")
+
+
+def test_binary_needs_no_decoder_rows(b16, tmp_path):
+    """A table without the dec_cell section (the binary arch draws no decoder cell) still serves
+    the binary build, with the same figures."""
+    rc0, rec0 = run(b16, tmp_path)
+    f = json.load(open(A.FOOTPRINTS))
+    f.pop("dec_cell")
+    p = tmp_path / "foot_nodec.json"
+    p.write_text(json.dumps(f))
+    rc, rec = run(b16, tmp_path, foot=p)
+    assert rc == rc0 == 0 and rec["ratio"] == rec0["ratio"] and rec["footprint"]["parts"] == rec0["footprint"]["parts"]
 
 
 @pytest.mark.parametrize("name", [f"{CELL}.gds", f"{CELL}.lef", os.path.join("results", "area.json")])
@@ -401,8 +432,9 @@ def test_formula_sizes_and_its_refusals(tmp_path):
     rows = A.load_footprints(A.FOOTPRINTS)
     w, p, src = A.rppd_fp(rows, 14.65, 0.5)
     assert (round(w, 6), round(p, 6)) == (15.05, 1.06) and src.startswith("formula")
+    # a 0.15 um pmos is a dog-bone: 0.06 um wider, its gate pad a track lower (0.10 um taller)
     w, h, src = A.core_fp(rows, "tg", 2.5, 0.15, 0.13)
-    assert (round(w, 6), round(h, 6)) == (2.55, 3.86) and src.startswith("formula")
+    assert (round(w, 6), round(h, 6)) == (2.61, 3.96) and src.startswith("formula")
     w, h, src = A.core_fp(rows, "inverter", 4.0, 4.0, 0.13)
     assert (round(w, 6), round(h, 6)) == (2.55, 5.19) and src.startswith("formula")
     assert A.core_fp(rows, "tg", 1.0, 1.0, 0.13)[2] == "table"
@@ -413,21 +445,221 @@ def test_formula_sizes_and_its_refusals(tmp_path):
     with pytest.raises(A.AreaInputError, match="does not bear out"):
         A.rppd_fp(rows, 14.65, 0.5)
     assert A.rppd_fp(rows, 1.0, 2.0)[2] == "table"
-    rows["tg"][5]["height"] += 0.1
+    i = next(j for j, r in enumerate(rows["tg"]) if (r["wn"], r["wp"]) == (2.0, 0.15))
+    rows["tg"][i]["height"] += 0.1
     with pytest.raises(A.AreaInputError, match="does not bear out"):
         A.core_fp(rows, "tg", 2.5, 0.15, 0.13)
 
 
-def test_tree2_design_is_refused_on_its_decoder_leaf():
+def test_tree2_design_under_binary_rules_is_refused_on_its_decoder_leaf():
     d = D.build(16, "tree2").to_dict()
     rows = A.load_footprints(A.FOOTPRINTS)
     with pytest.raises(A.AreaInputError, match="onehot_decoder"):
-        A.footprint_sum(d["devices"], rows)
-    # every other leaf of it is accounted for (by table or formula)
-    total, parts = A.footprint_sum([x for x in d["devices"] if x["leaf"] != "onehot_decoder"], rows)
-    assert total > 0 and {p["leaf"] for p in parts} == {"rppd_segment", "dummy_segment", "tap_switch", "inverter"}
-    # its segments are RPPD_M fingers of W x L: m x (W + 0.4) x (L + 0.56) each, by the formula
+        A.footprint_sum(d["devices"], rows)            # arch binary: no decoder cells
+
+
+# ---- arch tree2 -----------------------------------------------------------------------------
+
+def _dec_row(f, n, ptie, vdd="M3"):
+    return next(r for r in f["dec_cell"] if (r["n"], r["ptie"], r["vdd_layer"]) == (n, ptie, vdd))
+
+
+def test_tree2_16_footprint_by_hand():
+    """The 16-tap tree2 design (no layout needed): 17 segments of 3 rppd fingers (formula), 80
+    transmission gates 2.0/0.15 (table, the dog-bone pmos row), 16 low decoder lines (2-input
+    NAND; side cells, both ties), 16 high lines and 16 address inverters in the foot's row of 32
+    cells, 16 of them with a P+ tie: given to the address inverters, whose tie costs less."""
+    d = D.build(16, "tree2").to_dict()
+    f = json.load(open(A.FOOTPRINTS))
+    total, parts = A.footprint_sum(d["devices"], A.load_footprints(A.FOOTPRINTS), "tree2")
     s = d["sizes"]
-    seg = next(p for p in parts if p["leaf"] == "rppd_segment")
-    assert s["RPPD_M"] > 1 and seg["size"]["m"] == s["RPPD_M"] and seg["source"].startswith("formula")
-    assert abs(seg["each_um2"] - s["RPPD_M"] * (s["RPPD_W"] + 0.4) * (s["RPPD_L"] + 0.56)) < 1e-5
+    seg = s["RPPD_M"] * (s["RPPD_W"] + 0.4) * (s["RPPD_L"] + 0.56)
+    tg = next(r for r in f["tg"] if (r["wn"], r["wp"]) == (2.0, 0.15))
+    assert (tg["width"], tg["height"]) == (2.61, 3.46)
+    area = lambda r: r["width"] * r["height"]
+    side, foot, addr = _dec_row(f, 2, True, "M2"), _dec_row(f, 2, False), _dec_row(f, 0, True)
+    assert area(addr) - area(_dec_row(f, 0, False)) < area(_dec_row(f, 2, True)) - area(foot)
+    want = 17 * seg + 80 * 2.61 * 3.46 + 16 * area(side) + 16 * area(foot) + 16 * area(addr)
+    assert abs(total - want) < 1e-6
+    assert abs(want - (17 * 3 * 15.05 * 1.06 + 80 * 2.61 * 3.46 + 16 * 6.99 * 5.77 + 16 * 6.45 * 5.77
+                       + 16 * 4.62 * 5.29)) < 1e-6
+    counts = {}
+    for p in parts:
+        counts[p["leaf"]] = counts.get(p["leaf"], 0) + p["count"]
+    assert counts == {"rppd_segment": 15, "dummy_segment": 2, "tap_switch": 80, "onehot_decoder": 32,
+                      "inverter": 16}
+    assert {p["source"] for p in parts if p["leaf"] not in A.RPPD_LEAVES} == {"table"}
+
+
+@pytest.mark.parametrize("taps,n", [(64, 3), (256, 4)])
+def test_tree2_larger_designs_take_their_nand_rows(taps, n):
+    d = D.build(taps, "tree2").to_dict()
+    _, parts = A.footprint_sum(d["devices"], A.load_footprints(A.FOOTPRINTS), "tree2")
+    assert {p["size"]["n"] for p in parts if p["leaf"] == "onehot_decoder"} == {n}
+    # the foot's cells: ceil(N / 2) with a P+ tie
+    foot = [p for p in parts if p["size"].get("place") == "foot"]
+    n_foot = sum(p["count"] for p in foot)
+    assert sum(p["count"] for p in foot if p["size"]["ptie"]) == (n_foot + 1) // 2
+
+
+_T2 = sizing.tree2_sizes(16)
+T2_RPPD = [(_T2["RPPD_W"], _T2["RPPD_L"])]    # the tree2 segment finger: a size the formula gives
+
+
+@pytest.fixture(scope="module")
+def t16_build(tmp_path_factory):
+    """A real 16-tap tree2 compile (the command the flow runs), once for the module."""
+    out = tmp_path_factory.mktemp("tree2") / "ladder16"
+    p = subprocess.run([sys.executable, "-m", "ladder", "compile", "--taps", "16", "--arch", "tree2",
+                        "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    return out
+
+
+@pytest.fixture
+def t16(t16_build, tmp_path):
+    """A copy of the tree2 build's inputs of the area check (the tests edit it)."""
+    out = tmp_path / CELL
+    (out / "results").mkdir(parents=True)
+    for f in ("design.json", f"{CELL}.gds", f"{CELL}.lef", os.path.join("results", "area.json")):
+        shutil.copy(t16_build / f, out / f)
+    return out
+
+
+def test_tree2_real_16_tap_build_passes(t16, tmp_path):
+    rc, rec = run(t16, tmp_path)
+    assert rc == 0 and rec["verdict"] == "pass", rec["reasons"]
+    assert rec["arch"] == "tree2" and rec["taps"] == 16 and failed(rec) == []
+    lo, hi = A.RATIO_BAND["tree2"]
+    assert (rec["band"]["k_lo"], rec["band"]["k_hi"]) == (lo, hi)
+    assert lo <= rec["ratio"] <= hi
+    total, _ = A.footprint_sum(json.load(open(t16 / "design.json"))["devices"],
+                               A.load_footprints(A.FOOTPRINTS), "tree2")
+    assert abs(rec["footprint"]["sum_um2"] - total) < 1e-9
+    # the flow's command line
+    js = tmp_path / "cli.json"
+    p = subprocess.run([sys.executable, "-m", "ladder.area", "--out", str(t16), "--json", str(js)],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode == 0 and "PASS" in p.stdout and js.exists(), p.stdout + p.stderr
+
+
+def test_tree2_side_cells_are_the_tables(t16_build):
+    """The low decoder's cells are GDS sub-cells of their own: their boxes are the table's
+    dec_cell rows (n = 2, VDD on Metal2, with the P+ tie) exactly."""
+    f = json.load(open(A.FOOTPRINTS))
+    r = _dec_row(f, 2, True, "M2")
+    lib = gdstk.read_gds(str(t16_build / f"{CELL}.gds"), unit=1e-6)
+    boxes = [c.bounding_box() for c in lib.cells if re.search(r"_dec_L\d+_\d+$", c.name)]
+    assert len(boxes) == 16
+    for (x0, y0), (x1, y1) in boxes:
+        assert abs((x1 - x0) - r["width"]) < 1e-6 and abs((y1 - y0) - r["height"]) < 1e-6
+
+
+@pytest.mark.parametrize("s,bad", [(1 / math.sqrt(2), "ratio_ge_k_lo"), (math.sqrt(2), "ratio_le_k_hi")])
+def test_tree2_bbox_halved_or_doubled_fails(t16, tmp_path, s, bad):
+    magnify_gds(t16, s)
+    views_follow_gds(t16)
+    rc, rec = run(t16, tmp_path)
+    assert rc == 1 and failed(rec) == [bad], rec["reasons"]
+
+
+@pytest.mark.parametrize("s,bad", [(2, "ratio_ge_k_lo"), (0.5, "ratio_le_k_hi")])
+def test_tree2_footprints_doubled_or_halved_fail(t16, tmp_path, s, bad):
+    rc0, rec0 = run(t16, tmp_path)
+    rc, rec = run(t16, tmp_path, foot=foot_scaled(tmp_path, s, T2_RPPD))
+    assert rc == 1 and failed(rec) == [bad], rec["reasons"]
+    assert abs(rec["footprint"]["sum_um2"] - s * rec0["footprint"]["sum_um2"]) < 1e-6 * rec0["footprint"]["sum_um2"]
+
+
+def _ratio_at(t16, tmp_path, target, how):
+    """Move the real build's ratio to target: by the GDS box (LEF and area.json following it) or
+    by the footprint table. Returns the failing checks."""
+    rc0, rec0 = run(t16, tmp_path)
+    r0 = rec0["ratio"]
+    foot = A.FOOTPRINTS
+    if how == "bbox":
+        magnify_gds(t16, math.sqrt(target / r0))
+        views_follow_gds(t16)
+    else:
+        foot = foot_scaled(tmp_path, r0 / target, T2_RPPD)
+    rc, rec = run(t16, tmp_path, foot=foot)
+    assert abs(rec["ratio"] / target - 1) < 1e-4
+    return rc, failed(rec)
+
+
+@pytest.mark.parametrize("how", ["bbox", "footprints"])
+@pytest.mark.parametrize("end,f,want", [
+    (0, 1 - 1e-3, ["ratio_ge_k_lo"]), (0, 1 + 1e-3, []),        # k_lo: just below fails, just above passes
+    (1, 1 - 1e-3, []), (1, 1 + 1e-3, ["ratio_le_k_hi"]),        # k_hi: just below passes, just above fails
+])
+def test_tree2_band_limits_both_sides(t16, tmp_path, how, end, f, want):
+    rc, bad = _ratio_at(t16, tmp_path, A.RATIO_BAND["tree2"][end] * f, how)
+    assert bad == want and rc == (1 if want else 0)
+
+
+def test_tree2_band_catches_a_factor_2_at_every_measured_size():
+    """The band against the measured ratios (the comment at RATIO_BAND): each inside, each
+    halved below k_lo, each doubled above k_hi, with some room."""
+    lo, hi = A.RATIO_BAND["tree2"]
+    for r in (3.485, 2.974, 2.552):
+        assert lo * 1.15 < r < hi / 1.15
+        assert r / 2 < lo / 1.15 and r * 2 > hi * 1.15
+
+
+def _bad_t16(t16, tmp_path, foot=A.FOOTPRINTS, want=""):
+    js = tmp_path / "area_check.json"
+    js.write_text('{"verdict": "pass"}')
+    rc = A.main(["--out", str(t16), "--json", str(js), "--footprints", str(foot)])
+    assert rc == 2 and not js.exists()
+    with pytest.raises(A.AreaInputError, match=want):
+        A.check(str(t16), str(foot))
+
+
+@pytest.mark.parametrize("drop", [
+    lambda r: r["n"] == 2,                                        # no 2-input line at all
+    lambda r: r["n"] == 2 and not r["ptie"] and r["vdd_layer"] == "M3",   # the foot's untied variant
+    lambda r: r["n"] == 2 and r["vdd_layer"] == "M2",             # the side's variant
+    lambda r: r["n"] == 0,                                        # no address inverter
+])
+def test_tree2_decoder_cell_missing_from_the_table_is_refused(t16, tmp_path, drop):
+    f = json.load(open(A.FOOTPRINTS))
+    f["dec_cell"] = [r for r in f["dec_cell"] if not drop(r)]
+    p = tmp_path / "foot.json"
+    p.write_text(json.dumps(f))
+    _bad_t16(t16, tmp_path, foot=p, want="not in the footprint table's dec_cell rows")
+
+
+def test_tree2_table_without_decoder_rows_is_refused(t16, tmp_path):
+    f = json.load(open(A.FOOTPRINTS))
+    f.pop("dec_cell")
+    p = tmp_path / "foot.json"
+    p.write_text(json.dumps(f))
+    _bad_t16(t16, tmp_path, foot=p, want="not in the footprint table's dec_cell rows")
+
+
+@pytest.mark.parametrize("edit", [
+    lambda d: [x.update(w=5.0) for x in d["devices"] if x["name"].startswith("MDNH0_1_")],  # NAND nmos
+    lambda d: [x.update(w=3.0) for x in d["devices"] if x["name"] == "MDIPL2_3"],           # line inverter
+    lambda d: [x.update(w=2.0) for x in d["devices"] if x["name"] == "MIN1_2"],             # address inverter
+    lambda d: [x.update(l=0.15) for x in d["devices"] if x["name"].startswith(("MDNL0_0_", "MDPL0_0_", "MDINL0_0", "MDIPL0_0"))],
+])
+def test_tree2_decoder_size_not_in_the_table_is_refused(t16, tmp_path, edit):
+    _edit_design(t16, edit)
+    _bad_t16(t16, tmp_path, want="not in the footprint table's dec_cell rows")
+
+
+@pytest.mark.parametrize("edit,want", [
+    (lambda d: d["devices"].remove(next(x for x in d["devices"] if x["name"] == "MDIPH1_2")),
+     "needs an inverter nmos and pmos"),
+    (lambda d: d["devices"].remove(next(x for x in d["devices"] if x["name"] == "MDPL0_3_1")),
+     "not one NAND"),
+    (lambda d: next(x for x in d["devices"] if x["name"] == "MDNL0_3_1").update(w=3.0),
+     "NAND nmos of unequal W"),
+    (lambda d: next(x for x in d["devices"] if x["name"] == "MIN0_0")["where"].pop("level"),
+     "cannot place it"),
+    (lambda d: next(x for x in d["devices"] if x["name"] == "MDINL0_0").update(name="MXINL0_0"),
+     "not named MDIN"),
+])
+def test_tree2_decoder_line_garbled_is_refused(t16, tmp_path, edit, want):
+    _edit_design(t16, edit)
+    _bad_t16(t16, tmp_path, want=want)

@@ -160,26 +160,128 @@ def test_cli_exit_codes(tmp_path):
     assert _cli(tmp_path / "d", dict(drc="{not json", lvs=l, guardring=r))[0] == 2
 
 
-# ---- the CI build's blocks -------------------------------------------------------------------
+# ---- the whole ladder's sign-off verdict -------------------------------------------------------
 
-@pytest.mark.parametrize("block", ["string16", "array16", "string256", "array256"])
-def test_ci_blocks_signed_off(block):
-    s = json.load(open(need(os.path.join(T2B, block, "results", "signoff.json"))))
+def test_ladder_kind_has_no_antenna_exception_and_checks_the_wrapper():
+    ok, why, ant = blocks.verdict(*_res({"Ant.b_Metal3": 1}), "ladder")
+    assert not ok and ant
+    assert blocks.verdict_wrap(dict(violations=0, by_rule={}), dict(match=True)) == []
+    assert blocks.verdict_wrap(dict(violations=1, by_rule={"M1.b": 1}), dict(match=True))
+    assert blocks.verdict_wrap(dict(violations=0, by_rule={}), dict(match=False, reasons=["x"]))
+    with pytest.raises(blocks.BlockError):
+        blocks.verdict_wrap({}, dict(match=True))
+
+
+def test_ladder_cli_needs_the_wrapper_results(tmp_path):
+    d, l, r = (json.dumps(x) for x in _res())
+    res = tmp_path / "blk" / "results"
+    res.mkdir(parents=True)
+    for name, text in dict(drc=d, lvs=l, guardring=r).items():
+        (res / f"{name}.json").write_text(text)
+    run = lambda: subprocess.run([sys.executable, "-m", "ladder.blocks", "--dir", str(tmp_path / "blk"),
+                                  "--kind", "ladder"], cwd=ROOT, capture_output=True, text=True).returncode
+    assert run() == 2                                          # no wrapper results
+    (res / "drc_wrap.json").write_text(d)
+    (res / "lvs_wrap.json").write_text(json.dumps(dict(match=False, reasons=["swap"])))
+    assert run() == 2                                          # no area cross-check
+    (res / "area_check.json").write_text(json.dumps(dict(verdict="pass")))
+    assert run() == 1                                          # the wrapper does not match
+    (res / "lvs_wrap.json").write_text(l)
+    assert run() == 0
+    (res / "area_check.json").write_text(json.dumps(dict(verdict="fail")))
+    assert run() == 1
+    (res / "area_check.json").write_text(json.dumps(dict(checks=[])))
+    assert run() == 2
+
+
+# ---- the channel router of the foot -------------------------------------------------------------
+
+def test_interval_tracks_share_only_disjoint_spans():
+    from ladder.tiles.tree2_foot import interval_tracks
+    t = interval_tracks({"a": (0, 5), "b": (6, 9), "c": (4, 7)})
+    assert t["a"] == t["b"] != t["c"]
+
+
+def test_constrained_tracks_keep_a_net_two_tracks_below():
+    from ladder.tiles.tree2_foot import constrained_tracks
+    spans = {"a": (0, 5), "b": (6, 9), "c": (10, 12)}
+    free = constrained_tracks(spans, {})
+    assert set(free.values()) == {0}                          # disjoint spans share track 0
+    t = constrained_tracks(spans, {"a": ["c"]})               # a's riser under c's gate
+    assert t["a"] >= t["c"] + 2
+    t = constrained_tracks(spans, {"c": ["a"]})               # the other order
+    assert t["c"] >= t["a"] + 2
+    with pytest.raises(ValueError):
+        constrained_tracks(spans, {"a": ["b"], "b": ["a"]})
+
+
+# ---- the measured area row and the default-design item of the unmet list ----------------------------
+
+def _area_tree(tmp_path, area, ok=True, taps=256):
+    res = tmp_path / "build" / "tree2" / f"ladder{taps}" / "results"
+    res.mkdir(parents=True)
+    (res / "area.json").write_text(json.dumps(dict(taps=taps, area_mm2=area, source="x")))
+    (res / "signoff.json").write_text(json.dumps(dict(ok=ok)))
+    return str(tmp_path / "build")
+
+
+@pytest.mark.parametrize("area,ok,met", [(0.0499999, True, True), (0.0500001, True, False),
+                                         (0.04, False, False), (0.0748, True, False)])
+def test_measured_area_against_the_limit(tmp_path, area, ok, met):
+    from ladder import unmet
+    import yaml
+    spec = yaml.safe_load(open(os.path.join(ROOT, "spec", "ladder.yaml")))
+    got = unmet.measured_area(spec, _area_tree(tmp_path, area, ok), "area")
+    assert got[0] is met
+    assert f"{area:.5f}" in got[1]
+
+
+def test_measured_area_garbled_or_absent(tmp_path):
+    from ladder import unmet
+    import yaml
+    spec = yaml.safe_load(open(os.path.join(ROOT, "spec", "ladder.yaml")))
+    assert unmet.measured_area(spec, str(tmp_path / "none"), "area") is None
+    for bad in ("x", None, float("nan")):
+        b = tmp_path / f"b{bad}"
+        with pytest.raises(unmet.UnmetError):
+            unmet.measured_area(spec, _area_tree(b, bad), "area")
+    with pytest.raises(unmet.UnmetError):                     # a 64-tap figure for the 256-tap row
+        b = tmp_path / "b64"
+        res = b / "build" / "tree2" / "ladder256" / "results"
+        res.mkdir(parents=True)
+        (res / "area.json").write_text(json.dumps(dict(taps=64, area_mm2=0.01)))
+        unmet.measured_area(spec, str(b / "build"), "area")
+
+
+# ---- the CI build: the whole ladder at 16, 64 and 256 taps ------------------------------------
+
+T2 = os.path.join(ROOT, "build", "tree2")
+
+
+@pytest.mark.parametrize("taps", [16, 64, 256])
+def test_ci_tree2_ladder_signed_off(taps):
+    d = os.path.join(T2, f"ladder{taps}")
+    s = json.load(open(need(os.path.join(d, "results", "signoff.json"))))
     assert s["ok"] is True, s["reasons"]
-    lvs = json.load(open(need(os.path.join(T2B, block, "results", "lvs.json"))))
-    taps = int(block.lstrip("stringaray"))
-    assert lvs["devices"]["rppd"] == taps + 1                     # N-1 segments and two dummies
-    if block.startswith("array"):
-        assert lvs["devices"]["sg13_lv_nmos"] == 4 * taps          # a level-1 gate a tap a channel
-        assert lvs["devices"]["sg13_lv_pmos"] == 4 * taps
+    lvs = json.load(open(need(os.path.join(d, "results", "lvs.json"))))
+    from ladder import design as Dz
+    want = {}
+    for x in Dz.build(taps, "tree2").devices:
+        want[x.model] = want.get(x.model, 0) + 1
+    assert lvs["devices"] == want
+    drc = json.load(open(need(os.path.join(d, "results", "drc.json"))))
+    assert drc["violations"] == 0 and "--antenna" in drc["options"]
+    design = json.load(open(need(os.path.join(d, "design.json"))))
+    assert design["arch"] == "tree2" and design["taps"] == taps
 
 
-def test_ci_array_needs_no_internal_labels():
-    """The tap array matches with labels on its ports only: no text on any other net."""
+@pytest.mark.parametrize("taps", [16, 256])
+def test_ci_tree2_ladder_needs_no_internal_labels(taps):
+    """LVS matched with labels on the ports only: no text on any other net in the GDS."""
     import gdstk
-    lib = gdstk.read_gds(need(os.path.join(T2B, "array16", "array16.gds")))
-    top = [c for c in lib.top_level() if c.name == "array16"][0]
-    ports = set(open(need(os.path.join(T2B, "array16", "array16.lvs.spice"))).read().split(".subckt array16")[1]
-                .split("\n.ends")[0].replace("\n+", " ").split("\n")[0].split())
+    d = os.path.join(T2, f"ladder{taps}")
+    lib = gdstk.read_gds(need(os.path.join(d, f"ladder{taps}.gds")))
+    top = [c for c in lib.top_level() if c.name == f"ladder{taps}"][0]
+    design = json.load(open(need(os.path.join(d, "design.json"))))
     texts = {lab.text for lab in top.flatten().labels if lab.texttype == 25}
-    assert texts and texts <= ports, texts - ports
+    assert texts and texts <= set(design["ports"]), texts - set(design["ports"])

@@ -27,8 +27,11 @@ from .folded_string import units, heads
 ROW = 3.78                 # row pitch: 9 Metal3 tracks
 TAP_Y = 1.82               # the row's tap line (on the switch bridge), from the row centre
 # lines from the row centre: (side, channel) -> y
-LINE_Y = {("n", 0): -0.28, ("n", 1): -0.70, ("n", 2): -1.12, ("n", 3): 0.14,
-          ("p", 0): 1.40, ("p", 1): 0.98, ("p", 2): 0.56, ("p", 3): -1.54}
+# each channel's two lines on neighbouring tracks (the low decoder's cell beside the array puts
+# its two outputs on two tracks 0.42 um apart); nmos lines no higher than 0.98 (their stub stays
+# clear of the outer pad) and none at -1.54 (clear of the row below's outer pad)
+LINE_Y = {("n", 0): 0.98, ("n", 1): 0.14, ("n", 2): -0.70, ("n", 3): -1.12,
+          ("p", 0): 1.40, ("p", 1): 0.56, ("p", 2): -0.28, ("p", 3): -1.54}
 STRAP_W = 0.80
 TURN_H = 3.0
 TIE_W = 0.30
@@ -119,7 +122,10 @@ def _string_column(cv, pc, ylo, pitch, design, grp, G, W, M, mirror, x_str, tap_
     return out, ends, xs
 
 
-def build(layout, design, name, order="serpentine"):
+OUT_Y = {0: 1.40, 1: 0.98, 2: 0.56, 3: 0.14}     # row -1: OUT<c> lines, from the row centre
+
+
+def build(layout, design, name, order="serpentine", level2=False):
     """Draw the tap array of `design` (arch tree2) as cell `name`. Returns a geom.Tile whose
     ports hold the rails (VREFN, VREFP: Metal2 to the foot), the buses (Metal2 to the foot),
     and whose `lines` list the decode lines' (net, y) and `ties` the supply strips."""
@@ -137,10 +143,12 @@ def build(layout, design, name, order="serpentine"):
         raise ValueError(f"{M} fingers of {pitch} um exceed the row pitch {ROW} um")
     from ..design import tap_net
     tap_index = {tap_net(k, design.taps): k for k in range(design.taps)}
-    l1 = {}
+    l1, l2 = {}, {}
     for d in design.devices:
-        if d.leaf == "tap_switch" and d.where.get("level") == 1:
-            l1.setdefault(d.where["index"], {}).setdefault(d.where["channel"], {})[d.where["side"]] = d
+        if d.leaf == "tap_switch" and d.where.get("level") in (1, 2):
+            (l1 if d.where["level"] == 1 else l2).setdefault(d.where["index"], {}).setdefault(
+                d.where["channel"], {})[d.where["side"]] = d
+    gate_pins = []                             # level-2 gate pads: (net, x, y) in top coordinates
     top = layout.create_cell(name)
     tv = g.Canvas(layout, top)
 
@@ -155,8 +163,8 @@ def build(layout, design, name, order="serpentine"):
         ntr = 0 if floorplan.upward(grp) else n_tracks
         xs0 = x_sw(ntr)
         col_w[grp] = round(xs0 + 2 * PAIR_W + 2 * PT_GAP + TIE_W + 0.6, 4)
-    # columns side by side; odd array columns mirrored (their string at the right)
-    width = max(col_w.values())
+    # columns side by side, each as wide as it needs; odd array columns mirrored (their string
+    # at the right, beside the next column's string)
     gap_s = 1.0                                 # between two strings standing side by side
     xpos = {}
     x = 0.0
@@ -164,9 +172,9 @@ def build(layout, design, name, order="serpentine"):
         grp = floorplan.group_at(design.taps, order)[p]
         if p % 2 == 0:
             xpos[grp] = (x, False)
-            x = round(x + width, 4)
+            x = round(x + col_w[grp], 4)
         else:
-            x = round(x + width, 4)
+            x = round(x + col_w[grp], 4)
             xpos[grp] = (x, True)               # mirrored: origin at its right edge
             x = round(x + gap_s, 4)
     ends, tapx, senses = {}, {}, {}
@@ -243,6 +251,35 @@ def build(layout, design, name, order="serpentine"):
                 cv.box("M2", xou - 0.25, yt - 0.145, xou + 0.25, yt + 0.145)
                 cv.via2(xou, yt)
                 xo_list.append((i, xou))
+        # level 2 (row -1): the group's bus on the plate (the bus track runs on down), OUT<c> on
+        # the outer columns through a Metal2 stub down to its line, gates left for the foot
+        g2 = []
+        if level2:
+            yc = row_y(-1)
+            for c in range(4):
+                pr = l2[grp][c]
+                n, p_ = pr["n"], pr["p"]
+                pair, side = divmod(c, 2)
+                xo = px[pair] if side == 0 else round(px[pair] + PAIR_W, 4)
+                tap_switch.draw(cv, n, p_, xo, yc, mirror=bool(side), outer="y",
+                                plate_track=g.T_IN, outer_track=g.T_TAP, row=-1)
+                G_ = tap_switch.geometry(n.w, p_.w, n.l)
+                sx = -1 if side else 1
+                xpl = round(xo + sx * G_["plate_x"], 4)
+                if abs(xpl - bus_x[(c, grp)]) > 1e-6:
+                    raise ValueError(f"level-2 switch of channel {c}, group {grp}: plate off its bus")
+                cv.via1(xpl, round(yc + 0.47, 4))
+                xou = round(xo + sx * (G_["outer_x"] + OUTER_DX), 4)
+                yt = tap_y(-1)
+                cv.via1(xou, yt)
+                cv.box("M2", xou - 0.25, yt - 0.145, xou + 0.25, yt + 0.145)
+                yo = round(yc + OUT_Y[c], 4)
+                cv.vline("M2", xou, yo, yt)
+                cv.via2(xou, yo)
+                for dev, xg, yp in ((n, round(xo + sx * G_["gx_n"], 4), yc + G_["pad_n"]),
+                                    (p_, round(xo + sx * G_["gx_p"], 4), yc + G_["pad_p"])):
+                    cv.stack1(xg, round(yp, 4))
+                    g2.append((dev.terms[1], xg, round(yp, 4)))
         # tap lines of the column's rows: Metal3 from the tap's pick-up to the last switch
         for i in range(G):
             k = grp * G + i
@@ -250,14 +287,16 @@ def build(layout, design, name, order="serpentine"):
                 continue
             xs_ = [xa for (ii, xa) in xo_list if ii == i] + [tapx[k][1]]
             cv.hline("M3", min(xs_), max(xs_), tap_y(i))
-        # buses: Metal2 the height of the rows, on to the column's foot
-        y_lo = row_y(0) - 1.6
+        # buses: Metal2 the height of the rows, on to the column's foot (or to the level-2 plate)
+        y_lo = row_y(0) - 1.6 if not level2 else round(row_y(-1) + 0.2, 4)
         y_hi = row_y(G - 1) + 1.3
         for c in range(4):
             xb = bus_x[(c, grp)]
             cv.box("M2", xb - g.MN_W / 2, y_lo, xb + g.MN_W / 2, y_hi)
+        if level2:
+            y_lo = round(row_y(-1) - 1.6, 4)       # the supply strips run down through row -1
         # NWell strips and their ties (VDD), P+ strip (VSS)
-        nw_lo, nw_hi = row_y(0) - 0.95, row_y(G - 1) + 1.47 + 0.31
+        nw_lo, nw_hi = (row_y(0) if not level2 else row_y(-1)) - 0.95, row_y(G - 1) + 1.47 + 0.31
         for pxx in px:
             cv.box("NWELL", pxx + 1.12, nw_lo, pxx + PAIR_W - 1.12, nw_hi)
             xt0 = round(pxx + PAIR_TIE_X, 4)
@@ -278,6 +317,7 @@ def build(layout, design, name, order="serpentine"):
                 rails[rail] = (X(xs[tap_index[rail] % 2]), round(e["low"][rail] - 0.15 + 0.01, 4))
         for c in range(4):
             bus_x[(c, grp)] = X(bus_x[(c, grp)])
+        gate_pins += [(net, X(xg), yp) for net, xg, yp in g2]
         for pxx in px:
             tie_x.append(("VDD", X(round(pxx + PAIR_TIE_X + TIE_W / 2, 4))))
         tie_x.append(("VSS", X(round(xp0 + TIE_W / 2, 4))))
@@ -322,6 +362,13 @@ def build(layout, design, name, order="serpentine"):
     t.lines, t.bus_x, t.ties, t.turns, t.ends, t.pitch = lines, bus_x, tie_x, turns, ends, pitch
     t.rows = (row_y(0), row_y(G - 1))
     t.rails = rails
+    t.gate_pins = gate_pins
+    t.strip_lo = round((row_y(-1) if level2 else row_y(0)) - 1.6, 4)
+    if level2:
+        from ..leaves import onehot_decoder as od  # noqa: F811
+        t.out_lines = [(f"OUT{c}", round(row_y(-1) + OUT_Y[c], 4)) for c in range(4)]
+        for net, y in t.out_lines:
+            tv.box("M3", xl, y - g.MN_W / 2, xr, y + g.MN_W / 2)
     return t
 
 

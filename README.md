@@ -60,8 +60,9 @@ The sign-off steps run in parallel over the cores (`make -j`); each ngspice run 
 | bench | ngspice, `benches/tapdc.spice`, `benches/kickback.spice` (benches kickback and c2c), `benches/switch_path.spice` (the kickback cross-check) | every run ends, parses and carries every value; ngspice's error, abort and singular-matrix lines fail the run; an op must be solved, by plain Newton or by ngspice's fallback chain (dynamic gmin, true gmin, source stepping; each ends with a Newton solve of the unchanged circuit): a failed method not followed by a later one, or failed source stepping, fails the run; the number of fallback methods started is kept in bench.json; a missing extracted netlist is "not run", never a pass, and fails the step (exit 1); the Monte Carlo samples must differ from each other and from the nominal run by more than 1 uV; kickback and c2c runs also need ngspice's own `meas` of each capacitor (the second reader) within 10 uV of the Python reader, and the reduced model (benches/switch_path.spice) within 0.6..1.4 of the waveform: its time at every kickback event, its spread at the c2c address that sets the figure (see Kickback benches) |
 | check | `ladder.speccheck` against `spec/ladder.yaml` | binding rows (256 taps, 1.08 V) pass; at 16 taps every row is stretch and gates nothing |
 | guardring | `ladder.guardring` (the project's own KLayout Python check, read flat from the GDS) | five checks, each run and passed: every device (MOS gates, rppd bodies) inside one closed P+ substrate-tie ring (Activ and pSD outside NWell, carrying Cont); the ring never narrower than the leaf's 0.36 um tie (one contact 0.16 + 2 x 0.07 enclosure = 0.30 at least); walking each side, no stretch without Cont over 0.50 um (drawn pitch 0.34 + one contact 0.16: the drawn ring shows at most 0.38, one missing contact 0.52); Metal1 over the ring an unbroken closed loop over every contact; a Metal1 "VSS" label, and no other, on the ring's Metal1. Exit 1 on any failure (an empty layer, no ring, an exception), 2 on a missing, empty or garbled GDS |
-| area-check | `ladder.area` | the GDS bounding box (gdstk), the LEF SIZE and `results/area.json` agree within 1e-6 (area, width and height); the leaf footprints of every device in `design.json` sum to at most the GDS area, and GDS / footprint sum lies in 2.0..4.5 for the binary design (measured 2.847 / 2.940 / 3.274 at 16 / 64 / 256 taps, so a factor 2 in the box or the sum, either way, falls outside: 1.42..1.64 or 5.69..6.55); an arch with no measured band (tree2) is refused |
-| tree2-blocks | `ladder.string_block`, then `ladder.drc`, `ladder.lvs`, `ladder.guardring`, `ladder.blocks` | the chosen design's folded string block and tap array block at 16 and 256 taps: DRC zero (on the tap array, antenna items counted apart and not judged: see below), LVS match, guard ring passes; a step that leaves no result file fails the block |
+| area-check | `ladder.area` | the GDS bounding box (gdstk), the LEF SIZE and `results/area.json` agree within 1e-6 (area, width and height); the leaf footprints of every device in `design.json` sum to at most the GDS area, and GDS / footprint sum lies in 2.0..4.5 for the binary design (measured 2.847 / 2.940 / 3.274 at 16 / 64 / 256 taps, so a factor 2 in the box or the sum, either way, falls outside: 1.42..1.64 or 5.69..6.55); for the chosen design (arch tree2) each decoder line and address inverter counts as one drawn decoder cell (`tests/cases/leaf_footprints.json`, `dec_cell`), and the band is 2.1..4.2 (measured 3.485 / 2.974 / 2.552 at 16 / 64 / 256 taps: a factor 2 either way gives 1.28..1.74 or 5.10..6.97); a size not in the table is refused |
+| tree2-signoff | `ladder compile --arch tree2`, then `ladder.drc`, `ladder.lvs` (ladder and wrapper), `ladder.guardring`, `ladder.blocks` | the chosen design laid out whole at 16, 64 and 256 taps: DRC zero on the ladder and its wrapper (antenna included), LVS match on both, guard ring passes; a step that leaves no result file fails the ladder; the 256-tap GDS bounding box is the binding area row (the unmet list reads it) |
+| tree2-blocks (by hand) | `ladder.string_block`, then the same checks | the first step's folded string block and tap array block (on the tap array the antenna items are counted apart: its gates hang on decoder lines that are ports of the block) |
 | sizing-check | `ladder.sizing_check`: ngspice on the chosen design and the half-switch one at 64 taps (netlists only) | runs to the end and writes every comparison of the sizing model with ngspice; `tests/test_sizing.py` fails on any miss (current and R_th 2 %, path Ron 10 %, recovery 30 %, sigma of INL within its 40-sample bound) |
 
 Sizing targets, run from the command line (CI does not run them): `make sizing` (the candidate table `reports/sizing.md`
@@ -137,56 +138,76 @@ at t(N-1)) are Kelvin heads: the port strap lands on force contacts and the tap 
 separate sense contact of the same poly head, so the string current does not flow through the
 tap line's vias. Without them the extracted end steps were 2.4 % larger than the others.
 
-## The chosen design's layout, so far (arch tree2)
+## The chosen design's layout (arch tree2)
+
+`python -m ladder compile --taps N --arch tree2` now writes the whole layout of the design the
+sizing code chose (`ladder/tiles/tree2_tile.py`), with its wrapper, LEF and symbol; `make
+tree2-signoff` (in CI, T2_TAPS = 16 64 256) signs it off: DRC of the ladder and of its wrapper
+(full deck but density, antenna included), LVS of both, the guard-ring check, judged together by
+`ladder.blocks` (`build/tree2/ladder<N>/results/signoff.json`). The 16-tap flow that `make`
+extracts and benches is still the binary design: making tree2 the default is on the unmet list.
 
 The floorplan (`ladder/floorplan.py`, pure Python, read by the tiler and the gradient bench): at
 N taps, G = sqrt(N) array columns, one a group of G taps (the tree's level-2 groups), and G rows,
 one a low-decoder line: the level-1 switches of taps g*G + i of every group sit in row i, whose
-Metal3 tracks carry that row's lines DL<c>_<i> and DLB<c>_<i> of the four channels across the
-array. This is what lets the low decoder's 2G lines a channel run as straight wires: in any
-arrangement with more than one group along a column each line would need a vertical track the
-column's height (128 such tracks at 256 taps, about 54 um of width). Each column also holds its
-group's string segments, so the string is folded into G columns, upwards in even groups and
+Metal3 tracks carry that row's lines DL<c>_<i> and DLB<c>_<i> of the four channels (each channel's
+pair on neighbouring tracks) across the array. This lets the low decoder's 2G lines a channel run
+as straight wires: with more than one group along a column each line would need a vertical track
+the column's height (128 such tracks at 256 taps, about 54 um of width). Each column also holds
+its group's string segments, so the string is folded into G columns, upwards in even groups and
 downwards in odd ones (serpentine); an odd column is drawn mirrored, so the strings of columns
 2j+1 and 2j+2 stand side by side and their turnaround at the foot is short. Because the string
 runs downwards in odd columns while its taps' switches keep the row of their low index, an odd
 column carries one Metal2 tap wire a tap (G tracks) from the string to the switches; an even
 column carries none (each tap's sense point lies on its row's tap line).
 
-What is built (`ladder/tiles/folded_string.py`, `ladder/tiles/tree2_array.py`,
-`ladder/string_block.py`, `python -m ladder string [--array] --taps N`):
+The parts, one file each:
 
-- The string: each segment three fingers of the kit's rppd PCell (14.65 x 0.5 um) stacked with
-  shared heads (a, b, a, b), one segment a row; all heads of a tap strapped in Metal2 (a strap a
-  parity of the tap); each tap sensed at its segment boundary, where no net string current flows;
-  turnarounds a Metal1/Metal2 plate over both strings' end heads (the foot ones between
-  neighbouring strings, the top ones above the last row). Dummies RDN and RDP at the ends.
-- The tap array: the string and every channel's level-1 transmission gates (2 um nmos, 0.15 um
-  pmos drawn as a dog-bone, as the kit's PCell draws a device narrower than a contacted Activ),
+- `ladder/tiles/tree2_array.py`, the tap array: each segment three fingers of the kit's rppd PCell
+  (14.65 x 0.5 um) stacked with shared heads (a, b, a, b), one segment a row of 3.78 um (nine
+  Metal3 tracks); all heads of a tap strapped in Metal2 (a strap a parity of the tap); each tap
+  sensed at its segment boundary, where no net string current flows; turnarounds a Metal1/Metal2
+  plate over both strings' end heads. Every channel's level-1 transmission gates (2 um nmos, 0.15
+  um pmos drawn as a dog-bone, as the kit's PCell draws a device narrower than a contacted Activ),
   two switches mirrored about a shared NWell tie (VDD), a P+ substrate-tie strip (VSS) in each
-  column for the latch-up rule LU.b, gates on Metal2 stubs to their row's line, each channel's
-  bus a Metal2 track the column's height down to the foot.
-- Signed off in CI (`make tree2-blocks`, BLOCK_TAPS = 16 256): the string block (`string<N>`:
-  ports VREFP, VREFN, every tap, VSS) and the tap array block (`array<N>`: ports VREFP, VREFN,
-  the lines, the buses, VDD, VSS), each inside the guard ring: DRC zero, LVS match, guard ring
-  passes. LVS of the tap array needs no text label on any internal net (its ports only; a test
-  checks that no other text is in the GDS). Its DRC reports the antenna rules on the gates (1,024
-  Ant.b items a metal layer at 256 taps): the gates hang on the decoder lines, ports of the block
-  whose drivers, and their drains, are not in it; `ladder.blocks` counts these apart and writes
-  them down, and the antenna rules are judged on the whole ladder.
-- Measured (`make tree2-blocks`, this machine, 2026-12-18): string block 0.0154 mm2 at 256
-  taps (252.5 x 61.1 um), DRC 28.5 s and LVS 15.0 s; tap array 0.0415 mm2 at 256 taps
-  (590.1 x 70.3 um), DRC 49 s, LVS 18 s (257 rppd, 1,024 + 1,024 MOS); at 16 taps 0.0015 and
-  0.0032 mm2. Also run by hand at 64 taps: both blocks DRC zero (but the array's antenna items)
-  and LVS match.
+  column (latch-up rule LU.b), gates on Metal2 stubs to their row's line, each channel's bus a
+  Metal2 track the column's height down to its level-2 switch in row -1, whose outer column
+  drives OUT<c> (Metal3 across the array).
+- `ladder/leaves/dec_cell.py`, a decoder line drawn from transistors: the n-input NAND as a series
+  stack on one Activ (staggered gate pads) and a parallel pmos stack with shared contacts, the
+  inverter's two drains facing each other across the NWell edge; an address inverter is the same
+  cell with no NAND.
+- `ladder/tiles/tree2_side.py`, the low decoder beside the array: two cell columns a channel (even
+  and odd rows), each cell placed so its outputs lie on its line's two tracks (a Via2 each, the
+  line runs on into the array), its inputs by Metal2 stubs and Metal1 jogs to the channel's select
+  tracks (Metal2) between the two columns.
+- `ladder/tiles/tree2_foot.py`, the foot: a channel joining each level-2 gate to its high decoder
+  line (Metal3 tracks by a constrained left-edge: a riser stays two tracks below a gate stub it
+  passes), the row of high decoder lines and address inverters (continuous VSS and VDD rails on
+  which the array's supply strips land), and the select band (Metal3, left-edge) below it.
+- LVS needs no text label on any internal net: the ports' pins only (a test reads the GDS's texts).
 
-Not built yet (on the unmet list as tree2_layout): the level-2 switches, the one-hot decoders and
-address inverters, the foot and side routing, the full ladder cell and its views, so tree2 is not
-yet the default design and its area row is still the model's 0.0428 mm2. The tap array alone
-takes 0.0415 mm2 of the 0.05 mm2 limit; the decoders (128 NAND4 and inverter lines at the sizes
-the rule chose, about 8,400 um2 of devices drawn one finger each) and the foot's select lines
-will not fit beside it as drawn: the next step has to shrink the array (the odd columns' tap
-wires, 6.7 um each, and the 16-column width) or the decoder sizes, through the sizing code.
+Measured (`make tree2-signoff`, this machine, 2026-12-18): at 16 / 64 / 256 taps DRC zero on the
+ladder and the wrapper, LVS match on both, guard ring passing; the 256-tap ladder 1,760 + 1,760
+MOS and 257 rppd, DRC 129 s and LVS 24 s on 3 cores. Area from the GDS bounding box: 0.0110 /
+0.0272 / 0.0748 mm2 at 16 / 64 / 256 taps. **The 256-tap area fails the 0.05 mm2 row by 50 %**
+(the unmet list prints it from `build/tree2/ladder256/results/area.json`). Where it goes at 256
+taps (`make picture` draws it): the tap array 534 x 68 um (0.036 mm2: the string 245 um of the
+width, the switch pairs 200 um, the odd columns' tap wires 54 um), the low decoder beside it
+95 um wide, the foot about 29 um tall over about 700 um (the row of 64 high decoder lines at
+8.8 um each and 16 of the 32 address inverters is longer than the array, and its select band
+holds 32 tracks, 13.4 um). The decoder cells are large because the sizing code chose 4 um and
+3.05 um devices for them (a fan-out rule with a 4 um cap); its area model counted a decoder line
+as (b + 1)/2 + 1 footprints of the binary design's 0.5/1 um inverter, about a third of the
+drawn 8.8 x 5.8 um cell. A design that meets the row needs the sizing code to take the drawn
+decoder cell's footprint and size the decoders for area as well as delay (the decoder delay is
+0.2 ns of the 6.27 ns recovery at ss), and the floorplan to fold the foot's select band: that is
+the next step, not done here.
+
+The string block and the tap array block of the first step (`python -m ladder string [--array]
+--taps N`, `make tree2-blocks`) are kept as commands and their planted faults as tests
+(`tests/test_tree2_faults.py`); CI signs off the whole ladder instead.
+
 The second segment order (interleaved) exists as positions only (gradient bench below), not
 drawn: its turnarounds join columns far apart, each a plate as long as the array is wide.
 
@@ -232,7 +253,15 @@ matches); two ports swapped in the `.SUBCKT` line (caught by the wrapper's LVS);
 shorted on Metal3; net T8 opened on Metal3; a Metal1 shape 0.175 um from the block's edge (M1.b
 is 0.18 um; the control copy at 0.18 um is clean); one string segment doubled in length (the DNL
 row fails); one key device drawn 1.5 times as wide in the layout only (LVS fails); the chosen
-design's tap switches at half width (the 256-tap recovery row fails at ss, 1.08 V: 10.81 ns).
+design's tap switches at half width (the 256-tap recovery row fails at ss, 1.08 V: 10.81 ns);
+the guard ring not drawn (`tests/patches/guard_ring_removed.patch` on a copy: the guard-ring check
+finds no closed ring, `tests/test_guardring.py`). On the chosen design's tap array block
+(`tests/test_tree2_faults.py`): at 256 taps, an rppd L and a level-1 nmos W in a copy of the
+netlist changed by a factor 1 + 1.5e-6 fail LVS and 1 + 0.5e-6 still match (the kit's deck sets
+no tolerance for rppd or MOS, so KLayout's relative 1e-6 applies); two ports swapped in the
+block's .SUBCKT line fail through a wrapper that calls the block by position (a plain LVS pairs
+top pins by name and still matches); at 16 taps, tap line T3 labelled "T5" fails (labelled "T3"
+it matches), T3's line cut between its switches fails, and a Metal3 bridge from T3 to T7 fails.
 
 Gate tests. Each gate is also run as its command line (or `main()`) on a passing input and on
 each failing one, and its exit code and message are asserted: DRC and LVS against a stand-in of
@@ -249,7 +278,19 @@ the event lists, timing, deck sources, readers and the reduced model against syn
 that must fail on a factor of 2, a shifted window or a swapped pick (`tests/test_kickback_units.py`);
 the CI build's kickback and c2c results against their run folders, the specification's matrix
 and the DC sweep (`tests/test_flow_kickback.py`); the filled decks' corner pairs, temperature,
-supplies, load and phase timing against the specification (`tests/test_crosscheck.py`).
+supplies, load and phase timing against the specification (`tests/test_crosscheck.py`). The
+guard-ring check: the drawn ring passes; a cut 0.51 um wide across the ring, one side at a time,
+fails; contacts removed over 0.49 um pass and over 0.52 um fail (and a sliver put back: 0.50 um
+passes, 0.505 um fails); the VSS label off the ring, or another label on it, fails; one device
+moved outside fails; a missing, empty, garbled or truncated GDS exits 2 (`tests/test_guardring.py`).
+The area check: a halved or doubled bounding box, LEF SIZE or footprint table, and each input
+missing or garbled, fail, each limit just past and just inside with its values in both orders
+(`tests/test_area.py`). The blocks' verdict (`ladder.blocks`): one DRC item, an antenna item on
+the string block, an LVS mismatch or a failing ring each fail; garbled results exit 2; the CI
+build's four blocks are signed off and the tap array's GDS carries no text but its ports
+(`tests/test_tree2_blocks.py`). The gradient bench: numpy against a hand case and against
+ngspice, a factor 2 in the gradient or the body share and the other order's figures caught
+(`tests/test_gradient.py`).
 
 Mutation draw (a score, not a gate; CI does not run it): `.venv/bin/python tests/mutants.py
 --seed 5151` after `make`, 40 mutants over `ladder/{measure,speccheck,unmet,drc,lvs,benchrun}.py`
