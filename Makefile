@@ -153,10 +153,11 @@ picture: $(T2)/ladder256/results/signoff.json
 	  -rd gds=$(T2)/ladder256/ladder256.gds -rd png=$(T2)/ladder256/ladder256.png -rd width=2400
 
 # Gradient bench of the string's segment order (ladder/gradient.py): numpy and ngspice, 256 taps,
-# at the tap array's drawn pitches: its row pitch 3.78 um and its mean column pitch (590.14 um of
-# width over 16 columns at 256 taps, make tree2-blocks of 2026-12-18)
+# at the drawn tree2 ladder's pitches: its row pitch 3.78 um (one segment a row) and its mean
+# column pitch (the tap array 534.2 um wide over 16 columns at 256 taps, make tree2-signoff of
+# 2026-12-18; the columns stand in mirrored pairs, so the pitch alternates about this mean)
 gradient: setup
-	$(PY) -m ladder.gradient --taps 256 --col-pitch 36.88 --seg-pitch 3.78 --report reports/gradient.md --json reports/gradient.json --run-dir build/gradient/run
+	$(PY) -m ladder.gradient --taps 256 --col-pitch 33.39 --seg-pitch 3.78 --report reports/gradient.md --json reports/gradient.json --run-dir build/gradient/run
 
 # The tests run after the flow (they read its results); the unmet list is printed last.
 test: setup

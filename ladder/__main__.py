@@ -21,7 +21,6 @@ def main(argv=None):
     st.add_argument("--taps", required=True, help="16, 64 or 256")
     st.add_argument("--out", help="output folder (default build/string<taps>)")
     st.add_argument("--array", action="store_true", help="the tap array (string and level-1 switches) instead")
-    st.add_argument("--half", action="store_true", help="the tap array with its foot (all but the low decoder)")
     a = ap.parse_args(argv)
     if a.cmd == "string":
         return string_cmd(a)
@@ -55,14 +54,11 @@ def string_cmd(a):
     except (D.DesignError, kit.KitError) as e:
         print(f"ladder: error: {e}", file=sys.stderr)
         return 2
-    kind = "half" if a.half else "array" if a.array else "string"
+    kind = "array" if a.array else "string"
     out = a.out or os.path.join("build", f"{kind}{taps}")
     os.makedirs(out, exist_ok=True)
     try:
-        if a.half:
-            string_block.write_half_netlist(taps, out)
-            print(string_block.draw(taps, out, "half"), end="")
-        elif a.array:
+        if a.array:
             string_block.write_array_netlist(taps, out)
             print(string_block.draw(taps, out, "array"), end="")
         else:

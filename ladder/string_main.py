@@ -21,8 +21,6 @@ def main(taps, out, what="string"):
     t0 = time.time()
     if what == "array":
         ly, top, facts = string_block.build_array(pya, int(taps))
-    elif what == "half":
-        ly, top, facts = string_block.build_half(pya, int(taps))
     else:
         ly, top, facts = string_block.build(pya, int(taps))
     os.makedirs(out, exist_ok=True)

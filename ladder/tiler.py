@@ -148,6 +148,18 @@ def build(design, label_nets=True):
         raise ValueError(f"substrate nets {sorted(vss)}: one expected")
     vss = vss.pop()
     pins[vss] = ("M1", X1 + 0.5, BY1, X1 + 1.1, Y1 + guard_ring.RING_W)
+    wrap = finish(ly, top, cv, design, pins)
+    bb = top.dbbox()
+    info = dict(pitch=pitch, box=(bb.left, bb.bottom, bb.right, bb.top),
+                area_mm2=bb.width() * bb.height() * 1e-6,
+                channel_x=xs, seconds=time.time() - t0, tracks=[u for _, u in chs])
+    return ly, top, wrap, info
+
+
+def finish(ly, top, cv, design, pins):
+    """Pins of every port (refusing a port without one and a pin of no port), the origin moved to
+    the block's lower left corner (LEF/DEF friendly), and the wrapper: one instance of the ladder
+    with its own labels W<i> on the ladder's pins, in port order. Returns the wrapper cell."""
     missing = [p for p in design.ports if p not in pins]
     extra = [p for p in pins if p not in design.ports]
     if missing or extra:
@@ -155,26 +167,17 @@ def build(design, label_nets=True):
     for net in design.ports:
         metal, a, b, c2, d2 = pins[net]
         cv.pin(metal, net, a, b, c2, d2)
-
-    # ---- origin at the block's lower left corner (LEF/DEF friendly) --------------------------
     bb = top.dbbox()
     dx, dy = -round(bb.left, 4), -round(bb.bottom, 4)
     top.transform(db.Trans(g.snap(dx), g.snap(dy)))
     pins = {n: (m, a + dx, b + dy, c2 + dx, d2 + dy) for n, (m, a, b, c2, d2) in pins.items()}
-
-    # ---- wrapper: one instance, its own labels W<i> on the ladder's pins, in port order ------
     wrap = ly.create_cell(f"{design.cell}_wrap")
     wv = g.Canvas(ly, wrap)
     wv.inst(top, 0.0, 0.0)
     for i, net in enumerate(design.ports):
         metal, a, b, c2, d2 = pins[net]
         wv.pin(metal, f"W{i}", a, b, c2, d2)
-
-    bb = top.dbbox()
-    info = dict(pitch=pitch, box=(bb.left, bb.bottom, bb.right, bb.top),
-                area_mm2=bb.width() * bb.height() * 1e-6,
-                channel_x=xs, seconds=time.time() - t0, tracks=[u for _, u in chs])
-    return ly, top, wrap, info
+    return wrap
 
 
 def write(ly, cell, path):

@@ -51,6 +51,15 @@ faults:
   - {id: lvs_wrong_label_tree2, what: "LVS of the tree2 tap array block at 16 taps fails on tap line T3 labelled T5, and matches with it labelled T3", check: fault}
   - {id: lvs_net_open_tree2,    what: "LVS of the tree2 tap array block at 16 taps fails on tap line T3 (Metal3) cut between its switches", check: fault}
   - {id: lvs_tap_short_tree2,   what: "LVS of the tree2 tap array block at 16 taps fails on tap lines shorted by a Metal3 bridge (T3-T7 alone; T2-T3, which also crosses row 3's decode lines)", check: fault}
+  # the fixed list of faults on the chosen design's whole ladder (tests/test_tree2_ladder_faults.py)
+  - {id: t2_lvs_wl_past_tol_256, what: "LVS of the whole tree2 ladder at 256 taps fails on one device's size just past the tolerance (rppd L of RS100, level-1 nmos W of MTN1_2_100; factor 1 + 1.5e-6) and still matches just inside (1 + 0.5e-6)", check: fault}
+  - {id: t2_lvs_port_swap_256,   what: "LVS of ladder256_wrap (tree2) fails on two ports swapped in the ladder's .SUBCKT line (VREFP/VREFN, OUT0/OUT1, SEL2_3/VDD; caught by position); the clean wrapper matches", check: fault}
+  - {id: t2_lvs_tap_short,       what: "LVS of the whole tree2 ladder at 16 taps fails on tap lines T3 and T7 shorted by a Metal3 bridge that touches those two Metal3 shapes alone", check: fault}
+  - {id: t2_lvs_net_open,        what: "LVS of the whole tree2 ladder at 16 taps fails on tap line T3 (Metal3) cut between its switches", check: fault}
+  - {id: t2_drc_spacing_cut,     what: "DRC of the whole tree2 ladder at 16 taps fails M1.b on a Metal1 box 0.175 um from the outermost Metal1; the control at 0.18 um is clean", check: fault}
+  - {id: t2_key_device_size,     what: "LVS of the whole tree2 ladder at 16 taps fails on level-1 switch nmos MTN1_0_3 drawn 1.5 times as wide in the layout only (extracted W 3 um against 2 um)", check: fault}
+  - {id: t2_lvs_wrong_label,     what: "LVS of the whole tree2 ladder at 16 taps fails on tap line T3 labelled T5, and matches with it labelled T3", check: fault}
+  - {id: t2_dnl_segment_2x,      what: "the DNL row of the tree2 ladder at 16 taps fails on every run with segment RS7 doubled in length in a copy of the simulation netlist (0.56..0.60 LSB, the kit formula's figure)", check: fault}
 # Open findings of reviews. Mutation draw of 2026-12-17, seed 5151 (`.venv/bin/python tests/mutants.py
 # --seed 5151`, 40 mutants over measure, speccheck, unmet, drc, lvs, benchrun, weighted to decisions):
 # 35 of 40 killed; m04, m09, m15 and m37 then got killing tests; m10 stays here.

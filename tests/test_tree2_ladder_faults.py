@@ -39,6 +39,7 @@ import yaml
 
 from conftest import ROOT
 from test_faults import record, set_param, swap_subckt_ports
+from test_tree2_faults import read, um
 from test_gate_kickback_speccheck import _c2c, _kick
 from ladder import design, drc, floorplan, lvs, measure
 from ladder.design import tap_net
@@ -97,6 +98,20 @@ def counts(run_dir, top):
     return out
 
 
+def paired_param(run_dir, sch_device, param):
+    """(layout value, schematic value) of a device parameter, for the layout device the compare
+    paired with schematic device `sch_device` (its name without the element letter)."""
+    dbs = [f for f in os.listdir(run_dir) if f.endswith(".lvsdb")]
+    lvsdb = db.LayoutVsSchematic()
+    lvsdb.read(os.path.join(run_dir, dbs[0]))
+    x = lvsdb.xref()
+    for cp in x.each_circuit_pair():
+        for p in x.each_device_pair(cp):
+            if p.second() is not None and p.second().expanded_name() == sch_device and p.first() is not None:
+                return p.first().parameter(param), p.second().parameter(param)
+    raise AssertionError(f"{sch_device} not paired")
+
+
 def run_many(jobs):
     """{tag: result} for jobs {tag: ("lvs", gds, netlist, top, run_dir) | ("drc", gds, top, run_dir)},
     JOBS at a time; an LVS result carries its cross-reference's unmatched pairs under "xref"."""
@@ -151,16 +166,6 @@ def ladders(tmp_path_factory):
         assert json.load(open(out[n]["design"]))["arch"] == "tree2"
     out["build_s"] = round(time.time() - t0, 1)
     return out
-
-
-def read(gds):
-    ly = db.Layout()
-    ly.read(gds)
-    return ly
-
-
-def um(v):
-    return int(round(v * 1000))
 
 
 def layer(ly, name):
@@ -253,12 +258,13 @@ def test_t2_lvs_port_swap_256(ladders, tmp_path, capsys):
         say(capsys, f"256 taps, wrapper {k}: {verdict(r)} in {r['seconds']} s")
     clean_ok = res["clean"]["match"] is True and not res["clean"]["xref"]
     swaps = {k: r["match"] for k, r in res.items() if k != "clean"}
-    # caught by position: the compare names the wrapper's pins W<i>, W<j> of the swapped pair
+    # caught by position: the compare pairs the wrapper's pins W<i>, W<j> of the swapped pair the
+    # wrong way round, in both directions ("Port mismatch 'W25' vs. 'W38'", and back)
     by_pos = {}
     for a, c in PORT_SWAPS:
-        r = res[f"{a}<->{c}"]
-        why = " ".join(r["reasons"]) + " " + json.dumps(r["xref"])
-        by_pos[f"{a}<->{c}"] = all(f"W{ports.index(p)}" in why for p in (a, c))
+        why = " ".join(res[f"{a}<->{c}"]["reasons"])
+        i, j = ports.index(a), ports.index(c)
+        by_pos[f"{a}<->{c}"] = all(f"Port mismatch \\'W{x}\\' vs. \\'W{y}\\'" in why for x, y in ((i, j), (j, i)))
     caught = all(m is False for m in swaps.values()) and all(by_pos.values())
     dt = round(time.time() - t0, 1)
     say(capsys, f"t2_lvs_port_swap_256: {len(res)} LVS runs in {dt} s")
@@ -365,8 +371,10 @@ def spaced_copy(b, dist_um, dst, width_um=0.5, length_um=2.0):
     edge = [p for p in m1.each() if p.bbox().right == bb.right]
     pb = edge[0].bbox()
     d, wid, ln = um(dist_um), um(width_um), um(length_um)
-    yc = (pb.top + pb.bottom) // 2
-    hgt = min(ln, pb.height())
+    grid = um(0.005)                                           # the kit's manufacturing grid
+    yc = (pb.top + pb.bottom) // 2 // grid * grid
+    hgt = min(ln, pb.height()) // (2 * grid) * 2 * grid
+    assert bb.right % grid == 0
     box = db.Box(bb.right + d, yc - hgt // 2, bb.right + d + wid, yc - hgt // 2 + hgt)
     nb = db.Region(box)
     # its distance to the nearest Metal1 is dist_um exactly (Euclidean)
@@ -401,37 +409,38 @@ def widened_copy(b, dst, grp=0, row=3, factor=KEY_FACTOR):
     """A copy with channel 0's level-1 nmos of group grp, row `row` drawn `factor` times as wide:
     its Activ extended upwards by (factor - 1) W and its gate poly with it (same endcap), drawn
     in the top cell over the one switch core of that place (the core cell is shared by every
-    switch). The row's top switches have nothing above them on Activ or GatPoly (the top row:
-    only the turnarounds' Metal1/Metal2), which the copy checks."""
+    switch). The top row's switches have nothing above them on Activ or GatPoly (only the
+    turnarounds' Metal1/Metal2), which the copy checks: the new shapes touch, and come within
+    0.18 um of, their own device's Activ and gate alone."""
     ly = read(b["gds"])
     top = ly.cell(b["top"])
     col = ly.cell(f"{b['top']}_taps_col{grp}")
     ctr = col_trans(ly, top, col)
-    lo, hi = (ctr * db.Point(0, um(tree2_array.row_y(row) + d)) for d in (-1.89, 1.89))
+    lo, hi = (ctr * db.Point(0, um(tree2_array.row_y(row) + d)) for d in (-tree2_array.ROW / 2, tree2_array.ROW / 2))
     cbox = col.bbox().transformed(ctr)
     act, poly = layer(ly, "ACTIV"), layer(ly, "GATPOLY")
-    # every switch core's nmos Activ (W = the device's W) in that row of that column, top coordinates
-    wn = json.load(open(b["design"]))["sizes"]["SW1_W"]
+    sizes = json.load(open(b["design"]))["sizes"]
+    wn = sizes["SW1_W"]
+    # every switch core's nmos Activ (as high as the device's W) in that row of that column
     cands = []
     it = top.begin_shapes_rec(act)
     while not it.at_end():
-        c = it.cell()
-        if c.name.startswith("tg_w"):
+        if it.cell().name.startswith("tg_w"):
             bx = it.shape().bbox().transformed(it.trans())
             if bx.height() == um(wn) and lo.y <= bx.center().y <= hi.y and cbox.contains(bx.center()):
-                cands.append((bx, c, it.trans()))
+                cands.append(bx)
         it.next()
     assert len(cands) == 4, f"four level-1 nmos in group {grp} row {row}, found {len(cands)}"
-    # channel 0: the leftmost pair's unmirrored switch; the column may be drawn mirrored
-    mirrored = ctr.is_mirror()
-    A, core, itr = (max if mirrored else min)(cands, key=lambda t: t[0].left)
-    gates = [p for p in db.Region(top.begin_shapes_rec(poly)).merged().each() if p.bbox().overlaps(A)]
-    assert len(gates) == 1, gates
-    P = gates[0].bbox()
+    # channel 0: the leftmost pair's unmirrored switch (rightmost if the column is drawn mirrored)
+    A = (max if ctr.is_mirror() else min)(cands, key=lambda bx: bx.left)
+    polys = [p for p in db.Region(top.begin_shapes_rec(poly)).merged().each() if p.bbox().overlaps(A)]
+    assert len(polys) == 1, polys
+    gate = (db.Region(polys[0]) & db.Region(A)).bbox()       # the channel: L wide, W high
+    assert gate.height() == A.height() and gate.width() == um(sizes["SW_L"])
     ext = um(wn * (factor - 1))
-    endcap = P.top - A.top
+    endcap = polys[0].bbox().top - A.top
     new_act = db.Box(A.left, A.top, A.right, A.top + ext)
-    new_poly = db.Box(P.left, A.top, P.right, A.top + ext + endcap)
+    new_poly = db.Box(gate.left, A.top, gate.right, A.top + ext + endcap)
     # the new shapes touch their own device's Activ and gate and nothing else that makes devices
     for name, shape in (("ACTIV", new_act), ("GATPOLY", new_poly)):
         reg = region(ly, top, name)
@@ -445,7 +454,7 @@ def widened_copy(b, dst, grp=0, row=3, factor=KEY_FACTOR):
     top.shapes(act).insert(new_act)
     top.shapes(poly).insert(new_poly)
     ly.write(dst)
-    return dst, dict(w_um=wn, w_drawn_um=round((A.height() + ext) / 1000, 4), l_um=P.width() / 1000,
+    return dst, dict(w_um=wn, w_drawn_um=round((A.height() + ext) / 1000, 4), l_um=gate.width() / 1000,
                      activ_um=[v / 1000 for v in (A.left, A.bottom, A.right, A.top + ext)])
 
 
@@ -453,17 +462,25 @@ def test_t2_key_device_size(ladders, tmp_path, capsys):
     t0 = time.time()
     b = ladders[16]
     gds, what = widened_copy(b, str(tmp_path / "ladder16_wide.gds"))
-    assert KEY_DEV in open(b["netlist"]).read().replace(f"M{KEY_DEV} ", f"{KEY_DEV} ")
     assert abs(what["w_drawn_um"] - KEY_FACTOR * what["w_um"]) < 1e-6, what
     r = run_many({"wide": ("lvs", gds, b["netlist"], b["top"], str(tmp_path / "lvs"))})["wide"]
-    say(capsys, f"16 taps, {KEY_DEV} drawn {what['w_drawn_um']} um wide (netlist {what['w_um']} um): "
-        f"{verdict(r)} in {r['seconds']} s")
-    # the catch is the size of that device alone: paired but flagged, every net still matched
-    devs = names(r, "device")
-    caught = r["match"] is False and devs == {KEY_DEV} and not names(r, "net")
+    # the catch is the size of that device alone: it is paired but flagged (MatchWithWarning), no
+    # other device is unmatched, and the nets flagged are its own four terminals
+    line = [ln.split() for ln in open(b["netlist"]) if ln.startswith(f"M{KEY_DEV} ")]
+    assert len(line) == 1, line
+    terms = set(line[0][1:5])
+    (ln_, ld), (sn, sd) = r["counts"]["layout"], r["counts"]["schematic"]
+    w_lay, w_sch = paired_param(str(tmp_path / "lvs"), KEY_DEV, "W")
+    l_lay, l_sch = paired_param(str(tmp_path / "lvs"), KEY_DEV, "L")
+    say(capsys, f"16 taps, {KEY_DEV} drawn {what['w_drawn_um']} um wide (netlist {what['w_um']} um; extracted "
+        f"W {w_lay:g} um, L {l_lay:g} um against {w_sch:g}, {l_sch:g} um): {verdict(r)} in {r['seconds']} s")
+    caught = r["match"] is False and (ln_, ld) == (sn, sd) and names(r, "device") == {KEY_DEV} \
+        and abs(w_lay - KEY_FACTOR * w_sch) < 1e-6 and abs(l_lay - l_sch) < 1e-9 \
+        and names(r, "device", "MatchWithWarning") == {KEY_DEV} and names(r, "net") <= terms
     dt = round(time.time() - t0, 1)
     record("t2_key_device_size", caught, taps=16, arch="tree2", cell=b["top"], device=KEY_DEV,
            factor=KEY_FACTOR, how="GDS copy: Activ and gate poly extended upwards in the top cell", **what,
+           terminals=sorted(terms), extracted_um=dict(W=[w_lay, w_sch], L=[l_lay, l_sch]),
            **brief(r), total_seconds=dt)
     assert caught, brief(r)
 
@@ -495,7 +512,9 @@ def test_t2_lvs_wrong_label(ladders, tmp_path, capsys):
     res = run_many(jobs)
     for k, r in res.items():
         say(capsys, f"16 taps, label {wrong if k == 'wrong' else right} on T3's line: {verdict(r)} in {r['seconds']} s")
-    caught = res["wrong"]["match"] is False and bool(names(res["wrong"], "net") | names(res["wrong"], "device"))
+    # a label names a net and joins nothing: the same nets and devices, and the compare fails
+    cw = res["wrong"]["counts"]
+    caught = res["wrong"]["match"] is False and cw["layout"] == cw["schematic"] and bool(names(res["wrong"], "net"))
     right_ok = res["right"]["match"] is True and not res["right"]["xref"]
     dt = round(time.time() - t0, 1)
     record("t2_lvs_wrong_label", caught and right_ok, taps=16, arch="tree2", cell=b["top"],

@@ -23,19 +23,9 @@ CH_TOP_GAP = 0.45         # level-2 gate pads (their Metal2 pad bottom) to the f
 
 
 def interval_tracks(spans):
-    """{net: track} for {net: (lo, hi)}: greedy left-edge colouring (optimal for intervals)."""
-    out, ends = {}, []
-    for n in sorted(spans, key=lambda n: (spans[n][0], spans[n][1], n)):
-        lo, hi = spans[n]
-        for i, e in enumerate(ends):
-            if e < lo:
-                ends[i] = hi
-                out[n] = i
-                break
-        else:
-            out[n] = len(ends)
-            ends.append(hi)
-    return out
+    """{net: track} for {net: (lo, hi)}: greedy left-edge colouring (the channel tile's)."""
+    from .channel_tile import _interval_tracks
+    return _interval_tracks(list(spans), spans)
 
 
 def lines_of(design, level):
@@ -152,30 +142,22 @@ def build(cv, design, arr, x_start, x_end, reserve=(), side=None):
         placed.append((kind, key, devs, xx, r0["width"]))
         return xx + r0["width"]
 
-    # low address inverters: under the side's cell columns (else at the left end)
+    def into_slots(key):
+        """Place an address inverter in the first slot with room; False when none has."""
+        for si, (a, b) in enumerate(slots):
+            e = place("addr", key, addr[key], a, limit=b)
+            if e is not None:
+                slots[si] = (e, b)
+                return True
+        return False
+
+    # low address inverters under the side's cell columns (else at the left end); high ones into
+    # what room the side leaves, the rest after the high lines
     slots = list(side["cell_ranges"]) if side else []
     for key in low_addr:
-        done = False
-        for si, (a, b) in enumerate(slots):
-            e = place("addr", key, addr[key], a, limit=b)
-            if e is not None:
-                slots[si] = (e, b)
-                done = True
-                break
-        if not done:
+        if not into_slots(key):
             place("addr", key, addr[key], x_start)
-    # high address inverters: into what room the side leaves, the rest after the high lines
-    rest = []
-    for key in high_addr:
-        done = False
-        for si, (a, b) in enumerate(slots):
-            e = place("addr", key, addr[key], a, limit=b)
-            if e is not None:
-                slots[si] = (e, b)
-                done = True
-                break
-        if not done:
-            rest.append(key)
+    rest = [key for key in high_addr if not into_slots(key)]
     # high lines from the first column's switches on, then the rest of the address inverters
     x = max([x_start] + [a + w for (_, _, _, a, w) in placed])
     for grp in sorted(col_x):

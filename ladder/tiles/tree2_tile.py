@@ -63,23 +63,8 @@ def build(design, order="serpentine"):
         cv.box("M2", x - g.MN_W / 2, BY1, x + g.MN_W / 2, yb + 0.01)
         pins[net] = ("M2", x - g.MN_W / 2, BY1, x + g.MN_W / 2, BY1 + 0.5)
     pins["VSS"] = ("M1", X1 + 0.5, BY1, X1 + 1.1, Y1 + guard_ring.RING_W)
-    missing = [p for p in design.ports if p not in pins]
-    extra = [p for p in pins if p not in design.ports]
-    if missing or extra:
-        raise ValueError(f"ports without a pin: {missing}; pins not ports: {extra}")
-    for net in design.ports:
-        metal, a, b, c2, d2 = pins[net]
-        cv.pin(metal, net, a, b, c2, d2)
-    bb = top.dbbox()
-    dx, dy = -round(bb.left, 4), -round(bb.bottom, 4)
-    top.transform(db.Trans(g.snap(dx), g.snap(dy)))
-    pins = {n: (m, a + dx, b + dy, c2 + dx, d2 + dy) for n, (m, a, b, c2, d2) in pins.items()}
-    wrap = ly.create_cell(f"{design.cell}_wrap")
-    wv = g.Canvas(ly, wrap)
-    wv.inst(top, 0.0, 0.0)
-    for i, net in enumerate(design.ports):
-        metal, a, b, c2, d2 = pins[net]
-        wv.pin(metal, f"W{i}", a, b, c2, d2)
+    from .. import tiler
+    wrap = tiler.finish(ly, top, cv, design, pins)
     bb = top.dbbox()
     info = dict(pitch=tree2_array.ROW, box=(bb.left, bb.bottom, bb.right, bb.top),
                 area_mm2=bb.width() * bb.height() * 1e-6, seconds=time.time() - t0,

@@ -79,6 +79,11 @@ it could not pair the nets of a 64-tap binary tree ("Netlists don't match", alth
 was equivalent) and at 256 taps the compare crashed (segfault). A label only names a net: it can
 neither join two pieces of a net nor hide a short, which still show as a mismatch.
 
+The chosen design's ladder (arch tree2) carries no such label: its LVS matches with the ports'
+labels alone at 16, 64 and 256 taps (a test reads the GDS's texts), and a label placed on a wrong
+net fails (`t2_lvs_wrong_label`). Its rows and columns differ from each other in their decoder
+lines and tap wiring, which lets the compare pair the nets by structure.
+
 After that crash, the kit's `run_lvs.py` still printed "Status PASS" in its summary table. So the
 gate never reads that table: it reads the compare's own verdict, the line "Congratulations!
 Netlists match." in the KLayout log (and no "Netlists don't match"), an error-free cross-reference
@@ -204,6 +209,23 @@ decoder cell's footprint and size the decoders for area as well as delay (the de
 0.2 ns of the 6.27 ns recovery at ss), and the floorplan to fold the foot's select band: that is
 the next step, not done here.
 
+The area row, three recorded attempts (256 taps, `python -m ladder compile --taps 256 --arch
+tree2`, 2026-12-18; area from the GDS bounding box): (1) the first whole layout, decoder cells kept
+clear of every level-2 gate's column: 0.1116 mm2 (the foot row ran to 1,030 um); (2) the gate
+channel routed with vertical constraints instead (a riser two tracks below a gate stub it
+passes) and the well ties shared between neighbouring cells: 0.0695 mm2, but a cell's NWell
+without its own tie floats (LVS mismatch, LU.a): not a valid layout; (3) every cell's NWell with
+its tie, the substrate ties shared: 0.0748 mm2, DRC and LVS clean (the figure CI prints). A
+what-if with the decoder devices at 2 um and 1 um in place of 4 um (same floorplan, not signed
+off) gave 0.0733 and 0.0725 mm2: the decoder cells are as wide as their device count, not their
+W, so smaller decoders alone do not recover the row. What would: the foot's 32-track select band
+on Metal4 over the cells (about 13 um of height), the odd columns' tap wires over the string on
+Metal4 (54 um of width), decoder cells mirrored in pairs sharing wells (about 40 um of the foot
+row); together an estimated 0.06 mm2, still over the limit; below 0.05 mm2 needs fewer decoder
+lines (another tree form through the sizing code) or decoders shared between channels, which
+the specification's four independent channels do not allow. The row stays on the unmet list with
+its figure.
+
 The string block and the tap array block of the first step (`python -m ladder string [--array]
 --taps N`, `make tree2-blocks`) are kept as commands and their planted faults as tests
 (`tests/test_tree2_faults.py`); CI signs off the whole ladder instead.
@@ -262,6 +284,14 @@ no tolerance for rppd or MOS, so KLayout's relative 1e-6 applies); two ports swa
 block's .SUBCKT line fail through a wrapper that calls the block by position (a plain LVS pairs
 top pins by name and still matches); at 16 taps, tap line T3 labelled "T5" fails (labelled "T3"
 it matches), T3's line cut between its switches fails, and a Metal3 bridge from T3 to T7 fails.
+The same fixed list on the chosen design's whole ladder (`tests/test_tree2_ladder_faults.py`):
+at 256 taps an rppd L and a level-1 nmos W past the tolerance (1 + 1.5e-6 fails, 1 + 0.5e-6
+matches) and two ports swapped in the .SUBCKT line (through ladder256_wrap, caught by position);
+at 16 taps a Metal3 bridge T3-T7 (touching those two lines alone: one net fewer), T3's line cut
+(one net more), a Metal1 box 0.175 um from the outermost Metal1 (M1.b; 0.18 um is clean), one
+level-1 nmos drawn 1.5 times as wide in the layout only (W 3 against 2 um), T3's line labelled
+T5 (labelled T3 it matches), and segment RS7 doubled in a copy of the simulation netlist (every
+DNL line fails, 0.56..0.60 LSB, the kit formula's figure).
 
 Gate tests. Each gate is also run as its command line (or `main()`) on a passing input and on
 each failing one, and its exit code and message are asserted: DRC and LVS against a stand-in of
