@@ -12,11 +12,11 @@ export OMP_NUM_THREADS := 1
 BENCH_ARGS ?=
 
 .PHONY: all setup compile drc lvs pex bench bench-schematic kickback-full speccheck check unmet test clean \
-	sizing sizing-check tree2-256 tree2-256-mc guardring area-check tree2-blocks tree2-signoff gradient picture
+	sizing sizing-check tree2-256 tree2-256-mc guardring area-check tree2-blocks tree2-signoff tree2-pex16 gradient picture
 .DEFAULT_GOAL := all
 
 all: setup
-	$(MAKE) -j$(JOBS) --output-sync=target check sizing-check tree2-signoff
+	$(MAKE) -j$(JOBS) --output-sync=target check sizing-check tree2-signoff tree2-pex16
 	$(MAKE) unmet
 
 $(VENV)/.ok: requirements.txt
@@ -147,6 +147,12 @@ $(T2)/ladder%/results/signoff.json: setup
 	-$(PY) -m ladder.area --out $(T2)/ladder$* --json $(T2)/ladder$*/results/area_check.json
 	$(PY) -m ladder.blocks --dir $(T2)/ladder$* --kind ladder --json $@
 
+# Magic R/C extraction of the chosen design's 16-tap ladder and its DC operating point against
+# the schematic's (ladder.pex; the 256-tap extraction and the benches on it are the next issue's).
+# Its result is read by the unmet list (tree2_pex16), not by the sign-off.
+tree2-pex16: $(T2)/ladder16/results/signoff.json
+	-$(PY) -m ladder.pex --out $(T2)/ladder16 --top ladder16
+
 # A picture of the 256-tap layout of the chosen design (not committed: regenerate it here)
 picture: $(T2)/ladder256/results/signoff.json
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r ladder/picture.py \
@@ -161,7 +167,7 @@ gradient: setup
 
 # The tests run after the flow (they read its results); the unmet list is printed last.
 test: setup
-	$(MAKE) -j$(JOBS) --output-sync=target check sizing-check tree2-signoff
+	$(MAKE) -j$(JOBS) --output-sync=target check sizing-check tree2-signoff tree2-pex16
 	$(PY) -m pytest -q tests; rc=$$?; $(PY) -m ladder.unmet --build build || rc=1; exit $$rc
 
 clean:

@@ -155,8 +155,22 @@ def devices(text, cell):
     return out
 
 
+def mult(params):
+    """A device line's multiplicity (m=, default 1): a segment of m parallel fingers is m devices
+    once drawn (Magic extracts each finger)."""
+    if "m" not in params:
+        return 1
+    v = spice_value(params["m"])
+    if v != int(v) or v < 1:
+        raise PexError(f"device multiplicity m={params['m']}: not a whole number >= 1")
+    return int(v)
+
+
 def count_devices(text, cell):
-    return dict(Counter(m for m, _ in devices(text, cell)))
+    c = Counter()
+    for m, p in devices(text, cell):
+        c[m] += mult(p)
+    return dict(c)
 
 
 def size_key(model, params):
@@ -169,7 +183,10 @@ def size_key(model, params):
 
 
 def size_hist(text, cell):
-    return Counter(size_key(m, p) for m, p in devices(text, cell))
+    c = Counter()
+    for m, p in devices(text, cell):
+        c[size_key(m, p)] += mult(p)
+    return c
 
 
 # ---- post-processing -------------------------------------------------------------------------

@@ -24,6 +24,7 @@ views:
   - {id: tree2_ladder16,  what: "the chosen design (arch tree2) laid out whole at 16 taps and signed off: DRC of the ladder and its wrapper (full deck but density), LVS of both without internal labels, guard ring (make tree2-signoff)", check: result, path: "build/tree2/ladder16/results/signoff.json"}
   - {id: tree2_ladder64,  what: "the chosen design laid out whole at 64 taps and signed off", check: result, path: "build/tree2/ladder64/results/signoff.json"}
   - {id: tree2_ladder256, what: "the chosen design laid out whole at 256 taps and signed off", check: result, path: "build/tree2/ladder256/results/signoff.json"}
+  - {id: tree2_pex16,     what: "the chosen design's 16-tap ladder extracted (Magic R and C) with its DC operating point within 5 mV / 2 % of the schematic's (make tree2-pex16); on 2026-12-18 the ladder current came out 31 % under the schematic's: the folded segments' head contacts and straps, which the schematic's three parallel fingers do not hold (README)", check: result, path: "build/tree2/ladder16/results/pex.json"}
   - {id: tree2_default,   what: "the chosen design (arch tree2) the default design of the flow: the 16-tap ladder that make compiles, extracts and benches (today the binary design's)", check: arch, taps: 16, arch: tree2}
   - {id: interleaved_drawn, what: "the second segment order (interleaved, ladder.floorplan) drawn by the tiler (today only its positions, in the gradient bench)", check: file, path: ladder/tiles/interleaved.py}
   - {id: model,    what: "numpy four-channel behavioural model", check: file, path: ladder/model.py}

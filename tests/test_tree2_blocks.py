@@ -285,3 +285,20 @@ def test_ci_tree2_ladder_needs_no_internal_labels(taps):
     design = json.load(open(need(os.path.join(d, "design.json"))))
     texts = {lab.text for lab in top.flatten().labels if lab.texttype == 25}
     assert texts and texts <= set(design["ports"]), texts - set(design["ports"])
+
+
+# ---- extraction: a segment of m fingers is m extracted devices ----------------------------------
+
+def test_pex_counts_devices_by_their_multiplicity():
+    from ladder import pex
+    sch = (".subckt top a b VSS\nXR1 a b VSS rppd w=14.65u l=0.5u b=0 m=3 mm_ok=1\n"
+           "XM1 a b a VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 mm_ok=1\n.ends top\n")
+    ext = (".subckt top a b VSS\n" + "".join(f"X{i} a b VSS rppd l=0.5u w=14.65u b=0\n" for i in range(3))
+           + "X9 a b a VSS sg13_lv_nmos w=2u l=0.13u\n.ends top\n")
+    assert pex.count_devices(sch, "top") == {"rppd": 3, "sg13_lv_nmos": 1}
+    assert pex.count_devices(ext, "top") == pex.count_devices(sch, "top")
+    assert pex.size_hist(ext, "top") == pex.size_hist(sch, "top")
+    two = ext.replace("X2 a b VSS rppd l=0.5u w=14.65u b=0\n", "")
+    assert pex.count_devices(two, "top") != pex.count_devices(sch, "top")
+    with pytest.raises(pex.PexError):
+        pex.count_devices(sch.replace("m=3", "m=2.5"), "top")

@@ -87,7 +87,8 @@ def build(layout, design, name, order="serpentine", col_pitch=None, label_taps=F
     cv = g.Canvas(layout, cell)
     pc = rppd_segment.pcell(layout, W, L)
     # strap x (body coordinates): two parities either side of the body's centre
-    xs = {0: g.on_grid(W / 2 - 0.7), 1: g.on_grid(W / 2 + 0.7)}
+    from .tree2_array import strap_span
+    xs = {par: g.on_grid(sum(strap_span(W, par)) / 2) for par in (0, 1)}
     tap_index = {floorplan_tap_net(k, design.taps): k for k in range(design.taps)}
     pins, ports, ends = [], {}, {}
     n_heads_ref = None
@@ -115,15 +116,8 @@ def build(layout, design, name, order="serpentine", col_pitch=None, label_taps=F
         for j, net in enumerate(nets):
             bynet.setdefault(net, []).append(y_of(j))
         for net, ys in bynet.items():
-            par = tap_index[net] % 2
-            xc = x0 + xs[par]
-            if len(ys) > 1:
-                cv.box("M2", xc - STRAP_W / 2, min(ys) - 0.15, xc + STRAP_W / 2, max(ys) + 0.15)
-            else:
-                cv.box("M2", xc - STRAP_W / 2, ys[0] - 0.15, xc + STRAP_W / 2, ys[0] + 0.15 + 0.2)
-            for y in ys:
-                for dx in (-0.21, 0.21):
-                    cv.via1(round(xc + dx, 4), y)
+            from .tree2_array import strap
+            strap(cv, x0, W, tap_index[net] % 2, sorted(ys))
         # sense heads: the segment boundary of each tap whose switches this column serves;
         # a unit's first head (its entry) is the boundary with the unit before it
         for i, (d, a, b) in enumerate(us):

@@ -42,6 +42,34 @@ TRACK = 0.42
 OUTER_DX = 0.20            # the tap's Via1 on the bridge, in from the outer column (V1.c1 endcap)
 
 
+STRAP_EDGE = 0.30          # strap to the body's edge
+STRAP_GAP = 0.30           # between the two halves' straps (Mn.b 0.21 with margin)
+VIA_PITCH = 0.41           # Via1 row pitch (0.19 + V1.b 0.22)
+
+
+def strap_span(W, par):
+    """x range (body coordinates) of the parity par's strap: the left or the right half."""
+    if par == 0:
+        return STRAP_EDGE, round(W / 2 - STRAP_GAP / 2, 4)
+    return round(W / 2 + STRAP_GAP / 2, 4), round(W - STRAP_EDGE, 4)
+
+
+def strap(cv, x0, W, par, ys):
+    """One tap's strap over a string column whose body starts at x0: Metal2 over its half of
+    the body from its lowest to its highest head, a row of Via1 on every head. The strap carries
+    the part of the string current that turns between fingers (two thirds of it with three
+    fingers): every segment has the same, so its resistance adds to every segment alike; it is
+    kept low by the strap's width (near half the body) and a via on every 0.41 um of the head."""
+    a, b = strap_span(W, par)
+    a, b = g.on_grid(x0 + a), g.on_grid(x0 + b, up=False)
+    cv.box("M2", a, ys[0] - 0.15, b, ys[-1] + 0.15)
+    n = int((b - a - 0.4 - g.VIA) // VIA_PITCH) + 1
+    x1 = g.on_grid((a + b) / 2 - (n - 1) * VIA_PITCH / 2, up=False)
+    for y in ys:
+        for i in range(n):
+            cv.via1(round(x1 + i * VIA_PITCH, 4), y)
+
+
 def row_y(i):
     """Row i's centre: the tap line of row i sits on the boundary of string segments i-1, i."""
     return round(i * ROW - (TAP_Y + 0.3), 4)
@@ -97,15 +125,14 @@ def _string_column(cv, pc, ylo, pitch, design, grp, G, W, M, mirror, x_str, tap_
         net = us[j][2]
         if us[j + 1][0].leaf == "rppd_segment" and us[j + 1][1] == net:
             out[tap_index[net]] = round((lo + hi) / 2, 4)
-    # straps (Metal2 at a parity x over the body), two Via1 a head
-    xs = {0: g.on_grid(W / 2 - 0.7), 1: g.on_grid(W / 2 + 0.7)}
+    # straps: Metal2 over each half of the body (even taps on the left half, odd on the right),
+    # a row of Via1 along the strap on every head of its tap
+    xs = {}
+    for par in (0, 1):
+        a, b = strap_span(W, par)
+        xs[par] = g.on_grid((a + b) / 2)
     for net, ys in bynet.items():
-        ys = sorted(ys)
-        xc = x_str + xs[tap_index[net] % 2]
-        cv.box("M2", xc - STRAP_W / 2, ys[0] - 0.15, xc + STRAP_W / 2, ys[-1] + 0.15)
-        for y in ys:
-            for dx in (-0.21, 0.21):
-                cv.via1(round(xc + dx, 4), y)
+        strap(cv, x_str, W, tap_index[net] % 2, sorted(ys))
     # the entry tap of a column (no bridge below it in this column): its entry head
     e0 = head_y[0][0]
     d0, a0, _ = us[0]

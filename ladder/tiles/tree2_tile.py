@@ -18,6 +18,7 @@ from . import geom as g, tree2_array, tree2_side, tree2_foot
 from ..leaves import guard_ring
 
 SIDE_GAP = 1.0            # the low decoder's last column to the array's left edge
+RAIL_W = 2.0              # VREFN / VREFP Metal2 from the pin to the string (the whole current)
 RING_GAP = 0.70
 
 
@@ -38,7 +39,7 @@ def build(design, order="serpentine"):
     for net, y in arr.lines:
         x0, _ = side["line_starts"][net]
         cv.box("M3", x0 - 0.145, y - g.MN_W / 2, xl + 0.01, y + g.MN_W / 2)
-    reserve = [(x - 1.0, x + 1.0) for (x, _) in arr.rails.values()]
+    reserve = [(x - RAIL_W / 2 - 0.6, x + RAIL_W / 2 + 0.6) for (x, _) in arr.rails.values()]
     foot = tree2_foot.build(cv, design, arr, side["x_left"], None, reserve=reserve, side=side)
     bb = top.dbbox()
     ix1, iy1 = g.on_grid(bb.left - RING_GAP, up=False), g.on_grid(bb.bottom - RING_GAP, up=False)
@@ -56,9 +57,9 @@ def build(design, order="serpentine"):
         pins[net] = ("M3", BX2 - 0.5, y - g.MN_W / 2, BX2, y + g.MN_W / 2)
     cv.box("M3", x_row_end - 0.01, ry - 0.15, BX2, ry + 0.15)
     pins["VDD"] = ("M3", BX2 - 0.6, ry - 0.15, BX2, ry + 0.15)
-    for net, (x, y0) in arr.rails.items():
-        cv.box("M2", x - 0.4, BY1, x + 0.4, y0)
-        pins[net] = ("M2", x - 0.4, BY1, x + 0.4, BY1 + 0.5)
+    for net, (x, y0) in arr.rails.items():                  # the rails: wide Metal2 to the foot edge
+        cv.box("M2", x - RAIL_W / 2, BY1, x + RAIL_W / 2, y0)
+        pins[net] = ("M2", x - RAIL_W / 2, BY1, x + RAIL_W / 2, BY1 + 0.5)
     for net, (metal, x, yb) in foot["ports"].items():
         cv.box("M2", x - g.MN_W / 2, BY1, x + g.MN_W / 2, yb + 0.01)
         pins[net] = ("M2", x - g.MN_W / 2, BY1, x + g.MN_W / 2, BY1 + 0.5)

@@ -226,6 +226,23 @@ lines (another tree form through the sizing code) or decoders shared between cha
 the specification's four independent channels do not allow. The row stays on the unmet list with
 its figure.
 
+Extraction at 16 taps (`make tree2-pex16`, in CI; Magic R and C, the DC operating point against
+the schematic's): the devices and sizes agree (each segment's three fingers counted as three),
+but the ladder current comes out 31 % under the schematic's (2.02 against 2.93 mA at 16 taps in
+a string-only check, with the parasitic resistors shorted 3.07 mA) and an output 14 mV off, far
+outside the 5 mV / 2 % gate. The schematic holds each segment as three parallel fingers, each
+with its own two heads; drawn folded, the three fingers of a segment share heads, and two thirds
+of the string current leaves a head through its contacts into the strap and comes back through
+another head's contacts (Magic gives a head about 2.26 ohm, close to the kit's 35 ohm*um / W
+head term), once more in every segment. With the first straps (0.8 um of Metal2, two Via1 a
+head) the current came out 50 % under; straps over each half of the body with a Via1 every
+0.41 um brought it to 31 %. The rest is the contacts the folding makes the current cross: the
+segment as drawn is about 1.5 times the resistor the sizing code chose (segment 4.55 ohm), which
+raises the string's Thevenin resistance and with it the recovery the rows measure. The sizing
+code's segment model must take the drawn segment (or the segment be drawn another way) before
+the 256-tap rows are judged on the extracted netlist; that is the next issue's (the 256-tap
+sign-off after extraction), and tree2_pex16 stays on the unmet list until then.
+
 The string block and the tap array block of the first step (`python -m ladder string [--array]
 --taps N`, `make tree2-blocks`) are kept as commands and their planted faults as tests
 (`tests/test_tree2_faults.py`); CI signs off the whole ladder instead.
