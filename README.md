@@ -192,10 +192,11 @@ The parts, one file each:
   which the array's supply strips land), and the select band (Metal3, left-edge) below it.
 - LVS needs no text label on any internal net: the ports' pins only (a test reads the GDS's texts).
 
-Measured (`make tree2-signoff`, this machine, 2026-12-18): at 16 / 64 / 256 taps DRC zero on the
-ladder and the wrapper, LVS match on both, guard ring passing; the 256-tap ladder 1,760 + 1,760
-MOS and 257 rppd, DRC 129 s and LVS 24 s on 3 cores. Area from the GDS bounding box: 0.0110 /
-0.0272 / 0.0748 mm2 at 16 / 64 / 256 taps. **The 256-tap area fails the 0.05 mm2 row by 50 %**
+Measured in the CI run of commit 387a5d4 (`bash .ci/run` on a clean clone, empty HOME, 2 cores,
+2026-12-18): at 16 / 64 / 256 taps DRC zero on the ladder and the wrapper, LVS match on both, guard
+ring passing, area cross-check passing; the 256-tap ladder 1,760 + 1,760 MOS and 257 rppd, DRC
+170 s (wrapper 147 s) and LVS 45 s (wrapper 22 s). Area from the GDS bounding box: 0.0109 /
+0.0280 / 0.0754 mm2 at 16 / 64 / 256 taps. **The 256-tap area fails the 0.05 mm2 row by 51 %**
 (the unmet list prints it from `build/tree2/ladder256/results/area.json`). Where it goes at 256
 taps (`make picture` draws it): the tap array 534 x 68 um (0.036 mm2: the string 245 um of the
 width, the switch pairs 200 um, the odd columns' tap wires 54 um), the low decoder beside it
@@ -209,13 +210,30 @@ decoder cell's footprint and size the decoders for area as well as delay (the de
 0.2 ns of the 6.27 ns recovery at ss), and the floorplan to fold the foot's select band: that is
 the next step, not done here.
 
+Leaf footprints as drawn (`tests/cases/leaf_footprints.json`, `klayout -zz -r ladder/footprints.py`),
+bounding boxes in um:
+
+| leaf | size | w x h |
+|---|---|---|
+| rppd finger (kit PCell), W 14.65 x L 0.5 | three a segment, 1.06 contact to contact | 15.05 x 1.72 |
+| transmission gate, nmos 2 / pmos 0.15 (dog-bone) | level 1 and level 2 | 2.61 x 3.46 |
+| decoder line, NAND4 4 / 3.05 + inverter 3.05 / 4 | 256 taps | 8.85 x 5.77 (8.31 without its P+ tie) |
+| decoder line, NAND2 | 16 taps | 6.99 x 5.77 |
+| address inverter 4 / 4 | | 4.62 x 5.29 |
+
+The four channels' switches of a tap sit on one row's tap line (Metal3), so the channels see
+that line at different lengths: at most about 12 um of 0.2 um Metal3 between the first and the
+last, a few ohm against the 500 ohm and more of a switch path; the rows the benches measure
+are the place where that would show (the tap array's wiring is in the extracted netlist).
+
 The area row, three recorded attempts (256 taps, `python -m ladder compile --taps 256 --arch
 tree2`, 2026-12-18; area from the GDS bounding box): (1) the first whole layout, decoder cells kept
 clear of every level-2 gate's column: 0.1116 mm2 (the foot row ran to 1,030 um); (2) the gate
 channel routed with vertical constraints instead (a riser two tracks below a gate stub it
 passes) and the well ties shared between neighbouring cells: 0.0695 mm2, but a cell's NWell
 without its own tie floats (LVS mismatch, LU.a): not a valid layout; (3) every cell's NWell with
-its tie, the substrate ties shared: 0.0748 mm2, DRC and LVS clean (the figure CI prints). A
+its tie, the substrate ties shared: 0.0748 mm2, DRC and LVS clean; with the wider string straps
+and 2 um rails that the extraction asked for (below), 0.0754 mm2 (the figure CI prints). A
 what-if with the decoder devices at 2 um and 1 um in place of 4 um (same floorplan, not signed
 off) gave 0.0733 and 0.0725 mm2: the decoder cells are as wide as their device count, not their
 W, so smaller decoders alone do not recover the row. What would: the foot's 32-track select band
@@ -278,10 +296,12 @@ sizes; since the sizing its benches apply the specification's span, 0..0.2 V at 
 The chosen design's 64-tap netlist is checked against the sizing model in the same run
 (`make sizing-check`, no misses); see "Sizing".
 
-`bash .ci/run` on a clean clone of commit d9120f0 with an empty HOME, on 2 cores
-(`taskset -c 0,1`, the machine's other cores busy with the 256-tap Monte Carlo), ended green in
-1446 s: the 16-tap flow and `make sizing-check` in parallel about 18 minutes, the tests 633 s
-(968 passed; the 256-tap planted fault about 9 of those minutes); the unmet list held 19 items.
+`bash .ci/run` on a clean clone of commit 387a5d4 with an empty HOME, on 2 cores (`taskset -c
+0,1`), ended green in 2325 s: the 16-tap flow, `make sizing-check`, `make tree2-signoff` (the
+chosen design's whole ladder at 16, 64 and 256 taps: DRC, LVS, guard ring, area cross-check) and
+`make tree2-pex16` in parallel about 21 minutes, the tests 1020 s (1172 passed; the planted faults
+on the tree2 ladder about 4 minutes, the 256-tap recovery fault about 9); the unmet list held 20
+items, the binding area row among them at 0.07537 mm2. (Before: commit d9120f0 in 1446 s.)
 
 At 16 taps every row is stretch: measured, printed, gating nothing. The binding rows are the
 256-tap rows at 1.08 V; they stay on the unmet list until the 256-tap instance is signed off.
