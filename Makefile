@@ -12,7 +12,7 @@ export OMP_NUM_THREADS := 1
 BENCH_ARGS ?=
 
 .PHONY: all setup compile drc lvs pex bench bench-schematic kickback-full speccheck check unmet test clean \
-	sizing sizing-check tree2-256 tree2-256-mc guardring area-check tree2-blocks tree2-signoff tree2-pex16 gradient picture
+	sizing sizing-check tree2-256 tree2-256-mc guardring area-check tree2-signoff tree2-pex16 gradient picture
 .DEFAULT_GOAL := all
 
 all: setup
@@ -105,29 +105,6 @@ tree2-256-mc: setup
 	  --mc-set mc40 --mc-only --jobs $(JOBS) --timeout 7200
 	$(PY) -m ladder.sizing_check mc-rows --out $(T2_256_MC) --dc-out $(T2_256_MC) --json reports/tree2_256_mc40.json
 
-# The chosen design's layout as far as it is built (arch tree2; ladder/string_block.py): the folded
-# string block and the tap array block (the string and every channel's level-1 switches), each at
-# BLOCK_TAPS, with DRC (full deck but density), LVS and the guard-ring check; ladder.blocks judges
-# each block from its three result files (a step that did not run leaves no file, which fails).
-T2B := build/tree2_blocks
-BLOCK_TAPS ?= 16 256
-tree2-blocks: $(foreach t,$(BLOCK_TAPS),$(T2B)/string$(t)/results/signoff.json $(T2B)/array$(t)/results/signoff.json)
-	@for f in $^; do test -f $$f || { echo "missing $$f"; exit 1; }; done
-
-$(T2B)/string%/results/signoff.json: setup
-	$(PY) -m ladder string --taps $* --out $(T2B)/string$*
-	-$(PY) -m ladder.drc --gds $(T2B)/string$*/string$*.gds --top string$* --run-dir $(T2B)/string$*/drc --json $(T2B)/string$*/results/drc.json
-	-$(PY) -m ladder.lvs --gds $(T2B)/string$*/string$*.gds --netlist $(T2B)/string$*/string$*.lvs.spice --top string$* --run-dir $(T2B)/string$*/lvs --json $(T2B)/string$*/results/lvs.json
-	-$(PY) -m ladder.guardring --gds $(T2B)/string$*/string$*.gds --top string$* --json $(T2B)/string$*/results/guardring.json
-	$(PY) -m ladder.blocks --dir $(T2B)/string$* --kind string --json $@
-
-$(T2B)/array%/results/signoff.json: setup
-	$(PY) -m ladder string --array --taps $* --out $(T2B)/array$*
-	-$(PY) -m ladder.drc --gds $(T2B)/array$*/array$*.gds --top array$* --run-dir $(T2B)/array$*/drc --json $(T2B)/array$*/results/drc.json
-	-$(PY) -m ladder.lvs --gds $(T2B)/array$*/array$*.gds --netlist $(T2B)/array$*/array$*.lvs.spice --top array$* --run-dir $(T2B)/array$*/lvs --json $(T2B)/array$*/results/lvs.json
-	-$(PY) -m ladder.guardring --gds $(T2B)/array$*/array$*.gds --top array$* --json $(T2B)/array$*/results/guardring.json
-	$(PY) -m ladder.blocks --dir $(T2B)/array$* --kind array --json $@
-
 # The chosen design laid out whole (arch tree2; ladder/tiles/tree2_tile.py) at T2_TAPS: compile
 # (netlists, GDS, wrapper, LEF, symbol), DRC of the ladder and its wrapper (full deck but density,
 # antenna included), LVS of both (no text label on an internal net), the guard-ring check and the
@@ -145,7 +122,7 @@ $(T2)/ladder%/results/signoff.json: setup
 	-$(PY) -m ladder.lvs --gds $(T2)/ladder$*/ladder$*_wrap.gds --netlist $(T2)/ladder$*/ladder$*_wrap.lvs.spice --top ladder$*_wrap --run-dir $(T2)/ladder$*/lvs_wrap --json $(T2)/ladder$*/results/lvs_wrap.json
 	-$(PY) -m ladder.guardring --gds $(T2)/ladder$*/ladder$*.gds --top ladder$* --json $(T2)/ladder$*/results/guardring.json
 	-$(PY) -m ladder.area --out $(T2)/ladder$* --json $(T2)/ladder$*/results/area_check.json
-	$(PY) -m ladder.blocks --dir $(T2)/ladder$* --kind ladder --json $@
+	$(PY) -m ladder.blocks --dir $(T2)/ladder$* --json $@
 
 # Magic R/C extraction of the chosen design's 16-tap ladder and its DC operating point against
 # the schematic's (ladder.pex; the 256-tap extraction and the benches on it are the next issue's).

@@ -17,13 +17,7 @@ def main(argv=None):
     c.add_argument("--no-layout", action="store_true", help="netlists and symbol only")
     c.add_argument("--arch", default="binary", help=f"architecture, one of {D.ARCHS} (default binary; "
                    "tree2 has no layout yet: give --no-layout)")
-    st = sub.add_parser("string", help="the tree2 folded string as a block of its own: GDS, LVS netlist, facts")
-    st.add_argument("--taps", required=True, help="16, 64 or 256")
-    st.add_argument("--out", help="output folder (default build/string<taps>)")
-    st.add_argument("--array", action="store_true", help="the tap array (string and level-1 switches) instead")
     a = ap.parse_args(argv)
-    if a.cmd == "string":
-        return string_cmd(a)
     try:
         taps = D.check_taps(a.taps)
         arch = D.check_arch(a.arch)
@@ -43,30 +37,6 @@ def main(argv=None):
         return 1
     tag = "" if arch == "binary" else f" ({arch})"
     print(f"ladder: {d.cell}{tag}: {len(d.devices)} devices, {len(d.ports)} ports -> {out} {times or ''}")
-    return 0
-
-
-def string_cmd(a):
-    from . import string_block
-    try:
-        taps = D.check_taps(a.taps)
-        kit.kit_dir()
-    except (D.DesignError, kit.KitError) as e:
-        print(f"ladder: error: {e}", file=sys.stderr)
-        return 2
-    kind = "array" if a.array else "string"
-    out = a.out or os.path.join("build", f"{kind}{taps}")
-    os.makedirs(out, exist_ok=True)
-    try:
-        if a.array:
-            string_block.write_array_netlist(taps, out)
-            print(string_block.draw(taps, out, "array"), end="")
-        else:
-            string_block.write_netlist(taps, out)
-            print(string_block.draw(taps, out), end="")
-    except RuntimeError as e:
-        print(f"ladder: error: {e}", file=sys.stderr)
-        return 1
     return 0
 
 

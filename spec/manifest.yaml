@@ -21,7 +21,7 @@ benches:
   - {id: tapdc256_tree2, what: "the tap DC sweep of the chosen design (arch tree2) at 256 taps, every corner, ends in a bench run's time (on 2026-12-17 it walked about 1.3 addresses a minute, over 3 h a corner; DNL and INL of the 256-tap rows come from the string's DC op instead)", check: result, path: "build/tree2_bench/ladder256/results/bench.json"}
 views:
   - {id: sizing,   what: "sizing as code (ladder/sizing_rules.py; reports/sizing.md)", check: file, path: ladder/sizing_rules.py}
-  - {id: tree2_ladder16,  what: "the chosen design (arch tree2) laid out whole at 16 taps and signed off: DRC of the ladder and its wrapper (full deck but density), LVS of both without internal labels, guard ring (make tree2-signoff)", check: result, path: "build/tree2/ladder16/results/signoff.json"}
+  - {id: tree2_ladder16,  what: "the chosen design (arch tree2) laid out whole at 16 taps and signed off: DRC of the ladder and its wrapper (full deck but density), LVS of both without internal labels, guard ring, area cross-check (make tree2-signoff)", check: result, path: "build/tree2/ladder16/results/signoff.json"}
   - {id: tree2_ladder64,  what: "the chosen design laid out whole at 64 taps and signed off", check: result, path: "build/tree2/ladder64/results/signoff.json"}
   - {id: tree2_ladder256, what: "the chosen design laid out whole at 256 taps and signed off", check: result, path: "build/tree2/ladder256/results/signoff.json"}
   - {id: tree2_pex16,     what: "the chosen design's 16-tap ladder extracted (Magic R and C) with its DC operating point within 5 mV / 2 % of the schematic's (make tree2-pex16); on 2026-12-18 the ladder current came out 31 % under the schematic's: the folded segments' head contacts and straps, which the schematic's three parallel fingers do not hold (README)", check: result, path: "build/tree2/ladder16/results/pex.json"}
@@ -46,12 +46,6 @@ faults:
   # (the project's own guard-ring rule check, ladder/guardring.py, tests/test_guardring.py)
   - {id: recovery_tap_switch_half, what: "the tap-switch width halved fails the recovery row at ss, 1.08 V", check: fault}
   - {id: guard_ring_removed, what: "a guard ring removed fails a layout rule check that the project writes", check: fault}
-  # the fixed LVS faults on the chosen design's tap array block (tests/test_tree2_faults.py)
-  - {id: lvs_wl_past_tol_256,   what: "LVS of the tree2 tap array block at 256 taps fails on one device's size just past the deck's tolerance (rppd L, a level-1 nmos W; factor 1 + 1.5e-6) and still matches just inside (1 + 0.5e-6)", check: fault}
-  - {id: lvs_port_swap_256,     what: "LVS of the tree2 tap array block at 256 taps, through a wrapper that calls it by position, fails on two ports swapped in the block's .SUBCKT line (plain LVS pairs top pins by name and still matches)", check: fault}
-  - {id: lvs_wrong_label_tree2, what: "LVS of the tree2 tap array block at 16 taps fails on tap line T3 labelled T5, and matches with it labelled T3", check: fault}
-  - {id: lvs_net_open_tree2,    what: "LVS of the tree2 tap array block at 16 taps fails on tap line T3 (Metal3) cut between its switches", check: fault}
-  - {id: lvs_tap_short_tree2,   what: "LVS of the tree2 tap array block at 16 taps fails on tap lines shorted by a Metal3 bridge (T3-T7 alone; T2-T3, which also crosses row 3's decode lines)", check: fault}
   # the fixed list of faults on the chosen design's whole ladder (tests/test_tree2_ladder_faults.py)
   - {id: t2_lvs_wl_past_tol_256, what: "LVS of the whole tree2 ladder at 256 taps fails on one device's size just past the tolerance (rppd L of RS100, level-1 nmos W of MTN1_2_100; factor 1 + 1.5e-6) and still matches just inside (1 + 0.5e-6)", check: fault}
   - {id: t2_lvs_port_swap_256,   what: "LVS of ladder256_wrap (tree2) fails on two ports swapped in the ladder's .SUBCKT line (VREFP/VREFN, OUT0/OUT1, SEL2_3/VDD; caught by position); the clean wrapper matches", check: fault}

@@ -47,7 +47,8 @@ def test_rppd_formula_hand_values():
 
 def test_four_segment_string_with_known_scales():
     """Four segments in a row at x = 0..3 under a 1 % linear-x field: scales -0.5, -1/6, +1/6,
-    +0.5 %; body 260 ohm (w + 0.012 = 1 um, l = 1 um), heads 70/0.988 ohm; worked out by hand."""
+    +0.5 %; body 260 ohm (w + 0.012 = 1 um, l = 1 um), heads 70/0.988 ohm; the expected voltages are
+    worked out from these figures in closed form below, not by the module under test."""
     s = G.string_of(HAND_NETLIST, 5)
     pos = [(0, 0), (1, 0), (2, 0), (3, 0)]
     f = G.field(pos, "linear_x", PTP)

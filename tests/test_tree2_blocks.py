@@ -1,6 +1,7 @@
-"""The chosen design's layout as far as it is built: the floorplan (pure Python), the folded
-string's head order, the dog-bone device, the blocks' sign-off verdict (ladder.blocks) on
-recorded and damaged inputs, and the CI build's block results (make tree2-blocks)."""
+"""The chosen design's layout: the floorplan (pure Python), the folded string's head order, the
+dog-bone device, the whole ladder's sign-off verdict (ladder.blocks) on made-up and damaged
+inputs, the foot's channel router, the measured area row, extraction counts, and the CI build's
+sign-off results (make tree2-signoff)."""
 import json
 import os
 import subprocess
@@ -10,7 +11,7 @@ import pytest
 
 from conftest import ROOT, need
 from ladder import floorplan as F, blocks
-from ladder.tiles.folded_string import heads
+from ladder.tiles.tree2_array import heads
 
 T2B = os.path.join(ROOT, "build", "tree2_blocks")
 
@@ -96,101 +97,51 @@ def test_dog_bone_only_below_a_contacted_width():
     assert f2["width"] == pytest.approx(0.81 + 0.62 + 0.87)
 
 
-# ---- the verdict ----------------------------------------------------------------------------
+# ---- the whole ladder's sign-off verdict (ladder.blocks) -----------------------------------------
 
-def _res(drc_by=None, match=True, ring=True):
-    by = drc_by or {}
-    return (dict(violations=sum(by.values()), by_rule=by), dict(match=match, reasons=[] if match else ["x"]),
-            dict(ok=ring, reasons=[] if ring else ["no ring"]))
-
-
-def test_verdict_passes_clean_blocks():
-    for kind in blocks.KINDS:
-        ok, why, ant = blocks.verdict(*_res(), kind)
-        assert ok and not why and not ant
+def _res(drc=None, drc_wrap=None, lvs=True, lvs_wrap=True, ring=True, area="pass"):
+    d = lambda by: dict(violations=sum((by or {}).values()), by_rule=by or {})
+    m = lambda ok: dict(match=ok, reasons=[] if ok else ["x"])
+    return dict(drc=d(drc), drc_wrap=d(drc_wrap), lvs=m(lvs), lvs_wrap=m(lvs_wrap),
+                guardring=dict(ok=ring, reasons=[] if ring else ["no ring"]), area_check=dict(verdict=area))
 
 
-def test_antenna_items_counted_on_the_array_only():
-    ok, why, ant = blocks.verdict(*_res({"Ant.b_Metal3": 64}), "array")
-    assert ok and ant == {"Ant.b_Metal3": 64}
-    ok, why, _ = blocks.verdict(*_res({"Ant.b_Metal3": 64}), "string")
-    assert not ok
+def test_verdict_passes_a_clean_ladder():
+    assert blocks.verdict(_res()) == (True, [])
 
 
-@pytest.mark.parametrize("kind", blocks.KINDS)
-def test_one_item_or_one_term_fails(kind):
-    assert not blocks.verdict(*_res({"M1.b": 1}), kind)[0]
-    assert not blocks.verdict(*_res({"M1.b": 1, "Ant.b_Metal3": 3}), kind)[0]
-    assert not blocks.verdict(*_res(match=False), kind)[0]
-    assert not blocks.verdict(*_res(ring=False), kind)[0]
+@pytest.mark.parametrize("bad", [dict(drc={"M1.b": 1}), dict(drc={"Ant.b_Metal3": 1}),
+                                 dict(drc_wrap={"M2.b": 1}), dict(lvs=False), dict(lvs_wrap=False),
+                                 dict(ring=False), dict(area="fail")])
+def test_one_item_or_one_term_fails(bad):
+    ok, why = blocks.verdict(_res(**bad))
+    assert not ok and len(why) == 1
 
 
 def test_garbled_results_refused():
-    d, l, r = _res()
-    with pytest.raises(blocks.BlockError):
-        blocks.verdict(dict(violations=1, by_rule={}), l, r, "array")     # does not add up
-    with pytest.raises(blocks.BlockError):
-        blocks.verdict({}, l, r, "array")
-    with pytest.raises(blocks.BlockError):
-        blocks.verdict(d, {}, r, "array")
-    with pytest.raises(blocks.BlockError):
-        blocks.verdict(d, l, {}, "array")
-    with pytest.raises(blocks.BlockError):
-        blocks.verdict(d, l, r, "nokit")
-
-
-def _cli(tmp_path, files):
-    res = tmp_path / "blk" / "results"
-    res.mkdir(parents=True)
-    for name, text in files.items():
-        (res / f"{name}.json").write_text(text)
-    out = tmp_path / "o.json"
-    p = subprocess.run([sys.executable, "-m", "ladder.blocks", "--dir", str(tmp_path / "blk"), "--kind", "array",
-                        "--json", str(out)], cwd=ROOT, capture_output=True, text=True)
-    return p.returncode, (json.loads(out.read_text()) if out.exists() else None)
+    for name, broken in (("drc", dict(violations=1, by_rule={})), ("drc_wrap", {}), ("lvs", {}),
+                         ("lvs_wrap", {}), ("guardring", {}), ("area_check", dict(checks=[]))):
+        r = _res()
+        r[name] = broken
+        with pytest.raises(blocks.BlockError):
+            blocks.verdict(r)
 
 
 def test_cli_exit_codes(tmp_path):
-    d, l, r = (json.dumps(x) for x in _res())
-    assert _cli(tmp_path / "a", dict(drc=d, lvs=l, guardring=r))[0] == 0
-    bad = json.dumps(dict(violations=1, by_rule={"M2.d": 1}))
-    rc, out = _cli(tmp_path / "b", dict(drc=bad, lvs=l, guardring=r))
-    assert rc == 1 and out["ok"] is False
-    assert _cli(tmp_path / "c", dict(drc=d, lvs=l))[0] == 2                     # no guard-ring result
-    assert _cli(tmp_path / "d", dict(drc="{not json", lvs=l, guardring=r))[0] == 2
-
-
-# ---- the whole ladder's sign-off verdict -------------------------------------------------------
-
-def test_ladder_kind_has_no_antenna_exception_and_checks_the_wrapper():
-    ok, why, ant = blocks.verdict(*_res({"Ant.b_Metal3": 1}), "ladder")
-    assert not ok and ant
-    assert blocks.verdict_wrap(dict(violations=0, by_rule={}), dict(match=True)) == []
-    assert blocks.verdict_wrap(dict(violations=1, by_rule={"M1.b": 1}), dict(match=True))
-    assert blocks.verdict_wrap(dict(violations=0, by_rule={}), dict(match=False, reasons=["x"]))
-    with pytest.raises(blocks.BlockError):
-        blocks.verdict_wrap({}, dict(match=True))
-
-
-def test_ladder_cli_needs_the_wrapper_results(tmp_path):
-    d, l, r = (json.dumps(x) for x in _res())
-    res = tmp_path / "blk" / "results"
+    res = tmp_path / "l" / "results"
     res.mkdir(parents=True)
-    for name, text in dict(drc=d, lvs=l, guardring=r).items():
-        (res / f"{name}.json").write_text(text)
-    run = lambda: subprocess.run([sys.executable, "-m", "ladder.blocks", "--dir", str(tmp_path / "blk"),
-                                  "--kind", "ladder"], cwd=ROOT, capture_output=True, text=True).returncode
-    assert run() == 2                                          # no wrapper results
-    (res / "drc_wrap.json").write_text(d)
+    (res / "area.json").write_text(json.dumps(dict(taps=16, area_mm2=0.01)))
+    for name, d in _res().items():
+        (res / f"{name}.json").write_text(json.dumps(d))
+    run = lambda: subprocess.run([sys.executable, "-m", "ladder.blocks", "--dir", str(tmp_path / "l"),
+                                  "--json", str(tmp_path / "o.json")], cwd=ROOT,
+                                 capture_output=True, text=True).returncode
+    assert run() == 0 and json.loads((tmp_path / "o.json").read_text())["ok"] is True
     (res / "lvs_wrap.json").write_text(json.dumps(dict(match=False, reasons=["swap"])))
-    assert run() == 2                                          # no area cross-check
-    (res / "area_check.json").write_text(json.dumps(dict(verdict="pass")))
-    assert run() == 1                                          # the wrapper does not match
-    (res / "lvs_wrap.json").write_text(l)
-    assert run() == 0
-    (res / "area_check.json").write_text(json.dumps(dict(verdict="fail")))
-    assert run() == 1
-    (res / "area_check.json").write_text(json.dumps(dict(checks=[])))
+    assert run() == 1 and json.loads((tmp_path / "o.json").read_text())["ok"] is False
+    (res / "lvs_wrap.json").write_text("{not json")
+    assert run() == 2 and not (tmp_path / "o.json").exists()
+    (res / "lvs_wrap.json").unlink()
     assert run() == 2
 
 

@@ -39,7 +39,6 @@ import yaml
 
 from conftest import ROOT
 from test_faults import record, set_param, swap_subckt_ports
-from test_tree2_faults import read, um
 from test_gate_kickback_speccheck import _c2c, _kick
 from ladder import design, drc, floorplan, lvs, measure
 from ladder.design import tap_net
@@ -47,7 +46,7 @@ from ladder.tiles import geom as g, tree2_array
 
 # KLayout's default compare: every primary parameter equal within a RELATIVE 1e-6 of the two
 # values' mean (dbDeviceClass.cc, default_relative_tolerance); the kit's deck sets no tolerance
-# for rppd or the MOS devices (see tests/test_tree2_faults.py).
+# for rppd or the MOS devices.
 TOL_REL = 1e-6
 PAST, INSIDE = 1.0 + 1.5 * TOL_REL, 1.0 + 0.5 * TOL_REL
 WL_DEVICES = [("RRS100", "l"), ("MMTN1_2_100", "w")]    # an rppd segment; channel 2's level-1 nmos at tap 100
@@ -57,6 +56,16 @@ KEY_DEV, KEY_FACTOR = "MTN1_0_3", 1.5                    # channel 0's level-1 n
 DNL_SEG = "XRRS7"
 JOBS = 2                                                 # LVS / DRC runs at a time
 SIM_JOBS = min(3, len(os.sched_getaffinity(0)))
+
+
+def read(gds):
+    ly = db.Layout()
+    ly.read(gds)
+    return ly
+
+
+def um(v):
+    return int(round(v * 1000))
 
 
 def say(capsys, msg):

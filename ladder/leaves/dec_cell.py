@@ -6,16 +6,17 @@ Devices are the ones ladder.leaves.onehot_decoder (or .inverter) writes: MDN*/MD
 m), MDIN*/MDIP* (inverter); MIN*/MIP* (address inverter). Every size is the device's own (W of
 each Activ); L is the devices' (one L a cell).
 
-Cell frame (cell coordinates, um): x from 0 (P+ substrate tie) to width; y = 0 the bottom of
-every Activ (W upwards); gate pads below (NAND inputs at PAD_A or PAD_B, staggered on the
-series stack, so neighbouring gates' pads never meet); inputs leave downwards on Metal2 stubs
-from their pads; the outputs Y (inverter) and YB (NAND) run on Metal2 tracks Y_TRK and YB_TRK
-across the cell and leave upwards on Metal3 from OUT_X (cell-relative x of each). Supply rails
-across the top: VSS on Metal1 (RAIL_Y), VDD on Metal2 (the same y), so cells side by side join
-their rails. A P+ tie (VSS) at the left, an NWell tie (VDD) at the right, in every cell (LU.a,
-LU.b).
+Cell frame (cell coordinates, um): x from 0 (the P+ substrate tie, when drawn) to width; y = 0
+the bottom of every Activ (W upwards); gate pads below (NAND inputs at PAD_A or PAD_B, staggered
+on the series stack, so neighbouring gates' pads never meet); the caller takes the inputs from
+their pads. The outputs Y (inverter) and YB (NAND) run on Metal2 tracks (y_y, y_yb); the caller
+takes them from the x draw() returns (a Metal2 riser in the foot, a Via2 onto the line beside the
+array). Supply rails across the top (rail_y()): VSS on Metal1 and VDD on Metal2 or Metal3 (cells
+side by side join them), or both on Metal1, each over its half (vdd_layer "M1split", a cell
+alone). An NWell tie (VDD) at the right and, optionally, a P+ tie (VSS) at the left (LU.a, LU.b).
 
-draw() returns a dict: width, inputs [(net, x, y pad)], outputs {net: (x, y track)}, rail y.
+draw() returns a dict: width, inputs [(net, x, y pad)], outputs {net: (x, y track)} and the same
+by role ("Y", "YB"), the rails' y and x extents, the cell's top and bottom.
 """
 from ..tiles import geom as g
 
@@ -31,7 +32,7 @@ GAP = 0.21              # Act.b
 CELL_GAP = 0.31         # NWell edge to the next cell's P+ tie Activ (NW.c1 / NW.d margin)
 
 
-def _stack(cv, kind, x, w, l, gate_nets, contacts, pad_levels):
+def _stack(cv, x, w, l, gate_nets, contacts, pad_levels):
     """One Activ of w (y 0..w) with len(gate_nets) gates; contacts[j] (j = 0..n) says whether
     S/D region j (0 = left end) carries a contact column. Returns (x_end, gate xs, contact xs)."""
     n = len(gate_nets)
@@ -149,7 +150,7 @@ def draw(cv, devs, x0, y0, vdd_layer="M2", ptie=True, ntie=True, out_extra=0.0, 
         wn = wn.pop()
         order = list(range(n - 1, -1, -1))           # left to right: input n-1 .. input 0
         lev = [PAD_B if (n - 1 - j) % 2 == 0 else PAD_A for j in range(n)]
-        x_end, gxs, xc = _stack(k, "n", x, wn, l, [nn[m].terms[1] for m in order],
+        x_end, gxs, xc = _stack(k, x, wn, l, [nn[m].terms[1] for m in order],
                                 [True] + [False] * (n - 1) + [True], lev)
         vss_cols.append(xc[0])
         yb_cols.append(xc[n])
@@ -157,14 +158,14 @@ def draw(cv, devs, x0, y0, vdd_layer="M2", ptie=True, ntie=True, out_extra=0.0, 
             gx_nand[("n", m)] = (gxs[j], lev[j])
         x = round(x_end + GAP, 4)
     # inverter nmos: [VSS | Y]
-    _, gxs, xc = _stack(k, "n", x, inv_n.w, l, [y_in], [True, True], [PAD_A])
+    _, gxs, xc = _stack(k, x, inv_n.w, l, [y_in], [True, True], [PAD_A])
     vss_cols.append(xc[0])
     y_cols = [xc[1]]
     gx_in = gxs[0]
     x = round(x + 2 * g.SD_EXT + l + g.PAIR_GAP, 4)
     xp0 = x
     # inverter pmos: [Y | VDD]
-    x_end, gxs, xc = _stack(k, "p", x, inv_p.w, l, [y_in], [True, True], [PAD_A])
+    x_end, gxs, xc = _stack(k, x, inv_p.w, l, [y_in], [True, True], [PAD_A])
     y_cols.append(xc[0])
     vdd_cols.append((xc[1], inv_p.w))
     gx_ip = gxs[0]
@@ -175,7 +176,7 @@ def draw(cv, devs, x0, y0, vdd_layer="M2", ptie=True, ntie=True, out_extra=0.0, 
         if len(wp) != 1:
             raise ValueError("one W for the NAND's pmos")
         wp = wp.pop()
-        x_end, gxs, xc = _stack(k, "p", x, wp, l, [pp[m].terms[1] for m in range(n)], [True] * (n + 1),
+        x_end, gxs, xc = _stack(k, x, wp, l, [pp[m].terms[1] for m in range(n)], [True] * (n + 1),
                                 [PAD_A] * n)
         for j, xcj in xc.items():
             if j % 2 == 0:
@@ -221,14 +222,12 @@ def draw(cv, devs, x0, y0, vdd_layer="M2", ptie=True, ntie=True, out_extra=0.0, 
         k.box("M1", x_vdd_beg, ry - 0.15, width, ry + 0.15)     # VDD rail (pmos part)
     else:
         k.box("M1", 0.0, ry - 0.15, width, ry + 0.15)            # VSS rail
-    if vdd_layer == "M1split":
-        pass
-    elif vdd_layer == "M3":
-        k.box("M3", 0.0, ry - 0.15, width, ry + 0.15)
-        for xc_, top in vdd_cols:
-            k.box("M2", xc_ - 0.145, ry - 0.15, xc_ + 0.145, ry + 0.15)
-    else:
-        k.box("M2", 0.0, ry - 0.15, width, ry + 0.15)
+        if vdd_layer == "M3":
+            k.box("M3", 0.0, ry - 0.15, width, ry + 0.15)
+            for xc_, top in vdd_cols:
+                k.box("M2", xc_ - 0.145, ry - 0.15, xc_ + 0.145, ry + 0.15)
+        else:
+            k.box("M2", 0.0, ry - 0.15, width, ry + 0.15)
     # the inverter's gates joined in Metal1 at the pad level (and to the series stack's drain)
     xa = yb_cols[0] if n else gx_in
     if n:

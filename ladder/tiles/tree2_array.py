@@ -22,7 +22,6 @@ strings; top: above the last row, across the two columns' switches).
 from .. import floorplan
 from ..leaves import rppd_segment, tap_switch
 from . import geom as g
-from .folded_string import units, heads
 
 ROW = 3.78                 # row pitch: 9 Metal3 tracks
 TAP_Y = 1.82               # the row's tap line (on the switch bridge), from the row centre
@@ -40,6 +39,50 @@ PAIR_TIE_X = 2.76          # NWell tie Activ left edge in the pair
 PT_GAP = 0.21              # Act.b around the P+ strip
 TRACK = 0.42
 OUTER_DX = 0.20            # the tap's Via1 on the bridge, in from the outer column (V1.c1 endcap)
+
+
+# ---- the string's units and heads -----------------------------------------------------------
+
+def head_pitch(layout, w, l):
+    c = rppd_segment.pcell(layout, w, l)
+    _, lo, hi = rppd_segment.head_geometry(c, layout)
+    return round(hi - lo, 4), lo
+
+
+def units(design, grp, G):
+    """The string units of group grp in string order: [(device, net_a, net_b)] where a is the
+    entry-side net. Dummies count as units."""
+    segs = {d.where["slot"]: d for d in design.devices if d.leaf == "rppd_segment"}
+    dums = {d.name: d for d in design.devices if d.leaf == "dummy_segment"}
+    n = design.taps
+    out = []
+    if grp == 0:
+        d = dums["RDN"]
+        out.append((d, d.terms[0], d.terms[0]))
+    for k in range(grp * G, min(grp * G + G, n - 1)):
+        d = segs[k]
+        out.append((d, d.terms[0], d.terms[1]))
+    if grp == G - 1:
+        d = dums["RDP"]
+        out.append((d, d.terms[0], d.terms[0]))
+    return out
+
+
+def heads(us, m):
+    """Head nets in string order for the units `us` of m fingers each: [net, ...] and, per unit,
+    the index of its first head. m odd: the unit's heads alternate a, b, a, b ..."""
+    if m % 2 != 1:
+        raise ValueError(f"RPPD_M = {m}: the folded string needs an odd finger count")
+    nets, first = [], []
+    for i, (d, a, b) in enumerate(us):
+        if i == 0:
+            nets.append(a)
+        elif nets[-1] != a:
+            raise ValueError(f"{d.name}: enters on {a}, the string is at {nets[-1]}")
+        first.append(len(nets) - 1)
+        for f in range(m):
+            nets.append(b if f % 2 == 0 else a)
+    return nets, first
 
 
 STRAP_EDGE = 0.30          # strap to the body's edge
@@ -87,9 +130,9 @@ class ArrayInfo:
     pass
 
 
-def _string_column(cv, pc, ylo, pitch, design, grp, G, W, M, mirror, x_str, tap_index):
-    """Draw group grp's string stack in the column (x_str = body's left edge in column coordinates
-    before mirroring is applied by the caller: we draw unmirrored and mirror the whole column).
+def _string_column(cv, pc, ylo, pitch, design, grp, G, W, M, x_str, tap_index):
+    """Draw group grp's string stack in the column (x_str = the body's left edge in column
+    coordinates; the caller mirrors the whole column when it must).
     Returns {tap k: (sense y)}, the column's end heads and the bridge extents."""
     us = units(design, grp, G)
     up = floorplan.upward(grp)
@@ -152,6 +195,33 @@ def _string_column(cv, pc, ylo, pitch, design, grp, G, W, M, mirror, x_str, tap_
 OUT_Y = {0: 1.40, 1: 0.98, 2: 0.56, 3: 0.14}     # row -1: OUT<c> lines, from the row centre
 
 
+def _switch(cv, pr, c, px, yc, row, outer):
+    """Channel c's transmission gate (pr: {"n": nmos, "p": pmos}) in the row centred at yc: in
+    its pair (px: the pairs' origins; the odd channel mirrored), a Via1 and Metal2 pad on each
+    gate pad, a Via1 on the plate, a Via1 and wide Metal2 pad on the bridge of the outer column.
+    outer: the terminal on the outer column ("a": the tap, level 1; "y": OUT, level 2).
+    Returns the gates [(device, x, y pad)], the plate's x and the outer pad's x."""
+    n, p_ = pr["n"], pr["p"]
+    pair, side = divmod(c, 2)
+    xo = px[pair] if side == 0 else round(px[pair] + PAIR_W, 4)
+    tap_switch.draw(cv, n, p_, xo, yc, mirror=bool(side), outer=outer,
+                    plate_track=g.T_IN, outer_track=g.T_TAP, row=row)
+    G_ = tap_switch.geometry(n.w, p_.w, n.l)
+    sx = -1 if side else 1
+    gates = []
+    for dev, gx, pad in ((n, G_["gx_n"], G_["pad_n"]), (p_, G_["gx_p"], G_["pad_p"])):
+        xg, yp = round(xo + sx * gx, 4), round(yc + pad, 4)
+        cv.stack1(xg, yp)
+        gates.append((dev, xg, yp))
+    xpl = round(xo + sx * G_["plate_x"], 4)
+    cv.via1(xpl, round(yc + 0.47, 4))
+    xou = round(xo + sx * (G_["outer_x"] + OUTER_DX), 4)
+    yt = round(yc + TAP_Y, 4)
+    cv.via1(xou, yt)
+    cv.box("M2", xou - 0.25, yt - 0.145, xou + 0.25, yt + 0.145)
+    return dict(gates=gates, plate=xpl, outer=xou)
+
+
 def build(layout, design, name, order="serpentine", level2=False):
     """Draw the tap array of `design` (arch tree2) as cell `name`. Returns a geom.Tile whose
     ports hold the rails (VREFN, VREFP: Metal2 to the foot), the buses (Metal2 to the foot),
@@ -162,9 +232,7 @@ def build(layout, design, name, order="serpentine", level2=False):
     s = design.sizes
     W, L, M = s["RPPD_W"], s["RPPD_L"], int(s.get("RPPD_M", 1))
     G = floorplan.groups(design.taps)
-    colp = floorplan.column_of_group(design.taps, order)
     pc = rppd_segment.pcell(layout, W, L)
-    from .folded_string import head_pitch
     pitch, ylo = head_pitch(layout, W, L)
     if M * pitch > ROW - 0.6 + 1e-9:
         raise ValueError(f"{M} fingers of {pitch} um exceed the row pitch {ROW} um")
@@ -185,7 +253,6 @@ def build(layout, design, name, order="serpentine", level2=False):
     x_tr0 = round(x_jog + 0.145 + 0.21 + 0.1 + 0.3, 4)   # first track (clear of the jog's pad)
     x_sw = lambda ntr: round(x_tr0 + ntr * TRACK + 0.6, 4)   # first pair's origin (nmos Activ)
     col_w = {}
-    cols = {}
     for grp in range(G):
         ntr = 0 if floorplan.upward(grp) else n_tracks
         xs0 = x_sw(ntr)
@@ -204,12 +271,12 @@ def build(layout, design, name, order="serpentine", level2=False):
             x = round(x + col_w[grp], 4)
             xpos[grp] = (x, True)               # mirrored: origin at its right edge
             x = round(x + gap_s, 4)
-    ends, tapx, senses = {}, {}, {}
-    bus_x, tie_x, lines_x, rails = {}, [], [], {}
+    ends, tapx = {}, {}
+    bus_x, tie_x, rails = {}, [], {}
     for grp in range(G):
         cell = layout.create_cell(f"{name}_col{grp}")
         cv = g.Canvas(layout, cell)
-        sense, e, xs = _string_column(cv, pc, ylo, pitch, design, grp, G, W, M, False, 0.0, tap_index)
+        sense, e, xs = _string_column(cv, pc, ylo, pitch, design, grp, G, W, M, 0.0, tap_index)
         up = floorplan.upward(grp)
         ntr = 0 if up else n_tracks
         xs0 = x_sw(ntr)
@@ -246,67 +313,28 @@ def build(layout, design, name, order="serpentine", level2=False):
                 continue
             yc = row_y(i)
             for c in range(4):
-                pr = l1[k][c]
-                n, p_ = pr["n"], pr["p"]
-                pair, side = divmod(c, 2)
-                if side == 0:
-                    xo = px[pair]
-                    ps = tap_switch.draw(cv, n, p_, xo, yc, mirror=False, outer="a",
-                                         plate_track=g.T_IN, outer_track=g.T_TAP, row=i)
-                else:
-                    xo = round(px[pair] + PAIR_W, 4)
-                    ps = tap_switch.draw(cv, n, p_, xo, yc, mirror=True, outer="a",
-                                         plate_track=g.T_IN, outer_track=g.T_TAP, row=i)
-                G_ = tap_switch.geometry(n.w, p_.w, n.l)
-                sx = -1 if side else 1
-                xg_n = round(xo + sx * G_["gx_n"], 4)
-                xg_p = round(xo + sx * G_["gx_p"], 4)
-                xpl = round(xo + sx * G_["plate_x"], 4)
-                xou = round(xo + sx * (G_["outer_x"] + OUTER_DX), 4)
-                # gates: Via1 + Metal2 pad on the gate pad, a stub to the line, Via2
-                for xg, yp, sd in ((xg_n, yc + G_["pad_n"], "n"), (xg_p, yc + G_["pad_p"], "p")):
-                    yl = line_y(i, sd, c)
-                    cv.stack1(xg, yp)
+                sw = _switch(cv, l1[k][c], c, px, yc, i, outer="a")
+                # gates: a stub from each gate pad's Metal2 to its line, Via2
+                for dev, xg, yp in sw["gates"]:
+                    yl = line_y(i, "n" if dev.model.endswith("nmos") else "p", c)
                     cv.vline("M2", xg, yp, yl)
                     cv.via2(xg, yl)
-                # plate to the bus (Via1 on the plate; the bus is drawn below)
-                cv.via1(xpl, round(yc + 0.47, 4))
-                bus_x[(c, grp)] = xpl
-                # outer (tap): Via1 on the bridge, a wide Metal2 pad, Via2 to the tap line
-                yt = tap_y(i)
-                cv.via1(xou, yt)
-                cv.box("M2", xou - 0.25, yt - 0.145, xou + 0.25, yt + 0.145)
-                cv.via2(xou, yt)
-                xo_list.append((i, xou))
+                bus_x[(c, grp)] = sw["plate"]
+                cv.via2(sw["outer"], tap_y(i))                 # the outer column (tap) on the tap line
+                xo_list.append((i, sw["outer"]))
         # level 2 (row -1): the group's bus on the plate (the bus track runs on down), OUT<c> on
         # the outer columns through a Metal2 stub down to its line, gates left for the foot
         g2 = []
         if level2:
             yc = row_y(-1)
             for c in range(4):
-                pr = l2[grp][c]
-                n, p_ = pr["n"], pr["p"]
-                pair, side = divmod(c, 2)
-                xo = px[pair] if side == 0 else round(px[pair] + PAIR_W, 4)
-                tap_switch.draw(cv, n, p_, xo, yc, mirror=bool(side), outer="y",
-                                plate_track=g.T_IN, outer_track=g.T_TAP, row=-1)
-                G_ = tap_switch.geometry(n.w, p_.w, n.l)
-                sx = -1 if side else 1
-                xpl = round(xo + sx * G_["plate_x"], 4)
-                if abs(xpl - bus_x[(c, grp)]) > 1e-6:
+                sw = _switch(cv, l2[grp][c], c, px, yc, -1, outer="y")
+                if abs(sw["plate"] - bus_x[(c, grp)]) > 1e-6:
                     raise ValueError(f"level-2 switch of channel {c}, group {grp}: plate off its bus")
-                cv.via1(xpl, round(yc + 0.47, 4))
-                xou = round(xo + sx * (G_["outer_x"] + OUTER_DX), 4)
-                yt = tap_y(-1)
-                cv.via1(xou, yt)
-                cv.box("M2", xou - 0.25, yt - 0.145, xou + 0.25, yt + 0.145)
-                yo = round(yc + OUT_Y[c], 4)
-                cv.vline("M2", xou, yo, yt)
-                cv.via2(xou, yo)
-                for dev, xg, yp in ((n, round(xo + sx * G_["gx_n"], 4), yc + G_["pad_n"]),
-                                    (p_, round(xo + sx * G_["gx_p"], 4), yc + G_["pad_p"])):
-                    cv.stack1(xg, round(yp, 4))
-                    g2.append((dev.terms[1], xg, round(yp, 4)))
+                yo = round(yc + OUT_Y[c], 4)                   # OUT<c>: a stub down to its line
+                cv.vline("M2", sw["outer"], yo, tap_y(-1))
+                cv.via2(sw["outer"], yo)
+                g2 += [(dev.terms[1], xg, yp) for dev, xg, yp in sw["gates"]]
         # tap lines of the column's rows: Metal3 from the tap's pick-up to the last switch
         for i in range(G):
             k = grp * G + i
@@ -392,7 +420,6 @@ def build(layout, design, name, order="serpentine", level2=False):
     t.gate_pins = gate_pins
     t.strip_lo = round((row_y(-1) if level2 else row_y(0)) - 1.6, 4)
     if level2:
-        from ..leaves import onehot_decoder as od  # noqa: F811
         t.out_lines = [(f"OUT{c}", round(row_y(-1) + OUT_Y[c], 4)) for c in range(4)]
         for net, y in t.out_lines:
             tv.box("M3", xl, y - g.MN_W / 2, xr, y + g.MN_W / 2)

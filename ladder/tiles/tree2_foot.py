@@ -84,9 +84,8 @@ def build(cv, design, arr, x_start, x_end, reserve=(), side=None):
     address inverters). x_start: the foot's left end; x_end: None (as far as the cells need) or
     a limit. reserve: x ranges kept free of cells (the rails' Metal2 going down). Without a side
     the low bits' SB nets leave the foot as pins. Returns a dict: pins, rails' y, the bottom."""
-    from . import tree2_array as ta
     from ..leaves import tree2
-    G, lb = tree2.split(design.taps)
+    lb = tree2.split(design.taps)[1]
     gate_pins = arr.gate_pins                       # (net, x, y pad) of the level-2 gates
     pad_bot = min(y for _, _, y in gate_pins) - 0.25
     y_t0 = round(pad_bot - CH_TOP_GAP, 4)           # first channel track

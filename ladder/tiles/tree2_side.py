@@ -48,7 +48,6 @@ def build(layout, cv, design, x_right, name):
     sub_w = round(0.6 + wcell + 0.5 + ntr * TRACK + 0.5 + wcell + 0.6, 4)
     x_left = round(x_right - 4 * sub_w, 4)
     verticals, cell_ranges, line_starts = [], [], {}
-    low_y = {}
     low_side = 1e9
     y_top = row_y(G - 1) + ROW
     for c in range(4):
@@ -109,7 +108,6 @@ def build(layout, cv, design, x_right, name):
                 xs_ = [p[0] for p in by[net]] + [xt]
                 cv.box("M1", min(xs_) - 0.145, yj - 0.105, max(xs_) + 0.145, yj + 0.105)
                 cv.via1(xt, yj)
-                low_y[net] = min(low_y.get(net, yj), yj)
                 low_side = min(low_side, yj - 0.145)
         # the tracks: from the top cell down (the caller runs them on into the foot)
         for net, x in list(tracks.items()) + [("VDD", x_vdd0), ("VDD", x_vdd1)]:

@@ -44,9 +44,9 @@ def build(design, order="serpentine"):
     bb = top.dbbox()
     ix1, iy1 = g.on_grid(bb.left - RING_GAP, up=False), g.on_grid(bb.bottom - RING_GAP, up=False)
     ix2, iy2 = g.on_grid(bb.right + RING_GAP), g.on_grid(bb.top + RING_GAP)
-    X1, Y1, X2, Y2 = guard_ring.draw(cv, ix1, iy1, ix2, iy2)
+    X1, Y1, X2, _ = guard_ring.draw(cv, ix1, iy1, ix2, iy2)
     E = g.PSD_C1
-    BX1, BY1, BX2 = X1 - E, Y1 - E, X2 + E
+    BY1, BX2 = Y1 - E, X2 + E
     ry = foot["rail_y"]
     x_row_end = max(xr, foot["x_end"])
     cv.box("M1", ix1 - 0.01, ry - 0.15, side["x_left"] + 0.01, ry + 0.15)      # VSS rail into the ring
@@ -60,7 +60,7 @@ def build(design, order="serpentine"):
     for net, (x, y0) in arr.rails.items():                  # the rails: wide Metal2 to the foot edge
         cv.box("M2", x - RAIL_W / 2, BY1, x + RAIL_W / 2, y0)
         pins[net] = ("M2", x - RAIL_W / 2, BY1, x + RAIL_W / 2, BY1 + 0.5)
-    for net, (metal, x, yb) in foot["ports"].items():
+    for net, (_, x, yb) in foot["ports"].items():
         cv.box("M2", x - g.MN_W / 2, BY1, x + g.MN_W / 2, yb + 0.01)
         pins[net] = ("M2", x - g.MN_W / 2, BY1, x + g.MN_W / 2, BY1 + 0.5)
     pins["VSS"] = ("M1", X1 + 0.5, BY1, X1 + 1.1, Y1 + guard_ring.RING_W)

@@ -62,7 +62,6 @@ The sign-off steps run in parallel over the cores (`make -j`); each ngspice run 
 | guardring | `ladder.guardring` (the project's own KLayout Python check, read flat from the GDS) | five checks, each run and passed: every device (MOS gates, rppd bodies) inside one closed P+ substrate-tie ring (Activ and pSD outside NWell, carrying Cont); the ring never narrower than the leaf's 0.36 um tie (one contact 0.16 + 2 x 0.07 enclosure = 0.30 at least); walking each side, no stretch without Cont over 0.50 um (drawn pitch 0.34 + one contact 0.16: the drawn ring shows at most 0.38, one missing contact 0.52); Metal1 over the ring an unbroken closed loop over every contact; a Metal1 "VSS" label, and no other, on the ring's Metal1. Exit 1 on any failure (an empty layer, no ring, an exception), 2 on a missing, empty or garbled GDS |
 | area-check | `ladder.area` | the GDS bounding box (gdstk), the LEF SIZE and `results/area.json` agree within 1e-6 (area, width and height); the leaf footprints of every device in `design.json` sum to at most the GDS area, and GDS / footprint sum lies in 2.0..4.5 for the binary design (measured 2.847 / 2.940 / 3.274 at 16 / 64 / 256 taps, so a factor 2 in the box or the sum, either way, falls outside: 1.42..1.64 or 5.69..6.55); for the chosen design (arch tree2) each decoder line and address inverter counts as one drawn decoder cell (`tests/cases/leaf_footprints.json`, `dec_cell`), and the band is 2.1..4.2 (measured 3.485 / 2.974 / 2.552 at 16 / 64 / 256 taps: a factor 2 either way gives 1.28..1.74 or 5.10..6.97); a size not in the table is refused |
 | tree2-signoff | `ladder compile --arch tree2`, then `ladder.drc`, `ladder.lvs` (ladder and wrapper), `ladder.guardring`, `ladder.blocks` | the chosen design laid out whole at 16, 64 and 256 taps: DRC zero on the ladder and its wrapper (antenna included), LVS match on both, guard ring passes; a step that leaves no result file fails the ladder; the 256-tap GDS bounding box is the binding area row (the unmet list reads it) |
-| tree2-blocks (by hand) | `ladder.string_block`, then the same checks | the first step's folded string block and tap array block (on the tap array the antenna items are counted apart: its gates hang on decoder lines that are ports of the block) |
 | sizing-check | `ladder.sizing_check`: ngspice on the chosen design and the half-switch one at 64 taps (netlists only) | runs to the end and writes every comparison of the sizing model with ngspice; `tests/test_sizing.py` fails on any miss (current and R_th 2 %, path Ron 10 %, recovery 30 %, sigma of INL within its 40-sample bound) |
 
 Sizing targets, run from the command line (CI does not run them): `make sizing` (the candidate table `reports/sizing.md`
@@ -261,10 +260,6 @@ code's segment model must take the drawn segment (or the segment be drawn anothe
 the 256-tap rows are judged on the extracted netlist; that is the next issue's (the 256-tap
 sign-off after extraction), and tree2_pex16 stays on the unmet list until then.
 
-The string block and the tap array block of the first step (`python -m ladder string [--array]
---taps N`, `make tree2-blocks`) are kept as commands and their planted faults as tests
-(`tests/test_tree2_faults.py`); CI signs off the whole ladder instead.
-
 The second segment order (interleaved) exists as positions only (gradient bench below), not
 drawn: its turnarounds join columns far apart, each a plate as long as the array is wide.
 
@@ -314,13 +309,7 @@ is 0.18 um; the control copy at 0.18 um is clean); one string segment doubled in
 row fails); one key device drawn 1.5 times as wide in the layout only (LVS fails); the chosen
 design's tap switches at half width (the 256-tap recovery row fails at ss, 1.08 V: 10.81 ns);
 the guard ring not drawn (`tests/patches/guard_ring_removed.patch` on a copy: the guard-ring check
-finds no closed ring, `tests/test_guardring.py`). On the chosen design's tap array block
-(`tests/test_tree2_faults.py`): at 256 taps, an rppd L and a level-1 nmos W in a copy of the
-netlist changed by a factor 1 + 1.5e-6 fail LVS and 1 + 0.5e-6 still match (the kit's deck sets
-no tolerance for rppd or MOS, so KLayout's relative 1e-6 applies); two ports swapped in the
-block's .SUBCKT line fail through a wrapper that calls the block by position (a plain LVS pairs
-top pins by name and still matches); at 16 taps, tap line T3 labelled "T5" fails (labelled "T3"
-it matches), T3's line cut between its switches fails, and a Metal3 bridge from T3 to T7 fails.
+finds no closed ring, `tests/test_guardring.py`).
 The same fixed list on the chosen design's whole ladder (`tests/test_tree2_ladder_faults.py`):
 at 256 taps an rppd L and a level-1 nmos W past the tolerance (1 + 1.5e-6 fails, 1 + 0.5e-6
 matches) and two ports swapped in the .SUBCKT line (through ladder256_wrap, caught by position);
@@ -352,10 +341,11 @@ passes, 0.505 um fails); the VSS label off the ring, or another label on it, fai
 moved outside fails; a missing, empty, garbled or truncated GDS exits 2 (`tests/test_guardring.py`).
 The area check: a halved or doubled bounding box, LEF SIZE or footprint table, and each input
 missing or garbled, fail, each limit just past and just inside with its values in both orders
-(`tests/test_area.py`). The blocks' verdict (`ladder.blocks`): one DRC item, an antenna item on
-the string block, an LVS mismatch or a failing ring each fail; garbled results exit 2; the CI
-build's four blocks are signed off and the tap array's GDS carries no text but its ports
-(`tests/test_tree2_blocks.py`). The gradient bench: numpy against a hand case and against
+(`tests/test_area.py`). The whole ladder's verdict (`ladder.blocks`): one DRC item on the
+ladder or its wrapper (an antenna item too), an LVS mismatch of either, a failing ring or a
+failing area cross-check each fail alone; a garbled or missing result exits 2; the CI build's
+ladders at 16, 64 and 256 taps are signed off with the device counts the compiler writes, and
+their GDS carries no text but the ports' (`tests/test_tree2_blocks.py`). The gradient bench: numpy against a hand case and against
 ngspice, a factor 2 in the gradient or the body share and the other order's figures caught
 (`tests/test_gradient.py`).
 
