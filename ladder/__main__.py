@@ -16,7 +16,7 @@ def main(argv=None):
     c.add_argument("--kit", default=kit.KIT, help="process kit under PDK_ROOT (only ihp-sg13g2)")
     c.add_argument("--no-layout", action="store_true", help="netlists and symbol only")
     c.add_argument("--arch", default="binary", help=f"architecture, one of {D.ARCHS} (default binary; "
-                   "tree2 has no layout yet: give --no-layout)")
+                   "tree2: the chosen design, laid out by ladder/tiles/tree2_tile.py)")
     a = ap.parse_args(argv)
     try:
         taps = D.check_taps(a.taps)

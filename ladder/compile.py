@@ -4,8 +4,8 @@ Writes into OUT: <cell>.sim.spice (simulation form), <cell>.lvs.spice (LVS form)
 <cell>_wrap.lvs.spice (wrapper by position), <cell>.gds and <cell>_wrap.gds (klayout -zz with
 the kit's PCells), <cell>.lef, <cell>.sym (xschem), design.json and results/area.json.
 A refused tap count writes nothing.
-arch "tree2" (netlist only): its layout is not built yet, so it compiles with layout=False only
-(asked for a layout it is refused before anything is written).
+arch "tree2" (the chosen design): its layout is drawn by ladder/tiles/tree2_tile.py; an arch with
+no layout (none today, LAYOUT_ARCHS) is refused before anything is written when a layout is asked.
 """
 import json
 import os

@@ -8,7 +8,7 @@ Topology (N taps, B = log2 N select bits, four channels c = 0..3):
   * channel c: B address inverters (SEL<c>_<b> -> SB<c>_<b>) and a binary tree of
     transmission gates; level 0 has one gate per tap, level l joins pairs of level l-1 nodes;
     gate j of level l is on when bit l of the address equals j mod 2.
-That is arch "binary" (the default). Arch "tree2" (ladder.leaves.tree2; netlist only) keeps the
+That is arch "binary" (the default). Arch "tree2" (ladder.leaves.tree2; laid out by ladder.tiles.tree2_tile) keeps the
 ports, the string and the address inverters and replaces each channel's tree by one-hot decoders
 and a two-level tree of sqrt(N) groups of sqrt(N) taps.
 """

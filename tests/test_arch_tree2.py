@@ -1,4 +1,4 @@
-"""Arch "tree2" (netlist only): a two-level tree of sqrt(N) groups of sqrt(N) taps per channel,
+"""Arch "tree2": a two-level tree of sqrt(N) groups of sqrt(N) taps per channel,
 one-hot decoders drawn from transistors; and the binary design unchanged beside it.
 
 Device count (N taps, B = log2 N select bits, G = sqrt(N) taps per group, four channels):

@@ -1,4 +1,4 @@
-"""Leaf: one-hot decoder of some address bits, drawn from transistors (netlist only for now).
+"""Leaf: one-hot decoder of some address bits, drawn from transistors (the layout: ladder.leaves.dec_cell).
 
 Line i = 0 .. 2^n - 1 (n = len(bits)): a static CMOS NAND of the select nets (SEL<c>_<b> where
 bit m of i is 1, SB<c>_<b> where it is 0; b = bits[m]) -> D<w>B<c>_<i> (active low), then an

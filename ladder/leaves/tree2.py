@@ -1,4 +1,4 @@
-"""Leaf: one channel of the two-level tree ("tree2"; netlist only, its layout comes later).
+"""Leaf: one channel of the two-level tree ("tree2"; laid out by ladder.tiles.tree2_tile).
 
 N taps in G = sqrt(N) groups of G (16 -> 4x4, 64 -> 8x8, 256 -> 16x16). The low address bits
 b < log2(G) pick the tap inside its group (line i), the high bits the group g; tap k = g*G + i.
