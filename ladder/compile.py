@@ -9,6 +9,7 @@ no layout (none today, LAYOUT_ARCHS) is refused before anything is written when 
 """
 import json
 import os
+import shutil
 import subprocess
 import time
 
@@ -38,12 +39,13 @@ def write(path, text):
 
 
 def draw_gds(taps, out, kit_name=kit.KIT, timeout=1800, arch="binary"):
-    env = kit.klayout_env(kit_name)
+    env = kit.klayout_env(os.path.join(out, "tmp"), kit_name)
     cmd = [kit.tool("klayout"), "-zz", "-r", os.path.join(HERE, "layout_main.py"),
            "-rd", f"taps={taps}", "-rd", f"out={os.path.abspath(out)}", "-rd", f"arch={arch}"]
     p = subprocess.run(cmd, env=env, capture_output=True, text=True, timeout=timeout)
     if p.returncode != 0 or "ERROR" in p.stdout + p.stderr:
         raise CompileError(f"layout failed (klayout exit {p.returncode}):\n{p.stdout[-2000:]}{p.stderr[-2000:]}")
+    shutil.rmtree(os.path.join(out, "tmp"), ignore_errors=True)
 
 
 def check_span(d, spec_path=None):

@@ -71,7 +71,7 @@ def run(gds, top, run_dir, timeout=1800):
            f"--topcell={top}", "--no_density", "--antenna"]
     t0 = time.time()
     with open(os.path.join(run_dir, "run_drc.out.log"), "w") as fh:
-        p = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, env=kit.klayout_env(), timeout=timeout)
+        p = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, env=kit.klayout_env(os.path.join(run_dir, "tmp")), timeout=timeout)
     dt = time.time() - t0
     stem = f"{os.path.splitext(os.path.basename(gds))[0]}_{top}"
     check_logs(run_dir, stem)

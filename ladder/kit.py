@@ -47,8 +47,14 @@ def python_exe():
     return p
 
 
-def klayout_env(kit=KIT):
+def klayout_env(tmpdir, kit=KIT):
+    """Environment of one KLayout process. tmpdir is the process's own TMPDIR: the kit's PCell
+    library writes its preprocessed modules to the temporary directory under fixed names
+    (e.g. via_stack_code_pre.py) and removes them, so two KLayout processes sharing one /tmp race
+    (seen in CI under make -j8: FileNotFoundError, the library not loaded)."""
+    os.makedirs(tmpdir, exist_ok=True)
     env = dict(os.environ)
     env["KLAYOUT_PATH"] = tech("klayout", kit=kit)
     env["PDK"] = kit
+    env["TMPDIR"] = os.path.abspath(tmpdir)
     return env

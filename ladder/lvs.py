@@ -134,7 +134,7 @@ def run(gds, netlist, top, run_dir, timeout=1800):
            f"--run_dir={os.path.abspath(run_dir)}", "--run_mode=deep", f"--topcell={top}"]
     t0 = time.time()
     with open(os.path.join(run_dir, "run_lvs.out.log"), "w") as fh:
-        p = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, env=kit.klayout_env(), timeout=timeout)
+        p = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, env=kit.klayout_env(os.path.join(run_dir, "tmp")), timeout=timeout)
     dt = time.time() - t0
     stem = os.path.splitext(os.path.basename(gds))[0]
     logp, dbp, cirp = (os.path.join(run_dir, stem + e) for e in (".log", ".lvsdb", "_extracted.cir"))

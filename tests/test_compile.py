@@ -211,3 +211,28 @@ def test_readme_tree2_device_counts_are_the_compilers():
     assert (f"writes {len(mos):,} MOS ({tg:,} transmission gates, {lines} decode lines of a NAND4 and an "
             f"inverter, {inv} address inverters) plus {rppd} rppd") in text
 
+
+
+def test_each_klayout_process_has_its_own_tmpdir(tmp_path):
+    """The kit's PCell library writes fixed-name files (via_stack_code_pre.py) to the temporary
+    directory and removes them; KLayout processes run side by side (make -j) must not share it."""
+    from ladder import kit
+    a, b = (kit.klayout_env(str(tmp_path / n)) for n in ("a", "b"))
+    assert a["TMPDIR"] != b["TMPDIR"]
+    assert all(os.path.isdir(e["TMPDIR"]) for e in (a, b))
+    assert a["TMPDIR"] != os.environ.get("TMPDIR", "/tmp")
+
+
+def test_two_layouts_drawn_side_by_side(tmp_path):
+    """Two compiles at once (as make -j8 runs them) both draw their GDS: the race on the kit's
+    temporary module file failed CI once (the SG13_dev library not found in one of them)."""
+    import concurrent.futures as cf
+    from ladder import compile as C
+    outs = [tmp_path / f"c{i}" for i in range(4)]
+    for o in outs:
+        o.mkdir()
+    with cf.ThreadPoolExecutor(4) as ex:
+        list(ex.map(lambda o: C.draw_gds(16, str(o), arch="tree2"), outs))
+    for o in outs:
+        assert (o / "ladder16.gds").stat().st_size > 0
+        assert not (o / "tmp").exists()
