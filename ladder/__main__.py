@@ -3,8 +3,48 @@
 import argparse
 import os
 import sys
+import tempfile
 
 from . import design as D, kit
+
+
+def out_problem(out):
+    """Why the output folder cannot be used (None when it can): a file, a path under a file, or a
+    folder this process cannot create or write into (tried: the folder made and a probe file
+    written and removed; a folder made by the try is removed again when it fails, so a refused
+    --out leaves nothing behind). Checked before anything is written."""
+    p = os.path.abspath(out)
+    if os.path.exists(p) and not os.path.isdir(p):
+        return "is a file, not a folder"
+    q = p
+    while not os.path.exists(q):
+        parent = os.path.dirname(q)
+        if parent == q:
+            break
+        q = parent
+    if not os.path.isdir(q):
+        return f"lies under a file ({q})"
+    from .views.symbol import PATH_OK
+    if not PATH_OK.fullmatch(p):
+        return ("the xschem symbol names its netlist by absolute path, which may hold only letters, "
+                "digits and _ . / + , : ~ -")
+    made = []
+    try:
+        d = p
+        while not os.path.exists(d):
+            made.append(d)
+            d = os.path.dirname(d)
+        os.makedirs(p, exist_ok=True)
+        with tempfile.TemporaryFile(dir=p):
+            pass
+    except OSError as e:
+        for d in made:                          # deepest first
+            try:
+                os.rmdir(d)
+            except OSError:
+                pass
+        return f"not writable ({e.strerror or e})"
+    return None
 
 
 def main(argv=None):
@@ -30,10 +70,17 @@ def main(argv=None):
     from .compile import compile_ladder, CompileError
     default = os.path.join("build", f"ladder{taps}") if arch == "binary" else os.path.join("build", arch, f"ladder{taps}")
     out = a.out or default
+    why = out_problem(out)
+    if why:
+        print(f"ladder: error: --out {out}: {why}", file=sys.stderr)
+        return 2
     try:
         d, times = compile_ladder(taps, out, layout=not a.no_layout, kit_name=a.kit, arch=arch)
     except (CompileError, kit.KitError) as e:
         print(f"ladder: error: {e}", file=sys.stderr)
+        return 1
+    except OSError as e:
+        print(f"ladder: error: writing {out}: {e}", file=sys.stderr)
         return 1
     tag = "" if arch == "binary" else f" ({arch})"
     print(f"ladder: {d.cell}{tag}: {len(d.devices)} devices, {len(d.ports)} ports -> {out} {times or ''}")

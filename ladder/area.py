@@ -65,12 +65,13 @@ DOG_W = 0.30            # a device narrower than this is drawn as a dog-bone (ge
 DOG_DELTA = 0.06        # ... 2 x (0.37 - 0.34) um wider than a plain one (geom.act_w)
 SIZE_TOL = 1e-9         # a size "in the table" (um)
 
-# GDS area / footprint sum, measured on the compiled binary design (2026-12-18, this tree):
-#   16 taps 2.847, 64 taps 2.940, 256 taps 3.274 (see the module's report / README).
-# A factor 2 moves the ratio to 1.42..1.64 (bbox halved or footprints doubled) or 5.69..6.55
-# (bbox doubled or footprints halved). k_lo = 2.0 lies between 1.64 and the lowest measured
-# 2.847 (1.22x and 1.42x away), k_hi = 4.5 between the highest measured 3.274 and 5.69 (1.37x and
-# 1.27x away).
+# GDS area / footprint sum, measured on the compiled binary design (2026-12-18, this tree, after
+# the pins were put on the platform's routing tracks: `python -m ladder compile --taps N` then
+# `python -m ladder.area`): 16 taps 2.922, 64 taps 3.003, 256 taps 3.334 (README).
+# A factor 2 moves the ratio to 1.461..1.667 (bbox halved or footprints doubled) or 5.845..6.668
+# (bbox doubled or footprints halved). k_lo = 2.0 lies between 1.667 and the lowest measured
+# 2.922 (1.20x and 1.46x away), k_hi = 4.5 between the highest measured 3.334 and 5.845 (1.35x and
+# 1.30x away).
 #
 # Arch tree2, measured on the compiled tree2 design (python -m ladder compile --arch tree2; the
 # decoder lines and address inverters counted as dec_cell footprints, 2026-12-18, this tree):

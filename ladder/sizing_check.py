@@ -126,8 +126,17 @@ def mc_deck(d, nl_name, spec, supply):
 
 
 def run_deck(folder, deck_name, text, timeout_s):
+    """Run one deck; print one line as it ends (its run folder, seconds, ok or the error), so a
+    long batch shows its progress."""
     (folder / deck_name).write_text(text)
-    return benchrun.run_ngspice(folder, timeout_s, deck=deck_name, done=DONE, log_name=deck_name + ".log")
+    t0 = time.monotonic()
+    try:
+        r = benchrun.run_ngspice(folder, timeout_s, deck=deck_name, done=DONE, log_name=deck_name + ".log")
+    except Exception as e:
+        print(f"  {folder.parent.name}/{folder.name}/{deck_name}: {time.monotonic() - t0:.1f} s FAILED ({e})", flush=True)
+        raise
+    print(f"  {folder.parent.name}/{folder.name}/{deck_name}: {time.monotonic() - t0:.1f} s ok", flush=True)
+    return r
 
 
 def parse_dc(text, taps):

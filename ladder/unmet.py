@@ -1,7 +1,8 @@
 """The one list of unmet figures: every binding row not met, every row, cell, bench,
 corner, view and fault of the specification not yet built, and every open review item
 (manifest `review:`, check: review). Printed under headings: binding rows, parts not built,
-faults, review. Computed from spec/ladder.yaml, spec/manifest.yaml, spec/met.yaml and the
+faults not caught, faults not run here (no result: `make` does not apply them, `make test` does),
+review. Computed from spec/ladder.yaml, spec/manifest.yaml, spec/met.yaml and the
 results under build/; it is empty only when all are (a review item leaves it when it leaves
 the manifest).
 
@@ -24,7 +25,8 @@ SECTION_KIND = {"sizes": "size", "benches": "bench", "views": "view", "cells": "
 # the printed list's headings, in order, and the item kinds under each
 GROUPS = (("binding rows", ("binding row",)),
           ("parts not built", ("size", "bench", "view", "cell", "stretch rows")),
-          ("faults", ("fault",)),
+          ("faults not caught", ("fault",)),
+          ("faults not run here", ("fault not run",)),
           ("review", ("review",)))
 
 
@@ -205,7 +207,10 @@ def collect(root=ROOT, build=None):
             elif kind == "fault":
                 d = load_json(os.path.join(build, "faults", it["id"] + ".json"))
                 ok = bool(d and d.get("caught") is True)
-                why = "not in place" if d is None else "NOT CAUGHT"
+                why = "not run (no result)" if d is None else "NOT CAUGHT"
+                if d is None:
+                    unmet.append(("fault not run", it["id"], f"{it['what']}: {why}"))
+                    continue
             else:
                 raise UnmetError(f"manifest: unknown check {kind!r} for {it.get('id')}")
             if not ok:
@@ -240,6 +245,8 @@ def main(argv=None):
             print(f"-- {head} ({len(items)}) --")
         if items and head == "binding rows" and note:
             print(f"  (figures recorded by a run not made here, never counted as met: {note})")
+        if items and head == "faults not run here":
+            print("  (no result under build/faults: `make test` applies the faults and records each; `make` does not)")
         for kind, rid, txt in items:
             print(f"  [{kind}] {rid}: {txt}")
     if not unmet:

@@ -10,8 +10,10 @@
 #   PEX_PORTS     a SPICE file holding the schematic's `.subckt <TOP> ...` line (continuation
 #                 lines allowed): its ports, in its order, become the layout's ports 1..N (required)
 #   PEX_FLATGLOB  cell-name globs flattened on read, blank-separated
-#                 (default "rppd* nmos* pmos* ptap1* ntap1*": the kit's PCells; unflattened they
-#                 become `.subckt rppd` etc. and shadow the kit's models)
+#                 (default "rppd* nmos* pmos* ptap1* ntap1* *__rppd* *__nmos* *__pmos* *__ptap1*
+#                 *__ntap1*": the kit's PCells, named after the device, and the same cells once the
+#                 tiler has prefixed them with the block's name, <top>__rppd etc.; unflattened
+#                 they become `.subckt rppd` etc. and shadow the kit's models)
 #   PEX_FLATTEN   1 (default): flatten the whole hierarchy under <TOP> before extraction, so R and
 #                 C are extracted across cell boundaries; 0: extract hierarchically (not used by
 #                 ladder.pex, whose checks expect one flat .subckt)
@@ -81,7 +83,7 @@ set gds      [file normalize [pex_env PEX_GDS "" 1]]
 set top      [pex_env PEX_TOP "" 1]
 set outdir   [file normalize [pex_env PEX_OUT "" 1]]
 set portfile [file normalize [pex_env PEX_PORTS "" 1]]
-set flatglob [pex_env PEX_FLATGLOB "rppd* nmos* pmos* ptap1* ntap1*"]
+set flatglob [pex_env PEX_FLATGLOB "rppd* nmos* pmos* ptap1* ntap1* *__rppd* *__nmos* *__pmos* *__ptap1* *__ntap1*"]
 set flatten  [pex_env PEX_FLATTEN 1]
 set rtol     [pex_env PEX_RTOL 10]
 set rskip    [pex_env PEX_RSKIP "pwell"]

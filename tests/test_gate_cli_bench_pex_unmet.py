@@ -439,10 +439,11 @@ def test_review_items_listed_in_their_own_section_last(tmp_path, monkeypatch, ca
     assert lines[0] == f"== Unmet figures ({n}) =="
     assert "  [review] rv_layout: layout reviewed by a second engineer: open (review)" in lines
     heads = [ln for ln in lines if ln.startswith("-- ")]
-    assert [h.split(" (")[0] for h in heads] == ["-- binding rows", "-- parts not built", "-- faults", "-- review"]
+    assert [h.split(" (")[0] for h in heads] == ["-- binding rows", "-- parts not built",
+                                                 "-- faults not run here", "-- review"]
     # every item under its own heading, and each heading's count is its items'
     group = {"binding rows": {"binding row"}, "parts not built": {"size", "bench", "view", "cell", "stretch rows"},
-             "faults": {"fault"}, "review": {"review"}}
+             "faults not caught": {"fault"}, "faults not run here": {"fault not run"}, "review": {"review"}}
     cur, counts = None, {}
     for ln in lines[1:]:
         if ln.startswith("-- "):

@@ -204,7 +204,7 @@ def tap_line(ly, taps, grp, row):
     box in that cell, the cell -> top transformation, the x of the Via2s on it (the tap's pick-up
     and its four switches), sorted)."""
     top = ly.cell(f"ladder{taps}")
-    col = ly.cell(f"ladder{taps}_taps_col{grp}")
+    col = ly.cell(f"ladder{taps}__taps_col{grp}")
     assert col is not None and top is not None
     m3, v2 = layer(ly, "M3"), layer(ly, "VIA2")
     y = um(tree2_array.tap_y(row))
@@ -423,7 +423,7 @@ def widened_copy(b, dst, grp=0, row=3, factor=KEY_FACTOR):
     0.18 um of, their own device's Activ and gate alone."""
     ly = read(b["gds"])
     top = ly.cell(b["top"])
-    col = ly.cell(f"{b['top']}_taps_col{grp}")
+    col = ly.cell(f"{b['top']}__taps_col{grp}")
     ctr = col_trans(ly, top, col)
     lo, hi = (ctr * db.Point(0, um(tree2_array.row_y(row) + d)) for d in (-tree2_array.ROW / 2, tree2_array.ROW / 2))
     cbox = col.bbox().transformed(ctr)
@@ -434,7 +434,7 @@ def widened_copy(b, dst, grp=0, row=3, factor=KEY_FACTOR):
     cands = []
     it = top.begin_shapes_rec(act)
     while not it.at_end():
-        if it.cell().name.startswith("tg_w"):
+        if it.cell().name.startswith(f"{b['top']}__tg_w"):
             bx = it.shape().bbox().transformed(it.trans())
             if bx.height() == um(wn) and lo.y <= bx.center().y <= hi.y and cbox.contains(bx.center()):
                 cands.append(bx)

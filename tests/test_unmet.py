@@ -91,11 +91,12 @@ def test_garbled_spec_fails(tmp_path):
 def test_fault_not_in_place_is_listed(tmp_path):
     root = tree(tmp_path)
     u, _ = unmet.collect(str(root), str(root / "build"))
-    faults = {r: t for k, r, t in u if k == "fault"}
+    faults = {r: t for k, r, t in u if k == "fault not run"}
     assert "lvs_tap_short" in faults
+    assert not [r for k, r, t in u if k == "fault"]      # none ran, so none is "not caught"
     # faults of the manifest with no record in the tree's build (a fresh tree: none ran) stay listed
     for fid in ("recovery_tap_switch_half", "guard_ring_removed"):
-        assert faults.get(fid, "").endswith(": not in place"), (fid, faults.get(fid))
+        assert faults.get(fid, "").endswith(": not run (no result)"), (fid, faults.get(fid))
 
 
 def test_fault_recorded_but_not_caught_is_listed_as_such(tmp_path):
@@ -107,6 +108,8 @@ def test_fault_recorded_but_not_caught_is_listed_as_such(tmp_path):
     faults = {r: t for k, r, t in u if k == "fault"}
     assert faults["lvs_tap_short"].endswith("NOT CAUGHT")
     assert "lvs_net_open" not in faults
+    assert "lvs_tap_short" not in {r for k, r, _ in u if k == "fault not run"}
+    assert "lvs_net_open" not in {r for k, r, _ in u if k in ("fault", "fault not run")}
 
 
 # ---- the committed record of the binding size (reports/ladder256_rows.json) -------------------

@@ -7,7 +7,10 @@
   * the foot (ladder.tiles.tree2_foot): the level-2 gates' channel, the high decoder and the
     address inverters in one row, the select band;
   * the P+ guard ring (VSS) around everything, and the ports' pins: VREFN, VREFP and every SEL
-    (Metal2) at the foot edge, OUT<c> and VDD (Metal3) at the right edge, VSS on the ring.
+    (Metal2) at the foot edge, OUT<c> and VDD (Metal3) at the right edge, VSS on the ring's
+    left side; each pin's centre on a routing track of its layer (ladder.tiler.TRACKS): the SEL
+    strips jog onto a Metal2 track under the foot, the OUT lines fan out onto Metal3 tracks
+    just before their pins, VDD gets a pad at the edge.
 
 build(design) returns (layout, top cell, wrapper cell, info) as ladder.tiler.build does; the
 wrapper calls the ladder by position (labels W<i> on its pins, in port order).
@@ -41,30 +44,45 @@ def build(design, order="serpentine"):
         cv.box("M3", x0 - 0.145, y - g.MN_W / 2, xl + 0.01, y + g.MN_W / 2)
     reserve = [(x - RAIL_W / 2 - 0.6, x + RAIL_W / 2 + 0.6) for (x, _) in arr.rails.values()]
     foot = tree2_foot.build(cv, design, arr, side["x_left"], None, reserve=reserve, side=side)
+    from .. import tiler
     bb = top.dbbox()
     ix1, iy1 = g.on_grid(bb.left - RING_GAP, up=False), g.on_grid(bb.bottom - RING_GAP, up=False)
     ix2, iy2 = g.on_grid(bb.right + RING_GAP), g.on_grid(bb.top + RING_GAP)
-    X1, Y1, X2, _ = guard_ring.draw(cv, ix1, iy1, ix2, iy2)
-    E = g.PSD_C1
-    BY1, BX2 = Y1 - E, X2 + E
+    RW, E, w = guard_ring.RING_W, g.PSD_C1, g.MN_W
+    BX1, BY1 = round(ix1 - RW - E, 4), round(iy1 - RW - E, 4)      # the block's origin
+    # the outputs fan out onto Metal3 tracks just before their pins (the jogs' slots end next to
+    # the pins); the ring moves right if the slots would come nearer the array than Mn.b
+    fan = tiler.fan_out(arr.out_lines, BY1)
+    n_slots = max([s_ + 1 for _, s_ in fan.values() if s_ is not None] or [0])
+    step = w + g.MN_SP
+    ix2 = max(ix2, g.on_grid(xr + g.MN_SP + w + (n_slots - 1) * step + tiler.PIN_H - RW - E))
+    X1, Y1, X2, Y2 = guard_ring.draw(cv, ix1, iy1, ix2, iy2)
+    BX2 = X2 + E
+    x_slot = lambda s_: round(BX2 - tiler.PIN_H - w / 2 - (n_slots - 1 - s_) * step, 4)
     ry = foot["rail_y"]
     x_row_end = max(xr, foot["x_end"])
     cv.box("M1", ix1 - 0.01, ry - 0.15, side["x_left"] + 0.01, ry + 0.15)      # VSS rail into the ring
     cv.box("M1", x_row_end - 0.01, ry - 0.15, ix2 + 0.01, ry + 0.15)
     pins = {}
     for net, y in arr.out_lines:
-        cv.box("M3", xr - 0.01, y - g.MN_W / 2, BX2, y + g.MN_W / 2)
-        pins[net] = ("M3", BX2 - 0.5, y - g.MN_W / 2, BX2, y + g.MN_W / 2)
+        yt, s_ = fan[net]
+        xj = None if s_ is None else x_slot(s_)
+        if xj is None:
+            cv.box("M3", xr - 0.01, y - w / 2, BX2, y + w / 2)
+        else:
+            cv.box("M3", xr - 0.01, y - w / 2, xj + w / 2, y + w / 2)
+            cv.box("M3", xj - w / 2, min(y, yt) - w / 2, xj + w / 2, max(y, yt) + w / 2)
+            cv.box("M3", xj - w / 2, yt - w / 2, BX2, yt + w / 2)
+        pins[net] = ("M3", BX2 - tiler.PIN_H, yt - w / 2, BX2, yt + w / 2)
     cv.box("M3", x_row_end - 0.01, ry - 0.15, BX2, ry + 0.15)
-    pins["VDD"] = ("M3", BX2 - 0.6, ry - 0.15, BX2, ry + 0.15)
+    pins["VDD"] = tiler.supply_pin(cv, ry, 0.3, BX2, BY1)
+    tiler.check_space(cv, "M3", (xr, BY1, BX2, Y2 + E))
     for net, (x, y0) in arr.rails.items():                  # the rails: wide Metal2 to the foot edge
-        cv.box("M2", x - RAIL_W / 2, BY1, x + RAIL_W / 2, y0)
-        pins[net] = ("M2", x - RAIL_W / 2, BY1, x + RAIL_W / 2, BY1 + 0.5)
+        pins[net] = tiler.edge_pin(cv, "M2", x - RAIL_W / 2, x + RAIL_W / 2, BY1, y0, BX1)
     for net, (_, x, yb) in foot["ports"].items():
-        cv.box("M2", x - g.MN_W / 2, BY1, x + g.MN_W / 2, yb + 0.01)
-        pins[net] = ("M2", x - g.MN_W / 2, BY1, x + g.MN_W / 2, BY1 + 0.5)
-    pins["VSS"] = ("M1", X1 + 0.5, BY1, X1 + 1.1, Y1 + guard_ring.RING_W)
-    from .. import tiler
+        pins[net] = tiler.edge_pin(cv, "M2", x - w / 2, x + w / 2, BY1, yb + 0.01, BX1)
+    tiler.check_space(cv, "M2", (BX1, BY1, BX2, iy1 + RING_GAP))
+    pins["VSS"] = tiler.ring_pin(X1, Y1, BX1, BY1)
     wrap = tiler.finish(ly, top, cv, design, pins)
     bb = top.dbbox()
     info = dict(pitch=tree2_array.ROW, box=(bb.left, bb.bottom, bb.right, bb.top),
