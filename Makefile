@@ -19,7 +19,7 @@ BENCH_ARGS ?=
 # --output-sync=line: each step's lines appear as they are printed (the benches print one line as
 # each run ends), whole lines, never held to the end of a target
 all: setup
-	$(MAKE) -j$(JOBS) --output-sync=line check sizing-check tree2-signoff tree2-pex16
+	$(MAKE) -j$(JOBS) --output-sync=line --no-print-directory check sizing-check tree2-signoff tree2-pex16
 	$(MAKE) datasheet
 	$(MAKE) unmet
 
@@ -150,7 +150,7 @@ gradient: setup
 
 # The tests run after the flow (they read its results); the unmet list is printed last.
 test: setup
-	$(MAKE) -j$(JOBS) --output-sync=line check sizing-check tree2-signoff tree2-pex16
+	$(MAKE) -j$(JOBS) --output-sync=line --no-print-directory check sizing-check tree2-signoff tree2-pex16
 	$(MAKE) datasheet
 	$(PY) -m pytest -q tests; rc=$$?; $(PY) -m ladder.verdict --build build || rc=1; \
 	  $(PY) -m ladder.unmet --build build || rc=1; exit $$rc
