@@ -17,7 +17,7 @@ import numpy as np
 import pytest
 import yaml
 
-from conftest import ROOT, need
+from conftest import ROOT, BUILD16, need
 from ladder import datasheet as DS, design, netlister
 
 ROOT = Path(ROOT)
@@ -25,7 +25,6 @@ MD256 = ROOT / "datasheet" / "ladder256.md"
 R1P, R2P, R3P = (ROOT / "reports" / f for f in ("ladder256_rows.json", "tree2_256_rows.json", "tree2_256_mc40.json"))
 CASES = ROOT / "tests" / "cases"
 DCOP_CASE = CASES / "datasheet_ladder256_dcop.json"
-FLOW16 = CASES / "datasheet_ladder16"
 AREA256 = ROOT / "build" / "tree2" / "ladder256" / "results" / "area.json"
 SPEC = yaml.safe_load((ROOT / "spec" / "ladder.yaml").read_text())
 LIMIT = {r["id"]: (float(r["limit"]), r["sense"]) for r in SPEC["rows"]}
@@ -502,12 +501,25 @@ def test_garbled_dc_op_exit_2(tmp_path, capsys):
     assert rc == 2 and "garbled input" in err and "256 finite tap voltages" in err
 
 
-# ---- the flow's sizes (16 taps, fixture made from a schematic-only flow run) ---------------------
+# ---- the flow's sizes (16 taps: the flow's own build, copied) -----------------------------------
+
+KICK_SS = Path("runs") / "kickback_schematic_ss_1.08" / "kickback.wave.txt"
+
 
 def _flow(tmp_path):
-    b = tmp_path / "build"
-    shutil.copytree(FLOW16, b)
-    return b
+    """A copy of what the datasheet reads of the flow's 16-tap build (`make check` makes it): the
+    design, the result files and the ss 1.08 V schematic kickback run's waveform (never committed:
+    waveforms stay in build/)."""
+    src = Path(need(BUILD16))
+    b = tmp_path / "build" / "ladder16"
+    (b / "results").mkdir(parents=True)
+    shutil.copy(src / "design.json", b / "design.json")
+    for f in ("speccheck", "bench", "kickback", "c2c", "area"):
+        if (src / "results" / f"{f}.json").is_file():
+            shutil.copy(src / "results" / f"{f}.json", b / "results" / f"{f}.json")
+    (b / KICK_SS).parent.mkdir(parents=True)
+    shutil.copy(need(str(src / KICK_SS)), b / KICK_SS)
+    return tmp_path / "build"
 
 
 def test_flow_16_page_against_its_speccheck(tmp_path, capsys):
@@ -550,7 +562,7 @@ def test_flow_16_bad_inputs_exit_2(tmp_path, capsys, what):
     elif what == "garbled kickback":
         (res / "kickback.json").write_text("{\"runs\": [")
     elif what == "short wave":
-        w = b / "ladder16" / "runs" / "kickback_schematic_ss_1.08" / "kickback.wave.txt"
+        w = b / "ladder16" / KICK_SS
         lines = w.read_text().splitlines()
         lines[5] = " ".join(lines[5].split()[:-1])
         w.write_text("\n".join(lines) + "\n")
