@@ -158,7 +158,7 @@ Area: 0.07537 mm2 (GDS bounding box, R4): **FAIL** against the 0.05 mm2 row (ove
 - The extracted netlist at 256 taps: the 256-tap layout has not been extracted (Magic R/C extraction is built for the 16-tap ladder only); every extracted line of the matrix is NOT RUN.
 - 1.32 V at 256 taps (a stretch supply): `make tree2-256` ran --supplies 1.08 only.
 - The tap DC sweep through the trees at 256 taps (every address read at OUT0..3): it walked about 1.5 addresses a minute (over 2 h a corner) and was stopped; R1's DNL, INL and current lines are FAIL (run failed). The figures shown for them are the string's DC op (R2, R6), which read the trees only at the two ends.
-- The CI Monte Carlo set (4 samples) at 256 taps: not run by CI; the 40-sample run (R3) was made by hand and is recorded, not counted. The 500-sample run is not built.
+- The CI Monte Carlo set (4 samples) at 256 taps: not run by CI; the 40-sample run (R3) was made by `make tree2-256-mc`, outside CI, and is recorded, not counted. The 500-sample run is not built.
 - The full kickback and c2c event lists at 256 taps (only the short lists ran).
 - Input thresholds (VIL/VIH) and input capacitance of the select pins, supply current of the decoders: not characterised by any bench.
 - Any temperature but 27 C (the specification names one).
