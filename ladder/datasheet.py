@@ -46,7 +46,7 @@ from pathlib import Path
 import numpy as np
 import yaml
 
-from . import ALLOWED_TAPS, KIT, design, kickback, measure
+from . import ALLOWED_TAPS, KIT, benchrun, design, kickback, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 DCOP_FILE = "datasheet_dcop.json"
@@ -524,7 +524,6 @@ def dcop_deck(d, nl_name, spec, corner, supply, netlist_text):
     """One `op` of the ladder with its bench supplies, the span of spec reference: and each
     channel's address at the kickback bench's first address (so the two ends' DC values come from
     OUTc as in that bench's op, which the record's DNL and INL read); nodesets as that bench's."""
-    from . import benchrun
     vn, vp = benchrun.reference(spec, supply)
     sec = spec["corners"][corner]
     evs = kickback.events(spec, "kickback", "short", d.taps)
@@ -551,7 +550,6 @@ def dcop_deck(d, nl_name, spec, corner, supply, netlist_text):
 def run_dc_op(out, spec, corner=DCOP_CORNER, supply=DCOP_SUPPLY, timeout_s=1800):
     """Run the DC op in <out>/runs/datasheet_dcop_<corner>_<supply>/ and write
     <out>/results/datasheet_dcop.json (the tap voltages of every code)."""
-    from . import benchrun
     out = Path(out)
     dj = load_json(out / "design.json", "the compiled design (ladder compile)")
     taps, arch = dj.get("taps"), dj.get("arch", "binary")
@@ -1093,8 +1091,8 @@ def datasheet_256(root, build, outdir, run_dc=False):
         "1.5 addresses a minute (over 2 h a corner) and was stopped; R1's DNL, INL and current lines are FAIL "
         "(run failed). The figures shown for them are the string's DC op (R2, R6), which read the trees only at "
         "the two ends.",
-        "- The CI Monte Carlo set (4 samples) at 256 taps: not run by CI; the 40-sample run (R3) was made by "
-        "hand and is recorded, not counted. The 500-sample run is not built.",
+        "- The CI Monte Carlo set (4 samples) at 256 taps: not run by CI; the 40-sample run (R3) was made "
+        "by `make tree2-256-mc`, outside CI, and is recorded, not counted. The 500-sample run is not built.",
         "- The full kickback and c2c event lists at 256 taps (only the short lists ran).",
         "- Input thresholds (VIL/VIH) and input capacitance of the select pins, supply current of the decoders: "
         "not characterised by any bench.",
@@ -1300,12 +1298,9 @@ def main(argv=None):
     except CheckFailed as e:
         print(f"datasheet: check failed: {e}", file=sys.stderr)
         return 1
-    except Exception as e:    # noqa: BLE001  (a bench or kit error: an input the page needs)
-        from . import benchrun
-        if isinstance(e, (benchrun.BenchError, kickback.KickbackError, OSError)):
-            print(f"datasheet: error: {type(e).__name__}: {str(e).splitlines()[0] if str(e) else ''}", file=sys.stderr)
-            return 2
-        raise
+    except (benchrun.BenchError, kickback.KickbackError, OSError) as e:   # a run or file the page needs
+        print(f"datasheet: error: {type(e).__name__}: {str(e).splitlines()[0] if str(e) else ''}", file=sys.stderr)
+        return 2
     print(f"datasheet: wrote {path} (INL {info['inl']:.4g} LSB, DNL {info['dnl']:.4g} LSB, recovery at ss "
           f"{info['recovery_ns']:.4f} ns)")
     return 0

@@ -18,7 +18,7 @@ import sys
 import yaml
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SIGNOFF_FILES = ("drc", "drc_wrap", "lvs", "lvs_wrap", "pex", "bench", "speccheck")
+SIGNOFF_FILES = ("drc", "drc_wrap", "lvs", "lvs_wrap", "pex", "bench", "kickback", "c2c", "speccheck")
 # manifest section -> the kind printed on its items
 SECTION_KIND = {"sizes": "size", "benches": "bench", "views": "view", "cells": "cell",
                 "faults": "fault", "review": "review"}
@@ -55,13 +55,13 @@ def signoff_ok(build, taps):
     res = os.path.join(build, f"ladder{taps}", "results")
     for name in SIGNOFF_FILES:
         d = load_json(os.path.join(res, name + ".json"))
-        if d is None:
+        if not isinstance(d, dict):          # missing, not JSON, or not an object
             return False, f"no {name} result"
         if name.startswith("drc") and d.get("violations") != 0:
             return False, f"{name}: {d.get('violations')} violations"
         if name.startswith("lvs") and d.get("match") is not True:
             return False, f"{name}: no match"
-        if name in ("pex", "bench", "speccheck") and d.get("ok") is not True:
+        if name in ("pex", "bench", "kickback", "c2c", "speccheck") and d.get("ok") is not True:
             return False, f"{name}: not ok"
     return True, ""
 

@@ -4,10 +4,11 @@
 
 A size of the flow (build/ladder<N>, `make TAPS=N`) reads build/ladder<N>/results: drc.json and
 drc_wrap.json, lvs.json and lvs_wrap.json, pex.json (Magic extraction and its DC check),
-bench.json, kickback.json and c2c.json (every bench run), speccheck.json (the rows). It is
-signed off when both DRC runs have no item, both LVS runs match, the extraction passes, every
-bench run is ok and speccheck passes (for the binding size, its binding rows; at a stretch size
-every row is printed and gates nothing, so the line gives their counts).
+bench.json, kickback.json and c2c.json (every bench run), speccheck.json (the rows). Whether it
+is signed off is the unmet list's judgement of the size (ladder.unmet.signoff_ok: every one of
+these files there and clean), and at the binding size its binding rows judged and passing; the
+line gives what each file holds (at a stretch size every row is printed and gates nothing, so
+it gives their counts).
 A size of the chosen design laid out whole (build/tree2/ladder<N>, `make tree2-signoff`) reads
 its ladder.blocks verdict (results/signoff.json) and, if it was extracted, results/pex.json;
 its benches are not run on that build, and the line says so.
@@ -17,10 +18,11 @@ is there but cannot be read (not JSON, wrong fields) is an input error: exit 2. 
 (the gates are the steps themselves; this is the summary a user reads).
 """
 import argparse
-import json
 import os
 import re
 import sys
+
+from . import blocks, unmet
 
 BENCH_FILES = ("bench", "kickback", "c2c")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -35,12 +37,9 @@ def _load(path):
     if not os.path.isfile(path):
         return None
     try:
-        d = json.load(open(path))
-    except ValueError as e:
-        raise VerdictError(f"garbled: {path}: {e}")
-    if not isinstance(d, dict):
-        raise VerdictError(f"garbled: {path}: not an object")
-    return d
+        return blocks._load(path)
+    except blocks.BlockError as e:
+        raise VerdictError(str(e))
 
 
 def _field(d, path, key, kind):
@@ -51,75 +50,50 @@ def _field(d, path, key, kind):
     return v
 
 
-def flow_size(res, taps, binding_taps):
-    """(signed_off, text) for one size of the flow from its results folder."""
-    why, parts = [], []
+def flow_size(build, taps, binding_taps):
+    """(signed_off, parts, why) for one size of the flow. Signed off is the unmet list's own
+    judgement of the size (ladder.unmet.signoff_ok: every result there and clean), and at the
+    binding size a binding row judged; the parts say what each result holds."""
+    res = os.path.join(build, f"ladder{taps}", "results")
     p = lambda n: os.path.join(res, n + ".json")
-    drc = {n: _load(p(n)) for n in ("drc", "drc_wrap")}
-    if any(v is None for v in drc.values()):
-        why.append("no DRC result")
-        parts.append("DRC not run")
-    else:
-        n = [_field(drc[k], p(k), "violations", int) for k in ("drc", "drc_wrap")]
-        parts.append(f"DRC {n[0]} + {n[1]} (wrapper)")
-        if n != [0, 0]:
-            why.append(f"DRC {n[0]} + {n[1]} item(s)")
-    lvs = {n: _load(p(n)) for n in ("lvs", "lvs_wrap")}
-    if any(v is None for v in lvs.values()):
-        why.append("no LVS result")
-        parts.append("LVS not run")
-    else:
-        m = [_field(lvs[k], p(k), "match", bool) for k in ("lvs", "lvs_wrap")]
-        parts.append("LVS " + ("match (ladder, wrapper)" if all(m) else
-                               f"ladder {'match' if m[0] else 'MISMATCH'}, wrapper {'match' if m[1] else 'MISMATCH'}"))
-        if not all(m):
-            why.append("LVS mismatch")
+    why, parts = [], []
+    for names, key, kind, show in (
+            (("drc", "drc_wrap"), "violations", int, lambda v: f"DRC {v[0]} + {v[1]} (wrapper)"),
+            (("lvs", "lvs_wrap"), "match", bool, lambda v: "LVS match (ladder, wrapper)" if all(v) else
+             "LVS " + ", ".join(f"{w} {'match' if m else 'MISMATCH'}" for w, m in zip(("ladder", "wrapper"), v)))):
+        ds = [_load(p(n)) for n in names]
+        parts.append(f"{names[0].upper()} not run" if None in ds else
+                     show([_field(d, p(n), key, kind) for d, n in zip(ds, names)]))
     pex = _load(p("pex"))
-    if pex is None:
-        why.append("no extraction result")
-        parts.append("extraction not run")
-    else:
-        ok = _field(pex, p("pex"), "ok", bool)
-        parts.append("extraction ok" if ok else "extraction FAILED")
-        if not ok:
-            why.append("extraction failed")
+    parts.append("extraction not run" if pex is None else
+                 "extraction ok" if _field(pex, p("pex"), "ok", bool) else "extraction FAILED")
     runs_ok = runs_all = 0
     for b in BENCH_FILES:
         d = _load(p(b))
-        if d is None:
-            why.append(f"no {b} result")
-            continue
-        runs = _field(d, p(b), "runs", list)
-        for r in runs:
+        for r in [] if d is None else _field(d, p(b), "runs", list):
             if not isinstance(r, dict) or "status" not in r:
                 raise VerdictError(f"garbled: {p(b)}: a run without a status")
-        runs_all += len(runs)
-        runs_ok += sum(r["status"] == "ok" for r in runs)
-        if not runs:
-            why.append(f"{b}: no runs")
+            runs_all += 1
+            runs_ok += r["status"] == "ok"
     parts.append(f"{runs_ok}/{runs_all} bench runs ok")
-    if runs_ok != runs_all:
-        why.append(f"{runs_all - runs_ok} bench run(s) not ok")
     sc = _load(p("speccheck"))
-    if sc is None:
-        why.append("no speccheck result")
-    else:
-        rows = _field(sc, p("speccheck"), "rows", list)
-        cnt = {}
-        for r in rows:
-            if not isinstance(r, dict) or "verdict" not in r or "cls" not in r:
-                raise VerdictError(f"garbled: {p('speccheck')}: a row without verdict or class")
-            key = "binding" if r["cls"] == "binding" else "stretch"
-            cnt.setdefault(key, {}).setdefault(r["verdict"], 0)
-            cnt[key][r["verdict"]] += 1
-        for key in ("binding", "stretch"):
-            if key in cnt:
-                parts.append(f"{key} rows: " + ", ".join(f"{v} {k}" for k, v in sorted(cnt[key].items())))
-        bad = [k for k, v in cnt.get("binding", {}).items() if k != "PASS" and v]
-        if _field(sc, p("speccheck"), "ok", bool) is not True or bad:
-            why.append("binding rows not all passing" if bad else "speccheck not ok")
-        if taps == binding_taps and "binding" not in cnt:
-            why.append("no binding row judged")
+    cnt = {}
+    for r in [] if sc is None else _field(sc, p("speccheck"), "rows", list):
+        if not isinstance(r, dict) or "verdict" not in r or "cls" not in r:
+            raise VerdictError(f"garbled: {p('speccheck')}: a row without verdict or class")
+        key = "binding" if r["cls"] == "binding" else "stretch"
+        cnt.setdefault(key, {}).setdefault(r["verdict"], 0)
+        cnt[key][r["verdict"]] += 1
+    for key in ("binding", "stretch"):
+        if key in cnt:
+            parts.append(f"{key} rows: " + ", ".join(f"{v} {k}" for k, v in sorted(cnt[key].items())))
+    ok, reason = unmet.signoff_ok(build, taps)
+    if not ok:
+        why.append(reason)
+    if any(k != "PASS" for k in cnt.get("binding", {})):
+        why.append("binding rows not all passing")
+    if taps == binding_taps and "binding" not in cnt:
+        why.append("no binding row judged")
     return (not why), parts, why
 
 
@@ -188,7 +162,7 @@ def lines(build, binding_taps):
             d = _load(os.path.join(os.path.dirname(res), "design.json"))
             arch = d.get("arch") if d else None
             label = f"{label} ({arch})" if arch else label
-            ok, parts, why = flow_size(res, taps, binding_taps)
+            ok, parts, why = flow_size(os.path.dirname(os.path.dirname(res)), taps, binding_taps)
         else:
             ok, parts, why = tree2_size(res)
         head = f"{label} {'signed off' if ok else 'NOT signed off'}: "

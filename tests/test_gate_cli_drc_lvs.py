@@ -300,7 +300,8 @@ def test_lvs_missing_deck_fails(tmp_path, pdk):
 # ---------------------------------------------------------------- sign-off results read downstream
 
 GOOD_RESULTS = {"drc": {"violations": 0}, "drc_wrap": {"violations": 0}, "lvs": {"match": True},
-                "lvs_wrap": {"match": True}, "pex": {"ok": True}, "bench": {"ok": True}, "speccheck": {"ok": True}}
+                "lvs_wrap": {"match": True}, "pex": {"ok": True}, "bench": {"ok": True}, "kickback": {"ok": True},
+                "c2c": {"ok": True}, "speccheck": {"ok": True}}
 
 
 def results(tmp_path, taps=16, **over):
@@ -326,6 +327,9 @@ def test_signoff_all_good(tmp_path):
     ("drc_wrap", {}, "drc_wrap: None violations"),
     ("lvs", {"match": False}, "lvs: no match"),
     ("drc", {"violations": 2}, "drc: 2 violations"),
+    ("kickback", {"ok": False}, "kickback: not ok"),
+    ("c2c", None, "no c2c result"),
+    ("pex", "[1]", "no pex result"),
 ])
 def test_signoff_one_bad_result_fails_naming_it(tmp_path, name, body, why):
     ok, reason = unmet.signoff_ok(results(tmp_path, **{name: body}), 16)

@@ -24,7 +24,7 @@ def good(build, taps=16, arch="binary", binding=False):
         (r / f"{n}.json").write_text(json.dumps({"match": True}))
     (r / "pex.json").write_text(json.dumps({"ok": True}))
     for n in V.BENCH_FILES:
-        (r / f"{n}.json").write_text(json.dumps({"runs": [{"status": "ok"}, {"status": "ok"}]}))
+        (r / f"{n}.json").write_text(json.dumps({"ok": True, "runs": [{"status": "ok"}, {"status": "ok"}]}))
     cls = "binding" if binding else "stretch"
     (r / "speccheck.json").write_text(json.dumps({"ok": True, "rows": [
         {"row": "dnl", "cls": cls, "verdict": "PASS"}, {"row": "inl", "cls": cls, "verdict": "PASS"}]}))
@@ -45,15 +45,15 @@ def test_all_terms_hold_signed_off(tmp_path):
 
 
 @pytest.mark.parametrize("name,body,why", [
-    ("drc", {"violations": 1, "by_rule": {"M1.b": 1}}, "DRC 1 + 0"),
-    ("drc_wrap", {"violations": 2, "by_rule": {"M1.b": 2}}, "DRC 0 + 2"),
-    ("lvs", {"match": False}, "LVS mismatch"),
-    ("lvs_wrap", {"match": False}, "LVS mismatch"),
-    ("pex", {"ok": False}, "extraction failed"),
-    ("bench", {"runs": [{"status": "ok"}, {"status": "fail"}]}, "1 bench run(s) not ok"),
-    ("kickback", {"runs": [{"status": "not run"}, {"status": "ok"}]}, "1 bench run(s) not ok"),
-    ("c2c", {"runs": []}, "c2c: no runs"),
-    ("speccheck", {"ok": False, "rows": []}, "speccheck not ok"),
+    ("drc", {"violations": 1, "by_rule": {"M1.b": 1}}, "DRC 1 + 0 (wrapper)"),
+    ("drc_wrap", {"violations": 2, "by_rule": {"M1.b": 2}}, "DRC 0 + 2 (wrapper)"),
+    ("lvs", {"match": False}, "LVS ladder MISMATCH, wrapper match"),
+    ("lvs_wrap", {"match": False}, "LVS ladder match, wrapper MISMATCH"),
+    ("pex", {"ok": False}, "extraction FAILED"),
+    ("bench", {"ok": False, "runs": [{"status": "ok"}, {"status": "fail"}]}, "5/6 bench runs ok"),
+    ("kickback", {"ok": False, "runs": [{"status": "not run"}, {"status": "ok"}]}, "kickback: not ok"),
+    ("c2c", {"ok": False, "runs": []}, "4/4 bench runs ok"),
+    ("speccheck", {"ok": False, "rows": []}, "speccheck: not ok"),
 ])
 def test_each_term_failing_alone(tmp_path, name, body, why):
     r = good(tmp_path)
