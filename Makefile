@@ -11,9 +11,10 @@ export OMP_NUM_THREADS := 1
 
 BENCH_ARGS ?=
 
-.PHONY: all setup compile drc lvs pex bench bench-schematic kickback-full speccheck check unmet test clean \
-	sizing sizing-check tree2-256 tree2-256-mc guardring area-check tree2-signoff tree2-pex16 gradient picture \
-	datasheet lef-openroad
+.PHONY: all setup compile drc lvs pex bench bench-schematic bench-reference accuracy kickback-full speccheck \
+	check unmet test clean sizing sizing-check tree2-256 tree2-256-mc guardring area-check tree2-signoff \
+	tree2-pex16 gradient picture datasheet lef-openroad accuracy-64 accuracy-256 stair-hold sample256 \
+	bench-speed
 .DEFAULT_GOAL := all
 
 # --output-sync=line: each step's lines appear as they are printed (the benches print one line as
@@ -53,9 +54,21 @@ area-check: compile
 pex: compile
 	$(PY) -m ladder.pex --out $(OUT) --top $(CELL)
 
-# the three benches (tapdc, kickback, c2c; short event lists) on both netlists
+# the three benches (tapdc as a staircase, kickback, c2c; short event lists; the fast decks) on
+# both netlists
 bench: compile pex
 	$(PY) -m ladder.benchrun --out $(OUT) --netlist both --jobs $(JOBS) $(BENCH_ARGS)
+
+# the reference decks (the tap DC sweep; kickback and c2c with Sparse, a 25 ps largest step and a
+# separate op) on both netlists at every corner and supply, no Monte Carlo: what the accuracy check
+# holds the fast decks to (after bench: each uses every core in turn)
+bench-reference: bench
+	$(PY) -m ladder.benchrun --out $(OUT) --netlist both --no-mc --setting reference --jobs $(JOBS)
+
+# the fast decks against the reference decks, run by run (ladder.accuracy: nodes 20 uV, recovery
+# times 2 %, c2c 2 % or 0.002 LSB, staircase levels 5 uV of the DC sweep)
+accuracy: bench bench-reference
+	$(PY) -m ladder.accuracy --out $(OUT)
 
 # the schematic netlist only, no extraction (e.g. the 256-tap figures:
 #   make TAPS=256 bench-schematic speccheck BENCH_ARGS="--supplies 1.08 --no-mc")
@@ -69,7 +82,7 @@ kickback-full: compile pex
 speccheck:
 	$(PY) -m ladder.speccheck --out $(OUT)
 
-check: drc lvs guardring area-check bench
+check: drc lvs guardring area-check bench accuracy
 	$(PY) -m ladder.speccheck --out $(OUT)
 
 # one sign-off verdict line per size built, then the unmet list
@@ -95,12 +108,52 @@ sizing-check: setup
 T2_256 := build/tree2_bench/ladder256
 tree2-256: setup
 	$(PY) -m ladder compile --taps 256 --arch tree2 --no-layout --out $(T2_256)
-	$(PY) -m ladder.benchrun --out $(T2_256) --netlist schematic --bench tapdc,kickback,c2c \
+	-$(PY) -m ladder.benchrun --out $(T2_256) --netlist schematic --bench tapdc,kickback,c2c \
 	  --supplies 1.08 --no-mc --jobs $(JOBS) --timeout 7200
-	$(PY) -m ladder.sizing_check bench-rows --out $(T2_256) --json reports/tree2_256_rows.json
+	$(PY) -m ladder.sample tapdc-record --out $(T2_256) --json reports/tapdc256.json \
+	  --made-by "make tree2-256 (benches/tapdc_stair.spice, arch tree2, schematic, 1.08 V, tt/ss/ff)"
+	$(PY) -m ladder.sizing_check bench-rows --out $(T2_256) --json reports/tree2_256_rows.json \
+	  --made-by "make tree2-256 on $$(date -u +%F) (.venv/bin/python -m ladder.benchrun --out $(T2_256) --netlist schematic --bench tapdc,kickback,c2c --supplies 1.08 --no-mc: the fast decks, tap DC staircase; then .venv/bin/python -m ladder.sizing_check bench-rows)"
 	# the speccheck record the unmet list reads (its exit code, not 0 while rows are not run, is in the record)
 	-$(PY) -m ladder.speccheck --out $(T2_256) --record reports/ladder256_rows.json \
-	  --made-by "make tree2-256 (the chosen design, arch tree2, schematic, 1.08 V; no layout: the area row is not run)"
+	  --made-by "make tree2-256 on $$(date -u +%F) (.venv/bin/python -m ladder.benchrun --out $(T2_256) --netlist schematic --bench tapdc,kickback,c2c --supplies 1.08 --no-mc: the chosen design, arch tree2, schematic, 1.08 V, tt/ss/ff, the fast decks; DNL, INL and current from the levels the four channels deliver, tap DC staircase; no layout: the area row is not run)"
+
+# One corner or one Monte Carlo sample of the chosen 256-tap design (schematic): its three benches
+# and its six rows, area from the laid-out ladder (make tree2-signoff). CORNER=tt|ss|ff or SAMPLE=i
+# (spec monte_carlo.mc40: seed + i).
+S256 := build/sample/ladder256
+CORNER ?= tt
+$(S256)/ladder256.sim.spice: | setup
+	$(PY) -m ladder compile --taps 256 --arch tree2 --no-layout --out $(S256)
+sample256: $(S256)/ladder256.sim.spice
+	$(PY) -m ladder.sample run --out $(S256) $(if $(SAMPLE),--sample $(SAMPLE),--corner $(CORNER)) \
+	  --area $(T2)/ladder256/results/area.json --jobs 3
+
+# The accuracy checks at 64 and 256 taps (the chosen design, schematic, every corner and supply;
+# 64 taps also the staircase against the DC sweep), recorded in reports/accuracy_<N>.json
+ACC := build/accuracy
+accuracy-64 accuracy-256: accuracy-%: setup
+	$(PY) -m ladder compile --taps $* --arch tree2 --no-layout --out $(ACC)/ladder$*
+	-$(PY) -m ladder.benchrun --out $(ACC)/ladder$* --netlist schematic --no-mc --jobs $(JOBS) --timeout 7200 \
+	  --bench $(if $(filter 256,$*),kickback$(,)c2c,tapdc$(,)kickback$(,)c2c)
+	-$(PY) -m ladder.benchrun --out $(ACC)/ladder$* --netlist schematic --no-mc --jobs $(JOBS) --timeout 7200 \
+	  --setting reference --bench $(if $(filter 256,$*),kickback$(,)c2c,tapdc$(,)kickback$(,)c2c)
+	$(PY) -m ladder.accuracy --out $(ACC)/ladder$* --bench $(if $(filter 256,$*),kickback$(,)c2c,tapdc$(,)kickback$(,)c2c) \
+	  --record reports/accuracy_$*.json --made-by "make accuracy-$* (arch tree2, schematic, every corner and supply)"
+, := ,
+
+# The staircase's hold (ladder.stairhold): the error of each hold at every corner against the
+# string's DC taps, and the shortest within the budget, for each design the benches run: the
+# flow's 16-tap ladder (both netlists) and the chosen design at 16, 64 and 256 taps (schematic)
+stair-hold: setup pex
+	$(PY) -m ladder.stairhold --out $(OUT) --netlist both --holds 7,10,14,20 --json reports/stair_hold_binary_16.json \
+	  --report reports/stair_hold_binary_16.md --jobs $(JOBS)
+	for t in 16 64; do $(PY) -m ladder compile --taps $$t --arch tree2 --no-layout --out build/stairhold/ladder$$t && \
+	  $(PY) -m ladder.stairhold --out build/stairhold/ladder$$t --holds 2,3,5 --json reports/stair_hold_tree2_$$t.json \
+	  --report reports/stair_hold_tree2_$$t.md --jobs $(JOBS) || exit 1; done
+	$(PY) -m ladder compile --taps 256 --arch tree2 --no-layout --out build/stairhold/ladder256
+	$(PY) -m ladder.stairhold --out build/stairhold/ladder256 --holds 5,6,7 --json reports/stair_hold_tree2_256.json \
+	  --report reports/stair_hold_tree2_256.md --jobs $(JOBS)
 
 # ... and its 40-sample Monte Carlo at tt, 1.08 V (spec monte_carlo.mc40): kickback and c2c benches
 T2_256_MC := build/tree2_mc40/ladder256
@@ -157,10 +210,10 @@ test: setup
 
 # Datasheet of one size (ladder/datasheet.py): datasheet/ladder$(TAPS).md and its plots in
 # datasheet/ladder$(TAPS)/. TAPS=256 (committed) reads reports/ladder256_rows.json,
-# tree2_256_rows.json, tree2_256_mc40.json, build/tree2/ladder256 (area.json, signoff.json,
-# ladder256.png: read when there, said "not read" when not) and its own two runs on the schematic
-# netlist in build/datasheet/ladder256, each made once: kickback at ss 1.08 V (about 8 min, one
-# core) and a DC op at tt 1.08 V (about 1 min). Other sizes (the flow's; regenerated by `make`,
+# tree2_256_rows.json, tapdc256.json, tree2_256_mc40.json, build/tree2/ladder256 (area.json,
+# signoff.json, ladder256.png: read when there, said "not read" when not) and its own two runs on
+# the schematic netlist in build/datasheet/ladder256, each made once: kickback at ss 1.08 V (about
+# 2 min, one core, with the fast deck) and a DC op at tt 1.08 V (about 1 min). Other sizes (the flow's; regenerated by `make`,
 # not committed) read build/ladder$(TAPS): design.json, results/speccheck.json, bench.json,
 # kickback.json and the ss 1.08 V kickback run's waveform; area.json when there.
 DS256 := build/datasheet/ladder256
@@ -183,3 +236,11 @@ lef-openroad: setup
 
 clean:
 	rm -rf build
+
+# Benchmark (ladder.benchspeed): the decks as they were and the fast ones side by side at 256
+# taps (the chosen design, schematic, tt, 1.08 V), one core each, in one run: reports/bench_speed.md
+BSPEED := build/benchspeed/ladder256
+bench-speed: setup
+	$(PY) -m ladder compile --taps 256 --arch tree2 --no-layout --out $(BSPEED)
+	$(PY) -m ladder.benchspeed --out $(BSPEED) --sweep-addresses 16 --jobs $(JOBS) \
+	  --json reports/bench_speed.json --report reports/bench_speed.md

@@ -12,14 +12,20 @@
 *   event list, in order): the channel's address steps to the event's tap and its 0.5 pF
 *   sampling capacitor CSc, precharged by the bench to the event's level during the channel's
 *   2T off time, is connected to OUTc for 2T (the channel's phase).
-*   1. `op`: the DC state before the first event (capacitors on their precharge sources, not
-*      on the ladder): every string tap t0..t(N-1), the current out of VREFP and V(OUT0..3)
-*      (each channel on its first address) -> OPFILE. The runner takes the inner taps' DC
-*      values from the string's nodes and each end's from a channel's OUTc sitting on it (in
-*      an extracted netlist the VREFN/VREFP ports lie behind the rails' wiring).
+*   1. The DC state before the first event (capacitors on their precharge sources, not on the
+*      ladder): every string tap t0..t(N-1), the current out of VREFP and V(OUT0..3) (each
+*      channel on its first address) -> OPFILE. The runner takes the inner taps' DC values
+*      from the string's nodes and each end's from a channel's OUTc sitting on it (in an
+*      extracted netlist the VREFN/VREFP ports lie behind the rails' wiring). Setting "fast"
+*      (the benches' own) reads it from the transient's first point (its initial operating
+*      point: the same solution, solved once); setting "reference" solves a separate `op`
+*      first (today's deck before the fast setting, kept for the accuracy check).
 *   2. `tran`: the events; the capacitors' and OUTc voltages and every string tap -> WAVEFILE.
 *   3. A second reader: ngspice's own `meas` of each capacitor at the end of its window and of
 *      its phase -> MEASFILE (ladder.benchrun holds them against its reading of WAVEFILE).
+* Settings (ladder/kickback.py SETTINGS): solver (`.options klu` or ngspice's default Sparse),
+* the transient's largest step TMAX, the op once or twice, and the saved vectors (fast: only
+* those read; reference: all).
 * The bench's elements (sources, the 0.5 pF capacitors, the 1-ohm / 1e12-ohm switches
 * connecting and precharging them, nodesets) are the bench's; the block under test is XDUT.
 * Nodesets: every string tap on its divider value between VREFN and VREFP and every tree node
@@ -35,9 +41,14 @@
 *                    channel: VCON<c> (connect), VCPRE<c> (precharge switch), VPRE<c> (precharge
 *                    level: VREFN_V + f*(VREFP_V - VREFN_V), f the event's fraction of the span)
 *   NODESETS         .nodeset lines
-*   OP_VECTORS       v(vrefn) v(xdut.t1) ... v(vrefp) i_vrefp v(out0) ... v(out3)
+*   (the op's vectors, written by OP_BEFORE_TRAN or OP_FROM_TRAN: v(vrefn) v(xdut.t1) ...
+*                    v(vrefp) i_vrefp v(out0) ... v(out3))
 *   TAP_VECTORS      v(xdut.t1) ... v(xdut.t(N-2)) (the string's inner taps)
 *   TSTEP, TSTOP, TMAX  tran step, end and largest step
+*   SOLVER_OPTIONS   `.options klu` (fast) or a comment (reference: Sparse)
+*   SAVE_LINE        `save` of the vectors read (fast) or a comment (reference: all saved)
+*   OP_BEFORE_TRAN   the separate `op` and its OPFILE (reference) or a comment
+*   OP_FROM_TRAN     OPFILE from the transient's first point (fast) or a comment
 *   MEAS_LINES       `meas tran` lines of the second reader and the echo lines writing them
 *   OPFILE, WAVEFILE, MEASFILE  result files
 * The run ends by echoing KICKBACK_DONE; the runner treats its absence as a failure.
@@ -48,6 +59,7 @@
 
 .temp {{TEMP_C}}
 {{SEED_LINE}}
+{{SOLVER_OPTIONS}}
 
 * supplies: VDD = supply, VSS = 0 (the logic rails); VREFN, VREFP = the spec's reference span
 * for this supply (spec reference:)
@@ -83,13 +95,10 @@ XDUT {{DUT_PINS}} {{CELL}}
 .control
 set wr_singlescale
 set numdgt=12
-op
-let i_vrefp = -i(vrefp)
-echo "# kickback {{RUN}} op: the plot's scale, then {{OP_VECTORS}}" > {{OPFILE}}
-set appendwrite
-wrdata {{OPFILE}} {{OP_VECTORS}}
-unset appendwrite
+{{SAVE_LINE}}
+{{OP_BEFORE_TRAN}}
 tran {{TSTEP}} {{TSTOP}} 0 {{TMAX}}
+{{OP_FROM_TRAN}}
 echo "# kickback {{RUN}} tran: time cs0 cs1 cs2 cs3 out0 out1 out2 out3 {{TAP_VECTORS}}" > {{WAVEFILE}}
 set appendwrite
 wrdata {{WAVEFILE}} v(cs0) v(cs1) v(cs2) v(cs3) v(out0) v(out1) v(out2) v(out3) {{TAP_VECTORS}}

@@ -4,10 +4,15 @@
                                [--bench tapdc,kickback,c2c] [--events short|full]
                                [--corners tt,ss,ff] [--supplies 1.08] [--no-mc]
                                [--jobs N] [--timeout S] [--taps N] [--spec spec/ladder.yaml]
+                               [--setting fast|reference]
 
-Benches (decks in benches/): tapdc (tap DC sweep, tapdc.spice), kickback (tap recovery) and
-c2c (dynamic channel-to-channel), the last two on kickback.spice with the spec's event lists
-(kickback.recovery / kickback.c2c, form --events: short in CI, full behind a make target).
+Benches (decks in benches/): tapdc (the tap DC levels through the trees as a transient
+staircase, tapdc_stair.spice), kickback (tap recovery) and c2c (dynamic channel-to-channel), the
+last two on kickback.spice with the spec's event lists (kickback.recovery / kickback.c2c, form
+--events: short in CI, full behind a make target). --setting reference runs the decks the fast
+ones replaced (the DC sweep tapdc.spice; kickback.spice with Sparse, 25 ps and a separate op),
+which ladder.accuracy holds the fast ones to; their run names and result files end in
+_reference.
 
 Matrix (every corner, supply and temperature from spec/ladder.yaml, never typed here), per bench:
   * each selected netlist form x each spec corner x each spec supply;
@@ -40,7 +45,7 @@ prints an error, never reaches its DONE line, or its result file misses a value 
 unparsable line, or (kickback, c2c) the second reader or the cross-check disagrees with the
 figures. A failed run carries no figures: never a zero. Each run prints one line as it ends.
 Writes <out>/results/bench.json (tapdc), kickback.json, c2c.json (kickback_full.json and
-c2c_full.json for --events full).
+c2c_full.json for --events full; bench_reference.json etc. for --setting reference).
 """
 import argparse
 import hashlib
@@ -67,7 +72,39 @@ NCH = design.NCH
 OUTFILE = "tapdc.out.txt"
 DONE = "TAPDC_DONE"
 BENCH_NAMES = ("tapdc", "kickback", "c2c")
-DECK = {"tapdc": "tapdc.spice", "kickback": "kickback.spice", "c2c": "kickback.spice"}
+# Settings: "fast" is the benches' own (the tap DC as a transient staircase, tapdc_stair.spice;
+# kickback and c2c with KLU and the op read from the transient, ladder.kickback.SETTINGS); "reference"
+# is the decks as they were before (the DC sweep, tapdc.spice; kickback with Sparse, 25 ps and a
+# separate op), kept for the accuracy checks (ladder.accuracy) that hold the fast setting to it.
+SETTING_NAMES = ("fast", "reference")
+DECKS = {("tapdc", "fast"): "tapdc_stair.spice", ("tapdc", "reference"): "tapdc.spice",
+         ("kickback", "fast"): "kickback.spice", ("kickback", "reference"): "kickback.spice",
+         ("c2c", "fast"): "kickback.spice", ("c2c", "reference"): "kickback.spice"}
+DECK = {"tapdc": "tapdc.spice", "kickback": "kickback.spice", "c2c": "kickback.spice"}   # reference decks
+
+# The staircase (tapdc_stair.spice): each address held HOLD, the changing bit's edge, the
+# transient's largest step and truncation-error factor. HOLD is chosen per design by the measured
+# error budget (ladder.stairhold, `make stair-hold`: the shortest hold whose levels lie within
+# STAIR_BUDGET_V of the string's DC taps at every address, channel and corner).
+STAIR = {"edge_s": 50e-12, "tmax_s": 400e-12, "trtol": 50}
+# (arch, taps) -> hold, each the choice of `make stair-hold` (reports/stair_hold_<arch>_<taps>.md);
+# a design not in the table has no staircase (refused: measure its hold first)
+STAIR_HOLD_S = {("binary", 16): 14e-9, ("tree2", 16): 2e-9, ("tree2", 64): 3e-9, ("tree2", 256): 6e-9}
+STAIR_BUDGET_V = 7.8e-6          # 0.01 LSB at 256 taps on the 0.2 V span
+STAIR_WAVE, STAIR_OP = "tapdc_stair.wave.txt", "tapdc_stair.op.txt"
+# the second reader of the staircase: every delivered level within this many LSB of the string's
+# DC tap of the same address (no DC current flows through a tree), or the run fails
+STAIR_READER_LSB = 0.01
+
+
+def stair_setting(d):
+    """The staircase's setting of a design: STAIR and the hold chosen for its arch and taps."""
+    key = (getattr(d, "arch", "binary"), d.taps)
+    if key not in STAIR_HOLD_S:
+        raise BenchError(f"no staircase hold chosen for arch {key[0]} at {key[1]} taps (STAIR_HOLD_S holds "
+                         f"{sorted(STAIR_HOLD_S)}): measure it first (make stair-hold)")
+    return dict(STAIR, hold_s=STAIR_HOLD_S[key])
+
 DONE_OF = {"tapdc": DONE, "kickback": kickback.DONE, "c2c": kickback.DONE,
            "switch_path": pathcheck.DONE}
 DEFAULT_TIMEOUT_S = 900
@@ -339,10 +376,128 @@ def tapdc_values(run, d, netlist_name, netlist_text=""):
     }
 
 
+def stair_address(c, i, taps):
+    """The address channel c holds at staircase position i: gray(i) on channels 0 and 1, its
+    complement gray(i) XOR (N-1) on channels 2 and 3, so that at position 0 (the transient's
+    operating point) two channels sit on each end of the string and each channel still walks
+    every address once, one select bit changing a step."""
+    return gray(i) ^ ((taps - 1) if c >= NCH // 2 else 0)
+
+
+def stair_sources(taps, supply, hold_s, edge_s):
+    """One PWL source per select bit and channel: channel c holds address stair_address(c, i)
+    from i*hold to (i+1)*hold; a bit that changes at position i ramps from i*hold to
+    i*hold + edge. Logic levels 0 and the supply."""
+    bits = taps.bit_length() - 1
+    stop = taps * hold_s
+    lines = []
+    for c in range(NCH):
+        for b in range(bits):
+            bit = [(stair_address(c, i, taps) >> b) & 1 for i in range(taps)]
+            pts = [(0.0, supply * bit[0])]
+            for i in range(1, taps):
+                if bit[i] != bit[i - 1]:
+                    pts += [(i * hold_s, supply * bit[i - 1]), (i * hold_s + edge_s, supply * bit[i])]
+            pts.append((stop, pts[-1][1]))
+            pwl = "PWL(" + " ".join(f"{t:.9g} {v:g}" for t, v in pts) + ")"
+            lines.append(f"VA{c}_{b} sel{c}_{b} 0 {pwl}")
+    return "\n".join(sorted(lines, key=lambda x: x.split()[0]))
+
+
+def stair_read_times(taps, hold_s):
+    """(end of each position's hold, a quarter hold before it), position order."""
+    t_end = (np.arange(taps) + 1) * hold_s
+    return t_end, t_end - hold_s / 4
+
+
+def stair_values(run, d, netlist_name, netlist_text="", stair=None):
+    st = dict(stair_setting(d) if stair is None else stair)
+    span = kickback.span_of_run(run)
+    seed = (f".option seed={run['seed']}" if run["seed"] is not None
+            else "* no mismatch sections: no seed")
+    vecs = kickback.op_vectors(d.taps)
+    header = (f'echo "# tapdc_stair {run["name"]} op (the transient\'s first point, position 0): '
+              f'the plot\'s scale, then {" ".join(vecs)}" > {STAIR_OP}')
+    save = (["v(vrefn)", "v(vrefp)", "i(vrefp)"] + [f"v(out{c})" for c in range(NCH)]
+            + kickback.tap_vectors(d.taps))
+    return {
+        "RUN": run["name"], "MOS_SECTION": run["mos"], "RES_SECTION": run["res"],
+        "NETLIST": netlist_name, "CELL": d.cell, "TEMP_C": fmt_v(run["temp_c"]),
+        "SUPPLY": fmt_v(run["supply_v"]),
+        "VREFN_V": kickback.fmt_span(span[0]), "VREFP_V": kickback.fmt_span(span[1]),
+        "SEED_LINE": seed, "TRTOL": f"{st['trtol']:g}",
+        "ADDRESS_SOURCES": stair_sources(d.taps, float(run["supply_v"]), st["hold_s"], st["edge_s"]),
+        "DUT_PINS": netlister.wrap([p.lower() for p in d.ports]),
+        "NODESETS": kickback.nodesets(netlist_text, {c: stair_address(c, 0, d.taps) for c in range(NCH)},
+                                      d.taps, float(run["supply_v"]), span),
+        "SAVE_VECTORS": " ".join(save),
+        "TSTEP": f"{st['edge_s'] / 5:.6g}", "TSTOP": f"{d.taps * st['hold_s']:.9g}",
+        "TMAX": f"{st['tmax_s']:.6g}",
+        "OP_FROM_TRAN": kickback.op_from_tran(vecs, STAIR_OP, header),
+        "WAVEFILE": STAIR_WAVE,
+    }
+
+
+def parse_stair(text, taps, hold_s):
+    """The staircase's waveform -> (V (NCH, taps), I_VREFP (taps,), settle (NCH, taps)) by
+    address: each level read at the end of its position's hold (linear interpolation; the hold's
+    end is a PWL breakpoint, hence a time point), the current likewise, and the change of each
+    level over the hold's last quarter. Raises on any defect: a row that does not parse, time
+    not increasing, a waveform that stops before the last hold's end."""
+    rows = kickback.numeric_rows(text, STAIR_WAVE, BenchError)
+    if len(rows) < 2 * taps:
+        raise BenchError(f"{STAIR_WAVE}: {len(rows)} time points for {taps} addresses")
+    bad = [i for i, r in enumerate(rows) if len(r) != 1 + NCH + 1]
+    if bad:
+        raise BenchError(f"{STAIR_WAVE}: row {bad[0] + 1} has {len(rows[bad[0]])} values, expected {1 + NCH + 1}")
+    a = np.array(rows)
+    t = a[:, 0]
+    if not np.all(np.diff(t) > 0):
+        raise BenchError(f"{STAIR_WAVE}: time does not increase")
+    t_end, t_q = stair_read_times(taps, hold_s)
+    if t[0] > 0 or t[-1] < t_end[-1] * (1 - 1e-9):
+        raise BenchError(f"{STAIR_WAVE}: time {t[0]:.4g}..{t[-1]:.4g} s does not cover 0..{t_end[-1]:.4g} s "
+                         f"({taps} holds of {hold_s:.4g} s)")
+    vc, settle, i_a = np.empty((NCH, taps)), np.empty((NCH, taps)), np.empty(taps)
+    for c in range(NCH):
+        order = np.array([stair_address(c, i, taps) for i in range(taps)])
+        end = np.interp(t_end, t, a[:, 1 + c])
+        vc[c, order] = end
+        settle[c, order] = end - np.interp(t_q, t, a[:, 1 + c])
+    i_a[:] = np.interp(t_end, t, a[:, 1 + NCH])     # by position (the string's current, any address)
+    return vc, i_a, settle
+
+
+def stair_second_reader(vc, vdc_taps, out_dc):
+    """Every delivered level against the string's DC tap of its address: inner taps from the
+    op's string nodes; the two ends from the op's V(OUTc) of the channels sitting on them at
+    position 0 (stair_address: channels 0, 1 on tap 0, channels 2, 3 on tap N-1; in an
+    extracted netlist the VREFN/VREFP ports lie behind the rails' wiring, which carries the
+    string's current). Returns the record; ok when every difference is within
+    STAIR_READER_LSB of the LSB the levels give."""
+    vc = np.asarray(vc, dtype=float)
+    taps = vc.shape[1]
+    ref = np.tile(np.asarray(vdc_taps, dtype=float), (NCH, 1))
+    out_dc = np.asarray(out_dc, dtype=float)
+    for k in (0, taps - 1):
+        on = [c for c in range(NCH) if stair_address(c, 0, taps) == k]
+        ref[:, k] = float(np.mean(out_dc[on]))
+    q = min(measure.lsb(vc[c]) for c in range(NCH))
+    diff = vc - ref
+    worst = measure.worst_abs(diff)
+    c_w, k_w = np.unravel_index(int(np.argmax(np.abs(diff))), diff.shape)
+    tol = STAIR_READER_LSB * q
+    return {"ok": bool(worst <= tol), "tolerance_lsb": STAIR_READER_LSB, "tolerance_v": tol,
+            "worst_diff_v": worst, "worst_diff_lsb": worst / q, "at": {"channel": int(c_w), "address": int(k_w)},
+            "what": "each channel's staircase level at every address against the string's DC tap of the "
+                    "address (the transient's first point: inner taps from the string, each end from the "
+                    "V(OUTc) of the two channels sitting on it)"}
+
+
 # ---- plan -------------------------------------------------------------------------------------
 
 def plan(spec, forms, benches=("tapdc",), events="short", corners=None, supplies=None, mc_on=True,
-         mc_set="ci", mc_only=False, mc_range=None):
+         mc_set="ci", mc_only=False, mc_range=None, setting="fast"):
     """Runs of each bench over the spec's matrix (or the part --corners/--supplies/--no-mc keep);
     the Monte Carlo samples of spec monte_carlo.<mc_set> (mc_only: those alone)."""
     runs = []
@@ -354,7 +509,9 @@ def plan(spec, forms, benches=("tapdc",), events="short", corners=None, supplies
     for sup in supplies or ():
         if not any(abs(float(sup) - float(x)) < 1e-9 for x in spec["supplies_v"]):
             raise BenchError(f"supply {sup!r} is not one of the spec's {spec['supplies_v']}")
-    tag = "" if events == "short" else f"_{events}"
+    if setting not in SETTING_NAMES:
+        raise BenchError(f"setting {setting!r}: one of {SETTING_NAMES}")
+    tag = ("" if events == "short" else f"_{events}") + ("" if setting == "fast" else f"_{setting}")
     for bench in benches:
         if bench not in BENCH_NAMES:
             raise BenchError(f"bench {bench!r}: one of {BENCH_NAMES}")
@@ -366,7 +523,7 @@ def plan(spec, forms, benches=("tapdc",), events="short", corners=None, supplies
                     if supplies and not any(abs(float(sup) - float(x)) < 1e-9 for x in supplies):
                         continue
                     vn, vp = reference(spec, sup)
-                    runs.append(dict(bench=bench, events=events, form=form, netlist=form, corner=cname,
+                    runs.append(dict(bench=bench, events=events, setting=setting, form=form, netlist=form, corner=cname,
                                      mos=c["mos"], res=c["res"], supply_v=float(sup), temp_c=temp,
                                      vrefn_v=vn, vrefp_v=vp, seed=None, sample=None,
                                      name=f"{bench}{tag}_{form}_{cname}_{fmt_v(sup)}"))
@@ -380,7 +537,7 @@ def plan(spec, forms, benches=("tapdc",), events="short", corners=None, supplies
             if not 0 <= lo < hi <= int(mc["samples"]):
                 raise BenchError(f"--mc-range {lo}:{hi} is not inside 0:{mc['samples']}")
             for i in range(lo, hi):
-                runs.append(dict(bench=bench, events=events, form=mc["netlist"], netlist="sample",
+                runs.append(dict(bench=bench, events=events, setting=setting, form=mc["netlist"], netlist="sample",
                                  corner=mc["corner"], mos=c["mos"] + "_mismatch",
                                  res=c["res"] + "_mismatch", supply_v=float(mc["supply_v"]),
                                  vrefn_v=vn, vrefp_v=vp,
@@ -497,13 +654,26 @@ def prepare(run, out, d, ngdir, template, netlists, spec=None):
     init = (ngdir / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text(init.rstrip("\n") + "\n\n* benchrun: one thread\nset num_threads=1\n")
     bench = run.get("bench", "tapdc")
-    if bench == "tapdc":
+    setting = run.get("setting", "fast")
+    if bench == "tapdc" and setting == "reference":
         vals = tapdc_values(run, d, nl_name, text)
+    elif bench == "tapdc":
+        vals = stair_values(run, d, nl_name, text, run.get("stair"))
     else:
         vals = kickback.deck_values(run, d, nl_name, text, spec, bench, run.get("events", "short"),
                                     netlister.wrap, fmt_v)
-    (folder / DECK[bench]).write_text(fill(template, vals))
+    (folder / deck_name(run)).write_text(fill(template, vals))
     return folder
+
+
+def deck_name(run):
+    """The deck file of a run: its bench's under its setting (DECKS)."""
+    key = (run.get("bench", "tapdc"), run.get("setting", "fast"))
+    if key in DECKS:
+        return DECKS[key]
+    if key[0] in ("kickback", "c2c") and key[1] in kickback.SETTINGS:   # the benchmark's lever steps
+        return "kickback.spice"
+    raise BenchError(f"bench {key[0]!r} setting {key[1]!r}: no deck")
 
 
 def run_ngspice(folder, timeout_s, deck="tapdc.spice", done=DONE, log_name="ngspice.log"):
@@ -548,7 +718,8 @@ def guarded(rec, body):
 
 
 # what a result record copies from its planned run (vrefn_v / vrefp_v: the span it ran at)
-RUN_KEYS = ("name", "bench", "netlist", "corner", "supply_v", "vrefn_v", "vrefp_v", "temp_c", "seed", "sample")
+RUN_KEYS = ("name", "bench", "setting", "netlist", "corner", "supply_v", "vrefn_v", "vrefp_v", "temp_c", "seed",
+            "sample")
 
 
 def execute(run, out, d, ngdir, template, netlists, timeout_s, spec=None):
@@ -565,8 +736,25 @@ def execute(run, out, d, ngdir, template, netlists, timeout_s, spec=None):
 
     def body():
         folder = prepare(run, out, d, ngdir, template, netlists)
-        fallbacks = run_ngspice(folder, timeout_s)
-        vc, i_a = parse_tapdc((folder / OUTFILE).read_text(errors="replace"), d.taps)
+        fallbacks = run_ngspice(folder, timeout_s, deck_name(run))
+        if run.get("setting", "fast") == "reference":
+            vc, i_a = parse_tapdc((folder / OUTFILE).read_text(errors="replace"), d.taps)
+        else:
+            st = dict(stair_setting(d) if run.get("stair") is None else run["stair"])
+            vc, i_a, settle = parse_stair((folder / STAIR_WAVE).read_text(errors="replace"), d.taps, st["hold_s"])
+            vports, i_op, out_dc = kickback.parse_op((folder / STAIR_OP).read_text(errors="replace"), d.taps)
+            check_ports_span(vports, kickback.span_of_run(run))
+            second = stair_second_reader(vc, vports, out_dc)
+            rec.update(staircase={"hold_s": st["hold_s"], "edge_s": st["edge_s"], "tmax_s": st["tmax_s"],
+                                  "trtol": st["trtol"], "budget_v": STAIR_BUDGET_V,
+                                  "settle_last_quarter_v": measure.worst_abs(settle),
+                                  "op_current_a": i_op},
+                       second_reader=second, string_dc_taps_v=list(map(float, vports)))
+            if not second["ok"]:
+                raise BenchError(f"staircase second reader: a delivered level differs from the string's DC tap "
+                                 f"by {second['worst_diff_v'] * 1e6:.3f} uV ({second['worst_diff_lsb']:.4f} LSB > "
+                                 f"{STAIR_READER_LSB} LSB) at channel {second['at']['channel']}, address "
+                                 f"{second['at']['address']}: a step not settled")
         fig = figures(vc, i_a)
         span_v = float(run["vrefp_v"]) - float(run["vrefn_v"])       # the string sees the span
         exp = measure.expected_current_ua(d, span_v, run["res"], run["temp_c"])
@@ -660,6 +848,26 @@ def figure_covered(fig, xc):
                    f"{pathcheck.RATIO_TOL} at event {fig['event']}")
 
 
+def instant_values(evs, bench, t, cs, outv, taps_w):
+    """The nodes at every measurement instant (each event's window end; its phase end too on the
+    c2c bench): the four capacitors, the four OUTc and every inner string tap, linearly
+    interpolated, and the event's channel. ladder.accuracy holds the measured ones (the event's
+    capacitor and the string taps, which the rows read) of a fast run against its reference
+    run's; the others are kept for the record."""
+    out = {}
+    for ev in evs:
+        for what, key in (("win", "t_window_end"), ("ph", "t_phase_end")):
+            if what == "ph" and bench != "c2c":
+                continue
+            tt = ev[key]
+            out[f"{what}_e{ev['e']}"] = {
+                "t_s": tt, "ch": int(ev["ch"]),
+                "cs_v": [float(np.interp(tt, t, cs[c])) for c in range(NCH)],
+                "out_v": [float(np.interp(tt, t, outv[c])) for c in range(NCH)],
+                "taps_v": [float(np.interp(tt, t, x)) for x in taps_w]}
+    return out
+
+
 def execute_kickback(run, out, d, ngdir, template, netlists, timeout_s, spec):
     bench, form = run["bench"], run.get("events", "short")
     rec = {k: run[k] for k in RUN_KEYS}
@@ -675,7 +883,7 @@ def execute_kickback(run, out, d, ngdir, template, netlists, timeout_s, spec):
         tm = kickback.timing(spec)
         evs = kickback.events(spec, bench, form, d.taps)
         folder = prepare(run, out, d, ngdir, template, netlists, spec)
-        fallbacks = run_ngspice(folder, timeout_s, DECK[bench], kickback.DONE)
+        fallbacks = run_ngspice(folder, timeout_s, deck_name(run), kickback.DONE)
         vports, i_a, out_dc = kickback.parse_op((folder / kickback.OPFILE).read_text(errors="replace"), d.taps)
         check_ports_span(vports, kickback.span_of_run(run))
         vdc, end_src = kickback.dc_taps(vports, out_dc, evs, d.taps)
@@ -695,6 +903,7 @@ def execute_kickback(run, out, d, ngdir, template, netlists, timeout_s, spec):
             raise BenchError(f"second reader: ngspice meas and the waveform reader differ by "
                              f"{worst_diff:.3g} V (> {SECOND_READER_TOL_V:g} V)")
         evrec = [dict(ev) for ev in evs]
+        rec.update(instants=instant_values(evs, bench, t, cs, _outv, tw))
         rec.update(dc_taps_v=vdc.tolist(), dc_ends_from=end_src, dc_ports_v=[vports[0], vports[-1]],
                    dc_out_v=out_dc.tolist(), i_vrefp_a=i_a, lsb_v=measure.lsb(vdc), events=evrec,
                    second_reader={"ok": True, "tolerance_v": SECOND_READER_TOL_V,
@@ -751,10 +960,12 @@ def mc_vector(r):
     return np.array(r["dc_taps_v"])
 
 
-def mc_check(recs, spec):
+def mc_check(recs, spec, mc_set="ci", nominal_planned=True):
     """Mismatch must move the taps: every pair of samples, and each sample against the nominal
-    run at the same corner/supply/form, must differ somewhere by more than 1 uV."""
-    mc = spec["monte_carlo"]["ci"]
+    run at the same corner/supply/form, must differ somewhere by more than 1 uV. With no nominal
+    run planned (--mc-only: the samples alone) the samples are held against each other only, and
+    the record says so; a lone sample then has nothing to be held against (pass None, said)."""
+    mc = spec["monte_carlo"][mc_set]
     samples = [r for r in recs if r["netlist"] == "sample"]
     if not samples:
         return {"run": False, "pass": None, "reason": "no Monte Carlo samples planned"}
@@ -769,6 +980,12 @@ def mc_check(recs, spec):
                 dv = float(np.max(np.abs(arr[i] - arr[j])))
                 diffs[f"s{i}-s{j}"] = dv
                 ok &= dv > 1e-6
+    if not nominal_planned:
+        if len(ks) < 2:
+            return {"run": False, "pass": None, "max_abs_dv_v": diffs, "threshold_v": 1e-6,
+                    "reason": "one sample and no nominal run planned (--mc-only): nothing to hold it against"}
+        return {"run": True, "pass": bool(ok), "max_abs_dv_v": diffs, "threshold_v": 1e-6,
+                "note": "no nominal run planned (--mc-only): the samples held against each other only"}
     nom = [r for r in recs if r["netlist"] == mc["netlist"] and r["corner"] == mc["corner"]
            and r["supply_v"] == float(mc["supply_v"]) and r["status"] == "ok"]
     if not nom:   # the samples cannot be told from the nominal run: the check fails
@@ -788,10 +1005,11 @@ def spec_name(path):
     return "spec/ladder.yaml" if p.resolve() == SPEC.resolve() else str(p)
 
 
-def result_name(bench, events):
+def result_name(bench, events, setting="fast"):
+    tag = "" if setting == "fast" else f"_{setting}"
     if bench == "tapdc":
-        return "bench.json"
-    return f"{bench}.json" if events == "short" else f"{bench}_{events}.json"
+        return f"bench{tag}.json"
+    return (f"{bench}.json" if events == "short" else f"{bench}_{events}.json").replace(".json", f"{tag}.json")
 
 
 def run_line(r):
@@ -802,7 +1020,10 @@ def run_line(r):
     f = r["figures"]
     if r["bench"] == "tapdc":
         x = r["cross_check"]
-        return (f"{head}  INL {f['inl_lsb']:.5f}  DNL {f['dnl_lsb']:.5f}  c2c(static) {f['c2c_lsb']:.2e}  "
+        sr = r.get("second_reader")
+        stair = (f"  staircase vs string DC taps {sr['worst_diff_v'] * 1e6:.2f} uV ({sr['worst_diff_lsb']:.4f} LSB)"
+                 if sr else "")
+        return (f"{head}{stair}  INL {f['inl_lsb']:.5f}  DNL {f['dnl_lsb']:.5f}  c2c(static) {f['c2c_lsb']:.2e}  "
                 f"I {f['current_ua']:.3f} uA (kit formula {x['expected_current_ua']:.3f}, "
                 f"{x['rel_err'] * 100:+.3f}%"
                 + (f"; postsim heads {x['expected_current_ua_postsim']:.3f}, {x['rel_err_postsim'] * 100:+.3f}%"
@@ -835,6 +1056,9 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     ap.add_argument("--timeout", type=float, default=DEFAULT_TIMEOUT_S, help="per run, seconds")
     ap.add_argument("--taps", type=int, help="tap count (default: from the --out folder name)")
+    ap.add_argument("--setting", choices=SETTING_NAMES, default="fast",
+                    help="fast (the benches' own decks) or reference (the decks the accuracy checks hold "
+                         "them to); a reference run's name and result file end in _reference")
     ap.add_argument("--spec", type=Path, default=SPEC,
                     help="specification (default spec/ladder.yaml): corners, supplies, reference span")
     a = ap.parse_args(argv)
@@ -864,7 +1088,8 @@ def main(argv=None):
             assert len(mc_range) == 2
         except (ValueError, AssertionError):
             ap.error(f"--mc-range {a.mc_range!r}: give START:STOP")
-    runs = plan(spec, forms, benches, a.events, corners, supplies, not a.no_mc, a.mc_set, a.mc_only, mc_range)
+    runs = plan(spec, forms, benches, a.events, corners, supplies, not a.no_mc, a.mc_set, a.mc_only, mc_range,
+                a.setting)
     for r in runs:
         check_sections(ngdir, r["mos"], r["res"])
     netlists = {}   # form -> (text or None, source or reason, path, status if no text)
@@ -877,7 +1102,7 @@ def main(argv=None):
             except BenchError as e:
                 text, src, status = None, str(e), "fail"
         netlists[f] = (text, src, path, status)
-    templates = {b: (BENCHES / DECK[b]).read_text() for b in benches}
+    templates = {b: (BENCHES / deck_name({"bench": b, "setting": a.setting})).read_text() for b in benches}
 
     spans = sorted({(r["supply_v"], r["vrefn_v"], r["vrefp_v"]) for r in runs})
     print(f"benchrun: {d.cell}" + (f" (arch {arch})" if arch else "")
@@ -900,12 +1125,13 @@ def main(argv=None):
     print()
     for bench in benches:
         br = [r for r in recs if r["bench"] == bench]
-        check = mc_check(br, spec)
+        check = mc_check(br, spec, a.mc_set, nominal_planned=not a.mc_only)
         failed = [r["name"] for r in br if r["status"] == "fail"]
         not_run = [r["name"] for r in br if r["status"] == "not run"]
         # ok: every planned run ran and passed its own checks (a run not run is never ok)
         ok = not failed and not not_run and check.get("pass") is not False
-        res = {"bench": bench, "events": a.events if bench != "tapdc" else None, "ok": ok,
+        res = {"bench": bench, "events": a.events if bench != "tapdc" else None, "setting": a.setting,
+               "deck": deck_name({"bench": bench, "setting": a.setting}), "ok": ok,
                "failed": failed, "not_run": not_run, "taps": taps, "cell": d.cell, "kit": KIT,
                "arch": arch, "spec": spec_name(a.spec), "temperature_c": spec["temperature_c"],
                "reference": {fmt_v(s): {"vrefn_v": vn, "vrefp_v": vp}
@@ -918,7 +1144,7 @@ def main(argv=None):
                                 "reason": None if t is not None else s}
                             for f, (t, s, _p, st) in netlists.items()},
                "checks": {"mc_seeds_differ": check}, "runs": br}
-        path = a.out / "results" / result_name(bench, a.events)
+        path = a.out / "results" / result_name(bench, a.events, a.setting)
         path.write_text(json.dumps(res, indent=1) + "\n")
         print(f"{bench}: {len(br)} runs, {len(failed)} failed, {len(not_run)} not run; "
               f"Monte Carlo seeds-differ check: {check.get('pass')}; wrote {path}")

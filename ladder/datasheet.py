@@ -14,8 +14,11 @@ What each size reads (a needed input missing or garbled: exit 2 with one line on
 
   256 taps (the binding size; the chosen design, arch tree2), from committed records:
     spec/ladder.yaml; reports/ladder256_rows.json (speccheck record of `make tree2-256`);
-    reports/tree2_256_rows.json (its rows by `ladder.sizing_check bench-rows`, with the figures of
-    the kickback bench's DC op where the tap DC sweep did not end); reports/tree2_256_mc40.json
+    reports/tree2_256_rows.json (its rows by `ladder.sizing_check bench-rows`: DNL, INL and current
+    from the tap DC bench where its run ended, else from the kickback bench's DC op, as its
+    dnl_inl_source says); reports/tapdc256.json (the tap DC staircase record of `make tree2-256`,
+    `ladder.sample tapdc-record`: needed at every corner where the speccheck record holds DNL, INL
+    and current values, read when there otherwise); reports/tree2_256_mc40.json
     (40-sample Monte Carlo, `make tree2-256-mc`); and the datasheet's own runs on the schematic
     netlist compiled into build/datasheet/ladder256 (`ladder compile --taps 256 --arch tree2
     --no-layout`): results/datasheet_dcop.json (one ngspice `op` at tt 1.08 V, made by
@@ -29,9 +32,17 @@ What each size reads (a needed input missing or garbled: exit 2 with one line on
     kickback.json (and the ss 1.08 V schematic kickback run's waveform); area.json and
     ladder<N>.png are read when there.
 
-Exit status: 0 written; 1 a cross-check failed (the DC op's INL/DNL or the kickback run's
-recovery disagrees with the committed record, or the design's address map is not binary);
-2 an input is missing or garbled. Nothing is written unless every check passed.
+The DNL, INL and current lines at 256 taps show the speccheck record's value (the levels the four
+channels deliver at every address, tap DC staircase) where it holds one, and fall back to the
+kickback bench's DC op figure of tree2_256_rows (keeping the record's verdict) only where it holds
+none; the page's sentences about them are made from what the records hold.
+
+Exit status: 0 written; 1 a cross-check failed (the DC op's INL/DNL disagrees with the committed
+record: to DCOP_TOL_LSB against a record made from the kickback bench's DC op, or by more than the
+staircase's second reader allows against the levels the channels deliver; the kickback run's
+recovery disagrees with the record's; the records of make tree2-256 are of different runs; or the
+design's address map is not binary); 2 an input is missing or garbled. Nothing is written unless
+every check passed.
 """
 import argparse
 import datetime as dt
@@ -423,6 +434,184 @@ def check_mc(r3, path):
         mc_values(r3, row)
 
 
+# ---- the tap DC bench's rows at 256 taps: the staircase's values or the DC op's ---------------
+
+TAPDC_ROWS = ("dnl", "inl", "current")
+R2_KEY = {"dnl": "dnl_lsb", "inl": "inl_lsb", "current": "current_ua", "c2c": "c2c_lsb"}
+# how `ladder.sizing_check bench-rows` starts a corner's dnl_inl_source when the tap DC bench made it
+STAIR_SOURCE = "tapdc staircase"
+STAIR_NOTE = "from the levels the four channels deliver at every address, tap DC staircase"
+# one run's figure seen in two records (speccheck recomputes the figures from the raw data and
+# refuses a stored one further than this from its own)
+SAME_RUN_REL = 1e-9
+
+
+def check_tapdc(td, taps, path):
+    """The staircase record (ladder.sample tapdc-record): its corners, each with ok, and an ok
+    corner's hold, second reader and figures."""
+    need(td, ("taps", "corners", "ok"), path)
+    if td["taps"] != taps or not isinstance(td["corners"], dict) or not isinstance(td["ok"], bool):
+        raise DatasheetError(f"garbled input: {path}: not a {taps}-tap staircase record with corners and ok")
+    for c, x in td["corners"].items():
+        if not isinstance(x, dict) or not isinstance(x.get("ok"), bool):
+            raise DatasheetError(f"garbled input: {path}: corner {c}: {str(x)[:80]}")
+        if not x["ok"]:
+            continue
+        for k in ("hold_s", "second_reader_worst_v", "second_reader_tolerance_v"):
+            if not _num(x.get(k)) or x[k] < 0:
+                raise DatasheetError(f"garbled input: {path}: corner {c} {k} {x.get(k)!r}")
+        f = x.get("figures")
+        if not isinstance(f, dict) or not all(_num(f.get(R2_KEY[r])) for r in TAPDC_ROWS):
+            raise DatasheetError(f"garbled input: {path}: corner {c} figures {str(f)[:80]}")
+    return td
+
+
+def _same(a, b):
+    return abs(float(a) - float(b)) <= SAME_RUN_REL * max(1.0, abs(float(b)))
+
+
+def stair_corner(r2, corner):
+    return str(r2["rows"][corner].get("dnl_inl_source", "")).startswith(STAIR_SOURCE)
+
+
+def tapdc_sources(spec, r1, r2, td, td_path="reports/tapdc256.json"):
+    """{corner: "staircase" | "dcop"} at the binding supply: "staircase" where the speccheck record
+    (R1) holds DNL, INL and current values (the levels the four channels deliver), "dcop" where it
+    holds none (the table then shows the kickback bench's DC op figure of R2). Checks that the
+    records are of one run: R1's values equal R2's and the staircase record's (td, which must be
+    there and ok at such a corner), R2's source says the staircase exactly where R1 has values."""
+    sup = float(spec["binding"]["supply_v"])
+    out = {}
+    for corner in spec["corners"]:
+        es = {rid: entry(r1, rid, corner, sup, "schematic") for rid in TAPDC_ROWS}
+        have = sorted(rid for rid, e in es.items() if "value" in e)
+        stair = stair_corner(r2, corner)
+        if not have:
+            if stair:
+                raise CheckFailed(f"{corner}: tree2_256_rows.json has DNL/INL from the tap DC staircase, "
+                                  "ladder256_rows.json no value: records of different runs (rerun make tree2-256)")
+            out[corner] = "dcop"
+            continue
+        if len(have) != len(TAPDC_ROWS):
+            raise DatasheetError(f"garbled input: speccheck record {corner}: a value for {', '.join(have)} only "
+                                 f"(one tap DC run gives {', '.join(TAPDC_ROWS)})")
+        if not stair:
+            raise CheckFailed(f"{corner}: ladder256_rows.json holds tap DC values, tree2_256_rows.json's DNL/INL "
+                              f"come from {r2['rows'][corner].get('dnl_inl_source')!r}: records of different runs "
+                              "(rerun make tree2-256)")
+        if td is None:
+            raise DatasheetError(f"missing input: {td_path} (the tap DC staircase record of make tree2-256; the "
+                                 f"speccheck record holds staircase values at {corner})")
+        x = td["corners"].get(corner)
+        if not isinstance(x, dict) or x.get("ok") is not True:
+            raise CheckFailed(f"{td_path}: corner {corner} not ok, yet ladder256_rows.json holds its values "
+                              "(records of different runs: rerun make tree2-256)")
+        for rid in TAPDC_ROWS:
+            a = es[rid]["value"]
+            for what, b in (("tree2_256_rows.json", r2["rows"][corner][R2_KEY[rid]]),
+                            (str(Path(td_path).name), x["figures"][R2_KEY[rid]])):
+                if not _same(a, b):
+                    raise CheckFailed(f"{corner} {rid}: ladder256_rows.json {a!r}, {what} {b!r}: records of "
+                                      "different runs (rerun make tree2-256)")
+        out[corner] = "staircase"
+    return out
+
+
+def stair_bound(eps_v, lsb_v, taps, w_inl, w_dnl):
+    """(INL, DNL) in LSB: how far the worst |INL| and |DNL| of levels each within eps_v of the
+    taps v (LSB lsb_v, worst |INL| w_inl, |DNL| w_dnl) can lie from v's. With d = levels - v,
+    |d| <= e: DNL moves by (d_k+1 - d_k)/q' + (1 + DNL_k)(q - q')/q', INL by
+    (d_k - d_0 - (k + INL_k)(d_N - d_0)/(N - 1))/q', q' = q + (d_N - d_0)/(N - 1) >= q - 2e/(N - 1)."""
+    e = float(eps_v)
+    q_lo = float(lsb_v) - 2 * e / (taps - 1)
+    if not q_lo > 0:
+        raise CheckFailed(f"second reader's difference {e:.3g} V is not small against the LSB {lsb_v:.3g} V")
+    return (2 * e / q_lo * (1 + w_inl / (taps - 1)),
+            2 * e / q_lo * (1 + (1 + w_dnl) / (taps - 1)))
+
+
+def dcop_against_record(v, spec, r1, r2, td, src, corner=DCOP_CORNER):
+    """The DC op's worst |INL| / |DNL| (taps v) against the record's at `corner`. A record made
+    from the kickback bench's DC op ("dcop"): both are the string's op, asked to agree to
+    DCOP_TOL_LSB. A record from the staircase ("staircase"): R1's figures come from the levels
+    the four channels deliver, each within the second reader's worst difference of the string's
+    DC tap (td), so they may differ from the op's by at most stair_bound of that difference plus
+    DCOP_TOL_LSB of an LSB (the two ops' own agreement). CheckFailed when they do not."""
+    inl, dnl = inl_dnl(v)
+    w_inl, w_dnl = worst(np.abs(inl), "max"), worst(np.abs(dnl), "max")
+    q = measure.lsb(v)
+    if src[corner] == "dcop":
+        rec = r2["rows"][corner]
+        ri, rd, rc = rec["inl_lsb"], rec["dnl_lsb"], rec["current_ua"]
+        ti = td_ = DCOP_TOL_LSB
+        eps = None
+    else:
+        sup = float(spec["binding"]["supply_v"])
+        ri, rd, rc = (entry(r1, rid, corner, sup, "schematic")["value"] for rid in ("inl", "dnl", "current"))
+        eps = float(td["corners"][corner]["second_reader_worst_v"])
+        bi, bd = stair_bound(eps + DCOP_TOL_LSB * q, q, len(v), w_inl, w_dnl)
+        ti, td_ = bi + DCOP_TOL_LSB, bd + DCOP_TOL_LSB
+    di, dd = abs(w_inl - ri), abs(w_dnl - rd)
+    if di > ti or dd > td_:
+        raise CheckFailed(f"DC op INL {w_inl:.9g} / DNL {w_dnl:.9g} LSB differ from the record's "
+                          f"{ri:.9g} / {rd:.9g} at {corner} ({src[corner]}) by {di:.3g} / {dd:.3g} LSB "
+                          f"(allowed {ti:.3g} / {td_:.3g} LSB)")
+    return dict(kind=src[corner], inl=w_inl, dnl=w_dnl, lsb_v=q, rec_inl=ri, rec_dnl=rd, rec_current_ua=rc,
+                di=di, dd=dd, tol_inl=ti, tol_dnl=td_, eps_v=eps)
+
+
+def corner_list(cs):
+    cs = list(cs)
+    return cs[0] if len(cs) == 1 else ", ".join(cs[:-1]) + " and " + cs[-1]
+
+
+def failed_why(r1, spec, corner):
+    """R1's own words for a tap DC line with no value (its note's first two fields)."""
+    e = entry(r1, "dnl", corner, float(spec["binding"]["supply_v"]), "schematic")
+    return ":".join(str(e.get("note", "")).split(":")[:2]).strip() or e["verdict"]
+
+
+def tapdc_words(spec, r1, td, src):
+    """The page's sentences about where DNL, INL and current come from, made from what the
+    records hold: {"table": ..., "not_run": [bullets], "stair": corners, "dcop": corners}."""
+    stair = [c for c in spec["corners"] if src[c] == "staircase"]
+    dcop = [c for c in spec["corners"] if src[c] == "dcop"]
+    parts = []
+    if stair:
+        xs = [td["corners"][c] for c in stair]
+        holds = sorted({x["hold_s"] for x in xs})
+        w = max(stair, key=lambda c: td["corners"][c]["second_reader_worst_v"])
+        ww = td["corners"][w]
+        parts.append(
+            f"DNL, INL and current at {corner_list(stair)} are R1's values, {STAIR_NOTE} (the tap DC bench of "
+            f"`make tree2-256`, R7: every channel walks all {r1['taps']} addresses in Gray order (one select bit "
+            f"changing a step), channels 2 and 3 on the complement address, each level read at the end of a "
+            f"{', '.join(f'{h * 1e9:g}' for h in holds)} ns hold; a second reader holds every level against the "
+            f"string's DC tap of its address: worst "
+            f"difference {ww['second_reader_worst_v'] * 1e6:.3g} uV at {w}, tolerance "
+            f"{ww['second_reader_tolerance_v'] * 1e6:.3g} uV ({benchrun.STAIR_READER_LSB:g} LSB)).")
+    if dcop:
+        whys = sorted({failed_why(r1, spec, c) for c in dcop})
+        parts.append(
+            f"DNL, INL and current have no value in R1 at {corner_list(dcop)} (R1's line: "
+            f"{'; '.join(whys)}), so the value shown there is the kickback bench's DC op figure of the same "
+            "run (R2), with R1's verdict kept.")
+    nr = []
+    if stair:
+        nr.append(f"- The tap DC bench's DC sweep form (`ladder.benchrun --setting reference`) at 256 taps: not part "
+                  f"of `make tree2-256` (nor of `make accuracy-256`); R1's DNL, INL and current at "
+                  f"{corner_list(stair)} come from the staircase (R7) alone.")
+    if dcop:
+        st = "" if td is None else (" reports/tapdc256.json (R7) records " + "; ".join(
+            f"{c}: {'ok' if td['corners'].get(c, {}).get('ok') else 'not ok'}" for c in dcop) + ".")
+        nr.append(f"- The tap DC bench through the trees at 256 taps (every address read at OUT0..3) at "
+                  f"{corner_list(dcop)}: R1's DNL, INL and current lines there have no value "
+                  f"({'; '.join(sorted({failed_why(r1, spec, c) for c in dcop}))}; how the run went, in the "
+                  "record's words: R1 under Runs). The figures shown for them are the string's DC op (R2, R6), "
+                  f"which read the trees only at the two ends.{st}")
+    return {"table": " ".join(parts), "not_run": nr, "stair": stair, "dcop": dcop}
+
+
 # ---- the 256-tap specification table (from the committed records) -----------------------------
 
 def entry(r1, row, corner, supply, netlist):
@@ -435,9 +624,10 @@ def entry(r1, row, corner, supply, netlist):
 
 def lines_256(spec, r1, r2, r3, area, signoff):
     """The specification table's lines at 256 taps, 1.08 V: the three corners on the schematic
-    (the record's verdict; the value it holds, or for DNL, INL and current the kickback bench's
-    DC op figure of tree2_256_rows, marked as such), the 40-sample Monte Carlo (worst sample) and
-    the area (the laid-out ladder's, when its build is there)."""
+    (the record's verdict; the value it holds, for DNL, INL and current the levels the four
+    channels deliver (tap DC staircase), or, where it holds none, the kickback bench's DC op
+    figure of tree2_256_rows, marked as such), the 40-sample Monte Carlo (worst sample) and the
+    area (the laid-out ladder's, when its build is there)."""
     rows = spec_rows(spec)
     sup = float(spec["binding"]["supply_v"])
     out = []
@@ -470,16 +660,23 @@ def lines_256(spec, r1, r2, r3, area, signoff):
                       record_verdict=e["verdict"])
             if "value" in e:
                 v = float(e["value"])
-                ln.update(value=v, margin=margin(v, lim, sense), verdict=e["verdict"], run="R1",
-                          value_note=e.get("note") or "")
+                note = e.get("note") or ""
+                if rid in TAPDC_ROWS:
+                    note = STAIR_NOTE + (f"; {note}" if note else "")
+                ln.update(value=v, margin=margin(v, lim, sense), verdict=e["verdict"], run="R1", value_note=note)
             else:
                 q = r2["rows"][corner]
-                v = float(q["recovery"]["recovery_ns"] if rid == "recovery" else
-                          q[{"dnl": "dnl_lsb", "inl": "inl_lsb", "c2c": "c2c_lsb", "current": "current_ua"}[rid]])
+                v = float(q["recovery"]["recovery_ns"] if rid == "recovery" else q[R2_KEY[rid]])
                 why = ":".join(str(e.get("note", "")).split(":")[:2]).strip() or e["verdict"]
+                if rid in TAPDC_ROWS:
+                    if stair_corner(r2, corner):    # R2 then holds the staircase's value R1 lacks
+                        raise CheckFailed(f"{corner} {rid}: tree2_256_rows.json holds the tap DC staircase's "
+                                          "figure, ladder256_rows.json no value: records of different runs")
+                    what = "the kickback bench's DC op of the same run (R2); R1's own line (tap DC bench)"
+                else:
+                    what = f"the {BENCH_OF_ROW[rid]} bench's figure of the same run (R2); R1's own line"
                 ln.update(value=v, margin=margin(v, lim, sense), verdict=e["verdict"], run="R2 (value), R1 (verdict)",
-                          value_note=f"value: the kickback bench's DC op of the same run (R2); R1's own line "
-                                     f"(tap DC sweep): {why}")
+                          value_note=f"value: {what}: {why}")
             out.append(ln)
         vals = mc_values(r3, rid)
         i = worst_index([v for _, _, v in vals], sense)
@@ -870,6 +1067,11 @@ def datasheet_256(root, build, outdir, run_dc=False):
     check_rows2(r2, p2)
     r3 = load_json(p3, "40-sample Monte Carlo of make tree2-256-mc")
     check_mc(r3, p3)
+    p4 = root / "reports" / "tapdc256.json"
+    td = optional_json(p4, "tap DC staircase record of make tree2-256 (ladder.sample tapdc-record)")
+    if td is not None:
+        check_tapdc(td, taps, p4)
+    src = tapdc_sources(spec, r1, r2, td, p4)     # per corner: R1's staircase values or R2's DC op figure
     ds = build / "datasheet" / "ladder256"
     if run_dc:
         run_dc_op(ds, spec)
@@ -900,18 +1102,16 @@ def datasheet_256(root, build, outdir, run_dc=False):
             raise CheckFailed(f"the design is sized for the span {d.sizes['SPAN_V']}, the specification applies "
                               f"{vn:g}..{vp:g} V at {sup:g} V (rerun make sizing)")
 
-    # the DC op against the record (both from the string's DC op with its ends read at OUTc)
+    # the DC op against the record at tt: the string's DC op (ends read at OUTc) against the record's
+    # own DC op figure, or against the levels the four channels deliver (the staircase), as it holds
     inl, dnl = inl_dnl(v)
-    w_inl, w_dnl = worst(np.abs(inl), "max"), worst(np.abs(dnl), "max")
     sv = check_string(dc, taps, dcp)            # the string's own nodes, the ends at the ports
     s_inl, s_dnl = inl_dnl(sv)
     ws_inl, ws_dnl = worst(np.abs(s_inl), "max"), worst(np.abs(s_dnl), "max")
-    rec_tt = r2["rows"][DCOP_CORNER]
-    di, dd = abs(w_inl - rec_tt["inl_lsb"]), abs(w_dnl - rec_tt["dnl_lsb"])
-    if di > DCOP_TOL_LSB or dd > DCOP_TOL_LSB:
-        raise CheckFailed(f"DC op INL {w_inl:.9g} / DNL {w_dnl:.9g} LSB differ from the record's "
-                          f"{rec_tt['inl_lsb']:.9g} / {rec_tt['dnl_lsb']:.9g} (tolerance {DCOP_TOL_LSB:g} LSB)")
+    cmp = dcop_against_record(v, spec, r1, r2, td, src)
+    w_inl, w_dnl = cmp["inl"], cmp["dnl"]
     cur_ua = dc["i_vrefp_a"] * 1e6
+    words = tapdc_words(spec, r1, td, src)
     # the kickback run against the record's ss recovery
     rec_ss = entry(r1, "recovery", KICK_CORNER, KICK_SUPPLY, "schematic")
     fig = krun["figures"]
@@ -979,6 +1179,18 @@ def datasheet_256(root, build, outdir, run_dc=False):
         ("R6", f"build/datasheet/ladder256/results/{DCOP_FILE}: {dc['made_by']} ({dc.get('seconds', '?')} s, "
                f"{dc.get('op_fallbacks', '?')} op fallback methods). Seed: none."),
     ]
+    if td is not None:
+        def one(c, x):
+            if not x.get("ok"):
+                return f"{c} not ok ({x.get('reason') or x.get('why') or x.get('status')})"
+            sec = f", {x['seconds']:.0f} s" if _num(x.get("seconds")) else ""
+            return (f"{c} ok{sec}, hold {x['hold_s'] * 1e9:g} ns, second reader's worst difference "
+                    f"{x['second_reader_worst_v'] * 1e6:.3g} uV (tolerance {x['second_reader_tolerance_v'] * 1e6:.3g} uV)")
+        runs.append(("R7", f"reports/tapdc256.json (`ladder.sample tapdc-record` of the tap DC runs of make "
+                           f"tree2-256), made by (the record's words): \"{td.get('made_by')}\"; record "
+                           f"{'ok' if td['ok'] else 'NOT ok'}: "
+                           + "; ".join(one(c, x) for c, x in td["corners"].items()) + ". Seed: none."))
+    rn = f"R1..R{len(runs)}"
     tbl = []
     for ln in lines:
         tbl.append([ln["row"], ln["corner"], ln["supply"] if ln["supply"] == "-" else f"{ln['supply']:g} V",
@@ -1017,23 +1229,26 @@ def datasheet_256(root, build, outdir, run_dc=False):
         pic_txt = ("Not drawn in this checkout: build/tree2/ladder256/ladder256.png is absent (`make picture` "
                    "draws it after `make tree2-signoff`).")
     worst_mc = {k: worst([x for _, _, x in mc_values(r3, k)], "max") for k in ("inl", "dnl")}
+    met = [rid for rid in spec["binding"]["rows"] if status[rid][0]]
+    status_txt = ("no binding row is met." if not met else
+                  f"binding rows met: {', '.join(met)}; not met: "
+                  f"{', '.join(r for r in spec['binding']['rows'] if r not in met) or 'none'}.")
     head = "\n".join([
         "# ladder256: datasheet of the 256-tap reference ladder (arch tree2)", "",
         f"Shared resistor-string reference ladder for a four-channel time-interleaved converter, {KIT}, "
         f"VDD {min(float(s) for s in spec['supplies_v']):g}..{max(float(s) for s in spec['supplies_v']):g} V, "
         f"{spec['temperature_c']} C. The chosen design (arch tree2: a two-level tree of sqrt(N) groups with "
         "one-hot decoders a channel, sizes from the sizing code). Written by `.venv/bin/python -m ladder.datasheet "
-        "--taps 256` (`make datasheet TAPS=256`) from the records and runs listed under Runs (R1..R6); every figure "
+        f"--taps 256` (`make datasheet TAPS=256`) from the records and runs listed under Runs ({rn}); every figure "
         "names its run and seed.", "",
-        "**Status: no binding row is met.** The figures of R1..R3 come from runs made outside CI: they are "
+        f"**Status: {status_txt}** The figures of R1..R3{' and R7' if td is not None else ''} come from runs made "
+        "outside CI: they are "
         f"{RECORDED}. The area, {area_txt}. The row-by-row status below is the project's unmet list's.",
     ])
     spec_sec = "\n".join([
         "## Specification table (256 taps, 1.08 V: the binding rows)", "",
         "Margin = limit - value for a max row (positive: inside). Verdict: the record's own word for its line "
-        f"(R1), never counted as met ({RECORDED}); DNL, INL and current have no value in R1 (its tap DC sweeps "
-        "did not end: the runs failed), so the value shown is the kickback bench's DC op figure of the same run "
-        "(R2), with R1's FAIL kept.", "",
+        f"(R1), never counted as met ({RECORDED}). " + words["table"], "",
         md_table(("row", "corner", "supply", "netlist", "value", "limit", "margin", "verdict", "run", "seed", "note"), tbl),
         "", "Row status (row verdict of R1; met or unmet as the unmet list, `.venv/bin/python -m ladder.unmet "
             "--build build`, prints it):", "",
@@ -1041,6 +1256,27 @@ def datasheet_256(root, build, outdir, run_dc=False):
         "", "Lines of the specification's matrix at 256 taps that R1 holds as not run or failed and the table "
             "above does not show:", "",
         "\n".join(nr_lines)])
+    if cmp["kind"] == "dcop":
+        dc_why = (f"The tap DC bench through the trees (every address read at OUT0..3) holds no value at "
+                  f"{DCOP_CORNER} in R1 ({failed_why(r1, spec, DCOP_CORNER)}), so this plot is the string's, read at "
+                  "the ends through the trees; no DC current flows in a tree.")
+        dc_cmp = (f"The record's figures at {DCOP_CORNER} (R2, the kickback bench's DC op of make tree2-256): INL "
+                  f"{cmp['rec_inl']:.6g}, DNL {cmp['rec_dnl']:.6g} LSB, current {cmp['rec_current_ua']:.4f} uA; "
+                  f"they agree within {max(cmp['di'], cmp['dd']):.2g} LSB (asked: {DCOP_TOL_LSB:g} LSB).")
+    else:
+        dc_why = (f"This plot is the string's DC op, read at the ends through the trees (no DC current flows in a "
+                  f"tree); the table's DNL, INL and current at {DCOP_CORNER} are the levels the four channels "
+                  "deliver at every address (R1, tap DC staircase), compared with this op below.")
+        dc_cmp = (f"The record's figures at {DCOP_CORNER} (R1, the levels the four channels deliver, the worst over "
+                  f"the channels; the tap DC staircase of make tree2-256): INL {cmp['rec_inl']:.6g}, DNL "
+                  f"{cmp['rec_dnl']:.6g} LSB, current {cmp['rec_current_ua']:.4f} uA. The delivered levels and this "
+                  f"op agree: their worst |INL| and |DNL| differ by {cmp['di']:.2g} and {cmp['dd']:.2g} LSB, "
+                  f"inside the {cmp['tol_inl']:.2g} / {cmp['tol_dnl']:.2g} LSB that the second reader's worst "
+                  f"difference at {DCOP_CORNER} ({cmp['eps_v'] * 1e6:.3g} uV between a delivered level and the "
+                  f"string's DC tap, R7) allows (outside it the check fails); the current differs by "
+                  f"{cmp['rec_current_ua'] - cur_ua:+.4g} uA ("
+                  f"{(cmp['rec_current_ua'] / cur_ua - 1) * 100:+.2g} %; the staircase's figure is the largest "
+                  "over the addresses, read at the holds' ends).")
     dcsec = "\n".join([
         "## INL and DNL against code", "",
         f"![INL and DNL against code](ladder256/inl_dnl_code.png)", "",
@@ -1050,14 +1286,10 @@ def datasheet_256(root, build, outdir, run_dc=False):
         f"{dc.get('temp_c')} C: the inner taps t1..t254 at the string's own nodes, the two ends at the OUTc of a "
         "channel addressed to them (each channel at the kickback bench's first address: "
         f"{', '.join(f'OUT{c} at tap {a}' for c, a in dc.get('addresses', {}).items())}), as the kickback bench's "
-        "DC op that the record reads. The schematic netlist, because the extracted 256-tap netlist does not "
-        "exist yet (no Magic extraction of the 256-tap layout). The tap DC sweep through the trees (every "
-        "address read at OUT0..3) did not end at 256 taps (over 2 h a corner), so this plot is the string's, "
-        "read at the ends through the trees; no DC current flows in a tree.", "",
+        "DC op reads them. The schematic netlist, because the extracted 256-tap netlist does not "
+        "exist yet (no Magic extraction of the 256-tap layout). " + dc_why, "",
         f"Worst |INL| {w_inl:.6g} LSB, worst |DNL| {w_dnl:.6g} LSB (LSB measured {measure.lsb(v) * 1e3:.6g} mV), "
-        f"ladder current {cur_ua:.4f} uA. The record's figures at tt (R2, the kickback bench's DC op of "
-        f"make tree2-256): INL {rec_tt['inl_lsb']:.6g}, DNL {rec_tt['dnl_lsb']:.6g} LSB, current "
-        f"{rec_tt['current_ua']:.4f} uA; they agree within {max(di, dd):.2g} LSB (asked: {DCOP_TOL_LSB:g} LSB). "
+        f"ladder current {cur_ua:.4f} uA. " + dc_cmp + " "
         f"The string's own nodes alone (the ends at the VREFN/VREFP ports): worst |INL| {ws_inl:.6g} LSB, worst "
         f"|DNL| {ws_dnl:.6g} LSB; the larger DNL of the first is the end steps, where the value is read at OUTc "
         "through a tree."])
@@ -1087,10 +1319,7 @@ def datasheet_256(root, build, outdir, run_dc=False):
         "- The extracted netlist at 256 taps: the 256-tap layout has not been extracted (Magic R/C extraction "
         "is built for the 16-tap ladder only); every extracted line of the matrix is NOT RUN.",
         "- 1.32 V at 256 taps (a stretch supply): `make tree2-256` ran --supplies 1.08 only.",
-        "- The tap DC sweep through the trees at 256 taps (every address read at OUT0..3): it walked about "
-        "1.5 addresses a minute (over 2 h a corner) and was stopped; R1's DNL, INL and current lines are FAIL "
-        "(run failed). The figures shown for them are the string's DC op (R2, R6), which read the trees only at "
-        "the two ends.",
+    ] + words["not_run"] + [
         "- The CI Monte Carlo set (4 samples) at 256 taps: not run by CI; the 40-sample run (R3) was made "
         "by `make tree2-256-mc`, outside CI, and is recorded, not counted. The 500-sample run is not built.",
         "- The full kickback and c2c event lists at 256 taps (only the short lists ran).",
@@ -1103,7 +1332,9 @@ def datasheet_256(root, build, outdir, run_dc=False):
     page = build_page(taps, [head, section_pins(d, spec, amap), section_map(d, amap, sp), section_span(d, sp),
                              spec_sec, mcsec, dcsec, ksec, psec, nrsec, runsec])
     return page, {"lines": lines, "status": status, "inl": w_inl, "dnl": w_dnl, "recovery_ns": fig["recovery_ns"],
-                  "area": area, "picture": pic}
+                  "area": area, "picture": pic,
+                  "said": (f"the DC op's at {DCOP_CORNER}; the record's at {DCOP_CORNER} ({cmp['kind']}): INL "
+                           f"{cmp['rec_inl']:.4g}, DNL {cmp['rec_dnl']:.4g} LSB")}
 
 
 # ---- other sizes: the flow's results ---------------------------------------------------------------
@@ -1301,8 +1532,8 @@ def main(argv=None):
     except (benchrun.BenchError, kickback.KickbackError, OSError) as e:   # a run or file the page needs
         print(f"datasheet: error: {type(e).__name__}: {str(e).splitlines()[0] if str(e) else ''}", file=sys.stderr)
         return 2
-    print(f"datasheet: wrote {path} (INL {info['inl']:.4g} LSB, DNL {info['dnl']:.4g} LSB, recovery at ss "
-          f"{info['recovery_ns']:.4f} ns)")
+    print(f"datasheet: wrote {path} (INL {info['inl']:.4g} LSB, DNL {info['dnl']:.4g} LSB"
+          + (f", {info['said']}" if info.get("said") else "") + f"; recovery at ss {info['recovery_ns']:.4f} ns)")
     return 0
 
 

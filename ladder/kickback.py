@@ -279,8 +279,76 @@ def fmt_span(x):
     return f"{float(x):.9g}"
 
 
+# Solver settings of the kickback deck. "fast" is the benches' own, chosen by measurement
+# (benches/README.md, "Settings of the kickback and c2c decks"): KLU, the op read from the
+# transient's first point and only the read vectors saved; the largest step stays 25 ps, because
+# a longer one fails the accuracy check (ladder.accuracy): at 100 ps the 16-tap binary ladder's
+# extracted netlist at ss left its event capacitor 22.9 uV from the reference at a window's end
+# (limit 20 uV), and at 50 ps the 64-tap chosen design's sub-nanosecond string-tap times (0.37 ns)
+# came out 2.3 % from the reference's (limit 2 %). "reference" is the deck as it was before
+# (ngspice's default Sparse solver, the largest step half an edge, a separate op, every vector
+# saved), kept for the accuracy check that holds the fast setting against it.
+SETTINGS = {
+    "fast": dict(klu=True, tmax_s=25e-12, op="tran", save="read"),
+    "reference": dict(klu=False, tmax_s=None, op="separate", save="all"),
+}
+SETTING_NAMES = tuple(SETTINGS)
+
+
+def setting_of(run):
+    name = run.get("setting", "fast")
+    if name not in SETTINGS:
+        raise KickbackError(f"setting {name!r}: one of {SETTING_NAMES}")
+    return name, SETTINGS[name]
+
+
+def tmax_of(setting, tm):
+    """The transient's largest step: the setting's, or (reference) half an edge."""
+    return setting["tmax_s"] if setting["tmax_s"] is not None else tm["edge"] / 2
+
+
+def op_from_tran(vecs, opfile, header_echo):
+    """Control lines that write the transient's first point (its initial operating point) of
+    `vecs` to `opfile` as one row, in the format of a separate op's wrdata (a scale column,
+    then the vectors in order): the values go into a new plot of length-1 vectors, written,
+    and the transient's plot is made current again. Needs `let i_vrefp = -i(vrefp)` first when
+    i_vrefp is among the vectors (it is made here)."""
+    lines = ["let i_vrefp = -i(vrefp)", "set tranplot = $curplot", "setplot new"]
+    names = []
+    for i, v in enumerate(vecs):
+        lines.append(f"let op_{i} = {{$tranplot}}.{v}[0]")
+        names.append(f"op_{i}")
+    lines += [header_echo, "set appendwrite", f"wrdata {opfile} {' '.join(names)}", "unset appendwrite",
+              "setplot $tranplot"]
+    return "\n".join(lines)
+
+
+def control_values(run, taps, setting):
+    """SOLVER_OPTIONS, SAVE_LINE, OP_BEFORE_TRAN and OP_FROM_TRAN of a setting."""
+    name = run.get("setting", "fast")
+    vecs = op_vectors(taps)
+    head = f'echo "# kickback {run["name"]} op ({{what}}): the plot\'s scale, then {" ".join(vecs)}" > {OPFILE}'
+    write = ["set appendwrite", f"wrdata {OPFILE} {{vecs}}", "unset appendwrite"]
+    if setting["op"] == "separate":
+        before = "\n".join(["op", "let i_vrefp = -i(vrefp)", head.replace("{what}", "separate op")]
+                           + [w.replace("{vecs}", " ".join(vecs)) for w in write])
+        after = f"* setting {name}: the op was solved before the transient"
+    else:
+        before = f"* setting {name}: no separate op; the op is the transient's first point"
+        after = op_from_tran(vecs, OPFILE, head.replace("{what}", "the transient's first point"))
+    if setting["save"] == "read":
+        saved = (["v(vrefn)", "v(vrefp)", "i(vrefp)"] + [f"v(cs{c})" for c in range(NCH)]
+                 + [f"v(out{c})" for c in range(NCH)] + tap_vectors(taps))
+        save = "save " + " ".join(saved)
+    else:
+        save = f"* setting {name}: every vector saved"
+    solver = ".options klu" if setting["klu"] else f"* setting {name}: ngspice's default solver (Sparse)"
+    return {"SOLVER_OPTIONS": solver, "SAVE_LINE": save, "OP_BEFORE_TRAN": before, "OP_FROM_TRAN": after}
+
+
 def deck_values(run, d, netlist_name, netlist_text, spec, bench, form, wrap, fmt_v):
     tm = timing(spec)
+    _name, setting = setting_of(run)
     evs = events(spec, bench, form, d.taps)
     supply = float(run["supply_v"])
     span = span_of_run(run)
@@ -296,12 +364,12 @@ def deck_values(run, d, netlist_name, netlist_text, spec, bench, form, wrap, fmt
         "BENCH_SOURCES": bench_sources(evs, spec, d.taps, supply, span),
         "NODESETS": nodesets(netlist_text, {c: first_address(evs, c) for c in range(NCH)}, d.taps,
                              supply, span),
-        "OP_VECTORS": " ".join(op_vectors(d.taps)),
         "TAP_VECTORS": " ".join(tap_vectors(d.taps)),
         "TSTEP": f"{tm['edge'] / 5:.6g}", "TSTOP": f"{t_stop(evs, bench, spec) + tm['edge']:.9g}",
-        "TMAX": f"{tm['edge'] / 2:.6g}",
+        "TMAX": f"{tmax_of(setting, tm):.6g}",
         "MEAS_LINES": meas_lines(evs, bench),
-        "OPFILE": OPFILE, "WAVEFILE": WAVEFILE, "MEASFILE": MEASFILE,
+        "WAVEFILE": WAVEFILE, "MEASFILE": MEASFILE,
+        **control_values(run, d.taps, setting),
     }
 
 

@@ -449,7 +449,7 @@ def bench_rows(out, spec, ch, supply=1.08):
         modl = model_recovery(ch, spec, c, corner, supply)
         if b is not None:      # the tap DC sweep: every address read at the four outputs
             dnl, inl, cur = b["figures"]["dnl_lsb"], b["figures"]["inl_lsb"], b["figures"]["current_ua"]
-            src = "tapdc sweep (OUT0..3 at every address)"
+            src = "tapdc staircase (OUT0..3 at every address, the levels the channels deliver)"
         else:                  # the kickback bench's DC op: the string's taps (no DC current in the trees)
             v = np.array(k["dc_taps_v"])
             dnl, inl = float(np.max(np.abs(measure.dnl(v)))), float(np.max(np.abs(measure.inl(v))))
@@ -462,7 +462,7 @@ def bench_rows(out, spec, ch, supply=1.08):
                             model_recovery=dict(compare_recovery(modl, k["figures"]), model_fig=modl))
     a = S.area(c, S.load_footprints(), th)["total"] * 1e-6
     return dict(taps=d["taps"], arch="tree2", sizes=sz, supply_v=supply, rows=rows, area_mm2_model=a,
-                area_note="model prediction (ladder.sizing_rules.area); the layout is not built")
+                area_note="model prediction (ladder.sizing_rules.area); the binding row is the laid-out ladder's GDS bounding box (make tree2-signoff), not this record's")
 
 
 def mc_rows(out, dc_out, spec, supply=1.08, c2c_outs=None):

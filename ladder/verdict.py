@@ -4,7 +4,8 @@
 
 A size of the flow (build/ladder<N>, `make TAPS=N`) reads build/ladder<N>/results: drc.json and
 drc_wrap.json, lvs.json and lvs_wrap.json, pex.json (Magic extraction and its DC check),
-bench.json, kickback.json and c2c.json (every bench run), speccheck.json (the rows). Whether it
+bench.json, kickback.json and c2c.json (every bench run), accuracy.json (the fast decks against the
+reference decks), speccheck.json (the rows). Whether it
 is signed off is the unmet list's judgement of the size (ladder.unmet.signoff_ok: every one of
 these files there and clean), and at the binding size its binding rows judged and passing; the
 line gives what each file holds (at a stretch size every row is printed and gates nothing, so
@@ -76,6 +77,13 @@ def flow_size(build, taps, binding_taps):
             runs_all += 1
             runs_ok += r["status"] == "ok"
     parts.append(f"{runs_ok}/{runs_all} bench runs ok")
+    acc = _load(p("accuracy"))        # the fast decks held to the reference decks (ladder.accuracy)
+    if acc is None:
+        parts.append("accuracy check not run")
+    else:
+        pairs = _field(acc, p("accuracy"), "pairs", list)
+        parts.append(f"accuracy against the reference decks {'ok' if _field(acc, p('accuracy'), 'ok', bool) else 'FAILED'}"
+                     f" ({len(pairs)} pairs)")
     sc = _load(p("speccheck"))
     cnt = {}
     for r in [] if sc is None else _field(sc, p("speccheck"), "rows", list):

@@ -129,11 +129,16 @@ def deck(run, name="tapdc.spice"):
 def result_of(bench_name):
     if bench_name == "tapdc":
         return bench()
-    return json.load(open(need(os.path.join(BUILD16, "results", f"{bench_name}.json"))))
+    name = {"tapdc_reference": "bench_reference"}.get(bench_name, bench_name)
+    return json.load(open(need(os.path.join(BUILD16, "results", f"{name}.json"))))
 
 
-@pytest.mark.parametrize("bench_name,deck_name", [("tapdc", "tapdc.spice"), ("kickback", "kickback.spice"),
-                                                  ("c2c", "kickback.spice")])
+# the benches' own decks (the staircase, the fast kickback deck) and the reference decks the
+# accuracy check runs (the DC sweep, the kickback deck's reference setting; no Monte Carlo)
+@pytest.mark.parametrize("bench_name,deck_name", [("tapdc", "tapdc_stair.spice"), ("kickback", "kickback.spice"),
+                                                  ("c2c", "kickback.spice"), ("tapdc_reference", "tapdc.spice"),
+                                                  ("kickback_reference", "kickback.spice"),
+                                                  ("c2c_reference", "kickback.spice")])
 def test_bench_corners_supplies_temperature_match_the_spec(bench_name, deck_name):
     b = result_of(bench_name)
     corners = SPEC["corners"]
@@ -179,7 +184,10 @@ def test_bench_corners_supplies_temperature_match_the_spec(bench_name, deck_name
                 assert (nl, c, v, None) in seen, (nl, c, v)
     mc = SPEC["monte_carlo"]["ci"]
     for i in range(mc["samples"]):
-        assert (mc["netlist"], mc["corner"], mc["supply_v"], i) in seen
+        if bench_name.endswith("_reference"):
+            assert (mc["netlist"], mc["corner"], mc["supply_v"], i) not in seen
+        else:
+            assert (mc["netlist"], mc["corner"], mc["supply_v"], i) in seen
 
 
 def test_spec_corner_pairs_are_the_issue_pairs():

@@ -26,6 +26,8 @@ R1P, R2P, R3P = (ROOT / "reports" / f for f in ("ladder256_rows.json", "tree2_25
 CASES = ROOT / "tests" / "cases"
 DCOP_CASE = CASES / "datasheet_ladder256_dcop.json"
 AREA256 = ROOT / "build" / "tree2" / "ladder256" / "results" / "area.json"
+TD = ROOT / "reports" / "tapdc256.json"
+DS256 = ROOT / "build" / "datasheet" / "ladder256"
 SPEC = yaml.safe_load((ROOT / "spec" / "ladder.yaml").read_text())
 LIMIT = {r["id"]: (float(r["limit"]), r["sense"]) for r in SPEC["rows"]}
 
@@ -292,6 +294,12 @@ def test_spec_table_values_against_the_records():
             assert "not counted as met" in verdict
             assert seed.startswith("none")
             assert ("R1" in run) and (("R2" in run) == ("value" not in e))
+            if row in DS.TAPDC_ROWS:
+                if "value" in e:     # the levels the four channels deliver (tap DC staircase)
+                    assert run == "R1" and note.startswith(DS.STAIR_NOTE), (row, corner, note)
+                    assert r2["rows"][corner]["dnl_inl_source"].startswith("tapdc staircase")
+                else:
+                    assert "the kickback bench's DC op" in note and "tap DC staircase" not in note
         elif netlist.startswith("schematic, Monte Carlo"):
             vals = [(s["recovery"]["recovery_ns"] if row == "recovery" else s[key[row]], s["sample"], s["seed"])
                     for s in r3["rows"]]
@@ -372,8 +380,14 @@ def test_dc_op_figures_against_the_record_and_the_page():
     dnl = np.diff(v) / q - 1
     wi, wd = float(np.max(np.abs(inl))), float(np.max(np.abs(dnl)))
     rec = jload(R2P)["rows"]["tt"]
-    assert wi == pytest.approx(rec["inl_lsb"], abs=1e-9) and wd == pytest.approx(rec["dnl_lsb"], abs=1e-9)
-    assert dc["i_vrefp_a"] * 1e6 == pytest.approx(rec["current_ua"], rel=1e-9)
+    if not rec["dnl_inl_source"].startswith("tapdc staircase"):     # R2 holds the kickback bench's DC op
+        assert wi == pytest.approx(rec["inl_lsb"], abs=1e-9) and wd == pytest.approx(rec["dnl_lsb"], abs=1e-9)
+        assert dc["i_vrefp_a"] * 1e6 == pytest.approx(rec["current_ua"], rel=1e-9)
+    else:                # the levels the channels deliver: within what the second reader allows of the op
+        eps = jload(TD)["corners"]["tt"]["second_reader_worst_v"]
+        allow = indep_allow(eps, q)
+        assert abs(wi - rec["inl_lsb"]) <= allow and abs(wd - rec["dnl_lsb"]) <= allow
+        assert dc["i_vrefp_a"] * 1e6 == pytest.approx(rec["current_ua"], rel=0.02)
     i2, d2 = DS.inl_dnl(v)
     assert DS.worst(np.abs(i2), "max") == pytest.approx(wi, rel=1e-12)
     m = re.search(r"Worst \|INL\| ([\d.e-]+) LSB, worst \|DNL\| ([\d.e-]+) LSB", MD256.read_text())
@@ -395,12 +409,21 @@ def test_other_figures_of_the_page():
                   r"\|DNL\| ([\d.e-]+) LSB", text)
     assert float(m.group(1)) == pytest.approx(np.max(np.abs((sv - sv[0]) / q - np.arange(256))), rel=1e-4)
     assert float(m.group(2)) == pytest.approx(np.max(np.abs(np.diff(sv) / q - 1)), rel=1e-4)
-    m = re.search(r"they agree within ([\d.e-]+) LSB \(asked: ([\d.e-]+) LSB\)", text)
     rec = jload(R2P)["rows"]["tt"]
     q = (v[-1] - v[0]) / 255
-    diff = max(abs(np.max(np.abs((v - v[0]) / q - np.arange(256))) - rec["inl_lsb"]),
-               abs(np.max(np.abs(np.diff(v) / q - 1)) - rec["dnl_lsb"]))
-    assert float(m.group(1)) <= float(m.group(2)) == 1e-9 and float(m.group(1)) == pytest.approx(diff, rel=0.1, abs=1e-13)
+    di = abs(np.max(np.abs((v - v[0]) / q - np.arange(256))) - rec["inl_lsb"])
+    dd = abs(np.max(np.abs(np.diff(v) / q - 1)) - rec["dnl_lsb"])
+    if not rec["dnl_inl_source"].startswith("tapdc staircase"):
+        m = re.search(r"they agree within ([\d.e-]+) LSB \(asked: ([\d.e-]+) LSB\)", text)
+        assert float(m.group(1)) <= float(m.group(2)) == 1e-9
+        assert float(m.group(1)) == pytest.approx(max(di, dd), rel=0.1, abs=1e-13)
+    else:
+        m = re.search(r"differ by ([\d.e-]+) and ([\d.e-]+) LSB, inside the ([\d.e-]+) / ([\d.e-]+) LSB", text)
+        assert m, "no agreement sentence of the delivered levels and the op"
+        assert float(m.group(1)) == pytest.approx(di, rel=0.05, abs=1e-12)
+        assert float(m.group(2)) == pytest.approx(dd, rel=0.05, abs=1e-12)
+        allow = indep_allow(jload(TD)["corners"]["tt"]["second_reader_worst_v"], q)
+        assert di <= float(m.group(3)) <= allow * 1.01 and dd <= float(m.group(4)) <= allow * 1.01
     r3 = jload(R3P)["rows"]
     m = re.search(r"Worst over the samples: INL ([\d.]+) LSB \(limit ([\d.]+)\), DNL ([\d.]+) LSB \(limit ([\d.]+)\)", text)
     assert float(m.group(1)) == pytest.approx(max(s["inl_lsb"] for s in r3), rel=6e-4)
@@ -468,9 +491,9 @@ def test_missing_record_exit_2(tmp_path, capsys, name):
 
 @pytest.mark.parametrize("name,garble", [
     ("ladder256_rows.json", lambda s: s[: len(s) // 2]),
-    ("tree2_256_rows.json", lambda s: s.replace('"dnl_lsb": 2.18', '"dnl_lsb": "x2.18', 1)),
+    ("tree2_256_rows.json", lambda s: re.sub(r'"dnl_lsb": (\d)', r'"dnl_lsb": "x\1', s, count=1)),
     ("tree2_256_mc40.json", lambda s: s.replace('"inl_lsb": 0.0745', '"inl_lsb": "abc', 1)),
-    ("ladder256_rows.json", lambda s: s.replace('"verdict": "FAIL"', '"verdict": "MAYBE"', 1)),
+    ("ladder256_rows.json", lambda s: re.sub(r'"verdict": "[A-Z ]+"', '"verdict": "MAYBE"', s, count=1)),
 ])
 def test_garbled_record_exit_2(tmp_path, capsys, name, garble):
     r = _root(tmp_path)
@@ -576,3 +599,323 @@ def test_flow_16_bad_inputs_exit_2(tmp_path, capsys, what):
 def test_refused_tap_count_exit_2(capsys):
     rc, err = _run(capsys, "--taps", "32")
     assert rc == 2 and "refused" in err
+
+
+# ---- DNL, INL and current at 256 taps: the staircase's values (R1) or the DC op's (R2) ------------
+
+STAIR_SRC = "tapdc staircase (OUT0..3 at every address, the levels the channels deliver)"
+DCOP_SRC = "kickback bench's DC op (the string's taps; the tap DC sweep did not end)"
+CORNERS = ("tt", "ss", "ff")
+
+
+def indep_allow(eps, q, n=256):
+    """Here, on its own: levels each within eps of the op's taps move the worst |INL| and |DNL| by
+    at most 2 eps over the smallest LSB the levels can have, times (1 + 2/(N-1)) for the LSB's own
+    move (|INL|, |DNL| below 1), plus the two ops' 1e-9 LSB."""
+    return 2 * eps / (q - 2 * eps / (n - 1)) * (1 + 2 / (n - 1)) + 2e-9
+
+
+def fig_of(vc, i_ua):
+    q = (vc[:, -1] - vc[:, 0]) / (vc.shape[1] - 1)
+    inl = (vc - vc[:, :1]) / q[:, None] - np.arange(vc.shape[1])
+    dnl = np.diff(vc, axis=1) / q[:, None] - 1
+    return {"dnl_lsb": float(np.max(np.abs(dnl))), "inl_lsb": float(np.max(np.abs(inl))), "current_ua": i_ua}
+
+
+def _binding(e):
+    return e["netlist"] == "schematic" and e["supply"] == 1.08 and e["row"] in ("dnl", "inl", "current")
+
+
+def staircase_records(eps=2e-6, seed=1, bad_corner=None):
+    """(R1, R2, tapdc256) as make tree2-256 writes them when the staircase ran at every corner:
+    the levels are the DC op fixture's taps moved by at most eps on each of the four channels
+    (the same levels at ss and ff: their own numbers matter not here)."""
+    r1, r2 = jload(R1P), jload(R2P)
+    dc = jload(DCOP_CASE)
+    v = np.array(dc["taps_v"])
+    vc = v + np.random.default_rng(seed).uniform(-eps, eps, (4, 256))
+    fig = fig_of(vc, dc["i_vrefp_a"] * 1e6 * (1 + 1e-4))
+    q = (v[-1] - v[0]) / 255
+    for e in r1["entries"]:
+        if _binding(e):
+            val = fig[{"dnl": "dnl_lsb", "inl": "inl_lsb", "current": "current_ua"}[e["row"]]]
+            e.update(value=val, verdict="PASS" if val <= e["limit"] else "FAIL", note="", seed=None)
+    td = {"taps": 256, "cell": "ladder256", "arch": "tree2", "supply_v": 1.08, "ok": True,
+          "made_by": "make tree2-256 (test records)", "corners": {}}
+    for c in CORNERS:
+        r2["rows"][c].update(dnl_lsb=fig["dnl_lsb"], inl_lsb=fig["inl_lsb"], current_ua=fig["current_ua"],
+                             dnl_inl_source=STAIR_SRC)
+        td["corners"][c] = {"ok": True, "status": "ok", "reason": None, "seconds": 1000.0 + len(c), "hold_s": 7e-9,
+                            "second_reader_worst_v": float(np.max(np.abs(vc - v))),
+                            "second_reader_tolerance_v": 0.01 * q, "figures": dict(fig, c2c_lsb=0.001)}
+    return r1, r2, td
+
+
+def fallback_records():
+    """(R1, R2) as make tree2-256 wrote them when the tap DC runs failed: no DNL/INL/current value
+    in R1, R2 from the kickback bench's DC op (at tt the DC op fixture's figures)."""
+    r1, r2 = jload(R1P), jload(R2P)
+    for e in r1["entries"]:
+        if _binding(e):
+            e.pop("value", None)
+            e.update(verdict="FAIL", note="run failed: ngspice exit code -15: Note: test")
+    dc = jload(DCOP_CASE)
+    v = np.array(dc["taps_v"])
+    f = fig_of(v[None, :], dc["i_vrefp_a"] * 1e6)
+    for c in CORNERS:
+        r2["rows"][c]["dnl_inl_source"] = DCOP_SRC
+    r2["rows"]["tt"].update(f)
+    return r1, r2
+
+
+def test_tapdc_sources_both_cases():
+    r1, r2, td = staircase_records()
+    assert DS.tapdc_sources(SPEC, r1, r2, td) == {c: "staircase" for c in CORNERS}
+    f1, f2 = fallback_records()
+    assert DS.tapdc_sources(SPEC, f1, f2, None) == {c: "dcop" for c in CORNERS}
+    # a staircase record that is there but not ok does not matter where R1 holds no value
+    td_bad = json.loads(json.dumps(td))
+    td_bad["ok"] = False
+    td_bad["corners"]["ss"] = {"ok": False, "why": "1 runs", "reason": "x"}
+    assert DS.tapdc_sources(SPEC, f1, f2, td_bad) == {c: "dcop" for c in CORNERS}
+    # mixed: ss without a value, the others from the staircase
+    for e in r1["entries"]:
+        if _binding(e) and e["corner"] == "ss":
+            e.pop("value")
+            e.update(verdict="FAIL", note="run failed: timeout")
+    r2["rows"]["ss"]["dnl_inl_source"] = DCOP_SRC
+    assert DS.tapdc_sources(SPEC, r1, r2, td_bad) == {"tt": "staircase", "ss": "dcop", "ff": "staircase"}
+
+
+@pytest.mark.parametrize("what", ["r2 from the dc op", "r2 staircase, r1 no value", "td corner not ok",
+                                  "td figure differs", "r2 figure differs"])
+def test_tapdc_sources_refuses_records_of_different_runs(what):
+    r1, r2, td = staircase_records()
+    if what == "r2 from the dc op":
+        r2["rows"]["ff"]["dnl_inl_source"] = DCOP_SRC
+    elif what == "r2 staircase, r1 no value":
+        r1, _ = fallback_records()
+    elif what == "td corner not ok":
+        td["corners"]["tt"]["ok"] = False
+    elif what == "td figure differs":
+        td["corners"]["ss"]["figures"]["inl_lsb"] *= 1.001
+    else:
+        r2["rows"]["tt"]["current_ua"] += 0.01
+    with pytest.raises(DS.CheckFailed, match="different runs"):
+        DS.tapdc_sources(SPEC, r1, r2, td)
+
+
+def test_tapdc_sources_missing_or_partial():
+    r1, r2, td = staircase_records()
+    with pytest.raises(DS.DatasheetError, match="missing input.*tapdc256"):
+        DS.tapdc_sources(SPEC, r1, r2, None)
+    for e in r1["entries"]:
+        if _binding(e) and e["corner"] == "tt" and e["row"] == "current":
+            e.pop("value")
+    with pytest.raises(DS.DatasheetError, match="garbled input.*a value for dnl, inl only"):
+        DS.tapdc_sources(SPEC, r1, r2, td)
+
+
+@pytest.mark.parametrize("seed", [0, 1, 2, 3])
+def test_stair_bound_holds_for_levels_within_eps(seed):
+    """Levels moved by up to eps (random, and the worst kinds: the two ends pulled apart, every
+    other tap alternately) never move the worst |INL| / |DNL| by more than the bound, and the
+    bound is not loose by more than a factor 2 for the alternating case."""
+    v = np.array(jload(DCOP_CASE)["taps_v"])
+    q = (v[-1] - v[0]) / 255
+    eps = 0.01 * q
+    inl0, dnl0 = DS.inl_dnl(v)
+    wi, wd = float(np.max(np.abs(inl0))), float(np.max(np.abs(dnl0)))
+    bi, bd = DS.stair_bound(eps, q, 256, wi, wd)
+    rng = np.random.default_rng(seed)
+    sign = np.where(np.arange(256) % 2 == 0, 1.0, -1.0) * (1 if seed % 2 else -1)
+    ends = np.zeros(256)
+    ends[0], ends[-1] = -eps, eps
+    for d in (rng.uniform(-eps, eps, 256), eps * sign, ends, -ends, eps * np.sign(rng.standard_normal(256))):
+        inl, dnl = DS.inl_dnl(v + d)
+        assert abs(float(np.max(np.abs(inl))) - wi) <= bi
+        assert abs(float(np.max(np.abs(dnl))) - wd) <= bd
+    inl, dnl = DS.inl_dnl(v + eps * sign)
+    assert abs(float(np.max(np.abs(dnl))) - wd) > bd / 2
+    assert indep_allow(eps, q) >= max(bi, bd)
+    with pytest.raises(DS.CheckFailed):
+        DS.stair_bound(200 * q, q, 256, wi, wd)
+
+
+def test_dc_op_against_record_both_cases():
+    v = np.array(jload(DCOP_CASE)["taps_v"])
+    f1, f2 = fallback_records()
+    src = DS.tapdc_sources(SPEC, f1, f2, None)
+    c = DS.dcop_against_record(v, SPEC, f1, f2, None, src)
+    assert c["kind"] == "dcop" and max(c["di"], c["dd"]) <= DS.DCOP_TOL_LSB == c["tol_inl"] == c["tol_dnl"]
+    f2["rows"]["tt"]["dnl_lsb"] += 1e-8          # the old check: an op 1e-8 LSB away is refused
+    with pytest.raises(DS.CheckFailed, match="dcop"):
+        DS.dcop_against_record(v, SPEC, f1, f2, None, src)
+    r1, r2, td = staircase_records()
+    src = DS.tapdc_sources(SPEC, r1, r2, td)
+    c = DS.dcop_against_record(v, SPEC, r1, r2, td, src)
+    q = (v[-1] - v[0]) / 255
+    assert c["kind"] == "staircase" and c["eps_v"] == td["corners"]["tt"]["second_reader_worst_v"]
+    assert c["di"] <= c["tol_inl"] <= indep_allow(c["eps_v"], q) and c["dd"] <= c["tol_dnl"] <= indep_allow(c["eps_v"], q)
+    assert c["rec_dnl"] == next(e["value"] for e in r1["entries"] if _binding(e) and e["row"] == "dnl"
+                                and e["corner"] == "tt")
+    # the record's tt DNL further from the op than the second reader allows: refused
+    for e in r1["entries"]:
+        if _binding(e) and e["row"] == "dnl" and e["corner"] == "tt":
+            e["value"] = c["dnl"] + c["tol_dnl"] * 1.01
+    with pytest.raises(DS.CheckFailed, match="staircase"):
+        DS.dcop_against_record(v, SPEC, r1, r2, td, src)
+    # a second reader that saw nothing cannot excuse a difference either
+    r1, r2, td = staircase_records(eps=1e-6)
+    for x in td["corners"].values():
+        x["second_reader_worst_v"] = 0.0
+    with pytest.raises(DS.CheckFailed):
+        DS.dcop_against_record(v, SPEC, r1, r2, td, src)
+
+
+def test_lines_and_words_both_cases():
+    r3 = jload(R3P)
+    r1, r2, td = staircase_records()
+    src = DS.tapdc_sources(SPEC, r1, r2, td)
+    for ln in DS.lines_256(SPEC, r1, r2, r3, None, None):
+        if ln["row"] in DS.TAPDC_ROWS and ln["netlist"] == "schematic":
+            assert ln["run"] == "R1" and ln["value_note"] == DS.STAIR_NOTE
+    w = DS.tapdc_words(SPEC, r1, td, src)
+    assert w["stair"] == list(CORNERS) and not w["dcop"]
+    assert "did not end" not in w["table"] + " ".join(w["not_run"]) and "no value" not in w["table"]
+    assert "7 ns hold" in w["table"] and "R7" in w["table"] and DS.STAIR_NOTE in w["table"]
+    eps = td["corners"]["tt"]["second_reader_worst_v"]
+    assert f"worst difference {eps * 1e6:.3g} uV" in w["table"]
+    f1, f2 = fallback_records()
+    src = DS.tapdc_sources(SPEC, f1, f2, None)
+    for ln in DS.lines_256(SPEC, f1, f2, r3, None, None):
+        if ln["row"] in DS.TAPDC_ROWS and ln["netlist"] == "schematic":
+            assert ln["run"] == "R2 (value), R1 (verdict)" and "kickback bench's DC op" in ln["value_note"]
+            assert "run failed: ngspice exit code -15" in ln["value_note"]
+    w = DS.tapdc_words(SPEC, f1, None, src)
+    assert w["dcop"] == list(CORNERS) and "no value in R1 at tt, ss and ff" in w["table"]
+    assert "run failed: ngspice exit code -15" in w["table"] and "staircase" not in w["table"]
+    assert len(w["not_run"]) == 1 and "R7" not in w["not_run"][0]
+    # lines_256 alone refuses a fallback where R2 holds the staircase's figure
+    f2["rows"]["ss"]["dnl_inl_source"] = STAIR_SRC
+    with pytest.raises(DS.CheckFailed, match="different runs"):
+        DS.lines_256(SPEC, f1, f2, r3, None, None)
+
+
+def _root_with(tmp_path, r1, r2, td):
+    r = _root(tmp_path)
+    (r / "reports" / "ladder256_rows.json").write_text(json.dumps(r1, indent=1))
+    (r / "reports" / "tree2_256_rows.json").write_text(json.dumps(r2, indent=1))
+    if td is None:
+        (r / "reports" / "tapdc256.json").unlink(missing_ok=True)
+    else:
+        (r / "reports" / "tapdc256.json").write_text(json.dumps(td, indent=1))
+    return r
+
+
+def test_missing_tapdc_record_exit_2(tmp_path, capsys):
+    r1, r2, _ = staircase_records()
+    r = _root_with(tmp_path, r1, r2, None)
+    rc, err = _run(capsys, "--taps", "256", "--root", str(r), "--out", str(tmp_path / "o"))
+    assert rc == 2 and "missing input" in err and "tapdc256.json" in err and len(err.splitlines()) == 1
+    assert not (tmp_path / "o" / "ladder256.md").exists()
+
+
+@pytest.mark.parametrize("garble", ["half", "corner without ok", "ok corner without hold", "figures not numbers",
+                                    "other taps"])
+def test_garbled_tapdc_record_exit_2(tmp_path, capsys, garble):
+    """Garbled, it is refused whichever case the other records hold (it is read whenever there)."""
+    r1, r2, td = staircase_records()
+    if garble == "corner without ok":
+        del td["corners"]["ss"]["ok"]
+    elif garble == "ok corner without hold":
+        del td["corners"]["tt"]["hold_s"]
+    elif garble == "figures not numbers":
+        td["corners"]["ff"]["figures"]["dnl_lsb"] = "0.1"
+    elif garble == "other taps":
+        td["taps"] = 64
+    for i, recs in enumerate(((r1, r2), fallback_records())):
+        r = _root_with(tmp_path / f"case{i}", *recs, td)
+        p = r / "reports" / "tapdc256.json"
+        if garble == "half":
+            p.write_text(p.read_text()[:200])
+        rc, err = _run(capsys, "--taps", "256", "--root", str(r), "--out", str(tmp_path / "o"))
+        assert rc == 2 and "garbled input" in err and "tapdc256.json" in err and len(err.splitlines()) == 1, err
+    assert not (tmp_path / "o" / "ladder256.md").exists()
+
+
+@pytest.mark.parametrize("case", ["staircase", "fallback", "fallback, staircase record not ok"])
+def test_page_follows_the_record_end_to_end(tmp_path, capsys, case):
+    """The whole 256-tap page from the datasheet's own runs in build/datasheet/ladder256 (the
+    flow's, `make datasheet TAPS=256`) and records of either kind: the DNL, INL and current lines
+    and every sentence about them say what the records hold."""
+    need(str(DS256 / "results" / "kickback.json"))
+    need(str(DS256 / "results" / "datasheet_dcop.json"))
+    if case == "staircase":
+        r1, r2, td = staircase_records()
+    else:
+        (r1, r2), td = fallback_records(), None
+        if case != "fallback":
+            td = staircase_records()[2]
+            td["ok"] = False
+            for x in td["corners"].values():
+                x.update(ok=False, status="fail", reason="ngspice timeout")
+    dcb = tmp_path / "build"          # the datasheet's runs as the flow made them (read only), the DC op the fixture's
+    ds = dcb / "datasheet" / "ladder256"
+    shutil.copytree(DS256 / "results", ds / "results")
+    (ds / "runs").symlink_to(DS256 / "runs")
+    shutil.copy(DCOP_CASE, ds / "results" / "datasheet_dcop.json")
+    if (ROOT / "build" / "tree2" / "ladder256").is_dir():
+        (dcb / "tree2").mkdir()
+        (dcb / "tree2" / "ladder256").symlink_to(ROOT / "build" / "tree2" / "ladder256")
+    r = _root_with(tmp_path, r1, r2, td)
+    rc, err = _run(capsys, "--taps", "256", "--root", str(r), "--build", str(dcb), "--out", str(tmp_path / "o"))
+    assert rc == 0, err
+    text = (tmp_path / "o" / "ladder256.md").read_text()
+    assert "did not end" not in text.replace(DCOP_SRC, "")
+    lines = [x for x in md_rows(text, SPEC_COLS) if x[0] in DS.TAPDC_ROWS and x[3] == "schematic"]
+    assert len(lines) == 9
+    for row, corner, sup, netlist, value, limit, marg, verdict, run, seed, note in lines:
+        e = next(x for x in r1["entries"] if _binding(x) and x["row"] == row and x["corner"] == corner)
+        if case == "staircase":
+            assert run == "R1" and note == DS.STAIR_NOTE and num(value) == pytest.approx(e["value"], rel=6e-4)
+            assert verdict.startswith(e["verdict"])
+        else:
+            assert run.startswith("R2") and "kickback bench's DC op" in note and verdict.startswith("FAIL")
+            assert num(value) == pytest.approx(r2["rows"][corner][DS.R2_KEY[row]], rel=6e-4)
+    if case == "staircase":
+        assert "DNL, INL and current at tt, ss and ff are R1's values, " + DS.STAIR_NOTE in text
+        assert "no value in R1" not in text and "holds no value" not in text
+        assert re.search(r"^- \*\*R7\*\*: reports/tapdc256.json .*tt ok, 1002 s, hold 7 ns.*Seed: none", text, re.M)
+        assert "The delivered levels and this op agree" in text and "they agree within" not in text
+        assert "(`ladder.benchrun --setting reference`) at 256 taps: not part of `make tree2-256`" in text
+        assert "Runs (R1..R7)" in text and "R1..R3 and R7 come from runs made outside CI" in text
+    else:
+        assert "DNL, INL and current have no value in R1 at tt, ss and ff" in text
+        assert "holds no value at tt in R1 (run failed: ngspice exit code -15)" in text
+        assert re.search(r"they agree within [\d.e-]+ LSB \(asked: 1e-09 LSB\)", text)
+        body = text.split("## Runs")[0]             # the Runs quote the records' own words
+        assert "tap DC staircase" not in body and "delivered levels" not in body
+        assert ("**R7**" in text) == (td is not None) and ("Runs (R1..R7)" in text) == (td is not None)
+        if td is not None:
+            assert "reports/tapdc256.json (R7) records tt: not ok; ss: not ok; ff: not ok." in text
+            assert "record NOT ok: tt not ok (ngspice timeout)" in text
+
+
+def test_committed_page_follows_the_committed_record():
+    """datasheet/ladder256.md says what reports/ladder256_rows.json holds: the staircase's values
+    and no sentence that the tap DC bench did not end, or the DC op's figures and why."""
+    text = MD256.read_text()
+    r1 = jload(R1P)
+    have = {e["corner"] for e in r1["entries"] if _binding(e) and "value" in e}
+    if have:
+        td = jload(TD)
+        assert "did not end" not in text and "a minute" not in text
+        assert f"DNL, INL and current at {DS.corner_list([c for c in CORNERS if c in have])} are R1's values" in text
+        assert "**R7**" in text
+        for c in have:
+            x = td["corners"][c]
+            assert x["ok"] is True and f"{c} ok" in text
+            assert f"hold {x['hold_s'] * 1e9:g} ns" in text
+    if set(CORNERS) - have:
+        assert "have no value in R1 at" in text

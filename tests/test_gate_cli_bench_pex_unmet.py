@@ -289,7 +289,7 @@ def test_dc_figures_and_fields_kept():
 
 GOOD = {"drc": {"violations": 0}, "drc_wrap": {"violations": 0}, "lvs": {"match": True},
         "lvs_wrap": {"match": True}, "pex": {"ok": True}, "bench": {"ok": True}, "kickback": {"ok": True},
-        "c2c": {"ok": True}, "speccheck": {"ok": True, "entries": []}}
+        "c2c": {"ok": True}, "accuracy": {"ok": True}, "speccheck": {"ok": True, "entries": []}}
 BAD = {"drc": ({"violations": 1}, "drc: 1 violations"),
        "drc_wrap": ({"violations": 1}, "drc_wrap: 1 violations"),
        "lvs": ({"match": False}, "lvs: no match"),
@@ -298,6 +298,7 @@ BAD = {"drc": ({"violations": 1}, "drc: 1 violations"),
        "bench": ({"ok": False}, "bench: not ok"),
        "kickback": ({"ok": False}, "kickback: not ok"),
        "c2c": ({"ok": False}, "c2c: not ok"),
+       "accuracy": ({"ok": False}, "accuracy: not ok"),
        "speccheck": ({"ok": False, "entries": []}, "speccheck: not ok")}
 
 
@@ -419,7 +420,7 @@ def test_signoff_one_result_missing_or_garbled_lists_the_size(tmp_path, name, ho
 @pytest.mark.parametrize("name,data", [("drc", {"violations": None}), ("drc", {}), ("drc_wrap", {"violations": "0"}),
                                        ("lvs", {"match": "true"}), ("lvs_wrap", {}), ("pex", {"ok": 1}),
                                        ("bench", {}), ("kickback", {"ok": "true"}), ("c2c", {}),
-                                       ("speccheck", {"ok": "yes"})])
+                                       ("accuracy", {"ok": 1}), ("speccheck", {"ok": "yes"})])
 def test_signoff_result_not_plainly_clean_fails(tmp_path, name, data):
     root = tree(tmp_path)
     results(root, dict(GOOD, **{name: data}))

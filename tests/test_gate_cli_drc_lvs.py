@@ -301,7 +301,7 @@ def test_lvs_missing_deck_fails(tmp_path, pdk):
 
 GOOD_RESULTS = {"drc": {"violations": 0}, "drc_wrap": {"violations": 0}, "lvs": {"match": True},
                 "lvs_wrap": {"match": True}, "pex": {"ok": True}, "bench": {"ok": True}, "kickback": {"ok": True},
-                "c2c": {"ok": True}, "speccheck": {"ok": True}}
+                "c2c": {"ok": True}, "accuracy": {"ok": True}, "speccheck": {"ok": True}}
 
 
 def results(tmp_path, taps=16, **over):

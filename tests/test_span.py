@@ -344,7 +344,7 @@ def fake_tapdc(vn, vp, i_a):
 def test_tapdc_record_carries_the_span_and_the_span_current(tmp_path, monkeypatch, d16, sim16):
     vn, vp = 0.0, 0.2
     spec = narrow(vn, vp)
-    run = one_run(spec, "tapdc")
+    run = dict(one_run(spec, "tapdc"), setting="reference")     # the DC sweep deck (tapdc.spice)
     r_string = measure.string_ohm(d16, run["res"], run["temp_c"])
     i_a = (vp - vn) / r_string
 

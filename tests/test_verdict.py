@@ -25,6 +25,7 @@ def good(build, taps=16, arch="binary", binding=False):
     (r / "pex.json").write_text(json.dumps({"ok": True}))
     for n in V.BENCH_FILES:
         (r / f"{n}.json").write_text(json.dumps({"ok": True, "runs": [{"status": "ok"}, {"status": "ok"}]}))
+    (r / "accuracy.json").write_text(json.dumps({"ok": True, "pairs": [{"ok": True}] * 3}))
     cls = "binding" if binding else "stretch"
     (r / "speccheck.json").write_text(json.dumps({"ok": True, "rows": [
         {"row": "dnl", "cls": cls, "verdict": "PASS"}, {"row": "inl", "cls": cls, "verdict": "PASS"}]}))
@@ -41,7 +42,8 @@ def test_all_terms_hold_signed_off(tmp_path):
     good(tmp_path)
     ok, line = one(tmp_path)
     assert ok and line.startswith("ladder16 (binary) signed off: DRC 0 + 0 (wrapper), LVS match (ladder, wrapper), "
-                                  "extraction ok, 6/6 bench runs ok, stretch rows: 2 PASS")
+                                  "extraction ok, 6/6 bench runs ok, accuracy against the reference decks ok "
+                                  "(3 pairs), stretch rows: 2 PASS")
 
 
 @pytest.mark.parametrize("name,body,why", [
@@ -53,6 +55,7 @@ def test_all_terms_hold_signed_off(tmp_path):
     ("bench", {"ok": False, "runs": [{"status": "ok"}, {"status": "fail"}]}, "5/6 bench runs ok"),
     ("kickback", {"ok": False, "runs": [{"status": "not run"}, {"status": "ok"}]}, "kickback: not ok"),
     ("c2c", {"ok": False, "runs": []}, "4/4 bench runs ok"),
+    ("accuracy", {"ok": False, "pairs": [{"ok": False}]}, "accuracy against the reference decks FAILED (1 pairs)"),
     ("speccheck", {"ok": False, "rows": []}, "speccheck: not ok"),
 ])
 def test_each_term_failing_alone(tmp_path, name, body, why):
@@ -63,7 +66,7 @@ def test_each_term_failing_alone(tmp_path, name, body, why):
 
 
 @pytest.mark.parametrize("name", ["drc", "drc_wrap", "lvs", "lvs_wrap", "pex", "bench", "kickback", "c2c",
-                                  "speccheck"])
+                                  "accuracy", "speccheck"])
 def test_each_result_missing_alone(tmp_path, name):
     r = good(tmp_path)
     (r / f"{name}.json").unlink()

@@ -16,7 +16,10 @@ make test     # the same, then every test (gate tests, planted faults, cross-che
 
 `make` installs the pinned Python packages of requirements.txt into `.venv` (with the system's
 site packages) and checks for klayout, magic, ngspice, xschem, the kit and `$PYTHON_EXE`.
-`TAPS=64` or `TAPS=256` selects another size (not yet signed off: see the unmet list).
+`TAPS=64` or `TAPS=256` selects another size (not yet signed off: see the unmet list; with the
+binary design its bench step stops at once, because no staircase hold has been measured for the
+binary design at 64 or 256 taps: `make stair-hold` measures the flow's 16-tap one and the chosen
+design's, see `benches/README.md`).
 CI runs `bash .ci/run`, which installs the apt packages it needs and runs `make test`.
 
 ## What the compiler writes
@@ -71,11 +74,13 @@ compile whose sizes were made for another span is refused ("rerun `make sizing`"
 
 compile → drc, lvs (ladder and wrapper), pex (Magic R and C) → bench (three benches, each at
 tt/ss/ff × 1.08/1.32 V on schematic and extracted netlists and in a 4-sample Monte Carlo at
-tt, 1.08 V on the schematic: the tap DC sweep and ladder current, the kickback / tap-recovery
-bench and the dynamic channel-to-channel bench; one line printed as each run ends) → check (the
-specification table) → unmet: first one sign-off verdict line per size built (`ladder.verdict`:
+tt, 1.08 V on the schematic: the tap DC levels through the trees as a transient staircase and
+the ladder current, the kickback / tap-recovery bench and the dynamic channel-to-channel bench;
+one line printed as each run ends) → bench-reference and accuracy (the same runs, Monte Carlo
+aside, on the reference decks, and the fast decks held to them) → check (the specification
+table) → unmet: first one sign-off verdict line per size built (`ladder.verdict`:
 e.g. "ladder16 (binary) signed off: DRC 0 + 0 (wrapper), LVS match (ladder, wrapper), extraction
-ok, N/N bench runs ok, stretch rows: ..."; a tree2 ladder laid out whole says what of it is
+ok, N/N bench runs ok, accuracy against the reference decks ok (36 pairs), stretch rows: ..."; a tree2 ladder laid out whole says what of it is
 signed off and what was not run), then the unmet list under its headings: binding rows, parts
 not built, faults not caught, faults not run here (`make` does not apply the faults; `make test`
 does), review. The unmet list exits 1 when a row once met is missed or an input is missing or
@@ -89,7 +94,8 @@ progress); each ngspice run has one thread.
 | drc | kit `run_drc.py`, `--antenna`, `--no_density`; main, maximal (extra), recommended, off-grid and angle rules | zero `<item>` in the `.lyrdb` and every section's log present, the main and maximal logs ending in "completed"; an empty report with a non-zero exit or an `ERROR` line of `run_drc.py` is undecided and fails; the result file of an earlier run is removed first; density and fill are not checked on a block without fill (only on a finished tile) |
 | lvs | kit `run_lvs.py --run_mode=deep`, strict ports, no `--implicit_nets`, no `--ignore_top_ports_mismatch` | log says the netlists match, the `.lvsdb` is whole (balanced) and its cross-reference holds no error entry, device counts per model agree, no black box; run on the ladder and on `ladder16_wrap`, which calls the ladder by position; a non-zero exit of `run_lvs.py` fails, and its own "Status PASS" summary line is never read (see below) |
 | pex | Magic with the kit's magicrc: devices, R (extresist), C with coupling | ports in the schematic's order, device counts equal, R and C present, no shorted ports, a DC op within 5 mV / 2 % of the schematic (currents of 1 uA or more; a non-finite value fails) |
-| bench | ngspice, `benches/tapdc.spice`, `benches/kickback.spice` (benches kickback and c2c), `benches/switch_path.spice` (the kickback cross-check) | every run ends, parses and carries every value; ngspice's error, abort and singular-matrix lines fail the run; an op must be solved, by plain Newton or by ngspice's fallback chain (dynamic gmin, true gmin, source stepping; each ends with a Newton solve of the unchanged circuit): a failed method not followed by a later one, or failed source stepping, fails the run; the number of fallback methods started is kept in bench.json; a missing extracted netlist is "not run", never a pass, and fails the step (exit 1); the Monte Carlo samples must differ from each other and from the nominal run by more than 1 uV; kickback and c2c runs also need ngspice's own `meas` of each capacitor (the second reader) within 10 uV of the Python reader, and the reduced model (benches/switch_path.spice) within 0.6..1.4 of the waveform: its time at every kickback event, its spread at the c2c address that sets the figure (see Kickback benches) |
+| bench | ngspice, `benches/tapdc_stair.spice` (the tap DC staircase), `benches/kickback.spice` (benches kickback and c2c, fast setting: KLU, 50 ps, the op read from the transient), `benches/switch_path.spice` (the kickback cross-check) | the staircase's second reader: every level a channel delivers within 0.01 LSB of the string's DC tap of its address (a step not settled fails); every run ends, parses and carries every value; ngspice's error, abort and singular-matrix lines fail the run; an op must be solved, by plain Newton or by ngspice's fallback chain (dynamic gmin, true gmin, source stepping; each ends with a Newton solve of the unchanged circuit): a failed method not followed by a later one, or failed source stepping, fails the run; the number of fallback methods started is kept in bench.json; a missing extracted netlist is "not run", never a pass, and fails the step (exit 1); the Monte Carlo samples must differ from each other and from the nominal run by more than 1 uV; kickback and c2c runs also need ngspice's own `meas` of each capacitor (the second reader) within 10 uV of the Python reader, and the reduced model (benches/switch_path.spice) within 0.6..1.4 of the waveform: its time at every kickback event, its spread at the c2c address that sets the figure (see Kickback benches) |
+| accuracy | `ladder.accuracy`, after the reference decks ran (`--setting reference`: the DC sweep `benches/tapdc.spice`; kickback and c2c with Sparse, 25 ps, a separate op) at every corner and supply, both netlists | each fast run within its reference run's: every measured node 20 uV (the event's capacitor and every string tap at every measurement instant, the DC op's taps), every recovery time 2 %, c2c 2 % or 0.002 LSB, every staircase level 5 uV of the sweep's; a run without its twin, a failed run or a missing or garbled result fails (exit 1, 2) |
 | check | `ladder.speccheck` against `spec/ladder.yaml` | binding rows (256 taps, 1.08 V) pass; at 16 taps every row is stretch and gates nothing |
 | guardring | `ladder.guardring` (the project's own KLayout Python check, read flat from the GDS) | five checks, each run and passed: every device (MOS gates, rppd bodies) inside one closed P+ substrate-tie ring (Activ and pSD outside NWell, carrying Cont); the ring never narrower than the leaf's 0.36 um tie (one contact 0.16 + 2 x 0.07 enclosure = 0.30 at least); walking each side, no stretch without Cont over 0.50 um (drawn pitch 0.34 + one contact 0.16: the drawn ring shows at most 0.38, one missing contact 0.52); Metal1 over the ring an unbroken closed loop over every contact; a Metal1 "VSS" label, and no other, on the ring's Metal1. Exit 1 on any failure (an empty layer, no ring, an exception), 2 on a missing, empty or garbled GDS |
 | area-check | `ladder.area` | the GDS bounding box (gdstk), the LEF SIZE and `results/area.json` agree within 1e-6 (area, width and height); the leaf footprints of every device in `design.json` sum to at most the GDS area, and GDS / footprint sum lies in 2.0..4.5 for the binary design (measured 2.922 / 3.003 / 3.334 at 16 / 64 / 256 taps by `python -m ladder compile --taps N` and `python -m ladder.area`, 2026-12-18, with the pins on the routing tracks; so a factor 2 in the box or the sum, either way, falls outside: 1.46..1.67 or 5.85..6.67); for the chosen design (arch tree2) each decoder line and address inverter counts as one drawn decoder cell (`tests/cases/leaf_footprints.json`, `dec_cell`), and the band is 2.1..4.2 (measured 3.485 / 2.974 / 2.552 at 16 / 64 / 256 taps: a factor 2 either way gives 1.28..1.74 or 5.10..6.97); a size not in the table is refused |
@@ -98,8 +104,16 @@ progress); each ngspice run has one thread.
 
 Sizing targets, run from the command line (CI does not run them): `make sizing` (the candidate table `reports/sizing.md`
 and the sizes it writes into `ladder/sizing.py`), `make tree2-256` (the chosen design's three
-benches at 256 taps, tt/ss/ff, 1.08 V, schematic, and `reports/tree2_256_rows.json`),
+benches at 256 taps, tt/ss/ff, 1.08 V, schematic: `reports/tapdc256.json`,
+`reports/tree2_256_rows.json` and the row-format record `reports/ladder256_rows.json`),
 `make tree2-256-mc` (its 40-sample Monte Carlo at tt, `reports/tree2_256_mc40.json`).
+
+Bench targets (CI does not run them; see `benches/README.md`): `make sample256 CORNER=ss` or
+`make sample256 SAMPLE=7` (one corner or one Monte Carlo sample of the chosen 256-tap design:
+its three benches and its six rows, area from the laid-out ladder), `make accuracy-64` and
+`make accuracy-256` (the fast decks against the reference decks, recorded in
+`reports/accuracy_<N>.json`), `make stair-hold` (the staircase's hold per design,
+`reports/stair_hold_<arch>_<N>.md`), `make bench-speed` (the benchmark below).
 
 ### What LVS leans on, and what it does not read
 
@@ -392,10 +406,12 @@ Known limits of this state, not yet fixed:
   bit-identical from run to run (R counts differ by about 1 %), so extracted figures move in their
   last digits between runs (e.g. extracted channel-to-channel at ss, 1.08 V: 6.7e-9 and 7.1e-6 LSB
   in two runs).
-- KLU as the bench solver was tried: it printed singular-matrix warnings on 15 of 16 runs, which
-  fail a bench run, so the benches keep Sparse 1.3. The extraction step's DC comparison does use
-  KLU; it prints such warnings too (one in each deck at 16 taps), keeps them as notes in the pex
-  summary and does not fail on them: its gate is the comparison of the two netlists' values.
+- KLU: the kickback, c2c and staircase decks use it (a transient; a run that prints a
+  singular-matrix warning still fails, and none has in CI's runs of them). An earlier trial of
+  KLU on the DC sweep printed singular-matrix warnings on 15 of 16 runs, so the DC sweep (now the
+  reference deck) keeps Sparse 1.3. The extraction step's DC comparison uses KLU; it prints such
+  warnings (one in each deck at 16 taps), keeps them as notes in the pex summary and does not
+  fail on them: its gate is the comparison of the two netlists' values.
 
 All Python packages named in the issues (numpy, gdstk, klayout, PyYAML, pytest) were served by
 the package registry at the versions pinned in requirements.txt.
@@ -424,31 +440,35 @@ where the pmos stops helping), each string segment three parallel rppd fingers o
 A 256-tap compile of it writes 3,520 MOS (1,088 transmission gates, 128 decode lines of a NAND4
 and an inverter, 32 address inverters) plus 257 rppd.
 
-Its six rows at 256 taps, schematic netlist, 1.08 V (`make tree2-256`, 2026-12-17, recorded in
+Its six rows at 256 taps, schematic netlist, 1.08 V (`make tree2-256`, 2026-12-18, with the fast
+decks: the tap DC staircase, kickback and c2c with KLU; recorded in `reports/tapdc256.json`,
 `reports/tree2_256_rows.json` and, in the specification's row format, `reports/ladder256_rows.json`,
 which the unmet list prints when no 256-tap build is there and never counts as met):
 
 | row | tt | ss | ff | limit | model (tt / ss / ff) |
 |---|---|---|---|---|---|
-| DNL (LSB), from the DC op's string taps | 0.00027 | 0.00002 | 0.0016 | 0.25 | mismatch only: 0.0131 expected worst of 500 samples |
-| INL (LSB), the same | 0.00027 | 0.00003 | 0.0016 | 0.5 | 0.0862 expected worst of 500 samples |
+| DNL (LSB), from the levels the four channels deliver (tap DC staircase) | 0.0013 | 0.0040 | 0.0004 | 0.25 | mismatch only: 0.0131 expected worst of 500 samples |
+| INL (LSB), the same | 0.0020 | 0.0053 | 0.0006 | 0.5 | 0.0862 expected worst of 500 samples |
 | tap recovery (ns), kickback bench | 5.71 | 6.27 | 5.24 | 8 | 5.47 / 5.96 / 5.04 |
 | channel-to-channel, dynamic (LSB), c2c bench | 0.0068 | 0.0150 | 0.0031 | 0.1 | 0.0050 / 0.0105 / 0.0023 |
 | ladder current (uA) | 172.4 | 161.9 | 184.4 | 400 | 172.4 / 161.9 / 184.4 |
-| area (mm2) | no layout yet | | | 0.05 | 0.0428 (folded floorplan from the drawn leaves) |
+| area (mm2) | not in this record (no layout in `make tree2-256`); the laid-out ladder: 0.0754 | | | 0.05 | 0.0438 (folded floorplan from the drawn leaves) |
 
 Recovery at ss is 0.78 of its limit (the rule asks for at most 0.8 on the schematic). The worst
 event is channel 1 moving onto tap 127 while channel 0 holds tap 128.
 
-What was not run at 256 taps: the tap DC sweep (`benches/tapdc.spice`) of this design walks about
-1.5 addresses a minute (a sweep point takes about 5 s against 0.45 s for the binary design of the
-same size), i.e. more than two hours a corner; the three sweeps were stopped after 11 to 20 minutes
-and DNL and INL above come from the kickback bench's DC op of the string (the trees carry no DC
-current, so the level an output delivers at its address is the tap's). The row format record
-therefore shows DNL, INL and current as failed runs. A single tt sweep was restarted on its own
-and had not ended when this was written. Not run either: the extracted netlist (no layout), the
-1.32 V supply at 256 taps, and the 500-sample Monte Carlo. The 40-sample Monte Carlo at tt, 1.08 V
-(spec `monte_carlo.mc40`, seeds 20261217..20261256): the DC op of the string in all 40 samples
+DNL and INL come from the levels each channel delivers at OUTc at every address (the staircase:
+each address held 6 ns, every level within 1.6 / 4.1 / 1.2 uV of the string's DC tap of its
+address at tt / ss / ff, against the staircase's 0.01 LSB = 7.8 uV second-reader tolerance). The
+string's own DC taps give DNL and INL of 0.0003 / 0.00003 / 0.0016 LSB: the larger staircase figures
+at tt and ss are the staircase's settling residue (at most the 7.8 uV budget, i.e. 0.01 LSB a
+level and 0.02 LSB a step), not the ladder. Each staircase took 556 / 596 / 585 s with five
+ngspice runs at a time on 8 cores (the benchmark below has one-core times).
+
+Not run at 256 taps: the extracted netlist (the next issue's), the 1.32 V supply, and the
+500-sample Monte Carlo. The 40-sample Monte Carlo at tt, 1.08 V
+(spec `monte_carlo.mc40`, seeds 20261217..20261256), made on 2026-12-17 with the reference
+decks: the DC op of the string in all 40 samples
 (`.venv/bin/python -m ladder.sizing_check mc-dc --taps 256 --out build/tree2_mc40/ladder256`):
 worst |DNL| 0.0108 LSB and worst |INL| 0.0746 LSB over the 40 (the model's expected worst of 40:
 0.0115 and 0.0699), sigma of INL at mid-string 0.0235 LSB against the model's 0.0230; and the
@@ -457,7 +477,8 @@ build/tree2_mc40/ladder256 --netlist schematic --bench kickback --mc-set mc40 --
 and `--bench c2c` with `--mc-range 0:20` and `--mc-range 20:40` in two folders, then
 `.venv/bin/python -m ladder.sizing_check mc-rows`; about 10 to 15 minutes a run, six to eight at
 a time): recovery 5.63..5.81 ns, worst c2c 0.0074 LSB, current 171.7..171.9 uA; every sample passes
-every row it measures (`reports/tree2_256_mc40.json`).
+every row it measures (`reports/tree2_256_mc40.json`). One sample with the fast decks is now
+`make sample256 SAMPLE=i` (its three benches and its six rows).
 
 What the converter gives up with a 0.2 V span instead of the full 1.08 V: full scale falls by a
 factor of 5.4 (14.7 dB) and the LSB from 4.24 mV to 0.784 mV. The sampled thermal noise of one
@@ -509,8 +530,30 @@ mid-rail at ss) and a 149 kOhm string cannot come back in one T.
 Benchmark (not a timed test): one run each at ss, 1.08 V, schematic, each ngspice pinned to a
 core of its own (`taskset -c N`), the machine's other cores busy with other runs: the binary
 design's 256-tap tap DC sweep 923.7 s (2,041 sweep points), one short 256-tap kickback run
-291.8 s. The chosen design's short kickback runs at 256 taps took 374..485 s and its c2c runs
-557..644 s (six at a time on 8 cores, `make tree2-256`).
+291.8 s (the decks before the fast setting).
+
+## Bench speed at 256 taps (the fast decks against the decks they replaced)
+
+`make bench-speed` (`python -m ladder.benchspeed`, 2026-12-18): the chosen design at 256 taps,
+schematic, tt, 1.08 V, the same netlist, one run with eight ngspice processes at a time on the 8
+cores, one thread each (`reports/bench_speed.md`; the lever table in `benches/README.md`):
+
+| bench | reference deck s | fast deck s | reference / fast |
+|---|---|---|---|
+| tap DC (DC sweep / staircase) | 5772 (estimate: the sweep's first 16 addresses took 362 s; x 255 / 16) | 546 | 10.6 |
+| kickback | 284 | 113 | 2.5 |
+| c2c | 334 | 130 | 2.6 |
+| one sample (the three benches) | 6390 | 789 | 8.1 |
+
+What each lever gave (kickback, same run): KLU 2.3x (284 to 125 s) with every measured node and
+recovery time unchanged; the op taken once (read from the transient's first point) 125 to 122 s;
+saving only the read vectors 122 to 113 s; the largest step could not grow past the reference's
+25 ps (50 ps fails the accuracy check's 2 % on the 64-tap design's sub-nanosecond string-tap
+times, 100 ps its 20 uV on the 16-tap extracted netlist; `benches/README.md`). The tap DC bench
+went from a sweep that took about 23 s an address to a staircase of 546 s for all 1,024 levels.
+So a 256-tap sample costs about 13 minutes of one core: the specification's 40 CI samples about
+66 minutes of 8 cores, and 500 samples about 14 hours of 8 cores (the Monte Carlo issue's).
+`make sample256 CORNER=tt` (or `SAMPLE=i`) runs one such sample and prints its six rows.
 
 ## Folders
 

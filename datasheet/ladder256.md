@@ -1,8 +1,8 @@
 # ladder256: datasheet of the 256-tap reference ladder (arch tree2)
 
-Shared resistor-string reference ladder for a four-channel time-interleaved converter, ihp-sg13g2, VDD 1.08..1.32 V, 27 C. The chosen design (arch tree2: a two-level tree of sqrt(N) groups with one-hot decoders a channel, sizes from the sizing code). Written by `.venv/bin/python -m ladder.datasheet --taps 256` (`make datasheet TAPS=256`) from the records and runs listed under Runs (R1..R6); every figure names its run and seed.
+Shared resistor-string reference ladder for a four-channel time-interleaved converter, ihp-sg13g2, VDD 1.08..1.32 V, 27 C. The chosen design (arch tree2: a two-level tree of sqrt(N) groups with one-hot decoders a channel, sizes from the sizing code). Written by `.venv/bin/python -m ladder.datasheet --taps 256` (`make datasheet TAPS=256`) from the records and runs listed under Runs (R1..R7); every figure names its run and seed.
 
-**Status: no binding row is met.** The figures of R1..R3 come from runs made outside CI: they are recorded, not counted as met. The area, 0.07537 mm2 (GDS bounding box, R4): **FAIL** against the 0.05 mm2 row (over by 51%). The row-by-row status below is the project's unmet list's.
+**Status: no binding row is met.** The figures of R1..R3 and R7 come from runs made outside CI: they are recorded, not counted as met. The area, 0.07537 mm2 (GDS bounding box, R4): **FAIL** against the 0.05 mm2 row (over by 51%). The row-by-row status below is the project's unmet list's.
 
 ## Pins
 
@@ -64,17 +64,17 @@ The chosen design (arch tree2) is sized for the span 0..0.2 V (its sizes, TREE2_
 
 ## Specification table (256 taps, 1.08 V: the binding rows)
 
-Margin = limit - value for a max row (positive: inside). Verdict: the record's own word for its line (R1), never counted as met (recorded, not counted as met); DNL, INL and current have no value in R1 (its tap DC sweeps did not end: the runs failed), so the value shown is the kickback bench's DC op figure of the same run (R2), with R1's FAIL kept.
+Margin = limit - value for a max row (positive: inside). Verdict: the record's own word for its line (R1), never counted as met (recorded, not counted as met). DNL, INL and current at tt, ss and ff are R1's values, from the levels the four channels deliver at every address, tap DC staircase (the tap DC bench of `make tree2-256`, R7: every channel walks all 256 addresses in Gray order (one select bit changing a step), channels 2 and 3 on the complement address, each level read at the end of a 6 ns hold; a second reader holds every level against the string's DC tap of its address: worst difference 4.1 uV at ss, tolerance 7.84 uV (0.01 LSB)).
 
 | row | corner | supply | netlist | value | limit | margin | verdict | run | seed | note |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dnl | tt | 1.08 V | schematic | 2.680e-04 LSB | <= 0.25 LSB | +0.2497 | FAIL (recorded, not counted as met) | R2 (value), R1 (verdict) | none (nominal models) | value: the kickback bench's DC op of the same run (R2); R1's own line (tap DC sweep): run failed: ngspice exit code -15 |
-| dnl | ss | 1.08 V | schematic | 2.181e-05 LSB | <= 0.25 LSB | +0.25 | FAIL (recorded, not counted as met) | R2 (value), R1 (verdict) | none (nominal models) | value: the kickback bench's DC op of the same run (R2); R1's own line (tap DC sweep): run failed: ngspice exit code -15 |
-| dnl | ff | 1.08 V | schematic | 0.001569 LSB | <= 0.25 LSB | +0.2484 | FAIL (recorded, not counted as met) | R2 (value), R1 (verdict) | none (nominal models) | value: the kickback bench's DC op of the same run (R2); R1's own line (tap DC sweep): run failed: ngspice exit code -15 |
+| dnl | tt | 1.08 V | schematic | 0.001295 LSB | <= 0.25 LSB | +0.2487 | PASS (recorded, not counted as met) | R1 | none (nominal models) | from the levels the four channels deliver at every address, tap DC staircase |
+| dnl | ss | 1.08 V | schematic | 0.003982 LSB | <= 0.25 LSB | +0.246 | PASS (recorded, not counted as met) | R1 | none (nominal models) | from the levels the four channels deliver at every address, tap DC staircase |
+| dnl | ff | 1.08 V | schematic | 4.199e-04 LSB | <= 0.25 LSB | +0.2496 | PASS (recorded, not counted as met) | R1 | none (nominal models) | from the levels the four channels deliver at every address, tap DC staircase |
 | dnl | tt | 1.08 V | schematic, Monte Carlo 40 samples (worst) | 0.01082 LSB | <= 0.25 LSB | +0.2392 | inside the limit in 40 of 40 samples (recorded, not counted as met) | R3 | 20261217 + i, i = 0..39; worst: sample 6, seed 20261223 |  |
-| inl | tt | 1.08 V | schematic | 2.680e-04 LSB | <= 0.5 LSB | +0.4997 | FAIL (recorded, not counted as met) | R2 (value), R1 (verdict) | none (nominal models) | value: the kickback bench's DC op of the same run (R2); R1's own line (tap DC sweep): run failed: ngspice exit code -15 |
-| inl | ss | 1.08 V | schematic | 3.227e-05 LSB | <= 0.5 LSB | +0.5 | FAIL (recorded, not counted as met) | R2 (value), R1 (verdict) | none (nominal models) | value: the kickback bench's DC op of the same run (R2); R1's own line (tap DC sweep): run failed: ngspice exit code -15 |
-| inl | ff | 1.08 V | schematic | 0.001569 LSB | <= 0.5 LSB | +0.4984 | FAIL (recorded, not counted as met) | R2 (value), R1 (verdict) | none (nominal models) | value: the kickback bench's DC op of the same run (R2); R1's own line (tap DC sweep): run failed: ngspice exit code -15 |
+| inl | tt | 1.08 V | schematic | 0.002012 LSB | <= 0.5 LSB | +0.498 | PASS (recorded, not counted as met) | R1 | none (nominal models) | from the levels the four channels deliver at every address, tap DC staircase |
+| inl | ss | 1.08 V | schematic | 0.005257 LSB | <= 0.5 LSB | +0.4947 | PASS (recorded, not counted as met) | R1 | none (nominal models) | from the levels the four channels deliver at every address, tap DC staircase |
+| inl | ff | 1.08 V | schematic | 5.859e-04 LSB | <= 0.5 LSB | +0.4994 | PASS (recorded, not counted as met) | R1 | none (nominal models) | from the levels the four channels deliver at every address, tap DC staircase |
 | inl | tt | 1.08 V | schematic, Monte Carlo 40 samples (worst) | 0.0746 LSB | <= 0.5 LSB | +0.4254 | inside the limit in 40 of 40 samples (recorded, not counted as met) | R3 | 20261217 + i, i = 0..39; worst: sample 0, seed 20261217 |  |
 | recovery | tt | 1.08 V | schematic | 5.712 ns | <= 8 ns | +2.288 | PASS (recorded, not counted as met) | R1 | none (nominal models) | event 1, out |
 | recovery | ss | 1.08 V | schematic | 6.274 ns | <= 8 ns | +1.726 | PASS (recorded, not counted as met) | R1 | none (nominal models) | event 1, out |
@@ -84,9 +84,9 @@ Margin = limit - value for a max row (positive: inside). Verdict: the record's o
 | c2c | ss | 1.08 V | schematic | 0.01495 LSB | <= 0.1 LSB | +0.08505 | PASS (recorded, not counted as met) | R1 | none (nominal models) |  |
 | c2c | ff | 1.08 V | schematic | 0.003116 LSB | <= 0.1 LSB | +0.09688 | PASS (recorded, not counted as met) | R1 | none (nominal models) |  |
 | c2c | tt | 1.08 V | schematic, Monte Carlo 40 samples (worst) | 0.007374 LSB | <= 0.1 LSB | +0.09263 | inside the limit in 40 of 40 samples (recorded, not counted as met) | R3 | 20261217 + i, i = 0..39; worst: sample 10, seed 20261227 |  |
-| current | tt | 1.08 V | schematic | 172.4 uA | <= 400 uA | +227.6 | FAIL (recorded, not counted as met) | R2 (value), R1 (verdict) | none (nominal models) | value: the kickback bench's DC op of the same run (R2); R1's own line (tap DC sweep): run failed: ngspice exit code -15 |
-| current | ss | 1.08 V | schematic | 161.9 uA | <= 400 uA | +238.1 | FAIL (recorded, not counted as met) | R2 (value), R1 (verdict) | none (nominal models) | value: the kickback bench's DC op of the same run (R2); R1's own line (tap DC sweep): run failed: ngspice exit code -15 |
-| current | ff | 1.08 V | schematic | 184.4 uA | <= 400 uA | +215.6 | FAIL (recorded, not counted as met) | R2 (value), R1 (verdict) | none (nominal models) | value: the kickback bench's DC op of the same run (R2); R1's own line (tap DC sweep): run failed: ngspice exit code -15 |
+| current | tt | 1.08 V | schematic | 172.4 uA | <= 400 uA | +227.6 | PASS (recorded, not counted as met) | R1 | none (nominal models) | from the levels the four channels deliver at every address, tap DC staircase |
+| current | ss | 1.08 V | schematic | 161.9 uA | <= 400 uA | +238.1 | PASS (recorded, not counted as met) | R1 | none (nominal models) | from the levels the four channels deliver at every address, tap DC staircase |
+| current | ff | 1.08 V | schematic | 184.4 uA | <= 400 uA | +215.6 | PASS (recorded, not counted as met) | R1 | none (nominal models) | from the levels the four channels deliver at every address, tap DC staircase |
 | current | tt | 1.08 V | schematic, Monte Carlo 40 samples (worst) | 171.9 uA | <= 400 uA | +228.1 | inside the limit in 40 of 40 samples (recorded, not counted as met) | R3 | 20261217 + i, i = 0..39; worst: sample 20, seed 20261237 |  |
 | area | - | - | layout (GDS bounding box) | 0.07537 mm2 | <= 0.05 mm2 | -0.02537 | FAIL | R4 | - | ladder256.gds bounding box; sign-off clean |
 
@@ -94,11 +94,11 @@ Row status (row verdict of R1; met or unmet as the unmet list, `.venv/bin/python
 
 | row | R1 row verdict | unmet list | unmet list's line |
 |---|---|---|---|
-| dnl | FAIL | **unmet** | worst /DNL/ <= 0.25 LSB: not measured (10 entries without a value) [recorded in reports/ladder256_rows.json, not run here] |
-| inl | FAIL | **unmet** | worst /INL/ <= 0.5 LSB: not measured (10 entries without a value) [recorded in reports/ladder256_rows.json, not run here] |
-| recovery | INCOMPLETE | **unmet** | tap recovery to 0.5 LSB after kickback <= 8.0 ns: worst 6.274417309627816 (ss, schematic; event 1, out); of 10 lines 0 fail, 7 not run [recorded in reports/ladder256_rows.json, not run here] |
-| c2c | INCOMPLETE | **unmet** | channel-to-channel level difference <= 0.1 LSB: worst 0.014952877344800034 (ss, schematic); of 10 lines 0 fail, 7 not run [recorded in reports/ladder256_rows.json, not run here] |
-| current | FAIL | **unmet** | ladder current <= 400.0 uA: not measured (10 entries without a value) [recorded in reports/ladder256_rows.json, not run here] |
+| dnl | INCOMPLETE | **unmet** | worst /DNL/ <= 0.25 LSB: worst 0.003981895119160028 (ss, schematic); of 10 lines 0 fail, 7 not run [recorded in reports/ladder256_rows.json, not run here] |
+| inl | INCOMPLETE | **unmet** | worst /INL/ <= 0.5 LSB: worst 0.005257234797710453 (ss, schematic); of 10 lines 0 fail, 7 not run [recorded in reports/ladder256_rows.json, not run here] |
+| recovery | INCOMPLETE | **unmet** | tap recovery to 0.5 LSB after kickback <= 8.0 ns: worst 6.2744173099396665 (ss, schematic; event 1, out); of 10 lines 0 fail, 7 not run [recorded in reports/ladder256_rows.json, not run here] |
+| c2c | INCOMPLETE | **unmet** | channel-to-channel level difference <= 0.1 LSB: worst 0.014952877344782338 (ss, schematic); of 10 lines 0 fail, 7 not run [recorded in reports/ladder256_rows.json, not run here] |
+| current | INCOMPLETE | **unmet** | ladder current <= 400.0 uA: worst 184.4289160523 (ff, schematic); of 10 lines 0 fail, 7 not run [recorded in reports/ladder256_rows.json, not run here] |
 | area | NOT RUN | **unmet** | area <= 0.05 mm2 at 256 taps: 0.07537 mm2 from the GDS bounding box of build/tree2/ladder256 (the chosen design laid out whole, arch tree2; sign-off clean); FAIL: over the limit by 51% |
 
 Lines of the specification's matrix at 256 taps that R1 holds as not run or failed and the table above does not show:
@@ -135,9 +135,9 @@ Lines of the specification's matrix at 256 taps that R1 holds as not run or fail
 
 ![INL and DNL against code](ladder256/inl_dnl_code.png)
 
-The tap voltages of every code from one ngspice `op` (R6) of the schematic netlist (`ladder256.sim.spice`, compiled with `--no-layout`) at tt (mos_tt with res_typ), 1.08 V, span 0..0.2 V, 27 C: the inner taps t1..t254 at the string's own nodes, the two ends at the OUTc of a channel addressed to them (each channel at the kickback bench's first address: OUT0 at tap 0, OUT1 at tap 255, OUT2 at tap 255, OUT3 at tap 0), as the kickback bench's DC op that the record reads. The schematic netlist, because the extracted 256-tap netlist does not exist yet (no Magic extraction of the 256-tap layout). The tap DC sweep through the trees (every address read at OUT0..3) did not end at 256 taps (over 2 h a corner), so this plot is the string's, read at the ends through the trees; no DC current flows in a tree.
+The tap voltages of every code from one ngspice `op` (R6) of the schematic netlist (`ladder256.sim.spice`, compiled with `--no-layout`) at tt (mos_tt with res_typ), 1.08 V, span 0..0.2 V, 27 C: the inner taps t1..t254 at the string's own nodes, the two ends at the OUTc of a channel addressed to them (each channel at the kickback bench's first address: OUT0 at tap 0, OUT1 at tap 255, OUT2 at tap 255, OUT3 at tap 0), as the kickback bench's DC op reads them. The schematic netlist, because the extracted 256-tap netlist does not exist yet (no Magic extraction of the 256-tap layout). This plot is the string's DC op, read at the ends through the trees (no DC current flows in a tree); the table's DNL, INL and current at tt are the levels the four channels deliver at every address (R1, tap DC staircase), compared with this op below.
 
-Worst |INL| 0.000268046 LSB, worst |DNL| 0.000268046 LSB (LSB measured 0.784313 mV), ladder current 172.4444 uA. The record's figures at tt (R2, the kickback bench's DC op of make tree2-256): INL 0.000268046, DNL 0.000268046 LSB, current 172.4444 uA; they agree within 2.6e-13 LSB (asked: 1e-09 LSB). The string's own nodes alone (the ends at the VREFN/VREFP ports): worst |INL| 0.000144973 LSB, worst |DNL| 3.05234e-06 LSB; the larger DNL of the first is the end steps, where the value is read at OUTc through a tree.
+Worst |INL| 0.000268046 LSB, worst |DNL| 0.000268046 LSB (LSB measured 0.784313 mV), ladder current 172.4444 uA. The record's figures at tt (R1, the levels the four channels deliver, the worst over the channels; the tap DC staircase of make tree2-256): INL 0.00201152, DNL 0.00129537 LSB, current 172.4445 uA. The delivered levels and this op agree: their worst |INL| and |DNL| differ by 0.0017 and 0.001 LSB, inside the 0.004 / 0.004 LSB that the second reader's worst difference at tt (1.56 uV between a delivered level and the string's DC tap, R7) allows (outside it the check fails); the current differs by +4.553e-05 uA (+2.6e-05 %; the staircase's figure is the largest over the addresses, read at the holds' ends). The string's own nodes alone (the ends at the VREFN/VREFP ports): worst |INL| 0.000144973 LSB, worst |DNL| 3.05234e-06 LSB; the larger DNL of the first is the end steps, where the value is read at OUTc through a tree.
 
 ## Kickback at ss
 
@@ -157,7 +157,7 @@ Area: 0.07537 mm2 (GDS bounding box, R4): **FAIL** against the 0.05 mm2 row (ove
 
 - The extracted netlist at 256 taps: the 256-tap layout has not been extracted (Magic R/C extraction is built for the 16-tap ladder only); every extracted line of the matrix is NOT RUN.
 - 1.32 V at 256 taps (a stretch supply): `make tree2-256` ran --supplies 1.08 only.
-- The tap DC sweep through the trees at 256 taps (every address read at OUT0..3): it walked about 1.5 addresses a minute (over 2 h a corner) and was stopped; R1's DNL, INL and current lines are FAIL (run failed). The figures shown for them are the string's DC op (R2, R6), which read the trees only at the two ends.
+- The tap DC bench's DC sweep form (`ladder.benchrun --setting reference`) at 256 taps: not part of `make tree2-256` (nor of `make accuracy-256`); R1's DNL, INL and current at tt, ss and ff come from the staircase (R7) alone.
 - The CI Monte Carlo set (4 samples) at 256 taps: not run by CI; the 40-sample run (R3) was made by `make tree2-256-mc`, outside CI, and is recorded, not counted. The 500-sample run is not built.
 - The full kickback and c2c event lists at 256 taps (only the short lists ran).
 - Input thresholds (VIL/VIH) and input capacitance of the select pins, supply current of the decoders: not characterised by any bench.
@@ -165,9 +165,10 @@ Area: 0.07537 mm2 (GDS bounding box, R4): **FAIL** against the 0.05 mm2 row (ove
 
 ## Runs
 
-- **R1**: reports/ladder256_rows.json, made by (the record's words): "make tree2-256 on 2026-12-17: the chosen design (arch tree2), schematic, 1.08 V, tt/ss/ff (.venv/bin/python -m ladder.benchrun --out build/tree2/ladder256 --netlist schematic --bench tapdc,kickback,c2c --supplies 1.08 --no-mc --jobs 6 --timeout 7200); the three tap DC sweeps were stopped after 11 to 20 minutes (about 1.5 addresses a minute: more than 2 h a corner), so DNL, INL and current print FAIL (run failed) here; no layout, so area is not run"; then `ladder.speccheck --record` of those results. Seed: none (nominal corner models).
-- **R2**: reports/tree2_256_rows.json, made by (the record's words): "make tree2-256 on 2026-12-17 (.venv/bin/python -m ladder.benchrun --out build/tree2/ladder256 --netlist schematic --bench tapdc,kickback,c2c --supplies 1.08 --no-mc --jobs 6 --timeout 7200; the tap DC sweeps were stopped after 11 to 20 min, see README; then .venv/bin/python -m ladder.sizing_check bench-rows)". Seed: none.
+- **R1**: reports/ladder256_rows.json, made by (the record's words): "make tree2-256 on 2026-12-18 (.venv/bin/python -m ladder.benchrun --out build/tree2_bench/ladder256 --netlist schematic --bench tapdc,kickback,c2c --supplies 1.08 --no-mc: the chosen design, arch tree2, schematic, 1.08 V, tt/ss/ff, the fast decks; DNL, INL and current from the levels the four channels deliver, tap DC staircase; no layout: the area row is not run)"; then `ladder.speccheck --record` of those results. Seed: none (nominal corner models).
+- **R2**: reports/tree2_256_rows.json, made by (the record's words): "make tree2-256 on 2026-12-18 (.venv/bin/python -m ladder.benchrun --out build/tree2_bench/ladder256 --netlist schematic --bench tapdc,kickback,c2c --supplies 1.08 --no-mc: the fast decks, tap DC staircase; then .venv/bin/python -m ladder.sizing_check bench-rows)". Seed: none.
 - **R3**: reports/tree2_256_mc40.json, made by (the record's words): "make tree2-256-mc on 2026-12-17, run as: .venv/bin/python -m ladder.sizing_check mc-dc --taps 256 --out build/tree2_mc40/ladder256; .venv/bin/python -m ladder.benchrun --out build/tree2_mc40/ladder256 --netlist schematic --bench kickback --mc-set mc40 --mc-only --jobs 4; the same with --bench c2c --mc-range 0:20 and --mc-range 20:40 into build/tree2_mc40_c2c_a and _b (--jobs 2 each); then .venv/bin/python -m ladder.sizing_check mc-rows". Seeds 20261217 + i, i = 0..39 (`.option seed` / `setseed`, one draw a sample), tt, 1.08 V, schematic.
 - **R4**: build/tree2/ladder256/results/area.json (written 2026-12-18): the steps of `make tree2-signoff` at 256 taps (its compile, `.venv/bin/python -m ladder compile --taps 256 --arch tree2 --out build/tree2/ladder256`, writes the GDS bounding box; then DRC, LVS, the guard ring, the area cross-check and `ladder.blocks`); sign-off clean. No seed.
-- **R5**: build/datasheet/ladder256/results/kickback.json (written 2026-12-18): `.venv/bin/python -m ladder compile --taps 256 --arch tree2 --no-layout --out build/datasheet/ladder256` then `.venv/bin/python -m ladder.benchrun --out build/datasheet/ladder256 --netlist schematic --bench kickback --corners ss --supplies 1.08 --no-mc --jobs 1` (run kickback_schematic_ss_1.08, 490 s on one core). Seed: none.
+- **R5**: build/datasheet/ladder256/results/kickback.json (written 2026-12-18): `.venv/bin/python -m ladder compile --taps 256 --arch tree2 --no-layout --out build/datasheet/ladder256` then `.venv/bin/python -m ladder.benchrun --out build/datasheet/ladder256 --netlist schematic --bench kickback --corners ss --supplies 1.08 --no-mc --jobs 1` (run kickback_schematic_ss_1.08, 109 s on one core). Seed: none.
 - **R6**: build/datasheet/ladder256/results/datasheet_dcop.json: .venv/bin/python -m ladder.datasheet --taps 256 --run-dc-op (ngspice op of ladder256.sim.spice at tt (mos_tt, res_typ), 1.08 V, 2026-12-18) (42.39 s, 0 op fallback methods). Seed: none.
+- **R7**: reports/tapdc256.json (`ladder.sample tapdc-record` of the tap DC runs of make tree2-256), made by (the record's words): "make tree2-256 (benches/tapdc_stair.spice, arch tree2, schematic, 1.08 V, tt/ss/ff)"; record ok: tt ok, 556 s, hold 6 ns, second reader's worst difference 1.56 uV (tolerance 7.84 uV); ss ok, 596 s, hold 6 ns, second reader's worst difference 4.1 uV (tolerance 7.84 uV); ff ok, 585 s, hold 6 ns, second reader's worst difference 1.22 uV (tolerance 7.84 uV). Seed: none.

@@ -13,36 +13,36 @@ Tap regions (ss, 1.08 V, W/W gates): the nmos alone carries a gate below 0.500 V
 | # | span | form | n/p | decap | rppd W x L x m (um) | switch W (um) | DNL 500 | INL 500 | recovery tt / ss / ff (ns) | c2c tt / ss / ff (LSB) | current tt / ss / ff (uA) | area (mm2) | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | 1 | full rail 0.00..1.08 V | binary | n = p | - | 5.7 x 0.5 x 7 | 6.0 | 0.0139 | 0.0913 | > 11.76 (61.9 LSB left) / > 11.76 (94.7 LSB left) / > 11.76 (25.4 LSB left) | 30.7 / 116 / 2 | 846 / 794 / 905 | 0.0748 | fails: recovery tt: not back within the window (61.9 LSB left); c2c tt: 30.7 LSB > 0.8 x 0.1; current tt: 846 uA > 400 uA; recovery ss: not back within the window (94.7 LSB left); c2c ss: 116 LSB > 0.8 x 0.1; current ss: 794 uA > 400 uA; recovery ff: not back within the window (25.4 LSB left); c2c ff: 2 LSB > 0.8 x 0.1; current ff: 905 uA > 400 uA; area 0.0748 mm2 > 0.9 x 0.05 |
-| 2 | full rail 0.00..1.08 V | binary | by region | - | 4.45 x 0.5 x 9 | 8.0 | 0.0139 | 0.0918 | > 11.76 (41.6 LSB left) / > 11.76 (78.9 LSB left) / > 11.76 (12.6 LSB left) | 12.1 / 78.4 / 1.25 | 850 / 798 / 909 | 0.0956 | fails: recovery tt: not back within the window (41.6 LSB left); c2c tt: 12.1 LSB > 0.8 x 0.1; current tt: 850 uA > 400 uA; recovery ss: not back within the window (78.9 LSB left); c2c ss: 78.4 LSB > 0.8 x 0.1; current ss: 798 uA > 400 uA; recovery ff: not back within the window (12.6 LSB left); c2c ff: 1.25 LSB > 0.8 x 0.1; current ff: 909 uA > 400 uA; area 0.0956 mm2 > 0.9 x 0.05 |
+| 2 | full rail 0.00..1.08 V | binary | by region | - | 4.45 x 0.5 x 9 | 8.0 | 0.0139 | 0.0918 | > 11.76 (41.6 LSB left) / > 11.76 (78.9 LSB left) / > 11.76 (12.6 LSB left) | 12.1 / 78.4 / 1.25 | 850 / 798 / 909 | 0.0976 | fails: recovery tt: not back within the window (41.6 LSB left); c2c tt: 12.1 LSB > 0.8 x 0.1; current tt: 850 uA > 400 uA; recovery ss: not back within the window (78.9 LSB left); c2c ss: 78.4 LSB > 0.8 x 0.1; current ss: 798 uA > 400 uA; recovery ff: not back within the window (12.6 LSB left); c2c ff: 1.25 LSB > 0.8 x 0.1; current ff: 909 uA > 400 uA; area 0.0976 mm2 > 0.9 x 0.05 |
 | 3 | full rail 0.00..1.08 V | tree2 | n = p | - | 5.35 x 0.5 x 9 | 8.0 | 0.0126 | 0.0832 | > 11.76 (1.01 LSB left) / > 11.76 (12.2 LSB left) / 10.46 | 1.2 / 0.52 / 0.533 | 1.02e+03 / 959 / 1.09e+03 | 0.0632 | fails: recovery tt: not back within the window (1.01 LSB left); c2c tt: 1.2 LSB > 0.8 x 0.1; current tt: 1021 uA > 400 uA; recovery ss: not back within the window (12.2 LSB left); c2c ss: 0.52 LSB > 0.8 x 0.1; current ss: 959 uA > 400 uA; recovery ff: 10.46 ns x 1.06 > 1 x 8 ns; c2c ff: 0.533 LSB > 0.8 x 0.1; current ff: 1092 uA > 400 uA; area 0.0632 mm2 > 0.9 x 0.05 |
-| 4 | full rail 0.00..1.08 V | tree2 | by region | - | 5.35 x 0.5 x 9 | 8.0 | 0.0126 | 0.0832 | > 11.76 (0.795 LSB left) / > 11.76 (12.2 LSB left) / 9.16 | 0.963 / 0.467 / 0.278 | 1.02e+03 / 959 / 1.09e+03 | 0.0632 | fails: recovery tt: not back within the window (0.795 LSB left); c2c tt: 0.963 LSB > 0.8 x 0.1; current tt: 1021 uA > 400 uA; recovery ss: not back within the window (12.2 LSB left); c2c ss: 0.467 LSB > 0.8 x 0.1; current ss: 959 uA > 400 uA; recovery ff: 9.16 ns x 1.06 > 1 x 8 ns; c2c ff: 0.278 LSB > 0.8 x 0.1; current ff: 1092 uA > 400 uA; area 0.0632 mm2 > 0.9 x 0.05 |
+| 4 | full rail 0.00..1.08 V | tree2 | by region | - | 5.35 x 0.5 x 9 | 8.0 | 0.0126 | 0.0832 | > 11.76 (0.795 LSB left) / > 11.76 (12.2 LSB left) / 9.16 | 0.963 / 0.467 / 0.278 | 1.02e+03 / 959 / 1.09e+03 | 0.0645 | fails: recovery tt: not back within the window (0.795 LSB left); c2c tt: 0.963 LSB > 0.8 x 0.1; current tt: 1021 uA > 400 uA; recovery ss: not back within the window (12.2 LSB left); c2c ss: 0.467 LSB > 0.8 x 0.1; current ss: 959 uA > 400 uA; recovery ff: 9.16 ns x 1.06 > 1 x 8 ns; c2c ff: 0.278 LSB > 0.8 x 0.1; current ff: 1092 uA > 400 uA; area 0.0645 mm2 > 0.9 x 0.05 |
 | 5 | full rail 0.00..1.08 V | tree4 | n = p | - | 5.35 x 0.5 x 9 | 8.0 | 0.0126 | 0.0832 | > 11.76 (3.64 LSB left) / > 11.76 (28.3 LSB left) / > 11.76 (0.621 LSB left) | 1.3 / 11.7 / 0.843 | 1.02e+03 / 959 / 1.09e+03 | 0.0696 | fails: recovery tt: not back within the window (3.64 LSB left); c2c tt: 1.3 LSB > 0.8 x 0.1; current tt: 1021 uA > 400 uA; recovery ss: not back within the window (28.3 LSB left); c2c ss: 11.7 LSB > 0.8 x 0.1; current ss: 959 uA > 400 uA; recovery ff: not back within the window (0.621 LSB left); c2c ff: 0.843 LSB > 0.8 x 0.1; current ff: 1092 uA > 400 uA; area 0.0696 mm2 > 0.9 x 0.05 |
-| 6 | full rail 0.00..1.08 V | tree4 | by region | - | 5.35 x 0.5 x 9 | 8.0 | 0.0126 | 0.0832 | > 11.76 (3.61 LSB left) / > 11.76 (28.4 LSB left) / 11.54 | 1.37 / 11.6 / 0.66 | 1.02e+03 / 959 / 1.09e+03 | 0.0696 | fails: recovery tt: not back within the window (3.61 LSB left); c2c tt: 1.37 LSB > 0.8 x 0.1; current tt: 1021 uA > 400 uA; recovery ss: not back within the window (28.4 LSB left); c2c ss: 11.6 LSB > 0.8 x 0.1; current ss: 959 uA > 400 uA; recovery ff: 11.54 ns x 1.06 > 1 x 8 ns; c2c ff: 0.66 LSB > 0.8 x 0.1; current ff: 1092 uA > 400 uA; area 0.0696 mm2 > 0.9 x 0.05 |
+| 6 | full rail 0.00..1.08 V | tree4 | by region | - | 5.35 x 0.5 x 9 | 8.0 | 0.0126 | 0.0832 | > 11.76 (3.61 LSB left) / > 11.76 (28.4 LSB left) / 11.54 | 1.37 / 11.6 / 0.66 | 1.02e+03 / 959 / 1.09e+03 | 0.0711 | fails: recovery tt: not back within the window (3.61 LSB left); c2c tt: 1.37 LSB > 0.8 x 0.1; current tt: 1021 uA > 400 uA; recovery ss: not back within the window (28.4 LSB left); c2c ss: 11.6 LSB > 0.8 x 0.1; current ss: 959 uA > 400 uA; recovery ff: 11.54 ns x 1.06 > 1 x 8 ns; c2c ff: 0.66 LSB > 0.8 x 0.1; current ff: 1092 uA > 400 uA; area 0.0711 mm2 > 0.9 x 0.05 |
 | 7 | centred 0.39..0.69 V | binary | n = p | - | 0.5 x 0.5 x 2 | 4.0 | 0.1 | 0.661 | > 11.76 (106 LSB left) / > 11.76 (151 LSB left) / > 11.76 (63.4 LSB left) | 56.3 / 147 / 9.81 | 5.97 / 5.61 / 6.38 | 0.0488 | fails: recovery tt: not back within the window (106 LSB left); c2c tt: 56.3 LSB > 0.8 x 0.1; recovery ss: not back within the window (151 LSB left); c2c ss: 147 LSB > 0.8 x 0.1; recovery ff: not back within the window (63.4 LSB left); c2c ff: 9.81 LSB > 0.8 x 0.1; inl: worst of 500 samples 0.661 LSB > 0.5 x 0.5; area 0.0488 mm2 > 0.9 x 0.05 |
-| 8 | centred 0.39..0.69 V | binary | by region | - | 0.5 x 0.5 x 2 | 6.0 | 0.1 | 0.661 | > 11.76 (70.1 LSB left) / > 11.76 (119 LSB left) / > 11.76 (33.4 LSB left) | 23.5 / 101 / 2.9 | 5.97 / 5.61 / 6.38 | 0.0696 | fails: recovery tt: not back within the window (70.1 LSB left); c2c tt: 23.5 LSB > 0.8 x 0.1; recovery ss: not back within the window (119 LSB left); c2c ss: 101 LSB > 0.8 x 0.1; recovery ff: not back within the window (33.4 LSB left); c2c ff: 2.9 LSB > 0.8 x 0.1; inl: worst of 500 samples 0.661 LSB > 0.5 x 0.5; area 0.0696 mm2 > 0.9 x 0.05 |
+| 8 | centred 0.39..0.69 V | binary | by region | - | 0.5 x 0.5 x 2 | 6.0 | 0.1 | 0.661 | > 11.76 (70.1 LSB left) / > 11.76 (119 LSB left) / > 11.76 (33.4 LSB left) | 23.5 / 101 / 2.9 | 5.97 / 5.61 / 6.38 | 0.071 | fails: recovery tt: not back within the window (70.1 LSB left); c2c tt: 23.5 LSB > 0.8 x 0.1; recovery ss: not back within the window (119 LSB left); c2c ss: 101 LSB > 0.8 x 0.1; recovery ff: not back within the window (33.4 LSB left); c2c ff: 2.9 LSB > 0.8 x 0.1; inl: worst of 500 samples 0.661 LSB > 0.5 x 0.5; area 0.0710 mm2 > 0.9 x 0.05 |
 | 9 | centred 0.39..0.69 V | tree2 | n = p | - | 5.35 x 0.5 x 9 | 8.0 | 0.0126 | 0.0832 | > 11.76 (0.982 LSB left) / > 11.76 (11.8 LSB left) / 10.47 | 1.18 / 0.439 / 0.529 | 284 / 266 / 303 | 0.0632 | fails: recovery tt: not back within the window (0.982 LSB left); c2c tt: 1.18 LSB > 0.8 x 0.1; recovery ss: not back within the window (11.8 LSB left); c2c ss: 0.439 LSB > 0.8 x 0.1; recovery ff: 10.47 ns x 1.06 > 1 x 8 ns; c2c ff: 0.529 LSB > 0.8 x 0.1; area 0.0632 mm2 > 0.9 x 0.05 |
-| 10 | centred 0.39..0.69 V | tree2 | by region | - | 5.35 x 0.5 x 9 | 8.0 | 0.0126 | 0.0832 | > 11.76 (0.919 LSB left) / > 11.76 (11.8 LSB left) / 10.04 | 1.12 / 0.416 / 0.44 | 284 / 266 / 303 | 0.0632 | fails: recovery tt: not back within the window (0.919 LSB left); c2c tt: 1.12 LSB > 0.8 x 0.1; recovery ss: not back within the window (11.8 LSB left); c2c ss: 0.416 LSB > 0.8 x 0.1; recovery ff: 10.04 ns x 1.06 > 1 x 8 ns; c2c ff: 0.44 LSB > 0.8 x 0.1; area 0.0632 mm2 > 0.9 x 0.05 |
+| 10 | centred 0.39..0.69 V | tree2 | by region | - | 5.35 x 0.5 x 9 | 8.0 | 0.0126 | 0.0832 | > 11.76 (0.919 LSB left) / > 11.76 (11.8 LSB left) / 10.04 | 1.12 / 0.416 / 0.44 | 284 / 266 / 303 | 0.0645 | fails: recovery tt: not back within the window (0.919 LSB left); c2c tt: 1.12 LSB > 0.8 x 0.1; recovery ss: not back within the window (11.8 LSB left); c2c ss: 0.416 LSB > 0.8 x 0.1; recovery ff: 10.04 ns x 1.06 > 1 x 8 ns; c2c ff: 0.44 LSB > 0.8 x 0.1; area 0.0645 mm2 > 0.9 x 0.05 |
 | 11 | centred 0.39..0.69 V | tree4 | n = p | - | 5.35 x 0.5 x 9 | 8.0 | 0.0126 | 0.0832 | > 11.76 (3.5 LSB left) / > 11.76 (27.5 LSB left) / > 11.76 (0.609 LSB left) | 1.3 / 11 / 0.832 | 284 / 266 / 303 | 0.0696 | fails: recovery tt: not back within the window (3.5 LSB left); c2c tt: 1.3 LSB > 0.8 x 0.1; recovery ss: not back within the window (27.5 LSB left); c2c ss: 11 LSB > 0.8 x 0.1; recovery ff: not back within the window (0.609 LSB left); c2c ff: 0.832 LSB > 0.8 x 0.1; area 0.0696 mm2 > 0.9 x 0.05 |
-| 12 | centred 0.39..0.69 V | tree4 | by region | - | 5.35 x 0.5 x 9 | 8.0 | 0.0126 | 0.0832 | > 11.76 (3.51 LSB left) / > 11.76 (27.5 LSB left) / > 11.76 (0.556 LSB left) | 1.36 / 11 / 0.785 | 284 / 266 / 303 | 0.0696 | fails: recovery tt: not back within the window (3.51 LSB left); c2c tt: 1.36 LSB > 0.8 x 0.1; recovery ss: not back within the window (27.5 LSB left); c2c ss: 11 LSB > 0.8 x 0.1; recovery ff: not back within the window (0.556 LSB left); c2c ff: 0.785 LSB > 0.8 x 0.1; area 0.0696 mm2 > 0.9 x 0.05 |
+| 12 | centred 0.39..0.69 V | tree4 | by region | - | 5.35 x 0.5 x 9 | 8.0 | 0.0126 | 0.0832 | > 11.76 (3.51 LSB left) / > 11.76 (27.5 LSB left) / > 11.76 (0.556 LSB left) | 1.36 / 11 / 0.785 | 284 / 266 / 303 | 0.071 | fails: recovery tt: not back within the window (3.51 LSB left); c2c tt: 1.36 LSB > 0.8 x 0.1; recovery ss: not back within the window (27.5 LSB left); c2c ss: 11 LSB > 0.8 x 0.1; recovery ff: not back within the window (0.556 LSB left); c2c ff: 0.785 LSB > 0.8 x 0.1; area 0.0710 mm2 > 0.9 x 0.05 |
 | 13 | near VDD 0.78..1.08 V | binary | n = p | - | 0.5 x 0.5 x 2 | 4.0 | 0.1 | 0.661 | > 11.76 (65.6 LSB left) / > 11.76 (102 LSB left) / > 11.76 (34.4 LSB left) | 4.1 / 4.31 / 7.28 | 5.97 / 5.61 / 6.38 | 0.0488 | fails: recovery tt: not back within the window (65.6 LSB left); c2c tt: 4.1 LSB > 0.8 x 0.1; recovery ss: not back within the window (102 LSB left); c2c ss: 4.31 LSB > 0.8 x 0.1; recovery ff: not back within the window (34.4 LSB left); c2c ff: 7.28 LSB > 0.8 x 0.1; inl: worst of 500 samples 0.661 LSB > 0.5 x 0.5; area 0.0488 mm2 > 0.9 x 0.05 |
-| 14 | near VDD 0.78..1.08 V | binary | by region | - | 0.5 x 0.5 x 2 | 8.0 | 0.1 | 0.661 | > 11.76 (22.9 LSB left) / > 11.76 (52.8 LSB left) / > 11.76 (11.3 LSB left) | 9.72 / 8.78 / 8.87 | 5.97 / 5.61 / 6.38 | 0.0837 | fails: recovery tt: not back within the window (22.9 LSB left); c2c tt: 9.72 LSB > 0.8 x 0.1; recovery ss: not back within the window (52.8 LSB left); c2c ss: 8.78 LSB > 0.8 x 0.1; recovery ff: not back within the window (11.3 LSB left); c2c ff: 8.87 LSB > 0.8 x 0.1; inl: worst of 500 samples 0.661 LSB > 0.5 x 0.5; area 0.0837 mm2 > 0.9 x 0.05 |
+| 14 | near VDD 0.78..1.08 V | binary | by region | - | 0.5 x 0.5 x 2 | 8.0 | 0.1 | 0.661 | > 11.76 (22.9 LSB left) / > 11.76 (52.8 LSB left) / > 11.76 (11.3 LSB left) | 9.72 / 8.78 / 8.87 | 5.97 / 5.61 / 6.38 | 0.0851 | fails: recovery tt: not back within the window (22.9 LSB left); c2c tt: 9.72 LSB > 0.8 x 0.1; recovery ss: not back within the window (52.8 LSB left); c2c ss: 8.78 LSB > 0.8 x 0.1; recovery ff: not back within the window (11.3 LSB left); c2c ff: 8.87 LSB > 0.8 x 0.1; inl: worst of 500 samples 0.661 LSB > 0.5 x 0.5; area 0.0851 mm2 > 0.9 x 0.05 |
 | 15 | near VDD 0.78..1.08 V | tree2 | n = p | - | 6.85 x 0.5 x 7 | 6.0 | 0.0126 | 0.0832 | 9.40 / 10.48 / 8.39 | 0.347 / 0.513 / 0.223 | 282 / 265 / 302 | 0.0559 | fails: recovery tt: 9.40 ns x 1.06 > 1 x 8 ns; c2c tt: 0.347 LSB > 0.8 x 0.1; recovery ss: 10.48 ns x 1.06 > 0.8 x 8 ns; c2c ss: 0.513 LSB > 0.8 x 0.1; recovery ff: 8.39 ns x 1.06 > 1 x 8 ns; c2c ff: 0.223 LSB > 0.8 x 0.1; area 0.0559 mm2 > 0.9 x 0.05 |
-| 16 | near VDD 0.78..1.08 V | tree2 | by region | - | 5.35 x 0.5 x 9 | 8.0 | 0.0126 | 0.0832 | 7.36 / 8.17 / 6.59 | 0.1 / 0.167 / 0.0564 | 284 / 266 / 303 | 0.0632 | fails: c2c tt: 0.1 LSB > 0.8 x 0.1; recovery ss: 8.17 ns x 1.06 > 0.8 x 8 ns; c2c ss: 0.167 LSB > 0.8 x 0.1; area 0.0632 mm2 > 0.9 x 0.05 |
+| 16 | near VDD 0.78..1.08 V | tree2 | by region | - | 5.35 x 0.5 x 9 | 8.0 | 0.0126 | 0.0832 | 7.36 / 8.17 / 6.59 | 0.1 / 0.167 / 0.0564 | 284 / 266 / 303 | 0.064 | fails: c2c tt: 0.1 LSB > 0.8 x 0.1; recovery ss: 8.17 ns x 1.06 > 0.8 x 8 ns; c2c ss: 0.167 LSB > 0.8 x 0.1; area 0.0640 mm2 > 0.9 x 0.05 |
 | 17 | near VDD 0.78..1.08 V | tree4 | n = p | - | 3.1 x 0.5 x 9 | 8.0 | 0.0169 | 0.111 | > 11.76 (1.07 LSB left) / > 11.76 (1.35 LSB left) / > 11.76 (0.892 LSB left) | 1.3 / 1.47 / 1.13 | 165 / 155 / 176 | 0.0686 | fails: recovery tt: not back within the window (1.07 LSB left); c2c tt: 1.3 LSB > 0.8 x 0.1; recovery ss: not back within the window (1.35 LSB left); c2c ss: 1.47 LSB > 0.8 x 0.1; recovery ff: not back within the window (0.892 LSB left); c2c ff: 1.13 LSB > 0.8 x 0.1; area 0.0686 mm2 > 0.9 x 0.05 |
-| 18 | near VDD 0.78..1.08 V | tree4 | by region | - | 3.55 x 0.5 x 9 | 8.0 | 0.0157 | 0.103 | > 11.76 (0.505 LSB left) / > 11.76 (0.804 LSB left) / 10.58 | 0.766 / 1.04 / 0.541 | 188 / 177 / 201 | 0.07 | fails: recovery tt: not back within the window (0.505 LSB left); c2c tt: 0.766 LSB > 0.8 x 0.1; recovery ss: not back within the window (0.804 LSB left); c2c ss: 1.04 LSB > 0.8 x 0.1; recovery ff: 10.58 ns x 1.06 > 1 x 8 ns; c2c ff: 0.541 LSB > 0.8 x 0.1; area 0.0700 mm2 > 0.9 x 0.05 |
+| 18 | near VDD 0.78..1.08 V | tree4 | by region | - | 3.55 x 0.5 x 9 | 8.0 | 0.0157 | 0.103 | > 11.76 (0.505 LSB left) / > 11.76 (0.804 LSB left) / 10.58 | 0.766 / 1.04 / 0.541 | 188 / 177 / 201 | 0.0709 | fails: recovery tt: not back within the window (0.505 LSB left); c2c tt: 0.766 LSB > 0.8 x 0.1; recovery ss: not back within the window (0.804 LSB left); c2c ss: 1.04 LSB > 0.8 x 0.1; recovery ff: 10.58 ns x 1.06 > 1 x 8 ns; c2c ff: 0.541 LSB > 0.8 x 0.1; area 0.0709 mm2 > 0.9 x 0.05 |
 | 19 | near VSS 0.3 V 0.00..0.30 V | binary | n = p | - | 0.5 x 0.5 x 2 | 4.0 | 0.1 | 0.661 | > 11.76 (11.8 LSB left) / > 11.76 (20.3 LSB left) / > 11.76 (10.3 LSB left) | 9.5 / 10.6 / 8.26 | 5.97 / 5.61 / 6.38 | 0.0488 | fails: recovery tt: not back within the window (11.8 LSB left); c2c tt: 9.5 LSB > 0.8 x 0.1; recovery ss: not back within the window (20.3 LSB left); c2c ss: 10.6 LSB > 0.8 x 0.1; recovery ff: not back within the window (10.3 LSB left); c2c ff: 8.26 LSB > 0.8 x 0.1; inl: worst of 500 samples 0.661 LSB > 0.5 x 0.5; area 0.0488 mm2 > 0.9 x 0.05 |
-| 20 | near VSS 0.3 V 0.00..0.30 V | binary | by region | - | 1.7 x 0.5 x 7 | 6.0 | 0.0265 | 0.175 | > 11.76 (3.2 LSB left) / > 11.76 (4.21 LSB left) / > 11.76 (2.77 LSB left) | 3 / 3.4 / 2.68 | 70.3 / 66 / 75.2 | 0.0657 | fails: recovery tt: not back within the window (3.2 LSB left); c2c tt: 3 LSB > 0.8 x 0.1; recovery ss: not back within the window (4.21 LSB left); c2c ss: 3.4 LSB > 0.8 x 0.1; recovery ff: not back within the window (2.77 LSB left); c2c ff: 2.68 LSB > 0.8 x 0.1; area 0.0657 mm2 > 0.9 x 0.05 |
+| 20 | near VSS 0.3 V 0.00..0.30 V | binary | by region | - | 1.7 x 0.5 x 7 | 6.0 | 0.0265 | 0.175 | > 11.76 (3.2 LSB left) / > 11.76 (4.21 LSB left) / > 11.76 (2.77 LSB left) | 3 / 3.4 / 2.68 | 70.3 / 66 / 75.2 | 0.0676 | fails: recovery tt: not back within the window (3.2 LSB left); c2c tt: 3 LSB > 0.8 x 0.1; recovery ss: not back within the window (4.21 LSB left); c2c ss: 3.4 LSB > 0.8 x 0.1; recovery ff: not back within the window (2.77 LSB left); c2c ff: 2.68 LSB > 0.8 x 0.1; area 0.0676 mm2 > 0.9 x 0.05 |
 | 21 | near VSS 0.3 V 0.00..0.30 V | tree2 | n = p | - | 12 x 0.5 x 4 | 3.0 | 0.0125 | 0.0826 | 6.31 / 6.87 / 5.79 | 0.0341 / 0.0584 / 0.0189 | 283 / 265 / 302 | 0.0464 | fails: recovery ss: 6.87 ns x 1.06 > 0.8 x 8 ns; area 0.0464 mm2 > 0.9 x 0.05 |
-| 22 | near VSS 0.3 V 0.00..0.30 V | tree2 | by region | - | 12 x 0.5 x 4 | 3.0 | 0.0125 | 0.0826 | 5.28 / 5.82 / 4.85 | 0.00552 / 0.0113 / 0.00256 | 283 / 265 / 302 | 0.0464 | fails: area 0.0464 mm2 > 0.9 x 0.05 |
+| 22 | near VSS 0.3 V 0.00..0.30 V | tree2 | by region | - | 12 x 0.5 x 4 | 3.0 | 0.0125 | 0.0826 | 5.28 / 5.82 / 4.85 | 0.00552 / 0.0113 / 0.00256 | 283 / 265 / 302 | 0.0475 | fails: area 0.0475 mm2 > 0.9 x 0.05 |
 | 23 | near VSS 0.3 V 0.00..0.30 V | tree4 | n = p | - | 9.6 x 0.5 x 5 | 4.0 | 0.0126 | 0.0828 | 8.03 / 8.73 / 7.37 | 0.176 / 0.254 / 0.117 | 283 / 265 / 302 | 0.0521 | fails: recovery tt: 8.03 ns x 1.06 > 1 x 8 ns; c2c tt: 0.176 LSB > 0.8 x 0.1; recovery ss: 8.73 ns x 1.06 > 0.8 x 8 ns; c2c ss: 0.254 LSB > 0.8 x 0.1; c2c ff: 0.117 LSB > 0.8 x 0.1; area 0.0521 mm2 > 0.9 x 0.05 |
-| 24 | near VSS 0.3 V 0.00..0.30 V | tree4 | by region | - | 6.85 x 0.5 x 7 | 6.0 | 0.0126 | 0.0832 | 7.40 / 8.03 / 6.79 | 0.117 / 0.173 / 0.0758 | 282 / 265 / 302 | 0.0605 | fails: c2c tt: 0.117 LSB > 0.8 x 0.1; recovery ss: 8.03 ns x 1.06 > 0.8 x 8 ns; c2c ss: 0.173 LSB > 0.8 x 0.1; area 0.0605 mm2 > 0.9 x 0.05 |
+| 24 | near VSS 0.3 V 0.00..0.30 V | tree4 | by region | - | 6.85 x 0.5 x 7 | 6.0 | 0.0126 | 0.0832 | 7.40 / 8.03 / 6.79 | 0.117 / 0.173 / 0.0758 | 282 / 265 / 302 | 0.0619 | fails: c2c tt: 0.117 LSB > 0.8 x 0.1; recovery ss: 8.03 ns x 1.06 > 0.8 x 8 ns; c2c ss: 0.173 LSB > 0.8 x 0.1; area 0.0619 mm2 > 0.9 x 0.05 |
 | 25 | near VSS 0.2 V 0.00..0.20 V | binary | n = p | - | 2.4 x 0.5 x 5 | 4.0 | 0.026 | 0.171 | > 11.76 (3.45 LSB left) / > 11.76 (4.46 LSB left) / > 11.76 (2.91 LSB left) | 3.08 / 3.51 / 2.71 | 47.2 / 44.3 / 50.5 | 0.0522 | fails: recovery tt: not back within the window (3.45 LSB left); c2c tt: 3.08 LSB > 0.8 x 0.1; recovery ss: not back within the window (4.46 LSB left); c2c ss: 3.51 LSB > 0.8 x 0.1; recovery ff: not back within the window (2.91 LSB left); c2c ff: 2.71 LSB > 0.8 x 0.1; area 0.0522 mm2 > 0.9 x 0.05 |
-| 26 | near VSS 0.2 V 0.00..0.20 V | binary | by region | - | 8 x 0.5 x 5 | 4.0 | 0.0138 | 0.0908 | > 11.76 (0.696 LSB left) / > 11.76 (1.15 LSB left) / 11.48 | 1.03 / 1.47 / 0.678 | 157 / 147 / 168 | 0.062 | fails: recovery tt: not back within the window (0.696 LSB left); c2c tt: 1.03 LSB > 0.8 x 0.1; recovery ss: not back within the window (1.15 LSB left); c2c ss: 1.47 LSB > 0.8 x 0.1; recovery ff: 11.48 ns x 1.06 > 1 x 8 ns; c2c ff: 0.678 LSB > 0.8 x 0.1; area 0.0620 mm2 > 0.9 x 0.05 |
+| 26 | near VSS 0.2 V 0.00..0.20 V | binary | by region | - | 8 x 0.5 x 5 | 4.0 | 0.0138 | 0.0908 | > 11.76 (0.696 LSB left) / > 11.76 (1.15 LSB left) / 11.48 | 1.03 / 1.47 / 0.678 | 157 / 147 / 168 | 0.0637 | fails: recovery tt: not back within the window (0.696 LSB left); c2c tt: 1.03 LSB > 0.8 x 0.1; recovery ss: not back within the window (1.15 LSB left); c2c ss: 1.47 LSB > 0.8 x 0.1; recovery ff: 11.48 ns x 1.06 > 1 x 8 ns; c2c ff: 0.678 LSB > 0.8 x 0.1; area 0.0637 mm2 > 0.9 x 0.05 |
 | 27 | near VSS 0.2 V 0.00..0.20 V | tree2 | n = p | - | 16 x 0.5 x 3 | 2.0 | 0.0125 | 0.0824 | 5.88 / 6.41 / 5.42 | 0.0127 / 0.0245 / 0.0064 | 188 / 177 / 201 | 0.0444 | fails: recovery ss: 6.41 ns x 1.06 > 0.8 x 8 ns |
-| 28 | near VSS 0.2 V 0.00..0.20 V | tree2 | by region | - | 14.65 x 0.5 x 3 | 2.0 | 0.0131 | 0.0862 | 5.47 / 5.96 / 5.04 | 0.00495 / 0.0105 / 0.00228 | 172 / 162 / 184 | 0.0428 | **chosen** (cost 1.316) |
+| 28 | near VSS 0.2 V 0.00..0.20 V | tree2 | by region | - | 14.65 x 0.5 x 3 | 2.0 | 0.0131 | 0.0862 | 5.47 / 5.96 / 5.04 | 0.00495 / 0.0105 / 0.00228 | 172 / 162 / 184 | 0.0438 | **chosen** (cost 1.338) |
 | 29 | near VSS 0.2 V 0.00..0.20 V | tree4 | n = p | - | 12 x 0.5 x 4 | 3.0 | 0.0125 | 0.0826 | 7.49 / 8.14 / 6.91 | 0.0984 / 0.153 / 0.0613 | 188 / 177 / 201 | 0.0484 | fails: c2c tt: 0.0984 LSB > 0.8 x 0.1; recovery ss: 8.14 ns x 1.06 > 0.8 x 8 ns; c2c ss: 0.153 LSB > 0.8 x 0.1; area 0.0484 mm2 > 0.9 x 0.05 |
-| 30 | near VSS 0.2 V 0.00..0.20 V | tree4 | by region | - | 12 x 0.5 x 4 | 3.0 | 0.0125 | 0.0826 | 6.53 / 7.11 / 6.02 | 0.0273 / 0.0491 / 0.0148 | 188 / 177 / 201 | 0.0484 | fails: recovery ss: 7.11 ns x 1.06 > 0.8 x 8 ns; area 0.0484 mm2 > 0.9 x 0.05 |
-| 31 | near VSS 0.2 V 0.00..0.20 V | tree2 | by region | 0.5 pF | 0.5 x 0.5 x 2 | 0.5 | 0.1 | 0.661 | > 11.76 (6.85 LSB left) / > 11.76 (13.4 LSB left) / > 11.76 (4.71 LSB left) | 3.38 / 3.46 / 3.21 | 3.98 / 3.74 / 4.26 | 0.108 | fails: recovery tt: not back within the window (6.85 LSB left); c2c tt: 3.38 LSB > 0.8 x 0.1; recovery ss: not back within the window (13.4 LSB left); c2c ss: 3.46 LSB > 0.8 x 0.1; recovery ff: not back within the window (4.71 LSB left); c2c ff: 3.21 LSB > 0.8 x 0.1; inl: worst of 500 samples 0.661 LSB > 0.5 x 0.5; area 0.1077 mm2 > 0.9 x 0.05 |
+| 30 | near VSS 0.2 V 0.00..0.20 V | tree4 | by region | - | 12 x 0.5 x 4 | 3.0 | 0.0125 | 0.0826 | 6.53 / 7.11 / 6.02 | 0.0273 / 0.0491 / 0.0148 | 188 / 177 / 201 | 0.0497 | fails: recovery ss: 7.11 ns x 1.06 > 0.8 x 8 ns; area 0.0497 mm2 > 0.9 x 0.05 |
+| 31 | near VSS 0.2 V 0.00..0.20 V | tree2 | by region | 0.5 pF | 0.5 x 0.5 x 2 | 0.5 | 0.1 | 0.661 | > 11.76 (6.85 LSB left) / > 11.76 (13.4 LSB left) / > 11.76 (4.71 LSB left) | 3.38 / 3.46 / 3.21 | 3.98 / 3.74 / 4.26 | 0.108 | fails: recovery tt: not back within the window (6.85 LSB left); c2c tt: 3.38 LSB > 0.8 x 0.1; recovery ss: not back within the window (13.4 LSB left); c2c ss: 3.46 LSB > 0.8 x 0.1; recovery ff: not back within the window (4.71 LSB left); c2c ff: 3.21 LSB > 0.8 x 0.1; inl: worst of 500 samples 0.661 LSB > 0.5 x 0.5; area 0.1080 mm2 > 0.9 x 0.05 |
 | 32 | full rail 0.00..1.08 V | tree2 | n = p | 0.5 pF | 0.5 x 0.5 x 2 | 0.5 | 0.1 | 0.661 | > 11.76 (91.8 LSB left) / > 11.76 (117 LSB left) / > 11.76 (57.9 LSB left) | 131 / 214 / 50.3 | 21.5 / 20.2 / 23 | 0.108 | fails: recovery tt: not back within the window (91.8 LSB left); c2c tt: 131 LSB > 0.8 x 0.1; recovery ss: not back within the window (117 LSB left); c2c ss: 214 LSB > 0.8 x 0.1; recovery ff: not back within the window (57.9 LSB left); c2c ff: 50.3 LSB > 0.8 x 0.1; inl: worst of 500 samples 0.661 LSB > 0.5 x 0.5; area 0.1077 mm2 > 0.9 x 0.05 |
 
 DNL 500 / INL 500: expected worst of 500 samples (mismatch of the rppd at tt; the switches carry no DC current). A family that no point passes shows the point with its best recovery at ss (or, when its narrowest string already exceeds the area share, that string with the smallest switch), its rows at every corner.
@@ -60,7 +60,7 @@ near VSS 0.2 V 0.00..0.20 V, tree2, switch 2 um (n/p by region), rppd 14.65x0.5 
 As drawn (the contact term: Magic's 15 ohm a poly contact over the 43 of a head's row, in place of the model's 4.5 ohm*um / W a head): 27.8 mohm more a segment, i.e. current 171.4 / 161.0 / 183.2 uA and R_th max 291.7 / 310.6 / 272.9 ohm at tt / ss / ff.
 
 Mismatch: sigma(dR/R) of a segment 0.286 %, sigma of INL at mid-string 0.0229 LSB, sigma of DNL 0.0029 LSB; expected worst |INL| of 40 / 500 samples 0.0699 / 0.0862 LSB, |DNL| 0.0115 / 0.0131 LSB.
-Area 0.0428 mm2 (folded tap cells 27.75 x 3.86 um; array 29082 um2, decoder strip 4692, foot channel 6724, ring 1173).
+Area 0.0438 mm2 (folded tap cells 27.99 x 3.96 um; array 30078 um2, decoder strip 4726, foot channel 6779, ring 1186).
 
 At 1.32 V (stretch, same span and sizes): tt: recovery 4.83 ns, c2c 0.00196 LSB, current 172.4 uA, ss: recovery 5.15 ns, c2c 0.00376 LSB, current 161.9 uA, ff: recovery 4.55 ns, c2c 0.00101 LSB, current 184.4 uA.
 
@@ -89,7 +89,7 @@ INV_L = 0.13
 
 ## Model against ngspice
 
-Made by `make sizing-check  (.venv/bin/python -m ladder.sizing_check --taps 64 --out build/sizing_check/ladder64 --json build/sizing_check/ladder64/check.json --jobs 2)` (501 s).
+Made by `make sizing-check  (.venv/bin/python -m ladder.sizing_check --taps 64 --out build/sizing_check/ladder64 --json build/sizing_check/ladder64/check.json --jobs 3)` (272 s).
 
 | design | quantity | corner | tap | model | ngspice | model / ngspice | tolerance | ok |
 |---|---|---|---|---|---|---|---|---|
@@ -177,15 +177,15 @@ Misses: 0.
 
 ## At 256 taps: the chosen design's benches against the model
 
-Made by `make tree2-256 on 2026-12-17 (.venv/bin/python -m ladder.benchrun --out build/tree2/ladder256 --netlist schematic --bench tapdc,kickback,c2c --supplies 1.08 --no-mc --jobs 6 --timeout 7200; the tap DC sweeps were stopped after 11 to 20 min, see README; then .venv/bin/python -m ladder.sizing_check bench-rows)`.
+Made by `make tree2-256 on 2026-12-18 (.venv/bin/python -m ladder.benchrun --out build/tree2_bench/ladder256 --netlist schematic --bench tapdc,kickback,c2c --supplies 1.08 --no-mc: the fast decks, tap DC staircase; then .venv/bin/python -m ladder.sizing_check bench-rows)`.
 
 | corner | DNL (LSB) | INL (LSB) | recovery ngspice / model (ns) | c2c ngspice / model (LSB) | current ngspice / model (uA) |
 |---|---|---|---|---|---|
-| tt | 0.000268 | 0.000268 | 5.712 / 5.465 (within 30 %) | 0.00684 / 0.00495 | 172.4 / 172.4 |
-| ss | 2.18e-05 | 3.23e-05 | 6.274 / 5.956 (within 30 %) | 0.015 / 0.0105 | 161.9 / 161.9 |
-| ff | 0.00157 | 0.00157 | 5.237 / 5.042 (within 30 %) | 0.00312 / 0.00228 | 184.4 / 184.4 |
+| tt | 0.0013 | 0.00201 | 5.712 / 5.465 (within 30 %) | 0.00684 / 0.00495 | 172.4 / 172.4 |
+| ss | 0.00398 | 0.00526 | 6.274 / 5.956 (within 30 %) | 0.015 / 0.0105 | 161.9 / 161.9 |
+| ff | 0.00042 | 0.000586 | 5.237 / 5.042 (within 30 %) | 0.00312 / 0.00228 | 184.4 / 184.4 |
 
-DNL and INL: kickback bench's DC op (the string's taps; the tap DC sweep did not end). Area: 0.0428 mm2, model prediction (ladder.sizing_rules.area); the layout is not built.
+DNL and INL: tapdc staircase (OUT0..3 at every address, the levels the channels deliver). Area: 0.0438 mm2, model prediction (ladder.sizing_rules.area); the binding row is the laid-out ladder's GDS bounding box (make tree2-signoff), not this record's.
 
 Monte Carlo, 40 samples at tt, 1.08 V, seeds 20261217..20261256 (`make tree2-256-mc on 2026-12-17, run as: .venv/bin/python -m ladder.sizing_check mc-dc --taps 256 --out build/tree2_mc40/ladder256; .venv/bin/python -m ladder.benchrun --out build/tree2_mc40/ladder256 --netlist schematic --bench kickback --mc-set mc40 --mc-only --jobs 4; the same with --bench c2c --mc-range 0:20 and --mc-range 20:40 into build/tree2_mc40_c2c_a and _b (--jobs 2 each); then .venv/bin/python -m ladder.sizing_check mc-rows`): worst DNL 0.010821465264424512, INL 0.07459909314249558, recovery 5.805067744840834 ns, c2c 0.007374349940314702, current 171.8785786449 uA; missing 0, failing 0; ok True.
 
