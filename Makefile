@@ -203,7 +203,8 @@ gradient: setup
 
 # The tests run after the flow (they read its results); the unmet list is printed last.
 test: setup
-	$(MAKE) -j$(JOBS) --output-sync=line --no-print-directory check sizing-check tree2-signoff tree2-pex16
+	$(MAKE) -j$(JOBS) --output-sync=line --no-print-directory check sizing-check tree2-signoff tree2-pex16 \
+	  $(DS256)/results/kickback.json
 	$(MAKE) datasheet
 	$(PY) -m pytest -q tests; rc=$$?; $(PY) -m ladder.verdict --build build || rc=1; \
 	  $(PY) -m ladder.unmet --build build || rc=1; exit $$rc

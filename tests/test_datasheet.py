@@ -849,8 +849,7 @@ def test_page_follows_the_record_end_to_end(tmp_path, capsys, case):
     """The whole 256-tap page from the datasheet's own runs in build/datasheet/ladder256 (the
     flow's, `make datasheet TAPS=256`) and records of either kind: the DNL, INL and current lines
     and every sentence about them say what the records hold."""
-    need(str(DS256 / "results" / "kickback.json"))
-    need(str(DS256 / "results" / "datasheet_dcop.json"))
+    need(str(DS256 / "results" / "kickback.json"))       # `make test` makes it (the datasheet's ss kickback run)
     if case == "staircase":
         r1, r2, td = staircase_records()
     else:
