@@ -94,7 +94,7 @@ progress); each ngspice run has one thread.
 | drc | kit `run_drc.py`, `--antenna`, `--no_density`; main, maximal (extra), recommended, off-grid and angle rules | zero `<item>` in the `.lyrdb` and every section's log present, the main and maximal logs ending in "completed"; an empty report with a non-zero exit or an `ERROR` line of `run_drc.py` is undecided and fails; the result file of an earlier run is removed first; density and fill are not checked on a block without fill (only on a finished tile) |
 | lvs | kit `run_lvs.py --run_mode=deep`, strict ports, no `--implicit_nets`, no `--ignore_top_ports_mismatch` | log says the netlists match, the `.lvsdb` is whole (balanced) and its cross-reference holds no error entry, device counts per model agree, no black box; run on the ladder and on `ladder16_wrap`, which calls the ladder by position; a non-zero exit of `run_lvs.py` fails, and its own "Status PASS" summary line is never read (see below) |
 | pex | Magic with the kit's magicrc: devices, R (extresist), C with coupling | ports in the schematic's order, device counts equal, R and C present, no shorted ports, a DC op within 5 mV / 2 % of the schematic (currents of 1 uA or more; a non-finite value fails) |
-| bench | ngspice, `benches/tapdc_stair.spice` (the tap DC staircase), `benches/kickback.spice` (benches kickback and c2c, fast setting: KLU, 50 ps, the op read from the transient), `benches/switch_path.spice` (the kickback cross-check) | the staircase's second reader: every level a channel delivers within 0.01 LSB of the string's DC tap of its address (a step not settled fails); every run ends, parses and carries every value; ngspice's error, abort and singular-matrix lines fail the run; an op must be solved, by plain Newton or by ngspice's fallback chain (dynamic gmin, true gmin, source stepping; each ends with a Newton solve of the unchanged circuit): a failed method not followed by a later one, or failed source stepping, fails the run; the number of fallback methods started is kept in bench.json; a missing extracted netlist is "not run", never a pass, and fails the step (exit 1); the Monte Carlo samples must differ from each other and from the nominal run by more than 1 uV; kickback and c2c runs also need ngspice's own `meas` of each capacitor (the second reader) within 10 uV of the Python reader, and the reduced model (benches/switch_path.spice) within 0.6..1.4 of the waveform: its time at every kickback event, its spread at the c2c address that sets the figure (see Kickback benches) |
+| bench | ngspice, `benches/tapdc_stair.spice` (the tap DC staircase), `benches/kickback.spice` (benches kickback and c2c, fast setting: KLU, largest step 25 ps, the op read from the transient), `benches/switch_path.spice` (the kickback cross-check) | the staircase's second reader: every level a channel delivers within 0.01 LSB of the string's DC tap of its address (a step not settled fails); every run ends, parses and carries every value; ngspice's error, abort and singular-matrix lines fail the run; an op must be solved, by plain Newton or by ngspice's fallback chain (dynamic gmin, true gmin, source stepping; each ends with a Newton solve of the unchanged circuit): a failed method not followed by a later one, or failed source stepping, fails the run; the number of fallback methods started is kept in bench.json; a missing extracted netlist is "not run", never a pass, and fails the step (exit 1); the Monte Carlo samples must differ from each other and from the nominal run by more than 1 uV; kickback and c2c runs also need ngspice's own `meas` of each capacitor (the second reader) within 10 uV of the Python reader, and the reduced model (benches/switch_path.spice) within 0.6..1.4 of the waveform: its time at every kickback event, its spread at the c2c address that sets the figure (see Kickback benches) |
 | accuracy | `ladder.accuracy`, after the reference decks ran (`--setting reference`: the DC sweep `benches/tapdc.spice`; kickback and c2c with Sparse, 25 ps, a separate op) at every corner and supply, both netlists | each fast run within its reference run's: every measured node 20 uV (the event's capacitor and every string tap at every measurement instant, the DC op's taps), every recovery time 2 %, c2c 2 % or 0.002 LSB, every staircase level 5 uV of the sweep's; a run without its twin, a failed run or a missing or garbled result fails (exit 1, 2) |
 | check | `ladder.speccheck` against `spec/ladder.yaml` | binding rows (256 taps, 1.08 V) pass; at 16 taps every row is stretch and gates nothing |
 | guardring | `ladder.guardring` (the project's own KLayout Python check, read flat from the GDS) | five checks, each run and passed: every device (MOS gates, rppd bodies) inside one closed P+ substrate-tie ring (Activ and pSD outside NWell, carrying Cont); the ring never narrower than the leaf's 0.36 um tie (one contact 0.16 + 2 x 0.07 enclosure = 0.30 at least); walking each side, no stretch without Cont over 0.50 um (drawn pitch 0.34 + one contact 0.16: the drawn ring shows at most 0.38, one missing contact 0.52); Metal1 over the ring an unbroken closed loop over every contact; a Metal1 "VSS" label, and no other, on the ring's Metal1. Exit 1 on any failure (an empty layer, no ring, an exception), 2 on a missing, empty or garbled GDS |
