@@ -80,7 +80,6 @@ SETTING_NAMES = ("fast", "reference")
 DECKS = {("tapdc", "fast"): "tapdc_stair.spice", ("tapdc", "reference"): "tapdc.spice",
          ("kickback", "fast"): "kickback.spice", ("kickback", "reference"): "kickback.spice",
          ("c2c", "fast"): "kickback.spice", ("c2c", "reference"): "kickback.spice"}
-DECK = {"tapdc": "tapdc.spice", "kickback": "kickback.spice", "c2c": "kickback.spice"}   # reference decks
 
 # The staircase (tapdc_stair.spice): each address held HOLD, the changing bit's edge, the
 # transient's largest step and truncation-error factor. HOLD is chosen per design by the measured
@@ -444,16 +443,8 @@ def parse_stair(text, taps, hold_s):
     end is a PWL breakpoint, hence a time point), the current likewise, and the change of each
     level over the hold's last quarter. Raises on any defect: a row that does not parse, time
     not increasing, a waveform that stops before the last hold's end."""
-    rows = kickback.numeric_rows(text, STAIR_WAVE, BenchError)
-    if len(rows) < 2 * taps:
-        raise BenchError(f"{STAIR_WAVE}: {len(rows)} time points for {taps} addresses")
-    bad = [i for i, r in enumerate(rows) if len(r) != 1 + NCH + 1]
-    if bad:
-        raise BenchError(f"{STAIR_WAVE}: row {bad[0] + 1} has {len(rows[bad[0]])} values, expected {1 + NCH + 1}")
-    a = np.array(rows)
+    a = kickback.time_table(text, STAIR_WAVE, 1 + NCH + 1, 2 * taps, BenchError)
     t = a[:, 0]
-    if not np.all(np.diff(t) > 0):
-        raise BenchError(f"{STAIR_WAVE}: time does not increase")
     t_end, t_q = stair_read_times(taps, hold_s)
     if t[0] > 0 or t[-1] < t_end[-1] * (1 - 1e-9):
         raise BenchError(f"{STAIR_WAVE}: time {t[0]:.4g}..{t[-1]:.4g} s does not cover 0..{t_end[-1]:.4g} s "
@@ -671,7 +662,7 @@ def deck_name(run):
     key = (run.get("bench", "tapdc"), run.get("setting", "fast"))
     if key in DECKS:
         return DECKS[key]
-    if key[0] in ("kickback", "c2c") and key[1] in kickback.SETTINGS:   # the benchmark's lever steps
+    if key[0] in ("kickback", "c2c") and key[1] in kickback.LEVERS:     # the benchmark's lever steps
         return "kickback.spice"
     raise BenchError(f"bench {key[0]!r} setting {key[1]!r}: no deck")
 

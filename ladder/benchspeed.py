@@ -33,12 +33,7 @@ import numpy as np
 
 from . import accuracy, benchrun, design, kickback
 
-LEVERS = {          # kickback deck settings between the reference and the fast one, and beyond it
-    "lever_klu": dict(klu=True, tmax_s=25e-12, op="separate", save="all"),
-    "lever_klu_op": dict(klu=True, tmax_s=25e-12, op="tran", save="all"),
-    "lever_fast_50ps": dict(klu=True, tmax_s=50e-12, op="tran", save="read"),
-    "lever_fast_100ps": dict(klu=True, tmax_s=100e-12, op="tran", save="read"),
-}
+LEVERS = kickback.LEVERS      # the kickback deck's settings between the reference and the fast one, and beyond it
 
 
 def sweep_values(run, d, nl_name, text, addresses):
@@ -140,8 +135,6 @@ def main(argv=None):
     if text is None:
         raise benchrun.BenchError(src)
     netlists = {"schematic": (text, src, path, "ok")}
-    for name, st in LEVERS.items():
-        kickback.SETTINGS.setdefault(name, st)
     base = dict(events="short", form="schematic", netlist="schematic", corner="tt",
                 mos=spec["corners"]["tt"]["mos"], res=spec["corners"]["tt"]["res"], supply_v=1.08,
                 temp_c=spec["temperature_c"], seed=None, sample=None)

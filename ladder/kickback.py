@@ -293,13 +293,22 @@ SETTINGS = {
     "reference": dict(klu=False, tmax_s=None, op="separate", save="all"),
 }
 SETTING_NAMES = tuple(SETTINGS)
+# The benchmark's steps between the two and beyond the fast one (ladder.benchspeed, make
+# bench-speed), one lever at a time; never a setting of the flow's runs (benchrun.plan refuses them).
+LEVERS = {
+    "lever_klu": dict(klu=True, tmax_s=25e-12, op="separate", save="all"),
+    "lever_klu_op": dict(klu=True, tmax_s=25e-12, op="tran", save="all"),
+    "lever_fast_50ps": dict(klu=True, tmax_s=50e-12, op="tran", save="read"),
+    "lever_fast_100ps": dict(klu=True, tmax_s=100e-12, op="tran", save="read"),
+}
 
 
 def setting_of(run):
     name = run.get("setting", "fast")
-    if name not in SETTINGS:
-        raise KickbackError(f"setting {name!r}: one of {SETTING_NAMES}")
-    return name, SETTINGS[name]
+    known = {**SETTINGS, **LEVERS}
+    if name not in known:
+        raise KickbackError(f"setting {name!r}: one of {SETTING_NAMES} (or a benchmark lever {tuple(LEVERS)})")
+    return name, known[name]
 
 
 def tmax_of(setting, tm):
@@ -327,15 +336,16 @@ def control_values(run, taps, setting):
     """SOLVER_OPTIONS, SAVE_LINE, OP_BEFORE_TRAN and OP_FROM_TRAN of a setting."""
     name = run.get("setting", "fast")
     vecs = op_vectors(taps)
-    head = f'echo "# kickback {run["name"]} op ({{what}}): the plot\'s scale, then {" ".join(vecs)}" > {OPFILE}'
-    write = ["set appendwrite", f"wrdata {OPFILE} {{vecs}}", "unset appendwrite"]
+
+    def head(what):
+        return f'echo "# kickback {run["name"]} op ({what}): the plot\'s scale, then {" ".join(vecs)}" > {OPFILE}'
     if setting["op"] == "separate":
-        before = "\n".join(["op", "let i_vrefp = -i(vrefp)", head.replace("{what}", "separate op")]
-                           + [w.replace("{vecs}", " ".join(vecs)) for w in write])
+        before = "\n".join(["op", "let i_vrefp = -i(vrefp)", head("separate op"), "set appendwrite",
+                            f"wrdata {OPFILE} {' '.join(vecs)}", "unset appendwrite"])
         after = f"* setting {name}: the op was solved before the transient"
     else:
         before = f"* setting {name}: no separate op; the op is the transient's first point"
-        after = op_from_tran(vecs, OPFILE, head.replace("{what}", "the transient's first point"))
+        after = op_from_tran(vecs, OPFILE, head("the transient's first point"))
     if setting["save"] == "read":
         saved = (["v(vrefn)", "v(vrefp)", "i(vrefp)"] + [f"v(cs{c})" for c in range(NCH)]
                  + [f"v(out{c})" for c in range(NCH)] + tap_vectors(taps))
@@ -426,19 +436,26 @@ def dc_taps(ports_and_taps, out_dc, evs, taps):
     return v, src
 
 
+def time_table(text, what, ncols, min_rows, error=None):
+    """A waveform file written by wrdata (a time column, then ncols - 1 vectors) -> array (n, ncols):
+    at least min_rows time points, every row ncols values, time strictly increasing; else `error`."""
+    error = error or KickbackError
+    rows = numeric_rows(text, what, error)
+    if len(rows) < min_rows:
+        raise error(f"{what}: {len(rows)} time points")
+    bad = [i for i, r in enumerate(rows) if len(r) != ncols]
+    if bad:
+        raise error(f"{what}: line {bad[0] + 1} has {len(rows[bad[0]])} values, expected {ncols}")
+    a = np.array(rows)
+    if not np.all(np.diff(a[:, 0]) > 0):
+        raise error(f"{what}: time does not increase")
+    return a
+
+
 def parse_wave(text, taps):
     """WAVEFILE -> (t, cs (4, n), out (4, n), inner taps (N-2, n)); time strictly increasing."""
-    rows = numeric_rows(text, WAVEFILE)
-    want = 1 + 2 * NCH + (taps - 2)
-    if len(rows) < 10:
-        raise KickbackError(f"{WAVEFILE}: {len(rows)} time points")
-    bad = [i for i, r in enumerate(rows) if len(r) != want]
-    if bad:
-        raise KickbackError(f"{WAVEFILE}: line {bad[0] + 1} has {len(rows[bad[0]])} values, expected {want}")
-    a = np.array(rows)
+    a = time_table(text, WAVEFILE, 1 + 2 * NCH + (taps - 2), 10)
     t = a[:, 0]
-    if not np.all(np.diff(t) > 0):
-        raise KickbackError(f"{WAVEFILE}: time does not increase")
     return t, a[:, 1:1 + NCH].T.copy(), a[:, 1 + NCH:1 + 2 * NCH].T.copy(), a[:, 1 + 2 * NCH:].T.copy()
 
 

@@ -452,12 +452,23 @@ def test_each_hold_the_benches_use_is_its_committed_measurements_choice(arch, ta
                    for r in shorter if r["hold_ns"] == h), h
 
 
-def test_a_design_without_a_measured_hold_is_refused():
-    d = design.build(64)       # the binary design at 64 taps: no hold measured
-    if ("binary", 64) in benchrun.STAIR_HOLD_S:
-        pytest.skip("a hold is measured for binary 64")
+def test_a_design_without_a_measured_hold_is_refused(monkeypatch):
+    # the binary design at 64 taps has no measured hold (README: `make TAPS=64` stops at the bench)
+    with pytest.raises(benchrun.BenchError, match="no staircase hold"):
+        benchrun.stair_setting(design.build(64))
+    # and a measured design whose entry is taken out of the table is refused too
+    d = design.build(16)
+    assert benchrun.stair_setting(d)["hold_s"] == benchrun.STAIR_HOLD_S[("binary", 16)]
+    monkeypatch.delitem(benchrun.STAIR_HOLD_S, ("binary", 16))
     with pytest.raises(benchrun.BenchError, match="no staircase hold"):
         benchrun.stair_setting(d)
+
+
+def test_benchmark_levers_are_never_a_setting_of_the_flow():
+    with pytest.raises(benchrun.BenchError):
+        benchrun.plan(SPEC, ["schematic"], benches=("kickback",), setting="lever_klu")
+    assert set(kickback.LEVERS).isdisjoint(kickback.SETTINGS)
+    assert kickback.setting_of({"setting": "lever_klu"})[1]["klu"] is True
 
 
 # =============================================================================================
