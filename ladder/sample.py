@@ -54,21 +54,36 @@ def workdir(out, tag):
 
 
 def figure(res, bench, key):
-    """The one run's figure of a bench result (benchrun's JSON): (value or None, why)."""
+    """The one run's figure of a bench result (benchrun's JSON): (value or None, verdict when it is
+    not judged on the value (NOT RUN, FAIL) or None, why)."""
     if res is None:
-        return None, "no result"
+        return None, "NOT RUN", "no result"
     runs = res.get("runs") or []
     if len(runs) != 1:
-        return None, f"{len(runs)} runs, expected 1"
+        return None, "FAIL", f"{len(runs)} runs, expected 1"
     r = runs[0]
     if r.get("status") != "ok":
-        return None, f"run {r.get('name')} {r.get('status')}: {r.get('reason', '')}"[:200]
+        return None, "FAIL", f"run {r.get('name')} {r.get('status')}: {r.get('reason', '')}"[:200]
     f = r.get("figures") or {}
-    if bench == "kickback":
-        if not f.get("recovered", False):
-            return f.get("recovery_ns"), "not back by the window's end (a lower bound)"
-        return f.get("recovery_ns"), None
-    return f.get(key), None
+    if bench == "kickback" and not f.get("recovered", False):
+        return f.get("recovery_ns"), "FAIL", "not back by the window's end (a lower bound)"
+    v = f.get(key)
+    if isinstance(v, bool) or not isinstance(v, (int, float)):
+        return None, "FAIL", f"{bench} run without a figure {key}"
+    return float(v), None, None
+
+
+def area_figure(area_json):
+    """(value or None, verdict when not judged on the value, why) of the build's area file."""
+    if not area_json:
+        return None, "NOT RUN", "no area file given (--area)"
+    p = Path(area_json)
+    if not p.is_file():
+        return None, "NOT RUN", f"{p}: missing (the layout is not built)"
+    try:
+        return float(json.loads(p.read_text())["area_mm2"]), None, None
+    except (ValueError, KeyError, TypeError) as e:
+        return None, "FAIL", f"{p}: garbled ({e})"
 
 
 def rows_of(work, spec, area_json):
@@ -82,25 +97,9 @@ def rows_of(work, spec, area_json):
     out = []
     for rid in ROWS:
         row = lim[rid]
-        if rid == "area":
-            p = Path(area_json) if area_json else None
-            v, why = None, "no area file given (--area)"
-            if p is not None and p.is_file():
-                try:
-                    v, why = float(json.loads(p.read_text())["area_mm2"]), None
-                except (ValueError, KeyError, TypeError) as e:
-                    v, why = None, f"{p}: garbled ({e})"
-            elif p is not None:
-                v, why = None, f"{p}: missing (the layout is not built)"
-        else:
-            b, k = src[rid]
-            v, why = figure(res[b], b, k)
+        v, verdict, why = area_figure(area_json) if rid == "area" else figure(res[src[rid][0]], *src[rid])
         lim_v = float(row["limit"])
-        if v is None:
-            verdict = "NOT RUN" if why and ("missing" in why or "no " in why) else "FAIL"
-        elif why:           # a figure that is a bound, not a value (recovery not back)
-            verdict = "FAIL"
-        else:
+        if verdict is None:
             verdict = "PASS" if (v <= lim_v if row["sense"] == "max" else v >= lim_v) else "FAIL"
         out.append({"row": rid, "value": v, "unit": row["unit"], "limit": lim_v, "sense": row["sense"],
                     "verdict": verdict, "note": why})

@@ -509,6 +509,15 @@ def test_sample_rows_pass_fail_and_not_run(tmp_path):
     _bench_json(w, "bench", {"dnl_lsb": 0.01}, status="fail")
     rows = {r["row"]: r for r in sample.rows_of(w, SPEC, a)}
     assert rows["dnl"]["verdict"] == rows["inl"]["verdict"] == rows["current"]["verdict"] == "FAIL"
+    # a failed run whose reason holds the words "no such" or "missing" is still FAIL, never NOT RUN
+    (w / "results" / "bench.json").write_text(json.dumps({"runs": [
+        {"name": "bench", "status": "fail", "reason": "ngspice printed: no such file, netlist missing"}]}))
+    rows = {r["row"]: r for r in sample.rows_of(w, SPEC, a)}
+    assert rows["dnl"]["verdict"] == "FAIL"
+    _bench_json(w, "bench", {"inl_lsb": 0.02, "current_ua": 170.0})          # an ok run without its DNL
+    assert {r["row"]: r for r in sample.rows_of(w, SPEC, a)}["dnl"]["verdict"] == "FAIL"
+    a.write_text("{garbled")
+    assert {r["row"]: r for r in sample.rows_of(w, SPEC, a)}["area"]["verdict"] == "FAIL"
 
 
 def test_tapdc_record_needs_every_corner_ok(tmp_path):
