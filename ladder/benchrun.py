@@ -915,16 +915,15 @@ def execute_kickback(run, out, d, ngdir, template, netlists, timeout_s, spec):
             res = measure.c2c_dynamic(samples, evs, vdc)
             model = run_path_bench(folder, run, d, evs, vdc, i_a, spec, timeout_s, bench, form,
                                    (vports[0], vports[-1]))
-            limit = next(float(r["limit"]) for r in spec["rows"] if r["id"] == "c2c")
-            cmp_ = pathcheck.compare_c2c(evs, res["groups"], model, vdc, limit)
+            cmp_ = pathcheck.compare_c2c(evs, res["groups"], model, vdc)
             fig_group = max(cmp_, key=lambda x: x["spread_lsb"])     # the group that sets the figure
             rec.update(figures={"c2c_lsb": res["c2c_lsb"]}, c2c_groups=res["groups"],
                        phase_end_v={str(k): v for k, v in samples.items()},
                        cross_check={"ok": fig_group["ok"], "figure_tap": fig_group["tap"],
                                     "tolerance": list(pathcheck.RATIO_TOL),
                                     "what": "reduced model's spread / measured spread at the address "
-                                            "that sets the figure (or both below half the row's "
-                                            "limit); the other addresses recorded",
+                                            "that sets the figure, whatever their size; the other "
+                                            "addresses recorded",
                                     "groups": cmp_})
         rec["status"] = "ok"
         if bench == "kickback" and not rec["cross_check"]["ok"]:

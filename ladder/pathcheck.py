@@ -268,14 +268,16 @@ def compare_run(evs, t, cs, taps_w, vdc, model, band):
     return out
 
 
-def compare_c2c(evs, groups_meas, model, vdc, limit):
+def compare_c2c(evs, groups_meas, model, vdc):
     """The c2c bench against the reduced model of its event sequence: per address group, the
     model's spread of the four capacitors at the end of their phases over the measured one.
-    ok: the ratio lies within RATIO_TOL, or both spreads lie below half the row's limit (a
-    factor of 2 there cannot move a verdict). ladder.benchrun gates on the group that sets the
-    figure (the largest measured spread); the others are recorded (the model leaves out the
-    wiring, which at the end taps, where the switches are strongest, is a larger share of the
-    path: extracted end taps came out at 0.3..0.55)."""
+    ok: the ratio lies within RATIO_TOL, whatever the size of the two spreads (a factor of 2
+    must fall outside at the size of the figure the check guards: the 256-tap figures lie near
+    0.003..0.015 LSB, far below the 0.1 LSB row); a measured spread of zero leaves no ratio and
+    fails. ladder.benchrun gates on the group that sets the figure (the largest measured
+    spread); the others are recorded (the model leaves out the wiring, which at the end taps,
+    where the switches are strongest, is a larger share of the path: extracted end taps came
+    out at 0.3..0.55)."""
     from .measure import c2c_groups
     v = np.asarray(vdc, dtype=float)
     q = (v[-1] - v[0]) / (v.size - 1)
@@ -286,8 +288,6 @@ def compare_c2c(evs, groups_meas, model, vdc, limit):
         sm = (max(vals) - min(vals)) / q
         meas = gm["spread_lsb"]
         r = float(sm / meas) if meas > 0 else None
-        small = bool(max(sm, meas) < 0.5 * limit)
         out.append({"tap": g[0]["tap"], "model_spread_lsb": sm, "spread_lsb": meas, "ratio": r,
-                    "ok": bool(small or (r is not None and RATIO_TOL[0] <= r <= RATIO_TOL[1])),
-                    "both_below_half_limit": bool(small)})
+                    "ok": bool(r is not None and RATIO_TOL[0] <= r <= RATIO_TOL[1])})
     return out

@@ -92,7 +92,11 @@ def test_c2c_samples_reread_from_the_waveform():
         # the gate is the group that sets the figure (the short list has one group: N/2)
         assert xc["figure_tap"] == max(r["c2c_groups"], key=lambda g: g["spread_lsb"])["tap"] == 8
         for g in xc["groups"]:
-            assert g["both_below_half_limit"] or pathcheck.RATIO_TOL[0] <= g["ratio"] <= pathcheck.RATIO_TOL[1]
+            assert "both_below_half_limit" not in g
+            assert g["ok"] is (g["ratio"] is not None
+                               and pathcheck.RATIO_TOL[0] <= g["ratio"] <= pathcheck.RATIO_TOL[1])
+        fig = next(g for g in xc["groups"] if g["tap"] == xc["figure_tap"])
+        assert fig["ok"] is True and pathcheck.RATIO_TOL[0] <= fig["ratio"] <= pathcheck.RATIO_TOL[1]
         # the figure from the samples, again
         again = speccheck.check_c2c_run(r, 16)["c2c_lsb"]
         assert again == pytest.approx(r["figures"]["c2c_lsb"], rel=1e-12)

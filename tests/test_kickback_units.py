@@ -29,6 +29,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from ladder import benchrun, design, kickback, measure, netlister, pathcheck  # noqa: E402
+from conftest import shared_case  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 SPEC = yaml.safe_load((ROOT / "spec" / "ladder.yaml").read_text())
@@ -1468,42 +1469,67 @@ def _c2c_model(evs, levels, n=400):
     return t, cs, {}
 
 
-@pytest.mark.parametrize("factor,ok", [(1.0, True), (1.39, True), (0.61, True), (2.0, False), (0.5, False)])
-def test_compare_c2c_ratio_of_spreads(factor, ok):
-    spec = SPEC
-    evs = kickback.events(spec, "c2c", "short", 16)
-    vdc = np.linspace(0.0, 1.08, 16)
-    q = 1.08 / 15
-    meas = {ev["e"]: vdc[ev["tap"]] + (0.2 * q if ev["ch"] == 1 else 0.0) for ev in evs}   # spread 0.2 LSB
+def _c2c_pair(measured_lsb, model_lsb, taps=16, span=1.08, ch=1):
+    """compare_c2c on the short c2c list at `taps`: channel `ch` sits measured_lsb (model_lsb in
+    the model) above the tap, the other three on it. Returns the one group's comparison."""
+    evs = kickback.events(SPEC, "c2c", "short", taps)
+    vdc = np.linspace(0.0, span, taps)
+    q = span / (taps - 1)
+    meas = {ev["e"]: vdc[ev["tap"]] + (measured_lsb * q if ev["ch"] == ch else 0.0) for ev in evs}
     groups = measure.c2c_dynamic(meas, evs, vdc)["groups"]
-    model = {ev["e"]: vdc[ev["tap"]] + (0.2 * factor * q if ev["ch"] == 1 else 0.0) for ev in evs}
-    out = pathcheck.compare_c2c(evs, groups, _c2c_model(evs, model), vdc, 0.1)
+    assert groups[0]["spread_lsb"] == pytest.approx(measured_lsb, rel=1e-6)
+    model = {ev["e"]: vdc[ev["tap"]] + (model_lsb * q if ev["ch"] == ch else 0.0) for ev in evs}
+    out = pathcheck.compare_c2c(evs, groups, _c2c_model(evs, model), vdc)
     assert len(out) == 1
-    assert out[0]["ratio"] == pytest.approx(factor, rel=1e-6) and out[0]["ok"] is ok
-    assert out[0]["both_below_half_limit"] is False
+    return out[0]
 
 
-def test_compare_c2c_both_below_half_the_limit_passes_and_one_above_does_not():
-    spec = SPEC
-    evs = kickback.events(spec, "c2c", "short", 16)
-    vdc = np.linspace(0.0, 1.08, 16)
-    q = 1.08 / 15
-    meas = {ev["e"]: vdc[ev["tap"]] + (0.04 * q if ev["ch"] == 2 else 0.0) for ev in evs}
-    groups = measure.c2c_dynamic(meas, evs, vdc)["groups"]
-    small = {ev["e"]: vdc[ev["tap"]] + (0.01 * q if ev["ch"] == 2 else 0.0) for ev in evs}   # ratio 0.25
-    x = pathcheck.compare_c2c(evs, groups, _c2c_model(evs, small), vdc, 0.1)[0]
-    assert x["ok"] is True and x["both_below_half_limit"] is True and x["ratio"] == pytest.approx(0.25, rel=1e-6)
-    at_half = {ev["e"]: vdc[ev["tap"]] + (0.05 * q if ev["ch"] == 2 else 0.0) for ev in evs}  # ratio 1.25
-    x = pathcheck.compare_c2c(evs, groups, _c2c_model(evs, at_half), vdc, 0.1)[0]
-    assert x["both_below_half_limit"] is False and x["ok"] is True
-    assert x["ratio"] == pytest.approx(1.25, rel=1e-6)
-    big = {ev["e"]: vdc[ev["tap"]] + (0.06 * q if ev["ch"] == 2 else 0.0) for ev in evs}     # ratio 1.5
-    x = pathcheck.compare_c2c(evs, groups, _c2c_model(evs, big), vdc, 0.1)[0]
-    assert x["both_below_half_limit"] is False and x["ok"] is False
-    assert x["ratio"] == pytest.approx(1.5, rel=1e-6)
-    bigger = {ev["e"]: vdc[ev["tap"]] + (0.1 * q if ev["ch"] == 2 else 0.0) for ev in evs}    # ratio 2.5
-    x = pathcheck.compare_c2c(evs, groups, _c2c_model(evs, bigger), vdc, 0.1)[0]
-    assert x["ok"] is False
+@pytest.mark.parametrize("factor,ok", [(1.0, True), (1.39, True), (0.61, True), (1.41, False),
+                                       (0.59, False), (2.0, False), (0.5, False)])
+def test_compare_c2c_ratio_of_spreads(factor, ok):
+    x = _c2c_pair(0.2, 0.2 * factor)
+    assert x["ratio"] == pytest.approx(factor, rel=1e-6) and x["ok"] is ok
+    assert "both_below_half_limit" not in x
+
+
+@pytest.mark.parametrize("measured", [0.0031, 0.0068, 0.0150, 0.04, 0.2, 0.6])
+@pytest.mark.parametrize("factor,ok", [(2.0, False), (0.5, False), (1.41, False), (0.59, False),
+                                       (1.39, True), (0.61, True)])
+def test_compare_c2c_band_holds_at_every_size_of_spread(measured, factor, ok):
+    """No floor: a factor of 2 (and just past the band) fails for spreads far below the row's
+    limit too, at the sizes of the 256-tap figures (0.0031 / 0.0068 / 0.0150 LSB) and above."""
+    x = _c2c_pair(measured, measured * factor, taps=256, span=0.2, ch=2)
+    assert x["ratio"] == pytest.approx(factor, rel=1e-6) and x["ok"] is ok
+
+
+def test_compare_c2c_zero_measured_spread_has_no_ratio_and_fails():
+    x = _c2c_pair(0.0, 0.0)
+    assert x["ratio"] is None and x["ok"] is False
+    x = _c2c_pair(0.0, 0.01)
+    assert x["ratio"] is None and x["ok"] is False
+
+
+def _c2c_case_rows():
+    """The lines of the case c-c2cxcheck (../shared/cases): (measured, model, ratio, passes?)."""
+    text = open(shared_case("c-c2cxcheck", "CASE.md")).read()
+    rows = []
+    for line in text.splitlines():
+        m = re.match(r"^\|\s*([\d.]+)\s*\|\s*([\d.]+)\s*\|\s*([\d.]+)\s*\|\s*(passes|fails)\b", line)
+        if m:
+            rows.append((float(m.group(1)), float(m.group(2)), float(m.group(3)), m.group(4) == "passes"))
+    assert len(rows) == 5, f"c-c2cxcheck: expected five lines, read {len(rows)}"
+    return rows
+
+
+def test_case_c2cxcheck_every_line_gets_its_verdict():
+    """Case c-c2cxcheck: the c2c cross-check's decision on its five (measured, model) pairs, on
+    the specification's 256-tap span (0..0.2 V); the c2c row's limit is 0.1 LSB."""
+    rows = _c2c_case_rows()
+    assert sum(ok for *_, ok in rows) == 1 and sum(not ok for *_, ok in rows) == 4
+    for measured, model, ratio, ok in rows:
+        x = _c2c_pair(measured, model, taps=256, span=0.2, ch=1)
+        assert x["ratio"] == pytest.approx(ratio, abs=0.006), (measured, model)
+        assert x["ok"] is ok, (measured, model, x)
 
 
 def test_rail_ohm_from_the_op():

@@ -164,8 +164,10 @@ end of the span (the worst charge), is connected to OUTc.
   the string as an RC line from the run's DC op, tap capacitance counted from the transistor
   terminals on each tap, only each event's path devices, the bench's capacitors and precharge.
   Kickback: per event, model time / waveform time to a common deviation must lie in 0.6..1.4;
-  c2c: model spread / measured spread likewise (or both below half the limit) at the address
-  that sets the figure, the other addresses recorded (the model leaves out the wiring, which at
+  c2c: model spread / measured spread likewise at the address that sets the figure, whatever
+  the size of the two spreads (no floor: the 256-tap figures, 0.003..0.015 LSB, lie far below
+  the row's 0.1 LSB, and a factor of 2 must fail there too; a measured spread of zero fails), the
+  other addresses recorded (the model leaves out the wiring, which at
   the end taps, where the switches are strongest, is a larger share of the path: the full list
   on the extracted netlist gave 0.3..0.55 there). With exponential
   settling the ratio is the ratio of the time constants, so a factor of 2 in R or C, a reading

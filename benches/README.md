@@ -35,8 +35,9 @@ block under test is `XDUT` and holds no ideal element.
   static spread is printed on a line of its own, not as this row.
 - Cross-checks, per kickback run: ngspice's `meas` and the Python reader agree within 10 uV at
   every window and phase end; the reduced model's time to bring OUTc down to the deviation the
-  waveform shows lies within 0.6..1.4 of the waveform's time, event by event, and its c2c spread within 0.6..1.4 of the measured one at the address that sets the figure (a factor of 2 in
-  R or C, or a reading taken before the event, falls outside).
+  waveform shows lies within 0.6..1.4 of the waveform's time, event by event, and its c2c spread within 0.6..1.4 of the measured one at the address that sets the figure, at any size
+  of the spreads (a factor of 2 in R or C, or a reading taken before the event, falls outside;
+  `tests/test_kickback_units.py` holds the band at 0.0031..0.6 LSB and runs the case c-c2cxcheck).
 
 ## Running a deck directly
 
