@@ -6,6 +6,13 @@ review. Computed from spec/ladder.yaml, spec/manifest.yaml, spec/met.yaml and th
 results under build/; it is empty only when all are (a review item leaves it when it leaves
 the manifest).
 
+Only a result of this build marks a part built: a `result` item's path must lie under build/
+(a file committed under reports/ is a run that this commit did not make; an item may name one as
+`record:`, printed beside it, never counted). The specification's CI Monte Carlo (check:
+samples) is built when the binding size's bench results in build/ hold every sample of the set
+(spec monte_carlo.<set>) run; a hand-written reference netlist comparison (check: reference) when
+the reference file exists under tests/cases and a test under tests/ reads it.
+
 Exit status: 1 if a binding row recorded as met in spec/met.yaml is missed now (or cannot be
 judged), or if an input is missing or garbled; 0 otherwise (unmet items alone do not fail CI).
 """
@@ -64,6 +71,59 @@ def signoff_ok(build, taps):
         if name in ("pex", "bench", "kickback", "c2c", "accuracy", "speccheck") and d.get("ok") is not True:
             return False, f"{name}: not ok"
     return True, ""
+
+
+SAMPLE_FILES = ("bench", "kickback", "c2c")
+
+
+def samples_ok(spec, build, taps, mc_set):
+    """(ok, why) for the specification's Monte Carlo set `mc_set` at `taps`: every sample
+    0..n-1 (seed = the set's seed + i, at its corner and supply) ran with status ok in each of
+    the size's bench results under build/ (tap DC, kickback, c2c)."""
+    mc = (spec.get("monte_carlo") or {}).get(mc_set)
+    if not isinstance(mc, dict) or not isinstance(mc.get("samples"), int) or mc["samples"] < 1:
+        raise UnmetError(f"spec monte_carlo.{mc_set}: no sample count")
+    n = mc["samples"]
+    res = os.path.join(build, f"ladder{taps}", "results")
+    missing = []
+    for name in SAMPLE_FILES:
+        d = load_json(os.path.join(res, name + ".json"))
+        if not isinstance(d, dict) or not isinstance(d.get("runs"), list):
+            missing.append(f"{name}: no result")
+            continue
+        ran = {r.get("sample") for r in d["runs"] if isinstance(r, dict) and r.get("netlist") == "sample"
+               and r.get("status") == "ok" and r.get("seed") == int(mc["seed"]) + (r.get("sample") or 0)
+               and r.get("corner") == mc["corner"]
+               and abs(float(r.get("supply_v", -1)) - float(mc["supply_v"])) < 1e-9}
+        lost = [i for i in range(n) if i not in ran]
+        if lost:
+            missing.append(f"{name}: {len(lost)} of {n} samples not run or not ok")
+    if missing:
+        return False, f"not run here ({'; '.join(missing)} in {os.path.relpath(res, os.path.dirname(build))})"
+    return True, ""
+
+
+def reference_ok(root, path):
+    """(ok, why): the hand-written reference netlist exists and a test under tests/ reads it."""
+    if not os.path.isfile(os.path.join(root, path)):
+        return False, f"not built (no {path})"
+    name = os.path.basename(path)
+    tests = os.path.join(root, "tests")
+    for f in sorted(os.listdir(tests)) if os.path.isdir(tests) else ():
+        if f.startswith("test_") and f.endswith(".py") and name in open(os.path.join(tests, f)).read():
+            return True, ""
+    return False, f"{path} is there but no test under tests/ compares a compiled netlist with it"
+
+
+def record_text(root, it):
+    """The note printed beside an item whose run was recorded outside this build."""
+    rec = it.get("record")
+    if not rec:
+        return ""
+    d = load_json(os.path.join(root, rec))
+    made = d.get("made_by") if isinstance(d, dict) else None
+    return (f" [recorded in {rec}" + (f" by {made}" if isinstance(made, str) and made.strip() else "")
+            + ": not run here, never counted]") if d is not None else f" [record {rec} missing]"
 
 
 RECORD = os.path.join("reports", "ladder{taps}_rows.json")
@@ -198,8 +258,16 @@ def collect(root=ROOT, build=None):
             elif kind == "file":
                 ok, why = os.path.isfile(os.path.join(root, it["path"])), "not built"
             elif kind == "result":
+                if os.path.normpath(it["path"]).split(os.sep)[0] != "build":
+                    raise UnmetError(f"manifest: {it.get('id')}: a result must be one of this build "
+                                     f"(under build/), not {it['path']}: a committed record is a "
+                                     f"run this commit did not make (name it as record:)")
                 d = load_json(os.path.join(root, it["path"]))
                 ok, why = bool(d and d.get("ok") is True), "not built"
+            elif kind == "samples":
+                ok, why = samples_ok(spec, build, it["taps"], it["set"])
+            elif kind == "reference":
+                ok, why = reference_ok(root, it["path"])
             elif kind == "arch":
                 d = load_json(os.path.join(build, f"ladder{it['taps']}", "design.json"))
                 ok = bool(d and d.get("arch") == it["arch"])
@@ -214,7 +282,7 @@ def collect(root=ROOT, build=None):
             else:
                 raise UnmetError(f"manifest: unknown check {kind!r} for {it.get('id')}")
             if not ok:
-                unmet.append((SECTION_KIND[sec], it["id"], f"{it['what']}: {why}"))
+                unmet.append((SECTION_KIND[sec], it["id"], f"{it['what']}: {why}{record_text(root, it)}"))
     # stretch sizes' rows are printed by speccheck; here only what is not built
     for t in spec.get("taps_stretch", []):
         if load_json(os.path.join(build, f"ladder{t}", "results", "speccheck.json")) is None:

@@ -25,7 +25,9 @@ reference:
   - {supply_v: 1.32, vrefn_v: 0.0, vrefp_v: 0.2}
 
 monte_carlo:
-  ci:   {samples: 4, corner: tt, supply_v: 1.08, netlist: schematic, seed: 20261217}
+  # the specification: "CI runs 40 samples; a make target runs 500 and reports yield"; the binding
+  # rows hold in every CI sample (at the binding size; the unmet list holds the set until CI runs it)
+  ci:   {samples: 40, corner: tt, supply_v: 1.08, netlist: schematic, seed: 20261217}
   # the 40-sample run of the chosen 256-tap design (make tree2-256-mc; README "Sizing")
   mc40: {samples: 40, corner: tt, supply_v: 1.08, netlist: schematic, seed: 20261217}
   # later: the 500-sample run (on the unmet list until built)

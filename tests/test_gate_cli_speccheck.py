@@ -731,9 +731,11 @@ def test_c2c_nan_channel_refused_even_where_spread_ignores_it():
             measure.worst_inl(vc)
 
 
-@pytest.mark.parametrize("field,value", [("corner", "xx"), ("supply_v", 1.2), ("sample", 7)])
+@pytest.mark.parametrize("field,value", [("corner", "xx"), ("supply_v", 1.2), ("sample", "one past the last")])
 def test_run_outside_the_spec_matrix_is_an_input_error(tmp_path, capsys, field, value):
     """A run the specification does not plan is not silently dropped: exit 2, named."""
+    if field == "sample":            # the sample index just past the spec's CI set
+        value = SPEC["monte_carlo"]["ci"]["samples"]
     b = _bench()
     extra = dict(b["runs"][-1] if field == "sample" else b["runs"][0])
     extra[field] = value

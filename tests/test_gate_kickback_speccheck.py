@@ -34,7 +34,7 @@ def test_spec_rows_these_tests_hold():
     assert (ROWS["recovery"]["limit"], ROWS["recovery"]["sense"], ROWS["recovery"]["unit"]) == (REC, "max", "ns")
     assert (ROWS["c2c"]["limit"], ROWS["c2c"]["sense"], ROWS["c2c"]["unit"]) == (C2C, "max", "LSB")
     assert {"recovery", "c2c"} <= set(SPEC["binding"]["rows"])
-    assert len(KEYS) == 2 * 3 * 2 + 4
+    assert len(KEYS) == 2 * 3 * 2 + SPEC["monte_carlo"]["ci"]["samples"] == 2 * 3 * 2 + 40
     assert A_BIND in KEYS and A_SAMPLE in KEYS and A_STRETCH in KEYS
     assert WINDOW_NS > REC    # a run not back by the window's end is past the limit by its number too
 
@@ -684,7 +684,7 @@ def test_static_c2c_large_dynamic_small_passes(tmp_path, capsys):
     assert sc["reported"]["c2c_static_lsb"] == pytest.approx(5.0, rel=1e-12)
     assert sc["reported"]["c2c_static_runs"] == len(KEYS)
     assert "reported, not a row: static DC spread between channels" in out
-    assert "worst 5 LSB over 16 runs" in out
+    assert f"worst 5 LSB over {len(KEYS)} runs" in out
     assert _summ(sc, "dnl")["verdict"] == "PASS" and _summ(sc, "inl")["verdict"] == "PASS"
 
 
@@ -736,4 +736,4 @@ def test_c2c_worst_over_address_groups_both_orders(tmp_path, capsys, reverse):
     [ln] = [x for x in f["lines"] if (x["netlist"], x["corner"], x["supply_v"]) == A_BIND]
     assert ln["value"] == pytest.approx(0.07, abs=1e-12)
     assert ln["value"] != pytest.approx(0.01, abs=1e-6)
-    assert "full event list (c2c_full.json): worst 0.07 over 16 runs, 0 FAIL" in _out
+    assert f"full event list (c2c_full.json): worst 0.07 over {len(KEYS)} runs, 0 FAIL" in _out

@@ -204,3 +204,192 @@ def test_speccheck_record_needs_the_command_that_made_it(tmp_path):
                         "--made-by", "  "])
     assert e.value.code == 2
     assert not (tmp_path / "r.json").exists()
+
+
+# ---- only this build marks a part built; the CI Monte Carlo; reference netlists (issue 23) ------
+
+def manifest(root):
+    return yaml.safe_load((root / "spec" / "manifest.yaml").read_text())
+
+
+def set_manifest(root, man):
+    (root / "spec" / "manifest.yaml").write_text(yaml.safe_dump(man))
+
+
+def by_id(u):
+    return {r: (k, t) for k, r, t in u}
+
+
+def test_spec_ci_monte_carlo_is_the_specifications_40_samples():
+    """The specification: "CI runs 40 samples; a make target runs 500" (a count never revised)."""
+    spec = yaml.safe_load(open(os.path.join(ROOT, "spec", "ladder.yaml")))
+    assert spec["monte_carlo"]["ci"]["samples"] == 40
+    assert spec["monte_carlo"]["planned"] == [500]
+    assert spec["monte_carlo"]["ci"]["corner"] == "tt" and spec["monte_carlo"]["ci"]["supply_v"] == 1.08
+
+
+@pytest.mark.parametrize("path", ["reports/tree2_256_mc40.json", "reports/x.json", "./reports/x.json",
+                                  "tests/cases/x.json", "x.json"])
+def test_a_result_outside_build_is_refused(tmp_path, path):
+    root = tree(tmp_path)
+    man = manifest(root)
+    man["benches"].append({"id": "x", "what": "x", "check": "result", "path": path})
+    set_manifest(root, man)
+    with pytest.raises(unmet.UnmetError, match="under build/"):
+        unmet.collect(str(root), str(root / "build"))
+
+
+def test_committed_records_never_mark_a_ci_part_built(tmp_path):
+    """reports/tree2_256_mc40.json and reports/tapdc256.json (made outside CI, ok: true) are
+    there: the CI Monte Carlo and the 256-tap tap DC bench stay on the list, with the record
+    named beside them."""
+    root = tree(tmp_path)
+    shutil.copytree(os.path.join(ROOT, "reports"), root / "reports")
+    u, _ = unmet.collect(str(root), str(root / "build"))
+    got = by_id(u)
+    for rid, rec in (("mc40_ci", "reports/tree2_256_mc40.json"), ("tapdc256_tree2", "reports/tapdc256.json")):
+        assert got[rid][0] == "bench", got.get(rid)
+        assert f"[recorded in {rec} by make tree2-256" in got[rid][1] and "never counted]" in got[rid][1]
+    assert "monte carlo" in got["mc40_ci"][1].lower() and "40 samples" in got["mc40_ci"][1]
+    # every manifest result lies under build/
+    for sec in ("sizes", "benches", "views", "cells"):
+        for it in manifest(root).get(sec) or []:
+            if it["check"] == "result":
+                assert it["path"].startswith("build/"), it
+
+
+def test_a_result_of_this_build_marks_the_part_built(tmp_path):
+    root = tree(tmp_path)
+    d = root / "build" / "tree2_bench" / "ladder256" / "results"
+    d.mkdir(parents=True)
+    (d / "bench.json").write_text(json.dumps({"ok": True}))
+    assert "tapdc256_tree2" not in by_id(unmet.collect(str(root), str(root / "build"))[0])
+    (d / "bench.json").write_text(json.dumps({"ok": False}))
+    assert "tapdc256_tree2" in by_id(unmet.collect(str(root), str(root / "build"))[0])
+
+
+def ci_samples(root, n=None, taps=256, drop=None, over=None):
+    """bench/kickback/c2c results at `taps` holding the spec's CI Monte Carlo samples (all ok);
+    drop = (file, sample) leaves one out; over = (file, sample, {field: value}) changes one."""
+    spec = yaml.safe_load((root / "spec" / "ladder.yaml").read_text())
+    mc = spec["monte_carlo"]["ci"]
+    n = mc["samples"] if n is None else n
+    d = root / "build" / f"ladder{taps}" / "results"
+    d.mkdir(parents=True, exist_ok=True)
+    for name in unmet.SAMPLE_FILES:
+        runs = [dict(netlist="schematic", corner="tt", supply_v=1.08, status="ok", sample=None, seed=None)]
+        for i in range(n):
+            if drop == (name, i):
+                continue
+            r = dict(netlist="sample", corner=mc["corner"], supply_v=mc["supply_v"], status="ok",
+                     sample=i, seed=mc["seed"] + i)
+            if over and over[:2] == (name, i):
+                r.update(over[2])
+            runs.append(r)
+        (d / f"{name}.json").write_text(json.dumps({"taps": taps, "runs": runs}))
+
+
+def test_ci_monte_carlo_every_sample_run_marks_it_built(tmp_path):
+    root = tree(tmp_path)
+    ci_samples(root)
+    assert "mc40_ci" not in by_id(unmet.collect(str(root), str(root / "build"))[0])
+
+
+@pytest.mark.parametrize("name", ["bench", "kickback", "c2c"])
+@pytest.mark.parametrize("i", [0, 39])
+def test_ci_monte_carlo_one_sample_missing_in_one_bench_keeps_it_listed(tmp_path, name, i):
+    root = tree(tmp_path)
+    ci_samples(root, drop=(name, i))
+    got = by_id(unmet.collect(str(root), str(root / "build"))[0])
+    assert got["mc40_ci"][0] == "bench" and f"{name}: 1 of 40 samples not run or not ok" in got["mc40_ci"][1]
+
+
+@pytest.mark.parametrize("change", [{"status": "fail"}, {"status": "not run"}, {"seed": 1},
+                                    {"corner": "ss"}, {"supply_v": 1.32}])
+def test_ci_monte_carlo_one_sample_not_ok_or_off_the_set_keeps_it_listed(tmp_path, change):
+    root = tree(tmp_path)
+    ci_samples(root, over=("kickback", 7, change))
+    got = by_id(unmet.collect(str(root), str(root / "build"))[0])
+    assert "kickback: 1 of 40 samples not run or not ok" in got["mc40_ci"][1]
+
+
+def test_ci_monte_carlo_four_samples_are_not_the_forty(tmp_path):
+    root = tree(tmp_path)
+    ci_samples(root, n=4)
+    got = by_id(unmet.collect(str(root), str(root / "build"))[0])
+    assert "36 of 40 samples not run" in got["mc40_ci"][1]
+    # at another size the samples do not count for the binding size
+    root2 = tree(tmp_path / "b")
+    ci_samples(root2, taps=16)
+    assert "mc40_ci" in by_id(unmet.collect(str(root2), str(root2 / "build"))[0])
+
+
+@pytest.mark.parametrize("bad", ["nothing", "x", 0])
+def test_ci_monte_carlo_without_a_sample_count_fails(tmp_path, bad):
+    root = tree(tmp_path)
+    spec = yaml.safe_load((root / "spec" / "ladder.yaml").read_text())
+    if bad == "nothing":
+        del spec["monte_carlo"]["ci"]
+    else:
+        spec["monte_carlo"]["ci"]["samples"] = bad
+    (root / "spec" / "ladder.yaml").write_text(yaml.safe_dump(spec))
+    with pytest.raises(unmet.UnmetError, match="monte_carlo.ci"):
+        unmet.collect(str(root), str(root / "build"))
+
+
+def test_reference_netlists_listed_until_written_and_compared(tmp_path):
+    root = tree(tmp_path)
+    got = by_id(unmet.collect(str(root), str(root / "build"))[0])
+    assert got["refnet64"][0] == "view" and "no tests/cases/ladder64_reference.spice" in got["refnet64"][1]
+    assert "refnet16_tree2" in got
+    (root / "tests" / "cases").mkdir(parents=True)
+    (root / "tests" / "cases" / "ladder64_reference.spice").write_text("* reference\n")
+    got = by_id(unmet.collect(str(root), str(root / "build"))[0])
+    assert "no test under tests/ compares" in got["refnet64"][1]
+    (root / "tests" / "test_ref.py").write_text("REF = 'ladder64_reference.spice'\n")
+    got = by_id(unmet.collect(str(root), str(root / "build"))[0])
+    assert "refnet64" not in got and "refnet16_tree2" in got
+
+
+def test_the_16_tap_binary_reference_is_compared_by_a_test():
+    """The one reference that exists (tests/cases/ladder16_reference.spice) is read by a test."""
+    assert unmet.reference_ok(ROOT, "tests/cases/ladder16_reference.spice") == (True, "")
+    assert unmet.reference_ok(ROOT, "tests/cases/ladder64_reference.spice")[0] is False
+
+
+def test_case_c_unmet_check_passes_here_and_fails_on_four_samples(tmp_path):
+    """Case c-unmet (../shared/cases): its check.sh on this tree's spec and unmet list passes;
+    on a copy whose spec holds 4 CI samples, or whose manifest counts the committed Monte Carlo
+    record as built, it exits 1."""
+    import subprocess
+    from conftest import shared_case
+    script = shared_case("c-unmet", "check.sh")
+    root = tmp_path / "r"
+    for part in ("spec", "ladder", "reports", "tests", "datasheet"):
+        shutil.copytree(os.path.join(ROOT, part), root / part,
+                        ignore=shutil.ignore_patterns("__pycache__"))
+    (root / "build").mkdir()
+    (root / ".venv" / "bin").mkdir(parents=True)
+    import sys
+    (root / ".venv" / "bin" / "python").symlink_to(sys.executable)
+    run = lambda: subprocess.run(["bash", script], cwd=root, capture_output=True, text=True, timeout=120)
+    r = run()
+    assert r.returncode == 0, r.stdout + r.stderr
+    spec = (root / "spec" / "ladder.yaml").read_text()
+    (root / "spec" / "ladder.yaml").write_text(spec.replace("samples: 40,", "samples: 4,", 1))
+    r = run()
+    assert r.returncode == 1 and "monte_carlo.ci.samples is 4" in r.stdout, r.stdout + r.stderr
+    (root / "spec" / "ladder.yaml").write_text(spec)
+    man = yaml.safe_load((root / "spec" / "manifest.yaml").read_text())
+    man["benches"] = [dict(it, check="samples", taps=16) if it["id"] == "mc40_ci" else it for it in man["benches"]]
+    (root / "spec" / "manifest.yaml").write_text(yaml.safe_dump(man))
+    d = root / "build" / "ladder16" / "results"
+    tree_spec = yaml.safe_load(spec)
+    mc = tree_spec["monte_carlo"]["ci"]
+    d.mkdir(parents=True)
+    for name in unmet.SAMPLE_FILES:      # the 40 samples at 16 taps: the item leaves the list
+        runs = [dict(netlist="sample", corner="tt", supply_v=1.08, status="ok", sample=i, seed=mc["seed"] + i)
+                for i in range(mc["samples"])]
+        (d / f"{name}.json").write_text(json.dumps({"runs": runs}))
+    r = run()
+    assert r.returncode == 1 and "no unmet item names the CI Monte Carlo" in r.stdout, r.stdout + r.stderr

@@ -73,7 +73,8 @@ compile whose sizes were made for another span is refused ("rerun `make sizing`"
 ## The flow (Makefile targets) and how each step decides
 
 compile → drc, lvs (ladder and wrapper), pex (Magic R and C) → bench (three benches, each at
-tt/ss/ff × 1.08/1.32 V on schematic and extracted netlists and in a 4-sample Monte Carlo at
+tt/ss/ff × 1.08/1.32 V on schematic and extracted netlists and in the specification's
+40-sample CI Monte Carlo (`spec/ladder.yaml` `monte_carlo.ci`, seeds 20261217..20261256) at
 tt, 1.08 V on the schematic: the tap DC levels through the trees as a transient staircase and
 the ladder current, the kickback / tap-recovery bench and the dynamic channel-to-channel bench;
 one line printed as each run ends) → bench-reference and accuracy (the same runs, Monte Carlo
@@ -85,6 +86,15 @@ signed off and what was not run), then the unmet list under its headings: bindin
 not built, faults not caught, faults not run here (`make` does not apply the faults; `make test`
 does), review. The unmet list exits 1 when a row once met is missed or an input is missing or
 garbled, never for unmet items alone; the verdict lines exit 2 on a garbled result file.
+Only a result of the build marks a part built: a file committed under `reports/` is a run this
+commit did not make, so it is printed beside its item ("recorded in ..., not run here, never
+counted") and never takes the item off the list (`ladder.unmet` refuses a manifest result
+outside `build/`). So the list holds the specification's CI Monte Carlo at the binding size
+(`mc40_ci`: the 40 samples of the 256-tap ladder, which CI does not run; CI runs the 40 at 16
+taps, a stretch size), the 256-tap tap DC bench of the chosen design (`tapdc256_tree2`), and
+the hand-written reference netlists the specification's acceptance asks tiler tests to compare
+with (`refnet64`, `refnet16_tree2`: only the 16-tap binary one, `tests/cases/ladder16_reference.spice`,
+exists). `.ci/run` runs the case c-unmet (`../shared/cases/c-unmet/check.sh`) after `make test`.
 The sign-off steps run in parallel over the cores (`make -j`, `--output-sync=line`: each step's
 lines appear as they are printed, so the benches' and the sizing check's one line a run show
 progress); each ngspice run has one thread.
@@ -469,8 +479,8 @@ ngspice runs at a time on 8 cores (the benchmark below has one-core times).
 
 Not run at 256 taps: the extracted netlist (the next issue's), the 1.32 V supply, and the
 500-sample Monte Carlo. The 40-sample Monte Carlo at tt, 1.08 V
-(spec `monte_carlo.mc40`, seeds 20261217..20261256), made on 2026-12-17 with the reference
-decks: the DC op of the string in all 40 samples
+(spec `monte_carlo.mc40`, seeds 20261217..20261256), made on 2026-12-17 outside CI with the reference
+decks (a record: the unmet list keeps the CI Monte Carlo at 256 taps, `mc40_ci`, until CI runs it): the DC op of the string in all 40 samples
 (`.venv/bin/python -m ladder.sizing_check mc-dc --taps 256 --out build/tree2_mc40/ladder256`):
 worst |DNL| 0.0108 LSB and worst |INL| 0.0746 LSB over the 40 (the model's expected worst of 40:
 0.0115 and 0.0699), sigma of INL at mid-string 0.0235 LSB against the model's 0.0230; and the
