@@ -12,7 +12,7 @@ export OMP_NUM_THREADS := 1
 BENCH_ARGS ?=
 
 .PHONY: all setup compile drc lvs pex bench bench-schematic bench-reference accuracy kickback-full speccheck \
-	check unmet test clean sizing sizing-check tree2-256 tree2-256-mc guardring area-check tree2-signoff \
+	check unmet test clean sizing sizing-check tree2-256 tree2-256-mc guardring area-check lef-check tree2-signoff \
 	tree2-pex16 gradient picture datasheet lef-openroad accuracy-64 accuracy-256 stair-hold sample256 \
 	bench-speed
 .DEFAULT_GOAL := all
@@ -51,6 +51,11 @@ guardring: compile
 area-check: compile
 	$(PY) -m ladder.area --out $(OUT) --json $(RES)/area_check.json
 
+# the LEF against its GDS (ladder.lefcheck): every metal shape drawn lies under an OBS or a PIN rect
+# of its layer in the LEF (the kit's routing layers, from its tech LEF and layer map)
+lef-check: compile
+	$(PY) -m ladder.lefcheck --gds $(OUT)/$(CELL).gds --top $(CELL) --lef $(OUT)/$(CELL).lef --json $(RES)/lef_check.json
+
 pex: compile
 	$(PY) -m ladder.pex --out $(OUT) --top $(CELL)
 
@@ -82,7 +87,7 @@ kickback-full: compile pex
 speccheck:
 	$(PY) -m ladder.speccheck --out $(OUT)
 
-check: drc lvs guardring area-check bench accuracy
+check: drc lvs guardring area-check lef-check bench accuracy
 	$(PY) -m ladder.speccheck --out $(OUT)
 
 # one sign-off verdict line per size built, then the unmet list
@@ -166,8 +171,8 @@ tree2-256-mc: setup
 
 # The chosen design laid out whole (arch tree2; ladder/tiles/tree2_tile.py) at T2_TAPS: compile
 # (netlists, GDS, wrapper, LEF, symbol), DRC of the ladder and its wrapper (full deck but density,
-# antenna included), LVS of both (no text label on an internal net), the guard-ring check and the
-# area cross-check; ladder.blocks judges the ladder from its result files.
+# antenna included), LVS of both (no text label on an internal net), the guard-ring check, the
+# area cross-check and the LEF check; ladder.blocks judges the ladder from its result files.
 T2 := build/tree2
 T2_TAPS ?= 16 64 256
 tree2-signoff: $(foreach t,$(T2_TAPS),$(T2)/ladder$(t)/results/signoff.json)
@@ -181,6 +186,7 @@ $(T2)/ladder%/results/signoff.json: setup
 	-$(PY) -m ladder.lvs --gds $(T2)/ladder$*/ladder$*_wrap.gds --netlist $(T2)/ladder$*/ladder$*_wrap.lvs.spice --top ladder$*_wrap --run-dir $(T2)/ladder$*/lvs_wrap --json $(T2)/ladder$*/results/lvs_wrap.json
 	-$(PY) -m ladder.guardring --gds $(T2)/ladder$*/ladder$*.gds --top ladder$* --json $(T2)/ladder$*/results/guardring.json
 	-$(PY) -m ladder.area --out $(T2)/ladder$* --json $(T2)/ladder$*/results/area_check.json
+	-$(PY) -m ladder.lefcheck --gds $(T2)/ladder$*/ladder$*.gds --top ladder$* --lef $(T2)/ladder$*/ladder$*.lef --json $(T2)/ladder$*/results/lef_check.json
 	$(PY) -m ladder.blocks --dir $(T2)/ladder$* --json $@
 
 # Magic R/C extraction of the chosen design's 16-tap ladder and its DC operating point against

@@ -4,9 +4,10 @@
 
 reads from <dir>/results: drc.json and drc_wrap.json (the kit's DRC of the ladder and of its
 wrapper, full deck but density, antenna included), lvs.json and lvs_wrap.json (the kit's LVS of
-both), guardring.json (ladder.guardring) and area_check.json (ladder.area). The ladder is signed
-off when every one of them is there and parses, both DRC runs have no item, both LVS runs match,
-the guard-ring check passes and the area cross-check passes. Exit 0 when signed off, 1 when not,
+both), guardring.json (ladder.guardring), area_check.json (ladder.area) and lef_check.json
+(ladder.lefcheck: the LEF covers every metal shape the GDS draws). The ladder is signed off when
+every one of them is there and parses, both DRC runs have no item, both LVS runs match, the
+guard-ring check passes, the area cross-check passes and the LEF check passes. Exit 0 when signed off, 1 when not,
 2 when an input is missing or garbled.
 """
 import argparse
@@ -14,7 +15,7 @@ import json
 import os
 import sys
 
-RESULTS = ("drc", "drc_wrap", "lvs", "lvs_wrap", "guardring", "area_check")
+RESULTS = ("drc", "drc_wrap", "lvs", "lvs_wrap", "guardring", "area_check", "lef_check")
 
 
 class BlockError(RuntimeError):
@@ -60,6 +61,10 @@ def verdict(res):
     _need("area_check", res["area_check"], "verdict")
     if res["area_check"]["verdict"] != "pass":
         reasons.append(f"area cross-check: {res['area_check']['verdict']}")
+    _need("lef_check", res["lef_check"], "ok")
+    if res["lef_check"]["ok"] is not True:
+        lc = res["lef_check"]
+        reasons.append("LEF check: " + "; ".join(lc.get("reasons") or ["not ok"]))
     return (not reasons), reasons
 
 
@@ -88,7 +93,8 @@ def main(argv=None):
     print(f"ladder {os.path.basename(a.dir.rstrip('/'))}: {'signed off' if ok else 'NOT signed off'}: "
           f"DRC {res['drc']['violations']} + {res['drc_wrap']['violations']} (wrapper) item(s), "
           f"LVS {'match' if lvs['match'] is True else 'MISMATCH'}, guard ring "
-          f"{'ok' if res['guardring']['ok'] is True else 'FAILS'}, area {area} mm2"
+          f"{'ok' if res['guardring']['ok'] is True else 'FAILS'}, LEF "
+          f"{'covers the metal' if res['lef_check']['ok'] is True else 'FAILS'}, area {area} mm2"
           + ("" if ok else "; " + "; ".join(reasons)))
     return 0 if ok else 1
 

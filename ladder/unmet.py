@@ -18,7 +18,8 @@ import sys
 import yaml
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SIGNOFF_FILES = ("drc", "drc_wrap", "lvs", "lvs_wrap", "pex", "bench", "kickback", "c2c", "accuracy", "speccheck")
+SIGNOFF_FILES = ("drc", "drc_wrap", "lvs", "lvs_wrap", "lef_check", "pex", "bench", "kickback", "c2c", "accuracy",
+                 "speccheck")
 # manifest section -> the kind printed on its items
 SECTION_KIND = {"sizes": "size", "benches": "bench", "views": "view", "cells": "cell",
                 "faults": "fault", "review": "review"}
@@ -61,7 +62,7 @@ def signoff_ok(build, taps):
             return False, f"{name}: {d.get('violations')} violations"
         if name.startswith("lvs") and d.get("match") is not True:
             return False, f"{name}: no match"
-        if name in ("pex", "bench", "kickback", "c2c", "accuracy", "speccheck") and d.get("ok") is not True:
+        if name not in ("drc", "drc_wrap", "lvs", "lvs_wrap") and d.get("ok") is not True:
             return False, f"{name}: not ok"
     return True, ""
 

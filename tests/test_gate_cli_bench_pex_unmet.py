@@ -288,12 +288,14 @@ def test_dc_figures_and_fields_kept():
 # ==== unmet: command line, sign-off results, sections ==========================================
 
 GOOD = {"drc": {"violations": 0}, "drc_wrap": {"violations": 0}, "lvs": {"match": True},
-        "lvs_wrap": {"match": True}, "pex": {"ok": True}, "bench": {"ok": True}, "kickback": {"ok": True},
-        "c2c": {"ok": True}, "accuracy": {"ok": True}, "speccheck": {"ok": True, "entries": []}}
+        "lvs_wrap": {"match": True}, "lef_check": {"ok": True}, "pex": {"ok": True}, "bench": {"ok": True},
+        "kickback": {"ok": True}, "c2c": {"ok": True}, "accuracy": {"ok": True},
+        "speccheck": {"ok": True, "entries": []}}
 BAD = {"drc": ({"violations": 1}, "drc: 1 violations"),
        "drc_wrap": ({"violations": 1}, "drc_wrap: 1 violations"),
        "lvs": ({"match": False}, "lvs: no match"),
        "lvs_wrap": ({"match": False}, "lvs_wrap: no match"),
+       "lef_check": ({"ok": False}, "lef_check: not ok"),
        "pex": ({"ok": False}, "pex: not ok"),
        "bench": ({"ok": False}, "bench: not ok"),
        "kickback": ({"ok": False}, "kickback: not ok"),
@@ -418,7 +420,8 @@ def test_signoff_one_result_missing_or_garbled_lists_the_size(tmp_path, name, ho
 
 
 @pytest.mark.parametrize("name,data", [("drc", {"violations": None}), ("drc", {}), ("drc_wrap", {"violations": "0"}),
-                                       ("lvs", {"match": "true"}), ("lvs_wrap", {}), ("pex", {"ok": 1}),
+                                       ("lvs", {"match": "true"}), ("lvs_wrap", {}), ("lef_check", {"ok": 1}),
+                                       ("pex", {"ok": 1}),
                                        ("bench", {}), ("kickback", {"ok": "true"}), ("c2c", {}),
                                        ("accuracy", {"ok": 1}), ("speccheck", {"ok": "yes"})])
 def test_signoff_result_not_plainly_clean_fails(tmp_path, name, data):

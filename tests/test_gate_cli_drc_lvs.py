@@ -300,7 +300,8 @@ def test_lvs_missing_deck_fails(tmp_path, pdk):
 # ---------------------------------------------------------------- sign-off results read downstream
 
 GOOD_RESULTS = {"drc": {"violations": 0}, "drc_wrap": {"violations": 0}, "lvs": {"match": True},
-                "lvs_wrap": {"match": True}, "pex": {"ok": True}, "bench": {"ok": True}, "kickback": {"ok": True},
+                "lvs_wrap": {"match": True}, "lef_check": {"ok": True},
+                "pex": {"ok": True}, "bench": {"ok": True}, "kickback": {"ok": True},
                 "c2c": {"ok": True}, "accuracy": {"ok": True}, "speccheck": {"ok": True}}
 
 
@@ -330,6 +331,8 @@ def test_signoff_all_good(tmp_path):
     ("kickback", {"ok": False}, "kickback: not ok"),
     ("c2c", None, "no c2c result"),
     ("pex", "[1]", "no pex result"),
+    ("lef_check", {"ok": False}, "lef_check: not ok"),
+    ("lef_check", None, "no lef_check result"),
 ])
 def test_signoff_one_bad_result_fails_naming_it(tmp_path, name, body, why):
     ok, reason = unmet.signoff_ok(results(tmp_path, **{name: body}), 16)

@@ -99,11 +99,12 @@ def test_dog_bone_only_below_a_contacted_width():
 
 # ---- the whole ladder's sign-off verdict (ladder.blocks) -----------------------------------------
 
-def _res(drc=None, drc_wrap=None, lvs=True, lvs_wrap=True, ring=True, area="pass"):
+def _res(drc=None, drc_wrap=None, lvs=True, lvs_wrap=True, ring=True, area="pass", lef=True):
     d = lambda by: dict(violations=sum((by or {}).values()), by_rule=by or {})
     m = lambda ok: dict(match=ok, reasons=[] if ok else ["x"])
     return dict(drc=d(drc), drc_wrap=d(drc_wrap), lvs=m(lvs), lvs_wrap=m(lvs_wrap),
-                guardring=dict(ok=ring, reasons=[] if ring else ["no ring"]), area_check=dict(verdict=area))
+                guardring=dict(ok=ring, reasons=[] if ring else ["no ring"]), area_check=dict(verdict=area),
+                lef_check=dict(ok=lef, reasons=[] if lef else ["Metal2: 1 drawn region(s) not covered"]))
 
 
 def test_verdict_passes_a_clean_ladder():
@@ -112,7 +113,7 @@ def test_verdict_passes_a_clean_ladder():
 
 @pytest.mark.parametrize("bad", [dict(drc={"M1.b": 1}), dict(drc={"Ant.b_Metal3": 1}),
                                  dict(drc_wrap={"M2.b": 1}), dict(lvs=False), dict(lvs_wrap=False),
-                                 dict(ring=False), dict(area="fail")])
+                                 dict(ring=False), dict(area="fail"), dict(lef=False)])
 def test_one_item_or_one_term_fails(bad):
     ok, why = blocks.verdict(_res(**bad))
     assert not ok and len(why) == 1
@@ -120,7 +121,8 @@ def test_one_item_or_one_term_fails(bad):
 
 def test_garbled_results_refused():
     for name, broken in (("drc", dict(violations=1, by_rule={})), ("drc_wrap", {}), ("lvs", {}),
-                         ("lvs_wrap", {}), ("guardring", {}), ("area_check", dict(checks=[]))):
+                         ("lvs_wrap", {}), ("guardring", {}), ("area_check", dict(checks=[])),
+                         ("lef_check", dict(reasons=[]))):
         r = _res()
         r[name] = broken
         with pytest.raises(blocks.BlockError):

@@ -22,6 +22,7 @@ def good(build, taps=16, arch="binary", binding=False):
         (r / f"{n}.json").write_text(json.dumps({"violations": 0, "by_rule": {}}))
     for n in ("lvs", "lvs_wrap"):
         (r / f"{n}.json").write_text(json.dumps({"match": True}))
+    (r / "lef_check.json").write_text(json.dumps({"ok": True, "reasons": []}))
     (r / "pex.json").write_text(json.dumps({"ok": True}))
     for n in V.BENCH_FILES:
         (r / f"{n}.json").write_text(json.dumps({"ok": True, "runs": [{"status": "ok"}, {"status": "ok"}]}))
@@ -42,7 +43,7 @@ def test_all_terms_hold_signed_off(tmp_path):
     good(tmp_path)
     ok, line = one(tmp_path)
     assert ok and line.startswith("ladder16 (binary) signed off: DRC 0 + 0 (wrapper), LVS match (ladder, wrapper), "
-                                  "extraction ok, 6/6 bench runs ok, accuracy against the reference decks ok "
+                                  "LEF covers the drawn metal, extraction ok, 6/6 bench runs ok, accuracy against the reference decks ok "
                                   "(3 pairs), stretch rows: 2 PASS")
 
 
@@ -51,6 +52,7 @@ def test_all_terms_hold_signed_off(tmp_path):
     ("drc_wrap", {"violations": 2, "by_rule": {"M1.b": 2}}, "DRC 0 + 2 (wrapper)"),
     ("lvs", {"match": False}, "LVS ladder MISMATCH, wrapper match"),
     ("lvs_wrap", {"match": False}, "LVS ladder match, wrapper MISMATCH"),
+    ("lef_check", {"ok": False, "reasons": ["Metal2: not covered"]}, "LEF check FAILED"),
     ("pex", {"ok": False}, "extraction FAILED"),
     ("bench", {"ok": False, "runs": [{"status": "ok"}, {"status": "fail"}]}, "5/6 bench runs ok"),
     ("kickback", {"ok": False, "runs": [{"status": "not run"}, {"status": "ok"}]}, "kickback: not ok"),
@@ -65,8 +67,8 @@ def test_each_term_failing_alone(tmp_path, name, body, why):
     assert not ok and "NOT signed off" in line and why in line, line
 
 
-@pytest.mark.parametrize("name", ["drc", "drc_wrap", "lvs", "lvs_wrap", "pex", "bench", "kickback", "c2c",
-                                  "accuracy", "speccheck"])
+@pytest.mark.parametrize("name", ["drc", "drc_wrap", "lvs", "lvs_wrap", "lef_check", "pex", "bench", "kickback",
+                                  "c2c", "accuracy", "speccheck"])
 def test_each_result_missing_alone(tmp_path, name):
     r = good(tmp_path)
     (r / f"{name}.json").unlink()
@@ -75,7 +77,8 @@ def test_each_result_missing_alone(tmp_path, name):
 
 
 @pytest.mark.parametrize("name,text", [("drc", "{not json"), ("lvs", json.dumps({"match": "yes"})),
-                                       ("pex", json.dumps([1])), ("bench", json.dumps({"runs": [{}]})),
+                                       ("pex", json.dumps([1])), ("lef_check", json.dumps({"ok": "yes"})),
+                                       ("bench", json.dumps({"runs": [{}]})),
                                        ("speccheck", json.dumps({"ok": True, "rows": [{"row": "dnl"}]})),
                                        ("drc_wrap", json.dumps({"violations": True}))])
 def test_garbled_result_is_an_input_error(tmp_path, name, text):
