@@ -1,5 +1,5 @@
 """LEF view, read from the ladder's own GDS (gdstk): MACRO, CLASS BLOCK, SIZE = GDS bounding box,
-one PIN per port with the shapes of its pin rectangles, and OBS over the metal layers used.
+one PIN per port with its pin rectangles, OBS (the whole box) on every metal drawn (ladder.lefcheck checks it).
 
 Each pin's DIRECTION and USE (ROLES, by the port's name; a port of no known role is refused):
   * SEL<c>_<b>: INPUT, USE SIGNAL (a digital select bit, driven from outside);
