@@ -16,7 +16,7 @@
 # section would drop its items from the list without a word).
 # Binding rows are taken from spec/ladder.yaml (binding:) and judged from the 256-tap speccheck.
 sizes:
-  - {id: size16,  what: "16-tap ladder signed off (DRC, LVS, wrapper LVS, extraction, benches)", check: signoff, taps: 16}
+  - {id: size16,  what: "16-tap ladder signed off (DRC, LVS, wrapper LVS, LEF check, extraction, benches)", check: signoff, taps: 16}
   - {id: size64,  what: "64-tap ladder signed off", check: signoff, taps: 64}
   - {id: size256, what: "256-tap ladder signed off, laid out whole", check: signoff, taps: 256}
 benches:
@@ -27,7 +27,7 @@ benches:
   - {id: tapdc256_tree2, what: "the tap DC bench of the chosen design (arch tree2) at 256 taps, every corner at 1.08 V, schematic: every channel's level at every address (the staircase, benches/tapdc_stair.spice), its second reader within 0.01 LSB (make tree2-256)", check: result, path: "build/tree2_bench/ladder256/results/bench.json", record: "reports/tapdc256.json"}
 views:
   - {id: sizing,   what: "sizing as code (ladder/sizing_rules.py; reports/sizing.md)", check: file, path: ladder/sizing_rules.py}
-  - {id: tree2_ladder16,  what: "the chosen design (arch tree2) laid out whole at 16 taps and signed off: DRC of the ladder and its wrapper (full deck but density), LVS of both without internal labels, guard ring, area cross-check (make tree2-signoff)", check: result, path: "build/tree2/ladder16/results/signoff.json"}
+  - {id: tree2_ladder16,  what: "the chosen design (arch tree2) laid out whole at 16 taps and signed off: DRC of the ladder and its wrapper (full deck but density), LVS of both without internal labels, guard ring, area cross-check, LEF check (make tree2-signoff)", check: result, path: "build/tree2/ladder16/results/signoff.json"}
   - {id: tree2_ladder64,  what: "the chosen design laid out whole at 64 taps and signed off", check: result, path: "build/tree2/ladder64/results/signoff.json"}
   - {id: tree2_ladder256, what: "the chosen design laid out whole at 256 taps and signed off", check: result, path: "build/tree2/ladder256/results/signoff.json"}
   - {id: tree2_pex16,     what: "the chosen design's 16-tap ladder extracted (Magic R and C) with its DC operating point within 5 mV / 2 % of the schematic's (make tree2-pex16); on 2026-12-18 the ladder current came out 31 % under the schematic's: the folded segments' head contacts and straps, which the schematic's three parallel fingers do not hold (README)", check: result, path: "build/tree2/ladder16/results/pex.json"}
@@ -56,6 +56,8 @@ faults:
   # (the project's own guard-ring rule check, ladder/guardring.py, tests/test_guardring.py)
   - {id: recovery_tap_switch_half, what: "the tap-switch width halved fails the recovery row at ss, 1.08 V", check: fault}
   - {id: guard_ring_removed, what: "a guard ring removed fails a layout rule check that the project writes", check: fault}
+  # the LEF's OBS on the first metal layer only (shared/cases/c-lefobs, tests/test_lefcheck.py)
+  - {id: lef_obs_first_metal_only, what: "the LEF's OBS on the first metal layer only fails the LEF check (ladder.lefcheck) at 16 taps, binary and tree2", check: fault}
   # the fixed list of faults on the chosen design's whole ladder (tests/test_tree2_ladder_faults.py)
   - {id: t2_lvs_wl_past_tol_256, what: "LVS of the whole tree2 ladder at 256 taps fails on one device's size just past the tolerance (rppd L of RS100, level-1 nmos W of MTN1_2_100; factor 1 + 1.5e-6) and still matches just inside (1 + 0.5e-6)", check: fault}
   - {id: t2_lvs_port_swap_256,   what: "LVS of ladder256_wrap (tree2) fails on two ports swapped in the ladder's .SUBCKT line (VREFP/VREFN, OUT0/OUT1, SEL2_3/VDD; caught by position); the clean wrapper matches", check: fault}
