@@ -14,7 +14,7 @@ BENCH_ARGS ?=
 .PHONY: all setup compile drc lvs pex bench bench-schematic bench-reference accuracy kickback-full speccheck \
 	check unmet test clean sizing sizing-check tree2-256 tree2-256-mc guardring area-check lef-check tree2-signoff \
 	tree2-pex16 gradient picture datasheet lef-openroad accuracy-64 accuracy-256 stair-hold sample256 \
-	bench-speed
+	bench-speed string-drawn
 .DEFAULT_GOAL := all
 
 # --output-sync=line: each step's lines appear as they are printed (the benches print one line as
@@ -192,8 +192,25 @@ $(T2)/ladder%/results/signoff.json: setup
 # Magic R/C extraction of the chosen design's 16-tap ladder and its DC operating point against
 # the schematic's (ladder.pex; the 256-tap extraction and the benches on it are the next issue's).
 # Its result is read by the unmet list (tree2_pex16), not by the sign-off.
+# Then the sizing report's "as drawn" string (reports/sizing.json as_drawn.16) is held to that
+# extraction at tt/ss/ff within 3 % (ladder.string_drawn check; a miss fails the target).
 tree2-pex16: $(T2)/ladder16/results/signoff.json
 	-$(PY) -m ladder.pex --out $(T2)/ladder16 --top ladder16
+	$(PY) -m ladder.string_drawn check --dir $(T2)/ladder16 --sizing reports/sizing.json \
+	  --json $(T2)/ladder16/results/string_drawn.json
+
+# The string as drawn (ladder.string_drawn measure): Magic's extraction of the chosen design's
+# drawn ladder at 64 and 256 taps (about 1 and 10 minutes), the string's resistance in each against
+# the schematic's at tt/ss/ff, and the fit of its wiring, tests/cases/string_as_drawn.json, which
+# the sizing report's "as drawn" figures read (then `make sizing`). The 16-tap ladder stays out of
+# the fit: CI holds the report to its extraction.
+SD := build/string_drawn
+string-drawn: setup
+	for t in 64 256; do $(PY) -m ladder compile --taps $$t --arch tree2 --out $(SD)/ladder$$t && \
+	  $(PY) -m ladder.pex --out $(SD)/ladder$$t --top ladder$$t --no-compare || exit 1; done
+	$(PY) -m ladder.string_drawn measure --dir $(SD)/ladder64 --dir $(SD)/ladder256 \
+	  --json tests/cases/string_as_drawn.json \
+	  --made-by "make string-drawn on $$(date -u +%F) (ladder compile --arch tree2, ladder.pex --no-compare at 64 and 256 taps, ladder.string_drawn measure)"
 
 # A picture of the 256-tap layout of the chosen design (not committed: regenerate it here)
 picture: $(T2)/ladder256/results/signoff.json

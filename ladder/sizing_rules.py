@@ -7,11 +7,16 @@ project measured it:
     gate capacitance; rppd resistance and capacitance over a grid of W x L;
   * tests/cases/leaf_footprints.json: ladder/footprints.py, the leaves as drawn (kit PCells under
     klayout -zz) and the tiler's spacings;
-  * spec/ladder.yaml: corners, supplies, the kickback benches' timing, load and event lists.
+  * spec/ladder.yaml: corners, supplies, the kickback benches' timing, load and event lists;
+  * tests/cases/string_as_drawn.json: ladder/string_drawn.py (make string-drawn), the string's
+    resistance in Magic's extraction of the drawn ladders against the schematic's, fitted as the
+    wiring a segment and the ends add; read only for the "as drawn" figures, never by the rule.
 
 The parts of the model (each a function below):
-  string     segment R(W, L, corner) + the contact term as drawn, ladder current, tap voltages,
-             the Thevenin resistance of every tap and the tap capacitance;
+  string     segment R(W, L, corner) (+ the contact term of a lone finger, for the mismatch's body
+             share), ladder current, tap voltages, the Thevenin resistance of every tap and the
+             tap capacitance; as drawn (wiring=), the string with the measured wiring of the
+             drawn ladder: each segment r_seg_wiring more and the ends r_ends more;
   switch     transmission-gate Ron(v, wn, wp, corner, supply) from the single devices in parallel;
   tree       for a form (binary, tree2 = two-level sqrt(N) x sqrt(N), tree4 = 4-ary) the path from
              a tap to OUTc: its switches and the capacitance of every node on it;
@@ -37,6 +42,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "spec" / "ladder.yaml"
 CHAR = ROOT / "tests" / "cases" / "switch_char.json"
 FOOT = ROOT / "tests" / "cases" / "leaf_footprints.json"
+WIRING = ROOT / "tests" / "cases" / "string_as_drawn.json"
+AS_DRAWN_TAPS = (16, 64, 256)
 CORNERS = ("tt", "ss", "ff")
 NCH = 4
 
@@ -46,9 +53,12 @@ RPPD_SMM_RSH = 0.015
 RPPD_SMM_W = 0.01
 RPPD_SMM_L = 0.01
 RPPD_DW = 0.012                 # um, effective width gain (kit-facts fit)
-# contact term as drawn: Magic's extraction tech (ihp-sg13g2-extract.tech, `contact pc 15000`
-# mOhm a poly contact) in place of the rqrc = 4.5 ohm*um a head the kit model takes off an
-# extracted (postsim) device (ladder.measure): per head 15/n_cont - 4.5/W
+# contact term of a lone finger: Magic's extraction tech (ihp-sg13g2-extract.tech, `contact pc
+# 15000` mOhm a poly contact) in place of the rqrc = 4.5 ohm*um a head the kit model takes off an
+# extracted (postsim) device (ladder.measure): per head 15/n_cont - 4.5/W. It is only the
+# contacts of one finger standing alone (a probe of 2026-12-18 extracted one so); the folded
+# segments of the drawn ladder add far more (their shared heads, straps and vias: the measured
+# wiring of tests/cases/string_as_drawn.json, below)
 R_POLY_CONTACT = 15.0
 RQRC_OHM_UM = 4.5
 CNT, CNT_SP, CNT_ENC = 0.16, 0.18, 0.07      # contact size, space, poly enclosure (geom)
@@ -173,13 +183,14 @@ def n_contacts(w):
 
 
 def r_contact_extra(w):
-    """Series resistance a segment gains as drawn over its schematic model: two heads, each
-    Magic's 15 ohm a contact over the row, less the kit model's rqrc 4.5 ohm*um / W a head."""
+    """Series resistance a lone finger gains in extraction over its schematic model: two heads,
+    each Magic's 15 ohm a contact over the row, less the kit model's rqrc 4.5 ohm*um / W a head.
+    Not the drawn segment (see string(wiring=))."""
     return 2.0 * (R_POLY_CONTACT / n_contacts(w) - RQRC_OHM_UM / w)
 
 
 def r_segment(ch, c, corner, drawn=False):
-    """One segment: rppd_m fingers of W x L in parallel (+ the contact term as drawn)."""
+    """One segment: rppd_m fingers of W x L in parallel (+ a lone finger's contact term)."""
     r = ch.rppd(corner, c.rppd_w, c.rppd_l)
     return (r + (r_contact_extra(c.rppd_w) if drawn else 0.0)) / c.rppd_m
 
@@ -189,15 +200,39 @@ def tap_voltages(c):
     return c.span[0] + (c.span[1] - c.span[0]) * np.arange(n) / (n - 1)
 
 
-def string(ch, c, corner, drawn=False):
-    """Segment R, ladder current (A), tap voltages, Thevenin R of every tap."""
+def string(ch, c, corner, drawn=False, wiring=None):
+    """Segment R, ladder current (A), tap voltages, Thevenin R of every tap. wiring (the string
+    as drawn, load_wiring()): every segment r_seg_wiring_ohm more and r_ends_ohm more in all at
+    the ends (half at each), both measured on the drawn ladder's extraction; on the schematic's
+    segment (a lone finger's contact term is part of the measured wiring, so not with drawn)."""
     n = c.taps
     rs = r_segment(ch, c, corner, drawn)
-    total = rs * (n - 1)
+    r_end = 0.0
+    if wiring is not None:
+        if drawn:
+            raise SizingError("string(): the measured wiring already holds the contact term")
+        rs += wiring["r_seg_wiring_ohm"]
+        r_end = 0.5 * wiring["r_ends_ohm"]
+    total = rs * (n - 1) + 2 * r_end
     i_a = (c.span[1] - c.span[0]) / total
     k = np.arange(n)
-    rth = rs * k * (n - 1 - k) / (n - 1)
-    return dict(r_seg=rs, r_total=total, i_a=i_a, v=tap_voltages(c), r_th=rth)
+    if wiring is None:
+        rth = rs * k * (n - 1 - k) / (n - 1)
+        v = tap_voltages(c)
+    else:
+        below = r_end + rs * k             # from VREFN to tap k
+        rth = below * (total - below) / total
+        v = c.span[0] + i_a * below
+    return dict(r_seg=rs, r_end=r_end, r_total=total, i_a=i_a, v=v, r_th=rth)
+
+
+def load_wiring(path=WIRING):
+    """The drawn string's wiring (tests/cases/string_as_drawn.json, make string-drawn)."""
+    from .string_drawn import DrawnError, load_wiring as _load
+    try:
+        return _load(path)
+    except DrawnError as e:
+        raise SizingError(str(e)) from None
 
 
 # ---- switches and trees ----------------------------------------------------------------------
@@ -453,13 +488,15 @@ def prior_tap(form, taps, k_new, k_old, level):
     return (k_new // span) * span + (k_old % span)
 
 
-def run_events(ch, c, spec, bench, form_events, corner, supply, drawn=False, thresholds=None):
+def run_events(ch, c, spec, bench, form_events, corner, supply, drawn=False, thresholds=None, wiring=None):
     """The kickback bench (bench 'kickback' or 'c2c', events 'short' or 'full') on the model.
-    Returns dict(t, cs (4, n), taps_w (N-2, n), vdc, evs, samples) in the bench's own terms."""
+    Returns dict(t, cs (4, n), taps_w (N-2, n), vdc, evs, samples) in the bench's own terms.
+    wiring: the string as drawn (string()); its end resistance lies between each end tap and its
+    reference port; a path to an end tap starts from that tap's DC level."""
     tm = kickback.timing(spec)
     evs = kickback.events(spec, bench, form_events, c.taps)
     th = thresholds or region_thresholds(ch)
-    st = string(ch, c, corner, drawn)
+    st = string(ch, c, corner, drawn, wiring)
     vdc = st["v"]
     span = c.span[1] - c.span[0]
     keep = kept_taps(c, evs)
@@ -476,12 +513,13 @@ def run_events(ch, c, spec, bench, form_events, corner, supply, drawn=False, thr
     for j in range(len(keep) - 1):
         a, bk = keep[j], keep[j + 1]
         g = 1.0 / (st["r_seg"] * (bk - a))
+        g_end = 1.0 / (st["r_seg"] * (bk - a) + st["r_end"])
         if a in tid and bk in tid:
             net.edges.append((tid[a], tid[bk], g))
         elif a in tid:
-            net.srcs.append((tid[a], c.span[1], g))
+            net.srcs.append((tid[a], c.span[1], g_end))
         elif bk in tid:
-            net.srcs.append((tid[bk], c.span[0], g))
+            net.srcs.append((tid[bk], c.span[0], g_end))
     # channel nodes: the path nodes (level 1..L, the last = OUTc) and the capacitor
     fan = radix_levels(c.form, c.taps)
     L = len(fan)
@@ -814,17 +852,17 @@ def area(c, foot, thresholds):
 # ---- the six rows of a candidate -------------------------------------------------------------
 
 def predict(ch, c, spec, foot, corners=CORNERS, supply=1.08, thresholds=None, drawn=False,
-            events="short", mismatch=True):
+            events="short", mismatch=True, wiring=None):
     th = thresholds or region_thresholds(ch)
     out = {"cand": c.label(), "corners": {}}
     a = area(c, foot, th)
     out["area_mm2"] = a["total"] * 1e-6
     out["area_parts_um2"] = a
     for corner in corners:
-        st = string(ch, c, corner, drawn)
-        kb = run_events(ch, c, spec, "kickback", events, corner, supply, drawn, th)
+        st = string(ch, c, corner, drawn, wiring)
+        kb = run_events(ch, c, spec, "kickback", events, corner, supply, drawn, th, wiring)
         rec, recs = recovery_figure(kb, spec)
-        cc = run_events(ch, c, spec, "c2c", events, corner, supply, drawn, th)
+        cc = run_events(ch, c, spec, "c2c", events, corner, supply, drawn, th, wiring)
         c2 = c2c_figure(cc)
         out["corners"][corner] = dict(current_ua=st["i_a"] * 1e6, r_seg=st["r_seg"],
                                       r_th_max=float(st["r_th"].max()), recovery=rec,
@@ -1035,7 +1073,61 @@ def table_rows(entries, chosen):
     return out
 
 
-def report(entries, chosen, th, ch, spec, foot, extra_1v32=None, check=None):
+def as_drawn(ch, cand, spec, foot, th, wiring):
+    """The chosen design's string as drawn at each size of AS_DRAWN_TAPS and corner (string(...,
+    wiring=)): {taps: {corner: {r_string_ohm, current_ua, r_th_max_ohm}}}; at the largest size
+    also the model's recovery and c2c with that string (the switch paths as the schematic's)."""
+    out = {"wiring": dict(wiring), "contact_term_ohm": r_contact_extra(cand["rppd_w"]) / cand["rppd_m"]}
+    for n in AS_DRAWN_TAPS:
+        c = Cand(**{**cand, "notes": [], "taps": n})
+        out[str(n)] = {}
+        for k in CORNERS:
+            st = string(ch, c, k, wiring=wiring)
+            sch = string(ch, c, k)
+            out[str(n)][k] = dict(r_string_ohm=st["r_total"], current_ua=st["i_a"] * 1e6,
+                                  r_th_max_ohm=float(st["r_th"].max()), schematic_ohm=sch["r_total"],
+                                  schematic_current_ua=sch["i_a"] * 1e6)
+    n = max(AS_DRAWN_TAPS)
+    p = predict(ch, Cand(**{**cand, "notes": [], "taps": n}), spec, foot, thresholds=th, mismatch=False,
+                wiring=wiring)
+    for k, q in p["corners"].items():
+        out[str(n)][k].update(recovery=q["recovery"], c2c_lsb=q["c2c_lsb"])
+    return out
+
+
+def as_drawn_lines(fig):
+    """The report's "As drawn" section from as_drawn()."""
+    if not fig:
+        return []
+    w = fig["wiring"]
+    n = max(AS_DRAWN_TAPS)
+    L = ["", "### As drawn: the string with its wiring as Magic extracts it", "",
+         f"The drawn ladder's string is not the schematic's: each segment's three fingers share heads (a, b, a, b), so "
+         f"two thirds of the segment current leave a head through its contacts into the Metal1/Metal2 straps and come back "
+         f"through another head's contacts, and the straps, vias, turnarounds and rails add their own resistance. Measured "
+         f"on Magic's extraction of the drawn ladders (tests/cases/string_as_drawn.json, `{w['made_by']}`; "
+         f"ladder/string_drawn.py) and fitted as R_drawn = R_schematic + (N - 1) x {w['r_seg_wiring_ohm']:.3f} ohm + "
+         f"{w['r_ends_ohm']:.2f} ohm (neither follows the rppd corners). A lone finger's contacts alone (Magic's 15 ohm a "
+         f"poly contact against the kit model's 4.5 ohm*um a head) would add only {fig['contact_term_ohm'] * 1e3:.1f} mohm "
+         f"to a segment, {w['r_seg_wiring_ohm'] / fig['contact_term_ohm']:.0f} times less than the drawn segment's wiring: "
+         f"this report's earlier \"as drawn\" figure took that term alone and was wrong.", "",
+         "| taps | corner | R string schematic (ohm) | R string as drawn (ohm) | drawn / schematic | current as drawn (uA) | R_th max as drawn (ohm) |",
+         "|---|---|---|---|---|---|---|"]
+    for t in AS_DRAWN_TAPS:
+        for k in CORNERS:
+            q = fig[str(t)][k]
+            L.append(f"| {t} | {k} | {q['schematic_ohm']:.2f} | {q['r_string_ohm']:.2f} | "
+                     f"{q['r_string_ohm'] / q['schematic_ohm']:.3f} | {q['current_ua']:.1f} | {q['r_th_max_ohm']:.1f} |")
+    L += ["", f"The model with the drawn string at {n} taps (the switch paths, decoders and tap lines as the schematic's: "
+              f"the wiring of the paths is not in it): recovery " + " / ".join(
+              f"{_rec(fig[str(n)][k])}" for k in CORNERS) + " ns and c2c " + " / ".join(
+              f"{fig[str(n)][k]['c2c_lsb']:.3g}" for k in CORNERS) + " LSB at tt / ss / ff. CI holds the 16-tap "
+              "figures to the extraction of the 16-tap ladder it draws (`make tree2-pex16`, ladder.string_drawn check, "
+              "within 3 % at every corner)."]
+    return L
+
+
+def report(entries, chosen, th, ch, spec, foot, extra_1v32=None, check=None, drawn_figs=None):
     lim = limits(spec)
     L = ["# Sizing: the candidates, the rule and the choice", "",
          f"Made by `{MADE_BY}`, from the switch and rppd table `{ch.t['made_by']}` "
@@ -1071,12 +1163,7 @@ def report(entries, chosen, th, ch, spec, foot, extra_1v32=None, check=None):
             q = p["corners"][k]
             L.append(f"| {k} | {q['current_ua']:.1f} | {q['r_seg']:.3f} | {q['r_th_max']:.1f} | {q['tdec_ns']:.3f} | "
                      f"{_rec(q)} | {q['c2c_lsb']:.3g} |")
-        cc = Cand(**{**c, "notes": []})
-        dr = [string(ch, cc, k, drawn=True) for k in CORNERS]
-        L += ["", f"As drawn (the contact term: Magic's 15 ohm a poly contact over the {n_contacts(cc.rppd_w)} of a head's row, "
-              f"in place of the model's 4.5 ohm*um / W a head): {r_contact_extra(cc.rppd_w) / cc.rppd_m * 1e3:.1f} mohm more a "
-              f"segment, i.e. current " + " / ".join(f"{x['i_a'] * 1e6:.1f}" for x in dr) + " uA and R_th max " +
-              " / ".join(f"{x['r_th'].max():.1f}" for x in dr) + " ohm at tt / ss / ff."]
+        L += as_drawn_lines(drawn_figs)
         L += ["", f"Mismatch: sigma(dR/R) of a segment {m['sigma_seg'] * 100:.3f} %, sigma of INL at mid-string "
               f"{m['sigma_inl_mid']:.4f} LSB, sigma of DNL {m['sigma_dnl']:.4f} LSB; expected worst |INL| of 40 / 500 samples "
               f"{m['inl_worst_40']:.4f} / {m['inl_worst_500']:.4f} LSB, |DNL| {m['dnl_worst_40']:.4f} / {m['dnl_worst_500']:.4f} LSB.",
@@ -1183,7 +1270,8 @@ def main(argv=None):
     if a.check and Path(a.check).is_file():
         from . import sizing_check
         chk = sizing_check.report_lines(json.loads(Path(a.check).read_text()))
-    text = report(entries, chosen, th, ch, spec, foot, x132, chk)
+    drawn_figs = as_drawn(ch, chosen["cand"], spec, foot, th, load_wiring()) if chosen else None
+    text = report(entries, chosen, th, ch, spec, foot, x132, chk, drawn_figs)
     if a.report:
         Path(a.report).write_text(text)
     if a.json:
@@ -1193,7 +1281,10 @@ def main(argv=None):
                 p = dict(p, corners={k: {x: y for x, y in q.items() if x != "events"} for k, q in p["corners"].items()})
             return dict(e, pred=p)
         Path(a.json).write_text(json.dumps(dict(made_by=MADE_BY, thresholds=list(th), chosen=chosen and chosen["cand"],
-                                                entries=[slim(e) for e in entries], at_1v32=x132 and slim({"pred": x132})["pred"]),
+                                                entries=[slim(e) for e in entries], at_1v32=x132 and slim({"pred": x132})["pred"],
+                                                as_drawn=drawn_figs and {k: ({c: {x: y for x, y in q.items() if x != "events"}
+                                                                                 for c, q in v.items()} if k.isdigit() else v)
+                                                                          for k, v in drawn_figs.items()}),
                                            indent=1, default=float))
     if a.write_sizing:
         if not chosen:

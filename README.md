@@ -312,12 +312,29 @@ of the string current leaves a head through its contacts into the strap and come
 another head's contacts (Magic gives a head about 2.26 ohm, close to the kit's 35 ohm*um / W
 head term), once more in every segment. With the first straps (0.8 um of Metal2, two Via1 a
 head) the current came out 50 % under; straps over each half of the body with a Via1 every
-0.41 um brought it to 31 %. The rest is the contacts the folding makes the current cross: the
-segment as drawn is about 1.5 times the resistor the sizing code chose (segment 4.55 ohm), which
+0.41 um brought it to 31 %. The rest is the contacts and vias the folding makes the current
+cross: measured on the extractions at 64 and 256 taps, each segment as drawn is its 4.55 ohm
+plus 1.81 ohm of wiring (1.40 times at 256 taps, tt; "Sizing" above, `make string-drawn`), which
 raises the string's Thevenin resistance and with it the recovery the rows measure. The sizing
-code's segment model must take the drawn segment (or the segment be drawn another way) before
-the 256-tap rows are judged on the extracted netlist; that is the next issue's (the 256-tap
-sign-off after extraction), and tree2_pex16 stays on the unmet list until then.
+report's "as drawn" figures now take that string, and CI holds them to this 16-tap extraction
+(`ladder.string_drawn check`, 3 %); tree2_pex16 stays on the unmet list (its DC check against
+the schematic fails, as it must while the schematic does not hold the wiring).
+
+What the extraction shows at 256 taps (outside CI; nominal models, no seed): `make
+string-drawn` (2026-12-18) extracted the drawn 256-tap ladder (`ladder.pex --no-compare`, Magic
+71 s; the string's six ops at tt/ss/ff took 474 s): the string current is 0.71 / 0.73 / 0.70 of
+the schematic's at tt / ss / ff (above). The independent check of issue 25 (its own Magic
+extraction of `python -m ladder compile --taps 256 --arch tree2`, `extresist` tolerance 10, rppd
+`postsim=1`, the specification's kickback and c2c events at ss, 1.08 V) found the binding rows
+missed on the extracted netlist: channel 1's capacitor still 1.79 LSB from tap 127 and channel
+0's 0.76 LSB from tap 128 at the end of their windows (recovery > 11.76 ns against the 8 ns row;
+the schematic's 6.27 ns), c2c 2.75 LSB at tap 128 (row 0.1 LSB; schematic 0.0150), the DC path
+from OUT1 to tap 127 1837 ohm (schematic 1395 ohm). So the path wiring (tap lines, buses, the
+OUT lines across the array), not the string alone, takes the recovery past the window: the
+string's wiring alone moves the model's ss recovery only from 5.96 to 7.34 ns. The chosen
+design as drawn does not meet the recovery and c2c rows after extraction; the binding rows stay
+on the unmet list (CI runs no 256-tap extraction), and a design that meets them after extraction
+is not made here.
 
 The second segment order (interleaved) exists as positions only (gradient bench below), not
 drawn: its turnarounds join columns far apart, each a plate as long as the array is wide.
@@ -480,7 +497,8 @@ at tt and ss are the staircase's settling residue (at most the 7.8 uV budget, i.
 level and 0.02 LSB a step), not the ladder. Each staircase took 556 / 596 / 585 s with five
 ngspice runs at a time on 8 cores (the benchmark below has one-core times).
 
-Not run at 256 taps: the extracted netlist (the next issue's), the 1.32 V supply, and the
+Not run at 256 taps in CI: the extracted netlist (run once outside CI, "What the extraction
+shows" below), the 1.32 V supply, and the
 500-sample Monte Carlo. The 40-sample Monte Carlo at tt, 1.08 V
 (spec `monte_carlo.mc40`, seeds 20261217..20261256), made on 2026-12-17 outside CI with the reference
 decks (a record: the unmet list keeps the CI Monte Carlo at 256 taps, `mc40_ci`, until CI runs it): the DC op of the string in all 40 samples
@@ -517,9 +535,27 @@ NAND inputs: the inverter is now sized by the rule and counted; (3) the remainin
 are carried as an allowance of 1.06 on the predicted recovery in the rule. The first choice the
 code made (strings of 16 um fingers, then 2 x 20 um) came out at 7.89 and 6.58 ns at ss in
 ngspice; with the fixes and the allowance it moved to 3 x 14.65 um, which measured 6.27 ns.
-The contact and via resistance of each segment as drawn (Magic's 15 ohm a poly contact over a
-head's 43 contacts, against the 4.5 ohm*um a head the kit model keeps) adds 28 mOhm to a 4.5 ohm
-segment (0.6 %); it is in the model's "as drawn" figures, not in the schematic comparison.
+The string as drawn is not the schematic's string. Magic's extraction of the drawn ladder (the
+kit's magicrc, flattened, `extract all`, `extresist`, `ext2spice` with `extresist on`, rppd with
+`postsim=1`; one op at 1.08 V, the span 0..0.2 V, every select at 0 V) gives the string 1.40 /
+1.38 / 1.43 times the schematic's resistance at 256 taps (tt / ss / ff: 1627 / 1704 / 1550 against
+1160 / 1235 / 1084 ohm, so 122.9 / 117.4 / 129.0 uA against 172.4 / 161.9 / 184.4 uA) and 1.42 /
+1.39 / 1.44 times at 64 taps (`make string-drawn`, 2026-12-18, `tests/cases/string_as_drawn.json`).
+The difference does not follow the rppd corners: each segment carries 1.811 ohm of wiring on its
+4.55 ohm (the shared heads' contacts, 15 ohm each, and the Via1 from a head's Metal1 to its
+strap, 9 ohm each in the kit's extraction rules: four of them in parallel, 2.26 ohm, join a
+head to its strap), and the rails and turnarounds 5.17 ohm in all. `reports/sizing.md` ("As
+drawn") prints the model's string with that wiring at 16, 64 and 256 taps; CI holds its 16-tap
+figures, which the fit did not use, to the 16-tap extraction it makes (`make tree2-pex16`,
+`ladder.string_drawn check`: every corner within 3 %; 100.6 / 105.0 / 96.1 ohm against the
+extraction's 99.2 / 103.7 / 94.6 ohm, +1.4 / +1.3 / +1.6 %). Before this, the report's "as drawn"
+figure took only a lone finger's contacts (Magic's 15 ohm a contact over a head's 43 against the
+4.5 ohm*um a head the kit model keeps: 28 mOhm a segment, 0.6 %); that was 65 times too small.
+The sizing rule still chooses on the schematic's string: with the drawn string the model's
+recovery at 256 taps is 6.85 / 7.34 / 6.42 ns (schematic string: 5.47 / 5.96 / 5.04 ns) and c2c
+0.039 / 0.061 / 0.024 LSB, and 7.34 ns times the rule's allowance 1.06 is 7.78 ns, past the
+rule's 0.8 x 8 ns at ss. That model still holds the switch paths, tap lines and buses as the
+schematic's; the extracted ladder's own rows are below ("What the extraction shows").
 
 Planted fault (`tests/patches/recovery_tap_switch_half.patch`, `tests/test_faults.py`): both tree
 levels' switches at half width; the copy's 256-tap kickback bench at ss, 1.08 V recovers in 10.81 ns
@@ -529,7 +565,10 @@ Placeholders (constants written into the code, not computed): the binary design'
 signed-off 16-tap layout); in the rule, the shares of the limits (0.8 recovery at ss, 0.8 c2c,
 0.5 INL/DNL from the issue; 0.9 area, this project's room for the layout), the switching
 resistance factor 2 of the decoder delay, the 4 um cap on decoder widths and the allowance 1.06.
-The layout of the chosen design is the next issue's; the unmet list says it is not built.
+The chosen design is laid out whole ("The chosen design's layout"): CI signs off its layout at
+16, 64 and 256 taps (DRC, LVS, guard ring, area and LEF checks) and the unmet list counts
+`tree2_ladder16/64/256` built; its extraction at 16 taps fails the DC check by the string's
+wiring (`tree2_pex16` stays on the list), and its rows after extraction are not met (below).
 
 ## 256 taps: the binary design of the kickback issue (before the sizing)
 

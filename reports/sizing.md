@@ -57,7 +57,23 @@ near VSS 0.2 V 0.00..0.20 V, tree2, switch 2 um (n/p by region), rppd 14.65x0.5 
 | ss | 161.9 | 4.844 | 308.8 | 0.210 | 5.96 | 0.0105 |
 | ff | 184.4 | 4.253 | 271.1 | 0.158 | 5.04 | 0.00228 |
 
-As drawn (the contact term: Magic's 15 ohm a poly contact over the 43 of a head's row, in place of the model's 4.5 ohm*um / W a head): 27.8 mohm more a segment, i.e. current 171.4 / 161.0 / 183.2 uA and R_th max 291.7 / 310.6 / 272.9 ohm at tt / ss / ff.
+### As drawn: the string with its wiring as Magic extracts it
+
+The drawn ladder's string is not the schematic's: each segment's three fingers share heads (a, b, a, b), so two thirds of the segment current leave a head through its contacts into the Metal1/Metal2 straps and come back through another head's contacts, and the straps, vias, turnarounds and rails add their own resistance. Measured on Magic's extraction of the drawn ladders (tests/cases/string_as_drawn.json, `make string-drawn on 2026-12-18 (ladder compile --arch tree2, ladder.pex --no-compare at 64 and 256 taps, ladder.string_drawn measure)`; ladder/string_drawn.py) and fitted as R_drawn = R_schematic + (N - 1) x 1.811 ohm + 5.17 ohm (neither follows the rppd corners). A lone finger's contacts alone (Magic's 15 ohm a poly contact against the kit model's 4.5 ohm*um a head) would add only 27.8 mohm to a segment, 65 times less than the drawn segment's wiring: this report's earlier "as drawn" figure took that term alone and was wrong.
+
+| taps | corner | R string schematic (ohm) | R string as drawn (ohm) | drawn / schematic | current as drawn (uA) | R_th max as drawn (ohm) |
+|---|---|---|---|---|---|---|
+| 16 | tt | 68.22 | 100.56 | 1.474 | 1988.9 | 25.0 |
+| 16 | ss | 72.66 | 104.99 | 1.445 | 1904.9 | 26.1 |
+| 16 | ff | 63.79 | 96.13 | 1.507 | 2080.6 | 23.9 |
+| 64 | tt | 286.54 | 405.81 | 1.416 | 492.8 | 101.4 |
+| 64 | ss | 305.16 | 424.43 | 1.391 | 471.2 | 106.1 |
+| 64 | ff | 267.92 | 387.19 | 1.445 | 516.5 | 96.8 |
+| 256 | tt | 1159.79 | 1626.81 | 1.403 | 122.9 | 406.7 |
+| 256 | ss | 1235.16 | 1702.18 | 1.378 | 117.5 | 425.5 |
+| 256 | ff | 1084.43 | 1551.45 | 1.431 | 128.9 | 387.9 |
+
+The model with the drawn string at 256 taps (the switch paths, decoders and tap lines as the schematic's: the wiring of the paths is not in it): recovery 6.85 / 7.34 / 6.42 ns and c2c 0.0387 / 0.0613 / 0.0244 LSB at tt / ss / ff. CI holds the 16-tap figures to the extraction of the 16-tap ladder it draws (`make tree2-pex16`, ladder.string_drawn check, within 3 % at every corner).
 
 Mismatch: sigma(dR/R) of a segment 0.286 %, sigma of INL at mid-string 0.0229 LSB, sigma of DNL 0.0029 LSB; expected worst |INL| of 40 / 500 samples 0.0699 / 0.0862 LSB, |DNL| 0.0115 / 0.0131 LSB.
 Area 0.0438 mm2 (folded tap cells 27.99 x 3.96 um; array 30078 um2, decoder strip 4726, foot channel 6779, ring 1186).
@@ -89,7 +105,7 @@ INV_L = 0.13
 
 ## Model against ngspice
 
-Made by `make sizing-check  (.venv/bin/python -m ladder.sizing_check --taps 64 --out build/sizing_check/ladder64 --json build/sizing_check/ladder64/check.json --jobs 3)` (272 s).
+Made by `make sizing-check  (.venv/bin/python -m ladder.sizing_check --taps 64 --out build/sizing_check/ladder64 --json build/sizing_check/ladder64/check.json --jobs 8)` (567 s).
 
 | design | quantity | corner | tap | model | ngspice | model / ngspice | tolerance | ok |
 |---|---|---|---|---|---|---|---|---|
