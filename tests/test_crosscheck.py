@@ -213,11 +213,14 @@ def test_bench_fails_without_ngspice(tmp_path):
     # the three benches (the default), each with its own FAILED line and result file
     failed = [ln for ln in p.stderr.splitlines() if ln.startswith("FAILED (")]
     assert [ln.split(":")[0] for ln in failed] == ["FAILED (tapdc)", "FAILED (kickback)", "FAILED (c2c)"]
+    # every corner and supply of the schematic and the spec's CI Monte Carlo samples
+    n = len(SPEC["corners"]) * len(SPEC["supplies_v"]) + SPEC["monte_carlo"]["ci"]["samples"]
+    assert n == 3 * 2 + 40
     for bench, fname, ln in zip(("tapdc", "kickback", "c2c"), ("bench.json", "kickback.json", "c2c.json"), failed):
-        assert ln.startswith(f"FAILED ({bench}): 10 run(s)") and ln.endswith("; Monte Carlo check failed"), ln
+        assert ln.startswith(f"FAILED ({bench}): {n} run(s)") and ln.endswith("; Monte Carlo check failed"), ln
         b = json.load(open(out / "results" / fname))
         assert b["bench"] == bench
-        assert b["ok"] is False and len(b["failed"]) == len(b["runs"]) == 10
+        assert b["ok"] is False and len(b["failed"]) == len(b["runs"]) == n
         assert all(r["name"].startswith(f"{bench}_") for r in b["runs"])
         # every run failed for the reason it had: no ngspice, never a figure
         assert {r["status"] for r in b["runs"]} == {"fail"}
