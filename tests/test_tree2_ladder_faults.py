@@ -29,6 +29,7 @@ runs to the terminal even under -q.
 import concurrent.futures
 import json
 import os
+import re
 import subprocess
 import sys
 import time
@@ -599,7 +600,9 @@ def test_t2_dnl_segment_2x(ladders, tmp_path, capsys):
         return r2 / ((nseg - 1) * r1 + r2) * nseg - 1
     per_run = {r["name"]: (round(r["figures"]["dnl_lsb"], 5), round(formula(r["res_section"], r["temp_c"]), 5))
                for r in ran}
-    off = {k: v for k, v in per_run.items() if abs(v[0] - v[1]) > (0.02 if k.endswith(tuple(f"_s{i}" for i in range(9))) else 0.005)}
+    # a Monte Carlo sample (name ..._s<i>) moves the figure by its mismatch: 0.02 LSB there
+    # (about seven sigma of a segment at 16 taps), 0.005 LSB on the nominal runs
+    off = {k: v for k, v in per_run.items() if abs(v[0] - v[1]) > (0.02 if re.search(r"_s\d+$", k) else 0.005)}
     clean_dnl = [r["figures"]["dnl_lsb"] for r in bc["runs"] if r["status"] == "ok"]
     limit = [r for r in yaml.safe_load(open(os.path.join(ROOT, "spec", "ladder.yaml")))["rows"] if r["id"] == "dnl"][0]["limit"]
     clean_ok = len(clean_dnl) == 1 and clean_dnl[0] <= limit
