@@ -547,8 +547,9 @@ strap, 9 ohm each in the kit's extraction rules: four of them in parallel, 2.26 
 head to its strap), and the rails and turnarounds 5.17 ohm in all. `reports/sizing.md` ("As
 drawn") prints the model's string with that wiring at 16, 64 and 256 taps; CI holds its 16-tap
 figures, which the fit did not use, to the 16-tap extraction it makes (`make tree2-pex16`,
-`ladder.string_drawn check`: every corner within 3 %; 100.6 / 105.0 / 96.1 ohm against the
-extraction's 99.2 / 103.7 / 94.6 ohm, +1.4 / +1.3 / +1.6 %). Before this, the report's "as drawn"
+`ladder.string_drawn check`: every corner within 3 %; in `bash .ci/run` on a clean clone of
+2026-12-18, 100.6 / 105.0 / 96.1 ohm against the extraction's 99.2 / 103.7 / 94.6 ohm, +1.4 /
++1.3 / +1.6 %). Before this, the report's "as drawn"
 figure took only a lone finger's contacts (Magic's 15 ohm a contact over a head's 43 against the
 4.5 ohm*um a head the kit model keeps: 28 mOhm a segment, 0.6 %); that was 65 times too small.
 The sizing rule still chooses on the schematic's string: with the drawn string the model's
