@@ -334,7 +334,13 @@ OUT lines across the array), not the string alone, takes the recovery past the w
 string's wiring alone moves the model's ss recovery only from 5.96 to 7.34 ns. The chosen
 design as drawn does not meet the recovery and c2c rows after extraction; the binding rows stay
 on the unmet list (CI runs no 256-tap extraction), and a design that meets them after extraction
-is not made here.
+is not made here. Those figures are the issue's; this project's own benches did not reproduce
+them: `.venv/bin/python -m ladder.benchrun --out build/string_drawn/ladder256 --netlist extracted
+--bench kickback,c2c --corners ss --supplies 1.08 --no-mc --jobs 2` (2026-12-18) failed both runs
+after 3112 s and 3439 s, because the decks read every string tap by its schematic name
+(`xdut.t1` ...), which the extracted tree2 netlist does not carry (its internal nets have no
+labels; its LVS needs none), and ngspice also printed singular-matrix warnings, which fail a run.
+Running the benches on an extracted tree2 netlist needs the tap nets named in it: not done here.
 
 The second segment order (interleaved) exists as positions only (gradient bench below), not
 drawn: its turnarounds join columns far apart, each a plate as long as the array is wide.
