@@ -64,14 +64,17 @@ def run(gds, top, run_dir, timeout=1800):
         raise DrcError(f"GDS missing or empty: {gds}")
     deck = kit.tech("klayout", "tech", "drc", "run_drc.py")
     os.makedirs(run_dir, exist_ok=True)
-    for f in os.listdir(run_dir):            # no stale report can stand in for this run
-        if f.endswith((".lyrdb", ".log")):
-            os.remove(os.path.join(run_dir, f))
+
+    def clean():                             # no stale report can stand in for this run
+        for f in os.listdir(run_dir):
+            if f.endswith((".lyrdb", ".log")):
+                os.remove(os.path.join(run_dir, f))
     cmd = [kit.python_exe(), deck, f"--path={os.path.abspath(gds)}", f"--run_dir={os.path.abspath(run_dir)}",
            f"--topcell={top}", "--no_density", "--antenna"]
     t0 = time.time()
-    with open(os.path.join(run_dir, "run_drc.out.log"), "w") as fh:
-        p = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, env=kit.klayout_env(os.path.join(run_dir, "tmp")), timeout=timeout)
+    # a run in which KLayout crashed decides nothing: the whole deck runs again (kit.run_klayout_deck)
+    p, crashes = kit.run_klayout_deck(cmd, os.path.join(run_dir, "run_drc.out.log"),
+                                      kit.klayout_env(os.path.join(run_dir, "tmp")), timeout, clean)
     dt = time.time() - t0
     stem = f"{os.path.splitext(os.path.basename(gds))[0]}_{top}"
     check_logs(run_dir, stem)
@@ -85,7 +88,7 @@ def run(gds, top, run_dir, timeout=1800):
     if n == 0 and errs:
         raise DrcError(f"run_drc.py logged an error with an empty report: undecided ({errs[0]})")
     return dict(gds=gds, top=top, violations=n, by_rule=by, exit_code=p.returncode, seconds=round(dt, 1),
-                options=cmd[4:], not_run=NOT_RUN)
+                options=cmd[4:], not_run=NOT_RUN, klayout_crashes=crashes)
 
 
 def main(argv=None):
@@ -105,6 +108,9 @@ def main(argv=None):
     if a.json:
         os.makedirs(os.path.dirname(os.path.abspath(a.json)), exist_ok=True)
         json.dump(r, open(a.json, "w"), indent=1)
+    for c in r["klayout_crashes"]:
+        print(f"DRC {a.top}: KLayout crashed (signal {c['signal']}) in run {c['attempt']}, which decided nothing "
+              f"(output kept: {c['output']}); the deck ran again")
     print(f"DRC {a.top}: {r['violations']} violation(s) on the full deck but density "
           f"({r['seconds']} s){''.join(f'; {k}: {v}' for k, v in sorted(r['by_rule'].items()))}")
     print(f"DRC not run: {NOT_RUN}")

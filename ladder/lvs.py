@@ -127,14 +127,17 @@ def run(gds, netlist, top, run_dir, timeout=1800):
             raise LvsError(f"input missing or empty: {f}")
     deck = kit.tech("klayout", "tech", "lvs", "run_lvs.py")
     os.makedirs(run_dir, exist_ok=True)
-    for f in os.listdir(run_dir):
-        if f.endswith((".lvsdb", ".log", ".cir")):
-            os.remove(os.path.join(run_dir, f))
+
+    def clean():
+        for f in os.listdir(run_dir):
+            if f.endswith((".lvsdb", ".log", ".cir")):
+                os.remove(os.path.join(run_dir, f))
     cmd = [kit.python_exe(), deck, f"--layout={os.path.abspath(gds)}", f"--netlist={os.path.abspath(netlist)}",
            f"--run_dir={os.path.abspath(run_dir)}", "--run_mode=deep", f"--topcell={top}"]
     t0 = time.time()
-    with open(os.path.join(run_dir, "run_lvs.out.log"), "w") as fh:
-        p = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, env=kit.klayout_env(os.path.join(run_dir, "tmp")), timeout=timeout)
+    # a run in which KLayout crashed decides nothing: the whole deck runs again (kit.run_klayout_deck)
+    p, crashes = kit.run_klayout_deck(cmd, os.path.join(run_dir, "run_lvs.out.log"),
+                                      kit.klayout_env(os.path.join(run_dir, "tmp")), timeout, clean)
     dt = time.time() - t0
     stem = os.path.splitext(os.path.basename(gds))[0]
     logp, dbp, cirp = (os.path.join(run_dir, stem + e) for e in (".log", ".lvsdb", "_extracted.cir"))
@@ -151,7 +154,7 @@ def run(gds, netlist, top, run_dir, timeout=1800):
         ok = False
         reasons.append(f"run_lvs.py exited {p.returncode}")
     return dict(gds=gds, netlist=netlist, top=top, match=ok, reasons=reasons, devices=lay,
-                seconds=round(dt, 1), options=cmd[2:])
+                seconds=round(dt, 1), options=cmd[2:], klayout_crashes=crashes)
 
 
 def main(argv=None):
@@ -172,6 +175,9 @@ def main(argv=None):
     if a.json:
         os.makedirs(os.path.dirname(os.path.abspath(a.json)), exist_ok=True)
         json.dump(r, open(a.json, "w"), indent=1)
+    for c in r["klayout_crashes"]:
+        print(f"LVS {a.top}: KLayout crashed (signal {c['signal']}) in run {c['attempt']}, which decided nothing "
+              f"(output kept: {c['output']}); the deck ran again")
     print(f"LVS {a.top}: {'MATCH' if r['match'] else 'MISMATCH'} ({r['seconds']} s; devices {r['devices']})"
           + ("" if r["match"] else "\n  " + "\n  ".join(r["reasons"])))
     return 0 if r["match"] else 1

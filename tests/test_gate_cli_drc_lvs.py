@@ -19,7 +19,7 @@ import sys
 import pytest
 
 from conftest import ROOT
-from ladder import lvs, unmet
+from ladder import kit, lvs, unmet
 
 C = os.path.join(ROOT, "tests", "cases")
 TOP = "ladder4"
@@ -49,13 +49,19 @@ def body(v):
     return str(v) if isinstance(v, Raw) else text(v)
 
 
-def gate(tmp_path, pdk, module, args, files, stdout, exit=0, sig=None):
-    """Run `python -m <module> <args>` with the fake kit writing `files` ({name: case file, Raw
-    text or None}) and printing the case file `stdout`; returns the CompletedProcess."""
-    spec = dict(files={k: body(v) for k, v in files.items() if v is not None}, stdout=text(stdout),
-                exit=exit, argv_out=str(tmp_path / "argv.json"))
+def deck_case(files, stdout, exit=0, sig=None):
+    spec = dict(files={k: body(v) for k, v in files.items() if v is not None}, stdout=text(stdout), exit=exit)
     if sig:
         spec["signal"] = int(sig)
+    return spec
+
+
+def gate(tmp_path, pdk, module, args, files, stdout, exit=0, sig=None, before=()):
+    """Run `python -m <module> <args>` with the fake kit writing `files` ({name: case file, Raw
+    text or None}) and printing the case file `stdout`; returns the CompletedProcess. `before`:
+    deck_case()s the deck's first calls take in turn; the calls are counted in <tmp>/calls."""
+    spec = deck_case(files, stdout, exit, sig)
+    spec.update(argv_out=str(tmp_path / "argv.json"), calls=str(tmp_path / "calls"), before=list(before))
     (tmp_path / "case.json").write_text(json.dumps(spec))
     env = dict(os.environ, PDK_ROOT=str(pdk), PYTHON_EXE=sys.executable,
                FAKEKIT_CASE=str(tmp_path / "case.json"))
@@ -87,14 +93,14 @@ DRC_GOOD = {
 DRC_GOOD_JSON = {"top": TOP, "violations": 0, "by_rule": {}, "exit_code": 0}
 
 
-def run_drc(tmp_path, pdk, changes=None, stdout="drc_clean_stdout.txt", exit=0, sig=None):
+def run_drc(tmp_path, pdk, changes=None, stdout="drc_clean_stdout.txt", exit=0, sig=None, before=()):
     gds = tmp_path / f"{TOP}.gds"
     gds.write_bytes(b"not a real GDS: the fake deck does not read it")
     files = dict(DRC_GOOD, **(changes or {}))
     run_dir, js = tmp_path / "run", tmp_path / "results" / "drc.json"
     stale(run_dir, DRC_GOOD, js, DRC_GOOD_JSON)
     p = gate(tmp_path, pdk, "ladder.drc", ["--gds", gds, "--top", TOP, "--run-dir", run_dir, "--json", js],
-             files, stdout, exit, sig)
+             files, stdout, exit, sig, before)
     return p, js
 
 
@@ -169,6 +175,79 @@ def test_drc_missing_deck_fails(tmp_path, pdk):
     assert not js.exists()
 
 
+# KLayout 0.30.8 crashed here (signal 11 in free() while a finished deck's deep-mode store was
+# destroyed) in 1 of 6 DRC runs of the 256-tap ladder started together, and in CI's run of stop 27:
+# run_drc.py then exits 1 with no full report. klayout_crash_drc_stdout.txt is the end of that run's
+# output (the maximal deck's last lines, KLayout's crash report, run_drc.py's traceback). A run in
+# which KLayout crashed decides nothing: ladder.drc runs the whole deck again, 3 runs at most.
+DRC_CRASH = deck_case({**DRC_GOOD, "{gds}_{top}_full.lyrdb": None}, "klayout_crash_drc_stdout.txt", 1)
+
+
+def test_kit_reads_klayout_crash_line():
+    assert kit.klayout_crash(text("klayout_crash_drc_stdout.txt")) == 11
+    for t in ("drc_clean_stdout.txt", "drc_violation_stdout.txt", "drc_merge_skipped_stdout.txt",
+              "lvs_match_stdout.txt", "lvs_crash_stdout.txt"):
+        assert kit.klayout_crash(text(t)) is None, t
+    assert kit.klayout_crash("x ERROR: Signal number: 11\n") is None     # the handler's line only
+    assert kit.klayout_crash("a\nERROR: Signal number: 6\nb") == 6
+
+
+def calls(tmp_path):
+    return int((tmp_path / "calls").read_text())
+
+
+@pytest.mark.parametrize("n_crash", [1, 2])
+def test_drc_klayout_crash_runs_the_deck_again(tmp_path, pdk, n_crash):
+    p, js = run_drc(tmp_path, pdk, before=[DRC_CRASH] * n_crash)
+    assert p.returncode == 0, p.stderr
+    assert calls(tmp_path) == n_crash + 1
+    for k in range(1, n_crash + 1):
+        assert f"DRC {TOP}: KLayout crashed (signal 11) in run {k}, which decided nothing" in p.stdout
+    assert f"DRC {TOP}: 0 violation(s)" in p.stdout
+    r = json.load(open(js))
+    assert [c["attempt"] for c in r["klayout_crashes"]] == list(range(1, n_crash + 1))
+    assert {c["signal"] for c in r["klayout_crashes"]} == {11} and {c["exit_code"] for c in r["klayout_crashes"]} == {1}
+    for c in r["klayout_crashes"]:                  # each crashed run's output kept, the last run's in the log
+        assert "ERROR: Signal number: 11" in open(c["output"]).read()
+    assert "KLayout DRC Check Passed" in open(tmp_path / "run" / "run_drc.out.log", encoding="utf-8").read()
+
+
+def test_drc_klayout_crash_in_every_run_fails(tmp_path, pdk):
+    p, js = run_drc(tmp_path, pdk, {"{gds}_{top}_full.lyrdb": None}, "klayout_crash_drc_stdout.txt", 1,
+                    before=[DRC_CRASH] * 2)
+    assert p.returncode == 2, (p.stdout, p.stderr)
+    assert calls(tmp_path) == kit.KLAYOUT_ATTEMPTS == 3
+    assert "DRC FAILED TO RUN: KLayout crashed in each of 3 runs (signal(s) 11, 11, 11" in p.stderr
+    assert "violation(s) on the full deck" not in p.stdout
+    assert not js.exists()
+
+
+def test_drc_crashed_run_report_is_never_read(tmp_path, pdk):
+    """A crashed run that left a clean full report, then a run that finds one violation: 1 violation.
+    And a crashed run that left a violation, then a clean run: 0 (the crash decided nothing)."""
+    crash_clean = deck_case(DRC_GOOD, "klayout_crash_drc_stdout.txt", 1)
+    p, js = run_drc(tmp_path, pdk, {"{gds}_{top}_full.lyrdb": "drc_one_lyrdb.xml"}, "drc_violation_stdout.txt", 1,
+                    before=[crash_clean])
+    assert p.returncode == 1 and f"DRC {TOP}: 1 violation(s)" in p.stdout, (p.stdout, p.stderr)
+    assert json.load(open(js))["violations"] == 1
+
+
+def test_drc_crashed_run_violation_is_never_counted(tmp_path, pdk):
+    crash_bad = deck_case({**DRC_GOOD, "{gds}_{top}_full.lyrdb": "drc_one_lyrdb.xml"},
+                          "klayout_crash_drc_stdout.txt", 1)
+    p, js = run_drc(tmp_path, pdk, before=[crash_bad])
+    assert p.returncode == 0 and f"DRC {TOP}: 0 violation(s)" in p.stdout, (p.stdout, p.stderr)
+    assert json.load(open(js))["violations"] == 0
+
+
+@pytest.mark.parametrize("case", ["kit_exit_1_empty_report", "kit_killed_empty_report", "missing_report"])
+def test_drc_failure_without_klayout_crash_runs_once(tmp_path, pdk, case):
+    changes, stdout, kit_exit, sig, msg = [c[1:] for c in DRC_FAILS if c[0] == case][0]
+    p, js = run_drc(tmp_path, pdk, changes, stdout, kit_exit, sig)
+    assert p.returncode == 2 and msg in p.stderr
+    assert calls(tmp_path) == 1 and "KLayout crashed" not in p.stdout + p.stderr
+
+
 # ---------------------------------------------------------------- LVS
 
 LVS_GOOD = {
@@ -180,14 +259,15 @@ LVS_GOOD_JSON = {"top": TOP, "match": True, "reasons": []}
 SCHEMATIC = os.path.join(C, "lvs_ladder4_schematic.spice")
 
 
-def run_lvs(tmp_path, pdk, changes=None, stdout="lvs_match_stdout.txt", exit=0, sig=None, netlist=SCHEMATIC):
+def run_lvs(tmp_path, pdk, changes=None, stdout="lvs_match_stdout.txt", exit=0, sig=None, netlist=SCHEMATIC,
+            before=()):
     gds = tmp_path / f"{TOP}.gds"
     gds.write_bytes(b"not a real GDS: the fake deck does not read it")
     files = dict(LVS_GOOD, **(changes or {}))
     run_dir, js = tmp_path / "run", tmp_path / "results" / "lvs.json"
     stale(run_dir, LVS_GOOD, js, LVS_GOOD_JSON)
     p = gate(tmp_path, pdk, "ladder.lvs", ["--gds", gds, "--netlist", netlist, "--top", TOP,
-                                           "--run-dir", run_dir, "--json", js], files, stdout, exit, sig)
+                                           "--run-dir", run_dir, "--json", js], files, stdout, exit, sig, before)
     return p, js
 
 
@@ -295,6 +375,38 @@ def test_lvs_missing_deck_fails(tmp_path, pdk):
     p, js = run_lvs(tmp_path, pdk)
     assert p.returncode == 2 and "LVS FAILED TO RUN: kit file missing" in p.stderr and "run_lvs.py" in p.stderr
     assert not js.exists()
+
+
+LVS_CRASH = deck_case({}, "klayout_crash_drc_stdout.txt", 1)     # KLayout's crash report, no output files
+
+
+def test_lvs_klayout_crash_runs_the_deck_again(tmp_path, pdk):
+    p, js = run_lvs(tmp_path, pdk, before=[LVS_CRASH])
+    assert p.returncode == 0, (p.stdout, p.stderr)
+    assert calls(tmp_path) == 2
+    assert f"LVS {TOP}: KLayout crashed (signal 11) in run 1, which decided nothing" in p.stdout
+    assert f"LVS {TOP}: MATCH" in p.stdout
+    r = json.load(open(js))
+    assert r["match"] is True and [c["attempt"] for c in r["klayout_crashes"]] == [1]
+
+
+def test_lvs_klayout_crash_in_every_run_fails(tmp_path, pdk):
+    p, js = run_lvs(tmp_path, pdk, {k: None for k in LVS_GOOD}, "klayout_crash_drc_stdout.txt", 1,
+                    before=[LVS_CRASH] * 2)
+    assert p.returncode == 2 and calls(tmp_path) == 3, (p.stdout, p.stderr)
+    assert "LVS FAILED TO RUN: KLayout crashed in each of 3 runs" in p.stderr
+    assert "MATCH" not in p.stdout and not js.exists()
+
+
+@pytest.mark.parametrize("first,last,rc", [("match", "mismatch", 1), ("mismatch", "match", 0)])
+def test_lvs_crashed_run_outputs_are_never_read(tmp_path, pdk, first, last, rc):
+    """A crashed run's log and database (a match, or a mismatch) decide nothing: the next run's do."""
+    mism = {"{gds}.log": "lvs_crash_log.txt", "{gds}.lvsdb": "lvs_crash_lvsdb.txt"}
+    files = {"match": {}, "mismatch": mism}
+    crash = deck_case({**LVS_GOOD, **files[first]}, "klayout_crash_drc_stdout.txt", 1)
+    p, js = run_lvs(tmp_path, pdk, files[last], "lvs_match_stdout.txt", 0, before=[crash])
+    assert p.returncode == rc, (p.stdout, p.stderr)
+    assert json.load(open(js))["match"] is (rc == 0)
 
 
 # ---------------------------------------------------------------- sign-off results read downstream

@@ -3,7 +3,9 @@
 # and runs `python -m ladder.drc` with PDK_ROOT=<tmp>/pdk. It runs no DRC: it writes into --run_dir
 # the files named in the JSON case file $FAKEKIT_CASE, prints that case's stdout and exits with its code.
 # Case keys: "files" {name: text}, names may hold {gds} (the GDS file's stem) and {top} (--topcell);
-# "stdout" text; "exit" int; "signal" int (the deck kills itself with it); "argv_out" path for argv.
+# "stdout" text; "exit" int; "signal" int (the deck kills itself with it); "argv_out" path for argv;
+# "before" [case, ...]: the deck's first calls take these cases in turn (each with the keys above
+# but argv_out and before), later calls the case itself; "calls" path of the file that counts calls.
 import argparse
 import json
 import os
@@ -31,6 +33,11 @@ a = ap.parse_args()
 case = json.load(open(os.environ["FAKEKIT_CASE"]))
 if case.get("argv_out"):
     json.dump(sys.argv[1:], open(case["argv_out"], "w"))
+if case.get("calls"):
+    n = int(open(case["calls"]).read()) if os.path.isfile(case["calls"]) else 0
+    open(case["calls"], "w").write(str(n + 1))
+    if n < len(case.get("before", [])):
+        case = case["before"][n]
 if not os.path.isfile(a.path):
     print(f"The input GDS file path '{a.path}' does not exist. Please recheck.")
     sys.exit(1)

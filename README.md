@@ -101,8 +101,8 @@ progress); each ngspice run has one thread.
 
 | step | tool | pass means |
 |---|---|---|
-| drc | kit `run_drc.py`, `--antenna`, `--no_density`; main, maximal (extra), recommended, off-grid and angle rules | zero `<item>` in the `.lyrdb` and every section's log present, the main and maximal logs ending in "completed"; an empty report with a non-zero exit or an `ERROR` line of `run_drc.py` is undecided and fails; the result file of an earlier run is removed first; density and fill are not checked on a block without fill (only on a finished tile) |
-| lvs | kit `run_lvs.py --run_mode=deep`, strict ports, no `--implicit_nets`, no `--ignore_top_ports_mismatch` | log says the netlists match, the `.lvsdb` is whole (balanced) and its cross-reference holds no error entry, device counts per model agree, no black box; run on the ladder and on `ladder16_wrap`, which calls the ladder by position; a non-zero exit of `run_lvs.py` fails, and its own "Status PASS" summary line is never read (see below) |
+| drc | kit `run_drc.py`, `--antenna`, `--no_density`; main, maximal (extra), recommended, off-grid and angle rules | zero `<item>` in the `.lyrdb` and every section's log present, the main and maximal logs ending in "completed"; an empty report with a non-zero exit or an `ERROR` line of `run_drc.py` is undecided and fails; the result file of an earlier run is removed first; density and fill are not checked on a block without fill (only on a finished tile); a run in which KLayout crashed decides nothing and the whole deck runs again, 3 runs at most (see "When KLayout crashes") |
+| lvs | kit `run_lvs.py --run_mode=deep`, strict ports, no `--implicit_nets`, no `--ignore_top_ports_mismatch` | log says the netlists match, the `.lvsdb` is whole (balanced) and its cross-reference holds no error entry, device counts per model agree, no black box; run on the ladder and on `ladder16_wrap`, which calls the ladder by position; a non-zero exit of `run_lvs.py` fails, and its own "Status PASS" summary line is never read (see below); a run in which KLayout crashed decides nothing and runs again, 3 runs at most |
 | pex | Magic with the kit's magicrc: devices, R (extresist), C with coupling | ports in the schematic's order, device counts equal, R and C present, no shorted ports, a DC op within 5 mV / 2 % of the schematic (currents of 1 uA or more; a non-finite value fails) |
 | bench | ngspice, `benches/tapdc_stair.spice` (the tap DC staircase), `benches/kickback.spice` (benches kickback and c2c, fast setting: KLU, largest step 25 ps, the op read from the transient), `benches/switch_path.spice` (the kickback cross-check) | the staircase's second reader: every level a channel delivers within 0.01 LSB of the string's DC tap of its address (a step not settled fails); every run ends, parses and carries every value; ngspice's error, abort and singular-matrix lines fail the run; an op must be solved, by plain Newton or by ngspice's fallback chain (dynamic gmin, true gmin, source stepping; each ends with a Newton solve of the unchanged circuit): a failed method not followed by a later one, or failed source stepping, fails the run; the number of fallback methods started is kept in bench.json; a missing extracted netlist is "not run", never a pass, and fails the step (exit 1); the Monte Carlo samples must differ from each other and from the nominal run by more than 1 uV; kickback and c2c runs also need ngspice's own `meas` of each capacitor (the second reader) within 10 uV of the Python reader, and the reduced model (benches/switch_path.spice) within 0.6..1.4 of the waveform: its time at every kickback event, its spread at the c2c address that sets the figure (see Kickback benches) |
 | accuracy | `ladder.accuracy`, after the reference decks ran (`--setting reference`: the DC sweep `benches/tapdc.spice`; kickback and c2c with Sparse, 25 ps, a separate op) at every corner and supply, both netlists | each fast run within its reference run's: every measured node 20 uV (the event's capacitor and every string tap at every measurement instant, the DC op's taps), every recovery time 2 %, c2c 2 % or 0.002 LSB, every staircase level 5 uV of the sweep's; a run without its twin, a failed run or a missing or garbled result fails (exit 1, 2) |
@@ -147,6 +147,25 @@ section in the `.lvsdb`, equal device counts per model in the extracted netlist,
 of `run_lvs.py`. A test replays such a crashed run (summary "Status PASS", log cut after
 "Starting SG13G2 LVS Comparison", `.lvsdb` without its cross-reference), with the kit exiting
 0 and non-zero: both fail (`tests/test_gate_cli_drc_lvs.py`).
+
+### When KLayout crashes
+
+KLayout 0.30.8, as installed, sometimes crashes after a DRC deck has finished: signal 11 in
+`free()` while it destroys the deck's deep-mode store. `run_drc.py` then exits 1 with a traceback,
+and no full report is written. CI's run of stop 27 failed this way: `ladder.drc` printed "DRC
+FAILED TO RUN: DRC report missing" for `ladder256`, so the 256-tap sign-off failed. The same crash
+came back here in 1 of 6 runs of `python -m ladder.drc` on the 256-tap tree2 GDS, started
+together on 8 cores (2026-12-18). The following round of 8 runs, started the same way, had no crash.
+A crash of the tool decides nothing about the layout, so `ladder.drc` and `ladder.lvs` do not
+read such a run. When the deck's output carries KLayout's crash line ("ERROR: Signal number: N"),
+the run folder is cleaned and the whole deck runs again. There are 3 runs at most
+(`ladder/kit.py`, `run_klayout_deck`). If KLayout crashed in all 3, the step fails as undecided
+(exit 2). Each crash is printed, and the crashed run's output is kept beside the log (`*.crash<k>.txt`,
+listed in the result's `klayout_crashes`). Nothing else starts a new run: a failing deck, a deck
+killed by a signal without KLayout's crash line, or a time-out still fails at once. The tests
+replay the recorded crash output against the stand-in decks. A crash in one run and then a clean
+run passes. A crash in every run fails. A crashed run's report, clean or not, is never counted.
+The bug itself is KLayout's, and it is not mended here.
 
 ## Kickback benches
 
