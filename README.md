@@ -155,7 +155,7 @@ KLayout 0.30.8, as installed, sometimes crashes after a DRC deck has finished: s
 and no full report is written. CI's run of stop 27 failed this way: `ladder.drc` printed "DRC
 FAILED TO RUN: DRC report missing" for `ladder256`, so the 256-tap sign-off failed. The same crash
 came back here in 1 of 6 runs of `python -m ladder.drc` on the 256-tap tree2 GDS, started
-together on 8 cores (2026-12-18). The following round of 8 runs, started the same way, had no crash.
+together on 8 cores (2026-12-18). Four later rounds of 8 such runs, 32 runs, had no crash.
 A crash of the tool decides nothing about the layout, so `ladder.drc` and `ladder.lvs` do not
 read such a run. When the deck's output carries KLayout's crash line ("ERROR: Signal number: N"),
 the run folder is cleaned and the whole deck runs again. There are 3 runs at most
