@@ -81,7 +81,7 @@ def run_klayout_deck(cmd, out_log, env, timeout, clean, attempts=KLAYOUT_ATTEMPT
 
     A run in which KLayout crashed decides nothing: its output is kept as <out_log>.crash<k>.txt,
     the run folder is cleaned (clean()) and the whole deck runs again, `attempts` runs at most.
-    Returns (the last CompletedProcess, crashes: [{attempt, signal, output}]); raises KitError when
+    Returns (the last CompletedProcess, crashes: [{attempt, signal, exit_code, output}]); raises KitError when
     KLayout crashed in every run. Only KLayout's crash line starts a new run: a deck that fails,
     is killed or times out is the caller's to judge, as before."""
     d = os.path.dirname(os.path.abspath(out_log))
