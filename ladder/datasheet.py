@@ -26,7 +26,12 @@ What each size reads (a needed input missing or garbled: exit 2 with one line on
     (`ladder.benchrun --bench kickback --corners ss --supplies 1.08 --no-mc --netlist schematic`).
     Read when there, said plainly when not (never invented): build/tree2/ladder256/results/
     area.json and signoff.json (`make tree2-signoff`), build/tree2/ladder256/ladder256.png
-    (`make picture`). The binding rows' status is the unmet list's (ladder.unmet.binding_rows).
+    (`make picture`); tests/cases/string_as_drawn.json (the project's extraction of the drawn
+    ladder, `make string-drawn`: the string's extracted / schematic current at every corner) and
+    tests/fixtures/extracted256_independent.json (figures of an independent check of the extracted
+    256-tap ladder, taken from elsewhere, judged here against the spec's limits). The binding rows'
+    status is the unmet list's (ladder.unmet.binding_rows); the CI Monte Carlo set's size is spec
+    monte_carlo.ci's, and whether this build ran it the unmet list's own check (unmet.samples_ok).
   other sizes (16, 64; the flow's design in build/ladder<N>, `make TAPS=N check`):
     spec/ladder.yaml; build/ladder<N>/design.json, results/speccheck.json, bench.json,
     kickback.json (and the ss 1.08 V schematic kickback run's waveform); area.json and
@@ -612,6 +617,189 @@ def tapdc_words(spec, r1, td, src):
     return {"table": " ".join(parts), "not_run": nr, "stair": stair, "dcop": dcop}
 
 
+# ---- what is known of the extracted 256-tap ladder, and the CI Monte Carlo set ----------------------
+
+# the project's own extraction of the drawn ladder (`make string-drawn`: Magic, ladder.pex --no-compare,
+# the string's op on both netlists at every corner) and the figures of an independent check of the
+# extracted ladder, taken from elsewhere (relative to --root; each read when there, said when not)
+STRING_DRAWN = Path("tests") / "cases" / "string_as_drawn.json"
+INDEPENDENT = Path("tests") / "fixtures" / "extracted256_independent.json"
+
+
+def string_drawn(root, spec, taps=256):
+    """The project's extraction of the drawn `taps` ladder (STRING_DRAWN, `make string-drawn`):
+    None when the record is absent or holds no record of that size; else {"made_by", "path",
+    "supply_v", "i_schematic_ua", "i_extracted_ua", "ratio"} with the extracted / schematic string
+    current at every corner of the spec. Garbled (a corner missing, a current not a positive
+    number, two records of the size): DatasheetError."""
+    p = Path(root) / STRING_DRAWN
+    d = optional_json(p, "the string as drawn (make string-drawn)")
+    if d is None:
+        return None
+    recs = d.get("records")
+    if not isinstance(recs, list) or not isinstance(d.get("made_by"), str) or not d["made_by"].strip():
+        raise DatasheetError(f"garbled input: {p}: no records list or no made_by")
+    mine = [r for r in recs if isinstance(r, dict) and r.get("taps") == taps]
+    if not mine:
+        return None
+    if len(mine) > 1:
+        raise DatasheetError(f"garbled input: {p}: {len(mine)} records of {taps} taps")
+    r = mine[0]
+    cs = r.get("corners")
+    if not isinstance(cs, dict) or not _num(r.get("supply_v")):
+        raise DatasheetError(f"garbled input: {p}: the {taps}-tap record has no corners or supply")
+    out = {"made_by": d["made_by"], "path": str(STRING_DRAWN), "supply_v": float(r["supply_v"]),
+           "i_schematic_ua": {}, "i_extracted_ua": {}, "ratio": {}}
+    for c in spec["corners"]:
+        x = cs.get(c)
+        vals = [x.get(k) if isinstance(x, dict) else None for k in ("i_schematic_ua", "i_extracted_ua")]
+        if not all(_num(v) and float(v) > 0 for v in vals):
+            raise DatasheetError(f"garbled input: {p}: the {taps}-tap record has no positive string currents "
+                                 f"at {c}")
+        out["i_schematic_ua"][c], out["i_extracted_ua"][c] = float(vals[0]), float(vals[1])
+        out["ratio"][c] = float(vals[1]) / float(vals[0])
+    return out
+
+
+def independent_256(root, spec):
+    """The figures of an independent check of the extracted 256-tap ladder (INDEPENDENT, taken from
+    elsewhere): None when absent; else the record with each row's verdict against the spec's limit
+    (`verdict`: PASS, FAIL, or "undecided" for a lower bound of a max row that lies inside the limit).
+    Garbled: DatasheetError."""
+    p = Path(root) / INDEPENDENT
+    d = optional_json(p, "figures of an independent check of the extracted ladder (taken from elsewhere)")
+    if d is None:
+        return None
+    bad = lambda why: DatasheetError(f"garbled input: {p}: {why}")
+    for k in ("source", "method", "netlist"):
+        if not isinstance(d.get(k), str) or not d[k].strip():
+            raise bad(f"no {k}")
+    if d.get("corner") not in spec["corners"] or not _num(d.get("supply_v")):
+        raise bad(f"corner {d.get('corner')!r} / supply {d.get('supply_v')!r}")
+    rows = d.get("rows")
+    if not isinstance(rows, dict) or not rows:
+        raise bad("no rows")
+    lim = spec_rows(spec)
+    judged = {}
+    for rid, x in rows.items():
+        key = f"value_{str(lim[rid].get('unit', '')).lower()}" if rid in lim else None
+        if key is None or not isinstance(x, dict) or not _num(x.get(key)):
+            raise bad(f"row {rid!r} (a row of the spec with its value as {key or 'value_<unit>'})")
+        v = float(x[key])
+        bound = x.get("bound", "equal")
+        if bound not in ("equal", "greater"):
+            raise bad(f"row {rid}: bound {bound!r}")
+        limit, sense = float(lim[rid]["limit"]), lim[rid]["sense"]
+        if bound == "equal":
+            vd = "PASS" if inside(v, limit, sense) else "FAIL"
+        elif sense == "max":            # the value lies above v: past a max limit when v is not inside it
+            vd = "FAIL" if not inside(v, limit, sense) else "undecided"
+        else:
+            vd = "PASS" if inside(v, limit, sense) else "undecided"
+        judged[rid] = dict(x, value=v, bound=bound, limit=limit, sense=sense, unit=lim[rid].get("unit", ""),
+                           verdict=vd)
+    return dict(d, rows=judged, path=str(INDEPENDENT))
+
+
+def ci_mc_set(spec):
+    """The specification's CI Monte Carlo set (monte_carlo.ci): its sample count, seed, corner,
+    supply and netlist; garbled: DatasheetError."""
+    ci = (spec.get("monte_carlo") or {}).get("ci")
+    if not isinstance(ci, dict) or not isinstance(ci.get("samples"), int) or isinstance(ci.get("samples"), bool) \
+            or ci["samples"] < 1:
+        raise DatasheetError(f"garbled input: spec monte_carlo.ci: {ci!r}")
+    return ci
+
+
+def extraction_words(spec, sd, ind, r1, label_sd, label_ind):
+    """The page's sentences about the extracted 256-tap ladder, from what the records hold:
+    {"status": head sentence or "", "dc": the DC op's netlist sentence, "not_run": [bullets],
+    "line_note": {row: note on the extracted lines at the independent check's supply}}."""
+    words = {"status": "", "not_run": [], "line_note": {}}
+    if sd is None:
+        words["dc"] = ("The schematic netlist: no extraction of the 256-tap layout is recorded in this checkout "
+                       "(see What was not run). ")
+        words["not_run"].append(
+            f"- The extracted netlist at 256 taps: no extraction of the 256-tap layout is recorded in this checkout "
+            f"({STRING_DRAWN} holds no 256-tap record; `make string-drawn` makes one); every extracted line of "
+            "the matrix is NOT RUN.")
+    else:
+        cs = list(spec["corners"])
+        ratio = " / ".join(f"{sd['ratio'][c]:.3f}" for c in cs)
+        i_ext = " / ".join(f"{sd['i_extracted_ua'][c]:.1f}" for c in cs)
+        i_sch = " / ".join(f"{sd['i_schematic_ua'][c]:.1f}" for c in cs)
+        words["dc"] = (f"The schematic netlist: this project's runs at 256 taps do not read the extracted netlist "
+                       f"(the layout was extracted, {label_sd}, outside CI; see What was not run). ")
+        words["not_run"].append(
+            f"- The benches on the extracted netlist at 256 taps: not run by this project, so every extracted line "
+            f"of the matrix is NOT RUN in R1. The 256-tap layout was extracted ({label_sd}, `make string-drawn`: "
+            "Magic with the kit's magicrc, `ladder.pex --no-compare`, then the string's op on both netlists; "
+            f"outside CI, no seed): the string current at {sd['supply_v']:g} V is {ratio} of the schematic's at "
+            f"{' / '.join(cs)} ({i_ext} uA against {i_sch} uA): each segment as drawn carries the wiring that its "
+            "folding makes the current cross. The benches were not run on that netlist because they read every "
+            "string tap by its schematic name, which the extracted tree2 netlist does not carry (its internal "
+            "nets have no labels); the extracted netlist is not kept in a checkout.")
+    if ind is not None:
+        sup, corner = float(ind["supply_v"]), ind["corner"]
+        parts, fails = [], []
+        for rid, x in ind["rows"].items():
+            u = x["unit"]
+            val = f"{'> ' if x['bound'] == 'greater' else ''}{x['value']:g} {u}".strip()
+            sch = None
+            try:
+                sch = entry(r1, rid, corner, sup, "schematic")
+            except (KeyError, StopIteration, DatasheetError):
+                sch = None
+            sch_txt = (f"; the schematic's {fmt(sch['value'])} {u}, R1"
+                       if sch is not None and _num(sch.get("value")) else "")
+            det = f" ({x['detail']})" if x.get("detail") else ""
+            parts.append(f"{rid} {val}{det} (row {'<=' if x['sense'] == 'max' else '>='} {x['limit']:g} {u}: "
+                         f"{x['verdict']}{sch_txt})")
+            words["line_note"][rid] = (f"by this project; an independent check's figure at {corner}: {val}, "
+                                       f"{x['verdict']} ({label_ind})")
+            if x["verdict"] == "FAIL":
+                fails.append(rid)
+        path = ind.get("path_ohm")
+        path_txt = ""
+        if isinstance(path, dict) and _num(path.get("extracted")) and _num(path.get("schematic")):
+            path_txt = (f"; the DC path from {path.get('from')} to {path.get('to')} {float(path['extracted']):g} ohm "
+                        f"(schematic {float(path['schematic']):g} ohm)")
+        words["not_run"].append(
+            f"- What an independent check found on the extracted 256-tap ladder ({label_ind}: figures taken from "
+            f"elsewhere, not reproduced by this project's runs; {ind['method']}), at {corner}, {sup:g} V: "
+            + "; ".join(parts) + path_txt + "."
+            + (f" So the chosen design as drawn does not meet the {' and '.join(fails)} row"
+               f"{'s' if len(fails) > 1 else ''} after extraction: the schematic's lines above do not hold for "
+               "the layout." if fails else ""))
+        if fails:
+            words["status"] = (f" After extraction the layout misses the {' and '.join(fails)} row"
+                               f"{'s' if len(fails) > 1 else ''} at {corner}, {sup:g} V (an independent check's "
+                               f"figures, {label_ind}; see What was not run).")
+    return words
+
+
+def ci_mc_words(spec, r1, build, r3):
+    """The bullet about the CI Monte Carlo set at 256 taps: its size from the spec, whether this
+    build ran it (the unmet list's own check), and how many sample lines R1 holds."""
+    from . import unmet
+    ci = ci_mc_set(spec)
+    n = ci["samples"]
+    ran, why = unmet.samples_ok(spec, str(build), 256, "ci")
+    k = len({e.get("netlist") for e in r1["entries"] if str(e.get("netlist", "")).startswith("sample")})
+    txt = (f"- The CI Monte Carlo set at 256 taps ({n} samples, spec monte_carlo.ci: seeds {ci.get('seed')} + i, "
+           f"{ci.get('corner')}, {float(ci.get('supply_v')):g} V, {ci.get('netlist')}): "
+           + ("run by this build's benches." if ran else f"not run by CI (the unmet list: {why}).")
+           + f" The {r3['samples']}-sample run (R3) was made by `make tree2-256-mc`, outside CI, and is recorded, "
+             "not counted.")
+    if k != n:
+        txt += (f" R1 holds the CI set's lines for {k} sample{'s' if k != 1 else ''}, the set's size when R1 was "
+                "made; the specification's set is " + f"{n} samples.")
+    planned = (spec.get("monte_carlo") or {}).get("planned") or []
+    if planned:
+        txt += f" The {', '.join(str(p) for p in planned)}-sample run is not built."
+    return txt, n, k
+
+
 # ---- the 256-tap specification table (from the committed records) -----------------------------
 
 def entry(r1, row, corner, supply, netlist):
@@ -1090,6 +1278,8 @@ def datasheet_256(root, build, outdir, run_dc=False):
         raise DatasheetError(f"garbled input: {t2 / 'results' / 'area.json'}")
     signoff = optional_json(t2 / "results" / "signoff.json", "sign-off verdict (make tree2-signoff)")
     picture = t2 / "ladder256.png"
+    sd = string_drawn(root, spec, taps)          # the project's extraction of the drawn ladder, when recorded
+    ind = independent_256(root, spec)            # an independent check's figures after extraction, when there
 
     d = design.build(taps, "tree2")
     if tuple(d.sizes["SPAN_V"]) != tuple(float(x) for x in r2["sizes"]["SPAN_V"]):
@@ -1190,6 +1380,20 @@ def datasheet_256(root, build, outdir, run_dc=False):
                            f"tree2-256), made by (the record's words): \"{td.get('made_by')}\"; record "
                            f"{'ok' if td['ok'] else 'NOT ok'}: "
                            + "; ".join(one(c, x) for c, x in td["corners"].items()) + ". Seed: none."))
+    label_sd = label_ind = None
+    if sd is not None:
+        label_sd = f"R{len(runs) + 1}"
+        runs.append((label_sd, f"{sd['path']} (`make string-drawn`, `ladder.string_drawn measure`), made by (the "
+                               f"record's words): \"{sd['made_by']}\"; its {taps}-tap record: the string current "
+                               "of the schematic and of Magic's extracted netlist at every corner. Seed: none."))
+    if ind is not None:
+        label_ind = f"R{len(runs) + 1}"
+        runs.append((label_ind, f"{ind['path']}: {ind.get('what', 'figures taken from elsewhere')}. Source: "
+                                f"{ind['source']}. Method: {ind['method']}. Seed: "
+                                f"{ind.get('seed') if ind.get('seed') is not None else 'none'}."))
+    xw = extraction_words(spec, sd, ind, r1, label_sd, label_ind)
+    mc_txt, _, _ = ci_mc_words(spec, r1, build, r3)
+    ci_n = ci_mc_set(spec)["samples"]
     rn = f"R1..R{len(runs)}"
     tbl = []
     for ln in lines:
@@ -1211,7 +1415,15 @@ def datasheet_256(root, build, outdir, run_dc=False):
             groups.setdefault((netlist if not str(netlist).startswith("sample") else "CI Monte Carlo samples",
                                sup, vd), []).append(corner if not str(netlist).startswith("sample") else netlist)
         for (netlist, sup, vd), what in sorted(groups.items(), key=str):
-            nr_lines.append(f"- {rid}, {netlist}, {sup:g} V ({', '.join(str(w) for w in what)}): {vd}")
+            if netlist == "CI Monte Carlo samples":
+                what = [f"R1's lines for {len(what)} sample{'s' if len(what) != 1 else ''}: "
+                        + ", ".join(str(w) for w in what)
+                        + ("" if len(what) == ci_n else f"; the specification's set is {ci_n} samples")]
+            note = ""
+            if netlist == "extracted" and rid in xw["line_note"] and ind is not None \
+                    and abs(sup - float(ind["supply_v"])) < 1e-9:
+                note = f" ({xw['line_note'][rid]})"
+            nr_lines.append(f"- {rid}, {netlist}, {sup:g} V ({', '.join(str(w) for w in what)}): {vd}{note}")
     area_txt = (f"{float(area['area_mm2']):.5f} mm2 (GDS bounding box, R4): **FAIL** against the {rows['area']['limit']:g} "
                 f"mm2 row (over by {float(area['area_mm2']) / float(rows['area']['limit']) - 1:.0%})"
                 if area is not None and not inside(area["area_mm2"], rows["area"]["limit"], rows["area"]["sense"])
@@ -1241,9 +1453,11 @@ def datasheet_256(root, build, outdir, run_dc=False):
         "one-hot decoders a channel, sizes from the sizing code). Written by `.venv/bin/python -m ladder.datasheet "
         f"--taps 256` (`make datasheet TAPS=256`) from the records and runs listed under Runs ({rn}); every figure "
         "names its run and seed.", "",
-        f"**Status: {status_txt}** The figures of R1..R3{' and R7' if td is not None else ''} come from runs made "
-        "outside CI: they are "
-        f"{RECORDED}. The area, {area_txt}. The row-by-row status below is the project's unmet list's.",
+        f"**Status: {status_txt}** The figures of R1..R3"
+        f"{(', R7 and ' + label_sd) if td is not None and label_sd else ' and R7' if td is not None else ''}"
+        f"{(' and ' + label_sd) if label_sd and td is None else ''} come from runs made outside CI: they are "
+        f"{RECORDED}{('; those of ' + label_ind + ' are taken from elsewhere') if label_ind else ''}. The area, {area_txt}.{xw['status']} The row-by-row status below is the project's unmet "
+        "list's.",
     ])
     spec_sec = "\n".join([
         "## Specification table (256 taps, 1.08 V: the binding rows)", "",
@@ -1286,8 +1500,7 @@ def datasheet_256(root, build, outdir, run_dc=False):
         f"{dc.get('temp_c')} C: the inner taps t1..t254 at the string's own nodes, the two ends at the OUTc of a "
         "channel addressed to them (each channel at the kickback bench's first address: "
         f"{', '.join(f'OUT{c} at tap {a}' for c, a in dc.get('addresses', {}).items())}), as the kickback bench's "
-        "DC op reads them. The schematic netlist, because the extracted 256-tap netlist does not "
-        "exist yet (no Magic extraction of the 256-tap layout). " + dc_why, "",
+        "DC op reads them. " + xw["dc"] + dc_why, "",
         f"Worst |INL| {w_inl:.6g} LSB, worst |DNL| {w_dnl:.6g} LSB (LSB measured {measure.lsb(v) * 1e3:.6g} mV), "
         f"ladder current {cur_ua:.4f} uA. " + dc_cmp + " "
         f"The string's own nodes alone (the ends at the VREFN/VREFP ports): worst |INL| {ws_inl:.6g} LSB, worst "
@@ -1316,12 +1529,10 @@ def datasheet_256(root, build, outdir, run_dc=False):
     psec = "\n".join(["## Layout", "", pic_txt, "", f"Area: {area_txt}."])
     nrsec = "\n".join([
         "## What was not run, and why", "",
-        "- The extracted netlist at 256 taps: the 256-tap layout has not been extracted (Magic R/C extraction "
-        "is built for the 16-tap ladder only); every extracted line of the matrix is NOT RUN.",
+    ] + xw["not_run"] + [
         "- 1.32 V at 256 taps (a stretch supply): `make tree2-256` ran --supplies 1.08 only.",
     ] + words["not_run"] + [
-        "- The CI Monte Carlo set (4 samples) at 256 taps: not run by CI; the 40-sample run (R3) was made "
-        "by `make tree2-256-mc`, outside CI, and is recorded, not counted. The 500-sample run is not built.",
+        mc_txt,
         "- The full kickback and c2c event lists at 256 taps (only the short lists ran).",
         "- Input thresholds (VIL/VIH) and input capacitance of the select pins, supply current of the decoders: "
         "not characterised by any bench.",

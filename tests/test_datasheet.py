@@ -349,7 +349,9 @@ def test_no_pass_where_the_record_says_fail_or_not_run():
             assert len(e) == 1 and e[0]["verdict"] == "PASS" and "not counted as met" in cells[7], line
     # the not-run list: NOT RUN or FAIL, never PASS
     bullets = [ln for ln in text.splitlines() if re.match(r"- (dnl|inl|recovery|c2c|current|area), ", ln)]
-    assert bullets and all(ln.endswith(": NOT RUN") or ln.endswith(": FAIL") for ln in bullets)
+    # (an extracted line may carry the independent check's figure beside it: never a PASS)
+    assert bullets and all(re.search(r": (NOT RUN|FAIL)( \(by this project; an independent check's figure at "
+                                     r"\w+: [^()]+, (FAIL|undecided) \(R\d+\)\))?$", ln) for ln in bullets), bullets
     # the row status: no row shown met (none is met in R1, and the unmet list prints every one)
     status = md_rows(text, 4)
     assert {r[0] for r in status} == set(SPEC["binding"]["rows"])
