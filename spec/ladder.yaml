@@ -143,3 +143,8 @@ stretch:
 extraction:
   tool: magic
   corners: [typical]     # Magic's one RC set from the kit's tech file
+
+# CI: the specification's "CI ends within 60 minutes": .ci/run (through .ci/budget) fails a run
+# that took longer, counted from its first line to its last
+ci:
+  budget_min: 60
