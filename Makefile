@@ -52,7 +52,8 @@ area-check: compile
 	$(PY) -m ladder.area --out $(OUT) --json $(RES)/area_check.json
 
 # the LEF against its GDS (ladder.lefcheck): every metal shape drawn lies under an OBS or a PIN rect
-# of its layer in the LEF (the kit's routing layers, from its tech LEF and layer map)
+# of its layer in the LEF (the kit's routing layers, from its tech LEF and layer map), and every LEF
+# PIN lies on its own port label of the GDS (the map's label purpose), no other PIN there
 lef-check: compile
 	$(PY) -m ladder.lefcheck --gds $(OUT)/$(CELL).gds --top $(CELL) --lef $(OUT)/$(CELL).lef --json $(RES)/lef_check.json
 
@@ -172,7 +173,8 @@ tree2-256-mc: setup
 # The chosen design laid out whole (arch tree2; ladder/tiles/tree2_tile.py) at T2_TAPS: compile
 # (netlists, GDS, wrapper, LEF, symbol), DRC of the ladder and its wrapper (full deck but density,
 # antenna included), LVS of both (no text label on an internal net), the guard-ring check, the
-# area cross-check and the LEF check; ladder.blocks judges the ladder from its result files.
+# area cross-check and the LEF check (metal covered, pins on their ports); ladder.blocks judges the
+# ladder from its result files.
 T2 := build/tree2
 T2_TAPS ?= 16 64 256
 tree2-signoff: $(foreach t,$(T2_TAPS),$(T2)/ladder$(t)/results/signoff.json)

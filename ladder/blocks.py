@@ -5,9 +5,11 @@
 reads from <dir>/results: drc.json and drc_wrap.json (the kit's DRC of the ladder and of its
 wrapper, full deck but density, antenna included), lvs.json and lvs_wrap.json (the kit's LVS of
 both), guardring.json (ladder.guardring), area_check.json (ladder.area) and lef_check.json
-(ladder.lefcheck: the LEF covers every metal shape the GDS draws). The ladder is signed off when
-every one of them is there and parses, both DRC runs have no item, both LVS runs match, the
-guard-ring check passes, the area cross-check passes and the LEF check passes. Exit 0 when signed off, 1 when not,
+(ladder.lefcheck: the LEF covers every metal shape the GDS draws, and every LEF PIN lies on its
+own port label of the GDS). The ladder is signed off when every one of them is there and parses,
+both DRC runs have no item, both LVS runs match, the guard-ring check passes, the area
+cross-check passes and the LEF check passes with its pins term judged (a lef_check.json with no
+pins term is a run of the check before pins were judged: it does not pass). Exit 0 when signed off, 1 when not,
 2 when an input is missing or garbled.
 """
 import argparse
@@ -40,6 +42,15 @@ def _need(name, d, *keys):
             raise BlockError(f"{name} result has no {k!r}")
 
 
+def lef_pins_ok(lc):
+    """The pins term of a lef_check.json (ladder.lefcheck): True when it was judged and passed,
+    False when it failed, None when the result has no pins term."""
+    pins = lc.get("pins")
+    if not isinstance(pins, dict) or not isinstance(pins.get("ok"), bool):
+        return None
+    return pins["ok"]
+
+
 def verdict(res):
     """(ok, reasons) from {name: result dict} for every name of RESULTS."""
     reasons = []
@@ -62,9 +73,11 @@ def verdict(res):
     if res["area_check"]["verdict"] != "pass":
         reasons.append(f"area cross-check: {res['area_check']['verdict']}")
     _need("lef_check", res["lef_check"], "ok")
-    if res["lef_check"]["ok"] is not True:
-        lc = res["lef_check"]
+    lc = res["lef_check"]
+    if lc["ok"] is not True:
         reasons.append("LEF check: " + "; ".join(lc.get("reasons") or ["not ok"]))
+    elif lef_pins_ok(lc) is not True:
+        reasons.append("LEF check: no pins term passed (the result does not say every PIN lies on its port)")
     return (not reasons), reasons
 
 
@@ -94,7 +107,7 @@ def main(argv=None):
           f"DRC {res['drc']['violations']} + {res['drc_wrap']['violations']} (wrapper) item(s), "
           f"LVS {'match' if lvs['match'] is True else 'MISMATCH'}, guard ring "
           f"{'ok' if res['guardring']['ok'] is True else 'FAILS'}, LEF "
-          f"{'covers the metal' if res['lef_check']['ok'] is True else 'FAILS'}, area {area} mm2"
+          f"{'covers the metal, pins on their ports' if res['lef_check']['ok'] is True and lef_pins_ok(res['lef_check']) else 'FAILS'}, area {area} mm2"
           + ("" if ok else "; " + "; ".join(reasons)))
     return 0 if ok else 1
 

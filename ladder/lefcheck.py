@@ -1,13 +1,38 @@
-"""LEF obstruction check: every metal shape the GDS draws is covered in the LEF (KLayout Python).
+"""LEF check (KLayout Python): every metal shape the GDS draws is covered in the LEF, and every
+LEF PIN lies on its own port label of the GDS.
 
     python -m ladder.lefcheck --gds G.gds --top CELL --lef G.lef --json OUT.json
 
-A router treats any area of a routing layer that no PIN or OBS shape of a macro covers as free
-to route (LEF/DEF language reference, MACRO OBS). So for every metal routing layer of the kit,
-the shapes the GDS draws on it, read flat from the top cell (every level of the hierarchy), must
-lie inside the union of the LEF's OBS rectangles and PIN port rectangles on that layer:
+Two terms, both judged on every run:
 
-    uncovered(layer) = drawn(layer) NOT (OBS rects + PIN rects of that layer)   must be empty
+1. Coverage. A router treats any area of a routing layer that no PIN or OBS shape of a macro
+   covers as free to route (LEF/DEF language reference, MACRO OBS). So for every metal routing
+   layer of the kit, the shapes the GDS draws on it, read flat from the top cell (every level of
+   the hierarchy), must lie inside the union of the LEF's OBS rectangles and PIN port rectangles
+   on that layer:
+
+       uncovered(layer) = drawn(layer) NOT (OBS rects + PIN rects of that layer)   must be empty
+
+2. Pins on their ports. Coverage alone does not see which PIN lies where: a LEF whose VREFN and
+   VREFP pins trade rectangles covers the same metal. The ports are read from the GDS itself, from
+   its text labels on a metal's label purpose (the kit layer map's `NAME <layer>/PIN` row, e.g.
+   Metal2 text at 10/25), flattened from the top cell. A label is a port label when its point
+   lies on a pin-purpose shape of the same metal (the map's row of that layer with purpose PIN
+   and not NET, e.g. 10/2) or when the LEF has a PIN of its name; any other label names an
+   internal net (the compiler labels some for LVS, on no pin shape) and is a net label. Then:
+
+     * for every port label, the LEF PIN of the label's name has a rectangle on the label's metal
+       that contains the label's point, and no PIN of another name has a rectangle there;
+       a port label whose name has no PIN in the LEF fails;
+     * no PIN has a rectangle on a net label's metal that contains the net label's point;
+     * every LEF PIN holds at least one port label of its name (as above);
+     * a GDS with no port label at all fails: no PIN can be placed on a port.
+
+   "Contains" includes the rectangle's edge (a point on the edge is on the pin, as a router sees
+   it; klayout.db Box.contains, as used here, and the on-pin-shape test, Texts.interacting, both
+   count the edge). The JSON's `pins` section gives, per PIN, the port labels it holds, its
+   rectangle count, its verdict and why; per failing label, its name, metal, point (um) and which
+   PIN(s) hold it (`held_by`); and `failed`, the names at fault (PINs and labels).
 
 This check stands apart from the writer (ladder/views/lef.py, gdstk): it reads
 
@@ -16,7 +41,9 @@ This check stands apart from the writer (ladder/views/lef.py, gdstk): it reads
     TYPE ROUTING: Metal1..Metal5, TopMetal1, TopMetal2) and their GDS numbers from the kit's
     layer map ($PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map: every row of the layer
     that is drawn metal, NET/PIN/FILL, i.e. drawing 0, pin 2 and fill 22; the LEFOBS purpose and
-    the text rows are not metal). A routing layer with no drawing row in the map is bad input;
+    the text rows are not metal; the pin shapes, the rows of purpose PIN without NET; the
+    labels, the `NAME <layer>/PIN` rows). A routing layer with no drawing row, no pin row or no
+    label row in the map is bad input;
   * the GDS with klayout.db (not gdstk), the top cell flattened;
   * the LEF text itself, line by line, every line of it parsed: VERSION, BUSBITCHARS,
     DIVIDERCHAR, UNITS / DATABASE MICRONS, one MACRO (CLASS, ORIGIN, FOREIGN, SIZE, SYMMETRY,
@@ -28,20 +55,22 @@ LEF coordinates to GDS coordinates: the LEF reference shifts a macro by its ORIG
 placement, and FOREIGN's point is that placement origin's offset from the GDS cell's origin; so
 a LEF point u lies at GDS point u + ORIGIN + FOREIGN point (the compiler writes ORIGIN -x0 -y0
 and FOREIGN x0 y0: the LEF rectangles are in GDS coordinates). A FOREIGN with an orientation
-other than N is refused. Every LEF coordinate must fall on the GDS database grid.
+other than N is refused. Every LEF coordinate must fall on the GDS database grid. Both terms
+use the same moved rectangles.
 
-Verdict: ok when every routing layer's uncovered region is empty. Per layer the JSON gives the
-drawn shape count and area, the OBS and PIN rectangles read, the uncovered area (um2) and
-polygon count, and up to EXAMPLES uncovered boxes (um, GDS coordinates). A layer the GDS does
-not draw on passes with nothing to cover; an OBS or PIN on a layer the GDS leaves empty is not
-judged (obstructing more than is drawn is allowed).
+Verdict: ok when every routing layer's uncovered region is empty and every PIN lies on its port
+(`terms`: coverage, pins). Per layer the JSON gives the drawn shape count and area, the OBS and
+PIN rectangles read, the uncovered area (um2) and polygon count, and up to EXAMPLES uncovered
+boxes (um, GDS coordinates). A layer the GDS does not draw on passes with nothing to cover; an
+OBS or PIN on a layer the GDS leaves empty is not judged by the coverage term (obstructing more
+than is drawn is allowed).
 
-Exit 0 when ok, 1 when a shape is uncovered; 2 on bad input: a missing, empty or unreadable GDS
-or LEF, a top cell the GDS lacks, a LEF line not parsed, a LEF cut short (no END of its macro or
-no END LIBRARY), no MACRO or more than one, a MACRO or FOREIGN name that is not the top cell, a
-LEF layer name the kit's tech LEF does not have, a coordinate off the grid, or a kit file
-missing or without the routing layers. The JSON is written in every case (ok false, with the
-error, on bad input); the JSON of an earlier run is removed first.
+Exit 0 when ok, 1 when a shape is uncovered or a PIN is not on its port; 2 on bad input: a
+missing, empty or unreadable GDS or LEF, a top cell the GDS lacks, a LEF line not parsed, a LEF
+cut short (no END of its macro or no END LIBRARY), no MACRO or more than one, a MACRO or FOREIGN
+name that is not the top cell, a LEF layer name the kit's tech LEF does not have, a coordinate
+off the grid, or a kit file missing or without the routing layers. The JSON is written in every
+case (ok false, with the error, on bad input); the JSON of an earlier run is removed first.
 """
 import argparse
 import json
@@ -61,6 +90,7 @@ EXAMPLES = 5
 TECH_LEF = ("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
 LAYER_MAP = ("libs.tech", "klayout", "tech", "sg13g2.map")
 METAL_PURPOSES = ("NET", "PIN", "FILL")   # the layer map's purposes that are drawn metal
+LABEL_ROW = "NAME"                        # the layer map's label rows: NAME <layer>/PIN
 
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 NAME = r"[^\s;]+"
@@ -124,6 +154,31 @@ def read_layer_map(path, names):
     if missing:
         raise InputError(f"{path}: no drawing row for routing layer(s) {' '.join(missing)}")
     return {n: sorted(v) for n, v in out.items()}
+
+
+def read_port_layers(path, names):
+    """({routing layer: [(gds layer, datatype)] of its labels}, {routing layer: [(gds layer,
+    datatype)] of its pin shapes}) from the kit's map: the rows `NAME <layer>/PIN` and the rows
+    of the layer whose purposes hold PIN and not NET."""
+    text = {n: set() for n in names}
+    pin = {n: set() for n in names}
+    for line in _lines(path):
+        s = line.split("#", 1)[0].split()
+        if len(s) < 2:
+            continue
+        if s[0] == LABEL_ROW and s[1].endswith("/PIN") and s[1][:-len("/PIN")] in text:
+            if len(s) != 4 or not s[2].isdigit() or not s[3].isdigit():
+                raise InputError(f"{path}: layer map row not understood: {line.strip()}")
+            text[s[1][:-len("/PIN")]].add((int(s[2]), int(s[3])))
+        elif s[0] in pin and len(s) == 4 and s[2].isdigit() and s[3].isdigit():
+            purposes = s[1].split(",")
+            if "PIN" in purposes and "NET" not in purposes:
+                pin[s[0]].add((int(s[2]), int(s[3])))
+    for what, d in (("label (NAME <layer>/PIN)", text), ("pin (PIN, no NET)", pin)):
+        missing = [n for n in names if not d[n]]
+        if missing:
+            raise InputError(f"{path}: no {what} row for routing layer(s) {' '.join(missing)}")
+    return {n: sorted(v) for n, v in text.items()}, {n: sorted(v) for n, v in pin.items()}
 
 
 def routing_layers(tech_lef=None, layer_map=None):
@@ -301,9 +356,97 @@ def read_gds(gds, top):
     return ly, cell
 
 
+def _um(v, dbu):
+    return round(v * dbu, 4)
+
+
+def port_check(ly, cell, lef_pins, labels, pin_shapes, shift, lef):
+    """The pins term: {ok, count, labels, net_labels, label_layers, pin_shape_layers, per_pin,
+    failing_labels, no_pin, failed, reasons}; every PIN rectangle moved by shift (ORIGIN + FOREIGN)
+    into GDS coordinates; containment includes the edge (klayout.db Box.contains)."""
+    dbu = ly.dbu
+    boxes = {}                                         # pin -> [(layer, db.Box in GDS dbu)]
+    for p, shapes in lef_pins.items():
+        for lay, r in shapes:
+            x0, y0, x1, y1 = (_dbu_int(v, dbu, f"{lef}: PIN {p} RECT on {lay}") for v in r)
+            boxes.setdefault(p, []).append(
+                (lay, db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)).transformed(shift)))
+    found = []                                         # (name, layer, x, y, on a pin shape)
+    for name, purposes in labels.items():
+        pin_reg = db.Region()
+        for ln, dt in pin_shapes[name]:
+            li = ly.find_layer(ln, dt)
+            if li is not None:
+                pin_reg.insert(db.Region(cell.begin_shapes_rec(li)))
+        for ln, dt in purposes:
+            li = ly.find_layer(ln, dt)
+            if li is None:
+                continue
+            texts = db.Texts(cell.begin_shapes_rec(li))
+            on = {(t.string, t.x, t.y) for t in texts.interacting(pin_reg).each()}
+            for t in texts.each():
+                found.append((t.string, name, t.x, t.y, (t.string, t.x, t.y) in on))
+    found.sort(key=lambda f: (f[0], f[1], f[2], f[3]))
+    per_pin = {p: dict(ok=True, labels=[], rects=len(lef_pins[p]), why=[]) for p in lef_pins}
+    failing, failed, reasons, no_pin = [], set(), [], set()
+    n_port = n_net = 0
+    for text, lay, x, y, on_pin in found:
+        pt = db.Point(x, y)
+        at = f"{lay} {_um(x, dbu)} {_um(y, dbu)} um"
+        holders = sorted(p for p, bs in boxes.items() if any(l == lay and b.contains(pt) for l, b in bs))
+        port = on_pin or text in lef_pins
+        others = [p for p in holders if p != text]
+        if port:
+            n_port += 1
+            if text in lef_pins and text in holders:
+                per_pin[text]["labels"].append([lay, _um(x, dbu), _um(y, dbu)])
+            if text not in lef_pins:
+                why = (f"port label {text!r} ({at}): no PIN {text} in the LEF"
+                       + (f"; it lies in PIN {', '.join(holders)}" if holders else ""))
+                no_pin.add(text)
+            elif text not in holders:
+                why = (f"port label {text} ({at}) lies in no rectangle of PIN {text} on {lay}"
+                       + (f"; it lies in PIN {', '.join(others)}" if others else ""))
+            elif others:
+                why = f"port label {text} ({at}) lies in PIN {text} and also in PIN {', '.join(others)}"
+            else:
+                continue
+            bad = {text} | set(holders)
+        else:
+            n_net += 1
+            if not holders:
+                continue
+            why = f"net label {text!r} ({at}, on no pin shape) lies in PIN {', '.join(holders)}"
+            bad = set(holders)
+        failing.append(dict(name=text, layer=lay, at=[_um(x, dbu), _um(y, dbu)], port=port,
+                            on_pin_shape=on_pin, held_by=holders, why=why))
+        reasons.append(why)
+        failed |= bad
+        for p in bad & set(per_pin):
+            per_pin[p]["ok"] = False
+            per_pin[p]["why"].append(why)
+    for p, d in per_pin.items():
+        if not d["labels"]:
+            why = (f"PIN {p} holds no port label of its name (none inside its {d['rects']} "
+                   f"rectangle(s) on the label's metal)")
+            d["ok"] = False
+            d["why"].append(why)
+            reasons.append(why)
+            failed.add(p)
+    if n_port == 0:
+        reasons.insert(0, "the GDS has no port label (text on a metal's label purpose on a pin shape, or "
+                          "named as a PIN): no PIN can be placed on its port")
+    return dict(ok=not reasons, count=len(lef_pins), labels=n_port, net_labels=n_net,
+                label_layers={n: [list(x) for x in v] for n, v in labels.items()},
+                pin_shape_layers={n: [list(x) for x in v] for n, v in pin_shapes.items()},
+                per_pin=per_pin, failing_labels=failing, no_pin=sorted(no_pin), failed=sorted(failed),
+                reasons=reasons)
+
+
 def run(gds, top, lef, tech_lef=None, layer_map=None):
     t0 = time.time()
     kit_layers, routing, files = routing_layers(tech_lef, layer_map)
+    labels, pin_shapes = read_port_layers(files["layer_map"], list(routing))
     m = read_lef(lef)
     if m["name"] != top:
         raise InputError(f"{lef}: MACRO {m['name']} is not the top cell {top}")
@@ -347,9 +490,13 @@ def run(gds, top, lef, tech_lef=None, layer_map=None):
         if not ok:
             reasons.append(f"{name}: {left.count()} drawn region(s), {a2(left.area())} um2, not covered by "
                            f"OBS or PIN (e.g. {layers[name]['examples'][0]} um)")
-    return dict(tool="ladder.lefcheck", ok=not reasons, gds=gds, top=top, lef=lef, macro=m["name"],
+    coverage_ok = not reasons
+    pins = port_check(ly, cell, m["pins"], labels, pin_shapes, shift, lef)
+    reasons += ["pins: " + r for r in pins["reasons"]]
+    return dict(tool="ladder.lefcheck", ok=coverage_ok and pins["ok"], terms=dict(coverage=coverage_ok, pins=pins["ok"]),
+                gds=gds, top=top, lef=lef, macro=m["name"],
                 foreign=m["foreign"], lef_to_gds_um=[dx * dbu, dy * dbu], dbu=dbu, kit=files,
-                pins=len(m["pins"]), obs_layers=sorted({lay for lay, _ in m["obs"]}),
+                pins=pins, obs_layers=sorted({lay for lay, _ in m["obs"]}),
                 drawn_layers=sorted(n for n, d in layers.items() if d["drawn_shapes"]),
                 layers=layers, reasons=reasons, seconds=round(time.time() - t0, 2))
 
@@ -384,8 +531,18 @@ def main(argv=None):
         if d["drawn_shapes"] or d["obs_rects"] or d["pin_rects"]:
             print(f"  {name:10s} {'ok  ' if d['ok'] else 'FAIL'} {d['drawn_shapes']} shape(s) drawn, "
                   f"{d['obs_rects']} OBS + {d['pin_rects']} PIN rect(s), uncovered {d['uncovered_area_um2']} um2")
-    print(f"LEF CHECK {a.top}: {'PASS' if r['ok'] else 'FAIL'}: every metal drawn covered by OBS or PIN"
-          if r["ok"] else f"LEF CHECK {a.top}: FAIL: " + "; ".join(r["reasons"]))
+    pp = r["pins"]
+    print(f"  {'pins':10s} {'ok  ' if pp['ok'] else 'FAIL'} {pp['count']} PIN(s), {pp['labels']} port label(s), "
+          f"{pp['net_labels']} net label(s); "
+          + ("every PIN on its own port label(s), no other's" if pp["ok"] else
+             f"at fault: {' '.join(pp['failed']) or '(no port label)'}"))
+    for f in pp["failing_labels"]:
+        print(f"    label {f['name']} at {f['layer']} {f['at'][0]} {f['at'][1]} um: held by "
+              f"{' '.join(f['held_by']) or 'no PIN'}")
+    terms = (f"every metal drawn covered by OBS or PIN: {'yes' if r['terms']['coverage'] else 'NO'}; "
+             f"every PIN on its own port label(s) of the GDS, no other's: {'yes' if r['terms']['pins'] else 'NO'}")
+    print(f"LEF CHECK {a.top}: PASS: {terms} ({pp['labels']} port labels, {pp['count']} PINs)" if r["ok"]
+          else f"LEF CHECK {a.top}: FAIL: {terms}: " + "; ".join(r["reasons"]))
     return 0 if r["ok"] else 1
 
 

@@ -71,6 +71,8 @@ def signoff_ok(build, taps):
             return False, f"{name}: no match"
         if name not in ("drc", "drc_wrap", "lvs", "lvs_wrap") and d.get("ok") is not True:
             return False, f"{name}: not ok"
+        if name == "lef_check" and not (isinstance(d.get("pins"), dict) and d["pins"].get("ok") is True):
+            return False, "lef_check: no pins term passed (every LEF PIN on its port label)"
     return True, ""
 
 

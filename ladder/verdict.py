@@ -4,7 +4,8 @@
 
 A size of the flow (build/ladder<N>, `make TAPS=N`) reads build/ladder<N>/results: drc.json and
 drc_wrap.json, lvs.json and lvs_wrap.json, lef_check.json (ladder.lefcheck: the LEF covers every
-metal shape the GDS draws), pex.json (Magic extraction and its DC check),
+metal shape the GDS draws and every LEF PIN lies on its own port label; a result without the
+pins term does not pass), pex.json (Magic extraction and its DC check),
 bench.json, kickback.json and c2c.json (every bench run), accuracy.json (the fast decks against the
 reference decks), speccheck.json (the rows). Whether it
 is signed off is the unmet list's judgement of the size (ladder.unmet.signoff_ok: every one of
@@ -68,7 +69,9 @@ def flow_size(build, taps, binding_taps):
                      show([_field(d, p(n), key, kind) for d, n in zip(ds, names)]))
     lc = _load(p("lef_check"))
     parts.append("LEF check not run" if lc is None else
-                 "LEF covers the drawn metal" if _field(lc, p("lef_check"), "ok", bool) else "LEF check FAILED")
+                 "LEF check FAILED" if not _field(lc, p("lef_check"), "ok", bool) else
+                 "LEF covers the drawn metal, pins on their ports" if blocks.lef_pins_ok(lc) else
+                 "LEF check FAILED (no pins term passed)")
     pex = _load(p("pex"))
     parts.append("extraction not run" if pex is None else
                  "extraction ok" if _field(pex, p("pex"), "ok", bool) else "extraction FAILED")
@@ -120,7 +123,7 @@ def tree2_size(res):
     items = _field(so, p("signoff"), "drc_items", int)
     area = so.get("area_mm2")
     parts.append(f"layout signed off (DRC {items} on ladder and wrapper, LVS match, guard ring ok, area "
-                 "cross-check ok, LEF covers the drawn metal)" if ok else f"layout NOT signed off (DRC {items})")
+                 "cross-check ok, LEF covers the drawn metal, pins on their ports)" if ok else f"layout NOT signed off (DRC {items})")
     if isinstance(area, (int, float)) and not isinstance(area, bool):
         parts.append(f"area {area:.4f} mm2")
     if not ok:

@@ -58,6 +58,11 @@ faults:
   - {id: guard_ring_removed, what: "a guard ring removed fails a layout rule check that the project writes", check: fault}
   # the LEF's OBS on the first metal layer only (shared/cases/c-lefobs, tests/test_lefcheck.py)
   - {id: lef_obs_first_metal_only, what: "the LEF's OBS on the first metal layer only fails the LEF check (ladder.lefcheck) at 16 taps, binary and tree2", check: fault}
+  # the LEF's pins traded, the GDS unchanged (shared/cases/c-lefpins; tests/patches/lef_*_swapped.patch;
+  # tests/test_lefcheck.py): the LEF check's pins term must name exactly the two pins
+  - {id: lef_vref_pins_swapped, what: "PIN VREFN and PIN VREFP traded in the LEF fail the LEF check (ladder.lefcheck, pins term) on VREFN and VREFP alone at 16 taps, binary and tree2, and 256 taps, tree2", check: fault}
+  - {id: lef_sel_bits_swapped, what: "PIN SEL0_0 and PIN SEL0_1 (two select bits of one channel) traded in the LEF fail the LEF check on those two alone at 16 taps, tree2", check: fault}
+  - {id: lef_out_pins_swapped, what: "PIN OUT0 and PIN OUT1 traded in the LEF fail the LEF check on those two alone at 16 taps, tree2", check: fault}
   # the fixed list of faults on the chosen design's whole ladder (tests/test_tree2_ladder_faults.py)
   - {id: t2_lvs_wl_past_tol_256, what: "LVS of the whole tree2 ladder at 256 taps fails on one device's size just past the tolerance (rppd L of RS100, level-1 nmos W of MTN1_2_100; factor 1 + 1.5e-6) and still matches just inside (1 + 0.5e-6)", check: fault}
   - {id: t2_lvs_port_swap_256,   what: "LVS of ladder256_wrap (tree2) fails on two ports swapped in the ladder's .SUBCKT line (VREFP/VREFN, OUT0/OUT1, SEL2_3/VDD; caught by position); the clean wrapper matches", check: fault}

@@ -288,7 +288,7 @@ def test_dc_figures_and_fields_kept():
 # ==== unmet: command line, sign-off results, sections ==========================================
 
 GOOD = {"drc": {"violations": 0}, "drc_wrap": {"violations": 0}, "lvs": {"match": True},
-        "lvs_wrap": {"match": True}, "lef_check": {"ok": True}, "pex": {"ok": True}, "bench": {"ok": True},
+        "lvs_wrap": {"match": True}, "lef_check": {"ok": True, "pins": {"ok": True}}, "pex": {"ok": True}, "bench": {"ok": True},
         "kickback": {"ok": True}, "c2c": {"ok": True}, "accuracy": {"ok": True},
         "speccheck": {"ok": True, "entries": []}}
 BAD = {"drc": ({"violations": 1}, "drc: 1 violations"),

@@ -412,7 +412,7 @@ def test_lvs_crashed_run_outputs_are_never_read(tmp_path, pdk, first, last, rc):
 # ---------------------------------------------------------------- sign-off results read downstream
 
 GOOD_RESULTS = {"drc": {"violations": 0}, "drc_wrap": {"violations": 0}, "lvs": {"match": True},
-                "lvs_wrap": {"match": True}, "lef_check": {"ok": True},
+                "lvs_wrap": {"match": True}, "lef_check": {"ok": True, "pins": {"ok": True}},
                 "pex": {"ok": True}, "bench": {"ok": True}, "kickback": {"ok": True},
                 "c2c": {"ok": True}, "accuracy": {"ok": True}, "speccheck": {"ok": True}}
 
@@ -445,6 +445,8 @@ def test_signoff_all_good(tmp_path):
     ("pex", "[1]", "no pex result"),
     ("lef_check", {"ok": False}, "lef_check: not ok"),
     ("lef_check", None, "no lef_check result"),
+    ("lef_check", {"ok": True}, "lef_check: no pins term passed (every LEF PIN on its port label)"),
+    ("lef_check", {"ok": True, "pins": {"ok": False}}, "lef_check: no pins term passed (every LEF PIN on its port label)"),
 ])
 def test_signoff_one_bad_result_fails_naming_it(tmp_path, name, body, why):
     ok, reason = unmet.signoff_ok(results(tmp_path, **{name: body}), 16)

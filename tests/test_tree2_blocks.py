@@ -104,7 +104,7 @@ def _res(drc=None, drc_wrap=None, lvs=True, lvs_wrap=True, ring=True, area="pass
     m = lambda ok: dict(match=ok, reasons=[] if ok else ["x"])
     return dict(drc=d(drc), drc_wrap=d(drc_wrap), lvs=m(lvs), lvs_wrap=m(lvs_wrap),
                 guardring=dict(ok=ring, reasons=[] if ring else ["no ring"]), area_check=dict(verdict=area),
-                lef_check=dict(ok=lef, reasons=[] if lef else ["Metal2: 1 drawn region(s) not covered"]))
+                lef_check=dict(ok=lef, pins=dict(ok=True), reasons=[] if lef else ["Metal2: 1 drawn region(s) not covered"]))
 
 
 def test_verdict_passes_a_clean_ladder():
@@ -117,6 +117,17 @@ def test_verdict_passes_a_clean_ladder():
 def test_one_item_or_one_term_fails(bad):
     ok, why = blocks.verdict(_res(**bad))
     assert not ok and len(why) == 1
+
+
+@pytest.mark.parametrize("lc", [dict(ok=True, reasons=[]), dict(ok=True, pins=3, reasons=[]),
+                                dict(ok=True, pins=dict(ok=False), reasons=[])])
+def test_a_lef_check_without_a_passed_pins_term_fails(lc):
+    # a lef_check.json of the check before pins were judged (no pins term), or one whose pins term
+    # is not a passed one, does not sign the ladder off
+    r = _res()
+    r["lef_check"] = lc
+    ok, why = blocks.verdict(r)
+    assert not ok and len(why) == 1 and "pins term" in why[0]
 
 
 def test_garbled_results_refused():

@@ -95,8 +95,26 @@ def test_fault_not_in_place_is_listed(tmp_path):
     assert "lvs_tap_short" in faults
     assert not [r for k, r, t in u if k == "fault"]      # none ran, so none is "not caught"
     # faults of the manifest with no record in the tree's build (a fresh tree: none ran) stay listed
-    for fid in ("recovery_tap_switch_half", "guard_ring_removed"):
+    for fid in ("recovery_tap_switch_half", "guard_ring_removed", "lef_obs_first_metal_only",
+                "lef_vref_pins_swapped", "lef_sel_bits_swapped", "lef_out_pins_swapped"):
         assert faults.get(fid, "").endswith(": not run (no result)"), (fid, faults.get(fid))
+
+
+@pytest.mark.parametrize("fid", ["lef_vref_pins_swapped", "lef_sel_bits_swapped", "lef_out_pins_swapped"])
+def test_a_lef_pins_fault_leaves_the_list_only_when_recorded_caught(tmp_path, fid):
+    # the LEF pins traded (tests/test_lefcheck.py records each): no record keeps it listed as not run,
+    # a record of a miss lists it as not caught, a record of a catch takes it off
+    root = tree(tmp_path)
+    listed = lambda: {r: (k, t) for k, r, t in unmet.collect(str(root), str(root / "build"))[0]}.get(fid)
+    assert listed()[0] == "fault not run" and listed()[1].endswith("not run (no result)")
+    (root / "build" / "faults").mkdir()
+    rec = root / "build" / "faults" / f"{fid}.json"
+    rec.write_text(json.dumps({"id": fid, "caught": False}))
+    assert listed()[0] == "fault" and listed()[1].endswith("NOT CAUGHT")
+    rec.write_text(json.dumps({"id": fid, "caught": "yes"}))           # not plainly true: not caught
+    assert listed()[0] == "fault"
+    rec.write_text(json.dumps({"id": fid, "caught": True}))
+    assert listed() is None
 
 
 def test_fault_recorded_but_not_caught_is_listed_as_such(tmp_path):

@@ -22,7 +22,7 @@ def good(build, taps=16, arch="binary", binding=False):
         (r / f"{n}.json").write_text(json.dumps({"violations": 0, "by_rule": {}}))
     for n in ("lvs", "lvs_wrap"):
         (r / f"{n}.json").write_text(json.dumps({"match": True}))
-    (r / "lef_check.json").write_text(json.dumps({"ok": True, "reasons": []}))
+    (r / "lef_check.json").write_text(json.dumps({"ok": True, "pins": {"ok": True}, "reasons": []}))
     (r / "pex.json").write_text(json.dumps({"ok": True}))
     for n in V.BENCH_FILES:
         (r / f"{n}.json").write_text(json.dumps({"ok": True, "runs": [{"status": "ok"}, {"status": "ok"}]}))
@@ -43,7 +43,7 @@ def test_all_terms_hold_signed_off(tmp_path):
     good(tmp_path)
     ok, line = one(tmp_path)
     assert ok and line.startswith("ladder16 (binary) signed off: DRC 0 + 0 (wrapper), LVS match (ladder, wrapper), "
-                                  "LEF covers the drawn metal, extraction ok, 6/6 bench runs ok, accuracy against the reference decks ok "
+                                  "LEF covers the drawn metal, pins on their ports, extraction ok, 6/6 bench runs ok, accuracy against the reference decks ok "
                                   "(3 pairs), stretch rows: 2 PASS")
 
 
@@ -53,6 +53,7 @@ def test_all_terms_hold_signed_off(tmp_path):
     ("lvs", {"match": False}, "LVS ladder MISMATCH, wrapper match"),
     ("lvs_wrap", {"match": False}, "LVS ladder match, wrapper MISMATCH"),
     ("lef_check", {"ok": False, "reasons": ["Metal2: not covered"]}, "LEF check FAILED"),
+    ("lef_check", {"ok": True, "reasons": []}, "LEF check FAILED (no pins term passed)"),
     ("pex", {"ok": False}, "extraction FAILED"),
     ("bench", {"ok": False, "runs": [{"status": "ok"}, {"status": "fail"}]}, "5/6 bench runs ok"),
     ("kickback", {"ok": False, "runs": [{"status": "not run"}, {"status": "ok"}]}, "kickback: not ok"),

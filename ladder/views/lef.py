@@ -1,5 +1,6 @@
 """LEF view, read from the ladder's own GDS (gdstk): MACRO, CLASS BLOCK, SIZE = GDS bounding box,
-one PIN per port with its pin rectangles, OBS (the whole box) on every metal drawn (ladder.lefcheck checks it).
+one PIN per port with its pin rectangles, OBS (the whole box) on every metal drawn (ladder.lefcheck checks
+both: the metal covered, and each PIN on its own port label of the GDS).
 
 Each pin's DIRECTION and USE (ROLES, by the port's name; a port of no known role is refused):
   * SEL<c>_<b>: INPUT, USE SIGNAL (a digital select bit, driven from outside);

@@ -35,7 +35,7 @@ description (`ladder/design.py`). The compiler runs in the project's own Python:
 | ladder16.lvs.spice | LVS form read by the kit's KLayout deck |
 | ladder16_wrap.lvs.spice | a wrapper cell that calls the ladder by position (LVS catches a port-order change) |
 | ladder16.gds, ladder16_wrap.gds | layout, rppd from the kit PCell under `klayout -zz -r` |
-| ladder16.lef | MACRO, CLASS BLOCK, SIZE = GDS bounding box, one PIN per port with its direction and use (SEL* INPUT SIGNAL, OUT* OUTPUT ANALOG, VREFN/VREFP INPUT ANALOG, VDD POWER, VSS GROUND) and the shapes of its pin rectangles, OBS over the whole bounding box on every metal layer the GDS draws (a router takes any area of a layer that no PIN or OBS covers as free to route); `ladder.lefcheck` (step lef-check) holds the LEF to the GDS |
+| ladder16.lef | MACRO, CLASS BLOCK, SIZE = GDS bounding box, one PIN per port with its direction and use (SEL* INPUT SIGNAL, OUT* OUTPUT ANALOG, VREFN/VREFP INPUT ANALOG, VDD POWER, VSS GROUND) and the shapes of its pin rectangles, OBS over the whole bounding box on every metal layer the GDS draws (a router takes any area of a layer that no PIN or OBS covers as free to route); `ladder.lefcheck` (step lef-check) holds the LEF to the GDS: the metal covered, and each PIN on its own port label |
 | ladder16.sym | xschem symbol, pins in the .SUBCKT order; its `spice_sym_def` reads ladder16.sim.spice (absolute path) into the netlist xschem writes |
 
 Any tap count but 16, 64 or 256 is refused with an error and nothing is written. An `--out`
@@ -81,7 +81,7 @@ one line printed as each run ends) → bench-reference and accuracy (the same ru
 aside, on the reference decks, and the fast decks held to them) → check (the specification
 table) → unmet: first one sign-off verdict line per size built (`ladder.verdict`:
 e.g. "ladder16 (binary) signed off: DRC 0 + 0 (wrapper), LVS match (ladder, wrapper), LEF covers
-the drawn metal, extraction ok, N/N bench runs ok, accuracy against the reference decks ok (36 pairs), stretch rows: ..."; a tree2 ladder laid out whole says what of it is
+the drawn metal, pins on their ports, extraction ok, N/N bench runs ok, accuracy against the reference decks ok (36 pairs), stretch rows: ..."; a tree2 ladder laid out whole says what of it is
 signed off and what was not run), then the unmet list under its headings: binding rows, parts
 not built, faults not caught, faults not run here (`make` does not apply the faults; `make test`
 does), review. The unmet list exits 1 when a row once met is missed or an input is missing or
@@ -109,8 +109,8 @@ progress); each ngspice run has one thread.
 | check | `ladder.speccheck` against `spec/ladder.yaml` | binding rows (256 taps, 1.08 V) pass; at 16 taps every row is stretch and gates nothing |
 | guardring | `ladder.guardring` (the project's own KLayout Python check, read flat from the GDS) | five checks, each run and passed: every device (MOS gates, rppd bodies) inside one closed P+ substrate-tie ring (Activ and pSD outside NWell, carrying Cont); the ring never narrower than the leaf's 0.36 um tie (one contact 0.16 + 2 x 0.07 enclosure = 0.30 at least); walking each side, no stretch without Cont over 0.50 um (drawn pitch 0.34 + one contact 0.16: the drawn ring shows at most 0.38, one missing contact 0.52); Metal1 over the ring an unbroken closed loop over every contact; a Metal1 "VSS" label, and no other, on the ring's Metal1. Exit 1 on any failure (an empty layer, no ring, an exception), 2 on a missing, empty or garbled GDS |
 | area-check | `ladder.area` | the GDS bounding box (gdstk), the LEF SIZE and `results/area.json` agree within 1e-6 (area, width and height); the leaf footprints of every device in `design.json` sum to at most the GDS area, and GDS / footprint sum lies in 2.0..4.5 for the binary design (measured 2.922 / 3.003 / 3.334 at 16 / 64 / 256 taps by `python -m ladder compile --taps N` and `python -m ladder.area`, 2026-12-18, with the pins on the routing tracks; so a factor 2 in the box or the sum, either way, falls outside: 1.46..1.67 or 5.85..6.67); for the chosen design (arch tree2) each decoder line and address inverter counts as one drawn decoder cell (`tests/cases/leaf_footprints.json`, `dec_cell`), and the band is 2.1..4.2 (measured 3.485 / 2.974 / 2.552 at 16 / 64 / 256 taps: a factor 2 either way gives 1.28..1.74 or 5.10..6.97); a size not in the table is refused |
-| lef-check | `ladder.lefcheck` (the project's own check, apart from the LEF writer: KLayout Python reads the GDS flat, the LEF is parsed as text) | for every metal routing layer of the kit (Metal1..Metal5, TopMetal1, TopMetal2: the names from the kit's tech LEF `libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef`, TYPE ROUTING, their GDS drawing, pin and fill numbers from the kit's `libs.tech/klayout/tech/sg13g2.map`), the shapes the GDS draws lie inside the union of the LEF's OBS and PIN rectangles of that layer (LEF coordinates moved by ORIGIN + the FOREIGN point): nothing uncovered, not one database unit; the JSON gives per layer the uncovered area, polygons and example boxes. Exit 1 on an uncovered shape; 2 on a missing, empty or garbled GDS or LEF, a LEF line not parsed (every line of the LEF is read: a POLYGON, a LAYER with options or a cut-short file is refused, not skipped), a MACRO or FOREIGN name other than the top cell, a layer the kit does not have, or a kit file missing. Run on build/ladder16 (results/lef_check.json, in `make check`) and on each tree2 ladder (in its sign-off); `tests/test_lefcheck.py` applies `shared/cases/c-lefobs/obs_first_metal_only.patch` (OBS on the first metal only) to a copy and the check fails at 16 taps in both archs (run 2026-12-18: `python -m ladder.lefcheck` on the compiled build/ladder16 and build/tree2/ladder16/64/256 passed, 0.3 to 0.7 s each, Metal1..Metal3 drawn and covered; the patched copy's LEF left 468 um2 of Metal2 and 389 um2 of Metal3 uncovered at 16 taps, binary) |
-| tree2-signoff | `ladder compile --arch tree2`, then `ladder.drc`, `ladder.lvs` (ladder and wrapper), `ladder.guardring`, `ladder.area`, `ladder.lefcheck`, `ladder.blocks` | the chosen design laid out whole at 16, 64 and 256 taps: DRC zero on the ladder and its wrapper (antenna included), LVS match on both, guard ring passes, area cross-check passes, LEF check passes; a step that leaves no result file fails the ladder; the 256-tap GDS bounding box is the binding area row (the unmet list reads it) |
+| lef-check | `ladder.lefcheck` (the project's own check, apart from the LEF writer: KLayout Python reads the GDS flat, the LEF is parsed as text) | two terms, both judged on every run. Coverage: for every metal routing layer of the kit (Metal1..Metal5, TopMetal1, TopMetal2: the names from the kit's tech LEF `libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef`, TYPE ROUTING, their GDS drawing, pin and fill numbers from the kit's `libs.tech/klayout/tech/sg13g2.map`), the shapes the GDS draws lie inside the union of the LEF's OBS and PIN rectangles of that layer (LEF coordinates moved by ORIGIN + the FOREIGN point): nothing uncovered, not one database unit; the JSON gives per layer the uncovered area, polygons and example boxes. Pins on their ports: the ports are the GDS's own text labels on a metal's label purpose (the map's `NAME <layer>/PIN` rows, e.g. Metal2 text at 10/25) that lie on a pin shape of that metal (the map's PIN row, e.g. 10/2) or carry the name of a LEF PIN; every such port label must lie inside a rectangle, on its metal, of the LEF PIN of its name (the edge counts as inside, as KLayout's Box.contains has it) and inside no rectangle of another PIN; a label whose name has no PIN fails; every PIN must hold at least one label of its name; a label on no pin shape and of no PIN's name (the binary ladder labels 86 internal nets for LVS) is a net label and fails only inside a PIN; a GDS with no port label fails. The JSON's `pins` gives per PIN the labels it holds and its verdict, per failing label the PIN(s) that hold it, and `failed`, the names at fault; `terms` gives both verdicts. Exit 1 on an uncovered shape or a PIN off its port; 2 on a missing, empty or garbled GDS or LEF, a LEF line not parsed (every line of the LEF is read: a POLYGON, a LAYER with options or a cut-short file is refused, not skipped), a MACRO or FOREIGN name other than the top cell, a layer the kit does not have, or a kit file missing or without a routing layer's drawing, pin or label row. Run on build/ladder16 (results/lef_check.json, in `make check`) and on each tree2 ladder (in its sign-off); `ladder.blocks`, `ladder.verdict` and the unmet list take a lef_check.json without a passed pins term as not passing. `tests/test_lefcheck.py` applies `shared/cases/c-lefobs/obs_first_metal_only.patch` (OBS on the first metal only) to a copy and the check fails at 16 taps in both archs (the patched copy's LEF left 468 um2 of Metal2 and 389 um2 of Metal3 uncovered at 16 taps, binary, in the run of 2026-12-18); it applies `shared/cases/c-lefpins/lef_vref_pins_swapped.patch` (PIN VREFN and PIN VREFP traded, the GDS unchanged) and the project's `tests/patches/lef_sel_bits_swapped.patch` (SEL0_0 and SEL0_1 traded) and `lef_out_pins_swapped.patch` (OUT0 and OUT1 traded) to copies, and the check fails naming exactly the two pins traded (VREFN/VREFP at 16 taps, binary and tree2, and 256 taps, tree2; the other two at 16 taps, tree2) while its coverage term passes. Run 2026-12-19: `python -m ladder.lefcheck --gds D/ladderN.gds --top ladderN --lef D/ladderN.lef --json D/results/lef_check.json` on build/ladder16 (binary) and build/tree2/ladder16/64/256, each compiled with `python -m ladder compile`: all passed both terms, Metal1..Metal3 drawn and covered, 24, 24, 32 and 40 port labels each on its own PIN (and 86 net labels in no PIN, binary); on the copy with the c-lefpins patch, 16 taps tree2, its pins line read `FAIL 24 PIN(s), 24 port label(s), 0 net label(s); at fault: VREFN VREFP`, the VREFN label at Metal2 (78.96, 0.25) um held by PIN VREFP and the VREFP label at (186.9, 0.25) um held by PIN VREFN, exit 1 |
+| tree2-signoff | `ladder compile --arch tree2`, then `ladder.drc`, `ladder.lvs` (ladder and wrapper), `ladder.guardring`, `ladder.area`, `ladder.lefcheck`, `ladder.blocks` | the chosen design laid out whole at 16, 64 and 256 taps: DRC zero on the ladder and its wrapper (antenna included), LVS match on both, guard ring passes, area cross-check passes, LEF check passes (metal covered, every PIN on its own port label); a step that leaves no result file fails the ladder; the 256-tap GDS bounding box is the binding area row (the unmet list reads it) |
 | sizing-check | `ladder.sizing_check`: ngspice on the chosen design and the half-switch one at 64 taps (netlists only) | runs to the end and writes every comparison of the sizing model with ngspice; `tests/test_sizing.py` fails on any miss (current and R_th 2 %, path Ron 10 %, recovery 30 %, sigma of INL within its 40-sample bound) |
 
 Sizing targets, run from the command line (CI does not run them): `make sizing` (the candidate table `reports/sizing.md`
@@ -412,7 +412,11 @@ design's tap switches at half width (the 256-tap recovery row fails at ss, 1.08 
 the guard ring not drawn (`tests/patches/guard_ring_removed.patch` on a copy: the guard-ring check
 finds no closed ring, `tests/test_guardring.py`); the LEF's OBS on the first metal layer only
 (`shared/cases/c-lefobs/obs_first_metal_only.patch` on a copy, compiled at 16 taps, binary and
-tree2: the LEF check finds Metal2 and Metal3 uncovered, `tests/test_lefcheck.py`).
+tree2: the LEF check finds Metal2 and Metal3 uncovered, `tests/test_lefcheck.py`); the LEF's
+PIN VREFN and PIN VREFP traded (`shared/cases/c-lefpins/lef_vref_pins_swapped.patch`, 16 taps in
+both archs and 256 taps tree2), SEL0_0 and SEL0_1 traded and OUT0 and OUT1 traded
+(`tests/patches/lef_sel_bits_swapped.patch`, `lef_out_pins_swapped.patch`, 16 taps tree2): the LEF
+check's pins term fails naming exactly the two pins, `tests/test_lefcheck.py`.
 The same fixed list on the chosen design's whole ladder (`tests/test_tree2_ladder_faults.py`):
 at 256 taps an rppd L and a level-1 nmos W past the tolerance (1 + 1.5e-6 fails, 1 + 0.5e-6
 matches) and two ports swapped in the .SUBCKT line (through ladder256_wrap, caught by position);
