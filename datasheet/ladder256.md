@@ -1,8 +1,8 @@
 # ladder256: datasheet of the 256-tap reference ladder (arch tree2)
 
-Shared resistor-string reference ladder for a four-channel time-interleaved converter, ihp-sg13g2, VDD 1.08..1.32 V, 27 C. The chosen design (arch tree2: a two-level tree of sqrt(N) groups with one-hot decoders a channel, sizes from the sizing code). Written by `.venv/bin/python -m ladder.datasheet --taps 256` (`make datasheet TAPS=256`) from the records and runs listed under Runs (R1..R7); every figure names its run and seed.
+Shared resistor-string reference ladder for a four-channel time-interleaved converter, ihp-sg13g2, VDD 1.08..1.32 V, 27 C. The chosen design (arch tree2: a two-level tree of sqrt(N) groups with one-hot decoders a channel, sizes from the sizing code). Written by `.venv/bin/python -m ladder.datasheet --taps 256` (`make datasheet TAPS=256`) from the records and runs listed under Runs (R1..R9); every figure names its run and seed.
 
-**Status: no binding row is met.** The figures of R1..R3 and R7 come from runs made outside CI: they are recorded, not counted as met. The area, 0.07537 mm2 (GDS bounding box, R4): **FAIL** against the 0.05 mm2 row (over by 51%). The row-by-row status below is the project's unmet list's.
+**Status: no binding row is met.** The figures of R1..R3, R7 and R8 come from runs made outside CI: they are recorded, not counted as met; those of R9 are taken from elsewhere. The area, 0.07537 mm2 (GDS bounding box, R4): **FAIL** against the 0.05 mm2 row (over by 51%). After extraction the layout misses the recovery and c2c rows at ss, 1.08 V (an independent check's figures, R9; see What was not run). The row-by-row status below is the project's unmet list's.
 
 ## Pins
 
@@ -103,23 +103,23 @@ Row status (row verdict of R1; met or unmet as the unmet list, `.venv/bin/python
 
 Lines of the specification's matrix at 256 taps that R1 holds as not run or failed and the table above does not show:
 
-- dnl, CI Monte Carlo samples, 1.08 V (sample 0, sample 1, sample 2, sample 3): NOT RUN
+- dnl, CI Monte Carlo samples, 1.08 V (R1's lines for 4 samples: sample 0, sample 1, sample 2, sample 3; the specification's set is 40 samples): NOT RUN
 - dnl, extracted, 1.08 V (tt, ss, ff): NOT RUN
 - dnl, extracted, 1.32 V (tt, ss, ff): NOT RUN
 - dnl, schematic, 1.32 V (tt, ss, ff): NOT RUN
-- inl, CI Monte Carlo samples, 1.08 V (sample 0, sample 1, sample 2, sample 3): NOT RUN
+- inl, CI Monte Carlo samples, 1.08 V (R1's lines for 4 samples: sample 0, sample 1, sample 2, sample 3; the specification's set is 40 samples): NOT RUN
 - inl, extracted, 1.08 V (tt, ss, ff): NOT RUN
 - inl, extracted, 1.32 V (tt, ss, ff): NOT RUN
 - inl, schematic, 1.32 V (tt, ss, ff): NOT RUN
-- recovery, CI Monte Carlo samples, 1.08 V (sample 0, sample 1, sample 2, sample 3): NOT RUN
-- recovery, extracted, 1.08 V (tt, ss, ff): NOT RUN
+- recovery, CI Monte Carlo samples, 1.08 V (R1's lines for 4 samples: sample 0, sample 1, sample 2, sample 3; the specification's set is 40 samples): NOT RUN
+- recovery, extracted, 1.08 V (tt, ss, ff): NOT RUN (by this project; an independent check's figure at ss: > 11.76 ns, FAIL (R9))
 - recovery, extracted, 1.32 V (tt, ss, ff): NOT RUN
 - recovery, schematic, 1.32 V (tt, ss, ff): NOT RUN
-- c2c, CI Monte Carlo samples, 1.08 V (sample 0, sample 1, sample 2, sample 3): NOT RUN
-- c2c, extracted, 1.08 V (tt, ss, ff): NOT RUN
+- c2c, CI Monte Carlo samples, 1.08 V (R1's lines for 4 samples: sample 0, sample 1, sample 2, sample 3; the specification's set is 40 samples): NOT RUN
+- c2c, extracted, 1.08 V (tt, ss, ff): NOT RUN (by this project; an independent check's figure at ss: 2.75 LSB, FAIL (R9))
 - c2c, extracted, 1.32 V (tt, ss, ff): NOT RUN
 - c2c, schematic, 1.32 V (tt, ss, ff): NOT RUN
-- current, CI Monte Carlo samples, 1.08 V (sample 0, sample 1, sample 2, sample 3): NOT RUN
+- current, CI Monte Carlo samples, 1.08 V (R1's lines for 4 samples: sample 0, sample 1, sample 2, sample 3; the specification's set is 40 samples): NOT RUN
 - current, extracted, 1.08 V (tt, ss, ff): NOT RUN
 - current, extracted, 1.32 V (tt, ss, ff): NOT RUN
 - current, schematic, 1.32 V (tt, ss, ff): NOT RUN
@@ -135,7 +135,7 @@ Lines of the specification's matrix at 256 taps that R1 holds as not run or fail
 
 ![INL and DNL against code](ladder256/inl_dnl_code.png)
 
-The tap voltages of every code from one ngspice `op` (R6) of the schematic netlist (`ladder256.sim.spice`, compiled with `--no-layout`) at tt (mos_tt with res_typ), 1.08 V, span 0..0.2 V, 27 C: the inner taps t1..t254 at the string's own nodes, the two ends at the OUTc of a channel addressed to them (each channel at the kickback bench's first address: OUT0 at tap 0, OUT1 at tap 255, OUT2 at tap 255, OUT3 at tap 0), as the kickback bench's DC op reads them. The schematic netlist, because the extracted 256-tap netlist does not exist yet (no Magic extraction of the 256-tap layout). This plot is the string's DC op, read at the ends through the trees (no DC current flows in a tree); the table's DNL, INL and current at tt are the levels the four channels deliver at every address (R1, tap DC staircase), compared with this op below.
+The tap voltages of every code from one ngspice `op` (R6) of the schematic netlist (`ladder256.sim.spice`, compiled with `--no-layout`) at tt (mos_tt with res_typ), 1.08 V, span 0..0.2 V, 27 C: the inner taps t1..t254 at the string's own nodes, the two ends at the OUTc of a channel addressed to them (each channel at the kickback bench's first address: OUT0 at tap 0, OUT1 at tap 255, OUT2 at tap 255, OUT3 at tap 0), as the kickback bench's DC op reads them. The schematic netlist: this project's runs at 256 taps do not read the extracted netlist (the layout was extracted, R8, outside CI; see What was not run). This plot is the string's DC op, read at the ends through the trees (no DC current flows in a tree); the table's DNL, INL and current at tt are the levels the four channels deliver at every address (R1, tap DC staircase), compared with this op below.
 
 Worst |INL| 0.000268046 LSB, worst |DNL| 0.000268046 LSB (LSB measured 0.784313 mV), ladder current 172.4444 uA. The record's figures at tt (R1, the levels the four channels deliver, the worst over the channels; the tap DC staircase of make tree2-256): INL 0.00201152, DNL 0.00129537 LSB, current 172.4445 uA. The delivered levels and this op agree: their worst |INL| and |DNL| differ by 0.0017 and 0.001 LSB, inside the 0.004 / 0.004 LSB that the second reader's worst difference at tt (1.56 uV between a delivered level and the string's DC tap, R7) allows (outside it the check fails); the current differs by +4.553e-05 uA (+2.6e-05 %; the staircase's figure is the largest over the addresses, read at the holds' ends). The string's own nodes alone (the ends at the VREFN/VREFP ports): worst |INL| 0.000144973 LSB, worst |DNL| 3.05234e-06 LSB; the larger DNL of the first is the end steps, where the value is read at OUTc through a tree.
 
@@ -155,10 +155,11 @@ Area: 0.07537 mm2 (GDS bounding box, R4): **FAIL** against the 0.05 mm2 row (ove
 
 ## What was not run, and why
 
-- The extracted netlist at 256 taps: the 256-tap layout has not been extracted (Magic R/C extraction is built for the 16-tap ladder only); every extracted line of the matrix is NOT RUN.
+- The benches on the extracted netlist at 256 taps: not run by this project, so every extracted line of the matrix is NOT RUN in R1. The 256-tap layout was extracted (R8, `make string-drawn`: Magic with the kit's magicrc, `ladder.pex --no-compare`, then the string's op on both netlists; outside CI, no seed): the string current at 1.08 V is 0.713 / 0.725 / 0.700 of the schematic's at tt / ss / ff (122.9 / 117.4 / 129.0 uA against 172.4 / 161.9 / 184.4 uA): each segment as drawn carries the wiring that its folding makes the current cross. The benches were not run on that netlist because they read every string tap by its schematic name, which the extracted tree2 netlist does not carry (its internal nets have no labels); the extracted netlist is not kept in a checkout.
+- What an independent check found on the extracted 256-tap ladder (R9: figures taken from elsewhere, not reproduced by this project's runs; its own Magic extraction of `python -m ladder compile --taps 256 --arch tree2` (the kit's magicrc, flattened, extract all, extresist tolerance 10, ext2spice with extresist on), the kit's rppd with postsim=1, the specification's short kickback and c2c events), at ss, 1.08 V: recovery > 11.76 ns (channel 1's capacitor still 1.79 LSB from tap 127 and channel 0's 0.76 LSB from tap 128 at the end of their windows) (row <= 8 ns: FAIL; the schematic's 6.274 ns, R1); c2c 2.75 LSB (at tap 128) (row <= 0.1 LSB: FAIL; the schematic's 0.01495 LSB, R1); the DC path from OUT1 to tap 127 1837 ohm (schematic 1395 ohm). So the chosen design as drawn does not meet the recovery and c2c rows after extraction: the schematic's lines above do not hold for the layout.
 - 1.32 V at 256 taps (a stretch supply): `make tree2-256` ran --supplies 1.08 only.
 - The tap DC bench's DC sweep form (`ladder.benchrun --setting reference`) at 256 taps: not part of `make tree2-256` (nor of `make accuracy-256`); R1's DNL, INL and current at tt, ss and ff come from the staircase (R7) alone.
-- The CI Monte Carlo set (4 samples) at 256 taps: not run by CI; the 40-sample run (R3) was made by `make tree2-256-mc`, outside CI, and is recorded, not counted. The 500-sample run is not built.
+- The CI Monte Carlo set at 256 taps (40 samples, spec monte_carlo.ci: seeds 20261217 + i, tt, 1.08 V, schematic): not run by CI (the unmet list: not run here (bench: no result; kickback: no result; c2c: no result in build/ladder256/results)). The 40-sample run (R3) was made by `make tree2-256-mc`, outside CI, and is recorded, not counted. R1 holds the CI set's lines for 4 samples, the set's size when R1 was made; the specification's set is 40 samples. The 500-sample run is not built.
 - The full kickback and c2c event lists at 256 taps (only the short lists ran).
 - Input thresholds (VIL/VIH) and input capacitance of the select pins, supply current of the decoders: not characterised by any bench.
 - Any temperature but 27 C (the specification names one).
@@ -168,7 +169,9 @@ Area: 0.07537 mm2 (GDS bounding box, R4): **FAIL** against the 0.05 mm2 row (ove
 - **R1**: reports/ladder256_rows.json, made by (the record's words): "make tree2-256 on 2026-12-18 (.venv/bin/python -m ladder.benchrun --out build/tree2_bench/ladder256 --netlist schematic --bench tapdc,kickback,c2c --supplies 1.08 --no-mc: the chosen design, arch tree2, schematic, 1.08 V, tt/ss/ff, the fast decks; DNL, INL and current from the levels the four channels deliver, tap DC staircase; no layout: the area row is not run)"; then `ladder.speccheck --record` of those results. Seed: none (nominal corner models).
 - **R2**: reports/tree2_256_rows.json, made by (the record's words): "make tree2-256 on 2026-12-18 (.venv/bin/python -m ladder.benchrun --out build/tree2_bench/ladder256 --netlist schematic --bench tapdc,kickback,c2c --supplies 1.08 --no-mc: the fast decks, tap DC staircase; then .venv/bin/python -m ladder.sizing_check bench-rows)". Seed: none.
 - **R3**: reports/tree2_256_mc40.json, made by (the record's words): "make tree2-256-mc on 2026-12-17, run as: .venv/bin/python -m ladder.sizing_check mc-dc --taps 256 --out build/tree2_mc40/ladder256; .venv/bin/python -m ladder.benchrun --out build/tree2_mc40/ladder256 --netlist schematic --bench kickback --mc-set mc40 --mc-only --jobs 4; the same with --bench c2c --mc-range 0:20 and --mc-range 20:40 into build/tree2_mc40_c2c_a and _b (--jobs 2 each); then .venv/bin/python -m ladder.sizing_check mc-rows". Seeds 20261217 + i, i = 0..39 (`.option seed` / `setseed`, one draw a sample), tt, 1.08 V, schematic.
-- **R4**: build/tree2/ladder256/results/area.json (written 2026-12-18): the steps of `make tree2-signoff` at 256 taps (its compile, `.venv/bin/python -m ladder compile --taps 256 --arch tree2 --out build/tree2/ladder256`, writes the GDS bounding box; then DRC, LVS, the guard ring, the area cross-check and `ladder.blocks`); sign-off clean. No seed.
-- **R5**: build/datasheet/ladder256/results/kickback.json (written 2026-12-18): `.venv/bin/python -m ladder compile --taps 256 --arch tree2 --no-layout --out build/datasheet/ladder256` then `.venv/bin/python -m ladder.benchrun --out build/datasheet/ladder256 --netlist schematic --bench kickback --corners ss --supplies 1.08 --no-mc --jobs 1` (run kickback_schematic_ss_1.08, 109 s on one core). Seed: none.
-- **R6**: build/datasheet/ladder256/results/datasheet_dcop.json: .venv/bin/python -m ladder.datasheet --taps 256 --run-dc-op (ngspice op of ladder256.sim.spice at tt (mos_tt, res_typ), 1.08 V, 2026-12-18) (42.39 s, 0 op fallback methods). Seed: none.
+- **R4**: build/tree2/ladder256/results/area.json (written 2026-12-19): the steps of `make tree2-signoff` at 256 taps (its compile, `.venv/bin/python -m ladder compile --taps 256 --arch tree2 --out build/tree2/ladder256`, writes the GDS bounding box; then DRC, LVS, the guard ring, the area cross-check and `ladder.blocks`); sign-off clean. No seed.
+- **R5**: build/datasheet/ladder256/results/kickback.json (written 2026-12-19): `.venv/bin/python -m ladder compile --taps 256 --arch tree2 --no-layout --out build/datasheet/ladder256` then `.venv/bin/python -m ladder.benchrun --out build/datasheet/ladder256 --netlist schematic --bench kickback --corners ss --supplies 1.08 --no-mc --jobs 1` (run kickback_schematic_ss_1.08, 110 s on one core). Seed: none.
+- **R6**: build/datasheet/ladder256/results/datasheet_dcop.json: .venv/bin/python -m ladder.datasheet --taps 256 --run-dc-op (ngspice op of ladder256.sim.spice at tt (mos_tt, res_typ), 1.08 V, 2026-12-19) (39.96 s, 0 op fallback methods). Seed: none.
 - **R7**: reports/tapdc256.json (`ladder.sample tapdc-record` of the tap DC runs of make tree2-256), made by (the record's words): "make tree2-256 (benches/tapdc_stair.spice, arch tree2, schematic, 1.08 V, tt/ss/ff)"; record ok: tt ok, 556 s, hold 6 ns, second reader's worst difference 1.56 uV (tolerance 7.84 uV); ss ok, 596 s, hold 6 ns, second reader's worst difference 4.1 uV (tolerance 7.84 uV); ff ok, 585 s, hold 6 ns, second reader's worst difference 1.22 uV (tolerance 7.84 uV). Seed: none.
+- **R8**: tests/cases/string_as_drawn.json (`make string-drawn`, `ladder.string_drawn measure`), made by (the record's words): "make string-drawn on 2026-12-18 (ladder compile --arch tree2, ladder.pex --no-compare at 64 and 256 taps, ladder.string_drawn measure)"; its 256-tap record: the string current of the schematic and of Magic's extracted netlist at every corner. Seed: none.
+- **R9**: tests/fixtures/extracted256_independent.json: figures of an independent check of the drawn 256-tap ladder after extraction, taken from elsewhere (not made by this project's runs, not reproduced by its benches). Source: the issue 'The sizing report and the README say that the string as drawn adds 0.6 % to a segment, but the extracted layout draws each segment about 1.4 times the schematic's' and its case c-asdrawn (its closing paragraph: the same extracted 256-tap netlist at ss, 1.08 V, on the specification's events). Method: its own Magic extraction of `python -m ladder compile --taps 256 --arch tree2` (the kit's magicrc, flattened, extract all, extresist tolerance 10, ext2spice with extresist on), the kit's rppd with postsim=1, the specification's short kickback and c2c events. Seed: none.
