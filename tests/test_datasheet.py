@@ -846,6 +846,22 @@ def test_garbled_tapdc_record_exit_2(tmp_path, capsys, garble):
     assert not (tmp_path / "o" / "ladder256.md").exists()
 
 
+def datasheet_build(tmp_path):
+    """A build folder for the 256-tap page: the datasheet's runs as the flow made them in
+    build/datasheet/ladder256 (read only; `make test` makes the kickback run), the DC op the test
+    case's, and the laid-out 256-tap ladder's results when the flow signed it off."""
+    need(str(DS256 / "results" / "kickback.json"))
+    dcb = tmp_path / "build"
+    ds = dcb / "datasheet" / "ladder256"
+    shutil.copytree(DS256 / "results", ds / "results")
+    (ds / "runs").symlink_to(DS256 / "runs")
+    shutil.copy(DCOP_CASE, ds / "results" / "datasheet_dcop.json")
+    if (ROOT / "build" / "tree2" / "ladder256").is_dir():
+        (dcb / "tree2").mkdir()
+        (dcb / "tree2" / "ladder256").symlink_to(ROOT / "build" / "tree2" / "ladder256")
+    return dcb
+
+
 @pytest.mark.parametrize("case", ["staircase", "fallback", "fallback, staircase record not ok"])
 def test_page_follows_the_record_end_to_end(tmp_path, capsys, case):
     """The whole 256-tap page from the datasheet's own runs in build/datasheet/ladder256 (the
@@ -861,14 +877,7 @@ def test_page_follows_the_record_end_to_end(tmp_path, capsys, case):
             td["ok"] = False
             for x in td["corners"].values():
                 x.update(ok=False, status="fail", reason="ngspice timeout")
-    dcb = tmp_path / "build"          # the datasheet's runs as the flow made them (read only), the DC op the fixture's
-    ds = dcb / "datasheet" / "ladder256"
-    shutil.copytree(DS256 / "results", ds / "results")
-    (ds / "runs").symlink_to(DS256 / "runs")
-    shutil.copy(DCOP_CASE, ds / "results" / "datasheet_dcop.json")
-    if (ROOT / "build" / "tree2" / "ladder256").is_dir():
-        (dcb / "tree2").mkdir()
-        (dcb / "tree2" / "ladder256").symlink_to(ROOT / "build" / "tree2" / "ladder256")
+    dcb = datasheet_build(tmp_path)
     r = _root_with(tmp_path, r1, r2, td)
     rc, err = _run(capsys, "--taps", "256", "--root", str(r), "--build", str(dcb), "--out", str(tmp_path / "o"))
     assert rc == 0, err

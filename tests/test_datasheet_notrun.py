@@ -24,16 +24,15 @@ from pathlib import Path
 import pytest
 import yaml
 
-from conftest import ROOT, need, shared_case
+from conftest import ROOT, shared_case
 from ladder import datasheet as DS
+from test_datasheet import datasheet_build
 
 ROOT = Path(ROOT)
 MD256 = ROOT / "datasheet" / "ladder256.md"
 SPEC = yaml.safe_load((ROOT / "spec" / "ladder.yaml").read_text())
 SD_PATH = ROOT / DS.STRING_DRAWN
 IND_PATH = ROOT / DS.INDEPENDENT
-DS256 = ROOT / "build" / "datasheet" / "ladder256"
-DCOP_CASE = ROOT / "tests" / "cases" / "datasheet_ladder256_dcop.json"
 NOT_RUN = "## What was not run, and why"
 FALSE_EXTRACTION = ("the 256-tap layout has not been extracted", "is built for the 16-tap ladder only",
                     "does not exist yet", "no Magic extraction of the 256-tap layout")
@@ -283,15 +282,7 @@ def test_committed_page_section_holds_to_the_spec_and_records():
 def _regen(tmp_path, capsys, root):
     """The 256-tap page from `root`'s records and the datasheet's own runs as the flow made them in
     build/datasheet/ladder256 (`make test` makes the kickback run; the DC op is the test case's)."""
-    need(str(DS256 / "results" / "kickback.json"))
-    dcb = tmp_path / "build"
-    ds = dcb / "datasheet" / "ladder256"
-    shutil.copytree(DS256 / "results", ds / "results")
-    (ds / "runs").symlink_to(DS256 / "runs")
-    shutil.copy(DCOP_CASE, ds / "results" / "datasheet_dcop.json")
-    if (ROOT / "build" / "tree2" / "ladder256").is_dir():
-        (dcb / "tree2").mkdir()
-        (dcb / "tree2" / "ladder256").symlink_to(ROOT / "build" / "tree2" / "ladder256")
+    dcb = datasheet_build(tmp_path)
     rc = DS.main(["--taps", "256", "--root", str(root), "--build", str(dcb), "--out", str(tmp_path / "o")])
     err = capsys.readouterr().err
     assert rc == 0, err
