@@ -22,6 +22,28 @@ binary design at 64 or 256 taps: `make stair-hold` measures the flow's 16-tap on
 design's, see `benches/README.md`).
 CI runs `bash .ci/run`, which installs the apt packages it needs and runs `make test`.
 
+### CI time
+
+The specification: CI ends within 60 minutes. `.ci/run` takes its start before any install step
+and ends with `.ci/budget`, which fails the run (exit 1, "ci: FAILED: the run took N s, past the
+budget of 3600 s") when it took longer than `spec/ladder.yaml` `ci.budget_min` (60 minutes);
+a budget it cannot read fails too (exit 2). `tests/test_ci_budget.py` holds the gate to 3599 /
+3600 s (pass) and 3601 s (fail) and to the case c-citime's figures. The run's length is not a
+figure of the design: it depends on the machine and on what else runs on it, so the gate decides
+each run by its own clock. Measured (`bash .ci/run` on a clean clone, empty HOME, CI=true, no
+standard input, ../shared beside it):
+
+| commit | cores (`nproc`) | the machine's other cores | result | whole run | flow (`make test` up to pytest) | tests |
+|---|---|---|---|---|---|---|
+| 50c9761 (2026-12-19) | 8 | none | green, 1694 passed, unmet list 23 items | 1187 s | 481 s | 701 s |
+| 8fa6e81 (2026-12-19) | 2 (`taskset -c 0,1`) | 6 cores, partly used by this session's lighter work | green, 1586 passed | 1941 s | 1250 s (the 16-tap benches 533 s for 156 runs, the reference decks 298 s for 36) | 686 s |
+
+So CI ends within the 60 minutes on this machine's 8 cores and on 2 of its cores while the other
+six are idle (the two commands and `.ci/run` need nothing more). It does not on 2 cores while
+the other six carry other work: the issue's run of commit 8fa6e81 took 5287 s there (the 16-tap
+benches 1494 s, the tests 1676 s), 2.7 times this project's 2-core run of the same commit, and
+`.ci/run` now fails such a run instead of printing its time and passing.
+
 ## What the compiler writes
 
 `.venv/bin/python -m ladder compile --taps 16 --out build/ladder16` writes, from one in-memory
@@ -401,12 +423,7 @@ sizes; since the sizing its benches apply the specification's span, 0..0.2 V at 
 The chosen design's 64-tap netlist is checked against the sizing model in the same run
 (`make sizing-check`, no misses); see "Sizing".
 
-`bash .ci/run` on a clean clone of commit 387a5d4 with an empty HOME, on 2 cores (`taskset -c
-0,1`), ended green in 2325 s: the 16-tap flow, `make sizing-check`, `make tree2-signoff` (the
-chosen design's whole ladder at 16, 64 and 256 taps: DRC, LVS, guard ring, area cross-check) and
-`make tree2-pex16` in parallel about 21 minutes, the tests 1020 s (1172 passed; the planted faults
-on the tree2 ladder about 4 minutes, the 256-tap recovery fault about 9); the unmet list held 20
-items, the binding area row among them at 0.07537 mm2. (Before: commit d9120f0 in 1446 s.)
+How long CI takes, and on which machine: "CI time" above.
 
 At 16 taps every row is stretch: measured, printed, gating nothing. The binding rows are the
 256-tap rows at 1.08 V; they stay on the unmet list until the 256-tap instance is signed off.
