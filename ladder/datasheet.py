@@ -731,14 +731,16 @@ def extraction_words(spec, sd, ind, r1, label_sd, label_ind):
         words["dc"] = (f"The schematic netlist: this project's runs at 256 taps do not read the extracted netlist "
                        f"(the layout was extracted, {label_sd}, outside CI; see What was not run). ")
         words["not_run"].append(
-            f"- The benches on the extracted netlist at 256 taps: not run by this project, so every extracted line "
-            f"of the matrix is NOT RUN in R1. The 256-tap layout was extracted ({label_sd}, `make string-drawn`: "
+            "- The benches on the extracted netlist at 256 taps: not run to an end by this project, so every "
+            f"extracted line of the matrix is NOT RUN in R1. The 256-tap layout was extracted ({label_sd}, `make string-drawn`: "
             "Magic with the kit's magicrc, `ladder.pex --no-compare`, then the string's op on both netlists; "
             f"outside CI, no seed): the string current at {sd['supply_v']:g} V is {ratio} of the schematic's at "
             f"{' / '.join(cs)} ({i_ext} uA against {i_sch} uA): each segment as drawn carries the wiring that its "
-            "folding makes the current cross. The benches were not run on that netlist because they read every "
-            "string tap by its schematic name, which the extracted tree2 netlist does not carry (its internal "
-            "nets have no labels); the extracted netlist is not kept in a checkout.")
+            "folding makes the current cross. The project's kickback and c2c benches were run once on that "
+            "netlist at ss, outside CI, and both runs failed: the decks read every string tap by its schematic "
+            "name, which the extracted tree2 netlist does not carry (its internal nets have no labels), and "
+            "ngspice printed singular-matrix warnings, which fail a run (README, \"The chosen design's layout\", "
+            "what the extraction shows at 256 taps). The extracted netlist is not kept in a checkout.")
     if ind is not None:
         sup, corner = float(ind["supply_v"]), ind["corner"]
         parts, fails = [], []

@@ -155,7 +155,7 @@ Area: 0.07537 mm2 (GDS bounding box, R4): **FAIL** against the 0.05 mm2 row (ove
 
 ## What was not run, and why
 
-- The benches on the extracted netlist at 256 taps: not run by this project, so every extracted line of the matrix is NOT RUN in R1. The 256-tap layout was extracted (R8, `make string-drawn`: Magic with the kit's magicrc, `ladder.pex --no-compare`, then the string's op on both netlists; outside CI, no seed): the string current at 1.08 V is 0.713 / 0.725 / 0.700 of the schematic's at tt / ss / ff (122.9 / 117.4 / 129.0 uA against 172.4 / 161.9 / 184.4 uA): each segment as drawn carries the wiring that its folding makes the current cross. The benches were not run on that netlist because they read every string tap by its schematic name, which the extracted tree2 netlist does not carry (its internal nets have no labels); the extracted netlist is not kept in a checkout.
+- The benches on the extracted netlist at 256 taps: not run to an end by this project, so every extracted line of the matrix is NOT RUN in R1. The 256-tap layout was extracted (R8, `make string-drawn`: Magic with the kit's magicrc, `ladder.pex --no-compare`, then the string's op on both netlists; outside CI, no seed): the string current at 1.08 V is 0.713 / 0.725 / 0.700 of the schematic's at tt / ss / ff (122.9 / 117.4 / 129.0 uA against 172.4 / 161.9 / 184.4 uA): each segment as drawn carries the wiring that its folding makes the current cross. The project's kickback and c2c benches were run once on that netlist at ss, outside CI, and both runs failed: the decks read every string tap by its schematic name, which the extracted tree2 netlist does not carry (its internal nets have no labels), and ngspice printed singular-matrix warnings, which fail a run (README, "The chosen design's layout", what the extraction shows at 256 taps). The extracted netlist is not kept in a checkout.
 - What an independent check found on the extracted 256-tap ladder (R9: figures taken from elsewhere, not reproduced by this project's runs; its own Magic extraction of `python -m ladder compile --taps 256 --arch tree2` (the kit's magicrc, flattened, extract all, extresist tolerance 10, ext2spice with extresist on), the kit's rppd with postsim=1, the specification's short kickback and c2c events), at ss, 1.08 V: recovery > 11.76 ns (channel 1's capacitor still 1.79 LSB from tap 127 and channel 0's 0.76 LSB from tap 128 at the end of their windows) (row <= 8 ns: FAIL; the schematic's 6.274 ns, R1); c2c 2.75 LSB (at tap 128) (row <= 0.1 LSB: FAIL; the schematic's 0.01495 LSB, R1); the DC path from OUT1 to tap 127 1837 ohm (schematic 1395 ohm). So the chosen design as drawn does not meet the recovery and c2c rows after extraction: the schematic's lines above do not hold for the layout.
 - 1.32 V at 256 taps (a stretch supply): `make tree2-256` ran --supplies 1.08 only.
 - The tap DC bench's DC sweep form (`ladder.benchrun --setting reference`) at 256 taps: not part of `make tree2-256` (nor of `make accuracy-256`); R1's DNL, INL and current at tt, ss and ff come from the staircase (R7) alone.
