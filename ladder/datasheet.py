@@ -1394,8 +1394,7 @@ def datasheet_256(root, build, outdir, run_dc=False):
                                 f"{ind['source']}. Method: {ind['method']}. Seed: "
                                 f"{ind.get('seed') if ind.get('seed') is not None else 'none'}."))
     xw = extraction_words(spec, sd, ind, r1, label_sd, label_ind)
-    mc_txt, _, _ = ci_mc_words(spec, r1, build, r3)
-    ci_n = ci_mc_set(spec)["samples"]
+    mc_txt, ci_n, _ = ci_mc_words(spec, r1, build, r3)
     rn = f"R1..R{len(runs)}"
     tbl = []
     for ln in lines:

@@ -24,6 +24,8 @@ import sys
 
 import yaml
 
+from .blocks import lef_pins_ok
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SIGNOFF_FILES = ("drc", "drc_wrap", "lvs", "lvs_wrap", "lef_check", "pex", "bench", "kickback", "c2c", "accuracy",
                  "speccheck")
@@ -71,7 +73,7 @@ def signoff_ok(build, taps):
             return False, f"{name}: no match"
         if name not in ("drc", "drc_wrap", "lvs", "lvs_wrap") and d.get("ok") is not True:
             return False, f"{name}: not ok"
-        if name == "lef_check" and not (isinstance(d.get("pins"), dict) and d["pins"].get("ok") is True):
+        if name == "lef_check" and lef_pins_ok(d) is not True:
             return False, "lef_check: no pins term passed (every LEF PIN on its port label)"
     return True, ""
 
