@@ -35,13 +35,17 @@ standard input, ../shared beside it):
 
 | commit | cores (`nproc`) | the machine's other cores | result | whole run | flow (`make test` up to pytest) | tests |
 |---|---|---|---|---|---|---|
+| d32f769 (2026-12-19) | 8 | none | green, 1694 passed, unmet list 23 items | 1016 s | 486 s (the 16-tap benches 147 s for 156 runs, the reference decks 108 s for 36) | 530 s |
+| d32f769 (2026-12-19) | 2 (`taskset -c 0,1`) | idle | green, 1694 passed, unmet list 23 items | 1436 s | 893 s (the 16-tap benches 316 s for 156 runs, the reference decks 199 s for 36) | 542 s |
 | a7eeb50 (2026-12-19) | 8 | none | green, 1694 passed, unmet list 23 items | 915 s | 359 s | 555 s |
 | a7eeb50 (2026-12-19) | 2 (`taskset -c 0,1`) | idle but for this session's editing | green, 1694 passed, unmet list 23 items | 2041 s | 1392 s (the 16-tap benches 539 s for 156 runs, the reference decks 282 s for 36) | 646 s |
 | 50c9761 (2026-12-19) | 8 | none | green, 1694 passed, unmet list 23 items | 1187 s | 481 s | 701 s |
 | 8fa6e81 (2026-12-19) | 2 (`taskset -c 0,1`) | used in part by this session's other work (a helper's compiles and tests on four of them) | green, 1586 passed | 1941 s | 1250 s (the 16-tap benches 533 s for 156 runs, the reference decks 298 s for 36) | 688 s |
 
-The runs of a7eeb50 are of the code this README describes: the commit after it changes this
-table only.
+The runs of d32f769 are of the code this README describes: the commit after it changes this
+table only. They were made on a machine started afresh (2026-12-19, 05:26 UTC), on which the
+2-core flow took 893 s where it took 1392 s for a7eeb50, whose code differs only in two readers
+(ladder.unmet, ladder.datasheet).
 
 So CI ends within the 60 minutes on this machine's 8 cores and on 2 of its cores while the other
 six are idle (the two commands and `.ci/run` need nothing more). It does not on 2 cores while
