@@ -30,28 +30,41 @@ budget of 3600 s") when it took longer than `spec/ladder.yaml` `ci.budget_min` (
 a budget it cannot read fails too (exit 2). `tests/test_ci_budget.py` holds the gate to 3599 /
 3600 s (pass) and 3601 s (fail) and to the case c-citime's figures. The run's length is not a
 figure of the design: it depends on the machine and on what else runs on it, so the gate decides
-each run by its own clock. Measured (`bash .ci/run` on a clean clone, empty HOME, CI=true, no
-standard input, ../shared beside it):
+each run by its own clock.
 
-| commit | cores (`nproc`) | the machine's other cores | result | whole run | flow (`make test` up to pytest) | tests |
-|---|---|---|---|---|---|---|
-| d32f769 (2026-12-19) | 8 | none | green, 1694 passed, unmet list 23 items | 1016 s | 486 s (the 16-tap benches 147 s for 156 runs, the reference decks 108 s for 36) | 530 s |
-| d32f769 (2026-12-19) | 2 (`taskset -c 0,1`) | idle | green, 1694 passed, unmet list 23 items | 1436 s | 893 s (the 16-tap benches 316 s for 156 runs, the reference decks 199 s for 36) | 542 s |
-| a7eeb50 (2026-12-19) | 8 | none | green, 1694 passed, unmet list 23 items | 915 s | 359 s | 555 s |
-| a7eeb50 (2026-12-19) | 2 (`taskset -c 0,1`) | idle but for this session's editing | green, 1694 passed, unmet list 23 items | 2041 s | 1392 s (the 16-tap benches 539 s for 156 runs, the reference decks 282 s for 36) | 646 s |
-| 50c9761 (2026-12-19) | 8 | none | green, 1694 passed, unmet list 23 items | 1187 s | 481 s | 701 s |
-| 8fa6e81 (2026-12-19) | 2 (`taskset -c 0,1`) | used in part by this session's other work (a helper's compiles and tests on four of them) | green, 1586 passed | 1941 s | 1250 s (the 16-tap benches 533 s for 156 runs, the reference decks 298 s for 36) | 688 s |
+Two machines of this workplace's kind were measured; `/proc/cpuinfo` names their processors: A,
+an AMD EPYC (the runs of d32f769; its model string was not recorded beyond that), and B, an
+"Intel(R) Xeon(R) Processor @ 2.00GHz" (the runs of e889e58). The older runs' processors were not
+recorded.
+On B the same 156 16-tap bench runs took 2.7 times as long on 8 cores as on A (401 s against 147
+s), and 4.3 times on 2 cores (1366 s against 316 s).
 
-The runs of d32f769 are of the code this README describes: the commit after it changes this
-table only. They were made on a machine started afresh (2026-12-19, 05:26 UTC), on which the
-2-core flow took 893 s where it took 1392 s for a7eeb50, whose code differs only in two readers
-(ladder.unmet, ladder.datasheet).
+Measured (`bash .ci/run` on a clean clone, empty HOME, CI=true, no standard input, ../shared
+beside it):
 
-So CI ends within the 60 minutes on this machine's 8 cores and on 2 of its cores while the other
-six are idle (the two commands and `.ci/run` need nothing more). It does not on 2 cores while
-the other six carry other work: the issue's run of commit 8fa6e81 took 5287 s there (the 16-tap
-benches 1494 s, the tests 1676 s), 2.7 times this project's 2-core run of the same commit, and
-`.ci/run` now fails such a run instead of printing its time and passing.
+| commit | machine | cores (`nproc`) | the machine's other cores | result | whole run | flow (`make test` up to pytest) | tests |
+|---|---|---|---|---|---|---|---|
+| e889e58 (2026-12-19) | B | 8 | none | green, 1694 passed, unmet list 23 items | 2388 s | 932 s (the 16-tap benches 401 s for 156 runs, the reference decks 216 s for 36) | 1453 s |
+| e889e58 (2026-12-19) | B | 2 (`taskset -c 0,1`) | idle | **failed by the time gate**: 1694 passed, unmet list 23 items, then "ci: FAILED: the run took 4640 s, past the budget of 3600 s", exit 1 | 4640 s | 3015 s (the 16-tap benches 1366 s for 156 runs, the reference decks 548 s for 36) | 1622 s |
+| d32f769 (2026-12-19) | A | 8 | none | green, 1694 passed, unmet list 23 items | 1016 s | 486 s (the 16-tap benches 147 s for 156 runs, the reference decks 108 s for 36) | 530 s |
+| d32f769 (2026-12-19) | A | 2 (`taskset -c 0,1`) | idle | green, 1694 passed, unmet list 23 items | 1436 s | 893 s (the 16-tap benches 316 s for 156 runs, the reference decks 199 s for 36) | 542 s |
+| a7eeb50 (2026-12-19) | not recorded | 8 | none | green, 1694 passed, unmet list 23 items | 915 s | 359 s | 555 s |
+| a7eeb50 (2026-12-19) | not recorded | 2 (`taskset -c 0,1`) | idle but for this session's editing | green, 1694 passed, unmet list 23 items | 2041 s | 1392 s (the 16-tap benches 539 s for 156 runs, the reference decks 282 s for 36) | 646 s |
+| 50c9761 (2026-12-19) | not recorded | 8 | none | green, 1694 passed, unmet list 23 items | 1187 s | 481 s | 701 s |
+| 8fa6e81 (2026-12-19) | not recorded | 2 (`taskset -c 0,1`) | used in part by this session's other work (a helper's compiles and tests on four of them) | green, 1586 passed | 1941 s | 1250 s (the 16-tap benches 533 s for 156 runs, the reference decks 298 s for 36) | 688 s |
+
+The runs of d32f769 and e889e58 are of the code this README describes: the commits after d32f769
+change this section only. a7eeb50's code differs from it only in two readers (ladder.unmet,
+ladder.datasheet).
+
+So, from these runs: CI ends within the 60 minutes on 8 cores of machine A (1016 s) and of
+machine B (2388 s), and on 2 idle cores of machine A (1436 s); the two commands and `.ci/run` need
+nothing more. It does **not** on 2 cores of machine B, even with its other six cores idle: 4640
+s, and `.ci/run` fails that run (exit 1). Nor on 2 cores while the other six carry other work:
+the issue's run of commit 8fa6e81 took 5287 s there (the 16-tap benches 1494 s, the tests 1676
+s; its machine's processor is not known here), and `.ci/run` fails such a run instead of
+printing its time and passing. The run has not been made to fit 2 cores of machine B: that is
+not done, and such a run fails.
 
 ## What the compiler writes
 
